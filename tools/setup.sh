@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# Installs what the project's build, benches and tests use, where it is
+# missing, and fails with a clear message where a tool can't be installed here.
+# Debian packages: cmake, g++, make, python3-numpy. The machine's own tools:
+# ngspice (with XSPICE), the kit under $PDK_ROOT, and the sign-off command
+# `signoff`, which the project needs and does not install.
+set -euo pipefail
+missing_apt=()
+command -v cmake   >/dev/null 2>&1 || missing_apt+=(cmake)
+command -v g++     >/dev/null 2>&1 || missing_apt+=(g++)
+command -v make    >/dev/null 2>&1 || missing_apt+=(make)
+command -v python3 >/dev/null 2>&1 || missing_apt+=(python3)
+python3 -c 'import numpy' >/dev/null 2>&1 || missing_apt+=(python3-numpy)
+if [ ${#missing_apt[@]} -gt 0 ]; then
+  echo "setup: installing ${missing_apt[*]}"
+  if [ "$(id -u)" = 0 ]; then
+    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing_apt[@]}" >/dev/null
+  else
+    echo "setup: not root, can't install ${missing_apt[*]}" >&2; exit 1
+  fi
+  # python3 on PATH may not be Debian's: fall back to pip for numpy
+  python3 -c 'import numpy' >/dev/null 2>&1 || python3 -m pip install -q numpy
+fi
+fail=0
+command -v ngspice >/dev/null 2>&1 || { echo "setup: ngspice is missing (the machine's own)" >&2; fail=1; }
+command -v signoff >/dev/null 2>&1 || { echo "setup: the sign-off command 'signoff' is missing (the machine's own)" >&2; fail=1; }
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A/libs.tech/combined" ] \
+  || { echo "setup: the SKY130 kit is not at \$PDK_ROOT/sky130A" >&2; fail=1; }
+exit $fail
