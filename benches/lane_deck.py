@@ -82,7 +82,7 @@ def write_and_run(run: Path, text: str, st):
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
     (run / "deck.log").write_text(p.stdout + p.stderr)
     bad = [l for l in (p.stdout + p.stderr).splitlines()
-           if l.lower().startswith("error") or "aborted" in l.lower() or "could not find" in l.lower()
+           if l.lower().startswith(("error", "syntax error")) or "aborted" in l.lower() or "could not find" in l.lower()
            or "unknown subckt" in l.lower() or "no such vector" in l.lower()]
     if p.returncode != 0 or bad:
         raise DeckError(f"ngspice failed in {run}: {' | '.join(bad[:5]) or p.stderr[-400:]}")

@@ -23,7 +23,7 @@ cd "$run"
 if ! ngspice -b deck.sp > deck.log 2>&1; then
   echo "run_deck: ngspice failed on $deck in $run" >&2; tail -20 deck.log >&2; exit 1
 fi
-if grep -qiE '^(error|.*fatal)|simulation\(s\) aborted|could not find|unknown subckt|no such vector' deck.log; then
+if grep -qiE '^(syntax )?error|fatal|simulation\(s\) aborted|could not find|unknown subckt|no such vector' deck.log; then
   echo "run_deck: ngspice reported an error on $deck in $run" >&2
   grep -iE 'error|fatal|aborted|could not find|unknown subckt|no such vector' deck.log | head -10 >&2; exit 1
 fi
