@@ -1,0 +1,110 @@
+* div4 bench: divides by 2 and by 4 at the input frequency fin, from four start states
+* Four div4 copies, each from its own start state (.ic below: outputs, flop
+* and buffer nodes at 0, vdd or mid rail, consistent and not), each clocked
+* through its own 300 ohm (about clkbuf 0's output) from one 0/vdd source
+* with 60 ps 10-90 % edges at fin (param, default 900 MHz; the range is 150
+* to 900 MHz). Loads: ck2 40 fF (the deser's 16 clock pins, estimate), ck4
+* 20 fF (route to the logic, estimate).
+* After 6 cycles of ck4, for every copy: four ck2 periods within 1 % of 2/fin,
+* two ck4 periods within 1 % of 4/fin, ck2 rising within half an input period
+* after a rising edge of ck (so it steps on ck's rising edges), ck4 rising
+* within half a ck2 period after a rising edge of ck2. Prints div4_ok (1 when
+* all hold for all four copies), the delays ck to ck2 and ck2 to ck4 of copy
+* 0, and div4_ma (copy 0's supply current, loads included).
+.include header.spice
+.param fin=900e6
+.include params.spice
+.include cells.spice
+.param tin={1/fin} tedge={60p/0.8}
+.csparam tin={1/fin}
+.csparam tedge={60p/0.8}
+.csparam tstop={0.3n+30/fin}
+
+Vdd vdd 0 {vdd}
+Vd0 vdd0 0 {vdd}
+Vss vss 0 0
+Vck cks 0 pulse(0 {vdd} 0.3n {tedge} {tedge} {tin/2-tedge} {tin})
+Rc0 cks ck_0 300
+Rc1 cks ck_1 300
+Rc2 cks ck_2 300
+Rc3 cks ck_3 300
+X0 ck_0 ck2_0 ck4_0 vdd0 vss div4
+X1 ck_1 ck2_1 ck4_1 vdd vss div4
+X2 ck_2 ck2_2 ck4_2 vdd vss div4
+X3 ck_3 ck2_3 ck4_3 vdd vss div4
+C20 ck2_0 0 40f
+C21 ck2_1 0 40f
+C22 ck2_2 0 40f
+C23 ck2_3 0 40f
+C40 ck4_0 0 20f
+C41 ck4_1 0 20f
+C42 ck4_2 0 20f
+C43 ck4_3 0 20f
+* start states
+.ic v(x0.q1)=0 v(x0.q2)=0 v(x0.a1)=0 v(x0.b1)=0 v(x0.a2)=0 v(x0.b2)=0
+.ic v(x1.q1)={vdd} v(x1.q2)=0 v(x1.a1)=0 v(x1.b1)=0 v(x1.o1)={vdd/2} v(ck2_1)={vdd/2}
+.ic v(x2.q1)=0 v(x2.q2)={vdd} v(x2.a1)=0 v(x2.b1)={vdd} v(x2.a2)={vdd} v(x2.s1)={vdd/2}
+.ic v(x3.q1)={vdd} v(x3.q2)={vdd} v(x3.a1)={vdd} v(x3.b1)={vdd} v(x3.a2)=0 v(x3.b2)=0 v(ck4_3)={vdd/2}
+
+.control
+set num_threads=1
+tran 2p $&tstop uic
+let half = v(vdd)[0]/2
+let p2 = 2*tin
+let p4 = 4*tin
+let ok = 1
+let nmeas = 0
+foreach n 0 1 2 3
+  * ck4 rises 6 times after settling: take its edges 3..5 and ck2's 7..11
+  let a2 = -1
+  let b2 = -1
+  let a4 = -1
+  let b4 = -1
+  let c2 = -1
+  meas tran a2 when v(ck2_$n)=half rise=7
+  meas tran b2 when v(ck2_$n)=half rise=11
+  meas tran a4 when v(ck4_$n)=half rise=3
+  meas tran b4 when v(ck4_$n)=half rise=5
+  let per2 = (b2-a2)/4
+  let per4 = (b4-a4)/2
+  let e2 = abs(per2/p2-1)
+  let e4 = abs(per4/p4-1)
+  let bad = (e2 gt 0.01) or (e4 gt 0.01) or (a2 lt 0) or (b2 le a2) or (a4 lt 0) or (b4 le a4)
+  if bad
+    let ok = 0
+    echo "div4 copy $n: period error ck2 $&e2 ck4 $&e4"
+  end
+  * delay from the last rising edge of ck before ck2's edge 7
+  let t2 = a2 - 0.3n - tedge/2
+  let kin = floor(t2/tin)
+  let d2 = t2 - kin*tin
+  if (d2 gt tin/2)
+    let ok = 0
+    echo "div4 copy $n: ck2 is $&d2 s after ck's rising edge"
+  end
+  * ck4's edge 3 against the last rising edge of ck2 before it
+  let tc = a4 - p2/2
+  meas tran c2 when v(ck2_$n)=half rise=1 td=tc
+  let d4 = a4 - c2
+  if (c2 lt 0) or (d4 lt 0) or (d4 gt p2/2)
+    let ok = 0
+    echo "div4 copy $n: ck4 is $&d4 s after ck2's rising edge"
+  end
+  if $n eq 0
+    let d2ps = d2*1e12
+    let d4ps = d4*1e12
+  end
+  let nmeas = nmeas + 1
+end
+let ti0 = 0.3n+10*tin
+let ti1 = 0.3n+26*tin
+meas tran i0 avg i(Vd0) from=ti0 to=ti1
+let ima = -i0*1e3
+if nmeas eq 4
+  echo "fig: div4_ok = $&ok"
+  echo "fig: div4_ck_to_ck2_ps = $&d2ps"
+  echo "fig: div4_ck2_to_ck4_ps = $&d4ps"
+  echo "fig: div4_ma = $&ima"
+end
+.endc
+.end
