@@ -45,15 +45,7 @@ Xcb4 ckn0 ckp0 ph4 ib_clk vdd vss clkbuf
 Xcb5 ckn1 ckp1 ph5 ib_clk vdd vss clkbuf
 Xcb6 ckn2 ckp2 ph6 ib_clk vdd vss clkbuf
 Xcb7 ckn3 ckp3 ph7 ib_clk vdd vss clkbuf
-* ring to clkbuf routes, about 60 um each (estimate)
-Cwr0p ckp0 vss 6f
-Cwr0n ckn0 vss 6f
-Cwr1p ckp1 vss 6f
-Cwr1n ckn1 vss 6f
-Cwr2p ckp2 vss 6f
-Cwr2n ckn2 vss 6f
-Cwr3p ckp3 vss 6f
-Cwr3n ckn3 vss 6f
+* ring to clkbuf routes: estimated inside the ring (analog/ring.spice)
 * clkbuf to slicer and deser, about 80 um each (estimate)
 Cwph0 ph0 vss 8f
 Cwph1 ph1 vss 8f

@@ -118,4 +118,14 @@ Xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Cwbn vbn vss 30f
 Cwbp vbp vss 30f
 Cwr vrep vss 5f
+* routes from each stage output to its two clkbufs, about 60 um each; they
+* are part of the ring's load, so the ring bench and the lane share them
+Cwr0p ckp0 vss 6f
+Cwr0n ckn0 vss 6f
+Cwr1p ckp1 vss 6f
+Cwr1n ckn1 vss 6f
+Cwr2p ckp2 vss 6f
+Cwr2n ckn2 vss 6f
+Cwr3p ckp3 vss 6f
+Cwr3n ckn3 vss 6f
 .ends ring

@@ -20,8 +20,8 @@ KIT_HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130
 
 # Transient: the lane's finest node needs a few ps; the channel's T line sets
 # breakpoints of its own.
-TSTEP = "2p"
-TMAX = "4p"
+TSTEP = "5p"
+TMAX = "20p"     # 0.3 mV from a 4 ps step at the slicer inputs; the channel needs <= 20 ps
 PHASE_PASS_NS = 15.0     # first pass: transmitter idle while the ring runs
 SETTLE_BITS = 32         # bits skipped at the start of the comparison
 
@@ -143,6 +143,7 @@ Xring ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
 {slicers}
 {controls}
+.save v(sl_p) v(sl_n)
 .ic {kick}
 .tran {tstep} {tstop} 0 {tmax}
 .control
@@ -234,6 +235,7 @@ Xafe pad_p pad_n rext cal_clk cal_q cm_fast gsel term4 term3 term2 term1 term0
 + ck2 ck4 vdd 0 hemmer_tap_afe
 * the logic's inputs, estimated as 5 fF each
 {dloads}
+.save {saves}
 .ic {kick}
 .tran {tstep} {tstop} 0 {tmax}
 .control
@@ -253,11 +255,14 @@ wrdata supply.txt i(Vdd)
 
 def lane_text(st, codes, vdd, tstop):
     words = " ".join(f"v(d8_{i})" for i in range(8)) + " " + " ".join(f"v(e8_{i})" for i in range(8))
+    saves = " ".join([f"v(xafe.ph{k})" for k in range(8)] + ["v(ck2)", "v(ck4)", "v(xafe.sl_p)", "v(xafe.sl_n)", "i(vdd)"]
+                     + [f"v(xafe.{x}{k})" for x in "de" for k in range(4)]
+                     + [f"v(d8_{i})" for i in range(8)] + [f"v(e8_{i})" for i in range(8)])
     dloads = "\n".join(f"Cl_{n} {n} 0 5f" for n in
                        [f"d8_{i}" for i in range(8)] + [f"e8_{i}" for i in range(8)] + ["ck2", "ck4"])
     return LANE.format(vdd=vdd, ring_inc=ring_include(st), controls="\n".join(control_lines(codes, vdd)), dloads=dloads,
                        kick=ring_kick("xafe.", vdd), tstep=TSTEP, tmax=TMAX,
-                       tstop=f"{tstop*1e9:.3f}n", words=words)
+                       tstop=f"{tstop*1e9:.3f}n", words=words, saves=saves)
 
 
 def lane_run(st, codes, bits_sent=330):
@@ -350,14 +355,14 @@ def analyse_lane(run, st, codes, bits, t_start, tstop, period):
                 "--offset-min", -40, "--offset-max", len(bits), "--expect", exp_deser, "--min-bits", 127)
     es = measure("errors", "--rx", run / "rx_slicers.txt", "--tx", sent, "--skip", 8,
                  "--offset-min", -8, "--offset-max", 40, "--expect", 0, "--min-bits", 127)
-    eye = measure("eye", "--wave", run / "eye_in.txt", "--bits", sent, "--t0", f"{t_arrive + 0.5 * UI:.6e}",
-                  "--from", f"{t_arrive + 10e-9:.6e}", "--to", f"{tstop - 1e-9:.6e}",
-                  "--lat-min", -6, "--lat-max", 6)
+    eye_t0, eye_from, eye_to = t_arrive + 0.5 * UI, t_arrive + 10e-9, tstop - 1e-9
+    eye = measure("eye", "--wave", run / "eye_in.txt", "--bits", sent, "--t0", f"{eye_t0:.6e}",
+                  "--from", f"{eye_from:.6e}", "--to", f"{eye_to:.6e}", "--lat-min", -6, "--lat-max", 6)
     sup = read_wrdata(run / "supply.txt")
     m = (sup["time"] > t_arrive + 5e-9) & (sup["time"] < tstop)
     ts, isup = sup["time"][m], -sup[list(sup)[1]][m]
     i_avg = float(np.trapezoid(isup, ts) / (ts[-1] - ts[0]))
-    return {
+    figs = {
         "errors": int(e["errors"]), "bits": int(e["bits"]),
         "eye_height_mv": eye["eye_height_mv"], "eye_width_ui": eye["eye_width_ui"],
         "energy_pj": i_avg * vdd / 2e9 * 1e12,
@@ -366,3 +371,8 @@ def analyse_lane(run, st, codes, bits, t_start, tstop, period):
         "eye_bits": int(eye["bits"]), "ring_period_ps": period * 1e12,
         "bits_sent": len(bits), "transient_bits": int(round((tstop + PHASE_PASS_NS * 1e-9) / UI)),
     }
+    # the run's record, for the eye plot (benches/plot_eye.py) and the datasheet
+    rec = dict(figs, eye_t0_s=eye_t0, eye_from_s=eye_from, eye_to_s=eye_to, t_start_s=t_start,
+               latency_s=lat, **{f"code_{k}": v for k, v in codes.items() if k != "latency"})
+    (run / "lane.txt").write_text("".join(f"{k} = {v}\n" for k, v in rec.items()))
+    return figs
