@@ -533,15 +533,17 @@ Xtap2D2n out_p tap2b2 tap2t2n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
 
 *** dummy loads, so that every section output sees one section input and one
 *** gm cell input: a gm pair (off) on s1 and s3, a section pair on s4
-XDG1p vdd s1p dg1p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 nf=2 m=31
-+ ad=0.1123 as=0.2245 pd=1.3542 ps=2.7084
-XDG1n vdd s1n dg1n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 nf=2 m=31
-+ ad=0.1123 as=0.2245 pd=1.3542 ps=2.7084
+*** (the gm pair's 31 single-finger units of W 0.774; written first with
+*** nf=2, whose 0.387 um fingers have no model bin under mismatch)
+XDG1p vdd s1p dg1p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=31
++ ad=0.2245 as=0.2245 pd=2.128 ps=2.128
+XDG1n vdd s1n dg1n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=31
++ ad=0.2245 as=0.2245 pd=2.128 ps=2.128
 XDGR1 dg1p dg1n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=31
-XDG3p vdd s3p dg3p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 nf=2 m=31
-+ ad=0.1123 as=0.2245 pd=1.3542 ps=2.7084
-XDG3n vdd s3n dg3n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 nf=2 m=31
-+ ad=0.1123 as=0.2245 pd=1.3542 ps=2.7084
+XDG3p vdd s3p dg3p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=31
++ ad=0.2245 as=0.2245 pd=2.128 ps=2.128
+XDG3n vdd s3n dg3n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=31
++ ad=0.2245 as=0.2245 pd=2.128 ps=2.128
 XDGR3 dg3p dg3n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=31
 XDSp vdd s4p dsxp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2
 + ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -36,8 +36,15 @@ MEASURE_BIN = ROOT / "build" / "model" / "bin"
 
 # Long-channel preset of the filter (the registers' preset once the logic
 # exists): tap 0 and tap 2 fixed, tap 1 searched over its range.
-LONG_PRESET = {"tap0": 15, "tap2": 2, "gsel": 0}
-TAP1_CANDIDATES = [8, 11, 14, 17, 20, 23, 26, 29]
+# tap 2 = 4 from front-end pulse runs at tt (the PRBS7 eye by superposition:
+# 123 mV at tap 1 = 23, against 116 mV with tap 2 = 2 and 119 mV with 6).
+LONG_PRESET = {"tap0": 15, "tap2": 4, "gsel": 0}
+TAP1_CANDIDATES = [14, 17, 20, 23, 26, 29, 31]
+# The filter's lowest- and highest-boost codes (c0 c1 c2 = tap 0, 1, 2): no
+# negative tap and the most of tap 2; the most of tap 1 with tap 2 where the
+# gain at DC is still positive (benches/blocks/ctf_ac.sp).
+BOOST_LOW = {"c0": 15, "c1": 0, "c2": 7, "gsel": 0}
+BOOST_HIGH = {"c0": 15, "c1": 31, "c2": 3, "gsel": 0}
 
 
 def log(*words):
@@ -142,50 +149,73 @@ def return_loss(st, code):
     return rl
 
 
-def ring_table(st):
-    """Ring frequency at the band ends, then the fine code nearest 500 MHz in the
-    band that puts 500 MHz nearest the middle of its fine range (second review,
-    case 1), checked by one more run."""
-    jobs = []
-    for band in range(8):
-        for fine in (0, 255):
-            jobs.append(((band, fine), "ring.sp", f"ring_b{band}_f{fine}", {"band": band, "fine": fine}))
-    res = pmap(st, jobs)
-    table = {k: need(v, "ring_freq_hz", f"ring {k}") for k, v in res.items()}
+def ring_runs(st, codes):
+    """Ring frequency at each (band, fine) of codes, side by side."""
+    jobs = [((b, f), "ring.sp", f"ring_b{b}_f{f}", {"band": b, "fine": f}) for b, f in codes]
+    return {k: need(v, "ring_freq_hz", f"ring {k}") for k, v in pmap(st, jobs).items()}
+
+
+def ring_code(st, table):
+    """From band ends in table: the band that puts 500 MHz nearest the middle
+    of its fine range (second review, case 1), then the fine code nearest
+    500 MHz, refined by up to two runs and checked by a last one."""
     best = None
     for band in range(8):
+        if (band, 0) not in table or (band, 255) not in table:
+            continue
         lo, hi = table[(band, 0)], table[(band, 255)]
         if lo <= 500e6 <= hi:
             pos = (500e6 - lo) / (hi - lo)
             if best is None or abs(pos - 0.5) < abs(best[1] - 0.5):
                 best = (band, pos)
     if best is None:
-        raise BenchError("the ring reaches 500 MHz in no band: " +
-                         ", ".join(f"b{b}:{table[(b, 0)]/1e6:.0f}-{table[(b, 255)]/1e6:.0f}" for b in range(8)))
+        raise BenchError("the ring reaches 500 MHz in no band measured: " +
+                         ", ".join(f"b{b} f{f}: {v/1e6:.0f} MHz" for (b, f), v in sorted(table.items())))
     band = best[0]
     lo, hi = table[(band, 0)], table[(band, 255)]
-    fine = int(round(255 * (500e6 - lo) / (hi - lo)))
-    # two refinement runs around the straight-line guess
-    for it in range(2):
+    lsb = (hi - lo) / 255
+    fine = int(round((500e6 - lo) / lsb))
+    fr = None
+    for it in range(3):
         f = run_deck(st, "ring.sp", f"ring_b{band}_f{fine}_r{it}", band=band, fine=fine)
         fr = need(f, "ring_freq_hz", "ring refine")
-        lsb = (hi - lo) / 255
         step = int(round((500e6 - fr) / lsb))
         if step == 0:
             break
         fine = min(255, max(0, fine + step))
-    f = run_deck(st, "ring.sp", f"ring_b{band}_f{fine}_final", band=band, fine=fine)
-    fr = need(f, "ring_freq_hz", "ring final")
+    else:
+        f = run_deck(st, "ring.sp", f"ring_b{band}_f{fine}_final", band=band, fine=fine)
+        fr = need(f, "ring_freq_hz", "ring final")
     err_ppm = (fr / 500e6 - 1) * 1e6
     log(f"ring: band {band} fine {fine} at {fr/1e6:.3f} MHz ({err_ppm:+.0f} ppm)")
-    return {"band": band, "fine": fine, "freq": fr, "err_ppm": err_ppm, "table": table, "final": f}
+    return {"band": band, "fine": fine, "freq": fr, "err_ppm": err_ppm, "table": table,
+            "spare_pct": 100 * min(best[1], 1 - best[1])}
+
+
+def ring_table(st):
+    """The whole band table (both ends of all eight bands), then the code."""
+    table = ring_runs(st, [(b, f) for b in range(8) for f in (0, 255)])
+    return ring_code(st, table)
+
+
+def ring_search(st):
+    """The code for 500 MHz from few runs: the middle band's ends give the
+    band step, then only the bands that may hold 500 MHz are measured."""
+    table = ring_runs(st, [(4, 0), (4, 255)])
+    lo, hi = table[(4, 0)], table[(4, 255)]
+    step = 1.10                                  # the ring's band step, about 10 %
+    guess = 4 + math.log(500e6 / math.sqrt(lo * hi)) / math.log(step)
+    cands = sorted({min(7, max(0, int(math.floor(guess)))), min(7, max(0, int(math.ceil(guess))))} - {4})
+    if cands:
+        table.update(ring_runs(st, [(b, f) for b in cands for f in (0, 255)]))
+    return ring_code(st, table)
 
 
 def filter_figures(st, ring):
     """Boost at the lowest- and highest-boost codes, tap spacing at the ring's code."""
     jobs = [
-        ("min", "ctf_ac.sp", "ctf_ac_min", dict(band=ring["band"], fine=ring["fine"], tap0=15, tap1=0, tap2=0, gsel=0)),
-        ("max", "ctf_ac.sp", "ctf_ac_max", dict(band=ring["band"], fine=ring["fine"], tap0=15, tap1=31, tap2=7, gsel=0)),
+        ("min", "ctf_ac.sp", "ctf_ac_min", dict(band=ring["band"], fine=ring["fine"], **BOOST_LOW)),
+        ("max", "ctf_ac.sp", "ctf_ac_max", dict(band=ring["band"], fine=ring["fine"], **BOOST_HIGH)),
         ("spacing", "ctf_spacing.sp", "ctf_spacing", dict(band=ring["band"], fine=ring["fine"])),
     ]
     return pmap(st, jobs)
@@ -240,6 +270,9 @@ def blocks(st):
     figs["ring_band"] = ring["band"]
     figs["ring_fine"] = ring["fine"]
     figs["ring_err_ppm"] = ring["err_ppm"]
+    figs["ring_spare_pct"] = ring["spare_pct"]
+    for (b, f), v in sorted(ring["table"].items()):
+        figs[f"ring_b{b}_f{f}_mhz"] = v / 1e6
 
     fl = filter_figures(st, ring)
     figs["ctf_boost_min_db"] = need(fl["min"], "ctf_boost_db", "ctf_ac min")
@@ -266,7 +299,7 @@ def blocks(st):
 def lane(st):
     figs = {}
     code, _ = find_term_code(st)
-    ring = ring_table(st)
+    ring = ring_search(st)
     taps = choose_taps(st, ring, code)
     codes = {"term": code, "band": ring["band"], "fine": ring["fine"], **taps}
     res = lane_deck.lane_run(st, codes)

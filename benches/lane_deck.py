@@ -182,7 +182,7 @@ def pulse_run(st, name, codes):
     idle_ui = 20
     write_tx(run / "tx.spice", [1], t0=idle_ui * UI, name="one step (0 to a 1)")
     t_pulse_centre = (idle_ui + 0.5) * UI
-    tstop = (idle_ui + 60) * UI
+    tstop = (idle_ui + 40) * UI     # the cursor comes about 12 UI after the bit
     slicers = "\n".join(f"Xs{k} sl_p sl_n 0 q{k} qb{k} vdd 0 slicer" for k in range(8))
     text = FRONTEND.format(vdd=vdd, ring_inc=ring_include(st), slicers=slicers, controls="\n".join(control_lines(codes, vdd)),
                            kick=ring_kick("", vdd), tstep=TSTEP, tmax=TMAX, tstop=f"{tstop*1e9:.3f}n")

@@ -5,12 +5,13 @@
 * Params (integers): band, fine (the ring's codes: vbn, vbp, band caps; the
 * ring is at its DC operating point here), c0 c1 c2 (default the long preset),
 * gsel (0 long).
-* Method: the p-side input is swept 1.14-1.26 V with the n side at 1.2 V
-* (behind 50 ohm a side), a differential sweep of +-60 mV; the offset is
+* Method: the p-side input is swept 1.0-1.4 V with the n side at 1.2 V
+* (behind 50 ohm a side), a differential sweep of +-200 mV; the offset is
 * minus the differential input at which the filter output crosses zero, so
 * that out = gain x (in + offset).
 * Loads: eight slicers (clocks low) and 20 fF of route a side.
-* Figures: path_offset_mv (input-referred, mV), path_dc_gain (V/V).
+* Figures: path_offset_mv (input-referred, mV), path_dc_gain (V/V),
+* path_offset_out_mv (the same at the slicer inputs: offset x DC gain).
 .include header.spice
 .include cells.spice
 .param band=4 fine=88 c0=15 c1=28 c2=5 gsel=0
@@ -77,7 +78,7 @@ Cwon o_n 0 20f
 
 .control
 set num_threads=1
-dc Vip 1.14 1.26 0.001
+dc Vip 1.0 1.4 0.001
 let vo = v(o_p) - v(o_n)
 meas dc vos when vo=0 cross=1
 meas dc vo1 find vo at=1.21
@@ -87,5 +88,7 @@ let offs_mv = -(vos - 1.2)*1e3
 let gdc = (vo1 - vo0)/0.02
 echo "fig: path_offset_mv = $&offs_mv"
 echo "fig: path_dc_gain = $&gdc"
+let offs_out_mv = offs_mv*gdc
+echo "fig: path_offset_out_mv = $&offs_out_mv"
 .endc
 .end

@@ -106,41 +106,4 @@ still needs time after mb crosses), and the hold figure understates it (the
 flop takes a new bit that arrives a little before its clock edge correctly).
 Both stay far above the 100 ps asked.
 
-## Design failures met
-
-1. **NAND SR latch skewed the decision by the state it held** (slicer bench,
-   tt, vin 10 mV, first cut). q came out 0 for +10 mV and for −10 mV. Cause:
-   on/op drove the top NMOS of each NAND's stack; with q = 0 that device's
-   source sits at vss (channel formed, full gate capacitance), with q = 1 it
-   floats near vdd − Vt, so one side of the StrongARM carried more
-   capacitance whenever it had to flip the latch. Fix: on/op on the bottom
-   NMOS (source at vss in both states).
-2. **2.1 mV of hysteresis left** (`benches/offset.sp`, tt, mismatch off:
-   +1.06 mV after a 0, −1.06 mV after a 1). It showed as 37 and 43 errors of
-   80 in the deser bench at ±1 mV (tt, fast). Cause: the NAND's PMOS on
-   on/op has its drain on q; when the latch flips, q's edge couples back
-   through that Miller capacitance into the side that is falling, so flipping
-   the held state is always the slower decision. Fix: one inverter on each of
-   on/op and a NOR SR latch behind them: on/op now see two equal inverters
-   whose outputs both start low, whatever q holds. Hysteresis ≤ 0.125 mV (the
-   search's step); 0 errors at ±1 mV at every corner. The slower path
-   (q rising: son → qb → q) costs about one gate (≈ 40 ps at slow).
-3. **A model bin that does not load** (slicer bench, tt and fast, tail
-   6 µm at L 0.15). ngspice stopped in the parameter check: "u0 at current
-   temperature is not positive" in `nshort_model.16`. Cause: the kit's nfet
-   bin for total W 5–7 µm at L 0.15–0.18 has parameters that go negative at
-   these corners. Fix: no nfet of total W 5–7 µm at L 0.15 (the tail is 8 µm).
-4. **10 mV resolved too slowly at slow** (slicer bench, slow, vcm 1.0 V:
-   516 ps with a 4 µm / 0.3 µm pair and a 3 µm tail; 428 ps after fix 2).
-   Cause: at a 1.0 V input common mode the tail node sits low and the pair
-   integrates slowly; the SR latch also loaded on/op. Fix: pair 8 µm /
-   0.25 µm (more gm at the same area), tail 8 µm: 378 ps at vcm 1.0 V.
-5. **Deser outputs changed on ck2's rising edge** (deser bench, tt, 300 mV:
-   46 of 80 bits wrong). Cause: the 250 MHz clock driver's three inverters
-   were named the wrong way round, so the output flops took c2 for c2b. Fix:
-   ck2 → c2i → c2 (true) → c2b.
-6. **Bench faults, not circuit ones**: `>` inside an ngspice `let` is an
-   output redirect (it wrote files and hung a `while` loop), so the control
-   code compares with `gt`/`lt`; and a `.if` block in a deck broke the
-   corner header's capacitor parameters (`crdlm3` undefined), so the deser
-   bench instantiates div4 directly (it exists in the project).
+Design failures met while building this block are in `docs/design-notes.md` (Slicer and deserialiser).

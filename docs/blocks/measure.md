@@ -92,23 +92,4 @@ PRBS7 NRZ (±200 mV, 40 ps edges) through a two-pole RC (1 kΩ/0.25 pF,
 143.99 mV, 0.744 UI from an independent NumPy evaluation of the same
 definitions at 1024 phases a UI on the raw ngspice samples.
 
-## Design failures met
-
-- **Eye width cut short on an asymmetric eye.** Run: `measure.eye.raised_cosine_isi`.
-  The first version measured the width over one UI centred on the best
-  height; the synthetic eye's opening runs 250 ps before and 200 ps after a
-  centre 59 ps early, so the window cut it at 0.866 UI. Fix: the UI circle
-  is cut at a closed phase at or before the best phase, and a run is
-  followed to its end in time. Now 0.8999 UI against 0.9 by hand.
-- **Expected width derived wrong.** Same test. The first hand derivation
-  gave 0.8 UI, assuming the leading edge of 1 0 1 crosses inside the bit as
-  the trailing edge of 1 1 0 does; with a negative post-cursor it crosses on
-  the boundary itself. Fix: derivation redone pattern by pattern (stated in
-  `synth.hpp`), 0.9 UI.
-- **A boundary-to-boundary eye read 1 UI less one step.** Run:
-  `measure.eye.clean_full_width` (0.9914 UI). The run was stopped at the end
-  of the UI after the cut. Fix: follow it past; the width is capped at 1 UI.
-- **Times printed as 0.000000.** Run: `measure.cli.eye_tool`. The test passed
-  `--t0` through `std::to_string`, which rounds to 1e-6, so the eye was
-  searched 2 ns off; messages had the same flaw. Fix: `%.9e` in the test,
-  six significant digits in messages.
+Design failures met while building this block are in `docs/design-notes.md` (Measurement code).

@@ -178,39 +178,4 @@ no zero-current state: at power-up x < V and the OTA pulls vpb down. Started
 at all three corners (bias_start = 1), ib_ring past 15 uA at 2.0-2.2 us,
 i.e. as the 2 us supply ramp reaches its top.
 
-## Design failures met, with cause and fix
-
-1. **Ring hardly oscillated** (ring.sp, tt, band 0 fine 0, first cut:
-   57 mVppd at 10-30 ns). Cause: input pair W 4 gave gm·R ≈ 1.6, barely
-   above the √2 that four stages need, so the kick grew slowly. Fix: pair
-   2 x W 5 (gm·R ≈ 3): full swing within two periods.
-2. **Swing too close to 400 mVppd** (ring.sp, tt: 456 mVppd with the swing
-   reference at vdd/5). Cause: the ring's stages reach only ~63 % of the
-   fully steered I·R at 250 ps a stage. Fix: reference at vdd/4: 543-574
-   mVppd at tt, 518-529 at slow, 574-585 at fast.
-3. **Fine DAC wrong by 2x and compressed at the top** (DC run of the ring's
-   bias network, tt: fine 16 gave 1.81 uA for 0.97 expected; fine 128 gave
-   4.6 uA for 7.8). Causes: PMOS copies of W 0.97 against a W 10 diode
-   (narrow-width effect), and NMOS switches whose source sat on vbn (0.87
-   V), starved of gate drive at 8 units. Fix: every copy is a whole number of
-   one unit (nfet or pfet W 1 / L 4); the DAC's NMOS sinks have their
-   switches at the bottom and pull from one PMOS diode copied into vbn. Now
-   LSB 0.078 uA (805 ppm of the vbn current), fine 128 = 9.5 uA.
-4. **Band range short** (ring.sp, tt: band 7/fine 255 at 644 MHz for ≥ 710).
-   Cause: at a held swing the frequency goes as about I^0.8, not I, so both
-   the fine DAC and the band currents gave less than designed; vbp also
-   reached 0.14 V at the top (load out of range at slow). Fix: band decode
-   adds 25/12.5/6.25 % of current on band2..0 beside the caps, fine DAC
-   full scale 20.4 % of current, load W 6 → 8, caps fitted to a measured
-   f = K·I^a/C model (a ≈ 0.9 over bands, C of ≈ 370 fF at band 7).
-5. **Band steps overshot** after the first fit (ring.sp, tt: 9.9 % steps,
-   and then, with the whole range moved down for the fast corner, 10.1 %).
-   Cause: the fitted model's fixed capacitance; fixed by scaling the band
-   caps and the fixed MIM from two measured designs. Worst step now 10.1 %.
-6. **Power-up run found nothing to measure** (ring.sp kick=0, tt, 700 ns:
-   at 680 ns the ring was only starting, vbp 1.21 V of 0.57). Cause: the
-   bias's vpb (1.3 pF, slewed by the OTA's ~7 uA) and the ring's vbp (~1 pF,
-   slewed by its OTA's 10 uA) take about 1 us from a 100 ns ramp. Fix: the
-   power-up case runs 2 us; the ring starts at every corner.
-7. **Frequency drifts ±8 % with temperature at a fixed code** (ring.sp, tt
-   at −40 and 125 °C): open, see above.
+Design failures met while building this block are in `docs/design-notes.md` (Ring cell, ring and bias).

@@ -81,34 +81,4 @@ terminations: 5.9 s of analysis at a 2 ps step (101 158 points) and 14.2 s at
 channel 7.0 s at 2 ps. At the lane's rate (about a CPU second a bit) that is a
 few per cent.
 
-## Design failures
-
-1. **The loss lumped as the line has it reflects.** First form: series skin
-   impedance and shunt dielectric conductance of the whole line in a short L-C
-   ladder (8 sections holding 0.2 ns) behind a T with the rest of the delay.
-   Return loss 14.5 dB at 10 MHz, 7.6 dB at 100 MHz, 8.7 dB at 1 GHz, and 13.9 dB
-   of loss at 1 GHz where the line has 16.2 dB (`make_channel.py --report`,
-   "contrast" table; numpy cascade, no corner). Cause: a line stays near 50 ohm
-   with series loss only because its w L is much larger than R; without the
-   delay the ladder has no such L, and a lumped section whose series and shunt
-   loss are unequal reflects. Fix: every rung's dual as the shunt branch, which
-   keeps each section at 50 ohm (return loss 23-32 dB from 10 MHz to 2 GHz), with
-   the rungs fitted to the line's total loss, skin and dielectric together.
-2. **Six sections and eleven rungs cost 11.2 s per 100 000 steps** (200 ns PRBS7
-   through the long channel at a 2 ps step, the deck in "Cost" above). Cause:
-   every rung's inductor is one more unknown, for 7 series arms a side. Fix: 4
-   sections (the fit leaves 8 rungs above 10 mohm in the long channel): 5.9 s,
-   with the fit as good (within 0.2 dB to 3 GHz).
-3. **With 4 sections the loss at 1 GHz sat 0.11 dB off the physics** (long,
-   16.25 dB model against 16.14 dB physics, `make_channel.py --report`). Cause:
-   equal weight over 10 MHz-6 GHz let the fit trade Nyquist for 5-6 GHz. Fix:
-   0.3-2 GHz weighted three times: 0.02 dB off.
-4. **`wrdata` took a vector named `yl` as a keyword** (`channel_pulse.sp`, tt:
-   "Syntax error: bad parameters for "yl""). Cause: `wrdata` parses the plot
-   options, and ngspice accepts abbreviations (`yl` = ylimit, `xl` = xlimit;
-   checked on a three-line deck). `benches/run_deck.sh` did not stop on it: its
-   error filter looks for lines that start with "error". Fix: vectors named
-   `vd_long`, `vd_short`.
-5. **`benches/tx.py` wrote PWL times going backwards** with no idle UI and t0 = 0:
-   the first edge's ramp started 50 ps before zero. Fix: a ramp cut by t = 0
-   starts at its value there.
+Design failures met while building this block are in `docs/design-notes.md` (Board channels and bench transmitter).

@@ -8,72 +8,6 @@ estimated wire loads) in ngspice, one thread, with the deck and corner named.
 at the values the ring bench printed (not committed); the committed decks run
 the real ring, bias and slicers.
 
-## Design failures met, with cause and fix
-
-1. **Multi-finger devices did not ratio.** nfet_01v8 units of 1 um fingers
-   carried 7.3 uA a finger at nf 1-3, 5.9 at nf 4-5 and 8.6 at nf 8-16 (same
-   Vgs), and nfet_01v8_lvt at nf=2 either failed the model check (Pclm < 0)
-   or gave less current at W 6 than at W 4. Cause: the kit's size bins are
-   chosen per instance, not per finger. Fix: every ratioed device (mirrors,
-   tap slices, bleeds) is m= copies of one unit device; lvt devices are
-   single-finger. Run: device check decks, tt.
-2. **A plain ring copy with degeneration compressed (R1).** With the ring's
-   load (W 8) and tail (three vbn units) the pair steers the ring's own swing
-   (vdd/4); at a 0.35 V input peak (0.7 Vppd) it steers ~80 % of it, and four
-   sections were 1.13 dB under linear (design deck, DC sweep, tt). Fix: load
-   W 6.5 (R 1.23 x the ring's at the same vbp); the pair's compression then
-   cancels the triode load's expansion: +0.13 dB after four sections at
-   0.35 V. The cancellation depends on vbp, so it must be rechecked at the
-   corners' lock points.
-3. **Pairs 1-2 and 3-4 differed by 19 %.** With single-pole sections, a fast
-   edge at the filter input gives pair 1-2 a 50 % delay of 1.68 tau and pair
-   3-4 1.99 tau (design deck, tt: 530 and 630 ps). Cause: section 1 was not fed
-   like the others (R6): every other section gets an RC-shaped edge. Fix: the
-   inbuf's output pole at 3.3 GHz (its natural one plus 16 fF of MIM) and
-   section 1 at 1.4 x the other sections' MIM. Result below (ctf_spacing, tt).
-4. **The ring cell changed while the filter copied it** (swing vdd/5 to vdd/4,
-   load W 6 to 8, MIM 300 to 207-223 fF). With the old copy the sections
-   saturated (s2p held at 0.70 V) and the spacing read 709-952 ps
-   (ctf_spacing, tt). Fix: resized to the new cell; the section MIMs are now
-   the ring cell's MIM areas times one factor (0.42), so a later change of
-   the ring's capacitors must be carried into ctf.spice by the same factor.
-5. **Summer in triode.** The gm cells' inputs sit at 1.55-1.6 V (section
-   outputs), so their drains must stay above ~0.95 V; with the whole tap
-   current in the load resistors the output common mode was 1.0-1.15 V and
-   tap 0 at code 15 was 1.9 dB under linear at 0.35 V (design deck, DC, tt).
-   Fix: PMOS bleed sources carry about half of the taps' current, the
-   resistors drop ~0.55 V: output common mode 1.23 V.
-6. **Bleeds in triode at the top of the swing.** Bleed units of W 4 / L 0.25
-   had Vdsat 0.38 V against 0.29 V of source-drain at the high output side and
-   compressed the output. Fix: W 8 / L 0.5 units.
-7. **The inbuf compressed 0.41 dB at 0.35 V.** Its pair steered fully at
-   2 x drop / gain = 0.51 V, bound by the output common mode that section 1
-   needs. Fix: a PMOS bleed beside each load (0.4 mA of 0.76 mA): full
-   steering at 0.85 V; 0.04 dB under linear at 0.35 V (design deck, DC, tt).
-8. **A source-follower level shift for the gm inputs did not fit.** Tried to
-   move the gm inputs down ~0.6 V to free the summer's swing: an lvt follower
-   shifts 0.63-0.65 V (body effect), the gm pair another ~0.6 V, and the gm
-   sources sat at 0.21-0.27 V, leaving the tails in triode. Abandoned; the
-   bleed (5) is the fix.
-9. Bench lesson, not a circuit fault: a DC sweep of one input side moves the
-   input common mode by half the differential input; for tap 0 (no section
-   before it to reject it) that overstated the compression (0.91 dB against
-   0.35 dB driven differentially).
-10. **The sections' delay grew with amplitude at the fast corner.** At fast
-    the ring locks in band 0 with vbp near 0.78 V, so the triode loads have
-    little overdrive; with 0.7 Vppd in every section, pairs 1-2/3-4 read
-    461/470 ps at 50 mVppd and 515/542 ps at 0.7 Vppd (ctf_spacing, fast,
-    band 0 fine 117). Fix: section 1 has gain 0.5 (more degeneration), so
-    sections 2-4 carry half the signal; taps 1 and 2 have twice the gain per
-    unit current to make up for it. After: 496/497 and 511/526 ps (same run).
-11. **The sections run fast of the ring at the slow corner.** At slow the
-    ring locks in band 7 (no band capacitors in); its stage delay carries a
-    MOS part (the pair's switching, ~150 fF of device load) that grows at
-    slow, while a linear section is R x C only. With the capacitor factor set
-    at tt, slow read 430-442 ps (ctf_spacing, slow, band 7 fine 181) against
-    482-515 ps at tt. Fix (partial): the factor was raised to 0.475 to centre
-    the three corners; see the results for what is left.
-
 ## Results (schematic, estimated wire loads; committed decks unless said)
 
 Runs use the bias block, the ring (analog/ring.spice over cml_stage) running
@@ -176,3 +110,5 @@ error-free range is cut at 31 and its centre falls ~2 codes low; tap 1 needs
   is below the 150 mVppd target at tt; the binding 100 mVppd at slow is at
   risk. More tap-0 gain needs a wider summer window than the gm inputs'
   1.55-1.6 V common mode allows.
+
+Design failures met while building this block are in `docs/design-notes.md` (Input buffer and filter).

@@ -1,0 +1,316 @@
+# Design notes
+
+Each design failure met while building hemmer-tap, with its cause and fix, and the run that showed it.
+All figures are from the schematic (transistors with estimated wire loads) unless an entry says otherwise.
+The blocks' own notes (construction, figures, budgets) are in `docs/blocks/`.
+
+## The lane
+
+1. **The ring ran 1.7 % slow in the lane.** The first lane at tt put the
+   data slicers' clocks 0.07 UI further from the eye centre every ring period
+   (2034 ps against the 2000 ps of its own bench, band 4 fine 86): 65 errors
+   in 201 bits. Cause: the afe's 6 fF route estimates on the eight ring nodes
+   were not in the ring bench. Fix: those estimates moved into
+   `analog/ring.spice`, so the ring bench and the lane carry the same load
+   (491.4 MHz in both at band 4 fine 86); the code search now gives band 4
+   fine 116 for 500.0 MHz at tt.
+2. **A pulse computed from a held step.** The bench transmitter holds its last
+   level, so the front end's pulse is taken as the step less the step one UI
+   later; the first pulse run read the step itself.
+3. **The lane's first full-length transient took 2.4 s of CPU a simulated bit**
+   (pulse runs at a 4 ps maximum step). A 20 ps maximum step moved the slicer
+   inputs by 0.3 mV (front-end pulse, tt) and cut the time by 3.3; KLU and
+   gear integration gained nothing. Most of what remains is the operating
+   point (about 80 s a run) and 9 481 equations (BSIM4's internal nodes).
+4. **Behavioural stand-ins:** a `.param` named `lo` in a stand-in ring broke
+   its PULSE sources; renamed. The stand-ins (sim/behavioural) closed the
+   lane harness with 0 errors in 310 bits before any transistor block existed.
+
+
+## Board channels and bench transmitter
+
+1. **The loss lumped as the line has it reflects.** First form: series skin
+   impedance and shunt dielectric conductance of the whole line in a short L-C
+   ladder (8 sections holding 0.2 ns) behind a T with the rest of the delay.
+   Return loss 14.5 dB at 10 MHz, 7.6 dB at 100 MHz, 8.7 dB at 1 GHz, and 13.9 dB
+   of loss at 1 GHz where the line has 16.2 dB (`make_channel.py --report`,
+   "contrast" table; numpy cascade, no corner). Cause: a line stays near 50 ohm
+   with series loss only because its w L is much larger than R; without the
+   delay the ladder has no such L, and a lumped section whose series and shunt
+   loss are unequal reflects. Fix: every rung's dual as the shunt branch, which
+   keeps each section at 50 ohm (return loss 23-32 dB from 10 MHz to 2 GHz), with
+   the rungs fitted to the line's total loss, skin and dielectric together.
+2. **Six sections and eleven rungs cost 11.2 s per 100 000 steps** (200 ns PRBS7
+   through the long channel at a 2 ps step, the deck in "Cost" above). Cause:
+   every rung's inductor is one more unknown, for 7 series arms a side. Fix: 4
+   sections (the fit leaves 8 rungs above 10 mohm in the long channel): 5.9 s,
+   with the fit as good (within 0.2 dB to 3 GHz).
+3. **With 4 sections the loss at 1 GHz sat 0.11 dB off the physics** (long,
+   16.25 dB model against 16.14 dB physics, `make_channel.py --report`). Cause:
+   equal weight over 10 MHz-6 GHz let the fit trade Nyquist for 5-6 GHz. Fix:
+   0.3-2 GHz weighted three times: 0.02 dB off.
+4. **`wrdata` took a vector named `yl` as a keyword** (`channel_pulse.sp`, tt:
+   "Syntax error: bad parameters for "yl""). Cause: `wrdata` parses the plot
+   options, and ngspice accepts abbreviations (`yl` = ylimit, `xl` = xlimit;
+   checked on a three-line deck). `benches/run_deck.sh` did not stop on it: its
+   error filter looks for lines that start with "error". Fix: vectors named
+   `vd_long`, `vd_short`.
+5. **`benches/tx.py` wrote PWL times going backwards** with no idle UI and t0 = 0:
+   the first edge's ramp started 50 ps before zero. Fix: a ramp cut by t = 0
+   starts at its value there.
+
+## Measurement code
+
+- **Eye width cut short on an asymmetric eye.** Run: `measure.eye.raised_cosine_isi`.
+  The first version measured the width over one UI centred on the best
+  height; the synthetic eye's opening runs 250 ps before and 200 ps after a
+  centre 59 ps early, so the window cut it at 0.866 UI. Fix: the UI circle
+  is cut at a closed phase at or before the best phase, and a run is
+  followed to its end in time. Now 0.8999 UI against 0.9 by hand.
+- **Expected width derived wrong.** Same test. The first hand derivation
+  gave 0.8 UI, assuming the leading edge of 1 0 1 crosses inside the bit as
+  the trailing edge of 1 1 0 does; with a negative post-cursor it crosses on
+  the boundary itself. Fix: derivation redone pattern by pattern (stated in
+  `synth.hpp`), 0.9 UI.
+- **A boundary-to-boundary eye read 1 UI less one step.** Run:
+  `measure.eye.clean_full_width` (0.9914 UI). The run was stopped at the end
+  of the UI after the cut. Fix: follow it past; the width is capped at 1 UI.
+- **Times printed as 0.000000.** Run: `measure.cli.eye_tool`. The test passed
+  `--t0` through `std::to_string`, which rounds to 1e-6, so the eye was
+  searched 2 ns off; messages had the same flaw. Fix: `%.9e` in the test,
+  six significant digits in messages.
+
+## Pad and termination
+
+1. **The comparator's kickback set the calibration code.** When the StrongARM's
+   tail turned on, the input pair kicked the replica node up by 26 mV, but the
+   rext node by only 3 mV, because rext has 2 pF of pin capacitance and the
+   replica node had about 50 fF. The comparator then said "high" at 4 mV
+   below balance.
+   Seen in: a probe of term_cal.sp, tt, code 15.
+   Fix: a 5 pF MIM on each comparator input, and a smaller pair (6/0.4 um).
+   The kick is now about 2.5 mV, and nearly the same on both inputs.
+2. **The enable was never released.** The hold-time inverter (0.42/2 um into
+   0.2 pF) took about 30 ns, so the 2.3 mA feed stayed on through the whole
+   low phase of cal_clk.
+   Seen in: term_cal.sp, tt, en_b probe.
+   Fix: L = 0.5 um (3–9 ns).
+3. **A coarse time step flipped decisions near balance.** With a 200 ps
+   maximum step, cal_q was not monotonic (codes 12–14 read 0 and codes 15–16
+   read 1, at tt).
+   Seen in: term_cal.sp, tt.
+   Fix: a 20 ps maximum step in the deck. cal_q is then monotonic at all three
+   corners. A run takes 2.5 min of CPU.
+4. **The replica's centring offset went the wrong size.** A feed leg 3 %
+   shorter moved the balance by 3 %, not the 1 % I intended: the node voltage
+   is as sensitive to the feed as to the replica (0.75 each). Seen in: the DC
+   code sweep, tt.
+   Fix: the feed is 1 % shorter. The last code with cal_q = 1 now lies within
+   ±1 % of 50 Ω.
+5. **The trim range was off-centre.** With 5.73 × 1 um fixed segments, the
+   slow corner balanced at code 29 of 31.
+   Seen in: the DC code sweep, slow.
+   Fix: 0.89 um segments. The balance is now at code 27 (slow), 14 (tt) and
+   3 (fast).
+6. **The kit's plain ESD diodes put a false DC current on the pad.** With
+   area and perimeter in um² and um (the units at which their capacitance is
+   right), the plain diode's series resistance becomes rs/area ≈ 1e-11 Ω; the
+   rounding across it gave 7.6 µA (2^-17 A) into each pad, the same at every
+   corner, and pulled the centre tap from 0.45 V to 0.23–0.30 V.
+   Seen in: term_cm.sp, all corners, `op`; a lone diode at 0.45 V, tt.
+   Fix: the kit's ESD variants (sky130_fd_pr__diode_pw2nd_05v5_esd and
+   __pd2nw_05v5_esd: 1.1 Ω in series and no internal resistor node), at
+   area 39 (60 um² inside the kit's 1.54 scaling): 0.8 pA at the pad, and the
+   same 199 / 217 / 181 fF per side (tt / slow / fast). The centre tap then
+   settles from 0 V in 16.2 µs at slow (term_cm.sp), inside cm_fast's 32 µs.
+
+## Ring cell, ring and bias
+
+1. **Ring hardly oscillated** (ring.sp, tt, band 0 fine 0, first cut:
+   57 mVppd at 10-30 ns). Cause: input pair W 4 gave gm·R ≈ 1.6, barely
+   above the √2 that four stages need, so the kick grew slowly. Fix: pair
+   2 x W 5 (gm·R ≈ 3): full swing within two periods.
+2. **Swing too close to 400 mVppd** (ring.sp, tt: 456 mVppd with the swing
+   reference at vdd/5). Cause: the ring's stages reach only ~63 % of the
+   fully steered I·R at 250 ps a stage. Fix: reference at vdd/4: 543-574
+   mVppd at tt, 518-529 at slow, 574-585 at fast.
+3. **Fine DAC wrong by 2x and compressed at the top** (DC run of the ring's
+   bias network, tt: fine 16 gave 1.81 uA for 0.97 expected; fine 128 gave
+   4.6 uA for 7.8). Causes: PMOS copies of W 0.97 against a W 10 diode
+   (narrow-width effect), and NMOS switches whose source sat on vbn (0.87
+   V), starved of gate drive at 8 units. Fix: every copy is a whole number of
+   one unit (nfet or pfet W 1 / L 4); the DAC's NMOS sinks have their
+   switches at the bottom and pull from one PMOS diode copied into vbn. Now
+   LSB 0.078 uA (805 ppm of the vbn current), fine 128 = 9.5 uA.
+4. **Band range short** (ring.sp, tt: band 7/fine 255 at 644 MHz for ≥ 710).
+   Cause: at a held swing the frequency goes as about I^0.8, not I, so both
+   the fine DAC and the band currents gave less than designed; vbp also
+   reached 0.14 V at the top (load out of range at slow). Fix: band decode
+   adds 25/12.5/6.25 % of current on band2..0 beside the caps, fine DAC
+   full scale 20.4 % of current, load W 6 → 8, caps fitted to a measured
+   f = K·I^a/C model (a ≈ 0.9 over bands, C of ≈ 370 fF at band 7).
+5. **Band steps overshot** after the first fit (ring.sp, tt: 9.9 % steps,
+   and then, with the whole range moved down for the fast corner, 10.1 %).
+   Cause: the fitted model's fixed capacitance; fixed by scaling the band
+   caps and the fixed MIM from two measured designs. Worst step now 10.1 %.
+6. **Power-up run found nothing to measure** (ring.sp kick=0, tt, 700 ns:
+   at 680 ns the ring was only starting, vbp 1.21 V of 0.57). Cause: the
+   bias's vpb (1.3 pF, slewed by the OTA's ~7 uA) and the ring's vbp (~1 pF,
+   slewed by its OTA's 10 uA) take about 1 us from a 100 ns ramp. Fix: the
+   power-up case runs 2 us; the ring starts at every corner.
+7. **Frequency drifts ±8 % with temperature at a fixed code** (ring.sp, tt
+   at −40 and 125 °C): open, see above.
+
+## Clock buffers and divider
+
+1. clkbuf, first cut: NMOS pair with a standard-Vt PMOS mirror load, then a
+   PMOS common-source stage against a current sink. Run: `clkbuf.sp`, tt.
+   The PMOS needs |Vgs| ≈ 1.2 V at 100 µA (W 2 / L 0.15), so the mirror node
+   sat at 0.6 V, barely above the 0.55 V tail; the output node never fell
+   far below the mirror node, and the second stage only fought its sink
+   (n2 high level 1.1 V): delay 580 ps, duty 0.32, 1 µs-scale rise at slow.
+   Fix: give up the single-ended mirror load.
+2. clkbuf, symmetrical comparator with an lvt input pair directly on the
+   ring. Run: `clkbuf.sp`, tt, operating point. The lvt pair's tail sat at
+   0.69 V and its on-side drain 46 mV above it: the pair worked in triode and
+   steered only 66/90 µA at ±200 mV, so n2 never reached the rails. Fix:
+   standard-Vt pair at 10–20 µA/µm (tail ≈ 0.7 V below a 1.6 V input, diodes
+   ≥ 0.2 V above it).
+3. clkbuf, that comparator alone on the ring (working nominally, 222 ps at
+   tt). Run: eight buffers on one drive with mismatch on, tt. Offsets
+   −37 … +10 mV, delays 209–243 ps: the NMOS mirror (W 1 / L 0.15, σ(Vt)
+   ≈ 20 mV) and the lvt PMOS (A_vt 10.9 mV·µm) refer straight to the input.
+   Fix: a resistor-loaded preamplifier (gain ≈ 5) in front, NMOS mirror
+   W 2 / L 0.3, tails as single long devices.
+4. clkbuf, preamplifier followed by a mirror-loaded OTA. Run: `clkbuf.sp`,
+   tt. The OTA's output was pinned at vdd by its mirror PMOS in triode and
+   its diode sat at 0.6–0.7 V with 34 fF on it; the output needed ~150 ps to
+   come off the rail (delay 338–360 ps). Fix: the symmetrical comparator as
+   stage 2 (its input common mode is now 1.3 V, so its diodes have headroom).
+5. clkbuf delay moves 1.3 ps per % of tail current (`clkbuf.sp`, tt, ibias
+   ±5 %), so the diode-to-tail mirror is a timing matcher: W 1 / L 0.5 units
+   became a W 2 / L 1 diode and single long tails.
+6. clkbuf with the preamplifier and an lvt-PMOS comparator (2 × W 2 / L 0.35
+   diodes and copies). Runs: eight buffers on one drive with mismatch on, tt,
+   and `clock_edges.sp` tt with `MC_MM_SWITCH=1`. DC offsets were down to
+   about 6 mV rms, yet delays spread 277–299 ps on the bench drive and the
+   buffers' own share of the edge error reached 21 ps in the ring run: the
+   copies' ratio errors (lvt PMOS A_vt 10.9 mV·µm) change how fast n2 slews,
+   which a DC offset does not show. Fix: standard-Vt PMOS W 6 / L 0.35 for
+   the diodes and copies (A_vt 5.9 mV·µm) and a 240 µA stage-2 tail: delays
+   307.6–318.7 ps on the same bench (tt), at 311 ps nominal.
+7. Bench, `clkbuf.sp`: the 100 kΩ shunt of the bias stand-in took 6–9 µA of
+   the 20 µA (diode at 0.87–0.9 V). Fix: the source is raised by the shunt's
+   share and the bench prints the diode's current (`clkbuf_ib_ua`, 19.8–20.1).
+8. Bench, `div4.sp`: the first check referred ck4's edges to ck2's first
+   edge, which the mid-rail start places anywhere, and reported 1.7 ns
+   "late" edges at tt. Fix: each ck4 edge is referred to the last ck2 rising
+   edge before it (meas with td), and every meas result is preset to −1 so a
+   failed meas reads as a failure, not as the previous copy's value.
+9. Bench syntax: `>` inside an ngspice `let` is an output redirect ("ambiguous
+   output redirect"); use `gt`/`lt`.
+
+## Input buffer and filter
+
+1. **Multi-finger devices did not ratio.** nfet_01v8 units of 1 um fingers
+   carried 7.3 uA a finger at nf 1-3, 5.9 at nf 4-5 and 8.6 at nf 8-16 (same
+   Vgs), and nfet_01v8_lvt at nf=2 either failed the model check (Pclm < 0)
+   or gave less current at W 6 than at W 4. Cause: the kit's size bins are
+   chosen per instance, not per finger. Fix: every ratioed device (mirrors,
+   tap slices, bleeds) is m= copies of one unit device; lvt devices are
+   single-finger. Run: device check decks, tt.
+2. **A plain ring copy with degeneration compressed (R1).** With the ring's
+   load (W 8) and tail (three vbn units) the pair steers the ring's own swing
+   (vdd/4); at a 0.35 V input peak (0.7 Vppd) it steers ~80 % of it, and four
+   sections were 1.13 dB under linear (design deck, DC sweep, tt). Fix: load
+   W 6.5 (R 1.23 x the ring's at the same vbp); the pair's compression then
+   cancels the triode load's expansion: +0.13 dB after four sections at
+   0.35 V. The cancellation depends on vbp, so it must be rechecked at the
+   corners' lock points.
+3. **Pairs 1-2 and 3-4 differed by 19 %.** With single-pole sections, a fast
+   edge at the filter input gives pair 1-2 a 50 % delay of 1.68 tau and pair
+   3-4 1.99 tau (design deck, tt: 530 and 630 ps). Cause: section 1 was not fed
+   like the others (R6): every other section gets an RC-shaped edge. Fix: the
+   inbuf's output pole at 3.3 GHz (its natural one plus 16 fF of MIM) and
+   section 1 at 1.4 x the other sections' MIM. Result below (ctf_spacing, tt).
+4. **The ring cell changed while the filter copied it** (swing vdd/5 to vdd/4,
+   load W 6 to 8, MIM 300 to 207-223 fF). With the old copy the sections
+   saturated (s2p held at 0.70 V) and the spacing read 709-952 ps
+   (ctf_spacing, tt). Fix: resized to the new cell; the section MIMs are now
+   the ring cell's MIM areas times one factor (0.42), so a later change of
+   the ring's capacitors must be carried into ctf.spice by the same factor.
+5. **Summer in triode.** The gm cells' inputs sit at 1.55-1.6 V (section
+   outputs), so their drains must stay above ~0.95 V; with the whole tap
+   current in the load resistors the output common mode was 1.0-1.15 V and
+   tap 0 at code 15 was 1.9 dB under linear at 0.35 V (design deck, DC, tt).
+   Fix: PMOS bleed sources carry about half of the taps' current, the
+   resistors drop ~0.55 V: output common mode 1.23 V.
+6. **Bleeds in triode at the top of the swing.** Bleed units of W 4 / L 0.25
+   had Vdsat 0.38 V against 0.29 V of source-drain at the high output side and
+   compressed the output. Fix: W 8 / L 0.5 units.
+7. **The inbuf compressed 0.41 dB at 0.35 V.** Its pair steered fully at
+   2 x drop / gain = 0.51 V, bound by the output common mode that section 1
+   needs. Fix: a PMOS bleed beside each load (0.4 mA of 0.76 mA): full
+   steering at 0.85 V; 0.04 dB under linear at 0.35 V (design deck, DC, tt).
+8. **A source-follower level shift for the gm inputs did not fit.** Tried to
+   move the gm inputs down ~0.6 V to free the summer's swing: an lvt follower
+   shifts 0.63-0.65 V (body effect), the gm pair another ~0.6 V, and the gm
+   sources sat at 0.21-0.27 V, leaving the tails in triode. Abandoned; the
+   bleed (5) is the fix.
+9. Bench lesson, not a circuit fault: a DC sweep of one input side moves the
+   input common mode by half the differential input; for tap 0 (no section
+   before it to reject it) that overstated the compression (0.91 dB against
+   0.35 dB driven differentially).
+10. **The sections' delay grew with amplitude at the fast corner.** At fast
+    the ring locks in band 0 with vbp near 0.78 V, so the triode loads have
+    little overdrive; with 0.7 Vppd in every section, pairs 1-2/3-4 read
+    461/470 ps at 50 mVppd and 515/542 ps at 0.7 Vppd (ctf_spacing, fast,
+    band 0 fine 117). Fix: section 1 has gain 0.5 (more degeneration), so
+    sections 2-4 carry half the signal; taps 1 and 2 have twice the gain per
+    unit current to make up for it. After: 496/497 and 511/526 ps (same run).
+11. **The sections run fast of the ring at the slow corner.** At slow the
+    ring locks in band 7 (no band capacitors in); its stage delay carries a
+    MOS part (the pair's switching, ~150 fF of device load) that grows at
+    slow, while a linear section is R x C only. With the capacitor factor set
+    at tt, slow read 430-442 ps (ctf_spacing, slow, band 7 fine 181) against
+    482-515 ps at tt. Fix (partial): the factor was raised to 0.475 to centre
+    the three corners; see the results for what is left.
+
+## Slicer and deserialiser
+
+1. **NAND SR latch skewed the decision by the state it held** (slicer bench,
+   tt, vin 10 mV, first cut). q came out 0 for +10 mV and for −10 mV. Cause:
+   on/op drove the top NMOS of each NAND's stack; with q = 0 that device's
+   source sits at vss (channel formed, full gate capacitance), with q = 1 it
+   floats near vdd − Vt, so one side of the StrongARM carried more
+   capacitance whenever it had to flip the latch. Fix: on/op on the bottom
+   NMOS (source at vss in both states).
+2. **2.1 mV of hysteresis left** (`benches/offset.sp`, tt, mismatch off:
+   +1.06 mV after a 0, −1.06 mV after a 1). It showed as 37 and 43 errors of
+   80 in the deser bench at ±1 mV (tt, fast). Cause: the NAND's PMOS on
+   on/op has its drain on q; when the latch flips, q's edge couples back
+   through that Miller capacitance into the side that is falling, so flipping
+   the held state is always the slower decision. Fix: one inverter on each of
+   on/op and a NOR SR latch behind them: on/op now see two equal inverters
+   whose outputs both start low, whatever q holds. Hysteresis ≤ 0.125 mV (the
+   search's step); 0 errors at ±1 mV at every corner. The slower path
+   (q rising: son → qb → q) costs about one gate (≈ 40 ps at slow).
+3. **A model bin that does not load** (slicer bench, tt and fast, tail
+   6 µm at L 0.15). ngspice stopped in the parameter check: "u0 at current
+   temperature is not positive" in `nshort_model.16`. Cause: the kit's nfet
+   bin for total W 5–7 µm at L 0.15–0.18 has parameters that go negative at
+   these corners. Fix: no nfet of total W 5–7 µm at L 0.15 (the tail is 8 µm).
+4. **10 mV resolved too slowly at slow** (slicer bench, slow, vcm 1.0 V:
+   516 ps with a 4 µm / 0.3 µm pair and a 3 µm tail; 428 ps after fix 2).
+   Cause: at a 1.0 V input common mode the tail node sits low and the pair
+   integrates slowly; the SR latch also loaded on/op. Fix: pair 8 µm /
+   0.25 µm (more gm at the same area), tail 8 µm: 378 ps at vcm 1.0 V.
+5. **Deser outputs changed on ck2's rising edge** (deser bench, tt, 300 mV:
+   46 of 80 bits wrong). Cause: the 250 MHz clock driver's three inverters
+   were named the wrong way round, so the output flops took c2 for c2b. Fix:
+   ck2 → c2i → c2 (true) → c2b.
+6. **Bench faults, not circuit ones**: `>` inside an ngspice `let` is an
+   output redirect (it wrote files and hung a `while` loop), so the control
+   code compares with `gt`/`lt`; and a `.if` block in a deck broke the
+   corner header's capacitor parameters (`crdlm3` undefined), so the deser
+   bench instantiates div4 directly (it exists in the project).
