@@ -7,7 +7,7 @@ SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup measure unit channel-test signoff test lane blocks lane-behavioural clean
+.PHONY: all setup measure unit channel-test signoff test lane blocks clean
 
 all: measure
 

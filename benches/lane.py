@@ -32,7 +32,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lane_deck  # noqa: E402
 
 UI = 500e-12
-MEASURE_BIN = ROOT / "build" / "model" / "bin"
 
 # Long-channel preset of the filter (the registers' preset once the logic
 # exists): tap 0 and tap 2 fixed, tap 1 searched over its range.
@@ -41,10 +40,10 @@ MEASURE_BIN = ROOT / "build" / "model" / "bin"
 LONG_PRESET = {"tap0": 15, "tap2": 4, "gsel": 0}
 TAP1_CANDIDATES = [14, 17, 20, 23, 26, 29, 31]
 # The filter's lowest- and highest-boost codes (c0 c1 c2 = tap 0, 1, 2): no
-# negative tap and the most of tap 2; the most of tap 1 with tap 2 where the
-# gain at DC is still positive (benches/blocks/ctf_ac.sp).
+# negative tap and the most of tap 2; the most of taps 0 and 1, with the tap-2
+# code searched (filter_figures) (benches/blocks/ctf_ac.sp).
 BOOST_LOW = {"c0": 15, "c1": 0, "c2": 7, "gsel": 0}
-BOOST_HIGH = {"c0": 15, "c1": 31, "c2": 3, "gsel": 0}
+BOOST_HIGH = {"c0": 15, "c1": 31, "gsel": 0}          # tap 2 searched
 
 
 def log(*words):
@@ -96,22 +95,7 @@ def need(figs, key, what):
     return figs[key]
 
 
-def measure(tool, *args):
-    exe = MEASURE_BIN / tool
-    if not exe.exists():
-        raise BenchError(f"the measurement tool {exe} is not built (make measure)")
-    p = subprocess.run([str(exe)] + [str(a) for a in args], capture_output=True, text=True)
-    if p.returncode != 0:
-        raise BenchError(f"{tool} failed: {p.stdout.strip()[-300:]} {p.stderr.strip()[-300:]}")
-    out = {}
-    for line in p.stdout.splitlines():
-        if "=" in line:
-            k, v = line.split("=", 1)
-            try:
-                out[k.strip()] = float(v.split()[0])
-            except (ValueError, IndexError):
-                pass
-    return out
+measure = lane_deck.measure     # the C++ tools of model/measure
 
 
 def pmap(st, jobs):
@@ -212,13 +196,22 @@ def ring_search(st):
 
 
 def filter_figures(st, ring):
-    """Boost at the lowest- and highest-boost codes, tap spacing at the ring's code."""
-    jobs = [
-        ("min", "ctf_ac.sp", "ctf_ac_min", dict(band=ring["band"], fine=ring["fine"], **BOOST_LOW)),
-        ("max", "ctf_ac.sp", "ctf_ac_max", dict(band=ring["band"], fine=ring["fine"], **BOOST_HIGH)),
-        ("spacing", "ctf_spacing.sp", "ctf_spacing", dict(band=ring["band"], fine=ring["fine"])),
-    ]
-    return pmap(st, jobs)
+    """Boost at the lowest-boost codes and at the highest-boost codes, and the
+    tap spacing, all at the ring's code. The highest-boost codes are tap 0 and
+    tap 1 at full scale with the tap-2 code that gives the most boost while
+    the filter's gain at DC stays positive (a negative one inverts the data's
+    low frequencies): searched at each corner over the eight tap-2 codes."""
+    rc = dict(band=ring["band"], fine=ring["fine"])
+    jobs = [("min", "ctf_ac.sp", "ctf_ac_min", dict(rc, **BOOST_LOW)),
+            ("spacing", "ctf_spacing.sp", "ctf_spacing", rc)]
+    jobs += [(("max", c2), "ctf_ac.sp", f"ctf_ac_max_c2_{c2}", dict(rc, **BOOST_HIGH, c2=c2)) for c2 in range(8)]
+    res = pmap(st, jobs)
+    ok = [c2 for c2 in range(8) if need(res[("max", c2)], "ctf_dc_gain_v", "ctf_ac") > 0]
+    if not ok:
+        raise BenchError("no tap-2 code keeps the filter's DC gain positive at full taps 0 and 1")
+    c2 = max(ok, key=lambda c: need(res[("max", c)], "ctf_boost_db", "ctf_ac"))
+    res["max"] = dict(res[("max", c2)], c2=c2)
+    return res
 
 
 def choose_taps(st, ring, term_code):
@@ -277,6 +270,8 @@ def blocks(st):
     fl = filter_figures(st, ring)
     figs["ctf_boost_min_db"] = need(fl["min"], "ctf_boost_db", "ctf_ac min")
     figs["ctf_boost_max_db"] = need(fl["max"], "ctf_boost_db", "ctf_ac max")
+    figs["ctf_boost_max_tap2"] = fl["max"]["c2"]
+    figs["ctf_boost_max_dc_gain"] = need(fl["max"], "ctf_dc_gain_v", "ctf_ac max")
     figs["tap_spacing_ps"] = need(fl["spacing"], "tap_spacing_ps", "ctf_spacing")
 
     # The design review's runs (docs/review.md): R1, R4, R7, R8.

@@ -7,6 +7,7 @@ buffer each (sky130_fd_sc_hd__buf_2, its transistor netlist), on a supply of
 their own that the energy figure leaves out, as the logic will drive them.
 """
 import os
+import resource
 import subprocess
 from pathlib import Path
 
@@ -271,6 +272,7 @@ def lane_run(st, codes, bits_sent=330):
     so that the eye centre meets the data slicers' clocks. Returns figures."""
     vdd = st["vdd"]
     # pass 1: idle, read the phase of crossing 0
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run1 = st["base"] / "lane_phase"
     run1.mkdir(parents=True, exist_ok=True)
     t1 = PHASE_PASS_NS * 1e-9
@@ -295,7 +297,11 @@ def lane_run(st, codes, bits_sent=330):
     write_tx(run2 / "tx.spice", bits, t0=t_start)
     (run2 / "sent.txt").write_text("".join(str(b) for b in bits) + "\n")
     write_and_run(run2, lane_text(st, codes, vdd, tstop), st)
-    return analyse_lane(run2, st, codes, bits, t_start, tstop, period)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
+    figs = analyse_lane(run2, st, codes, bits, t_start, tstop, period)
+    # both passes' CPU time over the bits of transient they simulated
+    figs["cpu_s_per_bit"] = cpu / figs["transient_bits"]
+    return figs
 
 
 def measure(tool, *args):

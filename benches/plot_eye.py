@@ -39,7 +39,7 @@ def main(argv):
     # centre each trace on a sampling instant: t_bit0 + phase is a bit centre
     tc = fig_eye["t_bit0_s"]
     x = ((t - tc + UI) % (2 * UI)) - UI
-    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     order = np.argsort(t)
     xs, vs = x[order], v[order]
     breaks = np.nonzero(np.diff(xs) < 0)[0] + 1

@@ -20,11 +20,13 @@ ln -sfn "$root" "$run/root"
 : > "$run/params.spice"
 for kv in "$@"; do echo ".param $kv" >> "$run/params.spice"; done
 cd "$run"
-if ! ngspice -b deck.sp > deck.log 2>&1; then
-  echo "run_deck: ngspice failed on $deck in $run" >&2; tail -20 deck.log >&2; exit 1
+# standard output and error apart: ngspice's notes on standard error would
+# otherwise land inside a figure's line
+if ! ngspice -b deck.sp > deck.log 2> deck.err; then
+  echo "run_deck: ngspice failed on $deck in $run" >&2; tail -20 deck.log deck.err >&2; exit 1
 fi
-if grep -qiE '^(syntax )?error|fatal|simulation\(s\) aborted|could not find|unknown subckt|no such vector' deck.log; then
+if grep -qiE '^(syntax )?error|fatal|simulation\(s\) aborted|could not find|unknown subckt|no such vector' deck.log deck.err; then
   echo "run_deck: ngspice reported an error on $deck in $run" >&2
-  grep -iE 'error|fatal|aborted|could not find|unknown subckt|no such vector' deck.log | head -10 >&2; exit 1
+  grep -hiE 'error|fatal|aborted|could not find|unknown subckt|no such vector' deck.log deck.err | head -10 >&2; exit 1
 fi
 grep '^fig: ' deck.log || true

@@ -5,8 +5,8 @@
 * Params (integers): band, fine (the ring's codes: vbn, vbp, band caps; the
 * ring is at its DC operating point here), c0 c1 c2 (default the long preset),
 * gsel (0 long).
-* Method: the p-side input is swept 1.0-1.4 V with the n side at 1.2 V
-* (behind 50 ohm a side), a differential sweep of +-200 mV; the offset is
+* Method: the p-side input is swept 0.8-1.6 V with the n side at 1.2 V
+* (behind 50 ohm a side), a differential sweep of +-400 mV; the offset is
 * minus the differential input at which the filter output crosses zero, so
 * that out = gain x (in + offset).
 * Loads: eight slicers (clocks low) and 20 fF of route a side.
@@ -78,7 +78,7 @@ Cwon o_n 0 20f
 
 .control
 set num_threads=1
-dc Vip 1.0 1.4 0.001
+dc Vip 0.8 1.6 0.002
 let vo = v(o_p) - v(o_n)
 meas dc vos when vo=0 cross=1
 meas dc vo1 find vo at=1.21

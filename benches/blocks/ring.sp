@@ -29,9 +29,11 @@
 + f3={floor(fine/8)-2*floor(fine/16)} f2={floor(fine/4)-2*floor(fine/8)}
 + f1={floor(fine/2)-2*floor(fine/4)} f0={fine-2*floor(fine/2)}
 .param tramp={(1-kick)*100n+1p}
-* run length: 30 ns after a kick; 2 us from power-up (the bias and replica
-* loops take ~1 us to settle; 20 ps steps there); figures from the last 20 ns
-.csparam tstop={kick*30n+(1-kick)*2u}
+* run length: 36 ns after a kick (five periods after 10 ns down to 200 MHz:
+* band 0 at the slow corner runs near 230 MHz, for which 30 ns was short);
+* 2 us from power-up (the bias and replica loops take ~1 us to settle; 20 ps
+* steps there); figures from five periods after tmeas
+.csparam tstop={kick*36n+(1-kick)*2u}
 .csparam tmeas={kick*10n+(1-kick)*1.98u}
 .csparam tmax={kick*2p+(1-kick)*20p}
 

@@ -1,8 +1,10 @@
 * Behavioural stand-ins for the leaf cells and the ring, with the same names and
 * ports as analog/. They closed the lane harness (bench transmitter, channel,
 * bit capture, error count, eye) before the transistor blocks existed. They are
-* not IP: no sign-off bench and no project test reaches them; `make lane-behavioural`
-* runs them by hand. Ideal elements here are on purpose.
+* not IP: no sign-off bench and no project test reaches them. They run by hand:
+*   HEADER=<a corner header that the sign-off tool wrote, build/signoff/.../header.spice>
+*   CELLS=sim/behavioural/cells.spice python3 benches/lane.py lane-behavioural
+* Ideal elements here are on purpose.
 
 .subckt rx_pad pad_p pad_n in_p in_n vdd vss
 Cp pad_p vss 200f

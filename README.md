@@ -23,7 +23,50 @@ the analog lane is hand-written SPICE on the kit's devices.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the **schematic** (transistors with estimated
+wire loads; no layout is drawn yet) and names its run: **R1** is the first
+whole `signoff run signoff/hemmer_tap.toml` (2026-12-20, 8 cores; its tt runs
+failed on a bench-script fault since fixed, see the design notes), **S-tt**
+the `signoff sim` runs of the `lane` and `blocks` benches at tt after that
+fix, **S-slow** the `blocks` bench at slow the same way. Bits are counted
+through the deserialiser; a transistor run of a few hundred bits proves no
+low error rate, and ngspice's devices are silent in transient (no noise).
+
+| figure | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| PRBS7 errors over the long channel, whole lane on transistors | 0 in ≥ 127 bits | 0 in 296 | 0 in 296 | 0 in 296 | S-tt; R1 |
+| eye height at the slicer inputs, long channel | ≥ 100 mVppd at slow (extracted filter) | 107 | **80 (unmet)** | 116 | S-tt; R1 |
+| eye width at the slicer inputs, long channel | ≥ 0.45 UI at slow (stretch 0.55) | 0.88 | 0.75 | 0.79 | S-tt; R1 |
+| energy of the analog lane | ≤ 45 pJ/bit at tt | 12.9 | 10.6 | 15.9 | S-tt; R1 |
+| return loss at the pad, 10 MHz–1 GHz, calibrated code | ≥ 20 dB | 25.0 (code 14) | 24.8 (code 27) | 25.3 (code 3) | S-tt; S-slow; R1 |
+| filter boost at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.7 | −4.3 | −6.2 | S-tt; S-slow; R1 |
+| filter boost at 1 GHz, highest-boost codes | ≥ 9 dB | 22.8 (tap 2 = 3) | 11.0 (tap 2 = 0); 8.2 at tap 2 = 3 | 10.4 (tap 2 = 3) | S-tt; design run of `ctf_ac.sp` at slow; S-slow; R1 |
+| tap spacing, worst of pairs 1–2 and 3–4, small and full step | 450–550 ps | 481.8 | 453.7 | 537.3 | S-tt; S-slow; R1 |
+| untrimmed slicer offset, sigma of 40 mismatch samples | ≤ 15 mV at tt | 8.2 | – | – | R1 |
+| long / short channel loss at 1 GHz | 16–16.5 / 4–4.5 dB | 16.25 / 4.25 | same | same | S-tt |
+| inbuf + filter offset at the slicer inputs, sigma of 40 samples (project row, second review case 2) | ≤ 12 mV | **55 (unmet)** | – | – | R1 |
+| link-model rows: training time, errors after training, bits, margin; model agreement | see the specification | not built | | | – |
+| logic bench and reset test; the logic's flow | see the specification | not built | | | – |
+
+The lane runs with the ring open-loop and with codes that the bench script
+finds from transistor block runs at each corner (termination code from the
+replica and comparator, band and fine code for 500 MHz from ring runs, tap 1
+from front-end pulse runs at the long-channel preset tap 0 = 15, tap 2 = 4).
+The highest-boost codes are taps 0 and 1 at full scale with the tap-2 code
+that gives the most boost while the filter's DC gain stays positive; the
+blocks bench searches that code at each corner since S-slow, where tap 2 = 3
+(the code the bench then held fixed) gave 8.2 dB. CPU time of the lane: 1.99 s a simulated bit (S-tt, both passes, 392 bits of
+transient). Wall time of R1's spec check on 8 cores: 2253 s; the whole of CI
+(`.ci/run`) is timed in its own output.
+
+Open items stand in `signoff/pending`, which CI prints: every row and part
+not built yet (the logic, the link model, the filter's layout, the flow, the
+four faults) and the misses above. The review table is `docs/review.md`;
+design failures met are in `docs/design-notes.md`; block notes in
+`docs/blocks/`.
+
+![Long and short channel loss](docs/channel_loss.png)
+![Eye at the slicer inputs, tt](docs/eye_tt.png)
 
 ## Set-up and use
 
@@ -58,4 +101,17 @@ that failed stands in `signoff/pending` with its reason, which CI prints.
 
 ## Runs behind the figures
 
-RUNS_TEXT
+- `make lane` is `signoff sim signoff/hemmer_tap.toml lane --corner tt`: the
+  code-finding block runs, then the lane deck (`benches/lane_deck.py`) in two
+  passes: 15 ns with the transmitter idle while the ring, kicked by `.ic`,
+  runs and its phase is read; then 330 PRBS7 bits at 2 Gb/s from the bench
+  transmitter (`benches/tx.py`) through the long channel into the analog top,
+  started so that the eye centre meets the data slicers' clocks; at most 400
+  bits of transient in all. The bits out of the deserialiser are compared
+  with those sent by `build/model/bin/errors`; the eye by `eye`.
+- The blocks bench prints the review's figures at each corner (R1 step gap,
+  R4 deserialiser setup and hold, R7 clock edges, R8 centre-tap settling) and
+  the ring's band table.
+- `docs/eye_tt.png` is made by `benches/plot_eye.py` from S-tt's lane run;
+  `docs/channel_loss.png` by `channel/plot_loss.py` from
+  `benches/blocks/channel_loss.sp`.

@@ -27,6 +27,39 @@ The blocks' own notes (construction, figures, budgets) are in `docs/blocks/`.
    lane harness with 0 errors in 310 bits before any transistor block existed.
 
 
+5. **The input buffer and filter carry a large untrimmed offset (second
+   review, case 2; not fixed yet).** `path_offset` (benches/path_offset.sh,
+   40 mismatch samples at tt through the sign-off tool, first whole run) puts
+   the DC offset of inbuf + ctf at the long-channel codes at 55 mV sigma at
+   the slicer inputs, against a budget of 12 mV beside the slicer's own 8 mV.
+   (A first try with a ±60 mV input sweep lost most samples off its ends;
+   the sweep is ±400 mV now.) The nominal lane (107 mV eye at tt) does not
+   see it. Cause: not yet traced to its devices; the candidates are the
+   summer's res_high_po loads and the gm cells' small pairs (W 0.774 units),
+   whose offsets reach the output at their own gains while the filter's DC
+   gain at these codes is 0.39. Next step: attribute the offset by block,
+   then size for matching (or add a trim, which changes the architecture).
+   The row stays in `signoff/pending`.
+6. **One nf=2 device had no model bin under mismatch.** The filter's dummy
+   gm loads were written as W 0.774 with nf=2 (0.387 um fingers); nominal
+   runs passed, but under the sign-off tool's mismatch ngspice found no
+   model for them. They are single-finger units now, as the gm cells are.
+7. **Figures lost to ngspice's interleaved output.** In the first whole run
+   a note on standard error landed inside a figure's line on standard output
+   (`fig: rterm_25 = 43.Note: ...`), and both benches at tt stopped.
+   `benches/run_deck.sh` now keeps the two streams in separate files.
+8. **The ring bench's window was short at the slow corner.** Band 0 runs near
+   226 MHz at slow, and five periods after 10 ns did not fit in 30 ns, so the
+   blocks bench stopped there in the first whole run; the run is 36 ns now.
+
+9. **The highest-boost codes held fixed missed 9 dB at the slow corner.** With
+   taps 0 and 1 at full scale and tap 2 at 3 (the code with the most boost at
+   tt that keeps a DC gain of 0.06), the filter gave 8.2 dB at 1 GHz over DC
+   at slow (S-slow, blocks bench). At slow the sections lose more at 1 GHz,
+   so less of tap 2 is needed: tap 2 = 0 gives 11.0 dB with a DC gain of
+   0.22 (a `ctf_ac.sp` run at slow). The blocks bench now searches tap 2 at
+   each corner for the most boost with a positive DC gain.
+
 ## Board channels and bench transmitter
 
 1. **The loss lumped as the line has it reflects.** First form: series skin
