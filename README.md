@@ -56,8 +56,8 @@ The highest-boost codes are taps 0 and 1 at full scale with the tap-2 code
 that gives the most boost while the filter's DC gain stays positive; the
 blocks bench searches that code at each corner since S-slow, where tap 2 = 3
 (the code the bench then held fixed) gave 8.2 dB. CPU time of the lane: 1.99 s a simulated bit (S-tt, both passes, 392 bits of
-transient). Wall time of R1's spec check on 8 cores: 2253 s; the whole of CI
-(`.ci/run`) is timed in its own output.
+transient). Wall time of the whole of CI (`.ci/run` on a clean clone, 8
+cores, 2026-12-20): 2291 s, of which `signoff run`'s spec check 2277 s.
 
 Open items stand in `signoff/pending`, which CI prints: every row and part
 not built yet (the logic, the link model, the filter's layout, the flow, the
