@@ -5,7 +5,7 @@
 *         (+0.51e-3/K and -2.47e-3/K: xhigh = 0.21 x high), so the current
 *         moves with the kit's resistor corner but not with temperature
 *         (ngspice does not apply xhigh_po's coefficient: in simulation the
-*         current falls 0.045 %/K, see docs/notes/ring.md);
+*         current falls 0.045 %/K, see doc/blocks/ring.md);
 *   loop: a PMOS-input OTA holds node x at V by driving the gate vpb of the
 *         PMOS pass device, whose copies source the outputs.
 * Because V is a fraction of vdd and the ring's swing reference is too, the
@@ -55,7 +55,7 @@ Xpt ib_term vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 Xpi ib_inbuf vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpf ib_ctf vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpr ib_ring vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpk ib_clk vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpk ib_clk vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads: the five routes out to the blocks
 Cwt ib_term vss 20f

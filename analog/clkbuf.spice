@@ -62,7 +62,7 @@ Xi1p nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 Xi1n nb n2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * inverter 2: PMOS 2 x 4 um pulls ck's ~30 fF up in ~35 ps (20-80 %); the
 * NMOS only has to return ck low within the ~1 ns low half
-Xi2p ck nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xi2p ck nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xi2n ck nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * estimated wire loads
 Cwxn xn vss 1f

@@ -5,7 +5,7 @@
 * two PMOS triode loads whose gates sit on vbp; band capacitors hang on both
 * outputs and are switched by band2..0.
 *
-* Operating point (schematic, tt; docs/notes/ring.md has the corners):
+* Operating point (schematic, tt; doc/blocks/ring.md has the corners):
 *   tail     3 units on vbn = 3 x the ring's vbn diode current:
 *            290 uA at band 0 / fine 0 ... 490 uA at band 7 / fine 255,
 *            about 390 uA at lock (500 MHz); the ring's band decode and fine
@@ -29,11 +29,11 @@
 * input pair: 2 x W 5 at L min: gm*R ~3 at balance (the ring needs > 1.41,
 * and a quick start from a kick) and steers the whole tail with ~0.3 V of
 * input; its ~20 fF of gate load is small beside the MIM
-Xm1 out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xm2 out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xm1 out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xm2 out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * tail: 3 copies of the ring's vbn diode (W 6 / L 0.5); L 0.5 for output
 * resistance and matching, Vdsat ~0.25 V against ~0.85 V of headroom
-Xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * loads: lvt PMOS in triode (overdrive 0.7-1.0 V against 0-0.45 V of
 * source-drain), W 8 so that vbp stays above 0.3 V at the highest current
 * and slow corner; vbp sets R = (vdd/4) / I_tail

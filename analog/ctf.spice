@@ -57,10 +57,10 @@
 
 *** reference: 20 uA from the bias block into two units (nfet 1/0.5); every
 *** tap tail below is m of the same unit, 10 uA each
-XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2
+XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 *** bleed reference: ten units pull 100 uA through one PMOS bleed unit (diode)
-XMpb0 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10
+XMpb0 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 mult=10
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpbd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -88,9 +88,9 @@ XL1p s1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35
 XL1n s1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35
 + ad=1.885 as=1.885 pd=13.58 ps=13.58
 * input pair: the ring cell's devices (2 x W 5 / L 0.15 a side)
-XM1p s1n in_p x1p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2
+XM1p s1n in_p x1p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM1n s1p in_n x1n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2
+XM1n s1p in_n x1n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 * degeneration: two equal halves between the sources, gain ~1 (R1)
 * section 1 has gain 0.5 (larger degeneration): sections 2-4 carry half the
@@ -133,9 +133,9 @@ XL2p s2p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35
 + ad=1.885 as=1.885 pd=13.58 ps=13.58
 XL2n s2n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35
 + ad=1.885 as=1.885 pd=13.58 ps=13.58
-XM2p s2n s1p x2p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2
+XM2p s2n s1p x2p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2n s2p s1n x2n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2
+XM2n s2p s1n x2n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 XR2p x2p x2m vss sky130_fd_pr__res_high_po w=2 l=3.2
 XR2n x2n x2m vss sky130_fd_pr__res_high_po w=2 l=3.2
@@ -170,9 +170,9 @@ XL3p s3p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35
 + ad=1.885 as=1.885 pd=13.58 ps=13.58
 XL3n s3n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35
 + ad=1.885 as=1.885 pd=13.58 ps=13.58
-XM3p s3n s2p x3p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2
+XM3p s3n s2p x3p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM3n s3p s2n x3n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2
+XM3n s3p s2n x3n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 XR3p x3p x3m vss sky130_fd_pr__res_high_po w=2 l=3.2
 XR3n x3n x3m vss sky130_fd_pr__res_high_po w=2 l=3.2
@@ -207,9 +207,9 @@ XL4p s4p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35
 + ad=1.885 as=1.885 pd=13.58 ps=13.58
 XL4n s4n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35
 + ad=1.885 as=1.885 pd=13.58 ps=13.58
-XM4p s4n s3p x4p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2
+XM4p s4n s3p x4p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4n s4p s3n x4n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2
+XM4n s4p s3n x4n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 XR4p x4p x4m vss sky130_fd_pr__res_high_po w=2 l=3.2
 XR4n x4n x4m vss sky130_fd_pr__res_high_po w=2 l=3.2
@@ -261,9 +261,9 @@ Xtap0M0n out_p in_n tap0x0n vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15
 * its input, 2.1 x the largest peak that reaches it
 Xtap0R0 tap0x0p tap0x0n vss sky130_fd_pr__res_high_po w=0.5 l=9.3
 * split tails: 5 units a side per slice
-Xtap0T0p tap0t0p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5
+Xtap0T0p tap0t0p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5 mult=5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap0T0n tap0t0n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5
+Xtap0T0n tap0t0n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5 mult=5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * steering: to the pair when the bit is 1, to the summer's own side when 0
 Xtap0S0p tap0x0p tap0_0 tap0t0p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
@@ -279,66 +279,66 @@ Xtap0I1p tap0b1 tap0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap0I1n tap0b1 tap0_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtap0M1p out_n in_p tap0x1p vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=2
+Xtap0M1p out_n in_p tap0x1p vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=2 mult=2
 + ad=0.464 as=0.464 pd=3.78 ps=3.78
-Xtap0M1n out_p in_n tap0x1n vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=2
+Xtap0M1n out_p in_n tap0x1n vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=2 mult=2
 + ad=0.464 as=0.464 pd=3.78 ps=3.78
-Xtap0R1 tap0x1p tap0x1n vss sky130_fd_pr__res_high_po w=0.5 l=9.3 m=2
-Xtap0T1p tap0t1p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10
+Xtap0R1 tap0x1p tap0x1n vss sky130_fd_pr__res_high_po w=0.5 l=9.3 m=2 mult=2
+Xtap0T1p tap0t1p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 mult=10
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap0T1n tap0t1n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10
+Xtap0T1n tap0t1n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 mult=10
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap0S1p tap0x1p tap0_1 tap0t1p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
+Xtap0S1p tap0x1p tap0_1 tap0t1p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0S1n tap0x1n tap0_1 tap0t1n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
+Xtap0S1n tap0x1n tap0_1 tap0t1n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0D1p out_n tap0b1 tap0t1p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
+Xtap0D1p out_n tap0b1 tap0t1p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0D1n out_p tap0b1 tap0t1n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
+Xtap0D1n out_p tap0b1 tap0t1n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bit 2: 4 slices
 Xtap0I2p tap0b2 tap0_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap0I2n tap0b2 tap0_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtap0M2p out_n in_p tap0x2p vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=4
+Xtap0M2p out_n in_p tap0x2p vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=4 mult=4
 + ad=0.464 as=0.464 pd=3.78 ps=3.78
-Xtap0M2n out_p in_n tap0x2n vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=4
+Xtap0M2n out_p in_n tap0x2n vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=4 mult=4
 + ad=0.464 as=0.464 pd=3.78 ps=3.78
-Xtap0R2 tap0x2p tap0x2n vss sky130_fd_pr__res_high_po w=0.5 l=9.3 m=4
-Xtap0T2p tap0t2p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=20
+Xtap0R2 tap0x2p tap0x2n vss sky130_fd_pr__res_high_po w=0.5 l=9.3 m=4 mult=4
+Xtap0T2p tap0t2p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=20 mult=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap0T2n tap0t2n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=20
+Xtap0T2n tap0t2n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=20 mult=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap0S2p tap0x2p tap0_2 tap0t2p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
+Xtap0S2p tap0x2p tap0_2 tap0t2p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0S2n tap0x2n tap0_2 tap0t2n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
+Xtap0S2n tap0x2n tap0_2 tap0t2n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0D2p out_n tap0b2 tap0t2p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
+Xtap0D2p out_n tap0b2 tap0t2p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0D2n out_p tap0b2 tap0t2n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
+Xtap0D2n out_p tap0b2 tap0t2n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bit 3: 8 slices
 Xtap0I3p tap0b3 tap0_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap0I3n tap0b3 tap0_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtap0M3p out_n in_p tap0x3p vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=8
+Xtap0M3p out_n in_p tap0x3p vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=8 mult=8
 + ad=0.464 as=0.464 pd=3.78 ps=3.78
-Xtap0M3n out_p in_n tap0x3n vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=8
+Xtap0M3n out_p in_n tap0x3n vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=8 mult=8
 + ad=0.464 as=0.464 pd=3.78 ps=3.78
-Xtap0R3 tap0x3p tap0x3n vss sky130_fd_pr__res_high_po w=0.5 l=9.3 m=8
-Xtap0T3p tap0t3p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=40
+Xtap0R3 tap0x3p tap0x3n vss sky130_fd_pr__res_high_po w=0.5 l=9.3 m=8 mult=8
+Xtap0T3p tap0t3p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=40 mult=40
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap0T3n tap0t3n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=40
+Xtap0T3n tap0t3n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=40 mult=40
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap0S3p tap0x3p tap0_3 tap0t3p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8
+Xtap0S3p tap0x3p tap0_3 tap0t3p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0S3n tap0x3n tap0_3 tap0t3n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8
+Xtap0S3n tap0x3n tap0_3 tap0t3n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0D3p out_n tap0b3 tap0t3p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8
+Xtap0D3p out_n tap0b3 tap0t3p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0D3n out_p tap0b3 tap0t3n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8
+Xtap0D3n out_p tap0b3 tap0t3n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * tap1 (-) from s2p/s2n: 5 bits, LSB tail 2 x 3 units
 * bit 0: 1 slice
@@ -356,9 +356,9 @@ Xtap1M0n out_n s2n tap1x0n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15
 * its input, 1.4 x the largest peak that reaches it
 Xtap1R0 tap1x0p tap1x0n vss sky130_fd_pr__res_high_po w=0.5 l=3
 * split tails: 3 units a side per slice
-Xtap1T0p tap1t0p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3
+Xtap1T0p tap1t0p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 mult=3
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap1T0n tap1t0n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3
+Xtap1T0n tap1t0n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 mult=3
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * steering: to the pair when the bit is 1, to the summer's own side when 0
 Xtap1S0p tap1x0p tap1_0 tap1t0p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
@@ -374,88 +374,88 @@ Xtap1I1p tap1b1 tap1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap1I1n tap1b1 tap1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtap1M1p out_p s2p tap1x1p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=2
+Xtap1M1p out_p s2p tap1x1p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=2 mult=2
 + ad=0.2245 as=0.2245 pd=2.1284 ps=2.1284
-Xtap1M1n out_n s2n tap1x1n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=2
+Xtap1M1n out_n s2n tap1x1n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=2 mult=2
 + ad=0.2245 as=0.2245 pd=2.1284 ps=2.1284
-Xtap1R1 tap1x1p tap1x1n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=2
-Xtap1T1p tap1t1p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=6
+Xtap1R1 tap1x1p tap1x1n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=2 mult=2
+Xtap1T1p tap1t1p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=6 mult=6
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap1T1n tap1t1n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=6
+Xtap1T1n tap1t1n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=6 mult=6
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap1S1p tap1x1p tap1_1 tap1t1p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
+Xtap1S1p tap1x1p tap1_1 tap1t1p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1S1n tap1x1n tap1_1 tap1t1n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
+Xtap1S1n tap1x1n tap1_1 tap1t1n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D1p out_n tap1b1 tap1t1p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
+Xtap1D1p out_n tap1b1 tap1t1p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D1n out_p tap1b1 tap1t1n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
+Xtap1D1n out_p tap1b1 tap1t1n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bit 2: 4 slices
 Xtap1I2p tap1b2 tap1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap1I2n tap1b2 tap1_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtap1M2p out_p s2p tap1x2p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=4
+Xtap1M2p out_p s2p tap1x2p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=4 mult=4
 + ad=0.2245 as=0.2245 pd=2.1284 ps=2.1284
-Xtap1M2n out_n s2n tap1x2n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=4
+Xtap1M2n out_n s2n tap1x2n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=4 mult=4
 + ad=0.2245 as=0.2245 pd=2.1284 ps=2.1284
-Xtap1R2 tap1x2p tap1x2n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=4
-Xtap1T2p tap1t2p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12
+Xtap1R2 tap1x2p tap1x2n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=4 mult=4
+Xtap1T2p tap1t2p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 mult=12
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap1T2n tap1t2n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12
+Xtap1T2n tap1t2n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 mult=12
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap1S2p tap1x2p tap1_2 tap1t2p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
+Xtap1S2p tap1x2p tap1_2 tap1t2p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1S2n tap1x2n tap1_2 tap1t2n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
+Xtap1S2n tap1x2n tap1_2 tap1t2n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D2p out_n tap1b2 tap1t2p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
+Xtap1D2p out_n tap1b2 tap1t2p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D2n out_p tap1b2 tap1t2n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
+Xtap1D2n out_p tap1b2 tap1t2n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bit 3: 8 slices
 Xtap1I3p tap1b3 tap1_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap1I3n tap1b3 tap1_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtap1M3p out_p s2p tap1x3p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=8
+Xtap1M3p out_p s2p tap1x3p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=8 mult=8
 + ad=0.2245 as=0.2245 pd=2.1284 ps=2.1284
-Xtap1M3n out_n s2n tap1x3n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=8
+Xtap1M3n out_n s2n tap1x3n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=8 mult=8
 + ad=0.2245 as=0.2245 pd=2.1284 ps=2.1284
-Xtap1R3 tap1x3p tap1x3n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=8
-Xtap1T3p tap1t3p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24
+Xtap1R3 tap1x3p tap1x3n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=8 mult=8
+Xtap1T3p tap1t3p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24 mult=24
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap1T3n tap1t3n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24
+Xtap1T3n tap1t3n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24 mult=24
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap1S3p tap1x3p tap1_3 tap1t3p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8
+Xtap1S3p tap1x3p tap1_3 tap1t3p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1S3n tap1x3n tap1_3 tap1t3n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8
+Xtap1S3n tap1x3n tap1_3 tap1t3n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D3p out_n tap1b3 tap1t3p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8
+Xtap1D3p out_n tap1b3 tap1t3p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D3n out_p tap1b3 tap1t3n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8
+Xtap1D3n out_p tap1b3 tap1t3n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bit 4: 16 slices
 Xtap1I4p tap1b4 tap1_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap1I4n tap1b4 tap1_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtap1M4p out_p s2p tap1x4p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=16
+Xtap1M4p out_p s2p tap1x4p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=16 mult=16
 + ad=0.2245 as=0.2245 pd=2.1284 ps=2.1284
-Xtap1M4n out_n s2n tap1x4n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=16
+Xtap1M4n out_n s2n tap1x4n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=16 mult=16
 + ad=0.2245 as=0.2245 pd=2.1284 ps=2.1284
-Xtap1R4 tap1x4p tap1x4n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=16
-Xtap1T4p tap1t4p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48
+Xtap1R4 tap1x4p tap1x4n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=16 mult=16
+Xtap1T4p tap1t4p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 mult=48
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap1T4n tap1t4n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48
+Xtap1T4n tap1t4n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 mult=48
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap1S4p tap1x4p tap1_4 tap1t4p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16
+Xtap1S4p tap1x4p tap1_4 tap1t4p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1S4n tap1x4n tap1_4 tap1t4n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16
+Xtap1S4n tap1x4n tap1_4 tap1t4n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D4p out_n tap1b4 tap1t4p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16
+Xtap1D4p out_n tap1b4 tap1t4p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D4n out_p tap1b4 tap1t4n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16
+Xtap1D4n out_p tap1b4 tap1t4n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * tap2 (+) from s4p/s4n: 3 bits, LSB tail 2 x 4 units
 * bit 0: 1 slice
@@ -473,9 +473,9 @@ Xtap2M0n out_p s4n tap2x0n vss sky130_fd_pr__nfet_01v8 w=3.429 l=0.15
 * its input, 2.3 x the largest peak that reaches it
 Xtap2R0 tap2x0p tap2x0n vss sky130_fd_pr__res_high_po w=0.5 l=5
 * split tails: 4 units a side per slice
-Xtap2T0p tap2t0p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4
+Xtap2T0p tap2t0p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap2T0n tap2t0n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4
+Xtap2T0n tap2t0n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * steering: to the pair when the bit is 1, to the summer's own side when 0
 Xtap2S0p tap2x0p tap2_0 tap2t0p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
@@ -491,63 +491,63 @@ Xtap2I1p tap2b1 tap2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap2I1n tap2b1 tap2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtap2M1p out_n s4p tap2x1p vss sky130_fd_pr__nfet_01v8 w=3.429 l=0.15 m=2
+Xtap2M1p out_n s4p tap2x1p vss sky130_fd_pr__nfet_01v8 w=3.429 l=0.15 m=2 mult=2
 + ad=0.9943 as=0.9943 pd=7.4371 ps=7.4371
-Xtap2M1n out_p s4n tap2x1n vss sky130_fd_pr__nfet_01v8 w=3.429 l=0.15 m=2
+Xtap2M1n out_p s4n tap2x1n vss sky130_fd_pr__nfet_01v8 w=3.429 l=0.15 m=2 mult=2
 + ad=0.9943 as=0.9943 pd=7.4371 ps=7.4371
-Xtap2R1 tap2x1p tap2x1n vss sky130_fd_pr__res_high_po w=0.5 l=5 m=2
-Xtap2T1p tap2t1p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8
+Xtap2R1 tap2x1p tap2x1n vss sky130_fd_pr__res_high_po w=0.5 l=5 m=2 mult=2
+Xtap2T1p tap2t1p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap2T1n tap2t1n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8
+Xtap2T1n tap2t1n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap2S1p tap2x1p tap2_1 tap2t1p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
+Xtap2S1p tap2x1p tap2_1 tap2t1p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap2S1n tap2x1n tap2_1 tap2t1n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
+Xtap2S1n tap2x1n tap2_1 tap2t1n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap2D1p out_n tap2b1 tap2t1p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
+Xtap2D1p out_n tap2b1 tap2t1p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap2D1n out_p tap2b1 tap2t1n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
+Xtap2D1n out_p tap2b1 tap2t1n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bit 2: 4 slices
 Xtap2I2p tap2b2 tap2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap2I2n tap2b2 tap2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtap2M2p out_n s4p tap2x2p vss sky130_fd_pr__nfet_01v8 w=3.429 l=0.15 m=4
+Xtap2M2p out_n s4p tap2x2p vss sky130_fd_pr__nfet_01v8 w=3.429 l=0.15 m=4 mult=4
 + ad=0.9943 as=0.9943 pd=7.4371 ps=7.4371
-Xtap2M2n out_p s4n tap2x2n vss sky130_fd_pr__nfet_01v8 w=3.429 l=0.15 m=4
+Xtap2M2n out_p s4n tap2x2n vss sky130_fd_pr__nfet_01v8 w=3.429 l=0.15 m=4 mult=4
 + ad=0.9943 as=0.9943 pd=7.4371 ps=7.4371
-Xtap2R2 tap2x2p tap2x2n vss sky130_fd_pr__res_high_po w=0.5 l=5 m=4
-Xtap2T2p tap2t2p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16
+Xtap2R2 tap2x2p tap2x2n vss sky130_fd_pr__res_high_po w=0.5 l=5 m=4 mult=4
+Xtap2T2p tap2t2p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap2T2n tap2t2n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16
+Xtap2T2n tap2t2n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap2S2p tap2x2p tap2_2 tap2t2p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
+Xtap2S2p tap2x2p tap2_2 tap2t2p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap2S2n tap2x2n tap2_2 tap2t2n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
+Xtap2S2n tap2x2n tap2_2 tap2t2n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap2D2p out_n tap2b2 tap2t2p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
+Xtap2D2p out_n tap2b2 tap2t2p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap2D2n out_p tap2b2 tap2t2n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
+Xtap2D2n out_p tap2b2 tap2t2n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 *** dummy loads, so that every section output sees one section input and one
 *** gm cell input: a gm pair (off) on s1 and s3, a section pair on s4
 *** (the gm pair's 31 single-finger units of W 0.774; written first with
 *** nf=2, whose 0.387 um fingers have no model bin under mismatch)
-XDG1p vdd s1p dg1p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=31
+XDG1p vdd s1p dg1p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=31 mult=31
 + ad=0.2245 as=0.2245 pd=2.128 ps=2.128
-XDG1n vdd s1n dg1n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=31
+XDG1n vdd s1n dg1n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=31 mult=31
 + ad=0.2245 as=0.2245 pd=2.128 ps=2.128
-XDGR1 dg1p dg1n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=31
-XDG3p vdd s3p dg3p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=31
+XDGR1 dg1p dg1n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=31 mult=31
+XDG3p vdd s3p dg3p vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=31 mult=31
 + ad=0.2245 as=0.2245 pd=2.128 ps=2.128
-XDG3n vdd s3n dg3n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=31
+XDG3n vdd s3n dg3n vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.15 m=31 mult=31
 + ad=0.2245 as=0.2245 pd=2.128 ps=2.128
-XDGR3 dg3p dg3n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=31
-XDSp vdd s4p dsxp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2
+XDGR3 dg3p dg3n vss sky130_fd_pr__res_high_po w=0.5 l=3 m=31 mult=31
+XDSp vdd s4p dsxp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-XDSn vdd s4n dsxn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2
+XDSn vdd s4n dsxn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 XDSRp dsxp dsxm vss sky130_fd_pr__res_high_po w=2 l=3.2
 XDSRn dsxn dsxm vss sky130_fd_pr__res_high_po w=2 l=3.2
@@ -560,9 +560,9 @@ XRLp vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=9.3
 XRLn vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=9.3
 * bleeds: 10 copies a side of the 100 uA PMOS unit (W 6 / L 0.35), saturated
 * at the top of the output swing
-XBp out_p pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=10
+XBp out_p pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=10 mult=10
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
-XBn out_n pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=10
+XBn out_n pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=10 mult=10
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * wire loads: estimates, which go when the block is drawn

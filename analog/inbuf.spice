@@ -20,17 +20,17 @@ XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 
 * split tails: 40 copies of the reference device each = 0.8 mA a side;
 * Vdsat near 0.15 V against 0.41 V of source voltage
-XMtp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=40
+XMtp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=40 mult=40
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtn sn ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=40
+XMtn sn ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=40 mult=40
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair: lvt so the sources sit near 0.42 V at 1.2 V input common mode,
 * leaving the tails headroom; 4 x W 5 (single-finger lvt: the kit's lvt bins
 * do not ratio by finger) gives gm near 7 mS
-XMinp out_n in_p sp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4
+XMinp out_n in_p sp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 mult=4
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMinn out_p in_n sn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4
+XMinn out_p in_n sn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 mult=4
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * degeneration: gain = 2 R_L / (2/gm + 1.2 Rs), the 1.2 being the body effect
@@ -41,8 +41,8 @@ XMinn out_p in_n sn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4
 * The switch sits at the legs' midpoint, where the differential signal is nil.
 XRsa1 sp ma vss sky130_fd_pr__res_high_po w=2 l=2.67
 XRsa2 sn ma vss sky130_fd_pr__res_high_po w=2 l=2.67
-XRsb1 sp mb1 vss sky130_fd_pr__res_high_po w=2 l=2.8 m=2
-XRsb2 sn mb2 vss sky130_fd_pr__res_high_po w=2 l=2.8 m=2
+XRsb1 sp mb1 vss sky130_fd_pr__res_high_po w=2 l=2.8 m=2 mult=2
+XRsb2 sn mb2 vss sky130_fd_pr__res_high_po w=2 l=2.8 m=2 mult=2
 * switch on (gselb high) for the long channel; 20 um keeps it near 20 ohm,
 * small against the 1.2 kohm leg
 XMsw mb1 gselb mb2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
@@ -61,13 +61,13 @@ XRlp vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=8.5
 XRln vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=8.5
 * bleed: five reference copies (100 uA) into a PMOS diode (W 8 / L 0.5, low
 * Vdsat so the bleeds stay saturated at 0.26 V of source-drain), four a side
-XMbr pbl ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=5
+XMbr pbl ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=5 mult=5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbd pbl pbl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMbp out_p pbl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4
+XMbp out_p pbl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMbn out_n pbl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4
+XMbn out_n pbl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * edge shaping: 16 fF MIM a side; with the filter's input the output pole is

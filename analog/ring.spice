@@ -34,23 +34,23 @@ Xs3 ckp2 ckn2 ckp3 ckn3 vbn vbp band2 band1 band0 vdd vss cml_stage
 ***   nu = nfet W 1 / L 4, pu = pfet W 1 / L 4 (Vov ~0.2-0.4 V at 1.25 uA).
 
 *** reference: ibias sinks 20 uA into 16 nu (1.25 uA a unit)
-Xmr ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmr ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** band decode: base 16 nu plus band2 4 nu (+25 %), band1 2 nu (+12.5 %),
 *** band0 1 nu (+6.25 %), all sunk from the PMOS diode pc; with the band
 *** caps in cml_stage this gives ~9.9 % a band
-Xmb pc ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmb2 nb2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmb pc ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmb2 nb2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsb2 pc band2 nb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmb1 nb1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmb1 nb1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsb1 pc band1 nb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmb0 nb0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsb0 pc band0 nb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pc: 16 pu (20-27.5 uA)
-Xppc pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xppc pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** main current: 78 pu = 4.875 x I(pc) into the vbn diode (97.5 uA at band 0)
-Xpm vbn pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=78 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpm vbn pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=78 mult=78 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** fine DAC, 8 bits binary, LSB = I(pc)/256 = 1/1248 of the vbn current
 *** (0.8 per mille of current, ~0.6 per mille of frequency; full scale 20.4 %
@@ -58,24 +58,24 @@ Xpm vbn pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=78 ad=0.29 as=0.29 pd=2.58 
 *** bottom (full gate drive at any corner) pull from the PMOS diode ph,
 *** which copies the sum 1:1 into the vbn diode.
 * upper nibble: 16 pu (= I(pc)) into 16 nu, so one nu sinks h = I(pc)/16
-Xpfr nh pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnfr nh nh vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnf7 h7 nh vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpfr nh pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnfr nh nh vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnf7 h7 nh vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsf7 ph fine7 h7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnf6 h6 nh vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnf6 h6 nh vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsf6 ph fine6 h6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnf5 h5 nh vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnf5 h5 nh vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsf5 ph fine5 h5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnf4 h4 nh vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsf4 ph fine4 h4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lower nibble: one pu (h) into 16 nu, so one nu sinks h/16 = 1 LSB
 Xplr nl pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnlr nl nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnf3 l3 nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnlr nl nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnf3 l3 nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsf3 ph fine3 l3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnf2 l2 nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnf2 l2 nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsf2 ph fine2 l2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnf1 l1 nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnf1 l1 nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsf1 ph fine1 l1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnf0 l0 nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsf0 ph fine0 l0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -274,7 +274,7 @@ def blocks(st):
     figs["ctf_boost_max_dc_gain"] = need(fl["max"], "ctf_dc_gain_v", "ctf_ac max")
     figs["tap_spacing_ps"] = need(fl["spacing"], "tap_spacing_ps", "ctf_spacing")
 
-    # The design review's runs (docs/review.md): R1, R4, R7, R8.
+    # The design review's runs (doc/design_review.rst): R1, R4, R7, R8.
     rv = pmap(st, [
         ("r1", "ctf_step.sp", "ctf_step", dict(band=ring["band"], fine=ring["fine"])),
         ("r4_1mv", "deser.sp", "deser_1mv", dict(vin_mv=1)),

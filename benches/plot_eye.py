@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plots the eye at the slicer inputs from a lane run folder.
 
-    python3 benches/plot_eye.py RUNDIR TITLE [docs/eye_tt.png]
+    python3 benches/plot_eye.py RUNDIR TITLE [doc/eye_tt.png]
 
 RUNDIR is a `lane_data` folder of the lane bench (benches/lane_deck.py): it
 holds eye_in.txt (the differential voltage at the slicer inputs, ngspice
@@ -24,7 +24,7 @@ UI = 500e-12
 
 def main(argv):
     run, title = Path(argv[1]), argv[2]
-    out = Path(argv[3]) if len(argv) > 3 else ROOT / "docs" / "eye_tt.png"
+    out = Path(argv[3]) if len(argv) > 3 else ROOT / "doc" / "eye_tt.png"
     info = dict(l.split(" = ", 1) for l in (run / "lane.txt").read_text().splitlines() if " = " in l)
     t_from, t_to, t0 = (float(info[k]) for k in ("eye_from_s", "eye_to_s", "eye_t0_s"))
     p = subprocess.run([str(ROOT / "build/model/bin/eye"), "--wave", str(run / "eye_in.txt"),

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Plots docs/channel_loss.png from a run of benches/blocks/channel_loss.sp.
+"""Plots doc/channel_loss.png from a run of benches/blocks/channel_loss.sp.
 
     benches/run_deck.sh benches/blocks/channel_loss.sp RUNDIR
-    python3 channel/plot_loss.py RUNDIR [docs/channel_loss.png]
+    python3 channel/plot_loss.py RUNDIR [doc/channel_loss.png]
 
 Reads RUNDIR/channel_loss.dat (frequency, long dB, short dB) and the figures
 long_loss_db and short_loss_db from RUNDIR/deck.log.
@@ -20,7 +20,7 @@ import numpy as np  # noqa: E402
 def main(argv):
     run = argv[1]
     out = argv[2] if len(argv) > 2 else os.path.join(
-        os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "docs", "channel_loss.png")
+        os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc", "channel_loss.png")
     d = np.loadtxt(os.path.join(run, "channel_loss.dat"), skiprows=1)
     f, lng, sht = d[:, 0], d[:, 1], d[:, 2]
     figs = dict(re.findall(r"^fig: (\w+) = (\S+)", open(os.path.join(run, "deck.log")).read(), re.M))

@@ -2,7 +2,7 @@
 * between 50 ohm ports (100 ohm differential), pads excluded. The source is 1 V
 * differential open circuit behind 50 ohm a side, so S21 = 2 * v(rx_p, rx_n).
 * Prints fig: long_loss_db and fig: short_loss_db; writes channel_loss.dat
-* (f, long dB, short dB, from 10 MHz to 5 GHz) for docs/channel_loss.png.
+* (f, long dB, short dB, from 10 MHz to 5 GHz) for doc/channel_loss.png.
 * The channels are plain R, L, C and T: no kit model, no corner dependence.
 .include params.spice
 .include root/channel/long.spice

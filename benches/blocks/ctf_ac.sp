@@ -11,7 +11,7 @@
 * (-3 dB below the response's peak, last crossing; informative),
 * ctf_out_cm_v (the summer's output common mode).
 * Codes: lowest boost c0=15 c1=0 c2=7; highest boost with a positive DC gain
-* c0=15 c1=31 c2=3 (tt; docs/notes/ctf.md has the figures).
+* c0=15 c1=31 c2=3 (tt; doc/blocks/ctf.md has the figures).
 .include header.spice
 .include cells.spice
 .param band=4 fine=88 c0=15 c1=0 c2=0 gsel=0
@@ -32,7 +32,7 @@
 Vdd vdd 0 {vdd}
 Xb ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd 0 bias
 Xdt ib_term ib_term 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdk ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdk ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * control bits: static levels through 1 kohm (a buf_2 in the lane)
 Rb2 band2 cb2 1k

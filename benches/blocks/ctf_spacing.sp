@@ -100,10 +100,10 @@ Xba ib_a1 ib_a2 ib_a3 ib_a4 ib_a5 vdd 0 bias
 Xbb ib_b1 ib_b2 ib_b3 ib_b4 ib_b5 vdd 0 bias
 Xda1 ib_a1 ib_a1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xda4 ib_a4 ib_a4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xda5 ib_a5 ib_a5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xda5 ib_a5 ib_a5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdb1 ib_b1 ib_b1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdb4 ib_b4 ib_b4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdb5 ib_b5 ib_b5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdb5 ib_b5 ib_b5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xia ai_p ai_n fa_p fa_n gsel ib_a2 vdd 0 inbuf
 Xib bi_p bi_n fb_p fb_n gsel ib_b2 vdd 0 inbuf
 Xfa fa_p fa_n oa_p oa_n vbn vbp band2 band1 band0 tap0_3 tap0_2 tap0_1 tap0_0

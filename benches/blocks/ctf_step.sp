@@ -114,7 +114,7 @@ Rt0fn sfn it0f_n 50
 Xbt0f ibt0f1 ibt0f2 ibt0f3 ibt0f4 ibt0f5 vdd 0 bias
 Xdt0f1 ibt0f1 ibt0f1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdt0f4 ibt0f4 ibt0f4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdt0f5 ibt0f5 ibt0f5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdt0f5 ibt0f5 ibt0f5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xit0f it0f_p it0f_n ft0f_p ft0f_n gsel ibt0f2 vdd 0 inbuf
 Xft0f ft0f_p ft0f_n ot0f_p ot0f_n vbn vbp band2 band1 band0
 + b_c0_3 b_c0_2 b_c0_1 b_c0_0 lo lo lo lo lo lo lo lo ibt0f3 vdd 0 ctf
@@ -128,7 +128,7 @@ Rt0hn shn it0h_n 50
 Xbt0h ibt0h1 ibt0h2 ibt0h3 ibt0h4 ibt0h5 vdd 0 bias
 Xdt0h1 ibt0h1 ibt0h1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdt0h4 ibt0h4 ibt0h4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdt0h5 ibt0h5 ibt0h5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdt0h5 ibt0h5 ibt0h5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xit0h it0h_p it0h_n ft0h_p ft0h_n gsel ibt0h2 vdd 0 inbuf
 Xft0h ft0h_p ft0h_n ot0h_p ot0h_n vbn vbp band2 band1 band0
 + b_c0_3 b_c0_2 b_c0_1 b_c0_0 lo lo lo lo lo lo lo lo ibt0h3 vdd 0 ctf
@@ -142,7 +142,7 @@ Rt1fn sfn it1f_n 50
 Xbt1f ibt1f1 ibt1f2 ibt1f3 ibt1f4 ibt1f5 vdd 0 bias
 Xdt1f1 ibt1f1 ibt1f1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdt1f4 ibt1f4 ibt1f4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdt1f5 ibt1f5 ibt1f5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdt1f5 ibt1f5 ibt1f5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xit1f it1f_p it1f_n ft1f_p ft1f_n gsel ibt1f2 vdd 0 inbuf
 Xft1f ft1f_p ft1f_n ot1f_p ot1f_n vbn vbp band2 band1 band0
 + lo lo lo lo b_c1_4 b_c1_3 b_c1_2 b_c1_1 b_c1_0 lo lo lo ibt1f3 vdd 0 ctf
@@ -156,7 +156,7 @@ Rt1hn shn it1h_n 50
 Xbt1h ibt1h1 ibt1h2 ibt1h3 ibt1h4 ibt1h5 vdd 0 bias
 Xdt1h1 ibt1h1 ibt1h1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdt1h4 ibt1h4 ibt1h4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdt1h5 ibt1h5 ibt1h5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdt1h5 ibt1h5 ibt1h5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xit1h it1h_p it1h_n ft1h_p ft1h_n gsel ibt1h2 vdd 0 inbuf
 Xft1h ft1h_p ft1h_n ot1h_p ot1h_n vbn vbp band2 band1 band0
 + lo lo lo lo b_c1_4 b_c1_3 b_c1_2 b_c1_1 b_c1_0 lo lo lo ibt1h3 vdd 0 ctf
@@ -170,7 +170,7 @@ Rt2fn sfn it2f_n 50
 Xbt2f ibt2f1 ibt2f2 ibt2f3 ibt2f4 ibt2f5 vdd 0 bias
 Xdt2f1 ibt2f1 ibt2f1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdt2f4 ibt2f4 ibt2f4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdt2f5 ibt2f5 ibt2f5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdt2f5 ibt2f5 ibt2f5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xit2f it2f_p it2f_n ft2f_p ft2f_n gsel ibt2f2 vdd 0 inbuf
 Xft2f ft2f_p ft2f_n ot2f_p ot2f_n vbn vbp band2 band1 band0
 + lo lo lo lo lo lo lo lo lo b_c2_2 b_c2_1 b_c2_0 ibt2f3 vdd 0 ctf
@@ -184,7 +184,7 @@ Rt2hn shn it2h_n 50
 Xbt2h ibt2h1 ibt2h2 ibt2h3 ibt2h4 ibt2h5 vdd 0 bias
 Xdt2h1 ibt2h1 ibt2h1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdt2h4 ibt2h4 ibt2h4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdt2h5 ibt2h5 ibt2h5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdt2h5 ibt2h5 ibt2h5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xit2h it2h_p it2h_n ft2h_p ft2h_n gsel ibt2h2 vdd 0 inbuf
 Xft2h ft2h_p ft2h_n ot2h_p ot2h_n vbn vbp band2 band1 band0
 + lo lo lo lo lo lo lo lo lo b_c2_2 b_c2_1 b_c2_0 ibt2h3 vdd 0 ctf
@@ -198,7 +198,7 @@ Rffn sfn iff_n 50
 Xbff ibff1 ibff2 ibff3 ibff4 ibff5 vdd 0 bias
 Xdff1 ibff1 ibff1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdff4 ibff4 ibff4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdff5 ibff5 ibff5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdff5 ibff5 ibff5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xiff iff_p iff_n fff_p fff_n gsel ibff2 vdd 0 inbuf
 Xfff fff_p fff_n off_p off_n vbn vbp band2 band1 band0
 + b_fc0_3 b_fc0_2 b_fc0_1 b_fc0_0 b_fc1_4 b_fc1_3 b_fc1_2 b_fc1_1 b_fc1_0 b_fc2_2 b_fc2_1 b_fc2_0 ibff3 vdd 0 ctf
@@ -212,7 +212,7 @@ Rfhn shn ifh_n 50
 Xbfh ibfh1 ibfh2 ibfh3 ibfh4 ibfh5 vdd 0 bias
 Xdfh1 ibfh1 ibfh1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdfh4 ibfh4 ibfh4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdfh5 ibfh5 ibfh5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdfh5 ibfh5 ibfh5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xifh ifh_p ifh_n ffh_p ffh_n gsel ibfh2 vdd 0 inbuf
 Xffh ffh_p ffh_n ofh_p ofh_n vbn vbp band2 band1 band0
 + b_fc0_3 b_fc0_2 b_fc0_1 b_fc0_0 b_fc1_4 b_fc1_3 b_fc1_2 b_fc1_1 b_fc1_0 b_fc2_2 b_fc2_1 b_fc2_0 ibfh3 vdd 0 ctf

@@ -32,7 +32,7 @@
 Vdd vdd 0 {vdd}
 Xb ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd 0 bias
 Xdt ib_term ib_term 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdk ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdk ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k

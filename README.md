@@ -61,12 +61,12 @@ cores, 2026-12-20): 2291 s, of which `signoff run`'s spec check 2277 s.
 
 Open items stand in `signoff/pending`, which CI prints: every row and part
 not built yet (the logic, the link model, the filter's layout, the flow, the
-four faults) and the misses above. The review table is `docs/review.md`;
-design failures met are in `docs/design-notes.md`; block notes in
-`docs/blocks/`.
+four faults) and the misses above. The review table is `doc/design_review.rst`;
+design failures met are in `doc/design-notes.md`; block notes in
+`doc/blocks/`.
 
-![Long and short channel loss](docs/channel_loss.png)
-![Eye at the slicer inputs, tt](docs/eye_tt.png)
+![Long and short channel loss](doc/channel_loss.png)
+![Eye at the slicer inputs, tt](doc/eye_tt.png)
 
 ## Set-up and use
 
@@ -97,7 +97,7 @@ that failed stands in `signoff/pending` with its reason, which CI prints.
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
 | `sim/behavioural/` | behavioural stand-ins that closed the lane harness first; no sign-off bench uses them |
 | `tests/` | the channel test; inputs the project writes in `tests/cases/` |
-| `docs/` | review table, design notes, block notes, plots |
+| `doc/` | review table, design notes, block notes, plots |
 
 ## Runs behind the figures
 
@@ -112,6 +112,6 @@ that failed stands in `signoff/pending` with its reason, which CI prints.
 - The blocks bench prints the review's figures at each corner (R1 step gap,
   R4 deserialiser setup and hold, R7 clock edges, R8 centre-tap settling) and
   the ring's band table.
-- `docs/eye_tt.png` is made by `benches/plot_eye.py` from S-tt's lane run;
-  `docs/channel_loss.png` by `channel/plot_loss.py` from
+- `doc/eye_tt.png` is made by `benches/plot_eye.py` from S-tt's lane run;
+  `doc/channel_loss.png` by `channel/plot_loss.py` from
   `benches/blocks/channel_loss.sp`.

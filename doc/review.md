@@ -18,7 +18,7 @@ the typical, slow and fast corners.
 | R4 one retiming phase cannot serve eight slicers | `benches/blocks/deser.sp` in blocks: eight real slicers at 1 mV and 300 mV, least setup and hold margin of the capture flops (`r4_setup_ps`, `r4_hold_ps`, budget ≥ 100 ps) and bits wrong | setup / hold: tt 695 / 264 ps, 590 / 275 ps, fast 775 / 256 ps; 0 bits wrong | fixed (two-group capture) |
 | R5 a constant-gm bias hides its spread | V/R bias for the ring's tail and fine DAC (`analog/bias.spice`, `analog/ring.spice`); the cross-corner sweep make target | – | not built yet: the cross-corner sweep comes with corners (next issue); listed as `review_r5` |
 | R6 tap spacing depends on step amplitude | `benches/blocks/ctf_spacing.sp`: worst of pairs 1–2 and 3–4 at a small and a full step, ring at the code found for 500 MHz (`tap_spacing_ps`; budget 500 ± 25 ps, binding 450–550 ps) | tt 481.8 ps, slow 453.7 ps, fast 537.3 ps | binding row met at each corner; the ±25 ps budget is missed at fast (and see slow) |
-| R7 complementary clock buffers put half the phases 60 ps off | eight single-edge clkbufs; `benches/blocks/clock_edges.sp` in blocks: the eight edges at the slicer pins (`r7_edge_err_max_ps`, budget ±10 ps) | tt 0.92 ps, slow 1.08 ps, fast 0.80 ps (no mismatch; one fixed-seed mismatch sample at tt spread the edges from −23 to +35 ps, `docs/blocks/clock.md`) | fixed for the nominal design; mismatch of the edges is not in the model yet |
+| R7 complementary clock buffers put half the phases 60 ps off | eight single-edge clkbufs; `benches/blocks/clock_edges.sp` in blocks: the eight edges at the slicer pins (`r7_edge_err_max_ps`, budget ±10 ps) | tt 0.92 ps, slow 1.08 ps, fast 0.80 ps (no mismatch; one fixed-seed mismatch sample at tt spread the edges from −23 to +35 ps, `doc/blocks/clock.md`) | fixed for the nominal design; mismatch of the edges is not in the model yet |
 | R8 the coupling caps' common mode settles slower than training | `cm_fast` in term; `benches/blocks/term_cm.sp` in blocks: the centre tap from 0 V with the board's 100 nF caps (`r8_ct_settle_us`, limit 32 µs at slow) | tt 13.8 µs, slow 16.2 µs, fast 10.3 µs | fixed |
 
 ## Second review (cases from reading the plan and the specification)

@@ -178,4 +178,4 @@ no zero-current state: at power-up x < V and the OTA pulls vpb down. Started
 at all three corners (bias_start = 1), ib_ring past 15 uA at 2.0-2.2 us,
 i.e. as the 2 us supply ramp reaches its top.
 
-Design failures met while building this block are in `docs/design-notes.md` (Ring cell, ring and bias).
+Design failures met while building this block are in `doc/design-notes.md` (Ring cell, ring and bias).

@@ -111,4 +111,4 @@ error-free range is cut at 31 and its centre falls ~2 codes low; tap 1 needs
   risk. More tap-0 gain needs a wider summer window than the gm inputs'
   1.55-1.6 V common mode allows.
 
-Design failures met while building this block are in `docs/design-notes.md` (Input buffer and filter).
+Design failures met while building this block are in `doc/design-notes.md` (Input buffer and filter).

@@ -92,4 +92,4 @@ PRBS7 NRZ (±200 mV, 40 ps edges) through a two-pole RC (1 kΩ/0.25 pF,
 143.99 mV, 0.744 UI from an independent NumPy evaluation of the same
 definitions at 1024 phases a UI on the raw ngspice samples.
 
-Design failures met while building this block are in `docs/design-notes.md` (Measurement code).
+Design failures met while building this block are in `doc/design-notes.md` (Measurement code).

@@ -2,7 +2,7 @@
 
 Files: `channel/make_channel.py` (writes `channel/long.spice`, `channel/short.spice`),
 `channel/plot_loss.py`, `benches/tx.py`, `benches/blocks/channel_loss.sp`,
-`benches/blocks/channel_pulse.sp`, `tests/test_channel.py`, `docs/channel_loss.png`.
+`benches/blocks/channel_pulse.sp`, `tests/test_channel.py`, `doc/channel_loss.png`.
 
 The channels are bench models of boards, built from ideal R, L, C and T elements:
 they use no kit device and nothing in them depends on the corner. Every figure
@@ -81,4 +81,4 @@ terminations: 5.9 s of analysis at a 2 ps step (101 158 points) and 14.2 s at
 channel 7.0 s at 2 ps. At the lane's rate (about a CPU second a bit) that is a
 few per cent.
 
-Design failures met while building this block are in `docs/design-notes.md` (Board channels and bench transmitter).
+Design failures met while building this block are in `doc/design-notes.md` (Board channels and bench transmitter).

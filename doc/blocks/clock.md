@@ -131,4 +131,4 @@ Margin: at slow it still divides at 1.2 GHz (div4_ok = 1) and fails at
 0.25 ns (fast) after ck (clkbuf 0's output, source mid-edge) with 40 fF on
 ck2. In the lane at 500 MHz, div4 draws about 0.06 mA (clock_edges runs).
 
-Design failures met while building this block are in `docs/design-notes.md` (Clock buffers and divider).
+Design failures met while building this block are in `doc/design-notes.md` (Clock buffers and divider).

@@ -106,4 +106,4 @@ still needs time after mb crosses), and the hold figure understates it (the
 flop takes a new bit that arrives a little before its clock edge correctly).
 Both stay far above the 100 ps asked.
 
-Design failures met while building this block are in `docs/design-notes.md` (Slicer and deserialiser).
+Design failures met while building this block are in `doc/design-notes.md` (Slicer and deserialiser).

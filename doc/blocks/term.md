@@ -15,4 +15,4 @@ All figures below come from the schematic (transistors, with estimated wire load
 | term_pad_cap_ff at code 0 / 31 | 137.8 / 87.6 | 147.5 / – | – / 81.8 | term_rl.sp |
 | rx_pad capacitance per side at 0.45 V (fF) | 199.3 | 216.9 | 181.4 | development AC run |
 
-Design failures met while building this block are in `docs/design-notes.md` (Pad and termination).
+Design failures met while building this block are in `doc/design-notes.md` (Pad and termination).

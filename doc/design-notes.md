@@ -2,7 +2,7 @@
 
 Each design failure met while building hemmer-tap, with its cause and fix, and the run that showed it.
 All figures are from the schematic (transistors with estimated wire loads) unless an entry says otherwise.
-The blocks' own notes (construction, figures, budgets) are in `docs/blocks/`.
+The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
 
 ## The lane
 
