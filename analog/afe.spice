@@ -14,7 +14,7 @@
 * the blocks are drawn.
 .subckt hemmer_tap_afe pad_p pad_n rext cal_clk cal_q cm_fast gsel
 + term4 term3 term2 term1 term0 band2 band1 band0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + tap0_3 tap0_2 tap0_1 tap0_0 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_2 tap2_1 tap2_0
 + d8_7 d8_6 d8_5 d8_4 d8_3 d8_2 d8_1 d8_0 e8_7 e8_6 e8_5 e8_4 e8_3 e8_2 e8_1 e8_0
 + ck2 ck4 vdd vss
@@ -36,7 +36,7 @@ Cwsln sl_n vss 20f
 
 * --- clock: ring, eight single-edge buffers, divider
 Xring ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd vss ring
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd vss ring
 Xcb0 ckp0 ckn0 ph0 ib_clk vdd vss clkbuf
 Xcb1 ckp1 ckn1 ph1 ib_clk vdd vss clkbuf
 Xcb2 ckp2 ckn2 ph2 ib_clk vdd vss clkbuf

@@ -21,7 +21,7 @@
 * carry their own.
 * Cw* are estimated wire loads; they go when the block is drawn.
 .subckt ring ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ibias vdd vss
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ibias vdd vss
 
 *** the four stages
 Xs0 ckn3 ckp3 ckp0 ckn0 vbn vbp band2 band1 band0 vdd vss cml_stage
@@ -60,6 +60,9 @@ Xpm vbn pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=78 mult=78 ad=0.29 as=0.29 
 * upper nibble: 16 pu (= I(pc)) into 16 nu, so one nu sinks h = I(pc)/16
 Xpfr nh pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnfr nh nh vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ninth bit (fine8): 16 nu of h, 256 LSB
+Xnf8 h8 nh vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsf8 ph fine8 h8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnf7 h7 nh vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsf7 ph fine7 h7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnf6 h6 nh vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -55,7 +55,7 @@ def control_lines(codes, vdd):
             bits[f"{name}{i}" if name in ("term", "band", "fine") else f"{name}_{i}"] = (code >> i) & 1
     put("term", codes["term"], 5)
     put("band", codes["band"], 3)
-    put("fine", codes["fine"], 8)
+    put("fine", codes["fine"], 9)
     put("tap0", codes["tap0"], 4)
     put("tap1", codes["tap1"], 5)
     put("tap2", codes["tap2"], 3)
@@ -141,7 +141,7 @@ Xinbuf tin_p tin_n bin_p bin_n gsel ib_inbuf vdd 0 inbuf
 Xctf bin_p bin_n sl_p sl_n vbn vbp band2 band1 band0 tap0_3 tap0_2 tap0_1 tap0_0
 + tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_2 tap2_1 tap2_0 ib_ctf vdd 0 ctf
 Xring ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
 {slicers}
 {controls}
 .save v(sl_p) v(sl_n)
@@ -230,7 +230,7 @@ Xch tx_p tx_n pad_p pad_n channel_long
 Rext rext 0 400
 {controls}
 Xafe pad_p pad_n rext cal_clk cal_q cm_fast gsel term4 term3 term2 term1 term0
-+ band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ band2 band1 band0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + tap0_3 tap0_2 tap0_1 tap0_0 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_2 tap2_1 tap2_0
 + d8_7 d8_6 d8_5 d8_4 d8_3 d8_2 d8_1 d8_0 e8_7 e8_6 e8_5 e8_4 e8_3 e8_2 e8_1 e8_0
 + ck2 ck4 vdd 0 hemmer_tap_afe

@@ -26,7 +26,8 @@
 .include root/analog/ring.spice
 .param b2={floor(band/4)-2*floor(band/8)} b1={floor(band/2)-2*floor(band/4)}
 + b0={band-2*floor(band/2)}
-.param f7={floor(fine/128)-2*floor(fine/256)} f6={floor(fine/64)-2*floor(fine/128)}
+.param f8={floor(fine/256)-2*floor(fine/512)}
++ f7={floor(fine/128)-2*floor(fine/256)} f6={floor(fine/64)-2*floor(fine/128)}
 + f5={floor(fine/32)-2*floor(fine/64)} f4={floor(fine/16)-2*floor(fine/32)}
 + f3={floor(fine/8)-2*floor(fine/16)} f2={floor(fine/4)-2*floor(fine/8)}
 + f1={floor(fine/2)-2*floor(fine/4)} f0={fine-2*floor(fine/2)}
@@ -49,6 +50,7 @@ Rb0 band0 cb0 1k
 Vb2 cb2 0 {b2*vdd}
 Vb1 cb1 0 {b1*vdd}
 Vb0 cb0 0 {b0*vdd}
+Rf8 fine8 cf8 1k
 Rf7 fine7 cf7 1k
 Rf6 fine6 cf6 1k
 Rf5 fine5 cf5 1k
@@ -57,6 +59,7 @@ Rf3 fine3 cf3 1k
 Rf2 fine2 cf2 1k
 Rf1 fine1 cf1 1k
 Rf0 fine0 cf0 1k
+Vf8 cf8 0 {f8*vdd}
 Vf7 cf7 0 {f7*vdd}
 Vf6 cf6 0 {f6*vdd}
 Vf5 cf5 0 {f5*vdd}
@@ -67,7 +70,7 @@ Vf1 cf1 0 {f1*vdd}
 Vf0 cf0 0 {f0*vdd}
 
 Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
 * the filter's delay sections on vbn and vbp (estimate)
 Cfbn vbn 0 320f
 Cfbp vbp vdd 160f

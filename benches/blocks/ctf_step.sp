@@ -25,7 +25,8 @@
 .include root/analog/ring.spice
 .param b2={floor(band/4)-2*floor(band/8)} b1={floor(band/2)-2*floor(band/4)}
 + b0={band-2*floor(band/2)}
-.param f7={floor(fine/128)-2*floor(fine/256)} f6={floor(fine/64)-2*floor(fine/128)}
+.param f8={floor(fine/256)-2*floor(fine/512)}
++ f7={floor(fine/128)-2*floor(fine/256)} f6={floor(fine/64)-2*floor(fine/128)}
 + f5={floor(fine/32)-2*floor(fine/64)} f4={floor(fine/16)-2*floor(fine/32)}
 + f3={floor(fine/8)-2*floor(fine/16)} f2={floor(fine/4)-2*floor(fine/8)}
 + f1={floor(fine/2)-2*floor(fine/4)} f0={fine-2*floor(fine/2)}
@@ -40,6 +41,7 @@ Rb0 band0 cb0 1k
 Vb2 cb2 0 {b2*vdd}
 Vb1 cb1 0 {b1*vdd}
 Vb0 cb0 0 {b0*vdd}
+Vf8 fine8 0 {f8*vdd}
 Vf7 fine7 0 {f7*vdd}
 Vf6 fine6 0 {f6*vdd}
 Vf5 fine5 0 {f5*vdd}
@@ -57,7 +59,7 @@ Xdrt rb_t rb_t 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 Xdri rb_i rb_i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdrf rb_f rb_f 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
 Xk0 ckp0 ckn0 ck0 ib_clk vdd 0 clkbuf
 Xk1 ckp1 ckn1 ck1 ib_clk vdd 0 clkbuf
 Xk2 ckp2 ckn2 ck2 ib_clk vdd 0 clkbuf

@@ -64,7 +64,7 @@ Rvp vbp vss 1meg
 .ends ctf
 
 .subckt ring ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ibias vdd vss
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ibias vdd vss
 * eight crossings 250 ps apart at 500 MHz; CML levels vdd-0.4 .. vdd
 .param ckhi=1.8 cklo=1.4 cktr=100p
 Vp0 ckp0 vss PULSE({cklo} {ckhi} -50p {cktr} {cktr} 900p 2n)
