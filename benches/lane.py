@@ -1,49 +1,66 @@
 #!/usr/bin/env python3
-"""The lane's two command benches for the sign-off tool: `blocks` and `lane`.
+# =============================================================================
+# lane.py    the lane's block runs, model training and transistor lane
+# =============================================================================
+"""The two command benches `blocks` and `lane` of signoff/hemmer_tap.toml.
 
-    python3 benches/lane.py blocks     block runs at the corner, then their figures
-    python3 benches/lane.py lane       the code-finding block runs, then the whole
-                                       transistor lane over the long channel
+    python3 benches/lane.py blocks     block runs at the corner, the model fed
+                                       by them, and their figures
+    python3 benches/lane.py lane       the block runs one long-channel training
+                                       needs, the training on the model, then
+                                       the transistor lane with the logic's
+                                       phase loop in d_cosim
 
 Run by benches/lane.sh from the project root, with the sign-off tool's
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set (or, while
-designing, HEADER, CELLS and a corner name). Figures go to standard output as
-'name = number', the form the tool reads; everything else goes to standard
-error as plain words. A block run that fails, or a figure that is missing,
-makes the bench exit non-zero: it is never read as a pass or a zero.
-
-Until the logic and the model exist, this script finds the codes itself from
-transistor block runs at the corner: the termination code from the replica and
-comparator at the real cal_clk rate, the ring's band and fine code from ring
-runs, and the filter's tap-1 code from front-end pulse runs at the long-channel
-preset. The lane then runs with the ring open-loop: kicked by .ic, a first
-short pass reads its phase, and the data starts so that the eye centre meets
-the data slicers' clocks. That is written plainly in signoff/pending.
+designing, HEADER, CELLS and CORNER). Figures go to standard output as
+'name = number'; words go to standard error. A run that fails, or a figure
+that is missing, makes the bench exit non-zero: never a pass or a zero.
 """
-import os
-import sys
-import math
-import subprocess
 import concurrent.futures as cf
+import math
+import os
+import resource
+import subprocess
+import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import lane_deck  # noqa: E402
 
 UI = 500e-12
+LINK = ROOT / "build" / "model" / "bin" / "link"
 
-# Long-channel preset of the filter (the registers' preset once the logic
-# exists): tap 0 and tap 2 fixed, tap 1 searched over its range.
-# tap 2 = 4 from front-end pulse runs at tt (the PRBS7 eye by superposition:
-# 123 mV at tap 1 = 23, against 116 mV with tap 2 = 2 and 119 mV with 6).
-LONG_PRESET = {"tap0": 15, "tap2": 4, "gsel": 0}
-TAP1_CANDIDATES = [14, 17, 20, 23, 26, 29, 31]
-# The filter's lowest- and highest-boost codes (c0 c1 c2 = tap 0, 1, 2): no
-# negative tap and the most of tap 2; the most of taps 0 and 1, with the tap-2
-# code searched (filter_figures) (benches/blocks/ctf_ac.sp).
+# ------------------------------------------------------------------ presets
+# The logic's presets (logic/regs.sv); tap 1 is the tap search's.
+PRESET = {
+    "long":  {"tap0": 15, "tap2": 4, "gsel": 0},
+    "short": {"tap0": 15, "tap2": 0, "gsel": 1},
+}
+TAP1_MID = 16                    # tap 1 of the front-end pulse runs
+TAP_FULL = (15, 31, 7)
+STEP_AMP_V = 0.7                 # ctf_step.sp's step at the inbuf input
+STEP_T50 = 6.05e-9               # its 50 % point (ts + half its 100 ps ramp)
+FE_T50 = 10.0e-9                 # fe_step.sp's transmitter step, 50 % point
+
+# The filter's lowest-boost codes, and the highest-boost codes' taps 0 and 1
+# (tap 2 searched over codes whose DC gain is at least 0.1 V/V, review R11).
 BOOST_LOW = {"c0": 15, "c1": 0, "c2": 7, "gsel": 0}
-BOOST_HIGH = {"c0": 15, "c1": 31, "gsel": 0}          # tap 2 searched
+BOOST_HIGH = {"c0": 15, "c1": 31, "gsel": 0}
+DC_GAIN_MIN = 0.1
+
+# Offset sigmas the model draws from: the mismatch rows' last recorded runs
+# (slicer: offset bench, 40 samples at tt; path: path_offset bench).
+SLICER_SIGMA_V = 8.24e-3
+PATH_SIGMA_V = 12.0e-3
+OFFSET_SEED = 1
+
+# Far-end offsets of the training runs.
+TRAININGS = [("long", +300), ("long", -300), ("short", +300), ("short", -300)]
+TRAIN_BITS = 1000000
 
 
 def log(*words):
@@ -54,7 +71,7 @@ class BenchError(RuntimeError):
     pass
 
 
-# --------------------------------------------------------------------- set-up
+# ------------------------------------------------------------------- set-up
 def setting():
     hdr = os.environ.get("SIGNOFF_HEADER") or os.environ.get("HEADER")
     cells = os.environ.get("SIGNOFF_NETLIST") or os.environ.get("CELLS")
@@ -63,9 +80,9 @@ def setting():
     corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "dev")
     base = Path(os.environ.get("SIGNOFF_DIR") or (ROOT / "build" / "lane" / corner))
     vdd = float(os.environ.get("SIGNOFF_VDD") or os.environ.get("VDD", "1.8"))
-    workers = int(os.environ.get("LANE_WORKERS", "0")) or max(1, (os.cpu_count() or 2) // 3)
+    workers = int(os.environ.get("LANE_WORKERS", "0")) or 2
     return {"header": hdr, "cells": cells, "corner": corner, "base": base,
-            "vdd": vdd, "workers": workers}
+            "vdd": vdd, "workers": workers, "runs": 0}
 
 
 def run_deck(st, deck, name, **params):
@@ -74,6 +91,7 @@ def run_deck(st, deck, name, **params):
     env = dict(os.environ, HEADER=st["header"], CELLS=st["cells"])
     args = ["bash", str(ROOT / "benches" / "run_deck.sh"), str(ROOT / "benches" / "blocks" / deck),
             str(run)] + [f"{k}={v}" for k, v in params.items()]
+    st["runs"] += 1
     p = subprocess.run(args, env=env, capture_output=True, text=True)
     if p.returncode != 0:
         raise BenchError(f"{deck} ({name}) failed: {p.stderr.strip()[-600:]}")
@@ -95,11 +113,8 @@ def need(figs, key, what):
     return figs[key]
 
 
-measure = lane_deck.measure     # the C++ tools of model/measure
-
-
 def pmap(st, jobs):
-    """jobs: list of (key, deck, name, params). Runs them side by side."""
+    """jobs: list of (key, deck, name, params), run side by side."""
     out = {}
     with cf.ThreadPoolExecutor(max_workers=st["workers"]) as ex:
         futs = {ex.submit(run_deck, st, deck, name, **params): key for key, deck, name, params in jobs}
@@ -108,218 +123,307 @@ def pmap(st, jobs):
     return out
 
 
-def bits_of(code, n):
-    return [(code >> i) & 1 for i in range(n)]
+def tool(exe, *args):
+    """A C++ tool of build/model/bin; its 'name = value' lines as floats."""
+    path = ROOT / "build" / "model" / "bin" / exe
+    if not path.exists():
+        raise BenchError(f"{path} is not built (make build)")
+    p = subprocess.run([str(path)] + [str(a) for a in args], capture_output=True, text=True)
+    if p.returncode != 0:
+        raise BenchError(f"{exe} {' '.join(map(str, args))}: exit {p.returncode}: "
+                         f"{(p.stdout + p.stderr).strip()[-600:]}")
+    out = {}
+    for line in p.stdout.splitlines():
+        if " = " in line:
+            k, v = line.split(" = ", 1)
+            try:
+                out[k.strip()] = float(v.split()[0])
+            except (ValueError, IndexError):
+                out[k.strip()] = v.strip()
+    return out
 
 
-# -------------------------------------------------------------- block runs
-def find_term_code(st):
-    """Termination calibration on transistors: cal_q at each code from the
+# ---------------------------------------------------------------- block runs
+def term_runs(st):
+    """Calibration comparator's answer at each code, from the transistor
     replica and comparator at the real cal_clk rate (second review, case 4)."""
     f = run_deck(st, "term_cal.sp", "term_cal")
-    code = int(round(need(f, "term_code", "term_cal")))
-    log(f"termination: calibrated code {code}")
-    return code, f
+    cal_q = [int(need(f, f"cal_q_{k}", "term_cal")) for k in range(32)]
+    if any(q not in (0, 1) for q in cal_q):
+        raise BenchError(f"term_cal: undecided comparator answers {cal_q}")
+    code = int(need(f, "term_code", "term_cal"))
+    log(f"termination: end code of the search {code}")
+    return code, cal_q
 
 
 def return_loss(st, code):
-    """Return loss at the pad at a code: the deck writes Zin, the C++ tool reads it."""
     jobs = [(c, "term_rl.sp", f"term_rl_{c}", {"code": c}) for c in sorted({code, 0, 31})]
-    res = pmap(st, jobs)
     rl = {}
-    for c, f in res.items():
-        m = measure("rl", f["_dir"] / "zin.txt")
+    for c, f in pmap(st, jobs).items():
+        m = tool("rl", f["_dir"] / "zin.txt")
         rl[c] = (need(m, "rl_min_db", f"rl at code {c}"), f.get("term_pad_cap_ff"))
     return rl
 
 
-def ring_runs(st, codes):
-    """Ring frequency at each (band, fine) of codes, side by side."""
-    jobs = [((b, f), "ring.sp", f"ring_b{b}_f{f}", {"band": b, "fine": f}) for b, f in codes]
-    return {k: need(v, "ring_freq_hz", f"ring {k}") for k, v in pmap(st, jobs).items()}
+def ring_table(st, name, codes):
+    """Ring frequency at each (band, fine) of codes, in one ngspice run."""
+    run = st["base"] / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "codes.txt").write_text("".join(f"{b} {f}\n" for b, f in codes))
+    f = run_deck(st, "ring_table.sp", name, ncodes=len(codes))
+    table = {(b, c): need(f, f"ring_b{b}_f{c}_hz", "ring_table") for b, c in codes}
+    return table, f
 
 
-def ring_code(st, table):
-    """From band ends in table: the band that puts 500 MHz nearest the middle
-    of its fine range (second review, case 1), then the fine code nearest
-    500 MHz, refined by up to two runs and checked by a last one."""
-    best = None
-    for band in range(8):
-        if (band, 0) not in table or (band, 255) not in table:
-            continue
-        lo, hi = table[(band, 0)], table[(band, 255)]
-        if lo <= 500e6 <= hi:
-            pos = (500e6 - lo) / (hi - lo)
-            if best is None or abs(pos - 0.5) < abs(best[1] - 0.5):
-                best = (band, pos)
-    if best is None:
-        raise BenchError("the ring reaches 500 MHz in no band measured: " +
-                         ", ".join(f"b{b} f{f}: {v/1e6:.0f} MHz" for (b, f), v in sorted(table.items())))
-    band = best[0]
-    lo, hi = table[(band, 0)], table[(band, 255)]
-    lsb = (hi - lo) / 255
-    fine = int(round((500e6 - lo) / lsb))
-    fr = None
-    for it in range(3):
-        f = run_deck(st, "ring.sp", f"ring_b{band}_f{fine}_r{it}", band=band, fine=fine)
-        fr = need(f, "ring_freq_hz", "ring refine")
-        step = int(round((500e6 - fr) / lsb))
-        if step == 0:
-            break
-        fine = min(255, max(0, fine + step))
-    else:
-        f = run_deck(st, "ring.sp", f"ring_b{band}_f{fine}_final", band=band, fine=fine)
-        fr = need(f, "ring_freq_hz", "ring final")
-    err_ppm = (fr / 500e6 - 1) * 1e6
-    log(f"ring: band {band} fine {fine} at {fr/1e6:.3f} MHz ({err_ppm:+.0f} ppm)")
-    return {"band": band, "fine": fine, "freq": fr, "err_ppm": err_ppm, "table": table,
-            "spare_pct": 100 * min(best[1], 1 - best[1])}
-
-
-def ring_table(st):
-    """The whole band table (both ends of all eight bands), then the code."""
-    table = ring_runs(st, [(b, f) for b in range(8) for f in (0, 255)])
-    return ring_code(st, table)
-
-
-def ring_search(st):
-    """The code for 500 MHz from few runs: the middle band's ends give the
-    band step, then only the bands that may hold 500 MHz are measured."""
-    table = ring_runs(st, [(4, 0), (4, 255)])
-    lo, hi = table[(4, 0)], table[(4, 255)]
-    step = 1.10                                  # the ring's band step, about 10 %
-    guess = 4 + math.log(500e6 / math.sqrt(lo * hi)) / math.log(step)
-    cands = sorted({min(7, max(0, int(math.floor(guess)))), min(7, max(0, int(math.ceil(guess))))} - {4})
-    if cands:
-        table.update(ring_runs(st, [(b, f) for b in cands for f in (0, 255)]))
-    return ring_code(st, table)
+def ring_lock(st):
+    """Both end codes of every band, then nine codes in the two bands next to
+    500 MHz (review R20). Returns the table, the band whose fine range holds
+    500 MHz nearest its middle, the code nearest 500 MHz, the spare on each
+    side, and the fine-step settling."""
+    ends = [(b, f) for b in range(8) for f in (0, 511)]
+    table, f1 = ring_table(st, "ring_ends", ends)
+    cands = [b for b in range(8) if table[(b, 0)] <= 500e6 <= table[(b, 511)]]
+    if not cands:
+        raise BenchError("the ring reaches 500 MHz in no band: " +
+                         ", ".join(f"b{b} f{c}: {v/1e6:.0f} MHz" for (b, c), v in sorted(table.items())))
+    def pos(b):
+        return (500e6 - table[(b, 0)]) / (table[(b, 511)] - table[(b, 0)])
+    near = sorted(cands, key=lambda b: abs(pos(b) - 0.5))[:2]
+    inner = [(b, f) for b in near for f in range(64, 511, 64)]
+    t2, f2 = ring_table(st, "ring_inner", inner)
+    table.update(t2)
+    band = near[0]
+    pts = sorted((f, table[(band, f)]) for f in range(512) if (band, f) in table)
+    fs, hz = np.array([p[0] for p in pts]), np.array([p[1] for p in pts])
+    fine = int(round(np.interp(500e6, hz, fs)))
+    lo, hi = table[(band, 0)], table[(band, 511)]
+    return {"table": table, "band": band, "fine": fine,
+            "spare_low_pct": 100 * (500e6 / lo - 1), "spare_high_pct": 100 * (hi / 500e6 - 1),
+            "lsb_ppm": 1e6 * (hi / lo - 1) / 511,
+            "tau": need(f2, "ring_fine_tau_s", "ring_table"),
+            "settle": f2.get("ring_fine_settle_ns")}
 
 
 def filter_figures(st, ring):
-    """Boost at the lowest-boost codes and at the highest-boost codes, and the
-    tap spacing, all at the ring's code. The highest-boost codes are tap 0 and
-    tap 1 at full scale with the tap-2 code that gives the most boost while
-    the filter's gain at DC stays positive (a negative one inverts the data's
-    low frequencies): searched at each corner over the eight tap-2 codes."""
+    """Boost at the lowest-boost codes, the most boost over tap-2 codes whose
+    DC gain is at least 0.1 V/V with taps 0 and 1 at full scale, and the tap
+    spacing, at the ring's code."""
     rc = dict(band=ring["band"], fine=ring["fine"])
     jobs = [("min", "ctf_ac.sp", "ctf_ac_min", dict(rc, **BOOST_LOW)),
             ("spacing", "ctf_spacing.sp", "ctf_spacing", rc)]
     jobs += [(("max", c2), "ctf_ac.sp", f"ctf_ac_max_c2_{c2}", dict(rc, **BOOST_HIGH, c2=c2)) for c2 in range(8)]
     res = pmap(st, jobs)
-    ok = [c2 for c2 in range(8) if need(res[("max", c2)], "ctf_dc_gain_v", "ctf_ac") > 0]
+    ok = [c2 for c2 in range(8) if need(res[("max", c2)], "ctf_dc_gain_v", "ctf_ac") >= DC_GAIN_MIN]
     if not ok:
-        raise BenchError("no tap-2 code keeps the filter's DC gain positive at full taps 0 and 1")
+        raise BenchError(f"no tap-2 code keeps the filter's DC gain at {DC_GAIN_MIN} V/V with taps 0 and 1 full")
     c2 = max(ok, key=lambda c: need(res[("max", c)], "ctf_boost_db", "ctf_ac"))
     res["max"] = dict(res[("max", c2)], c2=c2)
     return res
 
 
-def choose_taps(st, ring, term_code):
-    """Front-end pulse runs (channel, pad, term, inbuf, filter, ring) at the
-    long-channel preset over tap-1 candidates; the eye is computed from each
-    pulse over a PRBS7 pattern (peak distortion), and the tap-1 code at the
-    centre of the open range is taken, as the logic's tap search will do."""
-    jobs = []
-    for t1 in TAP1_CANDIDATES:
-        p = dict(band=ring["band"], fine=ring["fine"], term=term_code, tap0=LONG_PRESET["tap0"],
-                 tap1=t1, tap2=LONG_PRESET["tap2"], gsel=LONG_PRESET["gsel"])
-        jobs.append((t1, p))
-    res = {}
+def tap_steps(st, ring, gsels):
+    """Each tap path's step from the inbuf input at full code, at the lane's
+    amplitude and half of it (review R1), for each inbuf gain select."""
+    rc = dict(band=ring["band"], fine=ring["fine"])
+    jobs = [(g, "ctf_step.sp", f"ctf_step_g{g}", dict(rc, gsel=g)) for g in gsels]
+    return pmap(st, jobs)
+
+
+def fe_step(st, ring, code):
+    """The front end's step over both channels at the presets, at the inbuf
+    input and at the slicer inputs (benches/blocks/fe_step.sp)."""
+    lp, sp = PRESET["long"], PRESET["short"]
+    return run_deck(st, "fe_step.sp", "fe_step", band=ring["band"], fine=ring["fine"], term=code,
+                    lc0=lp["tap0"], lc1=TAP1_MID, lc2=lp["tap2"],
+                    sc0=sp["tap0"], sc1=TAP1_MID, sc2=sp["tap2"])
+
+
+# ------------------------------------------------------------ model params
+def write_cols(path, t, v, what):
+    path.write_text(f"# {what}\n# generated by benches/lane.py from a transistor run\n" +
+                    "".join(f"{a:.6e} {b:.6e}\n" for a, b in zip(t, v)))
+
+
+def pulse_of_step(t, s):
+    """One-UI pulse from a step: the step less the step one UI later."""
+    return s - np.interp(t - UI, t, s, left=s[0])
+
+
+def write_params(st, name, cal_q, ring, steps, fe, edges):
+    """The model's parameter folder (model/link reads it) from this run's
+    block runs: nothing is taken from another bench or an earlier run."""
+    d = st["base"] / name
+    d.mkdir(parents=True, exist_ok=True)
+    lines = [
+        "# link model parameters, generated by benches/lane.py from transistor block runs",
+        f"corner = {st['corner']}", f"ui_s = {UI:.6e}", f"step_amp_v = {STEP_AMP_V}",
+        f"tap0_full = {TAP_FULL[0]}", f"tap1_full = {TAP_FULL[1]}", f"tap2_full = {TAP_FULL[2]}",
+        # the slicer's sampling instant is taken at its clock's 50 % crossing
+        "slicer_delay_s = 0",
+        *[f"edge_offset_s_{k} = {need(edges, f'edge_{k}_ps', 'clock_edges') * 1e-12:.6e}" for k in range(8)],
+        f"slicer_sigma_v = {SLICER_SIGMA_V}", f"path_sigma_v = {PATH_SIGMA_V}", f"offset_seed = {OFFSET_SEED}",
+        f"ring_fine_tau_s = {ring['tau']:.6e}",
+        *[f"cal_q {k} {q}" for k, q in enumerate(cal_q)],
+        *[f"ring {b} {f} {hz:.6e}" for (b, f), hz in sorted(ring["table"].items())],
+    ]
+    (d / "model.txt").write_text("\n".join(lines) + "\n")
+    # tap steps: time from the input step's 50 % point
+    for g, f in steps.items():
+        w = lane_deck.read_wrdata(f["_dir"] / "ctf_step_resp.txt")
+        names = list(w)
+        t = w[names[0]] - STEP_T50
+        for k in range(3):
+            col = w[names[1 + 2 * k]]                   # tap k at the full amplitude
+            m = t >= -0.5e-9
+            write_cols(d / f"step_tap{k}_g{g}.txt", t[m], col[m],
+                       f"tap {k} path alone at full code, gsel {g}: step at the slicer inputs for "
+                       f"a {STEP_AMP_V} V step at the inbuf input at t = 0")
+    # front-end pulses: time from the transmitter's bit start (its 50 % point)
+    w = lane_deck.read_wrdata(fe["_dir"] / "fe_step.txt")
+    t = w["time"] - FE_T50
+    for ch in ("long", "short"):
+        s = w[f"in_{ch}"]
+        s = s - np.median(s[t < -1e-9])
+        p = pulse_of_step(t, s)
+        m = t >= -1e-9
+        write_cols(d / f"pulse_fe_{ch}.txt", t[m], p[m],
+                   f"front end's pulse at the inbuf input, {ch} channel, one UI one from the bench transmitter")
+    return d
+
+
+def transistor_pulse(fe, ch):
+    """The transistor pulse at the slicer inputs from fe_step.sp, at the
+    preset codes with tap 1 = TAP1_MID."""
+    w = lane_deck.read_wrdata(fe["_dir"] / "fe_step.txt")
+    t = w["time"] - FE_T50
+    s = w[f"out_{ch}"]
+    s = s - np.median(s[t < -1e-9])
+    p = pulse_of_step(t, s)
+    i = int(np.argmax(np.abs(p)))
+    return t[i], p[i]
+
+
+def model_runs(st, params, fe):
+    """Four training runs, the tap-1 scans and the pulse comparison."""
+    figs = {}
+    runs = {}
     with cf.ThreadPoolExecutor(max_workers=st["workers"]) as ex:
-        futs = {ex.submit(lane_deck.pulse_run, st, f"pulse_t1_{t1}", p): t1 for t1, p in jobs}
-        for fu in cf.as_completed(futs):
-            res[futs[fu]] = fu.result()
-    heights = {t1: r["height"] for t1, r in res.items()}
-    log("tap search: " + ", ".join(f"tap1 {t}: {h*1e3:.0f} mV" for t, h in sorted(heights.items())))
-    good = [t for t in sorted(heights) if heights[t] > 0.5 * max(heights.values())]
-    if not good or max(heights.values()) <= 0:
-        raise BenchError("no tap-1 code opens the eye of the front-end pulse")
-    t1 = min(good, key=lambda t: abs(t - (good[0] + good[-1]) / 2))
-    r = res[t1]
-    log(f"taps: tap0 {LONG_PRESET['tap0']} tap1 {t1} tap2 {LONG_PRESET['tap2']}; latency {r['latency']*1e9:.3f} ns")
-    return {"tap0": LONG_PRESET["tap0"], "tap1": t1, "tap2": LONG_PRESET["tap2"],
-            "gsel": LONG_PRESET["gsel"], "latency": r["latency"], "pulse_height": r["height"]}
+        futs = {ex.submit(tool, "link", "train", "--params", params, "--channel", ch, "--ppm", f"{ppm:+d}",
+                          "--bits", TRAIN_BITS, "--seed", 1,
+                          "--trace", st["base"] / f"trace_{ch}_{ppm:+d}.txt"): (ch, ppm)
+                for ch, ppm in TRAININGS}
+        for f in cf.as_completed(futs):
+            runs[futs[f]] = f.result()
+    for (ch, ppm), r in sorted(runs.items()):
+        log(f"model {ch} {ppm:+d} ppm: " + ", ".join(f"{k} {v}" for k, v in r.items()))
+    figs["model_train_us"] = max(need(r, "train_us", "link train") for r in runs.values())
+    figs["model_errors"] = int(sum(need(r, "errors", "link train") for r in runs.values()))
+    figs["model_bits"] = int(min(need(r, "bits", "link train") for r in runs.values()))
+    figs["model_margin_ui"] = min(need(r, "margin_ui", "link train") for r in runs.values())
+    figs["model_margin_rj_ps"] = need(runs[("long", 300)], "margin_rj_ps", "link train")
+    figs["model_margin_bits"] = int(min(need(r, "margin_bits", "link train") for r in runs.values()))
+    figs["model_tap1_long"] = int(need(runs[("long", 300)], "tap1", "link train"))
+    figs["model_tap1_short"] = int(need(runs[("short", 300)], "tap1", "link train"))
+    for ch in ("long", "short"):
+        p = PRESET[ch]
+        s = tool("link", "tapscan", "--params", params, "--channel", ch,
+                 "--tap0", p["tap0"], "--tap2", p["tap2"], "--gsel", p["gsel"])
+        for k in ("range_low", "range_high", "chosen", "chosen_eye_mv", "best_eye_mv", "chosen_share_pct"):
+            figs[f"model_tap1_{ch}_{k}"] = need(s, k, "link tapscan")
+    # the model's pulse against the transistors' at the same codes (R19)
+    p = PRESET["long"]
+    m = tool("link", "pulse", "--params", params, "--channel", "long", "--tap0", p["tap0"],
+             "--tap1", TAP1_MID, "--tap2", p["tap2"], "--gsel", p["gsel"],
+             "--out", st["base"] / "model_pulse_long.txt")
+    t_pk, v_pk = transistor_pulse(fe, "long")
+    figs["model_pulse_peak_time_err_ps"] = (need(m, "peak_time_s", "link pulse") - t_pk) * 1e12
+    figs["model_pulse_peak_err_pct"] = 100 * (need(m, "peak_v", "link pulse") / v_pk - 1)
+    return figs, runs
 
 
-# ------------------------------------------------------------------ benches
+# -------------------------------------------------------------------- benches
 def blocks(st):
     figs = {}
     ch = run_deck(st, "channel_loss.sp", "channel_loss")
     figs["long_loss_db"] = need(ch, "long_loss_db", "channel_loss")
     figs["short_loss_db"] = need(ch, "short_loss_db", "channel_loss")
 
-    code, cal = find_term_code(st)
+    code, cal_q = term_runs(st)
     rl = return_loss(st, code)
     figs["term_code"] = code
     figs["rl_min_db"] = rl[code][0]
-    figs["rl_code0_db"] = rl[0][0]
-    figs["rl_code31_db"] = rl[31][0]
-    if rl[0][1] is not None:
-        figs["term_pad_cap_code0_ff"] = rl[0][1]
-    if rl[31][1] is not None:
-        figs["term_pad_cap_code31_ff"] = rl[31][1]
+    figs["rl_code0_db"], figs["rl_code31_db"] = rl[0][0], rl[31][0]
+    for c in (0, 31):
+        if rl[c][1] is not None:
+            figs[f"term_pad_cap_code{c}_ff"] = rl[c][1]
 
-    ring = ring_table(st)
-    figs["ring_band"] = ring["band"]
-    figs["ring_fine"] = ring["fine"]
-    figs["ring_err_ppm"] = ring["err_ppm"]
-    figs["ring_spare_pct"] = ring["spare_pct"]
-    for (b, f), v in sorted(ring["table"].items()):
-        figs[f"ring_b{b}_f{f}_mhz"] = v / 1e6
+    ring = ring_lock(st)
+    figs["ring_band"], figs["ring_fine"] = ring["band"], ring["fine"]
+    figs["ring_spare_low_pct"], figs["ring_spare_high_pct"] = ring["spare_low_pct"], ring["spare_high_pct"]
+    figs["ring_lsb_ppm"] = ring["lsb_ppm"]
+    figs["ring_fine_tau_ns"] = ring["tau"] * 1e9
+    if ring["settle"] is not None:
+        figs["ring_fine_settle_ns"] = ring["settle"]
 
     fl = filter_figures(st, ring)
     figs["ctf_boost_min_db"] = need(fl["min"], "ctf_boost_db", "ctf_ac min")
     figs["ctf_boost_max_db"] = need(fl["max"], "ctf_boost_db", "ctf_ac max")
     figs["ctf_boost_max_tap2"] = fl["max"]["c2"]
-    figs["ctf_boost_max_dc_gain"] = need(fl["max"], "ctf_dc_gain_v", "ctf_ac max")
+    figs["ctf_dc_gain"] = need(fl["max"], "ctf_dc_gain_v", "ctf_ac max")
+    figs["ctf_gain_1g_db"] = need(fl["max"], "ctf_gain_1g_db", "ctf_ac max")
     figs["tap_spacing_ps"] = need(fl["spacing"], "tap_spacing_ps", "ctf_spacing")
 
-    # The design review's runs (doc/design_review.rst): R1, R4, R7, R8.
+    steps = tap_steps(st, ring, (0, 1))
+    figs["r1_step_gap_pct"] = max(need(steps[g], "r1_step_gap_pct", "ctf_step") for g in (0, 1))
+
     rv = pmap(st, [
-        ("r1", "ctf_step.sp", "ctf_step", dict(band=ring["band"], fine=ring["fine"])),
         ("r4_1mv", "deser.sp", "deser_1mv", dict(vin_mv=1)),
         ("r4_300mv", "deser.sp", "deser_300mv", dict(vin_mv=300)),
-        ("r7", "clock_edges.sp", "clock_edges", dict(band=ring["band"], fine=ring["fine"])),
+        ("edges", "clock_edges.sp", "clock_edges", dict(band=ring["band"], fine=ring["fine"])),
         ("r8", "term_cm.sp", "term_cm", {}),
     ])
-    figs["r1_step_gap_pct"] = need(rv["r1"], "r1_step_gap_pct", "ctf_step")
     figs["r4_setup_ps"] = min(need(rv[k], "deser_setup_ps", "deser") for k in ("r4_1mv", "r4_300mv"))
     figs["r4_hold_ps"] = min(need(rv[k], "deser_hold_ps", "deser") for k in ("r4_1mv", "r4_300mv"))
     figs["r4_errors"] = sum(need(rv[k], "deser_errors", "deser") for k in ("r4_1mv", "r4_300mv"))
-    figs["r7_edge_err_max_ps"] = need(rv["r7"], "edge_err_max_ps", "clock_edges")
+    figs["r7_edge_err_max_ps"] = need(rv["edges"], "edge_err_max_ps", "clock_edges")
     figs["r8_ct_settle_us"] = need(rv["r8"], "ct_settle_us", "term_cm")
+
+    fe = fe_step(st, ring, code)
+    params = write_params(st, "model_params", cal_q, ring, {g: steps[g] for g in (0, 1)}, fe, rv["edges"])
+    mf, _ = model_runs(st, params, fe)
+    figs.update(mf)
     return figs
 
 
 def lane(st):
-    figs = {}
-    code, _ = find_term_code(st)
-    ring = ring_search(st)
-    taps = choose_taps(st, ring, code)
-    codes = {"term": code, "band": ring["band"], "fine": ring["fine"], **taps}
-    res = lane_deck.lane_run(st, codes)
-    figs.update(res)
-    figs["ring_err_ppm"] = ring["err_ppm"]
-    figs["term_code"] = code
-    figs["tap1_code"] = taps["tap1"]
+    code, cal_q = term_runs(st)
+    ring = ring_lock(st)
+    steps = tap_steps(st, ring, (0,))
+    edges = run_deck(st, "clock_edges.sp", "clock_edges", band=ring["band"], fine=ring["fine"])
+    fe = fe_step(st, ring, code)
+    params = write_params(st, "model_params", cal_q, ring, steps, fe, edges)
+    ppm = 300
+    trained = tool("link", "train", "--params", params, "--channel", "long", "--ppm", f"+{ppm}",
+                   "--bits", 20000, "--seed", 1)
+    for k in ("term", "band", "fine", "integral", "tap0", "tap1", "tap2", "gsel", "start_latency_s"):
+        need(trained, k, "link train")
+    trained["ppm"] = ppm
+    log("trained on the model: " + ", ".join(f"{k} {v}" for k, v in trained.items()))
+    figs = lane_deck.lane_run_closed(st, trained)
+    eye = tool("link", "eye", "--params", params, "--channel", "long", "--tap0", int(trained["tap0"]),
+               "--tap1", int(trained["tap1"]), "--tap2", int(trained["tap2"]), "--gsel", int(trained["gsel"]))
+    figs["model_eye_height_mv"] = need(eye, "eye_height_mv", "link eye")
+    figs["eye_height_gap_pct"] = 100 * abs(figs["model_eye_height_mv"] - figs["eye_height_mv"]) / figs["eye_height_mv"]
+    figs["term_code"] = int(trained["term"])
+    figs["tap1_code"] = int(trained["tap1"])
+    figs["ring_band"], figs["ring_fine_trained"] = int(trained["band"]), int(trained["fine"])
     return figs
 
 
-def lane_behavioural(st):
-    """The lane harness on the behavioural stand-ins of sim/behavioural (no
-    sign-off bench runs this): fixed codes, the latency from a pulse run."""
-    st["behavioural"] = True
-    codes = {"term": 16, "band": 3, "fine": 128, "tap0": 15, "tap1": 16, "tap2": 2, "gsel": 0}
-    r = lane_deck.pulse_run(st, "pulse_behavioural", codes)
-    log(f"behavioural pulse: eye {r['height']*1e3:.0f} mV, latency {r['latency']*1e9:.3f} ns")
-    codes["latency"] = r["latency"]
-    return lane_deck.lane_run(st, codes)
-
-
 def main():
-    modes = {"blocks": blocks, "lane": lane, "lane-behavioural": lane_behavioural}
+    modes = {"blocks": blocks, "lane": lane}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        log("usage: lane.py blocks|lane|lane-behavioural")
+        log("usage: lane.py blocks|lane")
         return 2
     try:
         st = setting()
@@ -328,6 +432,9 @@ def main():
     except (BenchError, lane_deck.DeckError) as e:
         log(f"lane.py {sys.argv[1]}: {e}")
         return 1
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figs["cpu_s"] = ru.ru_utime + ru.ru_stime
+    figs["ngspice_runs"] = st["runs"]
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     return 0

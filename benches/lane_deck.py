@@ -1,11 +1,10 @@
-"""Decks of the whole lane and of the front end, written for one corner's run.
-
-Each deck is a plain ngspice deck written into its run folder next to the
-links that benches/run_deck.sh also makes (header.spice, cells.spice, root).
-The control inputs of the analog top reach it through one kit standard-cell
-buffer each (sky130_fd_sc_hd__buf_2, its transistor netlist), on a supply of
-their own that the energy figure leaves out, as the logic will drive them.
-"""
+# ==============================================================================
+# lane_deck.py    decks of the whole lane and the front end
+# ==============================================================================
+# Each deck goes into its run folder next to the links that run_deck.sh also
+# makes (header.spice, cells.spice, root). The analog top's control inputs
+# come through one kit buf_2 each, on a supply that the energy figure leaves
+# out.
 import os
 import resource
 import subprocess
@@ -241,7 +240,7 @@ Xafe pad_p pad_n rext cal_clk cal_q cm_fast gsel term4 term3 term2 term1 term0
 .tran {tstep} {tstop} 0 {tmax}
 .control
 set num_threads=1
-run
+{run}
 wrdata eye_in.txt v(xafe.sl_p)-v(xafe.sl_n)
 set wr_singlescale
 set wr_vecnames
@@ -249,6 +248,7 @@ wrdata clocks.txt v(xafe.ph0) v(xafe.ph1) v(xafe.ph2) v(xafe.ph3) v(xafe.ph4) v(
 wrdata slicers.txt v(xafe.d0) v(xafe.d1) v(xafe.d2) v(xafe.d3) v(xafe.e0) v(xafe.e1) v(xafe.e2) v(xafe.e3)
 wrdata words.txt {words}
 wrdata supply.txt i(Vdd)
+{write}
 .endc
 .end
 """
@@ -263,7 +263,7 @@ def lane_text(st, codes, vdd, tstop):
                        [f"d8_{i}" for i in range(8)] + [f"e8_{i}" for i in range(8)] + ["ck2", "ck4"])
     return LANE.format(vdd=vdd, ring_inc=ring_include(st), controls="\n".join(control_lines(codes, vdd)), dloads=dloads,
                        kick=ring_kick("xafe.", vdd), tstep=TSTEP, tmax=TMAX,
-                       tstop=f"{tstop*1e9:.3f}n", words=words, saves=saves)
+                       tstop=f"{tstop*1e9:.3f}n", words=words, saves=saves, run="run", write="")
 
 
 def lane_run(st, codes, bits_sent=330):
@@ -323,9 +323,12 @@ def measure(tool, *args):
     return out
 
 
-def analyse_lane(run, st, codes, bits, t_start, tstop, period):
+def analyse_lane(run, st, codes, bits, t_start, tstop, period, closed=None):
     """Bits out of the deserialiser (and, as a cross-check, straight from the
-    data slicers) against those sent; eye at the slicer inputs; energy."""
+    data slicers) against those sent; eye at the slicer inputs; energy. With
+    closed (the closed-loop lane's timing) all of them after the lock flag."""
+    if closed is not None:
+        return analyse_closed(run, st, codes, bits, closed)
     vdd = st["vdd"]
     lat = codes["latency"]
     t_arrive = t_start + lat                    # bit 0's start at the slicer inputs
@@ -380,5 +383,265 @@ def analyse_lane(run, st, codes, bits, t_start, tstop, period):
     # the run's record, for the eye plot (benches/plot_eye.py) and the datasheet
     rec = dict(figs, eye_t0_s=eye_t0, eye_from_s=eye_from, eye_to_s=eye_to, t_start_s=t_start,
                latency_s=lat, **{f"code_{k}": v for k, v in codes.items() if k != "latency"})
+    (run / "lane.txt").write_text("".join(f"{k} = {v}\n" for k, v in rec.items()))
+    return figs
+
+
+# ------------------------------------------------------------ closed-loop lane
+COSIM_DELAY     = "300p"     # the logic's output register, clock to output
+RESET_NS        = 2.0        # reset held while the ring starts
+AFTER_LOCK_BITS = 140        # 127 compared and a word of deserialiser latency
+LANE_BITS_MAX   = 400        # both passes together
+FINE_STEP_S     = 4.9e-12    # phase moved by one fine LSB held one word
+LOCK_PASS_NS    = 10.0       # first pass of the closed loop
+
+# the logic's pins, each port vector's first node its highest bit
+LOGIC_PINS = {
+    "pins":      ["rst_n", "refclk", "ck4", "ck2"] + [f"d8_{i}" for i in range(7, -1, -1)]
+                 + [f"e8_{i}" for i in range(7, -1, -1)] + ["cal_q"],
+    "front_end": [f"term{i}" for i in range(4, -1, -1)] + ["cal_clk", "cm_fast", "gsel"]
+                 + [f"tap0_{i}" for i in range(3, -1, -1)] + [f"tap1_{i}" for i in range(4, -1, -1)]
+                 + [f"tap2_{i}" for i in range(2, -1, -1)],
+    "clock":     [f"band{i}" for i in range(2, -1, -1)] + [f"fine{i}" for i in range(8, -1, -1)],
+    "status":    ["lock", "no_signal", "ready", "tap_done", "tap_fail", "tap_edge", "cal_done", "fll_done"]
+                 + [f"prbs_errors{i}" for i in range(15, -1, -1)],
+}
+AFE_CONTROLS = LOGIC_PINS["front_end"] + LOGIC_PINS["clock"]
+LOGIC_SAVES = (["lock", "no_signal", "ready", "tap_done"] + LOGIC_PINS["clock"]
+               + [f"tap1_{i}" for i in range(4, -1, -1)] + [f"prbs_errors{i}" for i in range(15, -1, -1)])
+
+
+def cosim_build(st, trained):
+    """The logic as a d_cosim library, started trained at the given codes."""
+    out = st["base"] / "lane_cosim"
+    integral = int(trained.get("integral", int(trained["fine"]) << 12))
+    params = {"TERM_INIT": trained["term"], "BAND_INIT": trained["band"], "INTEG_INIT": integral,
+              "TAP0_INIT": trained["tap0"], "TAP1_INIT": trained["tap1"], "TAP2_INIT": trained["tap2"],
+              "GSEL_INIT": trained.get("gsel", 0)}
+    env = dict(os.environ)
+    if st.get("logic_dir"):
+        env["LOGIC_DIR"] = str(st["logic_dir"])
+    p = subprocess.run(["bash", str(ROOT / "benches" / "cosim" / "build.sh"), str(out)]
+                       + [f"{k}={int(v)}" for k, v in params.items()], env=env, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise DeckError(f"cosim build failed: {(p.stdout + p.stderr).strip()[-600:]}")
+    ports = []
+    for line in (out / "ports.txt").read_text().splitlines():
+        way, name, msb, lsb = line.split()
+        nodes = LOGIC_PINS.get(name)
+        if nodes is None or len(nodes) != int(msb) - int(lsb) + 1:
+            raise DeckError(f"cosim port {name}[{msb}:{lsb}] is not one the deck knows")
+        ports.append((way, name))
+    if sorted(n for _, n in ports) != sorted(LOGIC_PINS):
+        raise DeckError(f"cosim ports {ports} against {sorted(LOGIC_PINS)}")
+    return {"lib": (out / "lane_cosim.so").resolve(), "ports": ports, "params": params}
+
+
+def node_list(nodes, prefix=""):
+    """Nodes in brackets for an XSPICE instance, twelve a line."""
+    rows = [" ".join(prefix + n for n in nodes[i:i + 12]) for i in range(0, len(nodes), 12)]
+    return "[" + "\n+ ".join(rows) + "]"
+
+
+def logic_lines(cosim, vdd):
+    """The logic in d_cosim on the analog top's clocks and bits."""
+    ins = [n for way, name in cosim["ports"] if way == "in" for n in LOGIC_PINS[name]]
+    outs = [n for way, name in cosim["ports"] if way == "out" for n in LOGIC_PINS[name]]
+    ramp = 0.1
+    lines = [
+        "* bench reference and reset",
+        f"Vrst  rst_n  0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + ramp}n {vdd})",
+        f"Vref  refclk 0 PULSE(0 {vdd} 1n {ramp}n {ramp}n {4 - ramp}n 8n)",
+        "",
+        "* logic inputs at half the supply",
+        "Alogic_in " + node_list(ins) + "\n+ " + node_list(ins, "l_") + " logic_in",
+        f".model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
+        "",
+        "* receiver logic",
+        "Alogic " + node_list(ins, "l_") + "\n+ " + node_list(outs, "l_") + " logic_model",
+        f'.model logic_model d_cosim(simulation="{cosim["lib"]}" delay={COSIM_DELAY})',
+        "",
+        "* logic outputs, the analog top's through a kit buf_2 each",
+        "Alogic_out " + node_list(outs, "l_") + "\n+ "
+        + node_list([f"c_{n}" if n in AFE_CONTROLS else n for n in outs]) + " logic_out",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p)",
+    ]
+    for n in AFE_CONTROLS:
+        lines.append(f"Xb_{n} c_{n} 0 0 vdl vdl {n} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def lane_text_closed(st, cosim, vdd, tstop, stop_at_lock):
+    words = " ".join(f"v(d8_{i})" for i in range(8)) + " " + " ".join(f"v(e8_{i})" for i in range(8))
+    saves = " ".join([f"v(xafe.ph{k})" for k in range(8)] + ["v(ck2)", "v(ck4)", "v(xafe.sl_p)", "v(xafe.sl_n)", "i(vdd)"]
+                     + [f"v(xafe.{x}{k})" for x in "de" for k in range(4)]
+                     + [f"v(d8_{i})" for i in range(8)] + [f"v(e8_{i})" for i in range(8)]
+                     + [f"v({n})" for n in LOGIC_SAVES])
+    dloads = "\n".join(f"Cl_{n} {n} 0 5f" for n in
+                       [f"d8_{i}" for i in range(8)] + [f"e8_{i}" for i in range(8)] + ["ck2", "ck4", "cal_q"])
+    run = "run"
+    if stop_at_lock:
+        # stop a fixed count of bits after the lock flag rises
+        run = "\n".join([
+            f"stop when v(lock) > {vdd / 2}",
+            "run",
+            "let time_lock = time[length(time) - 1]",
+            f"if time_lock < {tstop - 1e-12:.6e}",
+            f"  let time_end = time_lock + {AFTER_LOCK_BITS * UI:.6e}",
+            "  delete all",
+            "  stop when time > $&time_end",
+            "  resume",
+            "end"])
+    write = "wrdata logic.txt " + " ".join(f"v({n})" for n in LOGIC_SAVES)
+    return LANE.format(vdd=vdd, ring_inc=ring_include(st), controls="\n".join(logic_lines(cosim, vdd)),
+                       dloads=dloads, kick=ring_kick("xafe.", vdd), tstep=TSTEP, tmax=TMAX,
+                       tstop=f"{tstop*1e9:.3f}n", words=words, saves=saves, run=run, write=write)
+
+
+def cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def lane_run_closed(st, trained, pulse_latency_s=None):
+    """The transistor lane over the long channel with the logic in d_cosim,
+    started from the trained codes and integral, loop closed from the start.
+    trained: term band integral fine tap0 tap1 tap2 gsel, and start_latency_s
+    (a bit's start at the transmitter to the data slicer clock that samples
+    it). pulse_latency_s: the front-end pulse's latency at the same codes (bit
+    centre to eye centre); a pulse run gives it when it is not given."""
+    vdd = st["vdd"]
+    if pulse_latency_s is None:
+        pulse_latency_s = pulse_run(st, "lane_pulse", trained)["latency"]
+    cosim = cosim_build(st, trained)
+    cpu = 0.0
+
+    # pass 1, transmitter idle: the ring's phase
+    run1 = st["base"] / "lane_phase"
+    run1.mkdir(parents=True, exist_ok=True)
+    t1 = LOCK_PASS_NS * 1e-9
+    write_tx(run1 / "tx.spice", [], t0=t1 + UI, name="idle")
+    c0 = cpu_children()
+    write_and_run(run1, lane_text_closed(st, cosim, vdd, t1, False), st)
+    cpu += cpu_children() - c0
+    c = read_wrdata(run1 / "clocks.txt")
+    e0 = rising_edges(c["time"], c["v(xafe.ph0)"], vdd / 2)
+    e0 = e0[e0 > 0.5 * t1]
+    if len(e0) < 3:
+        raise DeckError(f"the ring gave {len(e0)} edges of crossing 0 in the second half of the first pass")
+    period = float(np.mean(np.diff(e0)))
+    t_edge = float(e0[-1])
+
+    # pass 2: bit n starts so that a data slicer clock meets it after the start latency
+    lat = float(trained["start_latency_s"])
+    step = period / 4
+    j = int(np.ceil((t1 + UI + lat - t_edge) / step))
+    t_start = t_edge + j * step - lat
+    tstop = LANE_BITS_MAX * UI - t1
+    bits_sent = int((tstop - t_start) / UI) + 1
+    bits = tx.prbs7(bits_sent)
+    run2 = st["base"] / "lane_data"
+    run2.mkdir(parents=True, exist_ok=True)
+    write_tx(run2 / "tx.spice", bits, t0=t_start)
+    (run2 / "sent.txt").write_text("".join(str(b) for b in bits) + "\n")
+    c0 = cpu_children()
+    write_and_run(run2, lane_text_closed(st, cosim, vdd, tstop, True), st)
+    cpu += cpu_children() - c0
+    timing = {"t_start": t_start, "t_sample0": t_start + lat, "t_pass1": t1, "period": period,
+              "pulse_latency": pulse_latency_s, "start_latency": lat}
+    figs = analyse_lane(run2, st, trained, bits, t_start, None, period, closed=timing)
+    figs["cpu_s_per_bit"] = cpu / figs["transient_bits"]
+    figs["cpu_s"] = cpu
+    return figs
+
+
+def wrap_ui(x):
+    return (x + 0.5) % 1.0 - 0.5
+
+
+def code_at(d, names, times, vdd):
+    """A bus read from its saved voltages, first name the highest bit."""
+    code = np.zeros(len(times), dtype=int)
+    for n in names:
+        code = 2 * code + (np.interp(times, d["time"], d[f"v({n})"]) > vdd / 2)
+    return code
+
+
+def analyse_closed(run, st, trained, bits, tm):
+    vdd = st["vdd"]
+    t_sample0 = tm["t_sample0"]
+    lg = read_wrdata(run / "logic.txt")
+    clk = read_wrdata(run / "clocks.txt")
+    t, t_end = clk["time"], float(clk["time"][-1])
+    lock_up = rising_edges(lg["time"], lg["v(lock)"], vdd / 2)
+    fine_names = [f"fine{i}" for i in range(8, -1, -1)]
+    figs = {"bits_sent": len(bits), "transient_bits": int(round((tm["t_pass1"] + t_end) / UI))}
+
+    # start phase: data slicer clocks at the start against the pulse's eye centres
+    data_edges = np.sort(np.concatenate([rising_edges(t, clk[f"v(xafe.ph{k})"], vdd / 2) for k in (0, 2, 4, 6)]))
+    first = data_edges[(data_edges > t_sample0 - 0.5 * UI) & (data_edges < t_sample0 + 8 * UI)]
+    centre0 = tm["t_start"] + 0.5 * UI + tm["pulse_latency"]
+    figs["start_phase_error_ui"] = float(np.mean(wrap_ui((first - centre0) / UI)))
+    if len(lock_up) == 0:
+        rec = dict(figs, locked=0, t_start_s=tm["t_start"], t_end_s=t_end)
+        (run / "lane.txt").write_text("".join(f"{k} = {v}\n" for k, v in rec.items()))
+        raise DeckError(f"no lock flag in {figs['transient_bits']} bits of transient "
+                        f"(start phase error {figs['start_phase_error_ui']:+.3f} UI)")
+    t_lock = float(lock_up[0])
+    figs["bits_before_lock"] = int(round((t_lock - t_sample0) / UI))
+
+    # bits of the deserialiser's words read after the lock flag
+    words = read_wrdata(run / "words.txt")
+    ck2_up = rising_edges(t, clk["v(ck2)"], vdd / 2)
+    ck2_up = ck2_up[(ck2_up > t_lock) & (ck2_up < t_end - 0.2e-9)]
+    rx = []
+    for te in ck2_up:
+        rx += [int(np.interp(te, words["time"], words[f"v(d8_{i})"]) > vdd / 2) for i in range(8)]
+    (run / "rx_deser.txt").write_text("".join(map(str, rx)) + "\n")
+    expect = int(round((ck2_up[0] - 8e-9 - t_sample0) / UI)) if len(ck2_up) else 0
+    e = measure("errors", "--rx", run / "rx_deser.txt", "--tx", run / "sent.txt",
+                "--offset-min", expect - 16, "--offset-max", expect + 16, "--expect", expect, "--min-bits", 127)
+    figs["bits"], figs["errors"] = int(e["bits"]), int(e["errors"])
+
+    # eye at the slicer inputs after the lock flag
+    eye = measure("eye", "--wave", run / "eye_in.txt", "--bits", run / "sent.txt", "--t0", f"{t_sample0:.6e}",
+                  "--from", f"{t_lock:.6e}", "--to", f"{t_end - 1e-9:.6e}", "--lat-min", -6, "--lat-max", 6)
+    figs["eye_height_mv"], figs["eye_width_ui"] = eye["eye_height_mv"], eye["eye_width_ui"]
+    figs["eye_bits"] = int(eye["bits"])
+
+    # energy of the analog lane's supply after the lock flag
+    sup = read_wrdata(run / "supply.txt")
+    m = (sup["time"] > t_lock) & (sup["time"] < t_end)
+    ts, isup = sup["time"][m], -sup[list(sup)[1]][m]
+    i_avg = float(np.trapezoid(isup, ts) / (ts[-1] - ts[0]))
+    figs["energy_pj"] = i_avg * vdd / 2e9 * 1e12
+    figs["supply_ma"] = i_avg * 1e3
+
+    # fine code a word after the lock flag, read just before the next word clock
+    ck4_up = rising_edges(t, clk["v(ck4)"], vdd / 2)
+    ck4_up = ck4_up[(ck4_up > t_lock + 8e-9) & (ck4_up < t_end)]
+    fine = code_at(lg, fine_names, ck4_up - 0.2e-9, vdd)
+    if len(fine) < 2:
+        raise DeckError(f"only {len(fine)} words after the lock flag")
+    phase = np.cumsum(fine - fine.mean()) * FINE_STEP_S
+    figs["fine_min"], figs["fine_max"] = int(fine.min()), int(fine.max())
+    figs["dither_uipp"] = float((phase.max() - phase.min()) / UI)
+    figs["fine_words"] = len(fine)
+
+    # sampling phase after the lock flag against the transistor eye's centre
+    after = data_edges[(data_edges > t_lock) & (data_edges < t_end - 1e-9)]
+    err = wrap_ui((after - eye["t_bit0_s"]) / UI)
+    figs["lock_phase_error_ui"] = float(np.mean(err))
+    figs["clock_phase_uipp"] = float(err.max() - err.min())
+    figs["ring_period_ps"] = tm["period"] * 1e12
+
+    # the logic's codes at the end, for the record
+    last = np.array([t_end - 0.1e-9])
+    ends = {f"end_{bus}": int(code_at(lg, [f"{bus}{sep}{i}" for i in range(w - 1, -1, -1)], last, vdd)[0])
+            for bus, sep, w in (("tap1", "_", 5), ("band", "", 3), ("fine", "", 9), ("prbs_errors", "", 16))}
+    rec = dict(figs, locked=1, t_lock_s=t_lock, t_end_s=t_end, eye_t0_s=t_sample0, eye_from_s=t_lock,
+               eye_to_s=t_end - 1e-9, t_start_s=tm["t_start"], start_latency_s=tm["start_latency"],
+               pulse_latency_s=tm["pulse_latency"], fine_codes=" ".join(map(str, fine)), **ends,
+               **{f"code_{k}": v for k, v in trained.items() if k != "start_latency_s"})
     (run / "lane.txt").write_text("".join(f"{k} = {v}\n" for k, v in rec.items()))
     return figs

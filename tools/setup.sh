@@ -1,9 +1,12 @@
 #!/usr/bin/env bash
-# Installs what the project's build, benches and tests use, where it is
-# missing, and fails with a clear message where a tool can't be installed here.
-# Debian packages: cmake, g++, make, python3-numpy. The machine's own tools:
-# ngspice (with XSPICE), the kit under $PDK_ROOT, and the sign-off command
-# `signoff`, which the project needs and does not install.
+#==============================================================================
+# setup.sh    installs what the build, benches and plots use
+#==============================================================================
+# Debian packages where missing: cmake, g++, make, python3-numpy,
+# python3-matplotlib. The machine's own tools, which the project needs and
+# does not install: ngspice (with XSPICE), Verilator, Icarus Verilog, the kit
+# under $PDK_ROOT, and the sign-off command `signoff`. A missing one fails
+# with a clear message.
 set -euo pipefail
 missing_apt=()
 command -v cmake   >/dev/null 2>&1 || missing_apt+=(cmake)
@@ -11,6 +14,7 @@ command -v g++     >/dev/null 2>&1 || missing_apt+=(g++)
 command -v make    >/dev/null 2>&1 || missing_apt+=(make)
 command -v python3 >/dev/null 2>&1 || missing_apt+=(python3)
 python3 -c 'import numpy' >/dev/null 2>&1 || missing_apt+=(python3-numpy)
+python3 -c 'import matplotlib' >/dev/null 2>&1 || missing_apt+=(python3-matplotlib)
 if [ ${#missing_apt[@]} -gt 0 ]; then
   echo "setup: installing ${missing_apt[*]}"
   if [ "$(id -u)" = 0 ]; then
@@ -18,11 +22,14 @@ if [ ${#missing_apt[@]} -gt 0 ]; then
   else
     echo "setup: not root, can't install ${missing_apt[*]}" >&2; exit 1
   fi
-  # python3 on PATH may not be Debian's: fall back to pip for numpy
+  # python3 on PATH may not be Debian's: fall back to pip
   python3 -c 'import numpy' >/dev/null 2>&1 || python3 -m pip install -q numpy
+  python3 -c 'import matplotlib' >/dev/null 2>&1 || python3 -m pip install -q matplotlib
 fi
 fail=0
 command -v ngspice >/dev/null 2>&1 || { echo "setup: ngspice is missing (the machine's own)" >&2; fail=1; }
+command -v verilator >/dev/null 2>&1 || { echo "setup: verilator is missing (the machine's own)" >&2; fail=1; }
+command -v iverilog >/dev/null 2>&1 || { echo "setup: iverilog is missing (the machine's own)" >&2; fail=1; }
 command -v signoff >/dev/null 2>&1 || { echo "setup: the sign-off command 'signoff' is missing (the machine's own)" >&2; fail=1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A/libs.tech/combined" ] \
   || { echo "setup: the SKY130 kit is not at \$PDK_ROOT/sky130A" >&2; fail=1; }

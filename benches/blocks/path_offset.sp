@@ -80,17 +80,45 @@ Cwon o_n 0 20f
 
 .control
 set num_threads=1
-dc Vip 0.8 1.6 0.002
-let vo = v(o_p) - v(o_n)
-meas dc vos when vo=0 cross=1
-meas dc vo1 find vo at=1.21
-meas dc vo0 find vo at=1.19
-* a failed meas prints an error line, which fails the run (benches/run_deck.sh)
-let offs_mv = -(vos - 1.2)*1e3
-let gdc = (vo1 - vo0)/0.02
+
+* each op is a plot of its own, so results carry over as variables
+* balanced input, then 10 mV either side: gain and first estimate
+op
+let t = v(o_p) - v(o_n)
+set vz = $&t
+alter vip dc = 1.21
+op
+let t = v(o_p) - v(o_n)
+set vu = $&t
+alter vip dc = 1.19
+op
+let t = v(o_p) - v(o_n)
+let gdc = (t - $vu)/(-0.02)
+let vin = -$vz/gdc
+set gdc = $&gdc
+set vin = $&vin
+
+* two secant steps onto the output's zero crossing
+set vprev = 0
+set oprev = $vz
+let k = 0
+repeat 2
+  let vset = 1.2 + $vin
+  alter vip dc = $&vset
+  op
+  let onow = v(o_p) - v(o_n)
+  let slope = (onow - $oprev)/($vin - $vprev)
+  let vnext = $vin - onow/slope
+  set vprev = $vin
+  set oprev = $&onow
+  set vin = $&vnext
+end
+
+let offs_mv = -$vin*1e3
+let offs_out_mv = offs_mv*$gdc
+let gain = $gdc
 echo "fig: path_offset_mv = $&offs_mv"
-echo "fig: path_dc_gain = $&gdc"
-let offs_out_mv = offs_mv*gdc
+echo "fig: path_dc_gain = $&gain"
 echo "fig: path_offset_out_mv = $&offs_out_mv"
 .endc
 .end

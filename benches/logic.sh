@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+# =============================================================================
+# logic.sh    logic command bench: reset test and closed-loop bench
+# =============================================================================
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+log()  { echo "logic.sh: $*" >&2; }
+fail() { log "$*"; exit 1; }
+
+# ------------------------------------------------------------------ build
+# An up-to-date build is left alone; a changed logic/*.sv is Verilated anew.
+if [ ! -f build/model/CMakeCache.txt ]; then
+  cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release >&2 || fail "cmake could not configure model/"
+fi
+cmake --build build/model -j 2 --target logic_bench >&2 || fail "logic_bench did not build"
+
+# ------------------------------------------------------------ parameters
+# The folder from transistor block runs at tt once it is committed; the
+# synthetic one until then.
+params=tests/cases/model/tt
+if [ ! -f "$params/model.txt" ]; then
+  params=tests/cases/model/synthetic
+  log "no tests/cases/model/tt yet: using the synthetic folder"
+fi
+
+# ------------------------------------------------------------ reset test
+# make exits non-zero when the count is not 0; the count is the figure.
+reset_out=$(make --no-print-directory logic-reset 2>&1)
+reset_status=$?
+echo "$reset_out" >&2
+reset_line=$(echo "$reset_out" | grep -E '^reset_unknown = [0-9]+$' | tail -n 1)
+[ -n "$reset_line" ] || fail "make logic-reset gave no reset_unknown line (exit $reset_status)"
+
+# ---------------------------------------------------------- loop bench
+bench_out=$(build/model/bin/logic_bench --params "$params" --jobs "${LOGIC_JOBS:-2}")
+bench_status=$?
+echo "$bench_out" >&2
+[ $bench_status -eq 0 ] || fail "logic_bench could not run (exit $bench_status)"
+failures_line=$(echo "$bench_out" | grep -E '^failures = [0-9]+$')
+cases_line=$(echo "$bench_out" | grep -E '^cases = [0-9]+$')
+[ -n "$failures_line" ] || fail "logic_bench gave no failures line"
+[ -n "$cases_line" ] || fail "logic_bench gave no cases line"
+
+echo "$failures_line"
+echo "$cases_line"
+echo "$reset_line"

@@ -1,0 +1,199 @@
+=====================================
+hemmer-tap design review table
+=====================================
+
+1. Scope
+========
+
+This table holds each finding of the design reviews of hemmer-tap: the plan's
+review (R1 to R8), the second review's four cases, and the review of the first
+transistor lane (R9 to R22). Each row gives the failing case, its severity, the
+fix or the reason for none, and the test or run that covers it with its
+figure. Figures name their run and are from the schematic (transistors with
+estimated wire loads) unless the row says model. The runs are named in
+section 3.
+
+2. Findings
+===========
+
+2.1 Review of the plan
+----------------------
+
+The plan's review found eight cases, listed below with the runs that answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, figure
+   * - R1
+     - The delay sections limit instead of delaying, so taps 1 and 2 carry clipped copies of the data.
+     - serious
+     - Sections with a degenerated input pair of gain near 1 (section 1 at 0.5); every stage within 1 dB of linear at the largest input.
+     - ``ctf_step.sp`` in the blocks bench, the largest gap between each tap path's step at the lane's amplitude and at half of it (``r1_step_gap_pct``, at most 5 %): @R1@
+   * - R2
+     - The transistor lane cannot reach steady state within its 127 bits.
+     - serious
+     - Transmitter idle while the ring starts; the logic starts from the model's codes and integral with the loop closed; bits counted after the lock flag.
+     - Lane bench: ``bits_before_lock``, ``bits``, ``start_phase_error_ui``: @R2@
+   * - R3
+     - A 1.2 V centre tap leaves no usable trim switch.
+     - serious
+     - Centre tap at vdd/4 with NMOS switches, MIM coupling to the inbuf, replica switches at the centre tap's voltage.
+     - Blocks bench: return loss at the calibrated code (``rl_min_db``, row at least 20 dB) and the pad capacitance at both end codes (budget 150 fF): @R3@
+   * - R4
+     - One retiming phase cannot serve eight slicers 250 ps apart.
+     - serious
+     - Two-group capture, then 1:2.
+     - ``deser.sp`` in the blocks bench at 1 mV and 300 mV (setup and hold at least 100 ps): @R4@
+   * - R5
+     - A constant-gm bias hides its spread from the three corners.
+     - serious
+     - V/R bias for the ring's tail and fine DAC, so the frequency goes as 1/(R·C).
+     - ``make cross-corners``: the band and fine code for 500 MHz and the divider's start at each cross corner: @R5@
+   * - R6
+     - Tap spacing moves with step amplitude by more than its budget.
+     - moderate
+     - Section capacitors scaled for 500 ps linear delay; both pairs measured at a small and a full step.
+     - ``ctf_spacing.sp`` (``tap_spacing_ps``, row 450 to 550 ps): @R6@
+   * - R7
+     - Complementary clock buffers put half the sampling phases 60 ps off.
+     - serious
+     - Eight clock buffers, one per ring crossing, rising edges only.
+     - ``clock_edges.sp`` in the blocks bench (``r7_edge_err_max_ps``, budget 10 ps), and a fixed-seed mismatch run: @R7@
+   * - R8
+     - The coupling capacitors' common mode settles slower than training.
+     - moderate
+     - ``cm_fast`` held by the sequencer for 32 µs after reset.
+     - ``term_cm.sp`` in the blocks bench (``r8_ct_settle_us``, at most 32 µs); the logic bench checks that calibration starts after ``cm_fast``: @R8@
+
+2.2 Second review
+-----------------
+
+The second review found four cases by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, figure
+   * - 1
+     - The band is chosen once and the fine range left may not hold the temperature drift.
+     - serious
+     - See R13 and R17.
+     - See R13 and R17.
+   * - 2
+     - The input buffer and filter's offset was in no budget.
+     - serious
+     - A project row of 12 mV sigma at the slicer inputs beside the slicer's 8 mV; re-measured after R9.
+     - ``path_offset`` bench, 40 mismatch samples at tt: @C2@
+   * - 3
+     - With a silent far end, bring-up could report lock and a tap search.
+     - serious
+     - Lock needs transitions and each data slicer seen at both levels; the PRBS checker counts an all-zero history as errors.
+     - Logic bench, silent line over all 256 offset-sign patterns: @C3@
+   * - 4
+     - The calibration comparator works near 0.45 V, where an NMOS-input slicer may not decide.
+     - serious
+     - A PMOS-input StrongARM comparator.
+     - ``term_cal.sp``: the comparator decides at each code at the real ``cal_clk`` rate: @C4@
+
+2.3 Review of the first transistor lane
+----------------------------------------
+
+The review of the landed lane found fourteen cases, R9 to R22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, figure
+   * - R9
+     - Mismatch of every ``m=N`` device was one draw for all N copies, √N too large.
+     - serious
+     - ``mult=N`` beside every ``m=N`` on the kit's devices.
+     - ``offset``, ``path_offset`` and a fixed-seed clock-edge mismatch run, before and after: @R9@
+   * - R10
+     - The filter lost about 1 dB at 1 GHz at every code, so the eye at slow was 80 mVppd.
+     - serious
+     - @R10fix@
+     - ``ctf_ac.sp`` prints the 1 GHz gain; the lane's ``eye_height_mv`` at slow: @R10@
+   * - R11
+     - The highest-boost figure came from near-cancellation (DC gain 0.014 V/V).
+     - moderate
+     - The highest boost is taken over codes whose DC gain is at least 0.1 V/V.
+     - Blocks bench: ``ctf_boost_max_db`` with ``ctf_dc_gain`` and ``ctf_gain_1g_db``: @R11@
+   * - R12
+     - Tap spacing tracked the ring only to −9 % and +7.5 %.
+     - serious
+     - @R12fix@
+     - ``tap_spacing_ps`` at the three corners and the cross corners: @R12@
+   * - R13
+     - The trained code cannot hold over temperature.
+     - serious
+     - See R17.
+     - ``make drift``: @R13@
+   * - R14
+     - CI time before the larger half of the check exists.
+     - moderate
+     - The budget of the architecture's section 7; faults aimed at short benches; sweeps in make targets.
+     - ``.ci/run`` prints its wall time, CPU time and each bench's share: @R14@
+   * - R15
+     - PRBS7 can hold the lock flag off past the lane's bit budget.
+     - serious
+     - Lock after 8 words holding at least 32 transitions.
+     - Logic bench, PRBS7 at all 16 word offsets (words to lock at most 9): @R15@
+   * - R16
+     - Slicer offsets make a silent line look locked.
+     - serious
+     - Lock also needs each data slicer seen at 0 and at 1; otherwise ``no_signal``.
+     - Logic bench, silent line over 256 offset-sign patterns: @R16@
+   * - R17
+     - R13's first fix did not size the fine range.
+     - serious
+     - @R17fix@
+     - Blocks bench prints the spare on each side of the lock code; ``make drift``: @R17@
+   * - R18
+     - The centre of the error-free tap-1 range is far from the best code.
+     - serious
+     - @R18fix@
+     - Blocks bench: the model's eye at every tap-1 code, the range and the chosen code (project row: the chosen code's eye at least 90 % of the best): @R18@
+   * - R19
+     - The model counted the input buffer twice.
+     - serious
+     - The front end's pulse ends at the inbuf's input; tap responses are step derivatives; every block enters once.
+     - Blocks bench: the model's pulse against a transistor pulse at the same codes (peak time within 10 ps, peak within 5 %): @R19@
+   * - R20
+     - The ring table would be run six times a CI run.
+     - moderate
+     - Nine codes only in the bands next to 500 MHz, the end codes elsewhere, all in one ngspice run.
+     - ``ring_table.sp``; ``.ci/run`` prints each bench's ngspice runs: @R20@
+   * - R21
+     - Bang-bang dither with the loop's real latency.
+     - moderate
+     - One register from the word to ``fine``; the ring settles to a fine step within a word; Kp of one LSB.
+     - ``ring_table.sp`` prints the settling; the lane prints the fine code a word and the dither: @R21@
+   * - R22
+     - CI does not fit its time, even on 8 cores.
+     - serious
+     - The check held to 200 CPU-minutes; fewer and shorter ngspice runs.
+     - ``.ci/run`` prints its CPU-minutes and each bench's time: @R22@
+
+3. Runs
+=======
+
+The runs named in the table are these.
+
+@RUNS@

@@ -1,0 +1,76 @@
+// =============================================================================
+// prbs.sv    PRBS7 and PRBS31 generator and checker, 16 bits
+// =============================================================================
+`timescale 1ps/1ps
+module prbs (
+  input  logic        clock,
+  input  logic        reset_n,
+  input  logic        long_sequence,     // 0 PRBS7, 1 PRBS31
+  input  logic [15:0] received,
+  output logic [15:0] generated,
+  output logic [4:0]  errors
+);
+
+  // Bit k of a word sits at index 31 + k of a line whose lower 31 bits are
+  // the bits before it, oldest at index 0.
+
+  // --------------------------------------------------------------- generator
+  logic [30:0] generator_history;
+  logic [46:0] generator_line;
+  logic [15:0] generator_word;
+
+  always_comb begin
+    generator_line = {16'd0, generator_history};
+    for (int k = 31; k < 47; k++) begin
+      generator_line[k] = long_sequence ? generator_line[k - 28] ^ generator_line[k - 31]
+                                        : generator_line[k - 6]  ^ generator_line[k - 7];
+    end
+  end
+
+  // seed all ones
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      generator_history <= '1;
+      generator_word    <= '0;
+    end else begin
+      generator_history <= generator_line[46:16];
+      generator_word    <= generator_line[46:31];
+    end
+  end
+
+  assign generated = generator_word;
+
+  // ----------------------------------------------------------------- checker
+  // A plain self-synchronising checker reads a silent line as PRBS with no
+  // errors, so a bit whose history is all zero counts as an error.
+  logic [30:0] received_history;
+  logic [46:0] received_line;
+  logic [15:0] bit_error;
+  logic [4:0]  error_count;
+
+  always_comb begin
+    received_line = {received, received_history};
+    error_count   = '0;
+    for (int k = 31; k < 47; k++) begin
+      if (long_sequence) begin
+        bit_error[k - 31] = (received_line[k] != (received_line[k - 28] ^ received_line[k - 31]))
+                          | (received_line[k - 1 -: 31] == 31'd0);
+      end else begin
+        bit_error[k - 31] = (received_line[k] != (received_line[k - 6] ^ received_line[k - 7]))
+                          | (received_line[k - 1 -: 7] == 7'd0);
+      end
+      error_count = error_count + {4'd0, bit_error[k - 31]};
+    end
+  end
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      received_history <= '0;
+      errors           <= '0;
+    end else begin
+      received_history <= received_line[46:16];
+      errors           <= error_count;
+    end
+  end
+
+endmodule

@@ -1,0 +1,90 @@
+// =============================================================================
+// link.hpp    bit-by-bit link around the Verilated logic
+// =============================================================================
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <functional>
+#include <limits>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "link/params.hpp"
+#include "link/pulse.hpp"
+
+namespace link_model {
+
+enum class Calibration { normal, stuck_high, stuck_low };
+
+// ------------------------------------------------------------- live state
+// What a stop rule may look at, after each word.
+struct LinkState {
+  double time = 0;            // s from reset release
+  long words = 0;             // ck4 rising edges from reset release
+  bool cal_done = false, cal_timeout = false, fll_done = false;
+  bool fll_timeout = false, lock = false, no_signal = false;
+  bool tap_done = false, ready = false;
+  double no_signal_time = -1; // s, first seen
+  long counted_bits = 0;
+};
+
+// ---------------------------------------------------------------- options
+struct RunOptions {
+  Channel channel = Channel::long_channel;
+  double ppm = 0;                  // far end against the reference
+  long bits = 1000000;             // compared after ready
+  std::uint64_t seed = 1;          // start phases and pattern offset
+  Calibration calibration = Calibration::normal;
+  bool silent = false;             // far end at 0 V throughout
+  // Line idle until the frequency search ends, then PRBS7 started so that
+  // bit 0's eye centre meets data slicer 0, shifted by pattern_offset bits.
+  bool idle_until_loop = false;
+  long pattern_offset = 0;
+  std::optional<std::array<double, 8>> offsets;   // else the seeded draw
+  double time_limit = 1e-3;        // s from reset release
+  std::function<bool(const LinkState&)> stop;     // checked every word
+  std::string trace_path;
+  std::string trace_title;
+  const PulseSource* source = nullptr;            // else made for the run
+};
+
+// ---------------------------------------------------------------- results
+struct RunResult {
+  LinkState state;
+  double train_time = -1;          // s, reset release to ready
+  double cm_fast_time = -1;        // s, cm_fast held from reset release
+  double first_cal_clock = -1;     // s, first cal_clk rise
+  bool lock_ever = false;
+
+  // codes when ready (or at the end)
+  int term = 0, band = 0, fine = 0, tap0 = 0, tap1 = 0, tap2 = 0, gsel = 0;
+  long integral = 0;               // 9.12 bits
+  int found_low = -1, found_high = -1;
+  bool tap_fail = false, tap_edge = false;
+
+  long lock_words = -1;            // frequency search done to lock
+  long words_to_lock = -1;         // first data at the slicers to lock
+  double data_start = -1;          // s
+
+  // after ready
+  long bits = 0, errors = -1;      // the model's comparison
+  long alignment_offset = 0;
+  bool aligned = false;
+  long prbs_errors = -1;           // the logic's checker, same window
+  double margin_ui = std::numeric_limits<double>::quiet_NaN();
+  double bathtub_ui = std::numeric_limits<double>::quiet_NaN();
+  double start_latency = std::numeric_limits<double>::quiet_NaN();  // s
+  double dither_uipp = std::numeric_limits<double>::quiet_NaN();
+  int fine_min = -1, fine_max = -1;
+  std::array<double, 8> offsets{};
+};
+
+// Margin assumptions, printed beside the figure.
+constexpr double margin_jitter = 2e-12;   // s rms random jitter
+constexpr double margin_error_rate = 1e-12;
+
+RunResult run_link(const Params& params, const RunOptions& options);
+
+}  // namespace link_model

@@ -1,0 +1,57 @@
+// =============================================================================
+// params.hpp    parameter folder of the link model
+// =============================================================================
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "measure/io.hpp"
+
+namespace link_model {
+
+using measure::Error;
+
+// ------------------------------------------------------------- ring table
+// Codes measured in one band, fine code ascending.
+struct RingBand {
+  std::vector<int> fine;
+  std::vector<double> frequency;
+};
+
+// ------------------------------------------------------------ the folder
+struct Params {
+  std::string folder;
+  std::string corner;
+  double ui = 0;                      // s
+  double step_amplitude = 0;          // V at the inbuf input
+  std::array<int, 3> tap_full{};     // full codes of taps 0, 1, 2
+  double slicer_delay = 0;            // s, clock edge to sampling instant
+  std::array<double, 8> edge_offset{};  // s, crossing k from k/8 of a cycle
+  double slicer_sigma = 0;            // V
+  double path_sigma = 0;              // V
+  std::uint64_t offset_seed = 0;
+  double ring_fine_tau = 0;           // s
+  std::array<int, 32> cal_q{};        // comparator output at each term code
+  std::array<RingBand, 8> ring;
+
+  // pulse_fe_long.txt, pulse_fe_short.txt
+  measure::Waveform pulse_long, pulse_short;
+  // step_tap{k}_g{g}.txt, index [k][g]
+  std::array<std::array<measure::Waveform, 2>, 3> step;
+
+  // Ring frequency at a code, linear in fine between measured codes.
+  double ring_frequency(int band, double fine) const;
+};
+
+// Reads model.txt and the data files of a folder. Every failure throws
+// measure::Error naming the file and, where it has one, the line.
+Params read_params(const std::string& folder);
+
+// model.txt alone (the data files left empty), for the tests.
+Params read_model_text(const std::string& path);
+
+}  // namespace link_model

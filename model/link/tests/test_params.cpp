@@ -1,0 +1,183 @@
+// =============================================================================
+// test_params.cpp    parameter folder: read, and refused with file and line
+// =============================================================================
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <sstream>
+
+#include "check.hpp"
+#include "link/params.hpp"
+
+namespace fs = std::filesystem;
+using link_model::read_params;
+
+namespace {
+
+const std::string synthetic = std::string(LINK_CASES) + "/synthetic";
+
+// ------------------------------------------------------- damaged copies
+// A copy of the synthetic folder in scratch with one file rewritten.
+std::string damaged(const std::string& name,
+                    const std::function<void(const std::string&)>& damage) {
+  const std::string folder = std::string(LINK_SCRATCH) + "/" + name;
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  for (const auto& entry : fs::directory_iterator(synthetic))
+    fs::copy_file(entry.path(), folder + "/" + entry.path().filename().string());
+  damage(folder);
+  return folder;
+}
+
+std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+void spit(const std::string& path, const std::string& text) {
+  std::ofstream out(path, std::ios::trunc);
+  out << text;
+}
+
+// Replaces the first line that starts with `start` by `line`.
+void replace_line(const std::string& path, const std::string& start, const std::string& line) {
+  std::istringstream in(slurp(path));
+  std::string out, l;
+  bool done = false;
+  while (std::getline(in, l)) {
+    if (!done && l.rfind(start, 0) == 0) {
+      l = line;
+      done = true;
+    }
+    out += l + "\n";
+  }
+  spit(path, out);
+}
+
+// The read must fail, and its message name each of `parts`.
+void expect_refusal(const std::string& folder, const std::vector<std::string>& parts) {
+  bool threw = false;
+  try {
+    read_params(folder);
+  } catch (const measure::Error& e) {
+    threw = true;
+    std::printf("  refused as expected: %s\n", e.what());
+    for (const auto& p : parts)
+      if (std::string(e.what()).find(p) == std::string::npos)
+        check::fail(__FILE__, __LINE__, "message lacks '" + p + "'");
+  }
+  if (!threw) check::fail(__FILE__, __LINE__, "no error from read_params");
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------- cases
+TEST_CASE(synthetic_folder) {
+  const auto p = read_params(synthetic);
+  CHECK(p.corner == "synthetic");
+  CHECK_NEAR(p.ui, 5e-10, 1e-20);
+  CHECK_NEAR(p.step_amplitude, 0.2, 1e-15);
+  CHECK_EQ(p.tap_full[0], 15);
+  CHECK_EQ(p.tap_full[1], 31);
+  CHECK_EQ(p.tap_full[2], 7);
+  CHECK_NEAR(p.edge_offset[3], 4e-12, 1e-20);
+  CHECK_EQ(p.cal_q[13], 1);
+  CHECK_EQ(p.cal_q[14], 0);
+  CHECK_EQ(p.ring[2].fine.size(), 9u);
+  CHECK_EQ(p.ring[5].fine.size(), 2u);
+  // band 2, fine 256: 350 MHz * 1.1^2 * (1 + 0.3 x - 0.03 x^2), x = 256/511
+  const double x = 256.0 / 511.0;
+  // (written to seven digits)
+  CHECK_NEAR(p.ring_frequency(2, 256), 350e6 * 1.21 * (1 + 0.3 * x - 0.03 * x * x), 500.0);
+  CHECK(p.pulse_long.t.size() > 1000);
+  CHECK(p.step[1][0].v.back() < 0);   // tap 1's step is negative
+}
+
+TEST_CASE(missing_folder) {
+  expect_refusal(std::string(LINK_SCRATCH) + "/no_such_folder", {"model.txt", "cannot open"});
+}
+
+TEST_CASE(missing_pulse) {
+  const auto f = damaged("missing_pulse", [](const std::string& d) {
+    fs::remove(d + "/pulse_fe_short.txt");
+  });
+  expect_refusal(f, {"pulse_fe_short.txt", "cannot open"});
+}
+
+TEST_CASE(garbled_model) {
+  const auto f = damaged("garbled_model", [](const std::string& d) {
+    replace_line(d + "/model.txt", "ui_s", "ui_s            = 5e-1x");
+  });
+  expect_refusal(f, {"model.txt:6:", "5e-1x"});
+}
+
+TEST_CASE(garbled_pulse) {
+  const auto f = damaged("garbled_pulse", [](const std::string& d) {
+    replace_line(d + "/step_tap1_g0.txt", "1.000000e-10", "1.000000e-10 -0.2q");
+  });
+  expect_refusal(f, {"step_tap1_g0.txt:", "-0.2q"});
+}
+
+TEST_CASE(out_of_range_value) {
+  const auto f = damaged("out_of_range_value", [](const std::string& d) {
+    replace_line(d + "/model.txt", "slicer_sigma_v", "slicer_sigma_v  = 3");
+  });
+  expect_refusal(f, {"model.txt:", "slicer_sigma_v", "out of range"});
+}
+
+TEST_CASE(out_of_range_table) {
+  auto f = damaged("out_of_range_cal", [](const std::string& d) {
+    replace_line(d + "/model.txt", "cal_q  5", "cal_q  5 2");
+  });
+  expect_refusal(f, {"model.txt:", "cal_q value", "out of range"});
+  f = damaged("out_of_range_ring", [](const std::string& d) {
+    replace_line(d + "/model.txt", "ring 0   0", "ring 9   0 3.5e8");
+  });
+  expect_refusal(f, {"model.txt:", "ring band", "out of range"});
+  f = damaged("out_of_range_volts", [](const std::string& d) {
+    replace_line(d + "/pulse_fe_long.txt", "1.000000e-10", "1.000000e-10 12.0");
+  });
+  expect_refusal(f, {"pulse_fe_long.txt:", "voltage", "out of range"});
+}
+
+TEST_CASE(unknown_key) {
+  const auto f = damaged("unknown_key", [](const std::string& d) {
+    replace_line(d + "/model.txt", "offset_seed", "offset_sed      = 1");
+  });
+  expect_refusal(f, {"model.txt:", "unknown key 'offset_sed'"});
+}
+
+TEST_CASE(missing_key) {
+  const auto f = damaged("missing_key", [](const std::string& d) {
+    replace_line(d + "/model.txt", "ring_fine_tau_s", "# no time constant");
+  });
+  expect_refusal(f, {"model.txt", "ring_fine_tau_s"});
+}
+
+TEST_CASE(missing_cal_code) {
+  const auto f = damaged("missing_cal_code", [](const std::string& d) {
+    replace_line(d + "/model.txt", "cal_q 20", "");
+  });
+  expect_refusal(f, {"model.txt", "code 20"});
+}
+
+TEST_CASE(ring_not_rising) {
+  const auto f = damaged("ring_not_rising", [](const std::string& d) {
+    replace_line(d + "/model.txt", "ring 2 128", "ring 2 128 4.0e8");
+  });
+  expect_refusal(f, {"model.txt:", "does not rise"});
+}
+
+TEST_CASE(pulse_cut_short) {
+  const auto f = damaged("pulse_cut_short", [](const std::string& d) {
+    std::string text = slurp(d + "/pulse_fe_long.txt");
+    spit(d + "/pulse_fe_long.txt", text.substr(0, text.size() / 2 + 5));
+  });
+  expect_refusal(f, {"pulse_fe_long.txt", "cut short"});
+}
+
+TEST_MAIN

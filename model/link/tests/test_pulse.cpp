@@ -1,0 +1,158 @@
+// =============================================================================
+// test_pulse.cpp    pulse, sampled eye and bathtub on hand cases
+// =============================================================================
+#include <cmath>
+
+#include "check.hpp"
+#include "link/pulse.hpp"
+#include "link/signal.hpp"
+#include "link/static_eye.hpp"
+
+using namespace link_model;
+
+namespace {
+
+// ------------------------------------------------------------- hand case
+// p_fe a triangle of peak P at t_c, zero beyond one UI either side; tap k an
+// ideal step k UIs late (tap 1 negative). Then
+//   p(t) = w0 tri(t) - w1 tri(t - T) + w2 tri(t - 2T),  w_k = c_k / full_k,
+// so the cursors at t_c + nT are P w0, -P w1, P w2 and nothing else. With
+// v = sum a_n / 2 p and PRBS7 (every 4-bit pattern), sampled x UI before
+// t_c (0 <= x <= 1) the cursors are w0 (1 - x), w0 x - w1 (1 - x),
+// w2 (1 - x) - w1 x and w2 x times P, and the inner height is
+//   H(x) = P [w0 (1 - x) - |w0 x - w1 (1 - x)| - |w2 (1 - x) - w1 x| - w2 x].
+// At 15, 10, 2 of 15, 31, 7 and P = 0.2 V: H(0) = 78.34 mV, and the best
+// phase is the kink x1 = w1 / (w0 + w1) = 0.24390 (121.95 ps early), where
+// H = 0.2 (0.75610 - 0.13734 - 0.06969) = 109.81 mV.
+constexpr double T = 500e-12;
+constexpr double P = 0.2;
+constexpr double centre = 3e-9;
+
+measure::Waveform triangle() {
+  measure::Waveform w;
+  for (int i = 0; i <= 8000; ++i) {
+    const double t = i * 1e-12;
+    w.t.push_back(t);
+    w.v.push_back(P * std::max(0.0, 1.0 - std::fabs(t - centre) / T));
+  }
+  return w;
+}
+
+measure::Waveform ideal_step(double delay, double amplitude) {
+  measure::Waveform w;
+  w.t = {-1e-12, delay, delay + 2e-9};
+  w.v = {0.0, amplitude, amplitude};
+  // the rise sits between grid points delay - 1 ps and delay
+  w.t.insert(w.t.begin() + 1, delay - 1e-12);
+  w.v.insert(w.v.begin() + 1, 0.0);
+  return w;
+}
+
+Params hand_params() {
+  Params p;
+  p.ui = T;
+  p.step_amplitude = 0.25;
+  p.tap_full = {15, 31, 7};
+  p.pulse_long = triangle();
+  p.pulse_short = triangle();
+  for (int g = 0; g < 2; ++g) {
+    p.step[0][static_cast<std::size_t>(g)] = ideal_step(0.0, 0.25);
+    p.step[1][static_cast<std::size_t>(g)] = ideal_step(T, -0.25);
+    p.step[2][static_cast<std::size_t>(g)] = ideal_step(2 * T, 0.25);
+  }
+  return p;
+}
+
+}  // namespace
+
+TEST_CASE(known_pulse_codes) {
+  const Params params = hand_params();
+  const PulseSource source(params, Channel::long_channel);
+  const Pulse p = source.pulse({15, 10, 2, 0});
+  CHECK_NEAR(p.at(centre), P, 1e-9);
+  CHECK_NEAR(p.at(centre + T), -P * 10.0 / 31.0, 1e-9);
+  CHECK_NEAR(p.at(centre + 2 * T), P * 2.0 / 7.0, 1e-9);
+  CHECK_NEAR(p.at(centre + 3 * T), 0.0, 1e-9);
+  CHECK_NEAR(p.at(centre - T), 0.0, 1e-9);
+  CHECK_NEAR(p.peak_time(), centre, 1e-13);
+  // half way between cursors the triangles meet at half their peaks
+  CHECK_NEAR(p.at(centre + T / 2), 0.5 * P * (1.0 - 10.0 / 31.0), 1e-9);
+}
+
+TEST_CASE(known_pulse_eye) {
+  const Params params = hand_params();
+  const PulseSource source(params, Channel::long_channel);
+  const Pulse p = source.pulse({15, 10, 2, 0});
+  const double w0 = 1.0, w1 = 10.0 / 31.0, w2 = 2.0 / 7.0;
+
+  // sampled values: v at bit n's cursor instant from the bits themselves
+  FarEnd far_end;
+  far_end.period = T;
+  far_end.first_bit = 0;
+  for (long n = 2; n < 40; ++n) {
+    const double expected = 0.5 * P *
+        (w0 * far_end.symbol(n) - w1 * far_end.symbol(n - 1) + w2 * far_end.symbol(n - 2));
+    CHECK_NEAR(slicer_input(p, far_end, centre + n * T), expected, 1e-9);
+  }
+
+  const PatternWave wave = pattern_wave(p, T);
+  const auto eye = pattern_eye(wave);
+  auto hand = [&](double x) {
+    return P * (w0 * (1 - x) - std::fabs(w0 * x - w1 * (1 - x)) -
+                std::fabs(w2 * (1 - x) - w1 * x) - w2 * x);
+  };
+  const double x1 = w1 / (w0 + w1);
+  std::printf("  height %.4f mV (hand %.4f), centre %.4e s (hand %.4e), width %.4f UI\n",
+              1e3 * eye.height_v, 1e3 * hand(x1), eye.t_bit0, centre - x1 * T, eye.width_ui);
+  CHECK_NEAR(hand(0), 0.078341, 1e-6);
+  CHECK_NEAR(hand(x1), 0.109813, 1e-6);
+  CHECK_NEAR(eye.height_v, hand(x1), 0.1e-3);       // 1 ps phase grid
+  CHECK_NEAR(eye.t_bit0, centre - x1 * T, 1.5e-12);
+
+  // at t_c itself the sampled eye is the cursors' sum
+  double at_min1, at_max0;
+  eye_at(eye, T, centre, at_min1, at_max0);
+  CHECK_NEAR(at_min1, 0.5 * hand(0), 1e-6);
+  CHECK_NEAR(at_max0, -0.5 * hand(0), 1e-6);
+
+  // a threshold of 10 mV lowers min(v|1) - thr by 10 mV and max(v|0) - thr too
+  const auto shifted = pattern_eye(wave, 0.010);
+  double min1, max0;
+  eye_at(shifted, T, centre, min1, max0);
+  CHECK_NEAR(min1, 0.5 * hand(0) - 0.010, 1e-6);
+  CHECK_NEAR(max0, -0.5 * hand(0) - 0.010, 1e-6);
+}
+
+// A step with a 100 ps ramp: the pulse keeps the front end's area times
+// the path's gain.
+TEST_CASE(step_derivative_area) {
+  Params params = hand_params();
+  measure::Waveform ramp;
+  ramp.t = {-1e-12, 0.0, 100e-12, 3e-9};
+  ramp.v = {0.0, 0.0, 0.5, 0.5};          // gain 2 on a 0.25 V step
+  params.step[0][0] = ramp;
+  const PulseSource source(params, Channel::long_channel);
+  const Pulse p = source.pulse({15, 0, 0, 0});
+  double area = 0;
+  for (double v : p.v) area += v * p.step;
+  const double front_area = P * T;        // the triangle's area
+  CHECK_NEAR(area, 2.0 * front_area, 1e-3 * front_area);
+  CHECK_NEAR(p.peak(), 2.0 * P * (1.0 - 0.05), 2e-3);  // ramp averages 50 ps
+}
+
+// Edges 100 ps either side of 0, 2 ps rms: the rate reaches 1e-12 where
+// Q(x / sigma) = 1e-12, x = 7.0345 sigma, 14.07 ps inside each edge.
+TEST_CASE(bathtub_known) {
+  EyeEdges e;
+  e.open = true;
+  e.left = -100e-12;
+  e.right = 100e-12;
+  const auto tub = bathtub(e, 2e-12, 1e-12);
+  CHECK(tub.open);
+  CHECK_NEAR(tub.low, -100e-12 + 7.0345 * 2e-12, 0.01e-12);
+  CHECK_NEAR(tub.high, 100e-12 - 7.0345 * 2e-12, 0.01e-12);
+  e.right = -100e-12 + 20e-12;            // 20 ps: under two 14 ps tails
+  CHECK(!bathtub(e, 2e-12, 1e-12).open);
+}
+
+TEST_MAIN

@@ -1,0 +1,260 @@
+// =============================================================================
+// link_main.cpp    link model tool: train, eye, tapscan, pulse
+// =============================================================================
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <string>
+
+#include "arguments.hpp"
+#include "link/link.hpp"
+#include "link/pulse.hpp"
+#include "link/signal.hpp"
+#include "link/static_eye.hpp"
+
+using namespace link_model;
+
+static const char* usage_text =
+    "usage: link train   --params DIR --channel long|short --ppm PPM --bits N --seed N\n"
+    "                    [--trace FILE] [--rext-out-of-range]\n"
+    "       link eye     --params DIR --channel long|short --tap0 A --tap1 B --tap2 C --gsel G\n"
+    "       link tapscan --params DIR --channel long|short --tap0 A --tap2 C --gsel G\n"
+    "                    [--low L --high H]\n"
+    "       link pulse   --params DIR --channel long|short --tap0 A --tap1 B --tap2 C --gsel G\n"
+    "                    --out FILE\n"
+    "Prints 'name = value' lines. Exit 0 measured, 1 could not run, 2 train\n"
+    "ran but the logic never reached ready.\n";
+
+namespace {
+
+Channel channel_of(const arguments::Parsed& a) {
+  const std::string c = a.text("channel");
+  if (c == "long") return Channel::long_channel;
+  if (c == "short") return Channel::short_channel;
+  throw Error("--channel must be long or short, not '" + c + "'");
+}
+
+TapCodes codes_of(const arguments::Parsed& a, const Params& p, bool with_tap1) {
+  TapCodes c;
+  c.tap0 = static_cast<int>(a.integer("tap0", 0, p.tap_full[0]));
+  c.tap1 = with_tap1 ? static_cast<int>(a.integer("tap1", 0, p.tap_full[1])) : 0;
+  c.tap2 = static_cast<int>(a.integer("tap2", 0, p.tap_full[2]));
+  c.gsel = static_cast<int>(a.integer("gsel", 0, 1));
+  return c;
+}
+
+void print(const char* name, double v, const char* format = "%.6g") {
+  std::printf("%s = ", name);
+  if (std::isnan(v)) std::printf("nan");
+  else std::printf(format, v);
+  std::printf("\n");
+}
+
+// ------------------------------------------------------------------ train
+int train(int argc, char** argv) {
+  const auto a = arguments::parse(argc, argv, 2,
+      {"params", "channel", "ppm", "bits", "seed", "trace"}, {"rext-out-of-range"}, usage_text);
+  const Params params = read_params(a.text("params"));
+  RunOptions o;
+  o.channel = channel_of(a);
+  o.ppm = a.number("ppm");
+  if (std::fabs(o.ppm) > 2000) throw Error("--ppm beyond 2000 is outside the model's use");
+  o.bits = a.integer("bits", 1, 100000000);
+  o.seed = static_cast<std::uint64_t>(a.integer("seed", 0, 1L << 40));
+  o.calibration = a.flag("rext-out-of-range") ? Calibration::stuck_high : Calibration::normal;
+  o.trace_path = a.text("trace", "");
+  char title[512];
+  std::snprintf(title, sizeof title, "link train, %s, %s channel, %+g ppm, seed %ld%s",
+                params.folder.c_str(), a.text("channel").c_str(), o.ppm,
+                a.integer("seed"), a.flag("rext-out-of-range") ? ", reference resistor out of range" : "");
+  o.trace_title = title;
+  o.time_limit = 2e-3;
+
+  const std::clock_t cpu0 = std::clock();
+  const RunResult r = run_link(params, o);
+  const double cpu = static_cast<double>(std::clock() - cpu0) / CLOCKS_PER_SEC;
+
+  print("ready", r.state.ready ? 1 : 0);
+  print("train_us", r.train_time >= 0 ? 1e6 * r.train_time : NAN, "%.3f");
+  print("errors", r.errors >= 0 ? static_cast<double>(r.errors) : NAN, "%.0f");
+  print("bits", static_cast<double>(r.bits), "%.0f");
+  print("prbs_errors", r.prbs_errors >= 0 ? static_cast<double>(r.prbs_errors) : NAN, "%.0f");
+  // the checker counts a wrong bit up to three times (itself and the two
+  // bits it predicts), and saturates at 65535
+  const bool agree = r.errors >= 0 && r.prbs_errors >= 0 &&
+                     (r.errors == 0 ? r.prbs_errors == 0
+                                    : (r.prbs_errors >= r.errors &&
+                                       (r.prbs_errors <= 3 * r.errors || r.prbs_errors == 65535)));
+  print("errors_agree", agree ? 1 : 0);
+  print("margin_ui", r.margin_ui, "%.4f");
+  print("margin_rj_ps", 1e12 * margin_jitter, "%g");
+  print("margin_bits", static_cast<double>(r.bits), "%.0f");
+  print("bathtub_ui", r.bathtub_ui, "%.4f");
+  print("term", r.term);
+  print("band", r.band);
+  print("fine", r.fine);
+  print("integral", static_cast<double>(r.integral), "%.0f");
+  print("tap0", r.tap0);
+  print("tap1", r.tap1);
+  print("tap2", r.tap2);
+  print("gsel", r.gsel);
+  print("tap1_low", r.found_low);
+  print("tap1_high", r.found_high);
+  print("lock_words", static_cast<double>(r.lock_words), "%.0f");
+  print("start_latency_s", r.start_latency, "%.6e");
+  print("dither_uipp", r.dither_uipp, "%.4f");
+  print("fine_min", r.fine_min);
+  print("fine_max", r.fine_max);
+  print("cal_timeout", r.state.cal_timeout);
+  print("fll_timeout", r.state.fll_timeout);
+  print("no_signal", r.state.no_signal);
+  print("tap_fail", r.tap_fail);
+  print("tap_edge", r.tap_edge);
+  print("cpu_s", cpu, "%.2f");
+  return r.state.ready ? 0 : 2;
+}
+
+// -------------------------------------------------------------------- eye
+int eye(int argc, char** argv) {
+  const auto a = arguments::parse(argc, argv, 2,
+      {"params", "channel", "tap0", "tap1", "tap2", "gsel"}, {}, usage_text);
+  const Params params = read_params(a.text("params"));
+  const PulseSource source(params, channel_of(a));
+  const Pulse pulse = source.pulse(codes_of(a, params, true));
+  const auto e = pattern_eye(pattern_wave(pulse, params.ui));
+  print("eye_height_mv", 1e3 * e.height_v, "%.3f");
+  print("eye_width_ui", e.width_ui, "%.4f");
+  print("eye_centre_s", e.t_bit0, "%.6e");
+  print("pulse_peak_mv", 1e3 * pulse.peak(), "%.3f");
+  print("pulse_peak_time_s", pulse.peak_time(), "%.6e");
+  print("eye_bits", static_cast<double>(e.bits), "%.0f");
+  return 0;
+}
+
+// ---------------------------------------------------------------- tapscan
+// The tap search's rule on the model's static eye: a code is error-free
+// when each data slicer, at the phase where an Alexander loop puts the
+// edges (median crossing), sees every pattern on the right side of its
+// own offset; the centre of the longest error-free run, upper middle on an
+// even length, first run on a tie.
+int tapscan(int argc, char** argv) {
+  const auto a = arguments::parse(argc, argv, 2,
+      {"params", "channel", "tap0", "tap2", "gsel", "low", "high"}, {}, usage_text);
+  const Params params = read_params(a.text("params"));
+  const PulseSource source(params, channel_of(a));
+  TapCodes codes = codes_of(a, params, false);
+  const int low = static_cast<int>(a.integer("low", 0));
+  const int high = static_cast<int>(a.integer("high", params.tap_full[1]));
+  if (low < 0 || high > params.tap_full[1] || low > high)
+    throw Error("--low and --high must satisfy 0 <= low <= high <= tap1_full");
+  const auto offsets = draw_offsets(params);
+  double edge_mean = 0;
+  for (int i = 0; i < 4; ++i) edge_mean += params.edge_offset[static_cast<std::size_t>(2 * i + 1)] / 4;
+
+  std::vector<double> height(32, NAN);
+  std::vector<int> clean(32, 0);
+  for (int c = low; c <= high; ++c) {
+    codes.tap1 = c;
+    const PatternWave wave = pattern_wave(source.pulse(codes), params.ui);
+    const auto e = pattern_eye(wave);
+    const double crossing = median_crossing(wave, e);
+    bool ok = true;
+    for (int j = 0; j < 4; ++j) {
+      const double time = e.t_bit0 + crossing +
+                          params.edge_offset[static_cast<std::size_t>(2 * j)] - edge_mean;
+      double min1, max0;
+      eye_at(e, params.ui, time, min1, max0);
+      const double threshold = offsets[static_cast<std::size_t>(2 * j)];
+      if (!(min1 > threshold && max0 < threshold)) ok = false;
+    }
+    height[static_cast<std::size_t>(c)] = e.height_v;
+    clean[static_cast<std::size_t>(c)] = ok;
+    char name[64];
+    std::snprintf(name, sizeof name, "tap1_%02d_eye_mv", c);
+    print(name, 1e3 * e.height_v, "%.3f");
+    std::snprintf(name, sizeof name, "tap1_%02d_width_ui", c);
+    print(name, e.width_ui, "%.4f");
+    std::snprintf(name, sizeof name, "tap1_%02d_error_free", c);
+    print(name, ok);
+  }
+
+  int best_start = -1, best_length = 0, run_start = -1, run_length = 0;
+  for (int c = low; c <= high; ++c) {
+    if (clean[static_cast<std::size_t>(c)]) {
+      if (run_length == 0) run_start = c;
+      ++run_length;
+      if (run_length > best_length) { best_length = run_length; best_start = run_start; }
+    } else {
+      run_length = 0;
+    }
+  }
+  int best = low;
+  for (int c = low; c <= high; ++c)
+    if (height[static_cast<std::size_t>(c)] > height[static_cast<std::size_t>(best)]) best = c;
+  print("tap1_best", best);
+  print("eye_best_mv", 1e3 * height[static_cast<std::size_t>(best)], "%.3f");
+  if (best_length == 0) {
+    print("error_free_low", NAN);
+    print("error_free_high", NAN);
+    print("tap1_chosen", NAN);
+    print("tap_fail", 1);
+    return 0;
+  }
+  const int end = best_start + best_length - 1;
+  const int chosen = best_start + best_length / 2;
+  const double ratio = height[static_cast<std::size_t>(chosen)] / height[static_cast<std::size_t>(best)];
+  print("error_free_low", best_start);
+  print("error_free_high", end);
+  print("tap1_chosen", chosen);
+  print("eye_chosen_mv", 1e3 * height[static_cast<std::size_t>(chosen)], "%.3f");
+  print("chosen_over_best", ratio, "%.4f");
+  print("chosen_within_90pct", ratio >= 0.9 ? 1 : 0);
+  print("tap_edge", (best_start == low || end == high) ? 1 : 0);
+  print("tap_fail", 0);
+  return 0;
+}
+
+// ------------------------------------------------------------------ pulse
+int pulse(int argc, char** argv) {
+  const auto a = arguments::parse(argc, argv, 2,
+      {"params", "channel", "tap0", "tap1", "tap2", "gsel", "out"}, {}, usage_text);
+  const Params params = read_params(a.text("params"));
+  const PulseSource source(params, channel_of(a));
+  const Pulse p = source.pulse(codes_of(a, params, true));
+  const std::string out = a.text("out");
+  std::FILE* f = std::fopen(out.c_str(), "w");
+  if (!f) throw Error(out + ": cannot write");
+  std::fprintf(f, "# pulse at the slicer input, link model: %s, %s channel, "
+               "tap0 %d tap1 %d tap2 %d gsel %d\n# time_s volts\n",
+               params.folder.c_str(), a.text("channel").c_str(),
+               static_cast<int>(a.integer("tap0")), static_cast<int>(a.integer("tap1")),
+               static_cast<int>(a.integer("tap2")), static_cast<int>(a.integer("gsel")));
+  for (std::size_t i = 0; i < p.v.size(); ++i)
+    std::fprintf(f, "%.6e %.6e\n", p.start + p.step * static_cast<double>(i), p.v[i]);
+  if (std::fclose(f) != 0) throw Error(out + ": write failed");
+  print("pulse_peak_mv", 1e3 * p.peak(), "%.3f");
+  print("pulse_peak_time_s", p.peak_time(), "%.6e");
+  print("pulse_points", static_cast<double>(p.v.size()), "%.0f");
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    const std::string command = argc > 1 ? argv[1] : "";
+    if (command == "train") return train(argc, argv);
+    if (command == "eye") return eye(argc, argv);
+    if (command == "tapscan") return tapscan(argc, argv);
+    if (command == "pulse") return pulse(argc, argv);
+    if (command == "-h" || command == "--help") {
+      std::fputs(usage_text, stdout);
+      return 0;
+    }
+    std::fputs(usage_text, stderr);
+    return 1;
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "link: error: %s\n", e.what());
+    return 1;
+  }
+}

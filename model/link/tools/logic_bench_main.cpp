@@ -1,0 +1,206 @@
+// =============================================================================
+// logic_bench_main.cpp    self-checking logic bench, loops closed
+// =============================================================================
+#include <atomic>
+#include <cstdarg>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <thread>
+#include <vector>
+
+#include "arguments.hpp"
+#include "link/link.hpp"
+
+using namespace link_model;
+
+static const char* usage_text =
+    "usage: logic_bench --params DIR [--jobs N] [--only PREFIX]\n"
+    "Prints one line a case, then 'failures = N' and 'cases = N'. Exit 0 when\n"
+    "the bench ran (failures are judged by the row), 1 when it could not run.\n";
+
+namespace {
+
+// ---------------------------------------------------------------- limits
+constexpr double train_limit = 300e-6;       // s, reset to ready
+constexpr long bench_bits = 100000;          // compared after ready
+constexpr long lock_word_limit = 9;          // PRBS7 at any word offset
+constexpr double common_mode_hold = 32e-6;   // s of cm_fast before calibration
+constexpr double silent_watch = 20e-6;       // s after no_signal
+
+struct Case {
+  std::string name;
+  std::function<std::string(bool&)> run;     // returns the line's details
+};
+
+std::string format(const char* f, ...) __attribute__((format(printf, 1, 2)));
+std::string format(const char* f, ...) {
+  char buffer[512];
+  va_list list;
+  va_start(list, f);
+  std::vsnprintf(buffer, sizeof buffer, f, list);
+  va_end(list);
+  return buffer;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    const auto a = arguments::parse(argc, argv, 1, {"params", "jobs", "only"}, {}, usage_text);
+    const Params params = read_params(a.text("params"));
+    const long jobs = a.integer("jobs", 1);
+    if (jobs < 1 || jobs > 2) throw Error("--jobs must be 1 or 2");
+    const std::string only = a.text("only", "");
+    const PulseSource long_source(params, Channel::long_channel);
+    const PulseSource short_source(params, Channel::short_channel);
+    auto source_of = [&](Channel c) { return c == Channel::long_channel ? &long_source : &short_source; };
+
+    std::vector<Case> cases;
+
+    // ------------------------------------------------------ training runs
+    for (const Channel channel : {Channel::long_channel, Channel::short_channel})
+      for (const double ppm : {300.0, -300.0}) {
+        const std::string name = std::string("train_") +
+            (channel == Channel::long_channel ? "long" : "short") +
+            (ppm > 0 ? "_plus300" : "_minus300");
+        cases.push_back({name, [&, channel, ppm](bool& pass) {
+          RunOptions o;
+          o.channel = channel;
+          o.ppm = ppm;
+          o.bits = bench_bits;
+          o.seed = 7;
+          o.time_limit = 1e-3;
+          o.source = source_of(channel);
+          const RunResult r = run_link(params, o);
+          const bool hold_ok = r.cm_fast_time >= common_mode_hold &&
+                               r.first_cal_clock >= r.cm_fast_time;
+          pass = r.state.ready && r.train_time <= train_limit && r.errors == 0 &&
+                 r.aligned && r.bits >= bench_bits && r.prbs_errors == 0 && hold_ok &&
+                 !r.tap_fail && !r.state.cal_timeout && !r.state.fll_timeout;
+          return format("train_us %.1f  errors %ld  bits %ld  prbs_errors %ld  cm_fast_us %.2f  "
+                        "first_cal_clk_us %.2f  term %d band %d fine %d tap1 %d",
+                        1e6 * r.train_time, r.errors, r.bits, r.prbs_errors,
+                        1e6 * r.cm_fast_time, 1e6 * r.first_cal_clock, r.term, r.band,
+                        r.fine, r.tap1);
+        }});
+      }
+
+    // ------------------------------------- reference resistor out of range
+    for (const Calibration calibration : {Calibration::stuck_high, Calibration::stuck_low}) {
+      const bool high = calibration == Calibration::stuck_high;
+      cases.push_back({high ? "cal_timeout_q_high" : "cal_timeout_q_low",
+                       [&, calibration, high](bool& pass) {
+        RunOptions o;
+        o.calibration = calibration;
+        o.seed = 3;
+        o.bits = 0;
+        o.time_limit = 150e-6;
+        o.source = &long_source;
+        o.stop = [](const LinkState& s) { return s.cal_done; };
+        const RunResult r = run_link(params, o);
+        const int end_code = high ? 31 : 0;
+        pass = r.state.cal_done && r.state.cal_timeout && r.term == end_code;
+        return format("cal_done %d  cal_timeout %d  term %d (end code %d)  at_us %.1f",
+                      r.state.cal_done, r.state.cal_timeout, r.term, end_code,
+                      1e6 * r.state.time);
+      }});
+    }
+
+    // ----------------------------------------------------- silent line
+    // Every sign pattern of the eight slicers' offsets at the budget's
+    // sigma; with no signal the decisions are the signs alone.
+    for (int pattern = 0; pattern < 256; ++pattern) {
+      cases.push_back({format("silent_signs_%03d", pattern), [&, pattern](bool& pass) {
+        RunOptions o;
+        o.silent = true;
+        o.seed = 11;
+        o.bits = 0;
+        o.time_limit = 300e-6;
+        o.source = &long_source;
+        std::array<double, 8> offsets{};
+        const double size = std::max(1e-3, params.slicer_sigma);
+        for (int k = 0; k < 8; ++k) offsets[static_cast<std::size_t>(k)] = ((pattern >> k) & 1) ? size : -size;
+        o.offsets = offsets;
+        o.stop = [](const LinkState& s) {
+          return s.no_signal_time >= 0 && s.time > s.no_signal_time + silent_watch;
+        };
+        const RunResult r = run_link(params, o);
+        pass = !r.lock_ever && r.state.no_signal && !r.state.ready;
+        return format("lock_seen %d  no_signal %d  ready %d  to_us %.1f", r.lock_ever,
+                      r.state.no_signal, r.state.ready, 1e6 * r.state.time);
+      }});
+    }
+
+    // -------------------------------------------- PRBS7 at each word offset
+    // The line idles until the frequency search ends, then PRBS7 starts
+    // with its eye centre on the data slicers, as in the transistor lane.
+    for (int offset = 0; offset < 16; ++offset) {
+      cases.push_back({format("prbs7_word_offset_%02d", offset), [&, offset](bool& pass) {
+        RunOptions o;
+        o.idle_until_loop = true;
+        o.pattern_offset = offset;
+        o.ppm = 300;
+        o.seed = 5;
+        o.bits = 0;
+        o.time_limit = 300e-6;
+        o.source = &long_source;
+        o.stop = [](const LinkState& s) { return s.lock; };
+        const RunResult r = run_link(params, o);
+        pass = r.words_to_lock >= 1 && r.words_to_lock <= lock_word_limit;
+        return format("words_to_lock %ld (limit %ld)  data_start_us %.2f", r.words_to_lock,
+                      lock_word_limit, 1e6 * r.data_start);
+      }});
+    }
+
+    // ---------------------------------------------------------- run them
+    std::vector<std::size_t> selected;
+    for (std::size_t i = 0; i < cases.size(); ++i)
+      if (only.empty() || cases[i].name.rfind(only, 0) == 0) selected.push_back(i);
+    if (selected.empty()) throw Error("no case starts with '" + only + "'");
+
+    std::vector<std::string> lines(cases.size());
+    std::vector<int> passed(cases.size(), 0);
+    std::vector<std::string> crashes(cases.size());
+    std::atomic<std::size_t> next{0};
+    auto worker = [&] {
+      for (std::size_t i; (i = next++) < selected.size();) {
+        const std::size_t c = selected[i];
+        bool pass = false;
+        try {
+          lines[c] = cases[c].run(pass);
+        } catch (const std::exception& e) {
+          crashes[c] = e.what();
+        }
+        passed[c] = pass;
+      }
+    };
+    std::vector<std::thread> threads;
+    for (long j = 1; j < jobs; ++j) threads.emplace_back(worker);
+    worker();
+    for (auto& t : threads) t.join();
+
+    for (std::size_t c : selected)
+      if (!crashes[c].empty()) throw Error("case " + cases[c].name + " could not run: " + crashes[c]);
+
+    int failures = 0;
+    for (std::size_t c : selected) {
+      std::printf("case %-24s %s  %s\n", cases[c].name.c_str(), passed[c] ? "pass" : "FAIL",
+                  lines[c].c_str());
+      if (!passed[c]) ++failures;
+    }
+    if (failures) {
+      std::printf("missed:");
+      for (std::size_t c : selected)
+        if (!passed[c]) std::printf(" %s", cases[c].name.c_str());
+      std::printf("\n");
+    }
+    std::printf("failures = %d\n", failures);
+    std::printf("cases = %zu\n", selected.size());
+    return 0;
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "logic_bench: error: %s\n", e.what());
+    return 1;
+  }
+}

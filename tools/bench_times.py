@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+# =============================================================================
+# bench_times.py    each bench's CPU share after a sign-off run
+# =============================================================================
+"""Prints, for each bench of each sign-off run under a build folder, its runs
+(corners and samples), the CPU seconds and ngspice runs its command printed
+(`cpu_s`, `ngspice_runs`), and the wall seconds of each run.
+
+    python3 tools/bench_times.py build/signoff
+
+A command bench of this project prints its own children's CPU time; a deck
+bench (one ngspice run a sample) prints none, and is listed with its count of
+runs and their wall time alone. Exits non-zero when no run is found.
+"""
+import re
+import sys
+from pathlib import Path
+
+LINE = re.compile(r"^(cpu_s|ngspice_runs)\s*=\s*([0-9.eE+-]+)\s*$")
+
+
+def runs_of(spec):
+    """Run folders under a configuration's spec folder, by bench."""
+    out = {}
+    for log in sorted(spec.glob("*/*/run.log")):
+        out.setdefault(log.parent.parent.name, []).append(log)
+    return out
+
+
+def main(argv):
+    top = Path(argv[1] if len(argv) > 1 else "build/signoff")
+    found = False
+    for spec in sorted(top.glob("*/spec")):
+        if ".sim." in spec.parent.name:
+            continue
+        print(f"bench times of {spec.parent.name}:")
+        print(f"  {'bench':<14}{'runs':>6}{'CPU min':>10}{'ngspice':>9}")
+        total = 0.0
+        for bench, logs in sorted(runs_of(spec).items()):
+            found = True
+            cpu, nruns, have = 0.0, 0, 0
+            for log in logs:
+                vals = {}
+                for line in log.read_text(errors="replace").splitlines():
+                    m = LINE.match(line.strip())
+                    if m:
+                        vals[m.group(1)] = float(m.group(2))
+                if "cpu_s" in vals:
+                    have += 1
+                    cpu += vals["cpu_s"]
+                    nruns += int(vals.get("ngspice_runs", 0))
+                else:
+                    nruns += 1
+            total += cpu
+            shown = f"{cpu / 60:.1f}" if have == len(logs) else ("not printed" if have == 0 else f"{cpu / 60:.1f} (part)")
+            print(f"  {bench:<14}{len(logs):>6}{shown:>10}{nruns:>9}")
+        print(f"  printed by the benches: {total / 60:.1f} CPU-minutes")
+    if not found:
+        print(f"bench_times: no bench run under {top}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
