@@ -233,7 +233,7 @@ def fe_step(st, ring, code):
     """The front end's step over both channels at the presets, at the inbuf
     input and at the slicer inputs (benches/blocks/fe_step.sp)."""
     lp, sp = PRESET["long"], PRESET["short"]
-    return run_deck(st, "fe_step.sp", "fe_step", band=ring["band"], fine=ring["fine"], term=code,
+    return run_deck(st, "fe_step.sp", "fe_step", band=ring["band"], fine=ring["fine"], tcode=code,
                     lc0=lp["tap0"], lc1=TAP1_MID, lc2=lp["tap2"],
                     sc0=sp["tap0"], sc1=TAP1_MID, sc2=sp["tap2"])
 
@@ -328,16 +328,19 @@ def model_runs(st, params, fe):
         p = PRESET[ch]
         s = tool("link", "tapscan", "--params", params, "--channel", ch,
                  "--tap0", p["tap0"], "--tap2", p["tap2"], "--gsel", p["gsel"])
-        for k in ("range_low", "range_high", "chosen", "chosen_eye_mv", "best_eye_mv", "chosen_share_pct"):
-            figs[f"model_tap1_{ch}_{k}"] = need(s, k, "link tapscan")
+        for k, name in (("error_free_low", "range_low"), ("error_free_high", "range_high"),
+                        ("tap1_chosen", "chosen"), ("tap1_best", "best"), ("eye_chosen_mv", "chosen_eye_mv"),
+                        ("eye_best_mv", "best_eye_mv"), ("tap_edge", "edge"), ("tap_fail", "fail")):
+            figs[f"model_tap1_{ch}_{name}"] = need(s, k, "link tapscan")
+        figs[f"model_tap1_{ch}_chosen_share_pct"] = 100 * need(s, "chosen_over_best", "link tapscan")
     # the model's pulse against the transistors' at the same codes (R19)
     p = PRESET["long"]
     m = tool("link", "pulse", "--params", params, "--channel", "long", "--tap0", p["tap0"],
              "--tap1", TAP1_MID, "--tap2", p["tap2"], "--gsel", p["gsel"],
              "--out", st["base"] / "model_pulse_long.txt")
     t_pk, v_pk = transistor_pulse(fe, "long")
-    figs["model_pulse_peak_time_err_ps"] = (need(m, "peak_time_s", "link pulse") - t_pk) * 1e12
-    figs["model_pulse_peak_err_pct"] = 100 * (need(m, "peak_v", "link pulse") / v_pk - 1)
+    figs["model_pulse_peak_time_err_ps"] = (need(m, "pulse_peak_time_s", "link pulse") - t_pk) * 1e12
+    figs["model_pulse_peak_err_pct"] = 100 * (need(m, "pulse_peak_mv", "link pulse") * 1e-3 / v_pk - 1)
     return figs, runs
 
 

@@ -10,7 +10,7 @@
 * inputs, long then short. The model differences each step over one UI.
 .include header.spice
 .include cells.spice
-.param band=4 fine=116 term=14 lc0=15 lc1=23 lc2=4 sc0=15 sc1=16 sc2=0
+.param band=4 fine=116 tcode=14 lc0=15 lc1=23 lc2=4 sc0=15 sc1=16 sc2=0
 .include params.spice
 .include root/analog/ring.spice
 .include root/channel/long.spice
@@ -24,9 +24,9 @@
 + f5={floor(fine/32)-2*floor(fine/64)} f4={floor(fine/16)-2*floor(fine/32)}
 + f3={floor(fine/8)-2*floor(fine/16)} f2={floor(fine/4)-2*floor(fine/8)}
 + f1={floor(fine/2)-2*floor(fine/4)} f0={fine-2*floor(fine/2)}
-.param r4={floor(term/16)-2*floor(term/32)} r3={floor(term/8)-2*floor(term/16)}
-+ r2={floor(term/4)-2*floor(term/8)} r1={floor(term/2)-2*floor(term/4)}
-+ r0={term-2*floor(term/2)}
+.param tm4={floor(tcode/16)-2*floor(tcode/32)} tm3={floor(tcode/8)-2*floor(tcode/16)}
++ tm2={floor(tcode/4)-2*floor(tcode/8)} tm1={floor(tcode/2)-2*floor(tcode/4)}
++ tm0={tcode-2*floor(tcode/2)}
 .param l03={floor(lc0/8)-2*floor(lc0/16)} l02={floor(lc0/4)-2*floor(lc0/8)}
 + l01={floor(lc0/2)-2*floor(lc0/4)} l00={lc0-2*floor(lc0/2)}
 .param l14={floor(lc1/16)-2*floor(lc1/32)} l13={floor(lc1/8)-2*floor(lc1/16)}
@@ -57,11 +57,11 @@ Vf3 fine3 0 {f3*vdd}
 Vf2 fine2 0 {f2*vdd}
 Vf1 fine1 0 {f1*vdd}
 Vf0 fine0 0 {f0*vdd}
-Vr4 term4 0 {r4*vdd}
-Vr3 term3 0 {r3*vdd}
-Vr2 term2 0 {r2*vdd}
-Vr1 term1 0 {r1*vdd}
-Vr0 term0 0 {r0*vdd}
+Vr4 term4 0 {tm4*vdd}
+Vr3 term3 0 {tm3*vdd}
+Vr2 term2 0 {tm2*vdd}
+Vr1 term1 0 {tm1*vdd}
+Vr0 term0 0 {tm0*vdd}
 Vlo lo 0 0
 Vhi hi 0 {vdd}
 Vl03 l0_3 0 {l03*vdd}

@@ -24,6 +24,11 @@ constexpr double reset_hold = 100e-9;            // rst_n low from t = 0
 constexpr double cal_q_delay = 2e-9;             // after cal_clk falls
 constexpr double infinite_time = 1e300;
 
+// host registers read back when ready
+constexpr int register_fraction = 0x05;          // integral[11:0]
+constexpr int register_whole = 0x06;             // integral[20:12]
+constexpr int register_found = 0x0f;             // tap 1 range, high and low
+
 // The comparator's reading at a code: the table, or stuck for a reference
 // resistor outside the trim range.
 int cal_q_at(const Params& params, Calibration calibration, int term) {
@@ -143,10 +148,13 @@ RunResult run_link(const Params& params, const RunOptions& options) {
                  ring_phase0);
 
   // ----------------------------------------------------------- trace file
-  std::FILE* trace = nullptr;
+  std::unique_ptr<std::FILE, int (*)(std::FILE*)> trace_file(nullptr, &std::fclose);
   if (!options.trace_path.empty()) {
-    trace = std::fopen(options.trace_path.c_str(), "w");
-    if (!trace) throw Error(options.trace_path + ": cannot write");
+    trace_file.reset(std::fopen(options.trace_path.c_str(), "w"));
+    if (!trace_file) throw Error(options.trace_path + ": cannot write");
+  }
+  std::FILE* const trace = trace_file.get();
+  if (trace) {
     std::fprintf(trace, "# training trace of the link model: %s\n",
                  options.trace_title.c_str());
     std::fprintf(trace, "# time_us fine band tap1, one line a word\n");
@@ -270,10 +278,10 @@ RunResult run_link(const Params& params, const RunOptions& options) {
       result.gsel = last.gsel;
       result.tap_fail = last.tap_fail;
       result.tap_edge = last.tap_edge;
-      const int fraction = host_read(*top, 0x05);
-      const int whole = host_read(*top, 0x06);
+      const int fraction = host_read(*top, register_fraction);
+      const int whole = host_read(*top, register_whole);
       result.integral = (static_cast<long>(whole & 0x1ff) << 12) | (fraction & 0xfff);
-      const int found = host_read(*top, 0x0f);
+      const int found = host_read(*top, register_found);
       result.found_low = found & 31;
       result.found_high = (found >> 8) & 31;
       after_eval(t);
@@ -399,7 +407,8 @@ RunResult run_link(const Params& params, const RunOptions& options) {
     }
   }
   state.time = release_time(now);
-  if (trace) std::fclose(trace);
+  if (trace && (std::ferror(trace) || std::fclose(trace_file.release()) != 0))
+    throw Error(options.trace_path + ": write failed");
 
   // codes at the end when never ready
   if (!state.ready && result.train_time < 0) {

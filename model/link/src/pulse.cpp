@@ -47,34 +47,34 @@ Pulse PulseSource::component(int tap, int gsel) const {
       params_.step[static_cast<std::size_t>(tap)][static_cast<std::size_t>(gsel)];
 
   // front-end pulse, zero outside its file
-  const long f0 = static_cast<long>(std::floor(front.t.front() / grid_));
-  const long f1 = static_cast<long>(std::ceil(front.t.back() / grid_));
-  std::vector<double> fe(static_cast<std::size_t>(f1 - f0 + 1));
-  for (long i = f0; i <= f1; ++i) {
+  const long front_first = static_cast<long>(std::floor(front.t.front() / grid_));
+  const long front_last = static_cast<long>(std::ceil(front.t.back() / grid_));
+  std::vector<double> front_grid(static_cast<std::size_t>(front_last - front_first + 1));
+  for (long i = front_first; i <= front_last; ++i) {
     const double t = static_cast<double>(i) * grid_;
-    fe[static_cast<std::size_t>(i - f0)] =
+    front_grid[static_cast<std::size_t>(i - front_first)] =
         (t < front.t.front() || t > front.t.back()) ? 0.0 : front.at(t);
   }
 
   // step increments; the step holds its first and last values outside
-  const long s0 = static_cast<long>(std::floor(step.t.front() / grid_));
-  const long s1 = static_cast<long>(std::ceil(step.t.back() / grid_));
-  std::vector<double> rise(static_cast<std::size_t>(s1 - s0 + 1));
-  for (long j = s0; j <= s1; ++j)
-    rise[static_cast<std::size_t>(j - s0)] =
+  const long step_first = static_cast<long>(std::floor(step.t.front() / grid_));
+  const long step_last = static_cast<long>(std::ceil(step.t.back() / grid_));
+  std::vector<double> rise(static_cast<std::size_t>(step_last - step_first + 1));
+  for (long j = step_first; j <= step_last; ++j)
+    rise[static_cast<std::size_t>(j - step_first)] =
         (held(step, static_cast<double>(j) * grid_) -
          held(step, static_cast<double>(j - 1) * grid_)) /
         params_.step_amplitude;
 
   Pulse out;
   out.step = grid_;
-  out.start = static_cast<double>(f0 + s0) * grid_;
-  out.v.assign(fe.size() + rise.size() - 1, 0.0);
+  out.start = static_cast<double>(front_first + step_first) * grid_;
+  out.v.assign(front_grid.size() + rise.size() - 1, 0.0);
   for (std::size_t j = 0; j < rise.size(); ++j) {
     const double r = rise[j];
     if (r == 0.0) continue;
     double* o = out.v.data() + j;
-    for (std::size_t i = 0; i < fe.size(); ++i) o[i] += fe[i] * r;
+    for (std::size_t i = 0; i < front_grid.size(); ++i) o[i] += front_grid[i] * r;
   }
   return out;
 }

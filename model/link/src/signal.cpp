@@ -39,7 +39,7 @@ double slicer_input(const Pulse& pulse, const FarEnd& far_end, double t) {
     const int s = far_end.symbol(n);
     if (s) v += s * pulse.at(x - static_cast<double>(n) * far_end.period);
   }
-  return 0.5 * v;
+  return v;
 }
 
 std::array<double, 8> draw_offsets(const Params& params) {

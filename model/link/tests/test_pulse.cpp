@@ -90,7 +90,7 @@ TEST_CASE(known_pulse_eye) {
   far_end.period = T;
   far_end.first_bit = 0;
   for (long n = 2; n < 40; ++n) {
-    const double expected = 0.5 * P *
+    const double expected = P *
         (w0 * far_end.symbol(n) - w1 * far_end.symbol(n - 1) + w2 * far_end.symbol(n - 2));
     CHECK_NEAR(slicer_input(p, far_end, centre + n * T), expected, 1e-9);
   }
@@ -98,14 +98,14 @@ TEST_CASE(known_pulse_eye) {
   const PatternWave wave = pattern_wave(p, T);
   const auto eye = pattern_eye(wave);
   auto hand = [&](double x) {
-    return P * (w0 * (1 - x) - std::fabs(w0 * x - w1 * (1 - x)) -
+    return 2 * P * (w0 * (1 - x) - std::fabs(w0 * x - w1 * (1 - x)) -
                 std::fabs(w2 * (1 - x) - w1 * x) - w2 * x);
   };
   const double x1 = w1 / (w0 + w1);
   std::printf("  height %.4f mV (hand %.4f), centre %.4e s (hand %.4e), width %.4f UI\n",
               1e3 * eye.height_v, 1e3 * hand(x1), eye.t_bit0, centre - x1 * T, eye.width_ui);
-  CHECK_NEAR(hand(0), 0.078341, 1e-6);
-  CHECK_NEAR(hand(x1), 0.109813, 1e-6);
+  CHECK_NEAR(hand(0), 0.156682, 1e-6);
+  CHECK_NEAR(hand(x1), 0.219625, 1e-6);
   CHECK_NEAR(eye.height_v, hand(x1), 0.1e-3);       // 1 ps phase grid
   CHECK_NEAR(eye.t_bit0, centre - x1 * T, 1.5e-12);
 

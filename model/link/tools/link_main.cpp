@@ -1,5 +1,5 @@
 // =============================================================================
-// link_main.cpp    link model tool: train, eye, tapscan, pulse
+// link_main.cpp    link model tool for training, eyes, tap scans, pulses
 // =============================================================================
 #include <cmath>
 #include <cstdio>
@@ -11,6 +11,7 @@
 #include "link/pulse.hpp"
 #include "link/signal.hpp"
 #include "link/static_eye.hpp"
+#include "measure/io.hpp"
 
 using namespace link_model;
 
@@ -21,25 +22,25 @@ static const char* usage_text =
     "       link tapscan --params DIR --channel long|short --tap0 A --tap2 C --gsel G\n"
     "                    [--low L --high H]\n"
     "       link pulse   --params DIR --channel long|short --tap0 A --tap1 B --tap2 C --gsel G\n"
-    "                    --out FILE\n"
+    "                    --out FILE [--compare WRDATA]\n"
     "Prints 'name = value' lines. Exit 0 measured, 1 could not run, 2 train\n"
     "ran but the logic never reached ready.\n";
 
 namespace {
 
-Channel channel_of(const arguments::Parsed& a) {
-  const std::string c = a.text("channel");
+Channel channel_of(const arguments::Parsed& given) {
+  const std::string c = given.text("channel");
   if (c == "long") return Channel::long_channel;
   if (c == "short") return Channel::short_channel;
   throw Error("--channel must be long or short, not '" + c + "'");
 }
 
-TapCodes codes_of(const arguments::Parsed& a, const Params& p, bool with_tap1) {
+TapCodes codes_of(const arguments::Parsed& given, const Params& p, bool with_tap1) {
   TapCodes c;
-  c.tap0 = static_cast<int>(a.integer("tap0", 0, p.tap_full[0]));
-  c.tap1 = with_tap1 ? static_cast<int>(a.integer("tap1", 0, p.tap_full[1])) : 0;
-  c.tap2 = static_cast<int>(a.integer("tap2", 0, p.tap_full[2]));
-  c.gsel = static_cast<int>(a.integer("gsel", 0, 1));
+  c.tap0 = static_cast<int>(given.integer("tap0", 0, p.tap_full[0]));
+  c.tap1 = with_tap1 ? static_cast<int>(given.integer("tap1", 0, p.tap_full[1])) : 0;
+  c.tap2 = static_cast<int>(given.integer("tap2", 0, p.tap_full[2]));
+  c.gsel = static_cast<int>(given.integer("gsel", 0, 1));
   return c;
 }
 
@@ -52,75 +53,75 @@ void print(const char* name, double v, const char* format = "%.6g") {
 
 // ------------------------------------------------------------------ train
 int train(int argc, char** argv) {
-  const auto a = arguments::parse(argc, argv, 2,
+  const auto given = arguments::parse(argc, argv, 2,
       {"params", "channel", "ppm", "bits", "seed", "trace"}, {"rext-out-of-range"}, usage_text);
-  const Params params = read_params(a.text("params"));
-  RunOptions o;
-  o.channel = channel_of(a);
-  o.ppm = a.number("ppm");
-  if (std::fabs(o.ppm) > 2000) throw Error("--ppm beyond 2000 is outside the model's use");
-  o.bits = a.integer("bits", 1, 100000000);
-  o.seed = static_cast<std::uint64_t>(a.integer("seed", 0, 1L << 40));
-  o.calibration = a.flag("rext-out-of-range") ? Calibration::stuck_high : Calibration::normal;
-  o.trace_path = a.text("trace", "");
+  const Params params = read_params(given.text("params"));
+  RunOptions run;
+  run.channel = channel_of(given);
+  run.ppm = given.number("ppm");
+  if (std::fabs(run.ppm) > 2000) throw Error("--ppm beyond 2000 is outside the model's use");
+  run.bits = given.integer("bits", 1, 100000000);
+  run.seed = static_cast<std::uint64_t>(given.integer("seed", 0, 1L << 40));
+  run.calibration = given.flag("rext-out-of-range") ? Calibration::stuck_high : Calibration::normal;
+  run.trace_path = given.text("trace", "");
   char title[512];
   std::snprintf(title, sizeof title, "link train, %s, %s channel, %+g ppm, seed %ld%s",
-                params.folder.c_str(), a.text("channel").c_str(), o.ppm,
-                a.integer("seed"), a.flag("rext-out-of-range") ? ", reference resistor out of range" : "");
-  o.trace_title = title;
-  o.time_limit = 2e-3;
+                params.folder.c_str(), given.text("channel").c_str(), run.ppm,
+                given.integer("seed"), given.flag("rext-out-of-range") ? ", reference resistor out of range" : "");
+  run.trace_title = title;
+  run.time_limit = 2e-3;
 
   const std::clock_t cpu0 = std::clock();
-  const RunResult r = run_link(params, o);
+  const RunResult outcome = run_link(params, run);
   const double cpu = static_cast<double>(std::clock() - cpu0) / CLOCKS_PER_SEC;
 
-  print("ready", r.state.ready ? 1 : 0);
-  print("train_us", r.train_time >= 0 ? 1e6 * r.train_time : NAN, "%.3f");
-  print("errors", r.errors >= 0 ? static_cast<double>(r.errors) : NAN, "%.0f");
-  print("bits", static_cast<double>(r.bits), "%.0f");
-  print("prbs_errors", r.prbs_errors >= 0 ? static_cast<double>(r.prbs_errors) : NAN, "%.0f");
+  print("ready", outcome.state.ready ? 1 : 0);
+  print("train_us", outcome.train_time >= 0 ? 1e6 * outcome.train_time : NAN, "%.3f");
+  print("errors", outcome.errors >= 0 ? static_cast<double>(outcome.errors) : NAN, "%.0f");
+  print("bits", static_cast<double>(outcome.bits), "%.0f");
+  print("prbs_errors", outcome.prbs_errors >= 0 ? static_cast<double>(outcome.prbs_errors) : NAN, "%.0f");
   // the checker counts a wrong bit up to three times (itself and the two
   // bits it predicts), and saturates at 65535
-  const bool agree = r.errors >= 0 && r.prbs_errors >= 0 &&
-                     (r.errors == 0 ? r.prbs_errors == 0
-                                    : (r.prbs_errors >= r.errors &&
-                                       (r.prbs_errors <= 3 * r.errors || r.prbs_errors == 65535)));
+  const bool agree = outcome.errors >= 0 && outcome.prbs_errors >= 0 &&
+                     (outcome.errors == 0 ? outcome.prbs_errors == 0
+                                    : (outcome.prbs_errors >= outcome.errors &&
+                                       (outcome.prbs_errors <= 3 * outcome.errors || outcome.prbs_errors == 65535)));
   print("errors_agree", agree ? 1 : 0);
-  print("margin_ui", r.margin_ui, "%.4f");
+  print("margin_ui", outcome.margin_ui, "%.4f");
   print("margin_rj_ps", 1e12 * margin_jitter, "%g");
-  print("margin_bits", static_cast<double>(r.bits), "%.0f");
-  print("bathtub_ui", r.bathtub_ui, "%.4f");
-  print("term", r.term);
-  print("band", r.band);
-  print("fine", r.fine);
-  print("integral", static_cast<double>(r.integral), "%.0f");
-  print("tap0", r.tap0);
-  print("tap1", r.tap1);
-  print("tap2", r.tap2);
-  print("gsel", r.gsel);
-  print("tap1_low", r.found_low);
-  print("tap1_high", r.found_high);
-  print("lock_words", static_cast<double>(r.lock_words), "%.0f");
-  print("start_latency_s", r.start_latency, "%.6e");
-  print("dither_uipp", r.dither_uipp, "%.4f");
-  print("fine_min", r.fine_min);
-  print("fine_max", r.fine_max);
-  print("cal_timeout", r.state.cal_timeout);
-  print("fll_timeout", r.state.fll_timeout);
-  print("no_signal", r.state.no_signal);
-  print("tap_fail", r.tap_fail);
-  print("tap_edge", r.tap_edge);
+  print("margin_bits", static_cast<double>(outcome.bits), "%.0f");
+  print("bathtub_ui", outcome.bathtub_ui, "%.4f");
+  print("term", outcome.term);
+  print("band", outcome.band);
+  print("fine", outcome.fine);
+  print("integral", static_cast<double>(outcome.integral), "%.0f");
+  print("tap0", outcome.tap0);
+  print("tap1", outcome.tap1);
+  print("tap2", outcome.tap2);
+  print("gsel", outcome.gsel);
+  print("tap1_low", outcome.found_low);
+  print("tap1_high", outcome.found_high);
+  print("lock_words", static_cast<double>(outcome.lock_words), "%.0f");
+  print("start_latency_s", outcome.start_latency, "%.6e");
+  print("dither_uipp", outcome.dither_uipp, "%.4f");
+  print("fine_min", outcome.fine_min);
+  print("fine_max", outcome.fine_max);
+  print("cal_timeout", outcome.state.cal_timeout);
+  print("fll_timeout", outcome.state.fll_timeout);
+  print("no_signal", outcome.state.no_signal);
+  print("tap_fail", outcome.tap_fail);
+  print("tap_edge", outcome.tap_edge);
   print("cpu_s", cpu, "%.2f");
-  return r.state.ready ? 0 : 2;
+  return outcome.state.ready ? 0 : 2;
 }
 
 // -------------------------------------------------------------------- eye
 int eye(int argc, char** argv) {
-  const auto a = arguments::parse(argc, argv, 2,
+  const auto given = arguments::parse(argc, argv, 2,
       {"params", "channel", "tap0", "tap1", "tap2", "gsel"}, {}, usage_text);
-  const Params params = read_params(a.text("params"));
-  const PulseSource source(params, channel_of(a));
-  const Pulse pulse = source.pulse(codes_of(a, params, true));
+  const Params params = read_params(given.text("params"));
+  const PulseSource source(params, channel_of(given));
+  const Pulse pulse = source.pulse(codes_of(given, params, true));
   const auto e = pattern_eye(pattern_wave(pulse, params.ui));
   print("eye_height_mv", 1e3 * e.height_v, "%.3f");
   print("eye_width_ui", e.width_ui, "%.4f");
@@ -138,13 +139,13 @@ int eye(int argc, char** argv) {
 // own offset; the centre of the longest error-free run, upper middle on an
 // even length, first run on a tie.
 int tapscan(int argc, char** argv) {
-  const auto a = arguments::parse(argc, argv, 2,
+  const auto given = arguments::parse(argc, argv, 2,
       {"params", "channel", "tap0", "tap2", "gsel", "low", "high"}, {}, usage_text);
-  const Params params = read_params(a.text("params"));
-  const PulseSource source(params, channel_of(a));
-  TapCodes codes = codes_of(a, params, false);
-  const int low = static_cast<int>(a.integer("low", 0));
-  const int high = static_cast<int>(a.integer("high", params.tap_full[1]));
+  const Params params = read_params(given.text("params"));
+  const PulseSource source(params, channel_of(given));
+  TapCodes codes = codes_of(given, params, false);
+  const int low = static_cast<int>(given.integer("low", 0));
+  const int high = static_cast<int>(given.integer("high", params.tap_full[1]));
   if (low < 0 || high > params.tap_full[1] || low > high)
     throw Error("--low and --high must satisfy 0 <= low <= high <= tap1_full");
   const auto offsets = draw_offsets(params);
@@ -216,25 +217,41 @@ int tapscan(int argc, char** argv) {
 
 // ------------------------------------------------------------------ pulse
 int pulse(int argc, char** argv) {
-  const auto a = arguments::parse(argc, argv, 2,
-      {"params", "channel", "tap0", "tap1", "tap2", "gsel", "out"}, {}, usage_text);
-  const Params params = read_params(a.text("params"));
-  const PulseSource source(params, channel_of(a));
-  const Pulse p = source.pulse(codes_of(a, params, true));
-  const std::string out = a.text("out");
+  const auto given = arguments::parse(argc, argv, 2,
+      {"params", "channel", "tap0", "tap1", "tap2", "gsel", "out", "compare"}, {}, usage_text);
+  const Params params = read_params(given.text("params"));
+  const PulseSource source(params, channel_of(given));
+  const Pulse p = source.pulse(codes_of(given, params, true));
+  const std::string out = given.text("out");
   std::FILE* f = std::fopen(out.c_str(), "w");
   if (!f) throw Error(out + ": cannot write");
   std::fprintf(f, "# pulse at the slicer input, link model: %s, %s channel, "
                "tap0 %d tap1 %d tap2 %d gsel %d\n# time_s volts\n",
-               params.folder.c_str(), a.text("channel").c_str(),
-               static_cast<int>(a.integer("tap0")), static_cast<int>(a.integer("tap1")),
-               static_cast<int>(a.integer("tap2")), static_cast<int>(a.integer("gsel")));
+               params.folder.c_str(), given.text("channel").c_str(),
+               static_cast<int>(given.integer("tap0")), static_cast<int>(given.integer("tap1")),
+               static_cast<int>(given.integer("tap2")), static_cast<int>(given.integer("gsel")));
   for (std::size_t i = 0; i < p.v.size(); ++i)
     std::fprintf(f, "%.6e %.6e\n", p.start + p.step * static_cast<double>(i), p.v[i]);
   if (std::fclose(f) != 0) throw Error(out + ": write failed");
   print("pulse_peak_mv", 1e3 * p.peak(), "%.3f");
   print("pulse_peak_time_s", p.peak_time(), "%.6e");
   print("pulse_points", static_cast<double>(p.v.size()), "%.0f");
+
+  // against a transistor pulse at the same codes (time, volts)
+  if (given.has("compare")) {
+    const auto table = measure::read_table(given.text("compare"));
+    const auto other = measure::waveform_from_table(table, 0, 1);
+    std::size_t best = 0;
+    for (std::size_t i = 1; i < other.v.size(); ++i)
+      if (other.v[i] > other.v[best]) best = i;
+    const double time_error = p.peak_time() - other.t[best];
+    const double peak_error = (p.peak() - other.v[best]) / other.v[best];
+    print("compare_peak_mv", 1e3 * other.v[best], "%.3f");
+    print("compare_peak_time_s", other.t[best], "%.6e");
+    print("peak_time_error_ps", 1e12 * time_error, "%.2f");
+    print("peak_error_pct", 100 * peak_error, "%.2f");
+    print("pulse_agrees", (std::fabs(time_error) <= 10e-12 && std::fabs(peak_error) <= 0.05) ? 1 : 0);
+  }
   return 0;
 }
 

@@ -48,11 +48,11 @@ std::string format(const char* f, ...) {
 
 int main(int argc, char** argv) {
   try {
-    const auto a = arguments::parse(argc, argv, 1, {"params", "jobs", "only"}, {}, usage_text);
-    const Params params = read_params(a.text("params"));
-    const long jobs = a.integer("jobs", 1);
+    const auto given = arguments::parse(argc, argv, 1, {"params", "jobs", "only"}, {}, usage_text);
+    const Params params = read_params(given.text("params"));
+    const long jobs = given.integer("jobs", 1);
     if (jobs < 1 || jobs > 2) throw Error("--jobs must be 1 or 2");
-    const std::string only = a.text("only", "");
+    const std::string only = given.text("only", "");
     const PulseSource long_source(params, Channel::long_channel);
     const PulseSource short_source(params, Channel::short_channel);
     auto source_of = [&](Channel c) { return c == Channel::long_channel ? &long_source : &short_source; };
@@ -66,24 +66,24 @@ int main(int argc, char** argv) {
             (channel == Channel::long_channel ? "long" : "short") +
             (ppm > 0 ? "_plus300" : "_minus300");
         cases.push_back({name, [&, channel, ppm](bool& pass) {
-          RunOptions o;
-          o.channel = channel;
-          o.ppm = ppm;
-          o.bits = bench_bits;
-          o.seed = 7;
-          o.time_limit = 1e-3;
-          o.source = source_of(channel);
-          const RunResult r = run_link(params, o);
-          const bool hold_ok = r.cm_fast_time >= common_mode_hold &&
-                               r.first_cal_clock >= r.cm_fast_time;
-          pass = r.state.ready && r.train_time <= train_limit && r.errors == 0 &&
-                 r.aligned && r.bits >= bench_bits && r.prbs_errors == 0 && hold_ok &&
-                 !r.tap_fail && !r.state.cal_timeout && !r.state.fll_timeout;
+          RunOptions run;
+          run.channel = channel;
+          run.ppm = ppm;
+          run.bits = bench_bits;
+          run.seed = 7;
+          run.time_limit = 1e-3;
+          run.source = source_of(channel);
+          const RunResult outcome = run_link(params, run);
+          const bool hold_ok = outcome.cm_fast_time >= common_mode_hold &&
+                               outcome.first_cal_clock >= outcome.cm_fast_time;
+          pass = outcome.state.ready && outcome.train_time <= train_limit && outcome.errors == 0 &&
+                 outcome.aligned && outcome.bits >= bench_bits && outcome.prbs_errors == 0 && hold_ok &&
+                 !outcome.tap_fail && !outcome.state.cal_timeout && !outcome.state.fll_timeout;
           return format("train_us %.1f  errors %ld  bits %ld  prbs_errors %ld  cm_fast_us %.2f  "
                         "first_cal_clk_us %.2f  term %d band %d fine %d tap1 %d",
-                        1e6 * r.train_time, r.errors, r.bits, r.prbs_errors,
-                        1e6 * r.cm_fast_time, 1e6 * r.first_cal_clock, r.term, r.band,
-                        r.fine, r.tap1);
+                        1e6 * outcome.train_time, outcome.errors, outcome.bits, outcome.prbs_errors,
+                        1e6 * outcome.cm_fast_time, 1e6 * outcome.first_cal_clock, outcome.term, outcome.band,
+                        outcome.fine, outcome.tap1);
         }});
       }
 
@@ -92,19 +92,19 @@ int main(int argc, char** argv) {
       const bool high = calibration == Calibration::stuck_high;
       cases.push_back({high ? "cal_timeout_q_high" : "cal_timeout_q_low",
                        [&, calibration, high](bool& pass) {
-        RunOptions o;
-        o.calibration = calibration;
-        o.seed = 3;
-        o.bits = 0;
-        o.time_limit = 150e-6;
-        o.source = &long_source;
-        o.stop = [](const LinkState& s) { return s.cal_done; };
-        const RunResult r = run_link(params, o);
+        RunOptions run;
+        run.calibration = calibration;
+        run.seed = 3;
+        run.bits = 0;
+        run.time_limit = 150e-6;
+        run.source = &long_source;
+        run.stop = [](const LinkState& s) { return s.cal_done; };
+        const RunResult outcome = run_link(params, run);
         const int end_code = high ? 31 : 0;
-        pass = r.state.cal_done && r.state.cal_timeout && r.term == end_code;
+        pass = outcome.state.cal_done && outcome.state.cal_timeout && outcome.term == end_code;
         return format("cal_done %d  cal_timeout %d  term %d (end code %d)  at_us %.1f",
-                      r.state.cal_done, r.state.cal_timeout, r.term, end_code,
-                      1e6 * r.state.time);
+                      outcome.state.cal_done, outcome.state.cal_timeout, outcome.term, end_code,
+                      1e6 * outcome.state.time);
       }});
     }
 
@@ -113,23 +113,23 @@ int main(int argc, char** argv) {
     // sigma; with no signal the decisions are the signs alone.
     for (int pattern = 0; pattern < 256; ++pattern) {
       cases.push_back({format("silent_signs_%03d", pattern), [&, pattern](bool& pass) {
-        RunOptions o;
-        o.silent = true;
-        o.seed = 11;
-        o.bits = 0;
-        o.time_limit = 300e-6;
-        o.source = &long_source;
+        RunOptions run;
+        run.silent = true;
+        run.seed = 11;
+        run.bits = 0;
+        run.time_limit = 300e-6;
+        run.source = &long_source;
         std::array<double, 8> offsets{};
         const double size = std::max(1e-3, params.slicer_sigma);
         for (int k = 0; k < 8; ++k) offsets[static_cast<std::size_t>(k)] = ((pattern >> k) & 1) ? size : -size;
-        o.offsets = offsets;
-        o.stop = [](const LinkState& s) {
+        run.offsets = offsets;
+        run.stop = [](const LinkState& s) {
           return s.no_signal_time >= 0 && s.time > s.no_signal_time + silent_watch;
         };
-        const RunResult r = run_link(params, o);
-        pass = !r.lock_ever && r.state.no_signal && !r.state.ready;
-        return format("lock_seen %d  no_signal %d  ready %d  to_us %.1f", r.lock_ever,
-                      r.state.no_signal, r.state.ready, 1e6 * r.state.time);
+        const RunResult outcome = run_link(params, run);
+        pass = !outcome.lock_ever && outcome.state.no_signal && !outcome.state.ready;
+        return format("lock_seen %d  no_signal %d  ready %d  to_us %.1f", outcome.lock_ever,
+                      outcome.state.no_signal, outcome.state.ready, 1e6 * outcome.state.time);
       }});
     }
 
@@ -138,19 +138,19 @@ int main(int argc, char** argv) {
     // with its eye centre on the data slicers, as in the transistor lane.
     for (int offset = 0; offset < 16; ++offset) {
       cases.push_back({format("prbs7_word_offset_%02d", offset), [&, offset](bool& pass) {
-        RunOptions o;
-        o.idle_until_loop = true;
-        o.pattern_offset = offset;
-        o.ppm = 300;
-        o.seed = 5;
-        o.bits = 0;
-        o.time_limit = 300e-6;
-        o.source = &long_source;
-        o.stop = [](const LinkState& s) { return s.lock; };
-        const RunResult r = run_link(params, o);
-        pass = r.words_to_lock >= 1 && r.words_to_lock <= lock_word_limit;
-        return format("words_to_lock %ld (limit %ld)  data_start_us %.2f", r.words_to_lock,
-                      lock_word_limit, 1e6 * r.data_start);
+        RunOptions run;
+        run.idle_until_loop = true;
+        run.pattern_offset = offset;
+        run.ppm = 300;
+        run.seed = 5;
+        run.bits = 0;
+        run.time_limit = 300e-6;
+        run.source = &long_source;
+        run.stop = [](const LinkState& s) { return s.lock; };
+        const RunResult outcome = run_link(params, run);
+        pass = outcome.words_to_lock >= 1 && outcome.words_to_lock <= lock_word_limit;
+        return format("words_to_lock %ld (limit %ld)  data_start_us %.2f", outcome.words_to_lock,
+                      lock_word_limit, 1e6 * outcome.data_start);
       }});
     }
 

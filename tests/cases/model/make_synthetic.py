@@ -2,15 +2,6 @@
 # =============================================================================
 # make_synthetic.py    synthetic parameter folder for the link model
 # =============================================================================
-"""Writes a parameter folder in the layout the block benches write, from
-formulas, for the link model's unit tests and for the logic bench until a
-folder from transistor runs is committed.
-
-    python3 tests/cases/model/make_synthetic.py [FOLDER]
-
-FOLDER defaults to tests/cases/model/synthetic. Every file says in its first
-lines that it is generated and by what.
-"""
 import sys
 from pathlib import Path
 

@@ -32,7 +32,8 @@ struct FarEnd {
   std::uint8_t bit(long n) const { return symbol(n) > 0 ? 1 : 0; }
 };
 
-// v(t) = sum_n symbol(n) / 2 * p(t - start - n period).
+// v(t) = sum_n symbol(n) * p(t - start - n period): the pulse files hold the
+// response to one UI at the "1" level from idle, and a symbol is +1 or -1.
 double slicer_input(const Pulse& pulse, const FarEnd& far_end, double t);
 
 // ------------------------------------------------------- slicer offsets
