@@ -269,11 +269,14 @@ def write_params(st, name, cal_q, ring, steps, fe, edges):
     (d / "model.txt").write_text("\n".join(lines) + "\n")
     # tap steps: time from the input step's 50 % point
     for g, f in steps.items():
-        w = lane_deck.read_wrdata(f["_dir"] / "ctf_step_resp.txt")
-        names = list(w)
-        t = w[names[0]] - STEP_T50
+        # ctf_step_resp.txt (ngspice wrdata, no header): a time column before
+        # each of full and half amplitude of taps 0, 1, 2 and the full filter
+        w = np.loadtxt(f["_dir"] / "ctf_step_resp.txt", ndmin=2)
+        if w.shape[1] != 16 or w.shape[0] < 100:
+            raise BenchError(f"{f['_dir']}/ctf_step_resp.txt: {w.shape} is not the step table")
+        t = w[:, 0] - STEP_T50
         for k in range(3):
-            col = w[names[1 + 2 * k]]                   # tap k at the full amplitude
+            col = w[:, 1 + 4 * k]                       # tap k at the full amplitude
             m = t >= -0.5e-9
             write_cols(d / f"step_tap{k}_g{g}.txt", t[m], col[m],
                        f"tap {k} path alone at full code, gsel {g}: step at the slicer inputs for "

@@ -23,9 +23,9 @@ module cdr #(
   output logic        lock
 );
 
-  // ---------------------------------------------------------- phase detector
-  // Vote only where data bits differ: an edge bit equal to the earlier data
-  // bit means the clock is early.
+  // ----------------------------------------------------------- phase detector
+  // Votes come only where data bits differ. An edge bit equal to the earlier
+  // data bit means the clock is early.
   logic        previous_d, previous_e;
   logic [16:0] data_line;
   logic [15:0] edge_line;
@@ -46,10 +46,14 @@ module cdr #(
     end
   end
 
-  assign move_up   = late_votes > early_votes;
-  assign move_down = early_votes > late_votes;
+  // A silent line votes by its slicers' offsets alone, so the loop holds
+  // until every data slicer has been seen at 0 and at 1 in eight words.
+  logic line_active;
 
-  // ---------------------------------------------------------- loop filter
+  assign move_up   = line_active && (late_votes > early_votes);
+  assign move_down = line_active && (early_votes > late_votes);
+
+  // -------------------------------------------------------------- loop filter
   logic [21:0] integral_step, integral_sum;
   logic [20:0] integral_next;
   logic [10:0] fine_step, fine_sum;
@@ -68,7 +72,8 @@ module cdr #(
   assign fine_sum  = {2'b00, integral_next[20:12]} + fine_step;
   assign fine_next = fine_sum[10] ? 9'd0 : fine_sum[9] ? 9'd511 : fine_sum[8:0];
 
-  // One register from the word to fine: the loop's latency sets its dither.
+  // One register from the word to fine, since the loop's latency sets its
+  // dither.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       previous_d <= 1'b0;
@@ -95,10 +100,10 @@ module cdr #(
     end
   end
 
-  // ---------------------------------------------------------- lock detector
-  // Eight words in a row with at least 32 transitions, neither vote above
-  // three quarters, and each of the four data slicers seen at 0 and at 1:
-  // a silent line whose slicer offsets pair up cannot pass.
+  // ------------------------------------------------------------ lock detector
+  // Lock needs eight words in a row with at least 32 transitions, neither
+  // vote above three quarters, and each of the four data slicers seen at 0
+  // and at 1. A silent line whose slicer offsets pair up then cannot pass.
   logic [4:0] late_history  [8];
   logic [4:0] early_history [8];
   logic [3:0] one_history   [8];
@@ -130,11 +135,11 @@ module cdr #(
     late_triple  = {late_next,  1'b0} + {2'd0, late_next};
     early_triple = {early_next, 1'b0} + {2'd0, early_next};
 
-    window_good = (words_seen >= 4'd7)
+    line_active = (ones_seen == 4'hf) && (zeros_seen == 4'hf);
+    window_good = (words_seen >= 4'd7) && line_active
                && ({1'b0, late_next} + {1'b0, early_next} >= 9'd32)
                && ({2'd0, late_next}  <= early_triple)
-               && ({2'd0, early_next} <= late_triple)
-               && (ones_seen == 4'hf) && (zeros_seen == 4'hf);
+               && ({2'd0, early_next} <= late_triple);
   end
 
   always_ff @(posedge clock or negedge reset_n) begin

@@ -13,17 +13,31 @@ module deser2 (
   output logic [15:0] word_e
 );
 
-  // ----------------------------------------------------------- word phase
-  // ck4 is sampled on ck2's falling edge, half a ck2 period from its own
-  // edges, so the earlier half loads only on the ck2 edge where ck4 falls.
-  logic ck4_high;
+  // --------------------------------------------------------------- word phase
+  // A toggle on ck4, read on ck2's falling edges, marks the ck2 period after
+  // each ck4 rising edge. The earlier half then loads on the next ck2 edge,
+  // where ck4 falls, and holds across ck4's rising edge. The toggle keeps ck4
+  // off any data pin.
+  logic word_toggle, toggle_seen, toggle_before, ck4_high;
 
-  always_ff @(negedge ck2 or negedge ck2_reset_n) begin
-    if (!ck2_reset_n) ck4_high <= 1'b0;
-    else              ck4_high <= ck4;
+  always_ff @(posedge ck4 or negedge ck4_reset_n) begin
+    if (!ck4_reset_n) word_toggle <= 1'b0;
+    else              word_toggle <= !word_toggle;
   end
 
-  // ---------------------------------------------------------- earlier half
+  always_ff @(negedge ck2 or negedge ck2_reset_n) begin
+    if (!ck2_reset_n) begin
+      toggle_seen   <= 1'b0;
+      toggle_before <= 1'b0;
+    end else begin
+      toggle_seen   <= word_toggle;
+      toggle_before <= toggle_seen;
+    end
+  end
+
+  assign ck4_high = toggle_seen != toggle_before;
+
+  // ------------------------------------------------------------- earlier half
   logic [7:0] early_d, early_e;
 
   always_ff @(posedge ck2 or negedge ck2_reset_n) begin
@@ -36,9 +50,9 @@ module deser2 (
     end
   end
 
-  // ------------------------------------------------------------ word
+  // --------------------------------------------------------------------- word
   // The later half is taken straight from d8 on ck4's edge, which is a ck2
-  // rising edge: one register less between the slicers and the loop.
+  // rising edge, one register less between the slicers and the loop.
   always_ff @(posedge ck4 or negedge ck4_reset_n) begin
     if (!ck4_reset_n) begin
       word_d <= '0;

@@ -20,7 +20,7 @@ module fll #(
   output logic [11:0] count
 );
 
-  // A window is whole ticks of 128 reference cycles; ring / 4 at 125 MHz
+  // A window is whole ticks of 128 reference cycles. Ring / 4 at 125 MHz
   // counts one word clock a reference cycle.
   localparam logic [2:0]  BAND_TICKS  = 3'd1;     // 2 ticks, 256 cycles
   localparam logic [2:0]  FINE_TICKS  = 3'd7;     // 8 ticks, 1024 cycles
@@ -32,7 +32,7 @@ module fll #(
   localparam logic [1:0] BANDS = 2'd2;
   localparam logic [1:0] FINES = 2'd3;
 
-  // ---------------------------------------------------------------- counters
+  // ----------------------------------------------------------------- counters
   logic [1:0]  state;
   logic [11:0] cycle_count;
   logic [2:0]  window_ticks;
@@ -50,7 +50,7 @@ module fll #(
   assign take_lower  = (band != 3'd0) && (cycle_count >= BAND_TARGET)
                      && ((BAND_TARGET - previous_count) < (cycle_count - BAND_TARGET));
 
-  // ---------------------------------------------------------------- search
+  // ------------------------------------------------------------------- search
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       state          <= IDLE;

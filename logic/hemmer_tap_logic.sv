@@ -12,69 +12,69 @@ module hemmer_tap_logic #(
   parameter logic [2:0]  TAP2_INIT     = 3'd4,
   parameter bit          GSEL_INIT     = 1'b0
 ) (
-  input  logic        rst_n,
-  input  logic        refclk,
-  input  logic        ck4,
-  input  logic        ck2,
-  input  logic [7:0]  d8,
-  input  logic [7:0]  e8,
-  input  logic        cal_q,
-  input  logic        mode,
+  input  logic        rst_n,       // asynchronous assert, synchronous release in each clock domain
+  input  logic        refclk,      // 125 MHz bench reference
+  input  logic        ck4,         // word clock from the divider (ring / 4), 125 MHz at lock
+  input  logic        ck2,         // ring / 2; ck4 toggles on ck2's rising edges
+  input  logic [7:0]  d8,          // data bits, d8[0] earliest; change on ck2's falling edges
+  input  logic [7:0]  e8,          // edge bits; e8[i] lies between d8[i] and d8[i+1], e8[7] between d8[7] and the next d8[0]
+  input  logic        cal_q,       // 1: termination above target, the code should rise
+  input  logic        mode,        // 0 long-channel preset, 1 short-channel preset
   input  logic [5:0]  host_addr,
   input  logic [15:0] host_wdata,
-  input  logic        host_we,
+  input  logic        host_we,     // write on ck4
   output logic [15:0] host_rdata,
-  output logic [4:0]  term,
-  output logic        cal_clk,
+  output logic [4:0]  term,        // a higher code gives a lower resistance
+  output logic        cal_clk,     // word clock / 8
   output logic        cm_fast,
   output logic [2:0]  band,
-  output logic [8:0]  fine,
+  output logic [8:0]  fine,        // a higher code gives a higher ring frequency
   output logic [3:0]  tap0,
   output logic [4:0]  tap1,
   output logic [2:0]  tap2,
   output logic        gsel,
-  output logic [15:0] word_d,
-  output logic [15:0] word_e,
+  output logic [15:0] word_d,      // 16 data bits at 125 MHz, word_d[0] earliest
+  output logic [15:0] word_e,      // 16 edge bits, word_e[i] between word_d[i] and word_d[i+1]
   output logic        cal_done, cal_timeout, fll_done, fll_timeout,
   output logic        lock, no_signal, tap_done, tap_fail, tap_edge, ready,
-  output logic [15:0] prbs_errors
+  output logic [15:0] prbs_errors  // saturating count of checker errors since ready (or since a clear by the host)
 );
 
-  // ------------------------------------------------------------ reset values
-  // A trained start takes the model's codes; otherwise the ring starts at
+  // ------------------------------------------------------------- reset values
+  // A trained start takes the model's codes. Otherwise the ring starts at
   // band 0 mid fine, the slowest band, so the word clock stays in range.
   localparam logic [4:0]  TERM_RESET     = START_TRAINED ? TERM_INIT  : 5'd16;
   localparam logic [2:0]  BAND_RESET     = START_TRAINED ? BAND_INIT  : 3'd0;
   localparam logic [20:0] INTEGRAL_RESET = START_TRAINED ? INTEG_INIT : 21'h100000;
 
-  // ------------------------------------------------------------ resets
+  // ------------------------------------------------------------------- resets
   logic refclk_reset_n, ck2_reset_n, reset_n;
 
   reset_synchroniser refclk_reset (.clock(refclk), .rst_n, .reset_n(refclk_reset_n));
   reset_synchroniser ck2_reset    (.clock(ck2),    .rst_n, .reset_n(ck2_reset_n));
   reset_synchroniser ck4_reset    (.clock(ck4),    .rst_n, .reset_n(reset_n));
 
-  // ------------------------------------------------------------ reference domain
+  // --------------------------------------------------------- reference domain
   logic tick_toggle;
 
   reference_timer #(.SKIP_COMMON_MODE(START_TRAINED)) timer (
     .refclk, .reset_n(refclk_reset_n), .cm_fast, .tick_toggle
   );
 
-  // ------------------------------------------------------------ crossings
+  // ---------------------------------------------------------------- crossings
   logic tick_level, tick_previous, tick;
   logic common_mode_held, mode_level, comparator;
 
-  level_synchroniser #(.RESET_VALUE(1'b0)) tick_sync (
+  level_synchroniser #(.RESET_VALUE(1'b0)) tick_crossing (
     .clock(ck4), .reset_n, .level_in(tick_toggle), .level_out(tick_level)
   );
-  level_synchroniser #(.RESET_VALUE(1'b1)) common_mode_sync (
+  level_synchroniser #(.RESET_VALUE(1'b1)) common_mode_crossing (
     .clock(ck4), .reset_n, .level_in(cm_fast), .level_out(common_mode_held)
   );
-  level_synchroniser #(.RESET_VALUE(1'b0)) mode_sync (
+  level_synchroniser #(.RESET_VALUE(1'b0)) mode_crossing (
     .clock(ck4), .reset_n, .level_in(mode), .level_out(mode_level)
   );
-  level_synchroniser #(.RESET_VALUE(1'b0)) comparator_sync (
+  level_synchroniser #(.RESET_VALUE(1'b0)) comparator_crossing (
     .clock(ck4), .reset_n, .level_in(cal_q), .level_out(comparator)
   );
 
@@ -85,12 +85,12 @@ module hemmer_tap_logic #(
 
   assign tick = tick_level ^ tick_previous;
 
-  // ------------------------------------------------------------ word
+  // --------------------------------------------------------------------- word
   deser2 deserialiser (
     .ck2, .ck4, .ck2_reset_n, .ck4_reset_n(reset_n), .d8, .e8, .word_d, .word_e
   );
 
-  // ------------------------------------------------------------ sequencer
+  // ---------------------------------------------------------------- sequencer
   logic [2:0] state;
   logic       cal_start, fll_start, fll_enable, loop_enable, tap_start, tap_stop;
   logic       sequence_timeout, fll_out_of_range;
@@ -106,7 +106,7 @@ module hemmer_tap_logic #(
 
   assign fll_timeout = sequence_timeout | fll_out_of_range;
 
-  // ------------------------------------------------------------ termination
+  // -------------------------------------------------------------- termination
   logic term_write;
 
   termcal #(.CODE_INIT(TERM_RESET)) calibration (
@@ -115,7 +115,7 @@ module hemmer_tap_logic #(
     .term, .cal_clk, .done(cal_done), .timeout(cal_timeout)
   );
 
-  // ------------------------------------------------------------ frequency
+  // ---------------------------------------------------------------- frequency
   logic        band_write, fll_active;
   logic [8:0]  fll_fine;
   logic [11:0] frequency_count;
@@ -127,7 +127,7 @@ module hemmer_tap_logic #(
     .out_of_range(fll_out_of_range), .count(frequency_count)
   );
 
-  // ------------------------------------------------------------ phase loop
+  // --------------------------------------------------------------- phase loop
   logic        fraction_write, whole_write;
   logic [1:0]  proportional_gain;
   logic [7:0]  integral_gain;
@@ -143,7 +143,7 @@ module hemmer_tap_logic #(
     .fine, .integral, .lock
   );
 
-  // ------------------------------------------------------------ pattern
+  // ------------------------------------------------------------------ pattern
   logic [4:0]  word_errors;
   logic [15:0] generated;
 
@@ -152,7 +152,7 @@ module hemmer_tap_logic #(
     .generated, .errors(word_errors)
   );
 
-  // ------------------------------------------------------------ tap search
+  // --------------------------------------------------------------- tap search
   logic       tap1_write;
   logic [4:0] range_low, range_high, found_low, found_high;
 
@@ -162,7 +162,7 @@ module hemmer_tap_logic #(
     .tap1, .found_low, .found_high, .done(tap_done), .fail(tap_fail), .at_edge(tap_edge)
   );
 
-  // ------------------------------------------------------------ run errors
+  // --------------------------------------------------------------- run errors
   // The checker sees one wrong bit three times, once in its own place and
   // once in each of the two places that predict from it.
   logic ready_previous;
@@ -181,7 +181,7 @@ module hemmer_tap_logic #(
     end
   end
 
-  // ------------------------------------------------------------ host port
+  // ---------------------------------------------------------------- host port
   logic [15:0] status;
 
   assign status = {1'b0, state, mode_level, common_mode_held,

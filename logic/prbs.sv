@@ -14,7 +14,7 @@ module prbs (
   // Bit k of a word sits at index 31 + k of a line whose lower 31 bits are
   // the bits before it, oldest at index 0.
 
-  // --------------------------------------------------------------- generator
+  // ---------------------------------------------------------------- generator
   logic [30:0] generator_history;
   logic [46:0] generator_line;
   logic [15:0] generator_word;
@@ -40,7 +40,7 @@ module prbs (
 
   assign generated = generator_word;
 
-  // ----------------------------------------------------------------- checker
+  // ------------------------------------------------------------------ checker
   // A plain self-synchronising checker reads a silent line as PRBS with no
   // errors, so a bit whose history is all zero counts as an error.
   logic [30:0] received_history;

@@ -14,7 +14,7 @@ module reference_timer #(
   localparam int COMMON_MODE_CYCLES = 4000;     // 32 us at 125 MHz
   localparam int TICK_CYCLES        = 128;      // 1.024 us, half the band window
 
-  // ------------------------------------------------------------ common mode
+  // -------------------------------------------------------------- common mode
   logic [11:0] common_mode_count;
 
   always_ff @(posedge refclk or negedge reset_n) begin
@@ -27,9 +27,9 @@ module reference_timer #(
     end
   end
 
-  // ---------------------------------------------------------------- tick
-  // The word domain takes each toggle as one tick: its time-outs and the
-  // frequency windows then hold their length while the ring is off frequency.
+  // --------------------------------------------------------------------- tick
+  // The word domain takes each toggle as one tick, so its time-outs and the
+  // frequency windows hold their length while the ring is off frequency.
   logic [6:0] tick_count;
 
   always_ff @(posedge refclk or negedge reset_n) begin

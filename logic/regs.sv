@@ -69,7 +69,7 @@ module regs #(
   localparam logic [5:0] FOUND     = 6'h0f;
   localparam logic [5:0] GENERATOR = 6'h10;
 
-  // ---------------------------------------------------------------- presets
+  // ------------------------------------------------------------------ presets
   localparam logic [3:0] LONG_TAP0  = 4'd15;
   localparam logic [2:0] LONG_TAP2  = 3'd4;
   localparam logic       LONG_GSEL  = 1'b0;
@@ -87,7 +87,7 @@ module regs #(
   localparam logic [1:0] SHORT_KP   = 2'd1;
   localparam logic [7:0] SHORT_KI   = 8'd32;
 
-  // ---------------------------------------------------------------- writes
+  // ------------------------------------------------------------------- writes
   logic write_control, write_tap0, write_tap2, write_gsel, write_range, write_gains;
 
   always_comb begin
@@ -104,8 +104,8 @@ module regs #(
     write_gains    = host_we && (host_addr == GAINS);
   end
 
-  // The mode's preset loads after reset and whenever the mode pin changes; a
-  // trained start keeps the codes it was given.
+  // The mode's preset loads after reset and whenever the mode pin changes.
+  // A trained start keeps the codes it was given.
   logic armed, mode_previous, load_preset;
   assign load_preset = armed ? (mode != mode_previous) : !START_TRAINED;
 
@@ -164,7 +164,7 @@ module regs #(
   logic unused_write_bits;
   assign unused_write_bits = ^host_wdata[7:5];
 
-  // ---------------------------------------------------------------- reads
+  // -------------------------------------------------------------------- reads
   logic [11:0] fraction;
   logic [8:0]  whole;
   assign fraction = integral[11:0];

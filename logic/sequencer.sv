@@ -26,7 +26,7 @@ module sequencer #(
   output logic       ready
 );
 
-  // -------------------------------------------------------------- steps
+  // -------------------------------------------------------------------- steps
   localparam logic [2:0] RESTART     = 3'd0;
   localparam logic [2:0] COMMON_MODE = 3'd1;
   localparam logic [2:0] CALIBRATE   = 3'd2;
@@ -35,7 +35,7 @@ module sequencer #(
   localparam logic [2:0] TAPS        = 3'd5;
   localparam logic [2:0] RUN         = 3'd6;
 
-  // time-outs in ticks of 1.024 us; calibration keeps its own
+  // Time-outs count ticks of 1.024 us. Calibration keeps its own in termcal.
   localparam logic [6:0] FREQUENCY_TICKS = 7'd100;   // search takes 89 at most
   localparam logic [6:0] PHASE_TICKS     = 7'd10;
   localparam logic [6:0] TAPS_TICKS      = 7'd40;    // sweep of 32 codes takes 20
@@ -46,7 +46,7 @@ module sequencer #(
   logic [6:0] step_ticks;
   logic       trained_start;     // skip the tap search after a trained start
 
-  // ---------------------------------------------------------- step starts
+  // -------------------------------------------------------------- step starts
   // A block ignores its own done flag in the cycle of its start, when the
   // flag still holds the previous run's value.
   logic entering;
@@ -59,7 +59,7 @@ module sequencer #(
   assign tap_stop    = (state == TAPS) && !entering && (step_ticks >= TAPS_TICKS);
   assign ready       = (state == RUN);
 
-  // ---------------------------------------------------------- step order
+  // --------------------------------------------------------------- step order
   // The tick count clears in a step's first cycle, so a time-out reads it
   // only after that cycle.
   always_ff @(posedge clock or negedge reset_n) begin
@@ -99,7 +99,7 @@ module sequencer #(
           end
         end
 
-        // a late far end still trains: no_signal clears at lock
+        // A late far end still trains, and no_signal clears at lock.
         PHASE: begin
           if (lock) begin
             state     <= trained_start ? RUN : TAPS;

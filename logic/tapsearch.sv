@@ -31,7 +31,7 @@ module tapsearch #(
   localparam logic [2:0] FINISH = 3'd3;
   localparam logic [2:0] APPLY  = 3'd4;
 
-  // ------------------------------------------------------------ state
+  // -------------------------------------------------------------------- state
   logic [2:0]  state;
   logic [6:0]  word_count;
   logic [10:0] code_errors;
@@ -41,7 +41,7 @@ module tapsearch #(
   logic [5:0]  run_length, best_length;     // up to 32 codes
   logic        best_found;
 
-  // ------------------------------------------------------------ run tracking
+  // ------------------------------------------------------------- run tracking
   logic [10:0] errors_total;
   logic        code_clean;
   logic [4:0]  run_start_next;
@@ -55,7 +55,7 @@ module tapsearch #(
   assign run_length_next = run_length + 6'd1;
   assign best_end        = best_start + best_length[4:0] - 5'd1;
 
-  // ------------------------------------------------------------ sweep
+  // -------------------------------------------------------------------- sweep
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       state         <= IDLE;

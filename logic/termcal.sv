@@ -24,7 +24,7 @@ module termcal #(
   localparam logic [1:0] SEARCH  = 2'd1;
   localparam logic [1:0] BRACKET = 2'd2;
 
-  // ------------------------------------------------------------ state
+  // -------------------------------------------------------------------- state
   logic [1:0] state;
   logic [2:0] phase;
   logic [4:0] code, result, trial_bit;
@@ -32,14 +32,14 @@ module termcal #(
   logic       last_sign;
   logic [4:0] tick_count;
 
-  // ------------------------------------------------------------ comparator clock
+  // --------------------------------------------------------- comparator clock
   // The code changes as cal_clk rises and the comparator decides as it
   // falls, four words later; cal_q is read as cal_clk next rises.
   logic sample;
   assign cal_clk = phase[2];
   assign sample  = (state != IDLE) && (phase == 3'd3);
 
-  // ------------------------------------------------------------ walk step
+  // ---------------------------------------------------------------- walk step
   function automatic logic [4:0] step(input logic [4:0] from, input logic up);
     if (up) return (from == 5'd31) ? from : from + 5'd1;
     else    return (from == 5'd0)  ? from : from - 5'd1;
@@ -48,7 +48,7 @@ module termcal #(
   logic [4:0] result_next;
   assign result_next = cal_q ? code : result;
 
-  // ------------------------------------------------------------ search
+  // ------------------------------------------------------------------- search
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       state      <= IDLE;
@@ -102,7 +102,7 @@ module termcal #(
           end
         end
 
-        // no sign change in time: the walk sits at the nearer end code
+        // With no sign change in time the walk sits at the nearer end code.
         if (tick) begin
           tick_count <= tick_count + 5'd1;
           if (tick_count == 5'(BRACKET_TICKS - 1)) begin

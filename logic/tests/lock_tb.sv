@@ -4,7 +4,7 @@
 `timescale 1ps/1ps
 module lock_tb;
 
-  // ---------------------------------------------------------------- device
+  // ------------------------------------------------------------------- device
   logic        rst_n = 1'b0, refclk = 1'b0, ck2 = 1'b0, ck4 = 1'b0;
   logic [7:0]  d8 = '0, e8 = '0;
   logic [15:0] host_rdata, word_d, word_e, prbs_errors;
@@ -26,7 +26,7 @@ module lock_tb;
   always #2000 ck2 = !ck2;
   always @(posedge ck2) ck4 <= !ck4;
 
-  // ---------------------------------------------------------------- line
+  // --------------------------------------------------------------------- line
   logic pattern [127];
 
   initial begin
@@ -39,11 +39,10 @@ module lock_tb;
     end
   end
 
-  // Centred clock: an edge bit at a transition falls either way, elsewhere
-  // it equals its neighbours.
-  // Reset is released two words into the data; the count is of word clock
-  // edges from the word domain's own release, the first edge loading the
-  // first word the loop sees.
+  // The clock is centred, so an edge bit at a transition falls either way
+  // and elsewhere equals its neighbours. Reset is released two words into
+  // the data, and the count is of word clock edges from the word domain's
+  // own release, the first edge loading the first word the loop sees.
   task automatic send_prbs(input int first, input int words, output int words_to_lock);
     int n;
     n = first;
@@ -85,7 +84,7 @@ module lock_tb;
     repeat (4) @(posedge ck4);
   endtask
 
-  // ---------------------------------------------------------------- cases
+  // -------------------------------------------------------------------- cases
   initial begin
     int words, worst, failures, locked, signal_flags;
     worst        = 0;
@@ -93,7 +92,7 @@ module lock_tb;
     locked       = 0;
     signal_flags = 0;
 
-    // R15: PRBS7 at each of the 16 word offsets
+    // PRBS7 at each of the 16 word offsets
     for (int offset = 0; offset < 16; offset++) begin
       send_prbs(offset, 40, words);
       $write("%0d ", words);
@@ -103,7 +102,7 @@ module lock_tb;
     $display("");
     $display("prbs7 offsets: words to lock at most %0d", worst);
 
-    // R16: silent line, every sign pattern of four data and four edge slicers
+    // silent line, every sign pattern of four data and four edge slicers
     for (int signs = 0; signs < 256; signs++) begin
       reset_device({2{signs[3:0]}}, {2{signs[7:4]}});
       fork

@@ -7,7 +7,7 @@ module prbs_tb;
   localparam int WORDS = 64;
   localparam int BITS  = WORDS * 16;
 
-  // ---------------------------------------------------------------- device
+  // ------------------------------------------------------------------- device
   logic        clock = 1'b0, reset_n = 1'b0, long_sequence = 1'b0;
   logic [15:0] received = '0, generated;
   logic [4:0]  errors;
@@ -44,7 +44,7 @@ module prbs_tb;
     return n;
   endfunction
 
-  // ---------------------------------------------------------------- run
+  // ---------------------------------------------------------------------- run
   // Words 0 and 1 fill the checker's history and are not counted.
   task automatic run_line(output int counted);
     counted = 0;

@@ -4,7 +4,7 @@
 `timescale 1ps/1ps
 module termcal_tb;
 
-  // ---------------------------------------------------------------- device
+  // ------------------------------------------------------------------- device
   logic       clock = 1'b0, reset_n = 1'b0, start = 1'b0, tick = 1'b0;
   logic       cal_q = 1'b0, comparator;
   logic [4:0] term;
@@ -12,7 +12,7 @@ module termcal_tb;
 
   always #4000 clock = !clock;                     // word clock at lock
 
-  level_synchroniser comparator_sync (
+  level_synchroniser comparator_crossing (
     .clock, .reset_n, .level_in(cal_q), .level_out(comparator)
   );
 
@@ -28,10 +28,10 @@ module termcal_tb;
     tick       <= (tick_phase == 127);
   end
 
-  // ---------------------------------------------------------------- comparator
-  // Unknown from each falling edge of cal_clk until 2 ns after it, then
-  // high while the code sits below the target: a read in that window breaks
-  // the search.
+  // --------------------------------------------------------------- comparator
+  // The comparator is unknown from each falling edge of cal_clk until 2 ns
+  // after it, then high while the code sits below the target. A read in that
+  // window breaks the search.
   real target, noise = 0.0;
 
   always @(negedge cal_clk) begin
@@ -39,7 +39,7 @@ module termcal_tb;
     #2000 cal_q = (real'(term) + noise * (real'($urandom_range(2000)) / 1000.0 - 1.0) < target);
   end
 
-  // ---------------------------------------------------------------- cases
+  // -------------------------------------------------------------------- cases
   int failures = 0;
 
   task automatic calibrate(input real at, input int want_code, input bit want_timeout,
@@ -70,7 +70,7 @@ module termcal_tb;
     for (int c = 0; c < 31; c++) calibrate(real'(c) + 0.5, c + 1, 1'b0, 1'b0);
     $display("targets 0.5 to 30.5 by 1: %0d misses", failures);
 
-    // comparator noise of 0.7 code peak, 20 runs: a neighbour of 13 is fine
+    // comparator noise of 0.7 code peak, 20 runs, 12 to 14 accepted
     noise = 0.7;
     for (int run = 0; run < 20; run++) begin
       target = 12.5;

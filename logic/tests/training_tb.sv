@@ -4,13 +4,18 @@
 `timescale 1ps/1fs
 module training_tb;
 
-  // ---------------------------------------------------------------- settings
-  // +ppm far end offset, +low +high error-free tap-1 codes, +target the
-  // termination's balance point in codes, +silent for a line with no data
-  real ppm = 300.0, target = 14.5;
+  // ----------------------------------------------------------------- settings
+  // plus arguments
+  //   scale    ring speed against typical
+  //   ppm      far end offset
+  //   low      lowest error-free tap-1 code
+  //   high     highest error-free tap-1 code
+  //   target   balance point of the termination, in codes
+  //   silent   1 for a line with no data
+  real ppm = 300.0, target = 14.5, scale = 1.0, fastest = 0.0;
   int  ok_low = 9, ok_high = 23, silent = 0;
 
-  // ---------------------------------------------------------------- device
+  // ------------------------------------------------------------------- device
   logic        rst_n = 1'b0, refclk = 1'b0, ck2 = 1'b0, ck4 = 1'b0;
   logic [7:0]  d8 = '0, e8 = '0;
   logic        cal_q = 1'b0, mode = 1'b0;
@@ -30,13 +35,13 @@ module training_tb;
 
   always #4000 refclk = !refclk;
 
-  // ---------------------------------------------------------------- ring
-  // 8 % a band, 30 % over the fine range; band 4 mid sits at 497.8 MHz
+  // --------------------------------------------------------------------- ring
+  // 10 % a band and 30 % over the fine range, band 4 mid at 497.8 MHz
   function automatic real ring_hz(input logic [2:0] b, input logic [8:0] c);
-    return 340.0e6 * (1.1 ** real'(b)) * (1.0 + 0.3 * (real'(c) - 256.0) / 512.0);
+    return scale * 340.0e6 * (1.1 ** real'(b)) * (1.0 + 0.3 * (real'(c) - 256.0) / 512.0);
   endfunction
 
-  // ---------------------------------------------------------------- line
+  // --------------------------------------------------------------------- line
   logic pattern [127];
 
   initial begin
@@ -62,8 +67,8 @@ module training_tb;
     return sum * 14.0;
   endfunction
 
-  // ---------------------------------------------------------------- slicers
-  // Sixteen samples a ck2 period, data and edge in turn; a silent line gives
+  // ------------------------------------------------------------------ slicers
+  // Sixteen samples a ck2 period, data and edge in turn. A silent line gives
   // each slicer a fixed level of its own.
   logic [7:0] silent_d = 8'b1100_1100, silent_e = 8'b1010_0110;
 
@@ -76,6 +81,7 @@ module training_tb;
     s   = 0;
     forever begin
       step = 1.0e12 / ring_hz(band, fine) / 8.0;
+      if (!lock && ring_hz(band, fine) > fastest) fastest = ring_hz(band, fine);
       value = silent ? ((s % 2 == 0) ? silent_d[(s % 16) / 2] : silent_e[(s % 16) / 2])
                      : line_bit(now + 200000.0 + jitter());
       if (!silent && (s % 2 == 0) && (int'(tap1) < ok_low || int'(tap1) > ok_high)
@@ -102,13 +108,13 @@ module training_tb;
     end
   end
 
-  // ---------------------------------------------------------------- comparator
+  // --------------------------------------------------------------- comparator
   always @(negedge cal_clk) begin
     cal_q = 1'bx;
     #2000 cal_q = (real'(term) < target);
   end
 
-  // ---------------------------------------------------------------- record
+  // ------------------------------------------------------------------- record
   function automatic real us();
     return $realtime / 1.0e6;
   endfunction
@@ -118,7 +124,8 @@ module training_tb;
   always @(posedge fll_done)   $display("%8.2f us  fll_done  band %0d fine %0d, ring %.2f MHz",
                                         us(), band, fine, ring_hz(band, fine) / 1.0e6);
   always @(posedge fll_timeout) $display("%8.2f us  fll_timeout", us());
-  always @(posedge lock)       $display("%8.2f us  lock      fine %0d", us(), fine);
+  always @(posedge lock)       $display("%8.2f us  lock      fine %0d, fastest ring before lock %.1f MHz",
+                                        us(), fine, fastest / 1.0e6);
   always @(posedge no_signal)  $display("%8.2f us  no_signal", us());
   always @(posedge tap_done)   $display("%8.2f us  tap_done  tap1 %0d range %0d..%0d fail %b edge %b",
                                         us(), tap1, dut.found_low, dut.found_high, tap_fail, tap_edge);
@@ -127,6 +134,7 @@ module training_tb;
   initial begin
     int fine_low, fine_high;
     void'($value$plusargs("ppm=%f", ppm));
+    void'($value$plusargs("scale=%f", scale));
     void'($value$plusargs("target=%f", target));
     void'($value$plusargs("low=%d", ok_low));
     void'($value$plusargs("high=%d", ok_high));
