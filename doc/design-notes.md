@@ -347,3 +347,80 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    code compares with `gt`/`lt`; and a `.if` block in a deck broke the
    corner header's capacitor parameters (`crdlm3` undefined), so the deser
    bench instantiates div4 directly (it exists in the project).
+
+## The check's time
+
+1. **The blocks bench's decks cost more than the check's budget.** One run of
+   each deck at tt with the mult fix in (2026-12-20, 8 cores loaded to about
+   12, CPU seconds of ngspice): term_cal 260, ring 83, ctf_ac 7.3,
+   ctf_spacing 190, ctf_step 317, deser 173, clock_edges 254, term_cm 4.0,
+   slicer 3.2, channel_pulse 2.4, term_rl 1.1, fe_step 71. The blocks bench
+   made about 20 ring runs and two deser runs a corner on top of these. Cause:
+   transient windows at a 2 to 5 ps step with the ring running, and a
+   4 us calibration transient. Fix: see the entries below on each deck; the
+   design review's runs that no row reads (deser, term_cm) moved to a
+   recorded make target.
+2. **A deck parameter named `term` broke ngspice's expressions.** fe_step.sp
+   decoded the termination code from a parameter `term`; ngspice stopped with
+   "Cannot compute substitute" on the bit decode. Renamed `tcode`.
+
+## Link model
+
+1. **The model halved every symbol.** Its slicer input summed each bit as
+   half the pulse, as if the pulse file held a full-swing step; the front
+   end's pulse is the response to one UI at the "1" level from the idle level
+   (both the synthetic and the transistor folders), so the model's eyes were
+   half size. Fix: a symbol is +1 or -1 times the pulse; the unit test's hand
+   values doubled with it.
+2. **The tap-step table was read with its first row as names.** ctf_step.sp
+   writes its eight responses with a time column before each (no
+   wr_singlescale), so a reader that took a header found nine names and
+   dropped a row. The bench reads the table as sixteen columns now and fails
+   on any other shape.
+3. **The filter's taps do not add.** At tt, band 4 fine 116 (ctf_ac.sp,
+   small signal, DC gain in V/V): tap 0 alone at 15 gives 1.147, tap 1 alone
+   at 31, 23 and 16 gives -1.130, -0.877 and -0.636, tap 2 alone at 7 and 4
+   gives 0.434 and 0.255; the filter at 15, 23, 4 gives 0.394 against 0.525
+   for the sum, and at 15, 31, 0 gives -0.087 against +0.017. The model's
+   pulse, a sum of each tap's step scaled by its code, then peaked 14 % above
+   and 26 ps after the transistor front-end pulse at 15, 23, 4 (fe_step.sp
+   and ctf_step.sp at tt, design run). Cause: being traced (the summer's
+   load seen by each tap changes with the other taps' codes). The model's
+   pulse rows stay pending until it is found.
+4. **The model reproduced design review R18 on the synthetic folder.** With
+   tap 1's gain at -1.0 V/V the long channel's error-free range was 20 to 31
+   and touched the top code; its centre, 26, gave 0.84 of the best eye
+   (`link tapscan`, synthetic folder, model). Cause: tap 1's reach too short
+   for that folder. Fix in the synthetic folder only (gain -1.6: range 13 to
+   26, chosen code at 0.99 of the best); the transistor figures are the blocks
+   bench's.
+5. **The short preset touches tap 1's lowest code** (`link tapscan`,
+   synthetic folder, model: best code 1, range 0 to 21, `tap_edge`, the rule's
+   code at 0.70 of the best eye). Cause: the short channel needs almost no
+   tap 1 at tap 0 = 15. The short preset is set from the transistor folder's
+   scan (blocks bench).
+6. **The phase loop's dither is over its budget on the long channel** (10^6
+   bits a run, synthetic folder, model: 0.107 to 0.139 UIpp against 0.08; the
+   short channel 0.079 to 0.088). The ring's settling is not the cause (0.113
+   to 0.132 with its time constant at zero). Cause not traced; the loop gains
+   were not varied yet.
+
+## Logic
+
+1. **`no_signal` set 0.01 us after frequency lock** (`make logic-training`,
+   typical case, first run). Cause: the sequencer compared the previous
+   step's tick count in the new step's first cycle, before the count cleared.
+   Fix: every time-out reads the count only after that first cycle.
+2. **Every output read as unknown in the reset test** (`reset_unknown = 212`
+   with all outputs known). Cause: in Icarus, `$isunknown` on a bit of an
+   unpacked-array element always returns true. Fix: the test copies the
+   element into a packed vector first.
+3. **Icarus warned of constant selects in `always_comb`** in `cdr` and `regs`.
+   Fix: those selects moved to continuous assigns.
+4. **False lock with the ring short of 500 MHz** (`make logic-training`, ring
+   at 0.55 of its frequency: 418.9 MHz at band 7 fine 511). `lock` rose, while
+   `fll_timeout` and `tap_fail` were set. Cause: at 16 % frequency error the
+   phase moves several UI a word, so the votes balance and every data slicer
+   sees both levels. Not fixed: the step from phase loop to tap search should
+   also need a frequency window within 256 +- 2 counts. Listed in
+   `signoff/pending`.
