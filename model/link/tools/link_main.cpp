@@ -1,5 +1,5 @@
 // =============================================================================
-// link_main.cpp    link model tool for training, eyes, tap scans, pulses
+// link_main.cpp    link model tool for training, drift, eyes, scans, pulses
 // =============================================================================
 #include <cmath>
 #include <cstdio>
@@ -7,6 +7,7 @@
 #include <string>
 
 #include "arguments.hpp"
+#include "link/drift.hpp"
 #include "link/link.hpp"
 #include "link/pulse.hpp"
 #include "link/signal.hpp"
@@ -23,8 +24,10 @@ static const char* usage_text =
     "                    [--low L --high H]\n"
     "       link pulse   --params DIR --channel long|short --tap0 A --tap1 B --tap2 C --gsel G\n"
     "                    --out FILE [--compare WRDATA]\n"
+    "       link drift   --params DIR --to DIR --channel long|short --ppm PPM --seed N\n"
+    "                    [--steps N] [--step-bits N] [--hold-bits N] [--trace FILE]\n"
     "Prints 'name = value' lines. Exit 0 measured, 1 could not run, 2 train\n"
-    "ran but the logic never reached ready.\n";
+    "ran but the logic never reached ready (train, drift).\n";
 
 namespace {
 
@@ -255,6 +258,64 @@ int pulse(int argc, char** argv) {
   return 0;
 }
 
+
+// ------------------------------------------------------------------ drift
+// Trains on --params, then moves the ring's table to --to's in steps.
+// held = 0 is a result, so the exit is 0 whenever the link trained.
+int drift(int argc, char** argv) {
+  const auto given = arguments::parse(argc, argv, 2,
+      {"params", "to", "channel", "ppm", "seed", "steps", "step-bits", "hold-bits", "trace"}, {},
+      usage_text);
+  const Params start = read_params(given.text("params"));
+  const Params end = read_model_text(given.text("to") + "/model.txt");
+  DriftOptions run;
+  run.channel = channel_of(given);
+  run.ppm = given.number("ppm");
+  if (std::fabs(run.ppm) > 2000) throw Error("--ppm beyond 2000 is outside the model's use");
+  run.seed = static_cast<std::uint64_t>(given.integer("seed", 0, 1L << 40));
+  run.min_steps = given.has("steps") ? static_cast<int>(given.integer("steps", 1, 100000)) : 40;
+  run.step_bits = given.has("step-bits") ? given.integer("step-bits", 16, 10000000) : 4096;
+  run.hold_bits = given.has("hold-bits") ? given.integer("hold-bits", 16, 10000000) : 65536;
+  run.trace_path = given.text("trace", "");
+  char title[768];
+  std::snprintf(title, sizeof title, "link drift, %s to %s, %s channel, %+g ppm, seed %ld",
+                start.folder.c_str(), given.text("to").c_str(), given.text("channel").c_str(),
+                run.ppm, given.integer("seed"));
+  run.trace_title = title;
+
+  const std::clock_t cpu0 = std::clock();
+  const DriftResult r = run_drift(start, end, run);
+  const double cpu = static_cast<double>(std::clock() - cpu0) / CLOCKS_PER_SEC;
+
+  print("ready", r.ready ? 1 : 0);
+  print("train_us", r.train_time >= 0 ? 1e6 * r.train_time : NAN, "%.3f");
+  print("band", r.band);
+  print("fine_start", r.fine_start);
+  print("fine_end", r.fine_end);
+  print("fine_min", r.fine_min);
+  print("fine_max", r.fine_max);
+  print("needed_fine_start", r.needed_start, "%.1f");
+  print("needed_fine_end", r.needed_end, "%.1f");
+  print("in_range", r.in_range ? 1 : 0);
+  print("spare_codes", r.spare_codes);
+  print("spare_pct", r.spare_pct, "%.2f");
+  print("drift_pct", r.drift_pct, "%.3f");
+  print("lsb_ppm", r.lsb_ppm, "%.1f");
+  print("steps", r.steps);
+  print("step_ppm", r.step_ppm, "%.1f");
+  print("lock_lost_words", static_cast<double>(r.lock_lost_words), "%.0f");
+  print("ready_lost_words", static_cast<double>(r.ready_lost_words), "%.0f");
+  print("errors", r.errors >= 0 ? static_cast<double>(r.errors) : NAN, "%.0f");
+  print("prbs_errors", r.prbs_errors >= 0 ? static_cast<double>(r.prbs_errors) : NAN, "%.0f");
+  print("bits", static_cast<double>(r.bits), "%.0f");
+  print("phase_spread_ui", r.phase_spread_ui, "%.4f");
+  print("slip", r.slip ? 1 : 0);
+  print("margin_ui", r.margin_ui, "%.4f");
+  print("held", r.held ? 1 : 0);
+  print("cpu_s", cpu, "%.2f");
+  return r.ready ? 0 : 2;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -264,6 +325,7 @@ int main(int argc, char** argv) {
     if (command == "eye") return eye(argc, argv);
     if (command == "tapscan") return tapscan(argc, argv);
     if (command == "pulse") return pulse(argc, argv);
+    if (command == "drift") return drift(argc, argv);
     if (command == "-h" || command == "--help") {
       std::fputs(usage_text, stdout);
       return 0;
