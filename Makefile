@@ -7,7 +7,7 @@ SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup build measure unit channel-test signoff test lane blocks plots clean
+.PHONY: all setup build measure unit channel-test signoff test lane blocks plots review-runs clean
 
 all: build
 
@@ -40,6 +40,11 @@ lane: build
 blocks: build
 	signoff sim signoff/hemmer_tap.toml blocks --corner tt
 
+# the review's runs that no row reads (deserialiser setup and hold, R4),
+# recorded with their failures
+review-runs:
+	bash tools/review_runs.sh
+
 clean:
 	rm -rf $(BUILD)
 
@@ -47,7 +52,7 @@ clean:
 LOGIC_SOURCES := $(sort $(wildcard logic/*.sv))
 LOGIC_BUILD   := $(BUILD)/logic
 
-.PHONY: logic-lint logic-reset logic-units
+.PHONY: logic-lint logic-reset logic-units logic-training
 
 logic-lint:
 	verilator --lint-only -Wall --top-module hemmer_tap_logic $(LOGIC_SOURCES)
@@ -66,3 +71,39 @@ logic-units:
 	@set -o pipefail; vvp -n $(LOGIC_BUILD)/prbs_tb.vvp | grep -v '\$$finish'
 	@iverilog -g2012 -Wall -o $(LOGIC_BUILD)/termcal_tb.vvp logic/tests/termcal_tb.sv logic/termcal.sv logic/level_synchroniser.sv
 	@set -o pipefail; vvp -n $(LOGIC_BUILD)/termcal_tb.vvp | grep -v '\$$finish'
+	@iverilog -g2012 -Wall -o $(LOGIC_BUILD)/lock_tb.vvp logic/tests/lock_tb.sv $(LOGIC_SOURCES)
+	@set -o pipefail; vvp -n $(LOGIC_BUILD)/lock_tb.vvp | grep -v '\$$finish'
+
+# whole training on a behavioural ring and line, one case a core
+LOGIC_CASES := typical:+scale=1.0 far_end_low:+ppm=-300 slow_ring:+scale=0.68 fast_ring:+scale=1.5 \
+               ring_short_of_500MHz:+scale=0.55 reference_outside_trim:+target=40 \
+               range_at_top_code:+low=20+high=31 no_clean_code:+low=40+high=50 silent_line:+silent=1
+
+logic-training:
+	@mkdir -p $(LOGIC_BUILD)
+	@iverilog -g2012 -Wall -o $(LOGIC_BUILD)/training_tb.vvp logic/tests/training_tb.sv $(LOGIC_SOURCES)
+	@for c in $(LOGIC_CASES); do \
+	  name=$${c%%:*}; args=$$(echo $${c#*:} | sed 's/+/ +/g'); \
+	  vvp -n $(LOGIC_BUILD)/training_tb.vvp $$args > $(LOGIC_BUILD)/training_$$name.txt & \
+	done; wait; \
+	for c in $(LOGIC_CASES); do \
+	  name=$${c%%:*}; echo "== $$name"; grep -v '\$$finish' $(LOGIC_BUILD)/training_$$name.txt; \
+	done
+
+# cosim
+.PHONY: cosim
+
+cosim:
+	bash benches/cosim/build.sh $(BUILD)/cosim/lib
+
+# cross corners
+.PHONY: cross-corners
+
+cross-corners: measure
+	python3 tools/cross_corners.py
+
+# drift
+.PHONY: drift
+
+drift: measure
+	python3 tools/drift.py

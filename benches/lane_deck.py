@@ -46,27 +46,30 @@ def kit_buf2(run: Path):
     (run / "buf2.spice").write_text("* sky130_fd_sc_hd__buf_2, copied at run time from the kit\n" + "".join(out))
 
 
-def control_lines(codes, vdd):
-    """DC levels for every control bit, each through a kit buf_2 (on vdl)."""
+def control_bits(codes):
+    """Every control net of the analog top and its bit at the codes."""
     bits = {}
     def put(name, code, n):
         for i in range(n):
-            bits[f"{name}{i}" if name in ("term", "band", "fine") else f"{name}_{i}"] = (code >> i) & 1
+            bits[f"{name}{i}" if name in ("term", "band", "fine") else f"{name}_{i}"] = (int(code) >> i) & 1
     put("term", codes["term"], 5)
     put("band", codes["band"], 3)
     put("fine", codes["fine"], 9)
     put("tap0", codes["tap0"], 4)
     put("tap1", codes["tap1"], 5)
     put("tap2", codes["tap2"], 3)
-    bits["gsel"] = codes.get("gsel", 0)
+    bits["gsel"] = int(codes.get("gsel", 0))
     bits["cm_fast"] = 0
+    bits["cal_clk"] = 0          # idles low after calibration
+    return bits
+
+
+def control_lines(codes, vdd):
+    """DC levels for every control bit, each through a kit buf_2 (on vdl)."""
     lines = ["* control inputs: a DC level into a kit buf_2 each, as the logic will drive them"]
-    for net, b in bits.items():
+    for net, b in control_bits(codes).items():
         lines.append(f"Vc_{net} c_{net} 0 {vdd if b else 0}")
         lines.append(f"Xb_{net} c_{net} 0 0 vdl vdl {net} sky130_fd_sc_hd__buf_2")
-    # cal_clk idles low after calibration
-    lines.append("Vc_cal_clk c_cal_clk 0 0")
-    lines.append("Xb_cal_clk c_cal_clk 0 0 vdl vdl cal_clk sky130_fd_sc_hd__buf_2")
     return lines
 
 
@@ -79,20 +82,25 @@ def write_and_run(run: Path, text: str, st):
         link.symlink_to(Path(target).resolve())
     kit_buf2(run)
     (run / "deck.sp").write_text(text)
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
-    (run / "deck.log").write_text(p.stdout + p.stderr)
-    bad = [l for l in (p.stdout + p.stderr).splitlines()
+    # this run's own CPU time, whatever else the bench runs beside it
+    with open(run / "deck.log", "w") as log:
+        p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+    out = (run / "deck.log").read_text(errors="replace")
+    bad = [l for l in out.splitlines()
            if l.lower().startswith(("error", "syntax error")) or "aborted" in l.lower() or "could not find" in l.lower()
            or "unknown subckt" in l.lower() or "no such vector" in l.lower()]
     if p.returncode != 0 or bad:
-        raise DeckError(f"ngspice failed in {run}: {' | '.join(bad[:5]) or p.stderr[-400:]}")
+        raise DeckError(f"ngspice failed in {run}: {' | '.join(bad[:5]) or out[-400:]}")
+    return usage.ru_utime + usage.ru_stime
 
 
-def write_tx(path: Path, bits, t0=0.0, name="PRBS7 (x^7 + x^6 + 1, seed all ones)"):
+def write_tx(path: Path, bits, t0=0.0, name="PRBS7 (x^7 + x^6 + 1, seed all ones)", ppm=0.0):
     """The bench transmitter's sources (benches/tx.py): idle until t0, where bit
     0 starts (50 % crossing), then the bits; the last level holds. The 200 fF
     transmitter pads are the decks' own (Ctx_p, Ctx_n)."""
-    path.write_text(tx.fragment(list(bits), 0, UI, 0.0, 0.45, t0, name))
+    path.write_text(tx.fragment(list(bits), 0, UI, ppm, 0.45, t0, name))
 
 
 def read_wrdata(path: Path):
@@ -390,10 +398,10 @@ def analyse_lane(run, st, codes, bits, t_start, tstop, period, closed=None):
 # ------------------------------------------------------------ closed-loop lane
 COSIM_DELAY     = "300p"     # the logic's output register, clock to output
 RESET_NS        = 2.0        # reset held while the ring starts
-AFTER_LOCK_BITS = 140        # 127 compared and a word of deserialiser latency
+AFTER_LOCK_BITS = 176        # 127 compared, and ten words for the dither
 LANE_BITS_MAX   = 400        # both passes together
 FINE_STEP_S     = 4.9e-12    # phase moved by one fine LSB held one word
-LOCK_PASS_NS    = 10.0       # first pass of the closed loop
+LOCK_PASS_NS    = 12.0       # first pass of the closed loop
 
 # the logic's pins, each port vector's first node its highest bit
 LOGIC_PINS = {
@@ -461,6 +469,10 @@ def logic_lines(cosim, vdd):
         "Alogic " + node_list(ins, "l_") + "\n+ " + node_list(outs, "l_") + " logic_model",
         f'.model logic_model d_cosim(simulation="{cosim["lib"]}" delay={COSIM_DELAY})',
         "",
+        "* ngspice drops trtol to 1 in a deck with XSPICE devices, which doubles the",
+        "* time points; the analog top keeps the 7 of its other decks.",
+        ".option xtrtol=7",
+        "",
         "* logic outputs, the analog top's through a kit buf_2 each",
         "Alogic_out " + node_list(outs, "l_") + "\n+ "
         + node_list([f"c_{n}" if n in AFE_CONTROLS else n for n in outs]) + " logic_out",
@@ -471,7 +483,7 @@ def logic_lines(cosim, vdd):
     return lines
 
 
-def lane_text_closed(st, cosim, vdd, tstop, stop_at_lock):
+def lane_text_closed(st, cosim, trained, vdd, tstop, stop_at_lock):
     words = " ".join(f"v(d8_{i})" for i in range(8)) + " " + " ".join(f"v(e8_{i})" for i in range(8))
     saves = " ".join([f"v(xafe.ph{k})" for k in range(8)] + ["v(ck2)", "v(ck4)", "v(xafe.sl_p)", "v(xafe.sl_n)", "i(vdd)"]
                      + [f"v(xafe.{x}{k})" for x in "de" for k in range(4)]
@@ -493,14 +505,13 @@ def lane_text_closed(st, cosim, vdd, tstop, stop_at_lock):
             "  resume",
             "end"])
     write = "wrdata logic.txt " + " ".join(f"v({n})" for n in LOGIC_SAVES)
+    # d_cosim gives its outputs first at time zero plus its delay, all zero at
+    # the operating point: the controls are held there at the trained codes so
+    # that the bias and the ring's swing loop start settled.
+    held = " ".join(f"v({n})={vdd if b else 0}" for n, b in control_bits(trained).items())
     return LANE.format(vdd=vdd, ring_inc=ring_include(st), controls="\n".join(logic_lines(cosim, vdd)),
-                       dloads=dloads, kick=ring_kick("xafe.", vdd), tstep=TSTEP, tmax=TMAX,
+                       dloads=dloads, kick=ring_kick("xafe.", vdd) + "\n.ic " + held, tstep=TSTEP, tmax=TMAX,
                        tstop=f"{tstop*1e9:.3f}n", words=words, saves=saves, run=run, write=write)
-
-
-def cpu_children():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
 
 
 def lane_run_closed(st, trained, pulse_latency_s=None):
@@ -511,6 +522,9 @@ def lane_run_closed(st, trained, pulse_latency_s=None):
     it). pulse_latency_s: the front-end pulse's latency at the same codes (bit
     centre to eye centre); a pulse run gives it when it is not given."""
     vdd = st["vdd"]
+    trained = dict(trained)
+    trained.setdefault("integral", int(trained["fine"]) << 12)
+    trained.setdefault("fine", int(trained["integral"]) >> 12)
     if pulse_latency_s is None:
         pulse_latency_s = pulse_run(st, "lane_pulse", trained)["latency"]
     cosim = cosim_build(st, trained)
@@ -521,34 +535,33 @@ def lane_run_closed(st, trained, pulse_latency_s=None):
     run1.mkdir(parents=True, exist_ok=True)
     t1 = LOCK_PASS_NS * 1e-9
     write_tx(run1 / "tx.spice", [], t0=t1 + UI, name="idle")
-    c0 = cpu_children()
-    write_and_run(run1, lane_text_closed(st, cosim, vdd, t1, False), st)
-    cpu += cpu_children() - c0
+    cpu += write_and_run(run1, lane_text_closed(st, cosim, trained, vdd, t1, False), st)
     c = read_wrdata(run1 / "clocks.txt")
     e0 = rising_edges(c["time"], c["v(xafe.ph0)"], vdd / 2)
-    e0 = e0[e0 > 0.5 * t1]
+    e0 = e0[e0 > 0.4 * t1]
     if len(e0) < 3:
-        raise DeckError(f"the ring gave {len(e0)} edges of crossing 0 in the second half of the first pass")
+        raise DeckError(f"the ring gave {len(e0)} edges of crossing 0 in the last 60 % of the first pass")
     period = float(np.mean(np.diff(e0)))
     t_edge = float(e0[-1])
 
-    # pass 2: bit n starts so that a data slicer clock meets it after the start latency
+    # pass 2: bit n starts so that a data slicer clock meets it after the start
+    # latency; the far end runs at the training's offset
     lat = float(trained["start_latency_s"])
+    ppm = float(trained.get("ppm", 0.0))
+    ui_tx = UI * (1 + ppm * 1e-6)
     step = period / 4
     j = int(np.ceil((t1 + UI + lat - t_edge) / step))
     t_start = t_edge + j * step - lat
     tstop = LANE_BITS_MAX * UI - t1
-    bits_sent = int((tstop - t_start) / UI) + 1
+    bits_sent = int((tstop - t_start) / ui_tx) + 1
     bits = tx.prbs7(bits_sent)
     run2 = st["base"] / "lane_data"
     run2.mkdir(parents=True, exist_ok=True)
-    write_tx(run2 / "tx.spice", bits, t0=t_start)
+    write_tx(run2 / "tx.spice", bits, t0=t_start, ppm=ppm)
     (run2 / "sent.txt").write_text("".join(str(b) for b in bits) + "\n")
-    c0 = cpu_children()
-    write_and_run(run2, lane_text_closed(st, cosim, vdd, tstop, True), st)
-    cpu += cpu_children() - c0
+    cpu += write_and_run(run2, lane_text_closed(st, cosim, trained, vdd, tstop, True), st)
     timing = {"t_start": t_start, "t_sample0": t_start + lat, "t_pass1": t1, "period": period,
-              "pulse_latency": pulse_latency_s, "start_latency": lat}
+              "pulse_latency": pulse_latency_s, "start_latency": lat, "ui_tx": ui_tx, "ppm": ppm}
     figs = analyse_lane(run2, st, trained, bits, t_start, None, period, closed=timing)
     figs["cpu_s_per_bit"] = cpu / figs["transient_bits"]
     figs["cpu_s"] = cpu
@@ -570,25 +583,27 @@ def code_at(d, names, times, vdd):
 def analyse_closed(run, st, trained, bits, tm):
     vdd = st["vdd"]
     t_sample0 = tm["t_sample0"]
+    ui = tm["ui_tx"]
     lg = read_wrdata(run / "logic.txt")
     clk = read_wrdata(run / "clocks.txt")
     t, t_end = clk["time"], float(clk["time"][-1])
     lock_up = rising_edges(lg["time"], lg["v(lock)"], vdd / 2)
     fine_names = [f"fine{i}" for i in range(8, -1, -1)]
-    figs = {"bits_sent": len(bits), "transient_bits": int(round((tm["t_pass1"] + t_end) / UI))}
+    figs = {"bits_sent": len(bits), "transient_bits": int(round((tm["t_pass1"] + t_end) / UI)),
+            "tx_ppm": tm["ppm"]}
 
     # start phase: data slicer clocks at the start against the pulse's eye centres
     data_edges = np.sort(np.concatenate([rising_edges(t, clk[f"v(xafe.ph{k})"], vdd / 2) for k in (0, 2, 4, 6)]))
-    first = data_edges[(data_edges > t_sample0 - 0.5 * UI) & (data_edges < t_sample0 + 8 * UI)]
-    centre0 = tm["t_start"] + 0.5 * UI + tm["pulse_latency"]
-    figs["start_phase_error_ui"] = float(np.mean(wrap_ui((first - centre0) / UI)))
+    first = data_edges[(data_edges > t_sample0 - 0.5 * ui) & (data_edges < t_sample0 + 8 * ui)]
+    centre0 = tm["t_start"] + 0.5 * ui + tm["pulse_latency"]
+    figs["start_phase_error_ui"] = float(np.mean(wrap_ui((first - centre0) / ui)))
     if len(lock_up) == 0:
         rec = dict(figs, locked=0, t_start_s=tm["t_start"], t_end_s=t_end)
         (run / "lane.txt").write_text("".join(f"{k} = {v}\n" for k, v in rec.items()))
         raise DeckError(f"no lock flag in {figs['transient_bits']} bits of transient "
                         f"(start phase error {figs['start_phase_error_ui']:+.3f} UI)")
     t_lock = float(lock_up[0])
-    figs["bits_before_lock"] = int(round((t_lock - t_sample0) / UI))
+    figs["bits_before_lock"] = int(round((t_lock - t_sample0) / ui))
 
     # bits of the deserialiser's words read after the lock flag
     words = read_wrdata(run / "words.txt")
@@ -598,14 +613,15 @@ def analyse_closed(run, st, trained, bits, tm):
     for te in ck2_up:
         rx += [int(np.interp(te, words["time"], words[f"v(d8_{i})"]) > vdd / 2) for i in range(8)]
     (run / "rx_deser.txt").write_text("".join(map(str, rx)) + "\n")
-    expect = int(round((ck2_up[0] - 8e-9 - t_sample0) / UI)) if len(ck2_up) else 0
+    expect = int(round((ck2_up[0] - 8e-9 - t_sample0) / ui)) if len(ck2_up) else 0
     e = measure("errors", "--rx", run / "rx_deser.txt", "--tx", run / "sent.txt",
                 "--offset-min", expect - 16, "--offset-max", expect + 16, "--expect", expect, "--min-bits", 127)
     figs["bits"], figs["errors"] = int(e["bits"]), int(e["errors"])
 
     # eye at the slicer inputs after the lock flag
     eye = measure("eye", "--wave", run / "eye_in.txt", "--bits", run / "sent.txt", "--t0", f"{t_sample0:.6e}",
-                  "--from", f"{t_lock:.6e}", "--to", f"{t_end - 1e-9:.6e}", "--lat-min", -6, "--lat-max", 6)
+                  "--from", f"{t_lock:.6e}", "--to", f"{t_end - 1e-9:.6e}", "--lat-min", -6, "--lat-max", 6,
+                  "--ui", f"{ui:.9e}")
     figs["eye_height_mv"], figs["eye_width_ui"] = eye["eye_height_mv"], eye["eye_width_ui"]
     figs["eye_bits"] = int(eye["bits"])
 
@@ -628,17 +644,22 @@ def analyse_closed(run, st, trained, bits, tm):
     figs["dither_uipp"] = float((phase.max() - phase.min()) / UI)
     figs["fine_words"] = len(fine)
 
-    # sampling phase after the lock flag against the transistor eye's centre
+    # sampling phase after the lock flag against the pulse's eye centres: its
+    # mean over the data clocks, its movement on crossing 0 alone
     after = data_edges[(data_edges > t_lock) & (data_edges < t_end - 1e-9)]
-    err = wrap_ui((after - eye["t_bit0_s"]) / UI)
-    figs["lock_phase_error_ui"] = float(np.mean(err))
-    figs["clock_phase_uipp"] = float(err.max() - err.min())
+    figs["lock_phase_error_ui"] = float(np.mean(wrap_ui((after - centre0) / ui)))
+    ph0 = rising_edges(t, clk["v(xafe.ph0)"], vdd / 2)
+    ph0 = ph0[(ph0 > t_lock) & (ph0 < t_end - 1e-9)]
+    err0 = wrap_ui((ph0 - centre0) / ui)
+    figs["clock_phase_uipp"] = float(err0.max() - err0.min())
     figs["ring_period_ps"] = tm["period"] * 1e12
 
     # the logic's codes at the end, for the record
     last = np.array([t_end - 0.1e-9])
     ends = {f"end_{bus}": int(code_at(lg, [f"{bus}{sep}{i}" for i in range(w - 1, -1, -1)], last, vdd)[0])
             for bus, sep, w in (("tap1", "_", 5), ("band", "", 3), ("fine", "", 9), ("prbs_errors", "", 16))}
+    # the logic's own checker, counting each wrong bit three times
+    figs["logic_prbs_errors"] = ends["end_prbs_errors"]
     rec = dict(figs, locked=1, t_lock_s=t_lock, t_end_s=t_end, eye_t0_s=t_sample0, eye_from_s=t_lock,
                eye_to_s=t_end - 1e-9, t_start_s=tm["t_start"], start_latency_s=tm["start_latency"],
                pulse_latency_s=tm["pulse_latency"], fine_codes=" ".join(map(str, fine)), **ends,

@@ -17,11 +17,16 @@ for kv in "$@"; do params+=("-G$kv"); done
 rm -rf "$out"
 mkdir -p "$out"
 cd "$out"
+
+# the logic as built, kept with the run
+mkdir -p logic
+cp "$logic_dir"/*.sv logic/
+
 # vlnggen names the library and its build folder after a source ending in .v.
 # Initial edges on: a reset low from time zero must reset the registers then.
 cp "$root/benches/cosim/lane_cosim.sv" lane_cosim.v
 ngspice vlnggen -- --top-module lane_cosim -Wno-fatal --x-initial-edge --build-jobs 2 \
-  -y "$logic_dir" "${params[@]}" lane_cosim.v > build.log 2>&1 || true
+  -y logic "${params[@]}" lane_cosim.v > build.log 2>&1 || true
 if [ ! -f lane_cosim.so ]; then
   echo "cosim build: no library from vlnggen in $out" >&2
   tail -30 build.log >&2
