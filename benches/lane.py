@@ -20,6 +20,7 @@ that is missing, makes the bench exit non-zero: never a pass or a zero.
 import concurrent.futures as cf
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -165,43 +166,33 @@ def return_loss(st, code):
     return rl
 
 
-def ring_table(st, name, codes):
-    """Ring frequency at each (band, fine) of codes, in one ngspice run."""
-    run = st["base"] / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "codes.txt").write_text("".join(f"{b} {f}\n" for b, f in codes))
-    f = run_deck(st, "ring_table.sp", name, ncodes=len(codes))
-    table = {(b, c): need(f, f"ring_b{b}_f{c}_hz", "ring_table") for b, c in codes}
-    return table, f
+RING_CODE = re.compile(r"^ring_b\{?(\d+)\}?_f\{?(\d+)\}?_hz$")
 
 
 def ring_lock(st):
-    """Both end codes of every band, then nine codes in the two bands next to
-    500 MHz (review R20). Returns the table, the band whose fine range holds
-    500 MHz nearest its middle, the code nearest 500 MHz, the spare on each
-    side, and the fine-step settling."""
-    ends = [(b, f) for b in range(8) for f in (0, 511)]
-    table, f1 = ring_table(st, "ring_ends", ends)
-    cands = [b for b in range(8) if table[(b, 0)] <= 500e6 <= table[(b, 511)]]
-    if not cands:
-        raise BenchError("the ring reaches 500 MHz in no band: " +
-                         ", ".join(f"b{b} f{c}: {v/1e6:.0f} MHz" for (b, c), v in sorted(table.items())))
-    def pos(b):
-        return (500e6 - table[(b, 0)]) / (table[(b, 511)] - table[(b, 0)])
-    near = sorted(cands, key=lambda b: abs(pos(b) - 0.5))[:2]
-    inner = [(b, f) for b in near for f in range(64, 511, 64)]
-    t2, f2 = ring_table(st, "ring_inner", inner)
-    table.update(t2)
-    band = near[0]
-    pts = sorted((f, table[(band, f)]) for f in range(512) if (band, f) in table)
-    fs, hz = np.array([p[0] for p in pts]), np.array([p[1] for p in pts])
-    fine = int(round(np.interp(500e6, hz, fs)))
-    lo, hi = table[(band, 0)], table[(band, 511)]
-    return {"table": table, "band": band, "fine": fine,
-            "spare_low_pct": 100 * (500e6 / lo - 1), "spare_high_pct": 100 * (hi / 500e6 - 1),
-            "lsb_ppm": 1e6 * (hi / lo - 1) / 511,
-            "tau": need(f2, "ring_fine_tau_s", "ring_table"),
-            "settle": f2.get("ring_fine_settle_ns")}
+    """The ring table in one ngspice run (benches/blocks/ring_table.sp): both
+    end codes of every band, nine codes in the bands next to 500 MHz (review
+    R20), the code nearest 500 MHz with the spare on each side, and a one-LSB
+    fine step's settling (R21)."""
+    f = run_deck(st, "ring_table.sp", "ring_table", target=500e6, near=2, step=1)
+    table = {}
+    for k, v in f.items():
+        m = RING_CODE.match(k)
+        if m:
+            if not v > 0:
+                raise BenchError(f"ring_table: no frequency at band {m.group(1)} fine {m.group(2)}")
+            table[(int(m.group(1)), int(m.group(2)))] = v
+    if len(table) < 16:
+        raise BenchError(f"ring_table: {len(table)} codes in the table, fewer than the 16 end codes")
+    return {"table": table,
+            "band": int(need(f, "ring_lock_band", "ring_table")),
+            "fine": int(need(f, "ring_lock_fine", "ring_table")),
+            "spare_low_pct": need(f, "ring_spare_down_pct", "ring_table"),
+            "spare_high_pct": need(f, "ring_spare_up_pct", "ring_table"),
+            "lsb_ppm": need(f, "ring_lsb_max_ppm", "ring_table"),
+            "band_step_pct": need(f, "ring_band_step_max_pct", "ring_table"),
+            "tau": need(f, "ring_fine_tau_s", "ring_table"),
+            "settle": need(f, "ring_fine_settle_s", "ring_table") * 1e9}
 
 
 def filter_figures(st, ring):
@@ -284,7 +275,8 @@ def write_params(st, name, cal_q, ring, steps, fe, edges):
     # front-end pulses: time from the transmitter's bit start (its 50 % point)
     w = lane_deck.read_wrdata(fe["_dir"] / "fe_step.txt")
     t = w["time"] - FE_T50
-    for ch in ("long", "short"):
+    # a long-only folder (the lane's) has no gain-select-1 steps and no short pulse
+    for ch in ("long", "short") if 1 in steps else ("long",):
         s = w[f"in_{ch}"]
         s = s - np.median(s[t < -1e-9])
         p = pulse_of_step(t, s)
@@ -368,8 +360,8 @@ def blocks(st):
     figs["ring_spare_low_pct"], figs["ring_spare_high_pct"] = ring["spare_low_pct"], ring["spare_high_pct"]
     figs["ring_lsb_ppm"] = ring["lsb_ppm"]
     figs["ring_fine_tau_ns"] = ring["tau"] * 1e9
-    if ring["settle"] is not None:
-        figs["ring_fine_settle_ns"] = ring["settle"]
+    figs["ring_fine_settle_ns"] = ring["settle"]
+    figs["ring_band_step_max_pct"] = ring["band_step_pct"]
 
     fl = filter_figures(st, ring)
     figs["ctf_boost_min_db"] = need(fl["min"], "ctf_boost_db", "ctf_ac min")
@@ -382,15 +374,12 @@ def blocks(st):
     steps = tap_steps(st, ring, (0, 1))
     figs["r1_step_gap_pct"] = max(need(steps[g], "r1_step_gap_pct", "ctf_step") for g in (0, 1))
 
+    # The deserialiser's setup and hold (review R4) read no row: they are the
+    # recorded `make review-runs`, outside the check.
     rv = pmap(st, [
-        ("r4_1mv", "deser.sp", "deser_1mv", dict(vin_mv=1)),
-        ("r4_300mv", "deser.sp", "deser_300mv", dict(vin_mv=300)),
         ("edges", "clock_edges.sp", "clock_edges", dict(band=ring["band"], fine=ring["fine"])),
         ("r8", "term_cm.sp", "term_cm", {}),
     ])
-    figs["r4_setup_ps"] = min(need(rv[k], "deser_setup_ps", "deser") for k in ("r4_1mv", "r4_300mv"))
-    figs["r4_hold_ps"] = min(need(rv[k], "deser_hold_ps", "deser") for k in ("r4_1mv", "r4_300mv"))
-    figs["r4_errors"] = sum(need(rv[k], "deser_errors", "deser") for k in ("r4_1mv", "r4_300mv"))
     figs["r7_edge_err_max_ps"] = need(rv["edges"], "edge_err_max_ps", "clock_edges")
     figs["r8_ct_settle_us"] = need(rv["r8"], "ct_settle_us", "term_cm")
 

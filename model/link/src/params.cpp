@@ -266,9 +266,12 @@ Params read_params(const std::string& folder) {
   Params p = read_model_text(folder + "/model.txt");
   p.folder = folder;
   p.pulse_long = read_two_columns(folder + "/pulse_fe_long.txt", p.ui);
-  p.pulse_short = read_two_columns(folder + "/pulse_fe_short.txt", p.ui);
+  // A long-only folder (the lane's training) has no short-channel pulse and
+  // no gain-select-1 steps; a folder with the pulse must have the steps.
+  p.has_short = std::ifstream(folder + "/pulse_fe_short.txt").good();
+  if (p.has_short) p.pulse_short = read_two_columns(folder + "/pulse_fe_short.txt", p.ui);
   for (int k = 0; k < 3; ++k)
-    for (int g = 0; g < 2; ++g)
+    for (int g = 0; g < (p.has_short ? 2 : 1); ++g)
       p.step[static_cast<std::size_t>(k)][static_cast<std::size_t>(g)] =
           read_two_columns(folder + "/step_tap" + std::to_string(k) + "_g" +
                                std::to_string(g) + ".txt",

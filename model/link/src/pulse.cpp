@@ -31,8 +31,10 @@ double Pulse::peak() const {
 
 PulseSource::PulseSource(const Params& params, Channel channel, double grid_step)
     : params_(params), channel_(channel), grid_(grid_step) {
+  if (channel == Channel::short_channel && !params.has_short)
+    throw measure::Error(params.folder + ": a long-only folder has no short-channel pulse");
   for (int k = 0; k < 3; ++k)
-    for (int g = 0; g < 2; ++g)
+    for (int g = 0; g < (params.has_short ? 2 : 1); ++g)
       components_[static_cast<std::size_t>(k)][static_cast<std::size_t>(g)] = component(k, g);
 }
 
@@ -83,6 +85,8 @@ Pulse PulseSource::component(int tap, int gsel) const {
 Pulse PulseSource::pulse(const TapCodes& codes) const {
   const std::array<int, 3> code = {codes.tap0, codes.tap1, codes.tap2};
   const int g = codes.gsel ? 1 : 0;
+  if (g == 1 && !params_.has_short)
+    throw measure::Error(params_.folder + ": a long-only folder has no gain-select-1 steps");
   double start = 0, end = 0;
   bool any = false;
   for (int k = 0; k < 3; ++k) {

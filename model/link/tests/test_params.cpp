@@ -10,9 +10,12 @@
 
 #include "check.hpp"
 #include "link/params.hpp"
+#include "link/pulse.hpp"
 
 namespace fs = std::filesystem;
 using link_model::read_params;
+using link_model::PulseSource;
+using link_model::Channel;
 
 namespace {
 
@@ -103,9 +106,35 @@ TEST_CASE(missing_folder) {
 
 TEST_CASE(missing_pulse) {
   const auto f = damaged("missing_pulse", [](const std::string& d) {
-    fs::remove(d + "/pulse_fe_short.txt");
+    fs::remove(d + "/pulse_fe_long.txt");
   });
-  expect_refusal(f, {"pulse_fe_short.txt", "cannot open"});
+  expect_refusal(f, {"pulse_fe_long.txt", "cannot open"});
+}
+
+// A folder with the short channel's pulse must hold its steps too.
+TEST_CASE(missing_short_step) {
+  const auto f = damaged("missing_short_step", [](const std::string& d) {
+    fs::remove(d + "/step_tap1_g1.txt");
+  });
+  expect_refusal(f, {"step_tap1_g1.txt", "cannot open"});
+}
+
+// A long-only folder reads, and refuses the short channel when asked.
+TEST_CASE(long_only_folder) {
+  const auto f = damaged("long_only_folder", [](const std::string& d) {
+    fs::remove(d + "/pulse_fe_short.txt");
+    for (int k = 0; k < 3; ++k) fs::remove(d + "/step_tap" + std::to_string(k) + "_g1.txt");
+  });
+  const auto p = read_params(f);
+  CHECK(!p.has_short);
+  bool threw = false;
+  try {
+    PulseSource source(p, Channel::short_channel);
+  } catch (const measure::Error& e) {
+    threw = true;
+    std::printf("  refused as expected: %s\n", e.what());
+  }
+  CHECK(threw);
 }
 
 TEST_CASE(garbled_model) {

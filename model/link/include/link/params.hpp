@@ -40,6 +40,7 @@ struct Params {
 
   // pulse_fe_long.txt, pulse_fe_short.txt
   measure::Waveform pulse_long, pulse_short;
+  bool has_short = true;              // false: a long-only folder
   // step_tap{k}_g{g}.txt, index [k][g]
   std::array<std::array<measure::Waveform, 2>, 3> step;
 
