@@ -124,6 +124,13 @@ def pmap(st, jobs):
     return out
 
 
+def together(st, **calls):
+    """Runs the given calls side by side; returns their results by name."""
+    with cf.ThreadPoolExecutor(max_workers=max(st["workers"], len(calls))) as ex:
+        futs = {k: ex.submit(f) for k, f in calls.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
 def tool(exe, *args):
     """A C++ tool of build/model/bin; its 'name = value' lines as floats."""
     path = ROOT / "build" / "model" / "bin" / exe
@@ -342,20 +349,13 @@ def model_runs(st, params, fe):
 # -------------------------------------------------------------------- benches
 def blocks(st):
     figs = {}
-    ch = run_deck(st, "channel_loss.sp", "channel_loss")
+    r = together(st, ch=lambda: run_deck(st, "channel_loss.sp", "channel_loss"),
+                 term=lambda: term_runs(st), ring=lambda: ring_lock(st),
+                 r8=lambda: run_deck(st, "term_cm.sp", "term_cm"))
+    ch, (code, cal_q), ring = r["ch"], r["term"], r["ring"]
     figs["long_loss_db"] = need(ch, "long_loss_db", "channel_loss")
     figs["short_loss_db"] = need(ch, "short_loss_db", "channel_loss")
-
-    code, cal_q = term_runs(st)
-    rl = return_loss(st, code)
-    figs["term_code"] = code
-    figs["rl_min_db"] = rl[code][0]
-    figs["rl_code0_db"], figs["rl_code31_db"] = rl[0][0], rl[31][0]
-    for c in (0, 31):
-        if rl[c][1] is not None:
-            figs[f"term_pad_cap_code{c}_ff"] = rl[c][1]
-
-    ring = ring_lock(st)
+    figs["r8_ct_settle_us"] = need(r["r8"], "ct_settle_us", "term_cm")
     figs["ring_band"], figs["ring_fine"] = ring["band"], ring["fine"]
     figs["ring_spare_low_pct"], figs["ring_spare_high_pct"] = ring["spare_low_pct"], ring["spare_high_pct"]
     figs["ring_lsb_ppm"] = ring["lsb_ppm"]
@@ -363,39 +363,41 @@ def blocks(st):
     figs["ring_fine_settle_ns"] = ring["settle"]
     figs["ring_band_step_max_pct"] = ring["band_step_pct"]
 
-    fl = filter_figures(st, ring)
+    # The deserialiser's setup and hold (review R4) read no row: they are the
+    # recorded `make review-runs`, outside the check.
+    r = together(st, rl=lambda: return_loss(st, code), fl=lambda: filter_figures(st, ring),
+                 steps=lambda: tap_steps(st, ring, (0, 1)),
+                 edges=lambda: run_deck(st, "clock_edges.sp", "clock_edges", band=ring["band"], fine=ring["fine"]),
+                 fe=lambda: fe_step(st, ring, code))
+    rl, fl, steps, edges, fe = r["rl"], r["fl"], r["steps"], r["edges"], r["fe"]
+    figs["term_code"] = code
+    figs["rl_min_db"] = rl[code][0]
+    figs["rl_code0_db"], figs["rl_code31_db"] = rl[0][0], rl[31][0]
+    for c in (0, 31):
+        if rl[c][1] is not None:
+            figs[f"term_pad_cap_code{c}_ff"] = rl[c][1]
     figs["ctf_boost_min_db"] = need(fl["min"], "ctf_boost_db", "ctf_ac min")
     figs["ctf_boost_max_db"] = need(fl["max"], "ctf_boost_db", "ctf_ac max")
     figs["ctf_boost_max_tap2"] = fl["max"]["c2"]
     figs["ctf_dc_gain"] = need(fl["max"], "ctf_dc_gain_v", "ctf_ac max")
     figs["ctf_gain_1g_db"] = need(fl["max"], "ctf_gain_1g_db", "ctf_ac max")
     figs["tap_spacing_ps"] = need(fl["spacing"], "tap_spacing_ps", "ctf_spacing")
-
-    steps = tap_steps(st, ring, (0, 1))
     figs["r1_step_gap_pct"] = max(need(steps[g], "r1_step_gap_pct", "ctf_step") for g in (0, 1))
+    figs["r7_edge_err_max_ps"] = need(edges, "edge_err_max_ps", "clock_edges")
 
-    # The deserialiser's setup and hold (review R4) read no row: they are the
-    # recorded `make review-runs`, outside the check.
-    rv = pmap(st, [
-        ("edges", "clock_edges.sp", "clock_edges", dict(band=ring["band"], fine=ring["fine"])),
-        ("r8", "term_cm.sp", "term_cm", {}),
-    ])
-    figs["r7_edge_err_max_ps"] = need(rv["edges"], "edge_err_max_ps", "clock_edges")
-    figs["r8_ct_settle_us"] = need(rv["r8"], "ct_settle_us", "term_cm")
-
-    fe = fe_step(st, ring, code)
-    params = write_params(st, "model_params", cal_q, ring, {g: steps[g] for g in (0, 1)}, fe, rv["edges"])
+    params = write_params(st, "model_params", cal_q, ring, steps, fe, edges)
     mf, _ = model_runs(st, params, fe)
     figs.update(mf)
     return figs
 
 
 def lane(st):
-    code, cal_q = term_runs(st)
-    ring = ring_lock(st)
-    steps = tap_steps(st, ring, (0,))
-    edges = run_deck(st, "clock_edges.sp", "clock_edges", band=ring["band"], fine=ring["fine"])
-    fe = fe_step(st, ring, code)
+    r = together(st, term=lambda: term_runs(st), ring=lambda: ring_lock(st))
+    (code, cal_q), ring = r["term"], r["ring"]
+    r = together(st, steps=lambda: tap_steps(st, ring, (0,)),
+                 edges=lambda: run_deck(st, "clock_edges.sp", "clock_edges", band=ring["band"], fine=ring["fine"]),
+                 fe=lambda: fe_step(st, ring, code))
+    steps, edges, fe = r["steps"], r["edges"], r["fe"]
     params = write_params(st, "model_params", cal_q, ring, steps, fe, edges)
     ppm = 300
     trained = tool("link", "train", "--params", params, "--channel", "long", "--ppm", f"+{ppm}",
