@@ -406,9 +406,19 @@ def lane(st):
         need(trained, k, "link train")
     trained["ppm"] = ppm
     log("trained on the model: " + ", ".join(f"{k} {v}" for k, v in trained.items()))
-    figs = lane_deck.lane_run_closed(st, trained)
+    # The data starts at the transistor pulse's eye centre at the trained
+    # codes plus the model's own offset of its lock phase from its eye
+    # centre; the model's absolute timing against the transistors (review
+    # R19) is printed as model_start_error_ui.
     eye = tool("link", "eye", "--params", params, "--channel", "long", "--tap0", int(trained["tap0"]),
                "--tap1", int(trained["tap1"]), "--tap2", int(trained["tap2"]), "--gsel", int(trained["gsel"]))
+    codes = {k: int(trained[k]) for k in ("term", "band", "fine", "tap0", "tap1", "tap2", "gsel")}
+    pulse_lat = lane_deck.pulse_run(st, "lane_pulse", codes)["latency"]     # from the bit's centre
+    centre = pulse_lat + UI / 2
+    model_start = trained["start_latency_s"]
+    trained["start_latency_s"] = centre + (model_start - need(eye, "eye_centre_s", "link eye"))
+    figs = lane_deck.lane_run_closed(st, trained, pulse_latency_s=pulse_lat)
+    figs["model_start_error_ui"] = (model_start - centre) / UI
     figs["model_eye_height_mv"] = need(eye, "eye_height_mv", "link eye")
     figs["eye_height_gap_pct"] = 100 * abs(figs["model_eye_height_mv"] - figs["eye_height_mv"]) / figs["eye_height_mv"]
     figs["term_code"] = int(trained["term"])

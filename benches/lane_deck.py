@@ -75,6 +75,7 @@ def control_lines(codes, vdd):
 
 def write_and_run(run: Path, text: str, st):
     run.mkdir(parents=True, exist_ok=True)
+    st["runs"] = st.get("runs", 0) + 1
     for name, target in (("header.spice", st["header"]), ("cells.spice", st["cells"]), ("root", ROOT)):
         link = run / name
         if link.is_symlink() or link.exists():
@@ -180,6 +181,24 @@ def ring_kick(prefix, vdd):
     return " ".join(parts)
 
 
+def superposed_eye(t, v, t_pulse_centre, n):
+    """The PRBS7 eye height of pulse v(t) by superposition and its best
+    sampling phase: pulse samples on a UI grid at 64 phases, v_m = sum_j
+    b(m-j) p_j over one period, decided on the cursor j = d. Returns the
+    height and the latency from the bit's centre to that phase."""
+    prbs = np.array(tx.prbs7(127), dtype=float) * 2 - 1
+    best = (-1e9, 0.0)
+    for ph in np.arange(0, UI, UI / 64):
+        p = sample(t, v, t_pulse_centre + ph + np.arange(n) * UI)
+        d = int(np.argmax(p))
+        vm = np.array([sum(prbs[(m - j) % 127] * p[j] for j in range(n)) for m in range(127)])
+        sent = np.array([prbs[(m - d) % 127] for m in range(127)])
+        h = vm[sent > 0].min() - vm[sent < 0].max()
+        if h > best[0]:
+            best = (h, ph + d * UI)
+    return best
+
+
 def pulse_run(st, name, codes):
     """Front-end pulse at the codes; returns the eye of a PRBS7 pattern built
     from the pulse by superposition, its best sampling phase and the latency
@@ -201,20 +220,7 @@ def pulse_run(st, name, codes):
     # the pulse of a one-UI bit is the step less the step one UI later
     v = s_step - np.interp(t - UI, t, s_step, left=s_step[0])
     v = v - np.median(v[t < idle_ui * UI * 0.9])
-    # Pulse samples on a UI grid at 64 phases; the PRBS7 eye by superposition
-    # v_m = sum_j b(m-j) p_j over one period, decided on the cursor j = d.
-    prbs = np.array(tx.prbs7(127), dtype=float) * 2 - 1
-    best = (-1e9, 0.0)
-    n = int((tstop - t_pulse_centre) / UI) - 1
-    for ph in np.arange(0, UI, UI / 64):
-        p = sample(t, v, t_pulse_centre + ph + np.arange(n) * UI)
-        d = int(np.argmax(p))
-        vm = np.array([sum(prbs[(m - j) % 127] * p[j] for j in range(n)) for m in range(127)])
-        sent = np.array([prbs[(m - d) % 127] for m in range(127)])
-        h = vm[sent > 0].min() - vm[sent < 0].max()
-        if h > best[0]:
-            best = (h, ph + d * UI)
-    height, latency = best      # latency: from the bit's centre at the transmitter
+    height, latency = superposed_eye(t, v, t_pulse_centre, int((tstop - t_pulse_centre) / UI) - 1)
     return {"height": height, "latency": latency}
 
 
