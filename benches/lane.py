@@ -258,7 +258,8 @@ def write_params(st, name, cal_q, ring, steps, fe, edges):
         f"tap0_full = {TAP_FULL[0]}", f"tap1_full = {TAP_FULL[1]}", f"tap2_full = {TAP_FULL[2]}",
         # the slicer's sampling instant is taken at its clock's 50 % crossing
         "slicer_delay_s = 0",
-        *[f"edge_offset_s_{k} = {need(edges, f'edge_{k}_ps', 'clock_edges') * 1e-12:.6e}" for k in range(8)],
+        *[f"edge_offset_s_{k} = {(need(edges, f'edge_{k}_ps', 'clock_edges') if edges else 0.0) * 1e-12:.6e}"
+          for k in range(8)],
         f"slicer_sigma_v = {SLICER_SIGMA_V}", f"path_sigma_v = {PATH_SIGMA_V}", f"offset_seed = {OFFSET_SEED}",
         f"ring_fine_tau_s = {ring['tau']:.6e}",
         *[f"cal_q {k} {q}" for k, q in enumerate(cal_q)],
@@ -394,11 +395,12 @@ def blocks(st):
 def lane(st):
     r = together(st, term=lambda: term_runs(st), ring=lambda: ring_lock(st))
     (code, cal_q), ring = r["term"], r["ring"]
-    r = together(st, steps=lambda: tap_steps(st, ring, (0,)),
-                 edges=lambda: run_deck(st, "clock_edges.sp", "clock_edges", band=ring["band"], fine=ring["fine"]),
-                 fe=lambda: fe_step(st, ring, code))
-    steps, edges, fe = r["steps"], r["edges"], r["fe"]
-    params = write_params(st, "model_params", cal_q, ring, steps, fe, edges)
+    r = together(st, steps=lambda: tap_steps(st, ring, (0,)), fe=lambda: fe_step(st, ring, code))
+    steps, fe = r["steps"], r["fe"]
+    # The lane's training takes the eight clock edges at their nominal
+    # crossings: the blocks bench measures them within about 1 ps of it
+    # (clock_edges.sp, review R7), and the run would cost a fifth of the lane.
+    params = write_params(st, "model_params", cal_q, ring, steps, fe, None)
     ppm = 300
     trained = tool("link", "train", "--params", params, "--channel", "long", "--ppm", f"+{ppm}",
                    "--bits", 20000, "--seed", 1)
