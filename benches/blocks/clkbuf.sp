@@ -1,14 +1,7 @@
-* clkbuf bench: delay from the input crossing to ck's rising edge, duty, supply current
-* One clkbuf driven like a ring crossing: two sources 180 degrees apart, each
-* behind 1 kohm (a CML stage's PMOS load), 400 mVppd differential (param
-* vid_mv) around vdd - 0.2 V, 500 MHz (param fck), 100 ps 10-90 % edges; each
-* input carries 6 fF of ring-to-clkbuf route (estimate). ck drives one real
-* slicer clk pin, one deser ph pin (estimate: 5 fF) and 8 fF of route (estimate).
-* ibias: a bench current source with a 100 kohm shunt stands in for the bias;
-* the source is raised by the shunt's share so the diode gets 20 uA.
-* The clkbuf has its own supply (Vdc) so its current is measured alone.
-* Figures: clkbuf_dly_ps (crossing to ck at vdd/2, rising), clkbuf_tr_ps (ck
-* 20-80 %), clkbuf_duty, clkbuf_ma, clkbuf_ib_ua (the bias diode's current).
+clkbuf bench
+*==============================================================================
+* clkbuf.sp    one clock buffer driven like a ring crossing
+*==============================================================================
 .include header.spice
 .param vid_mv=400 fck=500e6
 .include params.spice
@@ -18,22 +11,33 @@
 .csparam t0={0.2n+8*tper}
 .csparam t1={0.2n+12*tper}
 
+*------ supplies --------------------------------------------------------------
+* the clkbuf has its own
 Vdd vdd 0 {vdd}
 Vdc vddc 0 {vdd}
 Vss vss 0 0
-* ring crossing: per side vid/2 peak-to-peak around vdd - 0.2 V
+*------ ring crossing ---------------------------------------------------------
+* per side vid/2 peak to peak around vdd - 0.2 V, behind a stage's load
 Vsp sp 0 pulse({vdd-0.2-vid_mv*0.25e-3} {vdd-0.2+vid_mv*0.25e-3} 0.2n {tedge} {tedge} {tper/2-tedge} {tper})
 Vsn sn 0 pulse({vdd-0.2+vid_mv*0.25e-3} {vdd-0.2-vid_mv*0.25e-3} 0.2n {tedge} {tedge} {tper/2-tedge} {tper})
 Rsp sp in_p 1k
 Rsn sn in_n 1k
 Cwrp in_p 0 6f
 Cwrn in_n 0 6f
-* bias stand-in: 20 uA plus the 100 kohm shunt's share at the diode's ~0.87 V
-Iib vdd ibx {20u+0.87/100k}
-Rib ibx 0 100k
-Vibp ibx ib 0
+
+*------ bias ------------------------------------------------------------------
+* ib_clk feeds this clkbuf and seven diodes like its input diode
+Xb ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd vss bias
+Xdt ib_term ib_term 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdi ib_inbuf ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdf ib_ctf ib_ctf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdr ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdk ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vibp ib_clk ib 0
+
+*------ buffer and its loads --------------------------------------------------
 Xcb in_p in_n ck ib vddc vss clkbuf
-* load: slicer clk pin (real), deser ph pin (5 fF estimate), route 8 fF (estimate)
+* loads, a real slicer clk pin, a deser ph pin and route (estimates)
 Xs sl_p sl_n ck q qb vdd vss slicer
 Vslp sl_p 0 1.21
 Vsln sl_n 0 1.19

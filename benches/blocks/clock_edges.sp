@@ -1,27 +1,11 @@
-* clock edges (design review R7): the ring, eight clkbufs, eight slicers and the divider
-* The real ring (band, fine: params) on the real bias, as in the lane: each
-* ckp/ckn pair drives two clkbufs (clkbuf k takes (ckp_k, ckn_k), clkbuf k+4
-* takes (ckn_k, ckp_k)) over 6 fF of route each side (estimate); the eight
-* clkbufs share ib_clk; each ck drives one real slicer clk pin, one deser ph
-* pin (5 fF, estimate) and 8 fF of route (estimate); clkbuf 0 also drives the
-* div4, whose ck2 carries 40 fF (the deser's clock pins, estimate) and ck4
-* 20 fF (route to the logic, estimate). vbn and vbp carry the filter's four
-* delay sections as gate-load estimates (320 fF, 160 fF). The slicers sample
-* a fixed +20 mV at 1.25 V. Control bits: DC levels through 1 kohm each (the
-* lane drives them from sky130_fd_sc_hd__buf_2 cells). The ring starts from an
-* .ic kick, as in the lane.
-* Measured over 4 ring periods after 20 ns: t_k, the mean time of ck_k's
-* rising edge at vdd/2 (k = 0..7), is compared with k*T/8 (T the ring's
-* measured period; k*250 ps at 500 MHz); the common offset is removed.
-* Figures: edge_k_ps (k = 0..7), edge_err_max_ps (largest absolute),
-* edge_rise_k_ps (20-80 % at the slicer pin), ring_edge_err_max_ps (the same
-* for the ring's own crossings) and clkbuf_skew_max_ps (the largest of the
-* buffers' own shares, edge_k minus the ring's), for attribution; clk_period_ps (T),
-* clk_dly_ps (ring crossing 0 to ck_0), clkbufs_ma (all eight, loads
-* included), div4_ma.
+clock edges
+*==============================================================================
+* clock_edges.sp    eight clock edges from the ring to the slicers
+*==============================================================================
 .include header.spice
 .include cells.spice
-.param band=4 fine=128
+* ring code
+.param band=4 fine=284
 .include params.spice
 .include root/analog/ring.spice
 .param b2={floor(band/4)-2*floor(band/8)} b1={floor(band/2)-2*floor(band/4)}
@@ -32,18 +16,21 @@
 + f3={floor(fine/8)-2*floor(fine/16)} f2={floor(fine/4)-2*floor(fine/8)}
 + f1={floor(fine/2)-2*floor(fine/4)} f0={fine-2*floor(fine/2)}
 
-* supplies: one each for the clkbufs and the divider, so their currents read alone
+*------ supplies --------------------------------------------------------------
+* one each for the clkbufs and the divider
 Vdd vdd 0 {vdd}
 Vddk vddk 0 {vdd}
 Vddd vddd 0 {vdd}
 
-* bias: the ring's and the clkbufs' outputs are used; the others into one diode each
+*------ bias ------------------------------------------------------------------
+* term, inbuf and ctf outputs into one diode each
 Xb ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd 0 bias
 Xdt ib_term ib_term 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdi ib_inbuf ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdf ib_ctf ib_ctf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* control bits: level x vdd through 1 kohm
+*------ control bits ----------------------------------------------------------
+* each through 1 kohm, as from a logic buffer
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k
@@ -69,22 +56,16 @@ Vf2 cf2 0 {f2*vdd}
 Vf1 cf1 0 {f1*vdd}
 Vf0 cf0 0 {f0*vdd}
 
+*------ ring ------------------------------------------------------------------
 Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
-* the filter's delay sections on vbn and vbp (estimate)
+* filter's four delay sections (estimate)
 Cfbn vbn 0 320f
 Cfbp vbp vdd 160f
-* ring to clkbuf routes (estimate)
-Cwr0p ckp0 0 6f
-Cwr0n ckn0 0 6f
-Cwr1p ckp1 0 6f
-Cwr1n ckn1 0 6f
-Cwr2p ckp2 0 6f
-Cwr2n ckn2 0 6f
-Cwr3p ckp3 0 6f
-Cwr3n ckn3 0 6f
+* ring to clkbuf routes are in the ring netlist
 
-* eight clkbufs, one per crossing
+*------ clock buffers ---------------------------------------------------------
+* one a crossing
 Xk0 ckp0 ckn0 ck0 ib_clk vddk 0 clkbuf
 Xk1 ckp1 ckn1 ck1 ib_clk vddk 0 clkbuf
 Xk2 ckp2 ckn2 ck2 ib_clk vddk 0 clkbuf
@@ -94,7 +75,8 @@ Xk5 ckn1 ckp1 ck5 ib_clk vddk 0 clkbuf
 Xk6 ckn2 ckp2 ck6 ib_clk vddk 0 clkbuf
 Xk7 ckn3 ckp3 ck7 ib_clk vddk 0 clkbuf
 
-* each ck: one slicer, one deser ph pin (estimate), route (estimate)
+*------ clock loads -----------------------------------------------------------
+* each ck drives one slicer, one deser ph pin and route (estimates)
 Vsp sp 0 1.26
 Vsn sn 0 1.24
 Xs0 sp sn ck0 q0 qb0 vdd 0 slicer
@@ -114,12 +96,13 @@ Cl5 ck5 0 13f
 Cl6 ck6 0 13f
 Cl7 ck7 0 13f
 
-* divider on crossing 0
+*------ divider ---------------------------------------------------------------
+* on crossing 0, with the deser clock pins and route to the logic (estimates)
 Xd ck0 dck2 dck4 vddd 0 div4
 Cd2 dck2 0 40f
 Cd4 dck4 0 20f
 
-* kick: stage 0's outputs apart by 0.4 V at the operating point
+* kick, stage 0's outputs 0.4 V apart
 .ic v(ckp0)={vdd} v(ckn0)={vdd-0.4}
 
 .control
@@ -128,7 +111,7 @@ tran 2p 38n 0 2p
 let half = v(vdd)[0]/2
 let v20 = 0.2*v(vdd)[0]
 let v80 = 0.8*v(vdd)[0]
-* the ring's crossing k rises in vr_k (k = 4..7: the pair k-4 reversed)
+* ring crossing k rises in vr_k
 let vr0 = v(ckp0) - v(ckn0)
 let vr1 = v(ckp1) - v(ckn1)
 let vr2 = v(ckp2) - v(ckn2)
@@ -137,7 +120,7 @@ let vr4 = -vr0
 let vr5 = -vr1
 let vr6 = -vr2
 let vr7 = -vr3
-* the ring's period over 4 periods after 20 ns, from crossing 0
+* period over 4 periods after 20 ns
 let ta = -1
 let tb = -1
 meas tran ta when vr0=0 rise=1 td=20n
@@ -150,7 +133,7 @@ let nok = 0
 foreach j 0 1 2 3
   let t0j = ta + $j*per
   foreach k 0 1 2 3 4 5 6 7
-    * ck_k's first rising edge after t0j + k*T/8 - T/4 (its delay is < T/2)
+    * ck_k's first rising edge after t0j + k*T/8 - T/4
     let tsk = t0j + $k*per/8 - per/4
     let tsr = t0j + $k*per/8 - per/16
     let tc = -1

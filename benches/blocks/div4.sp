@@ -1,17 +1,9 @@
-* div4 bench: divides by 2 and by 4 at the input frequency fin, from four start states
-* Four div4 copies, each from its own start state (.ic below: outputs, flop
-* and buffer nodes at 0, vdd or mid rail, consistent and not), each clocked
-* through its own 300 ohm (about clkbuf 0's output) from one 0/vdd source
-* with 60 ps 10-90 % edges at fin (param, default 900 MHz; the range is 150
-* to 900 MHz). Loads: ck2 40 fF (the deser's 16 clock pins, estimate), ck4
-* 20 fF (route to the logic, estimate).
-* After 6 cycles of ck4, for every copy: four ck2 periods within 1 % of 2/fin,
-* two ck4 periods within 1 % of 4/fin, ck2 rising within half an input period
-* after a rising edge of ck (so it steps on ck's rising edges), ck4 rising
-* within half a ck2 period after a rising edge of ck2. Prints div4_ok (1 when
-* all hold for all four copies), the delays ck to ck2 and ck2 to ck4 of copy
-* 0, and div4_ma (copy 0's supply current, loads included).
+div4 bench
+*==============================================================================
+* div4.sp    divide by 2 and 4 from four start states
+*==============================================================================
 .include header.spice
+* input frequency, 150 to 900 MHz
 .param fin=900e6
 .include params.spice
 .include cells.spice

@@ -1,24 +1,10 @@
-* ring bench: the ring with the real bias block, loaded as in the lane.
-* Params (integers): band 0..7, fine 0..511; kick=1 starts the ring from an
-* .ic kick (as the lane does), kick=0 ramps the supplies from 0 V in 100 ns
-* instead and runs 2 us.
-* Loads: each ckp/ckn pair drives two clkbufs (clkbuf k takes (ckp_k, ckn_k),
-* clkbuf k+4 takes (ckn_k, ckp_k)), each clkbuf's ck into 25 fF, an estimate
-* of one slicer clk pin, one deser ph pin and their route. vbn and vbp carry
-* the filter's four delay sections as gate-load estimates: 320 fF on vbn
-* (four sections' tails) and 160 fF on vbp (eight loads).
-* Control bits: DC levels through 1 kohm each (the lane drives them from
-* sky130_fd_sc_hd__buf_2 cells). The ring has its own supply source so that
-* its current reads alone; so do the bias and the eight clkbufs.
-* Figures: ring_freq_hz from 5 periods after 10 ns (after 1.98 us from
-* power-up); ring_swing_mv, peak to peak of ckp0 - ckn0 over the same 5
-* periods; ring_supply_ma, the ring alone; ring_bias_ma, the bias with all
-* five outputs; ring_clkbuf_ma, the eight clkbufs; ring_phase_err_ps, the
-* largest deviation of crossings 1..7 from k*T/8 after crossing 0 (k*250 ps
-* at 500 MHz); ring_vbn, ring_vbp, their mean.
-* One run: about 40 s of one core after a kick (tt).
+ring bench
+*==============================================================================
+* ring.sp    one ring code with the lane's loads
+*==============================================================================
 .include header.spice
 .include cells.spice
+* code, and the start (kick 1 from the .ic kick, 0 from a 100 ns ramp)
 .param band=0 fine=0 kick=1
 .include params.spice
 .include root/analog/ring.spice
@@ -30,26 +16,27 @@
 + f3={floor(fine/8)-2*floor(fine/16)} f2={floor(fine/4)-2*floor(fine/8)}
 + f1={floor(fine/2)-2*floor(fine/4)} f0={fine-2*floor(fine/2)}
 .param tramp={(1-kick)*100n+1p}
-* run length: 36 ns after a kick (five periods after 10 ns down to 200 MHz:
-* band 0 at the slow corner runs near 230 MHz, for which 30 ns was short);
-* 2 us from power-up (the bias and replica loops take ~1 us to settle; 20 ps
-* steps there); figures from five periods after tmeas
+* Five periods are read from 10 ns after a kick, or from 1.98 us after the
+* supply ramp, since the bias and replica loops take about 1 us to settle.
 .csparam tstop={kick*36n+(1-kick)*2u}
 .csparam tmeas={kick*10n+(1-kick)*1.98u}
 .csparam tmax={kick*2p+(1-kick)*20p}
 
-* supplies: ramped from 0 V when kick=0
+*------ supplies --------------------------------------------------------------
+* one each for the ring, the bias and the clkbufs
 Vdd vdd 0 pwl(0 {kick*vdd} {tramp} {vdd})
 Vddr vddr 0 pwl(0 {kick*vdd} {tramp} {vdd})
 Vddk vddk 0 pwl(0 {kick*vdd} {tramp} {vdd})
 
-* bias with its real outputs; term, inbuf and ctf outputs into one diode each
+*------ bias ------------------------------------------------------------------
+* term, inbuf and ctf outputs into one diode each
 Xb ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd 0 bias
 Xdt ib_term ib_term 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdi ib_inbuf ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdf ib_ctf ib_ctf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* control bits: level x vdd through 1 kohm
+*------ control bits ----------------------------------------------------------
+* each through 1 kohm, as from a logic buffer
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k
@@ -75,14 +62,16 @@ Vf2 cf2 0 {f2*vdd}
 Vf1 cf1 0 {f1*vdd}
 Vf0 cf0 0 {f0*vdd}
 
+*------ ring ------------------------------------------------------------------
 Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vddr 0 ring
 
-* the filter's delay sections on vbn and vbp (estimate)
+* filter's four delay sections (estimate)
 Cfbn vbn 0 320f
 Cfbp vbp vddr 160f
 
-* eight clkbufs on one ib_clk net, each ck into 25 fF (estimate)
+*------ clock buffers ---------------------------------------------------------
+* eight on one ib_clk net, each ck into 25 fF (estimate)
 Xk0 ckp0 ckn0 ck0 ib_clk vddk 0 clkbuf
 Xk1 ckp1 ckn1 ck1 ib_clk vddk 0 clkbuf
 Xk2 ckp2 ckn2 ck2 ib_clk vddk 0 clkbuf
@@ -100,7 +89,7 @@ Cl5 ck5 0 25f
 Cl6 ck6 0 25f
 Cl7 ck7 0 25f
 
-* kick: stage 0's outputs apart by 0.4 V at the operating point
+* kick, stage 0's outputs 0.4 V apart
 .ic v(ckp0)={kick*vdd} v(ckn0)={kick*(vdd-0.4)}
 
 .control
@@ -123,7 +112,7 @@ meas tran iclk avg i(Vddk) from=ta to=tb
 let iring_ma = -iring*1e3
 let ibias_ma = -ibias*1e3
 let iclk_ma = -iclk*1e3
-* crossings after crossing 0 at ta: k = 1..3 rising vd_k, k = 4..7 falling vd_(k-4)
+* crossings 1-7 after crossing 0
 meas tran c1 when vd1=0 rise=1 td=ta
 meas tran c2 when vd2=0 rise=1 td=ta
 meas tran c3 when vd3=0 rise=1 td=ta
