@@ -194,6 +194,55 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
 7. **Frequency drifts ±8 % with temperature at a fixed code** (ring.sp, tt
    at −40 and 125 °C): open, see above.
 
+8. **Drift at a fixed code +7.1 % / -8.5 %** (ring.sp, tt, band 4 fine 88,
+   -40 and 125 °C). Causes: V/R falls 0.045 %/K in simulation and the ring's
+   own delay grows about 10 % over the range at a fixed current. Fix: 58 % of
+   ib_ring from a weak-inversion pair whose current rises 0.17 %/K, the rest
+   V/R. Now +1.20 % / -0.18 % (ring_table.sp, tt, band 4 fine 284), at most
+   2.0 % end to end at tt, ss and ff near 500 MHz.
+9. **9-bit LSB below 500 ppm** (ring.sp, tt, ninth branch as drawn: 458 to
+   528 ppm mean). Cause: 511 LSB of 1/1248 is 41 % of current, and f goes as
+   I^0.7 to 0.8. Fix: DAC references into 13 units instead of 16. Now 603 to
+   645 ppm.
+10. **Fine step took over 30 ns** (ring.sp step deck, tt, 16 LSB: 13 ps of
+   period left 33 ns after). Causes: replica OTA of 8 uA against 1.3 pF on
+   vbp, and switched sink nodes kicking pc and nh, whose gates are pF.
+   Fix: current-steering DAC, OTA of eight units with short mirrors, MIM on
+   vbn and vbp cut to 10 x 10 um. Now 3.5 to 7.4 ns at the lock code.
+11. **No step from fine 0** (tt, 0 to 1 invisible after 35 ns). Cause: the
+   ph diode carried no current at fine 0. Fix: no ph node, sinks pull from
+   vbn through a cascode, 128 LSB standing on each side.
+12. **Carries kicked the phase** (tt, 127 to 128: period -21 ps then a 30 ns
+   tail, original ring). Cause: switched nodes moved by the difference of
+   the two destinations. Fix: regulated cascodes hold pull and dump within
+   1 mV, dummies take the switches' channel charge. Now 8.1 ns, about 1.5
+   ps of phase.
+13. **DAC non-monotonic** (DC sweep, tt, cascode gate 0.89 V: DNL -5.2 LSB at
+   127 to 128). Cause: sinks in triode. Fix: higher cascode node, now the
+   regulated cascodes (pull near 0.62 V). DNL -0.27 LSB.
+14. **Replica loop rang at fast** (1-LSB step, fast, OTA of eight units:
+   13.4 ns). Cause: mirror poles near the loop's crossover. Fix: mirror L 0.25
+   and 0.5. Now 3.5 ns.
+15. **Slow corner compressed** (ring_table.sp, slow: band 7 range 24 %, vbp
+   0.07 V at fine 511). Cause: the drift share adds current hot. Fix: pc
+   diode 19 units instead of 16, every ring current x 0.84.
+16. **Bias operating point dead at 60 C** (op, tt, ss and ff at 60 C: every
+   output off, node rh at 116 V). Cause not settled; the node between the
+   high_po and xhigh_po pieces points at the xhigh_po body's voltage-
+   dependent expression. Open. From a supply ramp it starts at every
+   corner; a deck that starts from an operating point at 60 C needs a ramp
+   or a .nodeset.
+17. **clock_edges.sp counted the ring-to-clkbuf route twice** (the ring
+   netlist holds it). Fix: removed from the deck.
+18. **Clock edges under mismatch miss their +-10 ps budget** (clock_edges.sp,
+   tt, band 4 fine 284, one fixed-seed mismatch sample each of seeds 1 to 8,
+   with the mult fix in): the largest edge error a seed is 15.3 to 32.1 ps
+   (none without mismatch: 0.91 ps); the ring's own crossings give 5.5 to
+   18.8 ps of it and the clock buffers 11.3 to 28.0 ps. Before the mult fix
+   one sample spread -23 to +35 ps. Not fixed: the clock buffers' and the
+   ring's matching (device area) is the next step; the link model does not
+   yet draw the edges under mismatch. Listed in `signoff/pending`.
+
 ## Clock buffers and divider
 
 1. clkbuf, first cut: NMOS pair with a standard-Vt PMOS mirror load, then a
