@@ -16,13 +16,10 @@ fi
 cmake --build build/model -j 2 --target logic_bench >&2 || fail "logic_bench did not build"
 
 # ------------------------------------------------------------ parameters
-# The folder from transistor block runs at tt once it is committed; the
-# synthetic one until then.
-params=tests/cases/model/tt
-if [ ! -f "$params/model.txt" ]; then
-  params=tests/cases/model/synthetic
-  log "no tests/cases/model/tt yet: using the synthetic folder"
-fi
+# The logic bench runs on the synthetic folder, whose figures are worked by
+# hand: the transistor folders are the blocks bench's, at each corner.
+params=tests/cases/model/synthetic
+[ -f "$params/model.txt" ] || fail "no parameter folder at $params"
 
 # ------------------------------------------------------------ reset test
 # make exits non-zero when the count is not 0; the count is the figure.
