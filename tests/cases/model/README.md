@@ -3,14 +3,13 @@
 ## 1. Contents
 
 These inputs are written by the project for the link model's unit tests
-(`model/link/tests`) and for the logic bench (`benches/logic.sh`). The table
+(`model/link/tests`) and for the logic bench (`benches/logic.sh`), which runs on the synthetic folder; the transistor folders are written by the blocks and lane benches at each corner and are not committed. The table
 below lists them.
 
 | path | what it is |
 |---|---|
 | `make_synthetic.py` | the generator of `synthetic/`, from formulas |
 | `synthetic/` | a parameter folder in the block benches' layout, from `make_synthetic.py` |
-| `tt/` | the parameter folder from transistor block runs at tt, once the lead commits one |
 
 ## 2. The synthetic folder
 
