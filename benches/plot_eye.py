@@ -27,9 +27,10 @@ def main(argv):
     out = Path(argv[3]) if len(argv) > 3 else ROOT / "doc" / "eye_tt.png"
     info = dict(l.split(" = ", 1) for l in (run / "lane.txt").read_text().splitlines() if " = " in l)
     t_from, t_to, t0 = (float(info[k]) for k in ("eye_from_s", "eye_to_s", "eye_t0_s"))
+    ui = UI * (1 + float(info.get("tx_ppm", 0)) * 1e-6)     # the far end's UI
     p = subprocess.run([str(ROOT / "build/model/bin/eye"), "--wave", str(run / "eye_in.txt"),
                         "--bits", str(run / "sent.txt"), "--t0", f"{t0:.6e}", "--from", f"{t_from:.6e}",
-                        "--to", f"{t_to:.6e}", "--lat-min", "-6", "--lat-max", "6"],
+                        "--to", f"{t_to:.6e}", "--lat-min", "-6", "--lat-max", "6", "--ui", f"{ui:.9e}"],
                        capture_output=True, text=True, check=True)
     fig_eye = {k.strip(): float(v) for k, v in (l.split("=", 1) for l in p.stdout.splitlines() if "=" in l)}
     d = np.loadtxt(run / "eye_in.txt")
@@ -38,13 +39,13 @@ def main(argv):
     t, v = t[m], v[m]
     # centre each trace on a sampling instant: t_bit0 + phase is a bit centre
     tc = fig_eye["t_bit0_s"]
-    x = ((t - tc + UI) % (2 * UI)) - UI
+    x = ((t - tc + ui) % (2 * ui)) - ui
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     order = np.argsort(t)
     xs, vs = x[order], v[order]
     breaks = np.nonzero(np.diff(xs) < 0)[0] + 1
     for seg_x, seg_v in zip(np.split(xs, breaks), np.split(vs, breaks)):
-        ax.plot(seg_x / UI, seg_v * 1e3, color="tab:blue", lw=0.4, alpha=0.35)
+        ax.plot(seg_x / ui, seg_v * 1e3, color="tab:blue", lw=0.4, alpha=0.35)
     ax.axhline(0, color="0.5", lw=0.5)
     ax.set_xlabel("time from the eye centre (UI)")
     ax.set_ylabel("v(sl_p) - v(sl_n) (mV)")

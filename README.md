@@ -23,50 +23,26 @@ the analog lane is hand-written SPICE on the kit's devices.
 
 ## Results
 
-Every figure below is from the **schematic** (transistors with estimated
-wire loads; no layout is drawn yet) and names its run: **R1** is the first
-whole `signoff run signoff/hemmer_tap.toml` (2026-12-20, 8 cores; its tt runs
-failed on a bench-script fault since fixed, see the design notes), **S-tt**
-the `signoff sim` runs of the `lane` and `blocks` benches at tt after that
-fix, **S-slow** the `blocks` bench at slow the same way. Bits are counted
-through the deserialiser; a transistor run of a few hundred bits proves no
-low error rate, and ngspice's devices are silent in transient (no noise).
+The table below gives every row of the specification and the project's own
+rows at the typical, slow and fast corners. Figures are from the
+**schematic** (transistors with estimated wire loads; no layout is drawn
+yet) or from the **model** (the C++ link simulator around the Verilated
+logic, fed by transistor block runs at the same corner), as each row says,
+and each names its run. **CI** is the whole `.ci/run` on a clean clone
+recorded in the closing note of the session that wrote this table; **D** is
+a design run named in `doc/design-notes.md`. Bits are counted through the
+deserialiser after the logic's lock flag; a transistor run of a few hundred
+bits proves no low error rate, and ngspice's devices are silent in transient
+(no noise). Error counts from the model are estimates with no noise in the
+decisions; the margin assumes 2 ps rms random jitter at 1e-12.
 
-| figure | limit | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| PRBS7 errors over the long channel, whole lane on transistors | 0 in ≥ 127 bits | 0 in 296 | 0 in 296 | 0 in 296 | S-tt; R1 |
-| eye height at the slicer inputs, long channel | ≥ 100 mVppd at slow (extracted filter) | 107 | **80 (unmet)** | 116 | S-tt; R1 |
-| eye width at the slicer inputs, long channel | ≥ 0.45 UI at slow (stretch 0.55) | 0.88 | 0.75 | 0.79 | S-tt; R1 |
-| energy of the analog lane | ≤ 45 pJ/bit at tt | 12.9 | 10.6 | 15.9 | S-tt; R1 |
-| return loss at the pad, 10 MHz–1 GHz, calibrated code | ≥ 20 dB | 25.0 (code 14) | 24.8 (code 27) | 25.3 (code 3) | S-tt; S-slow; R1 |
-| filter boost at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.7 | −4.3 | −6.2 | S-tt; S-slow; R1 |
-| filter boost at 1 GHz, highest-boost codes | ≥ 9 dB | 22.8 (tap 2 = 3) | 11.0 (tap 2 = 0); 8.2 at tap 2 = 3 | 10.4 (tap 2 = 3) | S-tt; design run of `ctf_ac.sp` at slow; S-slow; R1 |
-| tap spacing, worst of pairs 1–2 and 3–4, small and full step | 450–550 ps | 481.8 | 453.7 | 537.3 | S-tt; S-slow; R1 |
-| untrimmed slicer offset, sigma of 40 mismatch samples | ≤ 15 mV at tt | 8.2 | – | – | R1 |
-| long / short channel loss at 1 GHz | 16–16.5 / 4–4.5 dB | 16.25 / 4.25 | same | same | S-tt |
-| inbuf + filter offset at the slicer inputs, sigma of 40 samples (project row, second review case 2) | ≤ 12 mV | **55 (unmet)** | – | – | R1 |
-| link-model rows: training time, errors after training, bits, margin; model agreement | see the specification | not built | | | – |
-| logic bench and reset test; the logic's flow | see the specification | not built | | | – |
+@RESULTS@
 
-The lane runs with the ring open-loop and with codes that the bench script
-finds from transistor block runs at each corner (termination code from the
-replica and comparator, band and fine code for 500 MHz from ring runs, tap 1
-from front-end pulse runs at the long-channel preset tap 0 = 15, tap 2 = 4).
-The highest-boost codes are taps 0 and 1 at full scale with the tap-2 code
-that gives the most boost while the filter's DC gain stays positive; the
-blocks bench searches that code at each corner since S-slow, where tap 2 = 3
-(the code the bench then held fixed) gave 8.2 dB. CPU time of the lane: 1.99 s a simulated bit (S-tt, both passes, 392 bits of
-transient). Wall time of the whole of CI (`.ci/run` on a clean clone, 8
-cores, 2026-12-20): 2291 s, of which `signoff run`'s spec check 2277 s.
-
-Open items stand in `signoff/pending`, which CI prints: every row and part
-not built yet (the logic, the link model, the filter's layout, the flow, the
-four faults) and the misses above. The review table is `doc/design_review.rst`;
-design failures met are in `doc/design-notes.md`; block notes in
-`doc/blocks/`.
+Open items stand in `signoff/pending`, which CI prints. The review table is
+`doc/design_review.rst`; design failures met are in `doc/design-notes.md`;
+block notes in `doc/blocks/`; the drift run in `doc/drift.md`.
 
 ![Long and short channel loss](doc/channel_loss.png)
-![Eye at the slicer inputs, tt](doc/eye_tt.png)
 
 ## Set-up and use
 
