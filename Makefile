@@ -40,6 +40,20 @@ lane: build
 blocks: build
 	signoff sim signoff/hemmer_tap.toml blocks --corner tt
 
+# every committed PNG from the runs that made them: the channel loss deck, and
+# the tt runs of `make blocks` and `make lane`
+SIM := $(BUILD)/signoff/hemmer_tap.sim
+plots: build
+	@test -d $(SIM).lane/spec/lane/tt/lane_data || { echo "plots: run make lane first"; exit 1; }
+	@test -f $(SIM).blocks/spec/blocks/tt/trace_long_+300.txt || { echo "plots: run make blocks first"; exit 1; }
+	bash tools/corner_header.sh $(BUILD)/plots/header_tt.spice tt 1.8 27 nom nom
+	HEADER=$(BUILD)/plots/header_tt.spice CELLS=/dev/null \
+	  bash benches/run_deck.sh benches/blocks/channel_loss.sp $(BUILD)/plots/channel_loss >/dev/null
+	python3 channel/plot_loss.py $(BUILD)/plots/channel_loss doc/channel_loss.png
+	python3 benches/plot_eye.py $(SIM).lane/spec/lane/tt/lane_data \
+	  "Slicer inputs, long channel, tt, schematic, logic's phase loop (make lane)" doc/eye_tt.png
+	python3 benches/plot_training.py $(SIM).blocks/spec/blocks/tt/trace_long_+300.txt doc/training_tt.png
+
 # the review's runs that no row reads (deserialiser setup and hold, R4),
 # recorded with their failures
 review-runs:

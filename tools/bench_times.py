@@ -22,8 +22,9 @@ LINE = re.compile(r"^(cpu_s|ngspice_runs)\s*=\s*([0-9.eE+-]+)\s*$")
 def runs_of(spec):
     """Run folders under a configuration's spec folder, by bench."""
     out = {}
-    for log in sorted(spec.glob("*/*/run.log")):
-        out.setdefault(log.parent.parent.name, []).append(log)
+    for pattern in ("*/*/run.log", "*/*/command.log"):
+        for log in sorted(spec.glob(pattern)):
+            out.setdefault(log.parent.parent.name, []).append(log)
     return out
 
 
