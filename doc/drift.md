@@ -27,19 +27,19 @@ The runs of 2026-12-20 used the settings in the following table.
 
 | setting | value |
 |---|---|
-| command | `python3 tools/drift.py --link build/drift/model/bin/link --doc build/drift/real.md`, written out by `python3 tools/drift.py --report` |
+| command | `make drift`, written out by `python3 tools/drift.py --report` |
 | ring tables | the ring table deck on the transistor schematic |
 | channel | long |
 | far end | +300 and −300 ppm |
 | seed | 1 |
-| runs | 12 drift runs and 17 ngspice runs in 18 minutes |
+| runs | 12 drift runs and 17 ngspice runs in 19 minutes |
 
 The model's other parameters (front-end pulses, tap steps, calibration table)
 came from the folders in the following table.
 
 | process | supply (V) | resistors and capacitors | other parameters |
 |---|---|---|---|
-| tt | 1.80 | nom | synthetic, `tests/cases/model/synthetic` |
+| tt | 1.80 | nom | blocks bench, `build/signoff/hemmer_tap.sim.lane/spec/lane/tt/model_params` |
 | ss | 1.71 | high | synthetic, `tests/cases/model/synthetic` |
 | ff | 1.89 | low | synthetic, `tests/cases/model/synthetic` |
 
@@ -51,15 +51,15 @@ from the ring table deck on the transistor schematic.
 
 | process | temperature (°C) | band | code for 500 MHz | band low (MHz) | band high (MHz) | fine step time constant (ns) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 3 | 167 | 453.5 | 584.3 | 1.38 |
-| tt | 27 | 3 | 293 | 423.7 | 549.7 | 5.06 |
-| tt | 125 | 4 | 280 | 425.9 | 553.4 | 7.17 |
-| ss | -40 | 5 | 312 | 425.7 | 530.9 | 8.92 |
-| ss | 27 | 6 | 230 | 440.9 | 552.3 | 9.47 |
-| ss | 125 | 7 | 208 | 445.0 | 559.6 | 7.62 |
-| ff | -40 | 0 | 136 | 459.8 | 601.8 | 3.56 |
-| ff | 27 | 0 | 246 | 431.6 | 568.1 | -0.50 |
-| ff | 125 | 1 | 242 | 430.5 | 572.4 | 6.27 |
+| tt | -40 | 4 | 267 | 416.2 | 572.0 | 2.38 |
+| tt | 27 | 4 | 287 | 411.5 | 565.1 | 5.94 |
+| tt | 125 | 4 | 290 | 410.6 | 563.6 | 2.12 |
+| ss | -40 | 7 | 189 | 439.0 | 596.4 | 0.93 |
+| ss | 27 | 7 | 203 | 435.5 | 590.5 | 2.53 |
+| ss | 125 | 7 | 214 | 433.3 | 580.4 | 2.49 |
+| ff | -40 | 1 | 264 | 414.3 | 575.8 | 0.07 |
+| ff | 27 | 1 | 270 | 412.8 | 574.4 | 0.85 |
+| ff | 125 | 1 | 272 | 411.0 | 575.7 | 2.15 |
 
 ## 4. Results
 
@@ -71,19 +71,19 @@ of the fine range.
 
 | process | trained at (°C) | held to (°C) | far end (ppm) | band | drift at the trained code (%) | fine at training | fine at the end | code the table needs | least spare (codes) | least spare (%) | budget | lock flag | slip | errors | bits | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 125 | +300 | 3 | -14.0 | 166 | 468 | 469.1 | 40 | 1.68 | met | held | no | 0 | 2244608 | held |
-| tt | -40 | 125 | -300 | 3 | -14.0 | 167 | 467 | 467.7 | 42 | 1.76 | met | held | no | 0 | 2244608 | held |
-| tt | 125 | -40 | +300 | 4 | +16.5 | 279 | 2 | 1.0 | 0 | 0.00 | short | held | no | 0 | 2990080 | fail, fine code at an end |
-| tt | 125 | -40 | -300 | 4 | +16.5 | 280 | 0 | 0.1 | 0 | 0.00 | short | held | no | 0 | 2990080 | fail, fine code at an end |
-| ss | -40 | 125 | +300 | 5 | -13.0 | 312 | 511 | outside the band | 0 | 0.00 | short | held | yes | 668824 | 2650112 | fail, the band cannot reach the far end |
-| ss | -40 | 125 | -300 | 5 | -13.1 | 310 | 507 | outside the band | 0 | 0.00 | short | held | yes | 661901 | 2650112 | fail, the band cannot reach the far end |
-| ss | 125 | -40 | +300 | 7 | +15.7 | 210 | 1 | outside the band | 0 | 0.00 | short | held | yes | not compared | 2916352 | fail, the band cannot reach the far end |
-| ss | 125 | -40 | -300 | 7 | +15.7 | 206 | 0 | outside the band | 0 | 0.00 | short | held | yes | not compared | 2912256 | fail, the band cannot reach the far end |
-| ff | -40 | 125 | +300 | 0 | -14.4 | 137 | 420 | 421.7 | 88 | 4.24 | met | held | no | 0 | 2191360 | held |
-| ff | -40 | 125 | -300 | 0 | -14.4 | 137 | 422 | 420.5 | 89 | 4.29 | met | held | no | 0 | 2191360 | held |
-| ff | 125 | -40 | +300 | 1 | +16.2 | 243 | 0 | outside the band | 0 | 0.00 | short | held | yes | not compared | 2650112 | fail, the band cannot reach the far end |
-| ff | 125 | -40 | -300 | 1 | +16.2 | 240 | 2 | outside the band | 0 | 0.00 | short | held | yes | not compared | 2650112 | fail, the band cannot reach the far end |
+| tt | -40 | 125 | +300 | 4 | -1.4 | 266 | 291 | 290.1 | 219 | 12.56 | met | held | no | 0 | 319488 | held |
+| tt | -40 | 125 | -300 | 4 | -1.4 | 265 | 288 | 289.1 | 220 | 12.62 | met | held | no | 0 | 319488 | held |
+| tt | 125 | -40 | +300 | 4 | +1.4 | 290 | 266 | 267.0 | 219 | 12.56 | met | held | no | 0 | 327680 | held |
+| tt | 125 | -40 | -300 | 4 | +1.4 | 288 | 267 | 266.0 | 220 | 12.62 | met | held | no | 0 | 323584 | held |
+| ss | -40 | 125 | +300 | 7 | -1.5 | 188 | 214 | 214.4 | 187 | 12.11 | met | held | no | 0 | 331776 | held |
+| ss | -40 | 125 | -300 | 7 | -1.5 | 189 | 214 | 213.4 | 187 | 12.10 | met | held | no | 0 | 331776 | held |
+| ss | 125 | -40 | +300 | 7 | +1.6 | 213 | 190 | 189.0 | 188 | 12.16 | met | held | no | 0 | 352256 | held |
+| ss | 125 | -40 | -300 | 7 | +1.6 | 215 | 187 | 188.0 | 187 | 12.11 | met | held | no | 0 | 352256 | held |
+| ff | -40 | 125 | +300 | 1 | -0.5 | 266 | 273 | 272.1 | 237 | 14.96 | met | held | no | 0 | 294912 | held |
+| ff | -40 | 125 | -300 | 1 | -0.5 | 264 | 272 | 271.2 | 238 | 15.04 | met | held | no | 0 | 294912 | held |
+| ff | 125 | -40 | +300 | 1 | +0.5 | 271 | 264 | 264.8 | 237 | 14.95 | met | held | no | 0 | 294912 | held |
+| ff | 125 | -40 | -300 | 1 | +0.5 | 270 | 262 | 263.8 | 238 | 15.02 | met | held | no | 0 | 294912 | held |
 
-Of 12 runs, 4 held and 8 failed. 8 left less than the 1 % budget.
-The runs received 31281152 bits after training in all.
-The ring moved by 13.0 % to 16.5 % at the trained code from one temperature end to the other.
+Of 12 runs, 12 held and 0 failed. 0 left less than the 1 % budget.
+The runs received 3837952 bits after training in all.
+The ring moved by 0.5 % to 1.6 % at the trained code from one temperature end to the other.
