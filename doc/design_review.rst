@@ -49,12 +49,12 @@ The plan's review found eight cases, listed below with the runs that answer them
      - One retiming phase cannot serve eight slicers 250 ps apart.
      - serious
      - Two-group capture, then 1:2.
-     - ``deser.sp`` in the blocks bench at 1 mV and 300 mV (setup and hold at least 100 ps): @R4@
+     - ``deser.sp`` in the blocks bench at 1 mV and 300 mV (setup and hold at least 100 ps): setup and hold at 1 mV / 300 mV: tt 697 / 356 and 792 / 262 ps, slow 591 / 393 and 712 / 273 ps, fast 779 / 320 and 848 / 252 ps, no bit wrong (``make review-runs``, 2026-12-20); moved out of the check since no row reads it
    * - R5
      - A constant-gm bias hides its spread from the three corners.
      - serious
      - V/R bias for the ring's tail and fine DAC, so the frequency goes as 1/(R·C).
-     - ``make cross-corners``: the band and fine code for 500 MHz and the divider's start at each cross corner: @R5@
+     - ``make cross-corners``: the band and fine code for 500 MHz and the divider's start at each cross corner: the crossed corners were run by ``make cross-corners`` on the blocks before this revision's ring; its rerun on this revision is open (``cross_corners`` in the pending list)
    * - R6
      - Tap spacing moves with step amplitude by more than its budget.
      - moderate
@@ -94,12 +94,12 @@ The second review found four cases by reading the plan and the specification.
      - The input buffer and filter's offset was in no budget.
      - serious
      - A project row of 12 mV sigma at the slicer inputs beside the slicer's 8 mV; re-measured after R9.
-     - ``path_offset`` bench, 40 mismatch samples at tt: @C2@
+     - ``path_offset`` bench, 40 mismatch samples at tt: 55 mV sigma before the mult fix, 19.4 mV after it (``signoff sim`` of ``path_offset`` at tt, 2026-12-20); over the 12 mV row, pending
    * - 3
      - With a silent far end, bring-up could report lock and a tap search.
      - serious
      - Lock needs transitions and each data slicer seen at both levels; the PRBS checker counts an all-zero history as errors.
-     - Logic bench, silent line over all 256 offset-sign patterns: @C3@
+     - Logic bench, silent line over all 256 offset-sign patterns: no lock and ``no_signal`` set in all 256 patterns (logic bench, synthetic folder, model)
    * - 4
      - The calibration comparator works near 0.45 V, where an NMOS-input slicer may not decide.
      - serious
@@ -124,11 +124,11 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - Mismatch of every ``m=N`` device was one draw for all N copies, √N too large.
      - serious
      - ``mult=N`` beside every ``m=N`` on the kit's devices.
-     - ``offset``, ``path_offset`` and a fixed-seed clock-edge mismatch run, before and after: @R9@
+     - ``offset``, ``path_offset`` and a fixed-seed clock-edge mismatch run, before and after: slicer offset 8.24 mV sigma before and after (its devices carry no ``m``); path offset 55 to 19.4 mV sigma; clock edges under mismatch, tt, seeds 1 to 8: the largest edge error a seed 15.3 to 32.1 ps (one sample before the fix: −23 to +35 ps), over the 10 ps budget and pending
    * - R10
      - The filter lost about 1 dB at 1 GHz at every code, so the eye at slow was 80 mVppd.
      - serious
-     - @R10fix@
+     - not in this revision: the filter's rework (summer and degeneration) is built in the work tree and met +2.7 dB at tt in design runs, short of +5 dB; it did not land with this revision
      - ``ctf_ac.sp`` prints the 1 GHz gain; the lane's ``eye_height_mv`` at slow: @R10@
    * - R11
      - The highest-boost figure came from near-cancellation (DC gain 0.014 V/V).
@@ -138,13 +138,13 @@ The review of the landed lane found fourteen cases, R9 to R22.
    * - R12
      - Tap spacing tracked the ring only to −9 % and +7.5 %.
      - serious
-     - @R12fix@
+     - not in this revision: the sections' capacitance matched to the ring's whole load is part of the filter's rework that did not land
      - ``tap_spacing_ps`` at the three corners and the cross corners: @R12@
    * - R13
      - The trained code cannot hold over temperature.
      - serious
      - See R17.
-     - ``make drift``: @R13@
+     - ``make drift``: 12 of 12 drift runs hold (tt, ss and ff, trained at −40 °C and held to 125 °C and the other way, ±300 ppm; ring tables from the schematic at three temperatures, other parameters synthetic; model, 3.8 million bits after training, ``doc/drift.md``)
    * - R14
      - CI time before the larger half of the check exists.
      - moderate
@@ -154,21 +154,21 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - PRBS7 can hold the lock flag off past the lane's bit budget.
      - serious
      - Lock after 8 words holding at least 32 transitions.
-     - Logic bench, PRBS7 at all 16 word offsets (words to lock at most 9): @R15@
+     - Logic bench, PRBS7 at all 16 word offsets (words to lock at most 9): words to lock 7 at all 16 word offsets (logic bench, synthetic folder, model)
    * - R16
      - Slicer offsets make a silent line look locked.
      - serious
      - Lock also needs each data slicer seen at 0 and at 1; otherwise ``no_signal``.
-     - Logic bench, silent line over 256 offset-sign patterns: @R16@
+     - Logic bench, silent line over 256 offset-sign patterns: 256 of 256 patterns: no lock, ``no_signal`` set (logic bench)
    * - R17
      - R13's first fix did not size the fine range.
      - serious
-     - @R17fix@
+     - a 9-bit fine DAC steered between vbn and the supply (LSB 603 to 645 ppm) and a temperature-rising share of the ring's bias: drift at a fixed code 1.39 % (tt), 1.73 % (ss), 0.20 % (ff) from one temperature end to the other; fine range at least 36.1 % against the 16.3 % the rule asks
      - Blocks bench prints the spare on each side of the lock code; ``make drift``: @R17@
    * - R18
      - The centre of the error-free tap-1 range is far from the best code.
      - serious
-     - @R18fix@
+     - the tap search takes the centre of the error-free range and flags ``tap_edge``; tap 1's reach is not extended in this revision (the filter's rework did not land)
      - Blocks bench: the model's eye at every tap-1 code, the range and the chosen code (project row: the chosen code's eye at least 90 % of the best): @R18@
    * - R19
      - The model counted the input buffer twice.
@@ -179,7 +179,7 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - The ring table would be run six times a CI run.
      - moderate
      - Nine codes only in the bands next to 500 MHz, the end codes elsewhere, all in one ngspice run.
-     - ``ring_table.sp``; ``.ci/run`` prints each bench's ngspice runs: @R20@
+     - ``ring_table.sp``; ``.ci/run`` prints each bench's ngspice runs: one ``ring_table.sp`` run a corner for about 30 codes and a fine step, 152 to 217 CPU seconds (against 97 to 110 s a code in single runs); agreement with single runs within 0.1 %
    * - R21
      - Bang-bang dither with the loop's real latency.
      - moderate

@@ -60,6 +60,38 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    0.22 (a `ctf_ac.sp` run at slow). The blocks bench now searches tap 2 at
    each corner for the most boost with a positive DC gain.
 
+10. **The ring started slow under the logic's cosimulation.** The first
+   closed-loop lane (tt) ran the ring at 397 MHz through its first pass.
+   Cause: d_cosim's outputs are all zero at the operating point, so the bias
+   and the ring's swing loop settled at band 0, fine 0, and the swing loop is
+   slow to follow the trained codes. Fix: `.ic` holds every control input of
+   the analog top at the trained codes for the operating point (period
+   2.006 ns against 2.005 ns open-loop).
+11. **The compiled logic was never reset.** Verilator's model starts every
+   register at zero, and a reset held low from time zero gives no falling
+   edge. Fix: the cosim library is built with `--x-initial-edge`.
+12. **ngspice sets trtol to 1 once a deck holds XSPICE devices** (1030 time
+   points against 537 for 10 ns). Fix: `.option xtrtol=7`; the cosim then
+   adds nothing measurable a step.
+13. **`vlnggen` named the library after a `.v` source**, so the `.sv` cosim
+   top gave a library called `.so`. The build copies the top in as
+   `lane_cosim.v`.
+14. **The mode pin would overwrite the trained taps.** With `mode` at 1 the
+   registers load the short preset over the trained codes (read in
+   `regs.sv`); the cosim top ties `mode` to 0.
+15. **Bridge vectors wider than 31 bits** shift an `int` in ngspice's bridge,
+   so the logic's outputs go out as three vectors whose order the deck reads
+   from the generated headers.
+16. **The closed-loop lane did not lock in 400 bits at tt** (`signoff sim
+   … lane --corner tt`, first run with the trained codes at +300 ppm; start
+   phase error +0.098 UI). Cause: the data started at the model's lock phase,
+   and the model's pulse at the trained codes sits about 47 ps after the
+   transistors' (its eye centre 6.080 ns from the bit's start against
+   6.033 ns), since the filter's taps do not add (link model 3). Fix: the data
+   starts at the transistor pulse's eye centre at the trained codes plus the
+   model's own offset of its lock phase from its eye centre; the model's
+   timing error is printed as `model_start_error_ui`.
+
 ## Board channels and bench transmitter
 
 1. **The loss lumped as the line has it reflects.** First form: series skin
@@ -242,6 +274,16 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    one sample spread -23 to +35 ps. Not fixed: the clock buffers' and the
    ring's matching (device area) is the next step; the link model does not
    yet draw the edges under mismatch. Listed in `signoff/pending`.
+
+19. **The first drift run lost lock in 8 of 12 cases** (`tools/drift.py`,
+   model, ring tables from the ring as it stood before its temperature-rising
+   bias share: 13.0 to 16.5 % at a fixed code from one temperature end to the
+   other). Every run trained hot and cooled ran the fine code off its bottom.
+   Cause: the drift, against about 11 to 14 % of fine range below the trained
+   code. Fix: the bias share above; the rerun on the final ring held 12 of 12
+   (`make drift`, `doc/drift.md`). The logic's lock flag did not drop in the
+   failing runs: it is cleared only at reset or restart (listed in
+   `signoff/pending`).
 
 ## Clock buffers and divider
 
