@@ -1,23 +1,25 @@
 # hemmer-tap
 
 hemmer-tap is a 2 Gb/s NRZ receiver slice on SKY130 (1.8 V ±5 %, −40 to
-125 °C): it takes the signal from the pad to 8+8 bits at 250 MHz (the logic's
-last 1:2 to a 16-bit word at 125 MHz comes with the logic), over a short and
-a long board channel. Its equaliser is a continuous-time 3-tap transversal
-filter with fixed tap polarities (+, −, +) whose one-UI tap delays are two
-cascaded sections, each a replica of a stage of the CDR's ring oscillator, so
-the 500 ps spacing tracks the recovered clock over corners. Every block of
-the analog lane is hand-written SPICE on the kit's devices.
+125 °C). It takes the signal from the pad to a 16-bit word at 125 MHz over a
+short and a long board channel. Its equaliser is a continuous-time 3-tap
+transversal filter with fixed tap polarities (+, −, +) whose one-UI tap delays
+are two cascaded sections, each a replica of a stage of the CDR's ring
+oscillator, so the 500 ps spacing tracks the recovered clock over corners.
+Every block of the analog lane is hand-written SPICE on the kit's devices; the
+logic (calibration, frequency and phase loops, tap search, PRBS, registers) is
+synthesisable SystemVerilog; a C++ link model around the Verilated logic
+trains the lane, and the transistor lane runs the logic's phase loop through
+ngspice's d_cosim.
 
 ```
- bench TX ─ pad ─ channel ─ AC ─┬──────────────── hemmer_tap_afe (analog/afe.spice) ────────────────────┐
- 800 mVppd  200 fF  long/  100 nF│ rx_pad ─ term ═ MIM ─ inbuf ─ ctf ──────────► 8 × slicer ─► deser ─► d8,e8 ┼─► logic (next)
- 50 Ω/side          short       │ 200 fF   ct = vdd/4   1.2 V   ▲ 3 taps (+,−,+)  ▲ 8 clocks    ▲ ck2  250 MHz │
- 80 ps edges                    │          └ replica + PMOS-input comparator  │   │             │              │
-                                │                          vbn vbp band ──────┘   │             │              │
-                                │                          ring (4 × cml_stage, 8 bands, fine DAC)             │
-                                │                            └─ 8 × clkbuf (one per crossing) ┘ └ div4 ─► ck2, ck4
-                                │ bias: V/R reference (f ∝ 1/RC), every tail current                           │
+ bench TX ─ pad ─ channel ─ AC ─┬──────────── hemmer_tap_afe (analog top, analog/afe.spice) ───────────────┐
+ 800 mVppd  200 fF  long/  100 nF│ rx_pad ─ term ═ MIM ─ inbuf ─ ctf ────────────► 8 × slicer ─► deser ─► d8,e8 ┼─► hemmer_tap_logic
+ 50 Ω/side          short       │ 200 fF   ct = vdd/4   1.2 V   ▲ 3 taps (+,−,+)   ▲ 8 clocks    ▲ ck2  250 MHz │   (logic/): 1:2, cal,
+ 80 ps edges                    │          └ replica + cal cmp  │ vbn vbp band      │             │              │   FLL, CDR, taps, PRBS,
+                                │                               └── ring (4 × cml_stage, 8 bands, fine[8:0])   │   registers, 125 MHz word
+                                │                                     └─ 8 × clkbuf ─┘ └─ div4 ─► ck2, ck4 ────┼─► word clock
+                                │ bias: V/R reference plus a temperature-rising share for the ring             │
                                 └───────────────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -49,45 +51,60 @@ block notes in `doc/blocks/`; the drift run in `doc/drift.md`.
 Two commands do all set-up on a fresh machine of this project's kind (they
 install what is missing through `tools/setup.sh`):
 
-    make lane    # the typical-corner lane: block runs, then PRBS7 over the long channel on transistors
-    make test    # C++ unit tests, the channel test, `signoff run` on every configuration in signoff/
+    make lane    # the typical-corner lane: block runs, training on the model, the transistor lane with the logic's loop
+    make test    # unit tests, the channel test, `signoff run` on every configuration in signoff/
 
-CI (`.ci/run`) runs `make test`.
+CI (`.ci/run`) runs `make test` and prints its wall time, its CPU time and
+each bench's share.
 
-The project needs these tools of the machine: ngspice (with XSPICE), the
-SKY130 kit under `$PDK_ROOT`, cmake and g++, python3 with numpy, and the
-sign-off command `signoff`. `signoff` is the project's sign-off: it runs the
-benches at the typical, slow and fast corners and holds every figure to the
-specification's locked limits (`signoff/hemmer_tap.limits.toml`). Only a last
-line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every check
-that failed stands in `signoff/pending` with its reason, which CI prints.
+The project needs these tools of the machine: ngspice (with XSPICE and
+d_cosim), Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, cmake
+and g++, python3 with numpy and matplotlib, and the sign-off command
+`signoff`. `signoff` is the project's sign-off: it runs the benches at the
+typical, slow and fast corners and holds every figure to the specification's
+locked limits (`signoff/hemmer_tap.limits.toml`). Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every check that
+failed stands in `signoff/pending` with its reason, which CI prints.
+
+Recorded make targets outside the check, failures kept: `make drift` (train
+at one temperature end, hold to the other, through the model),
+`make cross-corners`, `make review-runs` (the deserialiser's margins),
+`make logic-training` (whole training on a behavioural ring in Icarus),
+`make plots` (every committed PNG from the runs that made them).
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block; `afe.spice` (the analog top) and `ring.spice` are levels above the leaf cells |
+| `logic/` | `hemmer_tap_logic` and its modules in SystemVerilog, one a file; Icarus tests in `logic/tests/` |
+| `model/` | `measure/` (eye, error count, return loss) and `link/` (the link model around the Verilated logic, the logic bench, the drift run), with unit tests |
 | `channel/` | `make_channel.py` and the long and short channel models it writes |
-| `benches/` | `lane.sh` (the `blocks` and `lane` command benches), `lane.py`, `lane_deck.py`, `tx.py` (bench transmitter), `offset.sp` (slicer mismatch deck), `blocks/*.sp` (block decks) |
-| `model/measure/` | C++ eye, error-count and return-loss tools with their unit tests |
+| `benches/` | `lane.py` (the `blocks` and `lane` command benches), `lane_deck.py` (the lane and front-end decks), `cosim/` (the logic's d_cosim top), `logic.sh`, `offset.sp`, `path_offset.sh`, `blocks/*.sp` (block decks), plot scripts |
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
+| `tests/` | the channel test; inputs the project writes in `tests/cases/`; planted faults in `tests/faults/` |
+| `tools/` | set-up, corner headers for design runs, the drift, cross-corner and review sweeps, the CI time table |
 | `sim/behavioural/` | behavioural stand-ins that closed the lane harness first; no sign-off bench uses them |
-| `tests/` | the channel test; inputs the project writes in `tests/cases/` |
-| `doc/` | review table, design notes, block notes, plots |
+| `doc/` | review table, design notes, drift results, block notes, plots |
 
 ## Runs behind the figures
 
-- `make lane` is `signoff sim signoff/hemmer_tap.toml lane --corner tt`: the
-  code-finding block runs, then the lane deck (`benches/lane_deck.py`) in two
-  passes: 15 ns with the transmitter idle while the ring, kicked by `.ic`,
-  runs and its phase is read; then 330 PRBS7 bits at 2 Gb/s from the bench
-  transmitter (`benches/tx.py`) through the long channel into the analog top,
-  started so that the eye centre meets the data slicers' clocks; at most 400
-  bits of transient in all. The bits out of the deserialiser are compared
-  with those sent by `build/model/bin/errors`; the eye by `eye`.
-- The blocks bench prints the review's figures at each corner (R1 step gap,
-  R4 deserialiser setup and hold, R7 clock edges, R8 centre-tap settling) and
-  the ring's band table.
-- `doc/eye_tt.png` is made by `benches/plot_eye.py` from S-tt's lane run;
-  `doc/channel_loss.png` by `channel/plot_loss.py` from
-  `benches/blocks/channel_loss.sp`.
+- `blocks` (each corner): channel loss, the termination's calibration table
+  and return loss, the ring table in one run (`ring_table.sp`), the filter's
+  boost and tap spacing, each tap path's steps at both gain selects, the clock
+  edges, the centre-tap settling and the front end's steps over both channels
+  (`fe_step.sp`); they write the model's parameter folder, and the model
+  (`build/model/bin/link`) trains four times (both channels, ±300 ppm, 10^6
+  bits after training each), scans tap 1 and compares its pulse with the
+  transistors'.
+- `lane` (each corner): the block runs one long-channel training needs, the
+  training on the model at +300 ppm, then the transistor lane
+  (`benches/lane_deck.py`): the transmitter idle while the ring, kicked by
+  `.ic`, starts (12 ns), then PRBS7 at +300 ppm from the bench transmitter
+  through the long channel into the analog top, with `hemmer_tap_logic` in
+  d_cosim starting from the trained codes and integral and closing the phase
+  loop; bits are compared from the lock flag on, at most 400 bits of
+  transient in all.
+- `logic` (no corner): the Icarus reset test and the logic bench
+  (`build/model/bin/logic_bench`) on the synthetic parameter folder.
+- `offset` and `path_offset` (tt, 40 mismatch samples each).
