@@ -212,19 +212,24 @@ def filter_figures(st, ring):
     jobs += [(("max", c2), "ctf_ac.sp", f"ctf_ac_max_c2_{c2}", dict(rc, **BOOST_HIGH, c2=c2)) for c2 in range(8)]
     res = pmap(st, jobs)
     ok = [c2 for c2 in range(8) if need(res[("max", c2)], "ctf_dc_gain_v", "ctf_ac") >= DC_GAIN_MIN]
-    if not ok:
-        raise BenchError(f"no tap-2 code keeps the filter's DC gain at {DC_GAIN_MIN} V/V with taps 0 and 1 full")
-    c2 = max(ok, key=lambda c: need(res[("max", c)], "ctf_boost_db", "ctf_ac"))
-    res["max"] = dict(res[("max", c2)], c2=c2)
+    res["max"] = None
+    if ok:
+        c2 = max(ok, key=lambda c: need(res[("max", c)], "ctf_boost_db", "ctf_ac"))
+        res["max"] = dict(res[("max", c2)], c2=c2)
+    else:
+        # the row then has no figure and fails as not measured; the bench
+        # goes on to the figures that do not need it
+        log(f"no tap-2 code keeps the filter's DC gain at {DC_GAIN_MIN} V/V with taps 0 and 1 full: "
+            + ", ".join(f"c2 {c}: {need(res[('max', c)], 'ctf_dc_gain_v', 'ctf_ac'):.3f} V/V" for c in range(8)))
     return res
 
 
 def tap_steps(st, ring, gsels):
     """Each tap path's step from the inbuf input at full code, at the lane's
     amplitude and half of it (review R1), for each inbuf gain select."""
-    rc = dict(band=ring["band"], fine=ring["fine"])
-    jobs = [(g, "ctf_step.sp", f"ctf_step_g{g}", dict(rc, gsel=g)) for g in gsels]
-    return pmap(st, jobs)
+    # one after the other: a run holds about 2 GB
+    return {g: run_deck(st, "ctf_step.sp", f"ctf_step_g{g}", band=ring["band"], fine=ring["fine"], gsel=g)
+            for g in gsels}
 
 
 def fe_step(st, ring, code):
@@ -378,10 +383,11 @@ def blocks(st):
         if rl[c][1] is not None:
             figs[f"term_pad_cap_code{c}_ff"] = rl[c][1]
     figs["ctf_boost_min_db"] = need(fl["min"], "ctf_boost_db", "ctf_ac min")
-    figs["ctf_boost_max_db"] = need(fl["max"], "ctf_boost_db", "ctf_ac max")
-    figs["ctf_boost_max_tap2"] = fl["max"]["c2"]
-    figs["ctf_dc_gain"] = need(fl["max"], "ctf_dc_gain_v", "ctf_ac max")
-    figs["ctf_gain_1g_db"] = need(fl["max"], "ctf_gain_1g_db", "ctf_ac max")
+    if fl["max"] is not None:
+        figs["ctf_boost_max_db"] = need(fl["max"], "ctf_boost_db", "ctf_ac max")
+        figs["ctf_boost_max_tap2"] = fl["max"]["c2"]
+        figs["ctf_dc_gain"] = need(fl["max"], "ctf_dc_gain_v", "ctf_ac max")
+        figs["ctf_gain_1g_db"] = need(fl["max"], "ctf_gain_1g_db", "ctf_ac max")
     figs["tap_spacing_ps"] = need(fl["spacing"], "tap_spacing_ps", "ctf_spacing")
     figs["r1_step_gap_pct"] = max(need(steps[g], "r1_step_gap_pct", "ctf_step") for g in (0, 1))
     figs["r7_edge_err_max_ps"] = need(edges, "edge_err_max_ps", "clock_edges")
