@@ -125,8 +125,9 @@ def pmap(st, jobs):
 
 
 def together(st, **calls):
-    """Runs the given calls side by side; returns their results by name."""
-    with cf.ThreadPoolExecutor(max_workers=max(st["workers"], len(calls))) as ex:
+    """Runs the given calls, st["workers"] at a time (memory: a transient of
+    the filter holds up to 2 GB); returns their results by name."""
+    with cf.ThreadPoolExecutor(max_workers=st["workers"]) as ex:
         futs = {k: ex.submit(f) for k, f in calls.items()}
         return {k: f.result() for k, f in futs.items()}
 
