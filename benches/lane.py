@@ -166,7 +166,10 @@ def term_runs(st):
 
 
 def return_loss(st, code):
-    jobs = [(c, "term_rl.sp", f"term_rl_{c}", {"code": c}) for c in sorted({code, 0, 31})]
+    # the search's end code and its neighbours (the logic's calibration may end
+    # one code away), and both end codes
+    codes = {c for c in (code - 1, code, code + 1) if 0 <= c <= 31} | {0, 31}
+    jobs = [(c, "term_rl.sp", f"term_rl_{c}", {"code": c}) for c in sorted(codes)]
     rl = {}
     for c, f in pmap(st, jobs).items():
         m = tool("rl", f["_dir"] / "zin.txt")
@@ -378,7 +381,6 @@ def blocks(st):
                  fe=lambda: fe_step(st, ring, code))
     rl, fl, steps, edges, fe = r["rl"], r["fl"], r["steps"], r["edges"], r["fe"]
     figs["term_code"] = code
-    figs["rl_min_db"] = rl[code][0]
     figs["rl_code0_db"], figs["rl_code31_db"] = rl[0][0], rl[31][0]
     for c in (0, 31):
         if rl[c][1] is not None:
@@ -394,8 +396,14 @@ def blocks(st):
     figs["r7_edge_err_max_ps"] = need(edges, "edge_err_max_ps", "clock_edges")
 
     params = write_params(st, "model_params", cal_q, ring, steps, fe, edges)
-    mf, _ = model_runs(st, params, fe)
+    mf, runs = model_runs(st, params, fe)
     figs.update(mf)
+    # return loss at the code the logic's calibration chose on the model
+    trained = {int(need(r, "term", "link train")) for r in runs.values()}
+    if len(trained) != 1 or not trained <= set(rl):
+        raise BenchError(f"the logic's calibration codes {sorted(trained)} are not among the return-loss runs {sorted(rl)}")
+    figs["term_code_logic"] = trained.pop()
+    figs["rl_min_db"] = rl[figs["term_code_logic"]][0]
     return figs
 
 
