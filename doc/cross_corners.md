@@ -218,4 +218,4 @@ The tree's analog digest was 1e5d38a9b388 at the end.
 
 ## Revision note
 
-This sweep ran on the ring of this revision with the filter as it stood before its rework and with the termination's rework of the same session (narrower cm_fast switches), which did not land with this revision; the committed termination has the wider switches (155 fF at slow, code 0).
+This sweep ran on the ring of this revision, with the filter before its rework and the termination as they stood in the work tree when the sweep started; the termination's rework of the same session (narrower cm_fast switches) was being made then and may be in it. Neither rework landed with this revision; the committed termination has the wider switches (155 fF at slow, code 0).
