@@ -34,17 +34,17 @@ The plan's review found eight cases, listed below with the runs that answer them
      - The delay sections limit instead of delaying, so taps 1 and 2 carry clipped copies of the data.
      - serious
      - Sections with a degenerated input pair of gain near 1 (section 1 at 0.5); every stage within 1 dB of linear at the largest input.
-     - ``ctf_step.sp`` in the blocks bench, the largest gap between each tap path's step at the lane's amplitude and at half of it (``r1_step_gap_pct``, at most 5 %): @R1@
+     - ``ctf_step.sp`` in the blocks bench, the largest gap between each tap path's step at the lane's amplitude and at half of it (``r1_step_gap_pct``, at most 5 %): tt 20.8 %, slow 4.1 %, fast 3.2 % at gain select 0 (1.2 %, 0.4 %, 0.3 % at gain select 1) with this revision's ring and the filter before its rework (blocks bench's runs, CI run of 2026-12-20); missed at tt, pending
    * - R2
      - The transistor lane cannot reach steady state within its 127 bits.
      - serious
      - Transmitter idle while the ring starts; the logic starts from the model's codes and integral with the loop closed; bits counted after the lock flag.
-     - Lane bench: ``bits_before_lock``, ``bits``, ``start_phase_error_ui``: @R2@
+     - Lane bench: ``bits_before_lock``, ``bits``, ``start_phase_error_ui``: tt: 122 bits before lock, start phase error +0.003 UI, 176 bits compared, 0 errors; slow: no lock flag in 400 bits with a start phase error of −0.004 UI, pending (lane bench, CI run of 2026-12-20)
    * - R3
      - A 1.2 V centre tap leaves no usable trim switch.
      - serious
      - Centre tap at vdd/4 with NMOS switches, MIM coupling to the inbuf, replica switches at the centre tap's voltage.
-     - Blocks bench: return loss at the calibrated code (``rl_min_db``, row at least 20 dB) and the pad capacitance at both end codes (budget 150 fF): @R3@
+     - Blocks bench: return loss at the calibrated code (``rl_min_db``, row at least 20 dB) and the pad capacitance at both end codes (budget 150 fF): return loss at the logic's calibrated code 24.97 / 24.85 / 25.24 dB at tt / slow / fast (codes 15, 28, 4); pad capacitance at codes 0 / 31: tt 128.5 / 81.3 fF, slow 155.1 / 104.4 fF, fast 120.3 / 77.9 fF (blocks bench's runs, CI run of 2026-12-20); the 150 fF budget missed at slow, code 0, pending
    * - R4
      - One retiming phase cannot serve eight slicers 250 ps apart.
      - serious
@@ -59,17 +59,17 @@ The plan's review found eight cases, listed below with the runs that answer them
      - Tap spacing moves with step amplitude by more than its budget.
      - moderate
      - Section capacitors scaled for 500 ps linear delay; both pairs measured at a small and a full step.
-     - ``ctf_spacing.sp`` (``tap_spacing_ps``, row 450 to 550 ps): @R6@
+     - ``ctf_spacing.sp`` (``tap_spacing_ps``, row 450 to 550 ps): tt 482.0 ps, slow 454.0 ps, fast 549.99 ps (blocks bench, CI run of 2026-12-20); the row holds, by 0.01 ps at fast
    * - R7
      - Complementary clock buffers put half the sampling phases 60 ps off.
      - serious
      - Eight clock buffers, one per ring crossing, rising edges only.
-     - ``clock_edges.sp`` in the blocks bench (``r7_edge_err_max_ps``, budget 10 ps), and a fixed-seed mismatch run: @R7@
+     - ``clock_edges.sp`` in the blocks bench (``r7_edge_err_max_ps``, budget 10 ps), and a fixed-seed mismatch run: 0.91 / 1.08 / 0.80 ps at tt / slow / fast without mismatch (blocks bench, CI run); under mismatch see R9
    * - R8
      - The coupling capacitors' common mode settles slower than training.
      - moderate
      - ``cm_fast`` held by the sequencer for 32 µs after reset.
-     - ``term_cm.sp`` in the blocks bench (``r8_ct_settle_us``, at most 32 µs); the logic bench checks that calibration starts after ``cm_fast``: @R8@
+     - ``term_cm.sp`` in the blocks bench (``r8_ct_settle_us``, at most 32 µs); the logic bench checks that calibration starts after ``cm_fast``: 13.8 / 16.2 / 10.3 µs at tt / slow / fast (blocks bench, CI run); the logic bench's trainings start calibration at 32.05 µs after 32.01 µs of ``cm_fast`` (synthetic folder)
 
 2.2 Second review
 -----------------
@@ -104,7 +104,7 @@ The second review found four cases by reading the plan and the specification.
      - The calibration comparator works near 0.45 V, where an NMOS-input slicer may not decide.
      - serious
      - A PMOS-input StrongARM comparator.
-     - ``term_cal.sp``: the comparator decides at each code at the real ``cal_clk`` rate: @C4@
+     - ``term_cal.sp``: the comparator decides at each code at the real ``cal_clk`` rate: the calibrated code's resistance within 0.73 % of 50 Ω at tt, slow and fast (``term_cal.sp`` in the blocks bench, CI run)
 
 2.3 Review of the first transistor lane
 ----------------------------------------
@@ -129,17 +129,17 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - The filter lost about 1 dB at 1 GHz at every code, so the eye at slow was 80 mVppd.
      - serious
      - not in this revision: the filter's rework (summer and degeneration) is built in the work tree and met +2.7 dB at tt in design runs, short of +5 dB; it did not land with this revision
-     - ``ctf_ac.sp`` prints the 1 GHz gain; the lane's ``eye_height_mv`` at slow: @R10@
+     - ``ctf_ac.sp`` prints the 1 GHz gain; the lane's ``eye_height_mv`` at slow: eye at the slicer inputs after lock at tt 108.1 mVppd, 0.78 UI (lane bench, CI run); no figure at slow (no lock); pending
    * - R11
      - The highest-boost figure came from near-cancellation (DC gain 0.014 V/V).
      - moderate
      - The highest boost is taken over codes whose DC gain is at least 0.1 V/V.
-     - Blocks bench: ``ctf_boost_max_db`` with ``ctf_dc_gain`` and ``ctf_gain_1g_db``: @R11@
+     - Blocks bench: ``ctf_boost_max_db`` with ``ctf_dc_gain`` and ``ctf_gain_1g_db``: tt 17.9 dB at tap 2 = 4 (DC gain 0.112 V/V, −1.1 dB at 1 GHz), slow 11.2 dB at tap 2 = 0 (0.216 V/V); at fast no tap-2 code keeps 0.1 V/V (best 0.075 V/V), so the row has no figure there and is pending (blocks bench, CI run of 2026-12-20)
    * - R12
      - Tap spacing tracked the ring only to −9 % and +7.5 %.
      - serious
      - not in this revision: the sections' capacitance matched to the ring's whole load is part of the filter's rework that did not land
-     - ``tap_spacing_ps`` at the three corners and the cross corners: @R12@
+     - ``tap_spacing_ps`` at the three corners and the cross corners: tt 482.0, slow 454.0, fast 549.99 ps (CI run): the ±25 ps target is missed at slow and fast; cross corners not rerun
    * - R13
      - The trained code cannot hold over temperature.
      - serious
@@ -149,7 +149,7 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - CI time before the larger half of the check exists.
      - moderate
      - The budget of the architecture's section 7; faults aimed at short benches; sweeps in make targets.
-     - ``.ci/run`` prints its wall time, CPU time and each bench's share: @R14@
+     - ``.ci/run`` prints its wall time, CPU time and each bench's share: see R22
    * - R15
      - PRBS7 can hold the lock flag off past the lane's bit budget.
      - serious
@@ -164,17 +164,17 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - R13's first fix did not size the fine range.
      - serious
      - a 9-bit fine DAC steered between vbn and the supply (LSB 603 to 645 ppm) and a temperature-rising share of the ring's bias: drift at a fixed code 1.39 % (tt), 1.73 % (ss), 0.20 % (ff) from one temperature end to the other; fine range at least 36.1 % against the 16.3 % the rule asks
-     - Blocks bench prints the spare on each side of the lock code; ``make drift``: @R17@
+     - Blocks bench prints the spare on each side of the lock code; ``make drift``: spare below / above the lock code: tt 21.4 / 13.1 %, slow 15.0 / 16.5 %, fast 20.5 / 15.3 %; LSB at most 651 ppm; band step at most 10.7 % (``ring_table.sp`` in the blocks bench, CI run); ``make drift``: 12 of 12 runs hold
    * - R18
      - The centre of the error-free tap-1 range is far from the best code.
      - serious
      - the tap search takes the centre of the error-free range and flags ``tap_edge``; tap 1's reach is not extended in this revision (the filter's rework did not land)
-     - Blocks bench: the model's eye at every tap-1 code, the range and the chosen code (project row: the chosen code's eye at least 90 % of the best): @R18@
+     - Blocks bench: the model's eye at every tap-1 code, the range and the chosen code (project row: the chosen code's eye at least 90 % of the best): the tap search's code against the best code's eye (model on the tt, slow and fast folders of the CI run): long channel 96.2 / 86.6 / 98.9 %, short channel 81.0 / 95.3 / 78.6 %; the long channel's range touches code 31 at tt and slow, the short channel's touches 0; pending
    * - R19
      - The model counted the input buffer twice.
      - serious
      - The front end's pulse ends at the inbuf's input; tap responses are step derivatives; every block enters once.
-     - Blocks bench: the model's pulse against a transistor pulse at the same codes (peak time within 10 ps, peak within 5 %): @R19@
+     - Blocks bench: the model's pulse against a transistor pulse at the same codes (peak time within 10 ps, peak within 5 %): the model's pulse peak against the transistors' at the long preset, tap 1 = 16: time +22.9 / +18.9 / +24.9 ps, peak +9.9 / +4.7 / +15.6 % at tt / slow / fast (CI run); pending: the filter's taps do not add
    * - R20
      - The ring table would be run six times a CI run.
      - moderate
@@ -184,16 +184,23 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - Bang-bang dither with the loop's real latency.
      - moderate
      - One register from the word to ``fine``; the ring settles to a fine step within a word; Kp of one LSB.
-     - ``ring_table.sp`` prints the settling; the lane prints the fine code a word and the dither: @R21@
+     - ``ring_table.sp`` prints the settling; the lane prints the fine code a word and the dither: a one-LSB fine step settles in 3.4 / 5.4 / 3.5 ns at tt / slow / fast (``ring_table.sp``, CI run; one carry step at tt, 127 to 128, takes 8.1 ns in a design run); the model's dither on the long channel 0.11 to 0.14 UIpp (pending); the lane's figure is in the closing note
    * - R22
      - CI does not fit its time, even on 8 cores.
      - serious
      - The check held to 200 CPU-minutes; fewer and shorter ngspice runs.
-     - ``.ci/run`` prints its CPU-minutes and each bench's time: @R22@
+     - ``.ci/run`` prints its CPU-minutes and each bench's time: the lane bench took 51.5 CPU-minutes at tt (CI run of 2026-12-20); the whole check is over its 200 CPU-minute budget in this revision and stands in the pending list as ``ci_cpu_budget``; ``.ci/run`` prints the total and each bench's share
 
 3. Runs
 =======
 
 The runs named in the table are these.
 
-@RUNS@
+The CI run of 2026-12-20 is ``.ci/run`` on a clean clone of this
+revision's commit before its last documentation and pending-list commits,
+with an empty HOME, on 8 cores that other runs loaded too; the tt, slow and
+fast blocks figures of the model come from that run's block run folders,
+with the two ``ctf_step`` runs that its first pass lost to the machine's
+memory run again in the same folders. ``make review-runs``, ``make drift``
+and ``make cross-corners`` are the recorded sweeps of the same day; a design
+run is named in ``doc/design-notes.md``.

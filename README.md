@@ -38,13 +38,43 @@ bits proves no low error rate, and ngspice's devices are silent in transient
 (no noise). Error counts from the model are estimates with no noise in the
 decisions; the margin assumes 2 ps rms random jitter at 1e-12.
 
-@RESULTS@
+| row | limit | tt | slow | fast | from |
+|---|---|---|---|---|---|
+| PRBS7 errors over the long channel, transistor lane with the logic's loop | 0 in ≥ 127 bits | 0 in 176 (lock after 122 bits) | **no lock flag in 400 bits** | see the closing note | schematic, CI |
+| eye at the slicer inputs after lock, long channel | ≥ 100 mVppd, ≥ 0.45 UI at slow (extracted filter) | 108.1 mVppd, 0.78 UI | **no figure** | – | schematic, CI |
+| energy of the analog lane | ≤ 45 pJ/bit at tt | 13.1 | – | – | schematic, CI |
+| return loss at the logic's calibrated code | ≥ 20 dB | 24.97 (code 15) | 24.85 (code 28) | 25.24 (code 4) | schematic, CI block runs |
+| filter boost at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.7 | −4.3 | −6.8 | schematic, CI |
+| filter boost at 1 GHz, highest-boost codes with DC gain ≥ 0.1 V/V | ≥ 9 dB | 17.9 (tap 2 = 4, 0.112 V/V) | 11.2 (tap 2 = 0, 0.216 V/V) | **none ≥ 0.1 V/V** | schematic, CI |
+| tap spacing, worst of pairs 1–2 and 3–4 | 450–550 ps | 482.0 | 454.0 | 549.99 | schematic, CI |
+| untrimmed slicer offset, sigma of 40 samples | ≤ 15 mV at tt | 8.24 | – | – | schematic, CI |
+| training time, both channels at ±300 ppm | ≤ 300 µs | 139.9 | 144.8 | 133.9 | model, D-emu |
+| errors after training, four runs | 0 | 0 | 0 | 0 | model, D-emu (10^6 bits a run, no noise) |
+| bits after training, fewest of four runs | ≥ 10^6 | 10^6 | 10^6 | 10^6 | model, D-emu |
+| margin at 1e-12, 2 ps rms jitter (stretch) | ≥ 0.2 UI | 0.19 | 0.10 | 0.20 | model estimate, D-emu |
+| model against transistors, eye height | ≤ 20 % | **22.9 %** | – | – | model and schematic, CI |
+| long / short channel loss at 1 GHz | 16–16.5 / 4–4.5 dB | 16.25 / 4.25 | same | same | channel models |
+| logic bench failures, cases; reset test | 0; ≥ 5; 0 unknown | 0 of 278 cases; 0 | – | – | model (synthetic folder), Icarus |
+| project: inbuf and filter offset, 40 samples | ≤ 12 mV | **19.4** | – | – | schematic, `signoff sim` |
+| project: tap search's eye against the best, long / short | ≥ 90 % | 96.2 / **81.0** | **86.6** / 95.3 | 98.9 / **78.6** | model, D-emu |
+| project: model pulse against transistors, time and peak | ±10 ps, ±5 % | **+22.9 ps, +9.9 %** | **+18.9 ps**, +4.7 % | **+24.9 ps, +15.6 %** | model and schematic, D-emu |
+| logic flow rows | see the specification | not built | | | – |
+
+CI is the clean-clone `.ci/run` of 2026-12-20 on this revision before its
+last documentation and pending-list commits (the closing note gives its
+outcome). D-emu is the same run's block-run folders at each corner carried
+on through the blocks bench's model steps after that run's blocks bench had
+stopped (two filter step runs lost to the machine's memory, and at fast the
+missing highest-boost code, which the bench now reports as an unmeasured row
+and goes on). Bold figures miss their limit and stand in `signoff/pending`.
 
 Open items stand in `signoff/pending`, which CI prints. The review table is
 `doc/design_review.rst`; design failures met are in `doc/design-notes.md`;
 block notes in `doc/blocks/`; the drift run in `doc/drift.md`.
 
 ![Long and short channel loss](doc/channel_loss.png)
+![Eye at the slicer inputs after lock, tt, CI run](doc/eye_tt.png)
+![Training trace on the model, long channel, +300 ppm, tt folder of the CI run](doc/training_tt.png)
 
 ## Set-up and use
 

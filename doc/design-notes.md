@@ -455,6 +455,15 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    decoded the termination code from a parameter `term`; ngspice stopped with
    "Cannot compute substitute" on the bit decode. Renamed `tcode`.
 
+3. **The blocks bench lost two runs to the machine's memory.** In the
+   clean-clone run of 2026-12-20 the kernel stopped the tt and slow
+   `ctf_step` runs at gain select 1 (about 1.9 GB each) while every bench of
+   every corner, and other design runs, ran side by side on 24 GB. Fix: a
+   bench runs at most two decks at a time and its two `ctf_step` runs one
+   after the other. At fast the same run stopped on a missing highest-boost
+   code (no tap-2 code with a DC gain of 0.1 V/V); the bench now leaves that
+   row unmeasured and goes on.
+
 ## Link model
 
 1. **The model halved every symbol.** Its slicer input summed each bit as
