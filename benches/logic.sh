@@ -10,6 +10,14 @@ fail() { log "$*"; exit 1; }
 
 # ------------------------------------------------------------------ build
 # An up-to-date build is left alone; a changed logic/*.sv is Verilated anew.
+# A build folder configured for another copy of the project (the sign-off
+# tool's fault copies carry the original's) would build the original's
+# sources, so it is configured again here.
+if [ -f build/model/CMakeCache.txt ] && \
+   ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$PWD/model" build/model/CMakeCache.txt; then
+  log "build/model was configured for another copy: configuring it again"
+  rm -rf build/model
+fi
 if [ ! -f build/model/CMakeCache.txt ]; then
   cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release >&2 || fail "cmake could not configure model/"
 fi

@@ -23,7 +23,7 @@ cd "$run"
 # standard output and error apart: ngspice's notes on standard error would
 # otherwise land inside a figure's line
 if ! ngspice -b deck.sp > deck.log 2> deck.err; then
-  echo "run_deck: ngspice failed on $deck in $run" >&2; tail -20 deck.log deck.err >&2; exit 1
+  echo "run_deck: ngspice failed on $deck in $run" >&2; tail -n 20 deck.log deck.err >&2; exit 1
 fi
 # the run's CPU time (this shell's children), for the check's time table
 times | tail -n 1 > cpu.txt

@@ -35,7 +35,7 @@ def main(argv):
         if ".sim." in spec.parent.name:
             continue
         print(f"bench times of {spec.parent.name}:")
-        print(f"  {'bench':<14}{'runs':>6}{'CPU min':>10}{'ngspice':>9}")
+        print(f"  {'bench':<14}{'runs':>6}{'CPU min':>16}{'ngspice':>9}")
         total = 0.0
         for bench, logs in sorted(runs_of(spec).items()):
             found = True
@@ -54,7 +54,7 @@ def main(argv):
                     nruns += 1
             total += cpu
             shown = f"{cpu / 60:.1f}" if have == len(logs) else ("not printed" if have == 0 else f"{cpu / 60:.1f} (part)")
-            print(f"  {bench:<14}{len(logs):>6}{shown:>10}{nruns:>9}")
+            print(f"  {bench:<14}{len(logs):>6}{shown:>16}{nruns:>9}")
         print(f"  printed by the benches: {total / 60:.1f} CPU-minutes")
     if not found:
         print(f"bench_times: no bench run under {top}", file=sys.stderr)

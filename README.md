@@ -40,9 +40,9 @@ decisions; the margin assumes 2 ps rms random jitter at 1e-12.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| PRBS7 errors over the long channel, transistor lane with the logic's loop | 0 in ≥ 127 bits | 0 in 176 (lock after 122 bits) | **no lock flag in 400 bits** | see the closing note | schematic, CI |
-| eye at the slicer inputs after lock, long channel | ≥ 100 mVppd, ≥ 0.45 UI at slow (extracted filter) | 108.1 mVppd, 0.78 UI | **no figure** | – | schematic, CI |
-| energy of the analog lane | ≤ 45 pJ/bit at tt | 13.1 | – | – | schematic, CI |
+| PRBS7 errors over the long channel, transistor lane with the logic's loop | 0 in ≥ 127 bits | 0 in 176 (lock after 122 bits) | **no lock flag in 400 bits** | 0 in 176 (lock after 121 bits) | schematic, CI |
+| eye at the slicer inputs after lock, long channel | ≥ 100 mVppd, ≥ 0.45 UI at slow (extracted filter) | 108.1 mVppd, 0.78 UI | **no figure** | 108.0 mVppd, 0.68 UI | schematic, CI |
+| energy of the analog lane | ≤ 45 pJ/bit at tt | 13.1 | – | 15.9 | schematic, CI |
 | return loss at the logic's calibrated code | ≥ 20 dB | 24.97 (code 15) | 24.85 (code 28) | 25.24 (code 4) | schematic, CI block runs |
 | filter boost at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.7 | −4.3 | −6.8 | schematic, CI |
 | filter boost at 1 GHz, highest-boost codes with DC gain ≥ 0.1 V/V | ≥ 9 dB | 17.9 (tap 2 = 4, 0.112 V/V) | 11.2 (tap 2 = 0, 0.216 V/V) | **none ≥ 0.1 V/V** | schematic, CI |
@@ -52,7 +52,7 @@ decisions; the margin assumes 2 ps rms random jitter at 1e-12.
 | errors after training, four runs | 0 | 0 | 0 | 0 | model, D-emu (10^6 bits a run, no noise) |
 | bits after training, fewest of four runs | ≥ 10^6 | 10^6 | 10^6 | 10^6 | model, D-emu |
 | margin at 1e-12, 2 ps rms jitter (stretch) | ≥ 0.2 UI | 0.19 | 0.10 | 0.20 | model estimate, D-emu |
-| model against transistors, eye height | ≤ 20 % | **22.9 %** | – | – | model and schematic, CI |
+| model against transistors, eye height | ≤ 20 % | **22.9 %** | **no lane figure** | **45.6 %** | model and schematic, CI |
 | long / short channel loss at 1 GHz | 16–16.5 / 4–4.5 dB | 16.25 / 4.25 | same | same | channel models |
 | logic bench failures, cases; reset test | 0; ≥ 5; 0 unknown | 0 of 278 cases; 0 | – | – | model (synthetic folder), Icarus |
 | project: inbuf and filter offset, 40 samples | ≤ 12 mV | **19.4** | – | – | schematic, `signoff sim` |
