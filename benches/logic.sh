@@ -14,7 +14,7 @@ fail() { log "$*"; exit 1; }
 # tool's fault copies carry the original's) would build the original's
 # sources, so it is configured again here.
 if [ -f build/model/CMakeCache.txt ] && \
-   ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$PWD/model" build/model/CMakeCache.txt; then
+   ! grep -qxF "CMAKE_HOME_DIRECTORY:INTERNAL=$PWD/model" build/model/CMakeCache.txt; then
   log "build/model was configured for another copy: configuring it again"
   rm -rf build/model
 fi
