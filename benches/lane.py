@@ -132,24 +132,7 @@ def together(st, **calls):
         return {k: f.result() for k, f in futs.items()}
 
 
-def tool(exe, *args):
-    """A C++ tool of build/model/bin; its 'name = value' lines as floats."""
-    path = ROOT / "build" / "model" / "bin" / exe
-    if not path.exists():
-        raise BenchError(f"{path} is not built (make build)")
-    p = subprocess.run([str(path)] + [str(a) for a in args], capture_output=True, text=True)
-    if p.returncode != 0:
-        raise BenchError(f"{exe} {' '.join(map(str, args))}: exit {p.returncode}: "
-                         f"{(p.stdout + p.stderr).strip()[-600:]}")
-    out = {}
-    for line in p.stdout.splitlines():
-        if " = " in line:
-            k, v = line.split(" = ", 1)
-            try:
-                out[k.strip()] = float(v.split()[0])
-            except (ValueError, IndexError):
-                out[k.strip()] = v.strip()
-    return out
+tool = lane_deck.measure
 
 
 # ---------------------------------------------------------------- block runs

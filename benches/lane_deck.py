@@ -6,7 +6,6 @@
 # come through one kit buf_2 each, on a supply that the energy figure leaves
 # out.
 import os
-import resource
 import subprocess
 from pathlib import Path
 
@@ -22,8 +21,6 @@ KIT_HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130
 # breakpoints of its own.
 TSTEP = "5p"
 TMAX = "20p"     # 0.3 mV from a 4 ps step at the slicer inputs; the channel needs <= 20 ps
-PHASE_PASS_NS = 15.0     # first pass: transmitter idle while the ring runs
-SETTLE_BITS = 32         # bits skipped at the start of the comparison
 
 
 class DeckError(RuntimeError):
@@ -167,9 +164,8 @@ wrdata slicer_in.txt v(sl_p)-v(sl_n)
 
 
 def ring_include(st):
-    """The ring is a level above cml_stage, so the decks include it; the
-    behavioural stand-ins (used by no sign-off bench) bring their own."""
-    return "" if st.get("behavioural") else ".include root/analog/ring.spice"
+    """The ring is a level above cml_stage, so the decks include it."""
+    return ".include root/analog/ring.spice"
 
 
 def ring_kick(prefix, vdd):
@@ -268,137 +264,25 @@ wrdata supply.txt i(Vdd)
 """
 
 
-def lane_text(st, codes, vdd, tstop):
-    words = " ".join(f"v(d8_{i})" for i in range(8)) + " " + " ".join(f"v(e8_{i})" for i in range(8))
-    saves = " ".join([f"v(xafe.ph{k})" for k in range(8)] + ["v(ck2)", "v(ck4)", "v(xafe.sl_p)", "v(xafe.sl_n)", "i(vdd)"]
-                     + [f"v(xafe.{x}{k})" for x in "de" for k in range(4)]
-                     + [f"v(d8_{i})" for i in range(8)] + [f"v(e8_{i})" for i in range(8)])
-    dloads = "\n".join(f"Cl_{n} {n} 0 5f" for n in
-                       [f"d8_{i}" for i in range(8)] + [f"e8_{i}" for i in range(8)] + ["ck2", "ck4"])
-    return LANE.format(vdd=vdd, ring_inc=ring_include(st), controls="\n".join(control_lines(codes, vdd)), dloads=dloads,
-                       kick=ring_kick("xafe.", vdd), tstep=TSTEP, tmax=TMAX,
-                       tstop=f"{tstop*1e9:.3f}n", words=words, saves=saves, run="run", write="")
-
-
-def lane_run(st, codes, bits_sent=330):
-    """The transistor lane over the long channel at the corner, ring open-loop.
-    Pass 1 (transmitter idle) reads the ring's phase; pass 2 starts the data
-    so that the eye centre meets the data slicers' clocks. Returns figures."""
-    vdd = st["vdd"]
-    # pass 1: idle, read the phase of crossing 0
-    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run1 = st["base"] / "lane_phase"
-    run1.mkdir(parents=True, exist_ok=True)
-    t1 = PHASE_PASS_NS * 1e-9
-    write_tx(run1 / "tx.spice", [], t0=t1 + UI, name="idle")
-    write_and_run(run1, lane_text(st, codes, vdd, t1), st)
-    c = read_wrdata(run1 / "clocks.txt")
-    t = c["time"] if "time" in c else c[list(c)[0]]
-    e0 = rising_edges(t, c["v(xafe.ph0)"], vdd / 2)
-    e0 = e0[e0 > 0.5 * t1]
-    if len(e0) < 3:
-        raise DeckError(f"the ring gave {len(e0)} edges of crossing 0 in the second half of the first pass")
-    period = float(np.mean(np.diff(e0)))
-    t_edge = float(e0[-1])
-    # pass 2: data from t_start, bit n centred on a data slicer's clock
-    lat = codes["latency"]
-    j = int(np.ceil((t1 + lat + 0.5 * UI - t_edge) / UI)) + 1
-    t_start = t_edge + j * UI - lat - 0.5 * UI
-    tstop = t_start + bits_sent * UI
-    bits = tx.prbs7(bits_sent)
-    run2 = st["base"] / "lane_data"
-    run2.mkdir(parents=True, exist_ok=True)
-    write_tx(run2 / "tx.spice", bits, t0=t_start)
-    (run2 / "sent.txt").write_text("".join(str(b) for b in bits) + "\n")
-    write_and_run(run2, lane_text(st, codes, vdd, tstop), st)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
-    figs = analyse_lane(run2, st, codes, bits, t_start, tstop, period)
-    # both passes' CPU time over the bits of transient they simulated
-    figs["cpu_s_per_bit"] = cpu / figs["transient_bits"]
-    return figs
-
-
 def measure(tool, *args):
+    """A C++ tool of build/model/bin; its 'name = value' lines, numbers as
+    floats and anything else as its words."""
     exe = ROOT / "build" / "model" / "bin" / tool
     if not exe.exists():
-        raise DeckError(f"the measurement tool {exe} is not built (make measure)")
+        raise DeckError(f"{exe} is not built (make build)")
     p = subprocess.run([str(exe)] + [str(a) for a in args], capture_output=True, text=True)
     if p.returncode != 0:
         raise DeckError(f"{tool} {' '.join(map(str, args))}: exit {p.returncode}: "
-                        f"{(p.stdout + p.stderr).strip()[-400:]}")
+                        f"{(p.stdout + p.stderr).strip()[-600:]}")
     out = {}
     for line in p.stdout.splitlines():
-        if "=" in line:
-            k, v = line.split("=", 1)
+        if " = " in line:
+            k, v = line.split(" = ", 1)
             try:
                 out[k.strip()] = float(v.split()[0])
             except (ValueError, IndexError):
-                pass
+                out[k.strip()] = v.strip()
     return out
-
-
-def analyse_lane(run, st, codes, bits, t_start, tstop, period, closed=None):
-    """Bits out of the deserialiser (and, as a cross-check, straight from the
-    data slicers) against those sent; eye at the slicer inputs; energy. With
-    closed (the closed-loop lane's timing) all of them after the lock flag."""
-    if closed is not None:
-        return analyse_closed(run, st, codes, bits, closed)
-    vdd = st["vdd"]
-    lat = codes["latency"]
-    t_arrive = t_start + lat                    # bit 0's start at the slicer inputs
-    clk = read_wrdata(run / "clocks.txt")
-    t = clk["time"]
-    words = read_wrdata(run / "words.txt")
-    tw = words["time"]
-    # d8/e8 change on ck2's falling edges; read them on its rising edges
-    ck2_up = rising_edges(t, clk["v(ck2)"], vdd / 2)
-    ck2_up = ck2_up[ck2_up > t_arrive + 4e-9]
-    rx = []
-    for te in ck2_up:
-        rx += [int(np.interp(te, tw, words[f"v(d8_{i})"]) > vdd / 2) for i in range(8)]
-    (run / "rx_deser.txt").write_text("".join(map(str, rx)) + "\n")
-    # cross-check: each data slicer's q one nanosecond after its own clock edge
-    sl = read_wrdata(run / "slicers.txt")
-    dec = []
-    for k in range(4):
-        edges = rising_edges(t, clk[f"v(xafe.ph{2*k})"], vdd / 2)
-        edges = edges[(edges > t_arrive) & (edges + 1e-9 < tstop)]
-        for te in edges:
-            dec.append((te, int(np.interp(te + 1e-9, sl["time"], sl[f"v(xafe.d{k})"]) > vdd / 2)))
-    dec.sort()
-    rx_sl = [b for _, b in dec]
-    (run / "rx_slicers.txt").write_text("".join(map(str, rx_sl)) + "\n")
-    sent = run / "sent.txt"
-    # expected offset: the first word read at ck2_up[0] holds bits about 8 ns old
-    exp_deser = int(round((ck2_up[0] - 8e-9 - t_arrive) / UI)) if len(ck2_up) else 0
-    if st.get("behavioural"):               # the stand-in has no deserialiser
-        (run / "rx_deser.txt").write_text("".join(map(str, rx_sl)) + "\n")
-        exp_deser = 0
-    e = measure("errors", "--rx", run / "rx_deser.txt", "--tx", sent, "--skip", SETTLE_BITS // 2,
-                "--offset-min", -40, "--offset-max", len(bits), "--expect", exp_deser, "--min-bits", 127)
-    es = measure("errors", "--rx", run / "rx_slicers.txt", "--tx", sent, "--skip", 8,
-                 "--offset-min", -8, "--offset-max", 40, "--expect", 0, "--min-bits", 127)
-    eye_t0, eye_from, eye_to = t_arrive + 0.5 * UI, t_arrive + 10e-9, tstop - 1e-9
-    eye = measure("eye", "--wave", run / "eye_in.txt", "--bits", sent, "--t0", f"{eye_t0:.6e}",
-                  "--from", f"{eye_from:.6e}", "--to", f"{eye_to:.6e}", "--lat-min", -6, "--lat-max", 6)
-    sup = read_wrdata(run / "supply.txt")
-    m = (sup["time"] > t_arrive + 5e-9) & (sup["time"] < tstop)
-    ts, isup = sup["time"][m], -sup[list(sup)[1]][m]
-    i_avg = float(np.trapezoid(isup, ts) / (ts[-1] - ts[0]))
-    figs = {
-        "errors": int(e["errors"]), "bits": int(e["bits"]),
-        "eye_height_mv": eye["eye_height_mv"], "eye_width_ui": eye["eye_width_ui"],
-        "energy_pj": i_avg * vdd / 2e9 * 1e12,
-        "supply_ma": i_avg * 1e3,
-        "slicer_errors": int(es["errors"]), "slicer_bits": int(es["bits"]),
-        "eye_bits": int(eye["bits"]), "ring_period_ps": period * 1e12,
-        "bits_sent": len(bits), "transient_bits": int(round((tstop + PHASE_PASS_NS * 1e-9) / UI)),
-    }
-    # the run's record, for the eye plot (benches/plot_eye.py) and the datasheet
-    rec = dict(figs, eye_t0_s=eye_t0, eye_from_s=eye_from, eye_to_s=eye_to, t_start_s=t_start,
-               latency_s=lat, **{f"code_{k}": v for k, v in codes.items() if k != "latency"})
-    (run / "lane.txt").write_text("".join(f"{k} = {v}\n" for k, v in rec.items()))
-    return figs
 
 
 # ------------------------------------------------------------ closed-loop lane
@@ -568,7 +452,7 @@ def lane_run_closed(st, trained, pulse_latency_s=None):
     cpu += write_and_run(run2, lane_text_closed(st, cosim, trained, vdd, tstop, True), st)
     timing = {"t_start": t_start, "t_sample0": t_start + lat, "t_pass1": t1, "period": period,
               "pulse_latency": pulse_latency_s, "start_latency": lat, "ui_tx": ui_tx, "ppm": ppm}
-    figs = analyse_lane(run2, st, trained, bits, t_start, None, period, closed=timing)
+    figs = analyse_closed(run2, st, trained, bits, timing)
     figs["cpu_s_per_bit"] = cpu / figs["transient_bits"]
     figs["cpu_s"] = cpu
     return figs

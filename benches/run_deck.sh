@@ -25,8 +25,9 @@ cd "$run"
 if ! ngspice -b deck.sp > deck.log 2> deck.err; then
   echo "run_deck: ngspice failed on $deck in $run" >&2; tail -n 20 deck.log deck.err >&2; exit 1
 fi
-# the run's CPU time (this shell's children), for the check's time table
-times | tail -n 1 > cpu.txt
+# the run's CPU time (this shell's children), for the check's time table;
+# `times` runs in this shell, as in a pipeline it would see no children
+times > cpu.txt
 if grep -qiE '^(syntax )?error|fatal|simulation\(s\) aborted|could not find|unknown subckt|no such vector' deck.log deck.err; then
   echo "run_deck: ngspice reported an error on $deck in $run" >&2
   grep -hiE 'error|fatal|aborted|could not find|unknown subckt|no such vector' deck.log deck.err | head -10 >&2; exit 1

@@ -1,20 +1,12 @@
-* ctf_ac: small-signal response of inbuf + ctf at given codes.
-* Params (integers): band 0..7, fine 0..511 (the ring's codes: vbn, vbp and
-* the band caps come from the ring), c0 (tap0, 0..15), c1 (tap1, 0..31),
-* c2 (tap2, 0..7), gsel (0 long channel, 1 short).
-* Input: a differential source at 1.2 V common mode behind 50 ohm a side (the
-* term's outputs sit at 1.2 V); the bias block feeds every ibias pin; the
-* filter output carries its next stage, eight slicers (clocks low) and 20 fF
-* a side of route (the estimate used in the lane).
-* Figures: ctf_dc_gain_db (at 1 MHz), ctf_dc_gain_v (signed, V/V),
-* ctf_gain_1g_db, ctf_boost_db (gain at 1 GHz relative to DC), ctf_bw_hz
-* (-3 dB below the response's peak, last crossing; informative),
-* ctf_out_cm_v (the summer's output common mode).
-* Codes: lowest boost c0=15 c1=0 c2=7; highest boost with a positive DC gain
-* c0=15 c1=31 c2=3 (tt; doc/blocks/ctf.md has the figures).
+ctf_ac
+*==============================================================================
+* ctf_ac.sp    small-signal gain of input buffer and filter
+*==============================================================================
+
+*------ models, cells and codes -----------------------------------------------
 .include header.spice
 .include cells.spice
-.param band=4 fine=88 c0=15 c1=0 c2=0 gsel=0
+.param band=4 fine=287 c0=15 c1=0 c2=7 gsel=0
 .include params.spice
 .include root/analog/ring.spice
 .param b2={floor(band/4)-2*floor(band/8)} b1={floor(band/2)-2*floor(band/4)}
@@ -30,12 +22,14 @@
 + t12={floor(c1/4)-2*floor(c1/8)} t11={floor(c1/2)-2*floor(c1/4)} t10={c1-2*floor(c1/2)}
 .param t22={floor(c2/4)-2*floor(c2/8)} t21={floor(c2/2)-2*floor(c2/4)} t20={c2-2*floor(c2/2)}
 
+*------ supply and bias -------------------------------------------------------
 Vdd vdd 0 {vdd}
 Xb ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd 0 bias
 Xdt ib_term ib_term 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdk ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* control bits: static levels through 1 kohm (a buf_2 in the lane)
+*------ control bits ----------------------------------------------------------
+* static levels through 1 kohm, as a buf_2 in the lane
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k
@@ -65,10 +59,12 @@ Vt21 tap2_1 0 {t21*vdd}
 Vt20 tap2_0 0 {t20*vdd}
 Vgs gsel 0 {gsel*vdd}
 
+*------ ring ------------------------------------------------------------------
 Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
 
-* input: 1.2 V common mode, +-0.5 V of AC a side, 50 ohm a side
+*------ input, buffer and filter ----------------------------------------------
+* 1.2 V common mode, 0.5 V of AC and 50 ohm a side
 Vip sp 0 dc 1.2 ac 0.5
 Vin sn 0 dc 1.2 ac 0.5 180
 Rsp sp bi_p 50
@@ -76,13 +72,16 @@ Rsn sn bi_n 50
 Xin bi_p bi_n fi_p fi_n gsel ib_inbuf vdd 0 inbuf
 Xf fi_p fi_n o_p o_n vbn vbp band2 band1 band0 tap0_3 tap0_2 tap0_1 tap0_0
 + tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_2 tap2_1 tap2_0 ib_ctf vdd 0 ctf
-* next stage: eight slicers (one instance, m=8: eight in parallel), clocks low
-* (precharged), and their route
+
+*------ load ------------------------------------------------------------------
+* eight slicers as one instance of m=8, clocks low
+* and their route
 Vck ck 0 0
 Xs o_p o_n ck q qb vdd 0 slicer m=8
 Cwop o_p 0 20f
 Cwon o_n 0 20f
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 op

@@ -1,21 +1,12 @@
-* ctf_spacing: tap spacing, the 50 % step delay through two filter sections,
-* pairs 1-2 (s0 -> s2, s0 being the filter input) and 3-4 (s2 -> s4), at a
-* small step (50 mVppd) and a full one (0.7 Vppd, the lane's largest), with the
-* ring running on the given band/fine (500 MHz at lock).
-* Params (integers): band 0..7, fine 0..511, c0 c1 c2 (tap codes; the
-* sections' delay does not depend on them, the default is the long preset).
-* Two copies of inbuf + ctf share the ring's vbn/vbp/band; each has its own
-* bias block. Input: steps with 80 ps (10-90 %) edges behind 50 ohm a side,
-* 1.2 V common mode (the term's outputs). Loads: eight slicers (clocks low)
-* (one instance each, m=8) and 20 fF of route a side; the ring carries its
-* eight clkbufs as in the lane.
-* The delays are read on the filter's internal nets s2p/s2n and s4p/s4n.
-* Figures: tap_spacing_ps (the one of the four furthest from 500 ps, signed),
-* spacing_small_12_ps, spacing_small_34_ps, spacing_full_12_ps,
-* spacing_full_34_ps, spacing_ring_freq_hz (the ring during the run).
+ctf_spacing
+*==============================================================================
+* ctf_spacing.sp    tap spacing through the filter's sections
+*==============================================================================
+
+*------ models, cells and codes -----------------------------------------------
 .include header.spice
 .include cells.spice
-.param band=4 fine=88 c0=15 c1=28 c2=5
+.param band=4 fine=287 c0=15 c1=21 c2=4
 .include params.spice
 .include root/analog/ring.spice
 .param b2={floor(band/4)-2*floor(band/8)} b1={floor(band/2)-2*floor(band/4)}
@@ -32,8 +23,9 @@
 .param t22={floor(c2/4)-2*floor(c2/8)} t21={floor(c2/2)-2*floor(c2/4)} t20={c2-2*floor(c2/2)}
 .param ts=12n asm=0.05 afu=0.7
 
+*------ supply and control bits -----------------------------------------------
 Vdd vdd 0 {vdd}
-* control bits: static levels through 1 kohm (a buf_2 in the lane)
+* static levels through 1 kohm, as a buf_2 in the lane
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k
@@ -63,6 +55,7 @@ Vt21 tap2_1 0 {t21*vdd}
 Vt20 tap2_0 0 {t20*vdd}
 Vgs gsel 0 0
 
+*------ ring and clock buffers ------------------------------------------------
 * ring with its bias and its eight clkbufs, each ck into 25 fF (estimate of
 * one slicer clk pin, one deser ph pin and route)
 Xbr rb_t rb_i rb_f ib_ring ib_clk vdd 0 bias
@@ -89,7 +82,8 @@ Cl6 ck6 0 25f
 Cl7 ck7 0 25f
 .ic v(ckp0)={vdd} v(ckn0)={vdd-0.4}
 
-* small step (a) and full step (b): 1.2 V common mode, 50 ohm a side
+*------ steps -----------------------------------------------------------------
+* small step (a) and full step (b), 1.2 V common mode, 50 ohm a side
 Vap sap 0 pwl(0 {1.2-asm/4} {ts} {1.2-asm/4} {ts+100p} {1.2+asm/4})
 Van san 0 pwl(0 {1.2+asm/4} {ts} {1.2+asm/4} {ts+100p} {1.2-asm/4})
 Vbp sbp 0 pwl(0 {1.2-afu/4} {ts} {1.2-afu/4} {ts+100p} {1.2+afu/4})
@@ -98,6 +92,8 @@ Rap sap ai_p 50
 Ran san ai_n 50
 Rbp sbp bi_p 50
 Rbn sbn bi_n 50
+
+*------ two buffers and filters -----------------------------------------------
 Xba ib_a1 ib_a2 ib_a3 ib_a4 ib_a5 vdd 0 bias
 Xbb ib_b1 ib_b2 ib_b3 ib_b4 ib_b5 vdd 0 bias
 Xda1 ib_a1 ib_a1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -120,6 +116,7 @@ Cwoan oa_n 0 20f
 Cwobp ob_p 0 20f
 Cwobn ob_n 0 20f
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 tran 2p 18n 0 2p

@@ -1,26 +1,12 @@
-* ctf_step: step responses of inbuf + ctf, each tap path alone (the other
-* taps at code 0) and the full filter, at the lane's amplitude (a 0.7 Vppd step
-* at the inbuf input) and at half of it: design review R1's run. Two copies
-* per case share the ring (running on the given band/fine) and each has its
-* own bias block.
-* Params (integers): band, fine (ring); c0 c1 c2: the code of each tap when it
-* is on alone (default the highest: 15, 31, 7); fc0 fc1 fc2: the full filter's
-* codes (default the long-channel preset); gsel (0 long).
-* Input: steps with 80 ps (10-90 %) edges behind 50 ohm a side, 1.2 V common
-* mode (the term's outputs). Loads: eight slicers (clocks low; one instance,
-* m=8) and 20 fF of route a side. The ring carries its eight clkbufs as in
-* the lane.
-* Responses r(t) = v_out(t) - v_out(before the step), differential, written to
-* ctf_step_resp.txt (time and r for: tap0 full, tap0 half, tap1 full, tap1 half,
-* tap2 full, tap2 half, filter full, filter half).
-* Figures: r1_step_gap_pct (the largest over the three taps of
-* max|2 r_half - r_full| / |r_full(final)|, in %), r1_gap_tap0_pct,
-* r1_gap_tap1_pct, r1_gap_tap2_pct, r1_gap_filter_pct (the full filter's,
-* against its peak |r_full|, as its final value can be near zero at high
-* boost), step_final_tapK_v (final r_full of each tap path, V).
+ctf_step
+*==============================================================================
+* ctf_step.sp    tap step responses at full and half amplitude
+*==============================================================================
+
+*------ models, cells and codes -----------------------------------------------
 .include header.spice
 .include cells.spice
-.param band=4 fine=88 c0=15 c1=31 c2=7 fc0=15 fc1=28 fc2=5 gsel=0
+.param band=4 fine=287 c0=15 c1=31 c2=7 fc0=15 fc1=21 fc2=4 gsel=0
 .include params.spice
 .include root/analog/ring.spice
 .param b2={floor(band/4)-2*floor(band/8)} b1={floor(band/2)-2*floor(band/4)}
@@ -32,9 +18,10 @@
 + f1={floor(fine/2)-2*floor(fine/4)} f0={fine-2*floor(fine/2)}
 .param ts=6n afu=0.7
 
+*------ supply and control bits -----------------------------------------------
 Vdd vdd 0 {vdd}
 Vlo lo 0 0
-* ring control bits: static levels through 1 kohm (a buf_2 in the lane)
+* static levels through 1 kohm, as a buf_2 in the lane
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k
@@ -52,6 +39,7 @@ Vf1 fine1 0 {f1*vdd}
 Vf0 fine0 0 {f0*vdd}
 Vgs gsel 0 {gsel*vdd}
 
+*------ ring and clock buffers ------------------------------------------------
 * ring with its bias and its eight clkbufs, each ck into 25 fF (estimate of
 * one slicer clk pin, one deser ph pin and route)
 Xbr rb_t rb_i rb_f ib_ring ib_clk vdd 0 bias
@@ -78,13 +66,14 @@ Cl6 ck6 0 25f
 Cl7 ck7 0 25f
 .ic v(ckp0)={vdd} v(ckn0)={vdd-0.4}
 
-* steps: full (0.7 Vppd) and half, 1.2 V common mode, 100 ps ramps
+*------ steps and tap codes ---------------------------------------------------
+* full (0.7 Vppd) and half steps, 1.2 V common mode, 100 ps ramps
 Vfp sfp 0 pwl(0 {1.2-afu/4} {ts} {1.2-afu/4} {ts+100p} {1.2+afu/4})
 Vfn sfn 0 pwl(0 {1.2+afu/4} {ts} {1.2+afu/4} {ts+100p} {1.2-afu/4})
 Vhp shp 0 pwl(0 {1.2-afu/8} {ts} {1.2-afu/8} {ts+100p} {1.2+afu/8})
 Vhn shn 0 pwl(0 {1.2+afu/8} {ts} {1.2+afu/8} {ts+100p} {1.2-afu/8})
 Vck sck 0 0
-* tap code bits: static levels
+* tap code bits
 Vb_c0_0 b_c0_0 0 {(floor(c0/1)-2*floor(c0/2))*vdd}
 Vb_c0_1 b_c0_1 0 {(floor(c0/2)-2*floor(c0/4))*vdd}
 Vb_c0_2 b_c0_2 0 {(floor(c0/4)-2*floor(c0/8))*vdd}
@@ -110,6 +99,7 @@ Vb_fc2_0 b_fc2_0 0 {(floor(fc2/1)-2*floor(fc2/2))*vdd}
 Vb_fc2_1 b_fc2_1 0 {(floor(fc2/2)-2*floor(fc2/4))*vdd}
 Vb_fc2_2 b_fc2_2 0 {(floor(fc2/4)-2*floor(fc2/8))*vdd}
 
+*------ cases -----------------------------------------------------------------
 * case t0f
 Rt0fp sfp it0f_p 50
 Rt0fn sfn it0f_n 50
@@ -221,6 +211,8 @@ Xffh ffh_p ffh_n ofh_p ofh_n vbn vbp band2 band1 band0
 Xsfh ofh_p ofh_n sck qfh qbfh vdd 0 slicer m=8
 Cwfhp ofh_p 0 20f
 Cwfhn ofh_n 0 20f
+
+*------ analysis --------------------------------------------------------------
 
 .control
 set num_threads=1

@@ -1,20 +1,12 @@
-* path_offset: input-referred DC offset of inbuf + ctf at the long-channel
-* codes, for the lead's mismatch samples (the offset is in no budget; the
-* slicers' own offset is budgeted apart). With the kit's mismatch switched on
-* in the header, each sample gives one figure.
-* Params (integers): band, fine (the ring's codes: vbn, vbp, band caps; the
-* ring is at its DC operating point here), c0 c1 c2 (default the long preset),
-* gsel (0 long).
-* Method: the p-side input is swept 0.8-1.6 V with the n side at 1.2 V
-* (behind 50 ohm a side), a differential sweep of +-400 mV; the offset is
-* minus the differential input at which the filter output crosses zero, so
-* that out = gain x (in + offset).
-* Loads: eight slicers (clocks low) and 20 fF of route a side.
-* Figures: path_offset_mv (input-referred, mV), path_dc_gain (V/V),
-* path_offset_out_mv (the same at the slicer inputs: offset x DC gain).
+path_offset
+*==============================================================================
+* path_offset.sp    DC offset of input buffer and filter
+*==============================================================================
+
+*------ models, cells and codes -----------------------------------------------
 .include header.spice
 .include cells.spice
-.param band=4 fine=88 c0=15 c1=28 c2=5 gsel=0
+.param band=4 fine=287 c0=15 c1=21 c2=4 gsel=0
 .include params.spice
 .include root/analog/ring.spice
 .param b2={floor(band/4)-2*floor(band/8)} b1={floor(band/2)-2*floor(band/4)}
@@ -30,10 +22,13 @@
 + t12={floor(c1/4)-2*floor(c1/8)} t11={floor(c1/2)-2*floor(c1/4)} t10={c1-2*floor(c1/2)}
 .param t22={floor(c2/4)-2*floor(c2/8)} t21={floor(c2/2)-2*floor(c2/4)} t20={c2-2*floor(c2/2)}
 
+*------ supply and bias -------------------------------------------------------
 Vdd vdd 0 {vdd}
 Xb ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd 0 bias
 Xdt ib_term ib_term 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdk ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+*------ control bits ----------------------------------------------------------
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k
@@ -62,10 +57,13 @@ Vt22 tap2_2 0 {t22*vdd}
 Vt21 tap2_1 0 {t21*vdd}
 Vt20 tap2_0 0 {t20*vdd}
 Vgs gsel 0 {gsel*vdd}
+
+*------ ring ------------------------------------------------------------------
 Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
 
-* input: 1.2 V common mode, 50 ohm a side; the p side is swept
+*------ input, buffer and filter ----------------------------------------------
+* 1.2 V common mode and 50 ohm a side, the p side swept
 Vip sp 0 1.2
 Vin sn 0 1.2
 Rsp sp bi_p 50
@@ -73,16 +71,19 @@ Rsn sn bi_n 50
 Xin bi_p bi_n fi_p fi_n gsel ib_inbuf vdd 0 inbuf
 Xf fi_p fi_n o_p o_n vbn vbp band2 band1 band0 tap0_3 tap0_2 tap0_1 tap0_0
 + tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_2 tap2_1 tap2_0 ib_ctf vdd 0 ctf
+
+*------ load ------------------------------------------------------------------
 Vck ck 0 0
 Xs o_p o_n ck q qb vdd 0 slicer m=8
 Cwop o_p 0 20f
 Cwon o_n 0 20f
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 
 * each op is a plot of its own, so results carry over as variables
-* balanced input, then 10 mV either side: gain and first estimate
+* balanced input, then 10 mV either side
 op
 let t = v(o_p) - v(o_n)
 set vz = $&t
@@ -98,19 +99,13 @@ let vin = -$vz/gdc
 set gdc = $&gdc
 set vin = $&vin
 
-* two secant steps onto the output's zero crossing
-set vprev = 0
-set oprev = $vz
-let k = 0
+* two steps onto the output's zero crossing at the measured gain, since a
+* secant slope would divide the op's noise by a step of nanovolts
 repeat 2
   let vset = 1.2 + $vin
   alter vip dc = $&vset
   op
-  let onow = v(o_p) - v(o_n)
-  let slope = (onow - $oprev)/($vin - $vprev)
-  let vnext = $vin - onow/slope
-  set vprev = $vin
-  set oprev = $&onow
+  let vnext = $vin - (v(o_p) - v(o_n))/$gdc
   set vin = $&vnext
 end
 

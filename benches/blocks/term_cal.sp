@@ -1,15 +1,18 @@
-* term_cal: termination calibration on transistors.
-* The replica and the StrongARM comparator inside term, against rext, with
-* cal_clk at its real rate (word clock / 8 = 15.625 MHz, 64 ns) from a bench
-* source with 200 ps edges behind 100 ohm, and the code stepped through all 32
-* values, two cal_clk periods each, each bit from a bench source with 200 ps
-* edges behind 1 kohm. cal_q is read 16 ns before each code change, i.e. after
-* the second falling edge of cal_clk on that code.
-* term_code: the highest code with cal_q = 1 (termination above target) when
-* the code above it has cal_q = 0: the code the logic's binary search ends on.
-* -1 when no code has cal_q = 1, 31 when all do (rext outside the trim range).
-* A DC run per code then gives the termination's resistance per side.
-* Figures: cal_q_CODE, term_code, rterm_CODE (ohm), rterm_cal_err_pct.
+* term_cal: termination calibration on transistors
+*==============================================================================
+* term_cal.sp    calibrated code and resistance per code
+*==============================================================================
+* Figures cal_dv_mv_CODE, cal_q_CODE, cal_first, cal_count, term_code,
+* cal_q_undecided, rterm_CODE (ohm) and rterm_cal_err_pct. term_code is the
+* highest code with cal_q high, where the logic's binary search ends. It is
+* -1 when no code has cal_q high and 31 when all do, both outside the trim
+* range.
+*
+* The comparator runs at its real clock only on the eight codes around the
+* balance that a DC run per code finds (replica less rext with the feed on).
+* Further out the DC difference is many times the comparator's offset and
+* kickback, so cal_q there is the DC sign. A code where the comparator and a
+* DC difference over 10 mV disagree stops the run.
 
 .include header.spice
 .param rext=400
@@ -18,6 +21,7 @@
 
 .param c=0
 .param tcode=128n
+.csparam tcode={tcode}
 Vdd vdd 0 {vdd}
 * rext: external reference resistor with its pin and board capacitance
 Rext rextp 0 {rext}
@@ -35,14 +39,23 @@ Rib ib 0 100k
 Vcm cmfs 0 0
 Rcm cmfs cmf 1k
 * cal_clk: rises at 8 ns, high 32 ns, 64 ns period
-Vck cks 0 dc 0 pulse(0 {vdd} 8n 200p 200p 31.8n 64n)
+.param ckdc=0
+Vck cks 0 dc {ckdc*vdd} pulse(0 {vdd} 8n 200p 200p 31.8n 64n)
 Rck cks calck 100
-* code bits: binary count, one code per tcode; dc values for the DC run
-V4 c4s 0 dc {vdd*(floor(c/16)-2*floor(c/32))} pulse(0 {vdd} {16*tcode} 200p 200p {16*tcode-200p} {32*tcode})
-V3 c3s 0 dc {vdd*(floor(c/8)-2*floor(c/16))} pulse(0 {vdd} {8*tcode} 200p 200p {8*tcode-200p} {16*tcode})
-V2 c2s 0 dc {vdd*(floor(c/4)-2*floor(c/8))} pulse(0 {vdd} {4*tcode} 200p 200p {4*tcode-200p} {8*tcode})
-V1 c1s 0 dc {vdd*(floor(c/2)-2*floor(c/4))} pulse(0 {vdd} {2*tcode} 200p 200p {2*tcode-200p} {4*tcode})
-V0 c0s 0 dc {vdd*(c-2*floor(c/2))} pulse(0 {vdd} {tcode} 200p 200p {tcode-200p} {2*tcode})
+* code bits: binary count from code `first`, one code per tcode; dc
+* values for the DC runs. Bit i starts at bit i of `first` and next toggles
+* where the count reaches the next multiple of 2^i.
+.param first=0
+.param s4={first-32*floor(first/32)} h4={floor(s4/16)} d4={(h4*(32-s4)+(1-h4)*(16-s4))*tcode}
+.param s3={first-16*floor(first/16)} h3={floor(s3/8)}  d3={(h3*(16-s3)+(1-h3)*(8-s3))*tcode}
+.param s2={first-8*floor(first/8)}   h2={floor(s2/4)}  d2={(h2*(8-s2)+(1-h2)*(4-s2))*tcode}
+.param s1={first-4*floor(first/4)}   h1={floor(s1/2)}  d1={(h1*(4-s1)+(1-h1)*(2-s1))*tcode}
+.param s0={first-2*floor(first/2)}   h0={s0}           d0={(h0*(2-s0)+(1-h0)*(1-s0))*tcode}
+V4 c4s 0 dc {vdd*(floor(c/16)-2*floor(c/32))} pulse({vdd*h4} {vdd*(1-h4)} {d4} 200p 200p {16*tcode-200p} {32*tcode})
+V3 c3s 0 dc {vdd*(floor(c/8)-2*floor(c/16))}  pulse({vdd*h3} {vdd*(1-h3)} {d3} 200p 200p {8*tcode-200p} {16*tcode})
+V2 c2s 0 dc {vdd*(floor(c/4)-2*floor(c/8))}   pulse({vdd*h2} {vdd*(1-h2)} {d2} 200p 200p {4*tcode-200p} {8*tcode})
+V1 c1s 0 dc {vdd*(floor(c/2)-2*floor(c/4))}   pulse({vdd*h1} {vdd*(1-h1)} {d1} 200p 200p {2*tcode-200p} {4*tcode})
+V0 c0s 0 dc {vdd*(c-2*floor(c/2))}            pulse({vdd*h0} {vdd*(1-h0)} {d0} 200p 200p {tcode-200p} {2*tcode})
 R4 c4s c4 1k
 R3 c3s c3 1k
 R2 c2s c2 1k
@@ -53,34 +66,90 @@ Cq calq 0 5f
 
 .control
 set num_threads=1
-tran 20p 4096n 0 20p
+let dvs = vector(32)*0
+let qs = vector(32)*0
+
+* DC, cal_clk held high: replica less rext at each code
+alterparam ckdc = 1
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam c = $k
+  reset
+  op
+  let dvs[$k] = v(xt.vt) - v(rextp)
+  let dvm = dvs[$k] * 1000
+  echo "fig: cal_dv_mv_$k = $&dvm"
+end
+alterparam ckdc = 0
+
+* window of eight codes around the DC balance
+let kdc = -1
 let k = 0
-let tc = 0
-let qlast = -1
-let tcod = -1
-let nmiss = 0
-let vs = v(vdd)[0]
 while k < 32
-  let tt = (k + 1) * 128e-9 - 16e-9
-  let qv = -1
-  meas tran qv find v(calq) at=$&tt
-  if (qv > vs * 0.8)
+  if dvs[k] > 0
+    let kdc = k
+  end
+  let k = k + 1
+end
+let kf = kdc - 3
+if kf < 0
+  let kf = 0
+end
+if kf > 24
+  let kf = 24
+end
+let nw = 8
+echo "fig: cal_first = $&kf"
+echo "fig: cal_count = $&nw"
+
+* comparator at its clock over the window
+alterparam first = $&kf
+reset
+let tstop = nw * tcode
+tran 20p $&tstop 0 20p
+let vs = v(vdd)[0]
+let nmiss = 0
+let nclash = 0
+let k = 0
+while k < 32
+  let q = 0
+  if dvs[k] > 0
     let q = 1
-  else
+  end
+  if (k >= kf) and (k < kf + nw)
+    let tt = (k - kf + 1) * tcode - 16e-9
+    let qv = -1
+    meas tran qv find v(calq) at=$&tt
+    let qt = 2
+    if (qv > vs * 0.8)
+      let qt = 1
+    end
     if (qv < vs * 0.2) and (qv > -0.5)
-      let q = 0
-    else
-      let q = 2
+      let qt = 0
+    end
+    if qt = 2
       let nmiss = nmiss + 1
     end
+    if (qt ne q) and (abs(dvs[k]) > 0.01)
+      let nclash = nclash + 1
+    end
+    let q = qt
   end
+  let qs[k] = q
   echo "fig: cal_q_$&k = $&q"
-  if (q = 1)
+  let k = k + 1
+end
+if nclash > 0
+  echo "error: the comparator and the DC difference disagree at $&nclash codes over 10 mV"
+end
+* the search's end code: highest code with cal_q = 1
+let tcod = -1
+let k = 0
+while k < 32
+  if qs[k] = 1
     let tcod = k
   end
   let k = k + 1
 end
-* the search's end code: highest code with cal_q = 1
 echo "fig: term_code = $&tcod"
 echo "fig: cal_q_undecided = $&nmiss"
 * DC: resistance per side at each code

@@ -1,12 +1,10 @@
-* term_cm: power-up charge of the board's coupling caps (R8).
-* From all nodes at 0 V, vdd ramps in 1 us; cm_fast (from the logic, through
-* 1 kohm, 1 ns edges) is high with the supply for 32 us, then low. Each pad
-* has the long channel's 100 nF coupling cap to a 50 ohm bench source at 0 V
-* (the idle transmitter through the board). The bias stand-in's 20 uA ramps
-* with the supply. The code is the logic's reset code (16).
-* Figures: ct_settle_us, the last time the pads' common mode is more than
-* 10 mV from its final value (the DC operating point with cm_fast low), and
-* ct_final_v, that final value; cm_fast_ma_peak, the supply current's peak.
+* term_cm: power-up charge of the board's coupling caps
+*==============================================================================
+* term_cm.sp    centre tap settling under cm_fast from power-up
+*==============================================================================
+* Figures ct_settle_us, ct_final_v and cm_fast_ma_peak. ct_settle_us is the
+* last time the pads' common mode is more than 10 mV from its final value
+* (the operating point with cm_fast low), or the run's end while it is out.
 
 .include header.spice
 .include params.spice
@@ -49,6 +47,11 @@ let vcm = (v(pad_p) + v(pad_n)) / 2
 let err = abs(vcm - $vf) - 0.01
 let ts = -1
 meas tran ts when err=0 cross=LAST
+* a common mode that leaves the band and stays out has not settled
+let eend = err[length(err) - 1]
+if eend > 0
+  let ts = 50e-6
+end
 let tsu = ts * 1e6
 echo "fig: ct_settle_us = $&tsu"
 let ipk = vecmax(-i(vdd)) * 1e3

@@ -1,13 +1,10 @@
-* term_rl: differential input impedance at the pads, 10 MHz to 1 GHz.
-* rx_pad (200 fF per side) + term at code `code` + the inbuf's input, taken as
-* an estimated 40 fF per side on out_p/out_n until the inbuf exists.
-* Writes zin.txt (frequency, real, imaginary of the differential impedance)
-* for the return-loss tool, and prints:
-*   rl_min_db       least return loss against 100 ohm over the band (dB)
-*   term_pad_cap_ff capacitance that term adds at each pad, at 1 GHz: the
-*                   same impedance taken against a copy with rx_pad and the
-*                   40 fF load alone
-*   zdiff_dc_ohm    differential resistance at 10 MHz
+* term_rl: differential input impedance at the pads
+*==============================================================================
+* term_rl.sp    pad impedance, return loss and added capacitance
+*==============================================================================
+* Figures rl_min_db, term_pad_cap_ff and zdiff_dc_ohm, and zin.txt for the
+* return-loss tool. term_pad_cap_ff is the capacitance that term adds at each
+* pad at 1 GHz, against a copy with rx_pad and the 40 fF load alone.
 
 .include header.spice
 .param code=16

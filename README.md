@@ -114,7 +114,6 @@ at one temperature end, hold to the other, through the model),
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
 | `tests/` | the channel test; inputs the project writes in `tests/cases/`; planted faults in `tests/faults/` |
 | `tools/` | set-up, corner headers for design runs, the drift, cross-corner and review sweeps, the CI time table |
-| `sim/behavioural/` | behavioural stand-ins that closed the lane harness first; no sign-off bench uses them |
 | `doc/` | review table, design notes, drift results, block notes, plots |
 
 ## Runs behind the figures

@@ -189,6 +189,20 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    same 199 / 217 / 181 fF per side (tt / slow / fast). The centre tap then
    settles from 0 V in 16.2 µs at slow (term_cm.sp), inside cm_fast's 32 µs.
 
+7. **The fast common-mode charger's pad switches loaded the pads.** The
+   cm_fast switches at each pad carried 47 fF into the pad capacitance
+   (155 fF at slow, code 0, against the 150 fF budget). Fix: pad switches
+   from 75 to 40 um; they still charge the board's caps within 21 us at
+   slow, inside cm_fast's 32 us. After: 108.3 /
+   132.9 / 101.9 fF at tt / slow / fast, code 0; return loss 25.5 / 25.3 /
+   25.8 dB (term_rl.sp, design runs).
+8. **The centre tap's switch kicked the pads' common mode by more than
+   10 mV** as cm_fast fell: at 400 um it dumped its channel charge on the
+   centre tap. Fix: the centre-tap switch at 200 um (8 ohm). Centre-tap settle 17.3 / 20.4 /
+   13.2 us (term_cm.sp, design runs).
+9. **term_cm.sp's settle figure read the first crossing.** It now reads the
+   last time the centre tap leaves its final band, which is stricter.
+
 ## Ring cell, ring and bias
 
 1. **Ring hardly oscillated** (ring.sp, tt, band 0 fine 0, first cut:
@@ -399,6 +413,40 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     at tt, slow read 430-442 ps (ctf_spacing, slow, band 7 fine 181) against
     482-515 ps at tt. Fix (partial): the factor was raised to 0.475 to centre
     the three corners; see the results for what is left.
+
+12. **The sections' gain moved with the corner.** With one fixed
+    degeneration resistor, a section's gain rose where the ring's band
+    decode adds tail current and lowers the load, so the taps' sum (and the
+    boost) moved by band and corner. Fix: band-switched degeneration legs, a
+    leg in where its band bit is 1, each switch at its leg's midpoint where
+    the differential signal is nil. Run: ctf_ac.sp at the lock bands of tt,
+    slow and fast (design runs, 2026-12-20).
+13. **The path offset came from the taps and sections.** After the mult fix
+    the path offset was 19.4 mV sigma (path_offset, 40 samples, tt). Split by
+    block with mismatch in one block at a time: taps 13.8, sections 10.7,
+    summer 4.5, inbuf 1.8 mV sigma. Fix: tail units at L 2 (a tail's
+    mismatch reaches the output in full, on or off), section pairs at twice
+    the ring pair's gm in four W 5 units, summer pairs sized by the same
+    rule. After: 12.4 mV sigma (path_offset.sp, 40 samples, tt, design
+    run), still over the 12 mV row.
+14. **The old path_offset deck needed gmin stepping at some samples.** Fix:
+    three operating points and two gmin steps in the deck, so that every
+    sample converges from the same start.
+15. **A capacitive zero on tap 0 gave the boost but broke superposition.**
+    A degeneration capacitor on tap 0's gm cell gave +5 dB at 1 GHz, but the
+    step at half amplitude then differed from the full one by 10 % (R1).
+    Abandoned. The summer's output range then caps the taps' gain, which is
+    why the +5 dB at 1 GHz of the review is not reached: +2.7 dB at tt at the
+    long preset (ctf_ac.sp, design run).
+16. **The sections lacked the ring's device load.** A ring stage carries
+    about 75 fF of device capacitance that a linear section does not; with
+    MIM alone scaled from the ring, the spacing moved with the band. Fix: MIM
+    at 0.246 times the ring cell's plus 31 fF fixed, section 1 plus 46 fF.
+    After: pairs 482 to 496 ps at tt, 509 to 515 at slow, 500 to 522 at fast
+    (ctf_spacing.sp at each corner's lock code, design runs).
+17. Tool note, not a circuit fault: the sign-off tool's `.spiceinit` sets
+    `ngbehavior=hsa`, which changes how ngspice draws mismatch; a design run
+    outside the tool must set the same to reproduce the tool's samples.
 
 ## Slicer and deserialiser
 
