@@ -22,7 +22,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -30,6 +29,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import deck_run  # noqa: E402
 import lane_deck  # noqa: E402
 
 UI = 500e-12
@@ -44,7 +44,6 @@ PRESET = {
 TAP1_MID = 16                    # tap 1 of the front-end pulse runs
 TAP_FULL = (15, 31, 7)
 STEP_AMP_V = 0.7                 # ctf_step.sp's step at the inbuf input
-STEP_T50 = 6.05e-9               # its 50 % point (ts + half its 100 ps ramp)
 FE_T50 = 10.0e-9                 # fe_step.sp's transmitter step, 50 % point
 
 # The filter's lowest-boost codes, and the highest-boost codes' taps 0 and 1
@@ -81,29 +80,22 @@ def setting():
     corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "dev")
     base = Path(os.environ.get("SIGNOFF_DIR") or (ROOT / "build" / "lane" / corner))
     vdd = float(os.environ.get("SIGNOFF_VDD") or os.environ.get("VDD", "1.8"))
-    workers = int(os.environ.get("LANE_WORKERS", "0")) or 2
+    # one ngspice run at a time unless told: the sign-off tool runs the
+    # benches of every corner side by side, and a run's CPU time grows when
+    # more runs than cores share the machine
+    workers = int(os.environ.get("LANE_WORKERS", "0")) or 1
     return {"header": hdr, "cells": cells, "corner": corner, "base": base,
             "vdd": vdd, "workers": workers, "runs": 0}
 
 
 def run_deck(st, deck, name, **params):
-    """Runs benches/blocks/DECK through run_deck.sh; returns its figures."""
+    """Runs benches/blocks/DECK in a run folder of its own; returns its figures."""
     run = st["base"] / name
-    env = dict(os.environ, HEADER=st["header"], CELLS=st["cells"])
-    args = ["bash", str(ROOT / "benches" / "run_deck.sh"), str(ROOT / "benches" / "blocks" / deck),
-            str(run)] + [f"{k}={v}" for k, v in params.items()]
     st["runs"] += 1
-    p = subprocess.run(args, env=env, capture_output=True, text=True)
-    if p.returncode != 0:
-        raise BenchError(f"{deck} ({name}) failed: {p.stderr.strip()[-600:]}")
-    figs = {}
-    for line in p.stdout.splitlines():
-        if line.startswith("fig: ") and "=" in line:
-            k, v = line[5:].split("=", 1)
-            try:
-                figs[k.strip()] = float(v.split()[0])
-            except (ValueError, IndexError):
-                raise BenchError(f"{deck} ({name}): unparsed figure line: {line}")
+    try:
+        figs = deck_run.run(ROOT / "benches" / "blocks" / deck, run, st["header"], st["cells"], params)
+    except deck_run.DeckFailed as e:
+        raise BenchError(f"{deck} ({name}): {e}")
     figs["_dir"] = run
     return figs
 
@@ -211,11 +203,13 @@ def filter_figures(st, ring):
     return res
 
 
-def tap_steps(st, ring, gsels):
+def tap_steps(st, ring, gsels, halves=True):
     """Each tap path's step from the inbuf input at full code, at the lane's
-    amplitude and half of it (review R1), for each inbuf gain select."""
-    # one after the other: a run holds about 2 GB
-    return {g: run_deck(st, "ctf_step.sp", f"ctf_step_g{g}", band=ring["band"], fine=ring["fine"], gsel=g)
+    amplitude and, with halves, at half of it (review R1), for each inbuf
+    gain select."""
+    deck = "ctf_step.sp" if halves else "ctf_tap_steps.sp"
+    # one after the other: a run holds up to 2 GB
+    return {g: run_deck(st, deck, f"ctf_step_g{g}", band=ring["band"], fine=ring["fine"], gsel=g)
             for g in gsels}
 
 
@@ -262,12 +256,17 @@ def write_params(st, name, cal_q, ring, steps, fe, edges):
     for g, f in steps.items():
         # ctf_step_resp.txt (ngspice wrdata, no header): a time column before
         # each of full and half amplitude of taps 0, 1, 2 and the full filter
+        # (ctf_step.sp), or before each tap at full amplitude (ctf_tap_steps.sp)
         w = np.loadtxt(f["_dir"] / "ctf_step_resp.txt", ndmin=2)
-        if w.shape[1] != 16 or w.shape[0] < 100:
-            raise BenchError(f"{f['_dir']}/ctf_step_resp.txt: {w.shape} is not the step table")
-        t = w[:, 0] - STEP_T50
+        if w.shape[1] not in (16, 6) or w.shape[0] < 100:
+            raise BenchError(f"{f['_dir']}/ctf_step_resp.txt: {w.shape} is not a step table")
+        stride = 4 if w.shape[1] == 16 else 2
+        # times from the step's 50 % point at the inbuf input itself, which
+        # its 50 ohm source and the input's capacitance put after the
+        # source's own (6.05 ns)
+        t = w[:, 0] - need(f, "step_in_t50_s", "ctf_step")
         for k in range(3):
-            col = w[:, 1 + 4 * k]                       # tap k at the full amplitude
+            col = w[:, 1 + stride * k]                  # tap k at the full amplitude
             m = t >= -0.5e-9
             write_cols(d / f"step_tap{k}_g{g}.txt", t[m], col[m],
                        f"tap {k} path alone at full code, gsel {g}: step at the slicer inputs for "
@@ -390,22 +389,54 @@ def blocks(st):
     return figs
 
 
+def table_frequency(table, band, fine):
+    """The ring table's frequency at a band and fine code, interpolated
+    linearly between its codes as the model does."""
+    codes = sorted(f for b, f in table if b == band)
+    fine = min(max(fine, codes[0]), codes[-1])
+    j = next((i for i in range(1, len(codes)) if fine <= codes[i]), len(codes) - 1)
+    f0, f1 = codes[j - 1], codes[j]
+    return table[(band, f0)] + (table[(band, f1)] - table[(band, f0)]) * (fine - f0) / (f1 - f0)
+
+
+def train_long(params, ppm):
+    trained = tool("link", "train", "--params", params, "--channel", "long", "--ppm", f"{ppm:+d}",
+                   "--bits", 20000, "--seed", 1)
+    for k in ("term", "band", "fine", "integral", "tap0", "tap1", "tap2", "gsel", "start_latency_s"):
+        need(trained, k, "link train")
+    trained["ppm"] = ppm
+    return trained
+
+
 def lane(st):
     r = together(st, term=lambda: term_runs(st), ring=lambda: ring_lock(st))
     (code, cal_q), ring = r["term"], r["ring"]
-    r = together(st, steps=lambda: tap_steps(st, ring, (0,)), fe=lambda: fe_step(st, ring, code))
+    r = together(st, steps=lambda: tap_steps(st, ring, (0,), halves=False), fe=lambda: fe_step(st, ring, code))
     steps, fe = r["steps"], r["fe"]
     # The lane's training takes the eight clock edges at their nominal
     # crossings: the blocks bench measures them within about 1 ps of it
     # (clock_edges.sp, review R7), and the run would cost a fifth of the lane.
     params = write_params(st, "model_params", cal_q, ring, steps, fe, None)
     ppm = 300
-    trained = tool("link", "train", "--params", params, "--channel", "long", "--ppm", f"+{ppm}",
-                   "--bits", 20000, "--seed", 1)
-    for k in ("term", "band", "fine", "integral", "tap0", "tap1", "tap2", "gsel", "start_latency_s"):
-        need(trained, k, "link train")
-    trained["ppm"] = ppm
-    log("trained on the model: " + ", ".join(f"{k} {v}" for k, v in trained.items()))
+    first = train_long(params, ppm)
+    log("trained on the model: " + ", ".join(f"{k} {v}" for k, v in first.items()))
+
+    # The ring in the whole lane runs a few hundred ppm from the ring alone
+    # in ring_table.sp, more than the phase loop pulls in within the lane's
+    # bits. The lane's own ring at the trained codes scales the model's
+    # table, and the model trains again on it.
+    codes = {k: int(first[k]) for k in ("term", "band", "fine", "tap0", "tap1", "tap2", "gsel")}
+    ring_run = lane_deck.ring_pass(st, codes)
+    f_table = table_frequency(ring["table"], codes["band"], codes["fine"])
+    scale = (1 / ring_run["period"]) / f_table
+    lane_ring = dict(ring, table={c: hz * scale for c, hz in ring["table"].items()})
+    params = write_params(st, "model_params_lane", cal_q, lane_ring, steps, fe, None)
+    trained = train_long(params, ppm)
+    log("trained again on the lane's ring: " + ", ".join(f"{k} {v}" for k, v in trained.items()))
+    period_scale = f_table / table_frequency(ring["table"], int(trained["band"]), int(trained["fine"]))
+    if int(trained["band"]) != codes["band"]:
+        raise BenchError(f"the second training chose band {int(trained['band'])}, the first {codes['band']}")
+
     # The data starts at the transistor pulse's eye centre at the trained
     # codes plus the model's own offset of its lock phase from its eye
     # centre; the model's absolute timing against the transistors (review
@@ -417,7 +448,8 @@ def lane(st):
     centre = pulse_lat + UI / 2
     model_start = trained["start_latency_s"]
     trained["start_latency_s"] = centre + (model_start - need(eye, "eye_centre_s", "link eye"))
-    figs = lane_deck.lane_run_closed(st, trained, pulse_latency_s=pulse_lat)
+    figs = lane_deck.lane_run_closed(st, trained, ring_run, period_scale=period_scale, pulse_latency_s=pulse_lat)
+    figs["ring_lane_offset_ppm"] = (scale - 1) * 1e6
     figs["model_start_error_ui"] = (model_start - centre) / UI
     figs["model_eye_height_mv"] = need(eye, "eye_height_mv", "link eye")
     figs["eye_height_gap_pct"] = 100 * abs(figs["model_eye_height_mv"] - figs["eye_height_mv"]) / figs["eye_height_mv"]

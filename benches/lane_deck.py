@@ -288,10 +288,12 @@ def measure(tool, *args):
 # ------------------------------------------------------------ closed-loop lane
 COSIM_DELAY     = "300p"     # the logic's output register, clock to output
 RESET_NS        = 2.0        # reset held while the ring starts
-AFTER_LOCK_BITS = 176        # 127 compared, and ten words for the dither
-LANE_BITS_MAX   = 400        # both passes together
+AFTER_LOCK_BITS = 144        # 127 compared and a word to spare; nine words for the dither
+LANE_DATA_BITS_MAX = 340     # data pass, from the first bit at the slicers
+DATA_START_NS   = 8.0        # the transmitter's first bit in the data pass, the ring near settled
 FINE_STEP_S     = 4.9e-12    # phase moved by one fine LSB held one word
-LOCK_PASS_NS    = 12.0       # first pass of the closed loop
+RING_PASS_NS    = 20.0       # the ring alone in the whole lane, transmitter idle
+RING_SETTLED_NS = 12.0       # its period is read after this
 
 # the logic's pins, each port vector's first node its highest bit
 LOGIC_PINS = {
@@ -404,12 +406,44 @@ def lane_text_closed(st, cosim, trained, vdd, tstop, stop_at_lock):
                        tstop=f"{tstop*1e9:.3f}n", words=words, saves=saves, run=run, write=write)
 
 
-def lane_run_closed(st, trained, pulse_latency_s=None):
+def ring_pass(st, codes):
+    """The whole lane at the codes with static controls and the transmitter
+    idle, RING_PASS_NS long: the ring's settled period there and the time
+    of crossing 0's last rising edge. The model's ring table reads a ring
+    alone, which runs a few hundred ppm apart from the ring in the lane."""
+    vdd = st["vdd"]
+    run = st["base"] / "lane_ring"
+    run.mkdir(parents=True, exist_ok=True)
+    t1 = RING_PASS_NS * 1e-9
+    write_tx(run / "tx.spice", [], t0=t1 + UI, name="idle")
+    words = " ".join(f"v(d8_{i})" for i in range(8)) + " " + " ".join(f"v(e8_{i})" for i in range(8))
+    saves = " ".join([f"v(xafe.ph{k})" for k in range(8)] + ["v(ck2)", "v(ck4)", "v(xafe.sl_p)", "v(xafe.sl_n)", "i(vdd)"]
+                     + [f"v(xafe.{x}{k})" for x in "de" for k in range(4)]
+                     + [f"v(d8_{i})" for i in range(8)] + [f"v(e8_{i})" for i in range(8)])
+    text = LANE.format(vdd=vdd, ring_inc=ring_include(st), controls="\n".join(control_lines(codes, vdd)),
+                       dloads="", kick=ring_kick("xafe.", vdd), tstep=TSTEP, tmax=TMAX,
+                       tstop=f"{t1*1e9:.3f}n", words=words, saves=saves, run="run", write="")
+    cpu = write_and_run(run, text, st)
+    c = read_wrdata(run / "clocks.txt")
+    e0 = rising_edges(c["time"], c["v(xafe.ph0)"], vdd / 2)
+    settled = e0[e0 > RING_SETTLED_NS * 1e-9]
+    if len(settled) < 3:
+        raise DeckError(f"the ring gave {len(settled)} edges of crossing 0 after {RING_SETTLED_NS} ns of the ring pass")
+    return {"period": float(np.mean(np.diff(settled))), "edges": e0, "t1": t1, "cpu_s": cpu,
+            "codes": dict(codes)}
+
+
+def lane_run_closed(st, trained, ring, period_scale=1.0, pulse_latency_s=None):
     """The transistor lane over the long channel with the logic in d_cosim,
     started from the trained codes and integral, loop closed from the start.
     trained: term band integral fine tap0 tap1 tap2 gsel, and start_latency_s
     (a bit's start at the transmitter to the data slicer clock that samples
-    it). pulse_latency_s: the front-end pulse's latency at the same codes (bit
+    it). ring: ring_pass's result; when it ran at other codes, period_scale
+    is the ring period at the trained codes over its period there (both in
+    the model's table), and its edges are taken to scale with it. The data
+    pass starts again from time zero, as the ring pass did, with the
+    transmitter's first bit at DATA_START_NS.
+    pulse_latency_s: the front-end pulse's latency at the same codes (bit
     centre to eye centre); a pulse run gives it when it is not given."""
     vdd = st["vdd"]
     trained = dict(trained)
@@ -418,36 +452,29 @@ def lane_run_closed(st, trained, pulse_latency_s=None):
     if pulse_latency_s is None:
         pulse_latency_s = pulse_run(st, "lane_pulse", trained)["latency"]
     cosim = cosim_build(st, trained)
-    cpu = 0.0
+    cpu = ring["cpu_s"]
+    t1 = ring["t1"]
+    period = ring["period"] * period_scale
+    edges = ring["edges"] * period_scale
 
-    # pass 1, transmitter idle: the ring's phase
-    run1 = st["base"] / "lane_phase"
-    run1.mkdir(parents=True, exist_ok=True)
-    t1 = LOCK_PASS_NS * 1e-9
-    write_tx(run1 / "tx.spice", [], t0=t1 + UI, name="idle")
-    cpu += write_and_run(run1, lane_text_closed(st, cosim, trained, vdd, t1, False), st)
-    c = read_wrdata(run1 / "clocks.txt")
-    e0 = rising_edges(c["time"], c["v(xafe.ph0)"], vdd / 2)
-    e0 = e0[e0 > 0.4 * t1]
-    if len(e0) < 3:
-        raise DeckError(f"the ring gave {len(e0)} edges of crossing 0 in the last 60 % of the first pass")
-    period = float(np.mean(np.diff(e0)))
-    t_edge = float(e0[-1])
-
-    # pass 2: bit n starts so that a data slicer clock meets it after the start
-    # latency; the far end runs at the training's offset
+    # data pass: bit n starts so that a data slicer clock meets it after the
+    # start latency; the far end runs at the training's offset
     lat = float(trained["start_latency_s"])
+    # ppm as the model has it, + for a faster far end; the transmitter's
+    # offset is of its UI, + for a longer one
     ppm = float(trained.get("ppm", 0.0))
-    ui_tx = UI * (1 + ppm * 1e-6)
+    ui_tx = UI / (1 + ppm * 1e-6)
+    tx_ppm = (ui_tx / UI - 1) * 1e6
     step = period / 4
-    j = int(np.ceil((t1 + UI + lat - t_edge) / step))
+    t_edge = float(edges[np.argmin(np.abs(edges - (DATA_START_NS * 1e-9 + lat)))])
+    j = int(np.ceil((DATA_START_NS * 1e-9 + lat - t_edge) / step))
     t_start = t_edge + j * step - lat
-    tstop = LANE_BITS_MAX * UI - t1
+    tstop = t_start + lat + LANE_DATA_BITS_MAX * UI
     bits_sent = int((tstop - t_start) / ui_tx) + 1
     bits = tx.prbs7(bits_sent)
     run2 = st["base"] / "lane_data"
     run2.mkdir(parents=True, exist_ok=True)
-    write_tx(run2 / "tx.spice", bits, t0=t_start, ppm=ppm)
+    write_tx(run2 / "tx.spice", bits, t0=t_start, ppm=tx_ppm)
     (run2 / "sent.txt").write_text("".join(str(b) for b in bits) + "\n")
     cpu += write_and_run(run2, lane_text_closed(st, cosim, trained, vdd, tstop, True), st)
     timing = {"t_start": t_start, "t_sample0": t_start + lat, "t_pass1": t1, "period": period,
@@ -480,7 +507,7 @@ def analyse_closed(run, st, trained, bits, tm):
     lock_up = rising_edges(lg["time"], lg["v(lock)"], vdd / 2)
     fine_names = [f"fine{i}" for i in range(8, -1, -1)]
     figs = {"bits_sent": len(bits), "transient_bits": int(round((tm["t_pass1"] + t_end) / UI)),
-            "tx_ppm": tm["ppm"]}
+            "far_end_ppm": tm["ppm"]}
 
     # start phase: data slicer clocks at the start against the pulse's eye centres
     data_edges = np.sort(np.concatenate([rising_edges(t, clk[f"v(xafe.ph{k})"], vdd / 2) for k in (0, 2, 4, 6)]))

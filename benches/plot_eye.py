@@ -27,7 +27,7 @@ def main(argv):
     out = Path(argv[3]) if len(argv) > 3 else ROOT / "doc" / "eye_tt.png"
     info = dict(l.split(" = ", 1) for l in (run / "lane.txt").read_text().splitlines() if " = " in l)
     t_from, t_to, t0 = (float(info[k]) for k in ("eye_from_s", "eye_to_s", "eye_t0_s"))
-    ui = UI * (1 + float(info.get("tx_ppm", 0)) * 1e-6)     # the far end's UI
+    ui = UI / (1 + float(info["far_end_ppm"]) * 1e-6)        # the far end's UI, + for a faster far end
     p = subprocess.run([str(ROOT / "build/model/bin/eye"), "--wave", str(run / "eye_in.txt"),
                         "--bits", str(run / "sent.txt"), "--t0", f"{t0:.6e}", "--from", f"{t_from:.6e}",
                         "--to", f"{t_to:.6e}", "--lat-min", "-6", "--lat-max", "6", "--ui", f"{ui:.9e}"],

@@ -15,7 +15,6 @@ import concurrent.futures as futures
 import hashlib
 import json
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -24,6 +23,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import deck_run  # noqa: E402
+
 BUILD = ROOT / "build" / "cross"
 SNAPSHOT = BUILD / "snapshot"
 DECKS = SNAPSHOT / "benches" / "blocks"
@@ -113,26 +115,18 @@ class Runner:
         self.lock = threading.Lock()
 
     def run(self, header, folder, deck, **params):
-        args = ["bash", str(SNAPSHOT / "benches" / "run_deck.sh"), str(DECKS / deck), str(folder)]
-        args += [f"{key}={value}" for key, value in params.items()]
-        environment = dict(os.environ, HEADER=str(header), CELLS=str(self.cells))
         with self.slots:
             start = time.time()
-            process = subprocess.run(args, env=environment, capture_output=True, text=True)
-            with self.lock:
-                self.count += 1
-        log(f"  {folder.relative_to(BUILD)}: {time.time() - start:.0f} s")
-        if process.returncode != 0:
-            raise RunFailed(f"{deck} in {folder.relative_to(ROOT)} failed: "
-                            f"{process.stderr.strip().splitlines()[-1:] or ['no message']}")
-        figures = {"_folder": folder}
-        for line in process.stdout.splitlines():
-            if line.startswith("fig: ") and "=" in line:
-                key, value = line[5:].split("=", 1)
-                try:
-                    figures[key.strip()] = float(value.split()[0])
-                except (ValueError, IndexError):
-                    raise RunFailed(f"{deck}: unreadable figure line '{line}'")
+            try:
+                figures = deck_run.run(DECKS / deck, folder, header, self.cells, params,
+                                       script=SNAPSHOT / "benches" / "run_deck.sh")
+            except deck_run.DeckFailed as failure:
+                raise RunFailed(str(failure))
+            finally:
+                with self.lock:
+                    self.count += 1
+                log(f"  {folder.relative_to(BUILD)}: {time.time() - start:.0f} s")
+        figures["_folder"] = folder
         return figures
 
 

@@ -12,7 +12,6 @@ import concurrent.futures as futures
 import datetime
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -21,6 +20,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import deck_run  # noqa: E402
+
 BUILD = ROOT / "build" / "drift"
 DECK = ROOT / "benches" / "blocks" / "ring_table.sp"
 CELLS = ROOT / "build" / "dev" / "cells.spice"
@@ -111,29 +113,22 @@ class Deck:
             subprocess.run(["bash", str(ROOT / "tools" / "corner_header.sh"), str(header), kit,
                             f"{supply}", f"{temperature}", passives, passives, "1"],
                            check=True, capture_output=True)
-        args = ["bash", str(ROOT / "benches" / "run_deck.sh"), str(DECK), str(folder / name)]
-        args += [f"code{k + 1}={1000 * b + f}" for k, (b, f) in enumerate(codes)]
-        environment = dict(os.environ, HEADER=str(header), CELLS=str(CELLS))
+        params = {f"code{k + 1}": 1000 * b + f for k, (b, f) in enumerate(codes)}
         with self.slots:
             start = time.time()
-            done = subprocess.run(args, env=environment, capture_output=True, text=True)
-            with self.lock:
-                self.count += 1
-        log(f"  {corner} {temperature} C {name}: {time.time() - start:.0f} s")
-        if done.returncode != 0:
-            raise RunFailed(f"ring_table.sp {corner} {temperature} C {name} failed, "
-                            f"{done.stderr.strip()[-300:]}")
-        table, figures = {}, {}
-        for line in done.stdout.splitlines():
-            if not (line.startswith("fig: ") and "=" in line):
-                continue
-            key, value = line[5:].split("=", 1)
-            value = float(value.split()[0])
-            match = FIGURE.fullmatch(key.strip())
+            try:
+                figures = deck_run.run(DECK, folder / name, header, CELLS, params)
+            except deck_run.DeckFailed as failure:
+                raise RunFailed(f"ring_table.sp {corner} {temperature} C {name}: {failure}")
+            finally:
+                with self.lock:
+                    self.count += 1
+                log(f"  {corner} {temperature} C {name}: {time.time() - start:.0f} s")
+        table = {}
+        for key in list(figures):
+            match = FIGURE.fullmatch(key)
             if match:
-                table[(int(match[1]), int(match[2]))] = value
-            else:
-                figures[key.strip()] = value
+                table[(int(match[1]), int(match[2]))] = figures.pop(key)
         dead = [code for code, hz in table.items() if not hz > 0]
         if dead:
             raise RunFailed(f"ring_table.sp {corner} {temperature} C: no oscillation at "

@@ -107,7 +107,7 @@ Cd4 dck4 0 20f
 
 .control
 set num_threads=1
-tran 2p 38n 0 2p
+tran 5p 22n 0 5p
 let half = v(vdd)[0]/2
 let v20 = 0.2*v(vdd)[0]
 let v80 = 0.8*v(vdd)[0]
@@ -120,11 +120,11 @@ let vr4 = -vr0
 let vr5 = -vr1
 let vr6 = -vr2
 let vr7 = -vr3
-* period over 4 periods after 20 ns
+* period over 4 periods after 12 ns
 let ta = -1
 let tb = -1
-meas tran ta when vr0=0 rise=1 td=20n
-meas tran tb when vr0=0 rise=5 td=20n
+meas tran ta when vr0=0 rise=1 td=12n
+meas tran tb when vr0=0 rise=5 td=12n
 let per = (tb - ta)/4
 let tk = vector(8)*0
 let rk = vector(8)*0

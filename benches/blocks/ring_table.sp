@@ -8,6 +8,9 @@ ring table
 .param target=500e6 near=2
 * reading of a code, its start after the kick, periods and largest step
 .param settle=6n periods=3 tstep=20p
+* codes the model locks on (the bands next to target, or a code list) read
+* after 12 ns: at 6 ns the ring is still 230 ppm from its settled rate at slow
+.param settle_near=12n
 * one-LSB step at the lock code, largest step there
 .param step=1 steptstep=10p
 * codes that replace the table when code1 is set, 1000*band + fine
@@ -15,6 +18,7 @@ ring table
 .include params.spice
 .include root/analog/ring.spice
 .csparam target={target} near={near} settle={settle} periods={periods}
+.csparam settle_near={settle_near}
 .csparam tstep={tstep} step={step} level={vdd} steptstep={steptstep}
 .csparam code1={code1} code2={code2} code3={code3} code4={code4}
 .csparam code5={code5} code6={code6} code7={code7} code8={code8}
@@ -170,15 +174,19 @@ while pass le 2
       alter @vf{$k}[pwl] = [ 0 $&lf 1 $&lf ]
     end
     let fr = 0
-    let tstop = settle + (periods + 0.5)*tguess
+    let tread = settle
+    if (pass eq 2) or (nlist gt 0)
+      let tread = settle_near
+    end
+    let tstop = tread + (periods + 0.5)*tguess
     tran $&tstep $&tstop 0 $&tstep
     let vd = v(ckp0) - v(ckn0)
     let ta = -1
     let tb = -1
-    meas tran ta when vd=0 cross=1 td=$&settle
+    meas tran ta when vd=0 cross=1 td=$&tread
     let nr = 2*periods + 1
-    meas tran tb when vd=0 cross=$&nr td=$&settle
-    if (ta gt settle) and (tb gt ta)
+    meas tran tb when vd=0 cross=$&nr td=$&tread
+    if (ta gt tread) and (tb gt ta)
       let fr = periods/(tb - ta)
     end
     destroy all

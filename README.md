@@ -110,7 +110,7 @@ at one temperature end, hold to the other, through the model),
 | `logic/` | `hemmer_tap_logic` and its modules in SystemVerilog, one a file; Icarus tests in `logic/tests/` |
 | `model/` | `measure/` (eye, error count, return loss) and `link/` (the link model around the Verilated logic, the logic bench, the drift run), with unit tests |
 | `channel/` | `make_channel.py` and the long and short channel models it writes |
-| `benches/` | `lane.py` (the `blocks` and `lane` command benches), `lane_deck.py` (the lane and front-end decks), `cosim/` (the logic's d_cosim top), `logic.sh`, `offset.sp`, `path_offset.sh`, `blocks/*.sp` (block decks), plot scripts |
+| `benches/` | `lane.py` (the `blocks` and `lane` command benches), `lane_deck.py` (the lane and front-end decks), `deck_run.py` (one block deck run and its figures), `cosim/` (the logic's d_cosim top), `logic.sh`, `offset.sp`, `path_offset.sh`, `blocks/*.sp` (block decks), plot scripts |
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
 | `tests/` | the channel test; inputs the project writes in `tests/cases/`; planted faults in `tests/faults/` |
 | `tools/` | set-up, corner headers for design runs, the drift, cross-corner and review sweeps, the CI time table |

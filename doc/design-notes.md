@@ -92,6 +92,28 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    model's own offset of its lock phase from its eye centre; the model's
    timing error is printed as `model_start_error_ui`.
 
+17. **The closed-loop lane did not lock at slow** (CI run of 2026-12-20,
+   and `python3 benches/lane.py lane` at slow on the reworked filter: no lock
+   flag in 400 bits, start phase error -0.078 UI). The data slicers made no
+   error in 314 bits, but the deserialiser's edge word equalled its data word
+   in every bit: every vote said early, the proportional step held fine one
+   code under the trained 214, and the integral, at 1/128 LSB a word, could
+   not move the two codes needed within the run. Cause: in the lane the ring
+   ran 1999.1 ps a period at fine 213, 740 ppm fast of the transmitter at
+   +300 ppm, where the model's table put it 220 ppm slow. Two parts, both in
+   ring_table.sp at slow, band 7: the table read each code 6 ns after the
+   ring's kick, 230 ppm before the ring settles (fine 214 reads 500.117,
+   500.225, 500.230 and 500.234 MHz after 6, 12, 20 and 40 ns); and the
+   simulated ring runs about 640 ppm faster with any copy of the filter in
+   the same deck, even one on its own supply, bias and band levels, at
+   20 ps and at 5 ps largest steps (499.817 against 500.136 MHz, and 499.989
+   against 500.310 MHz, fine 213). The second is a property of the
+   simulation, not of a wire. Fix: the table reads the codes the model locks
+   on after 12 ns; and the lane runs the whole lane at the trained codes with
+   static controls for 20 ns first, scales the model's ring table by the
+   ring's settled rate there, trains the model again and starts the data
+   pass from those codes (`ring_lane_offset_ppm` prints the scale).
+
 ## Board channels and bench transmitter
 
 1. **The loss lumped as the line has it reflects.** First form: series skin
@@ -512,6 +534,18 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    code (no tap-2 code with a DC gain of 0.1 V/V); the bench now leaves that
    row unmeasured and goes on.
 
+4. **Three transients ran longer than their figures need.** term_cal ran
+   the comparator at its clock over all 32 codes (4.1 us); clock_edges
+   waited 20 ns before its 8 ns window and ran 10 ns past it. Fix: term_cal
+   finds the balance from a DC difference per code (replica less rext with
+   the feed on) and runs the comparator only on the eight codes round it,
+   taking the DC sign further out, where the difference is 13 mV or more
+   against a 2.5 mV kick; a code where the two disagree by over 10 mV stops
+   the run. clock_edges measures after 12 ns, stops at 22 ns and takes a
+   5 ps largest step. At tt: term_cal 116 CPU s and the same end code (14),
+   clock_edges 69 CPU s with every edge within 0.01 ps of the longer run
+   (design runs, 2026-12-20, against 260 and 254 CPU s before).
+
 ## Link model
 
 1. **The model halved every symbol.** Its slicer input summed each bit as
@@ -535,6 +569,18 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    and ctf_step.sp at tt, design run). Cause: being traced (the summer's
    load seen by each tap changes with the other taps' codes). The model's
    pulse rows stay pending until it is found.
+   After the filter's rework, at tt (ctf_step.sp, band 4 fine 285, gain
+   select 0, blocks bench of 2026-12-20): the whole filter at 15, 21, 4 ends
+   at 0.356 V for a 0.7 V step against 0.412 V for the taps' steps scaled by
+   their codes, and its one-UI pulse peaks 7 % lower and 20 ps earlier. The
+   same holds at half amplitude (0.180 against 0.209 V), so it is not
+   compression. Scaling tap 1 alone to match the end value moves the peak
+   only 5 ps. The likely cause, not yet shown by a run of its own: each tap's
+   slices that are on add their pair's output conductance to the summer's
+   load, so a tap alone sees a higher load and a slower output pole than the
+   whole filter does. The model's pulse at 15, 16, 4 then peaks 14.9 ps after
+   the transistors' and 2.1 % above (blocks bench, tt).
+
 4. **The model reproduced design review R18 on the synthetic folder.** With
    tap 1's gain at -1.0 V/V the long channel's error-free range was 20 to 31
    and touched the top code; its centre, 26, gave 0.84 of the best eye
