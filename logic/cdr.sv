@@ -11,6 +11,7 @@ module cdr #(
   input  logic [15:0] word_e,
   input  logic        enable,
   input  logic        hold,
+  input  logic        frequency_good,
   input  logic        seed_load,
   input  logic [8:0]  seed_fine,
   input  logic [1:0]  proportional_gain,    // fine LSB
@@ -104,6 +105,11 @@ module cdr #(
   // Lock needs eight words in a row with at least 32 transitions, neither
   // vote above three quarters, and each of the four data slicers seen at 0
   // and at 1. A silent line whose slicer offsets pair up then cannot pass.
+  // Lock also needs the frequency verdict, and drops when it fails or when
+  // the eight-word rule fails for HOLD_WORDS words in a row. PRBS31 at
+  // 300 ppm fails the rule for up to 15 words in a row on a good lock.
+  localparam logic [6:0] HOLD_WORDS = 7'd64;     // four times PRBS31's longest
+
   logic [4:0] late_history  [8];
   logic [4:0] early_history [8];
   logic [3:0] one_history   [8];
@@ -115,6 +121,7 @@ module cdr #(
   logic [3:0] ones_seen, zeros_seen;
   logic [9:0] late_triple, early_triple;
   logic       window_good;
+  logic [6:0] failed_words;
 
   always_comb begin
     for (int j = 0; j < 4; j++) begin
@@ -150,10 +157,11 @@ module cdr #(
         one_history[k]   <= '0;
         zero_history[k]  <= '0;
       end
-      late_total  <= '0;
-      early_total <= '0;
-      words_seen  <= '0;
-      lock        <= 1'b0;
+      late_total   <= '0;
+      early_total  <= '0;
+      words_seen   <= '0;
+      failed_words <= '0;
+      lock         <= 1'b0;
     end else if (!enable) begin
       for (int k = 0; k < 8; k++) begin
         late_history[k]  <= '0;
@@ -161,10 +169,11 @@ module cdr #(
         one_history[k]   <= '0;
         zero_history[k]  <= '0;
       end
-      late_total  <= '0;
-      early_total <= '0;
-      words_seen  <= '0;
-      lock        <= 1'b0;
+      late_total   <= '0;
+      early_total  <= '0;
+      words_seen   <= '0;
+      failed_words <= '0;
+      lock         <= 1'b0;
     end else begin
       late_history[0]  <= late_votes;
       early_history[0] <= early_votes;
@@ -179,7 +188,17 @@ module cdr #(
       late_total  <= late_next;
       early_total <= early_next;
       if (words_seen != 4'd8) words_seen <= words_seen + 4'd1;
-      if (window_good) lock <= 1'b1;
+
+      // set, hold and drop
+      if (!lock) begin
+        failed_words <= '0;
+        if (window_good && frequency_good) lock <= 1'b1;
+      end else if (!frequency_good || (failed_words == HOLD_WORDS - 7'd1 && !window_good)) begin
+        failed_words <= '0;
+        lock         <= 1'b0;
+      end else begin
+        failed_words <= window_good ? 7'd0 : failed_words + 7'd1;
+      end
     end
   end
 

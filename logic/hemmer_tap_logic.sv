@@ -93,15 +93,15 @@ module hemmer_tap_logic #(
   // ---------------------------------------------------------------- sequencer
   logic [2:0] state;
   logic       cal_start, fll_start, fll_enable, loop_enable, tap_start, tap_stop;
-  logic       sequence_timeout, fll_out_of_range;
+  logic       sequence_timeout, fll_out_of_range, frequency_checked, lock_lost;
   logic       restart, clear_errors, long_sequence, loop_hold;
 
   sequencer #(.START_TRAINED(START_TRAINED)) steps (
     .clock(ck4), .reset_n, .tick, .restart,
     .common_mode_done(!common_mode_held),
-    .cal_done, .fll_done, .lock, .tap_done,
+    .cal_done, .fll_done, .lock, .frequency_checked, .tap_done,
     .state, .cal_start, .fll_start, .fll_enable, .loop_enable, .tap_start, .tap_stop,
-    .fll_timeout(sequence_timeout), .no_signal, .ready
+    .fll_timeout(sequence_timeout), .no_signal, .lock_lost, .ready
   );
 
   assign fll_timeout = sequence_timeout | fll_out_of_range;
@@ -127,6 +127,30 @@ module hemmer_tap_logic #(
     .out_of_range(fll_out_of_range), .count(frequency_count)
   );
 
+  // -------------------------------------------------------- frequency verdict
+  // Lock needs a frequency search ended without a time-out or an end code,
+  // or the codes of a trained start, and no window of the monitor outside.
+  // The monitor's first verdict comes 2048 words into the phase loop, so the
+  // search's verdict stands until then and the lock time is not lengthened.
+  logic        searched, trained_codes, frequency_good;
+  logic        monitor_measured, monitor_in_window, monitor_miss;
+  logic [11:0] monitor_count;
+
+  frequency_monitor monitor (
+    .clock(ck4), .reset_n, .enable(loop_enable), .tick,
+    .count(monitor_count), .measured(monitor_measured), .in_window(monitor_in_window),
+    .miss(monitor_miss)
+  );
+
+  always_ff @(posedge ck4 or negedge reset_n) begin
+    if (!reset_n)       trained_codes <= START_TRAINED;
+    else if (fll_start) trained_codes <= 1'b0;
+  end
+
+  assign searched          = fll_done && !fll_timeout;
+  assign frequency_good    = (trained_codes || searched) && (monitor_in_window || !monitor_measured);
+  assign frequency_checked = frequency_good && monitor_measured;
+
   // --------------------------------------------------------------- phase loop
   logic        fraction_write, whole_write;
   logic [1:0]  proportional_gain;
@@ -135,7 +159,7 @@ module hemmer_tap_logic #(
 
   cdr #(.INTEGRAL_INIT(INTEGRAL_RESET)) phase (
     .clock(ck4), .reset_n, .word_d, .word_e,
-    .enable(loop_enable), .hold(loop_hold),
+    .enable(loop_enable), .hold(loop_hold), .frequency_good,
     .seed_load(fll_active && fll_enable), .seed_fine(fll_fine),
     .proportional_gain, .integral_gain,
     .host_write_fraction(fraction_write), .host_write_whole(whole_write),
@@ -184,7 +208,7 @@ module hemmer_tap_logic #(
   // ---------------------------------------------------------------- host port
   logic [15:0] status;
 
-  assign status = {1'b0, state, mode_level, common_mode_held,
+  assign status = {lock_lost, state, mode_level, common_mode_held,
                    ready, tap_edge, tap_fail, tap_done,
                    no_signal, lock, fll_timeout, fll_done,
                    cal_timeout, cal_done};
@@ -197,6 +221,7 @@ module hemmer_tap_logic #(
     .host_addr, .host_wdata, .host_we, .host_rdata,
     .status, .term, .band, .fine, .integral, .tap1, .prbs_errors,
     .frequency_count, .found_low, .found_high, .generated,
+    .monitor_count, .monitor_miss,
     .term_write, .band_write, .fraction_write, .whole_write, .tap1_write,
     .restart, .clear_errors, .long_sequence, .loop_hold,
     .tap0, .tap2, .gsel, .range_low, .range_high,

@@ -28,6 +28,8 @@ module regs #(
   input  logic [4:0]  found_low,
   input  logic [4:0]  found_high,
   input  logic [15:0] generated,
+  input  logic [11:0] monitor_count,
+  input  logic        monitor_miss,
 
   // writes to registers held in the loops
   output logic        term_write,
@@ -68,6 +70,7 @@ module regs #(
   localparam logic [5:0] FREQUENCY = 6'h0e;
   localparam logic [5:0] FOUND     = 6'h0f;
   localparam logic [5:0] GENERATOR = 6'h10;
+  localparam logic [5:0] MONITOR   = 6'h11;
 
   // ------------------------------------------------------------------ presets
   localparam logic [3:0] LONG_TAP0  = 4'd15;
@@ -189,6 +192,7 @@ module regs #(
       FREQUENCY: host_rdata = {4'd0, frequency_count};
       FOUND:     host_rdata = {3'd0, found_high, 3'd0, found_low};
       GENERATOR: host_rdata = generated;
+      MONITOR:   host_rdata = {monitor_miss, 3'd0, monitor_count};
       default:   host_rdata = 16'd0;
     endcase
   end

@@ -13,6 +13,7 @@ module sequencer #(
   input  logic       cal_done,
   input  logic       fll_done,
   input  logic       lock,
+  input  logic       frequency_checked,
   input  logic       tap_done,
   output logic [2:0] state,
   output logic       cal_start,
@@ -23,6 +24,7 @@ module sequencer #(
   output logic       tap_stop,
   output logic       fll_timeout,
   output logic       no_signal,
+  output logic       lock_lost,
   output logic       ready
 );
 
@@ -45,6 +47,8 @@ module sequencer #(
   logic [2:0] previous_state;
   logic [6:0] step_ticks;
   logic       trained_start;     // skip the tap search after a trained start
+  logic       lock_previous;
+  logic       lock_seen;         // lock in this phase step, so a line is there
 
   // -------------------------------------------------------------- step starts
   // A block ignores its own done flag in the cycle of its start, when the
@@ -68,17 +72,28 @@ module sequencer #(
       previous_state <= FIRST_STEP;
       step_ticks     <= '0;
       trained_start  <= START_TRAINED;
+      lock_previous  <= 1'b0;
+      lock_seen      <= 1'b0;
       fll_timeout    <= 1'b0;
       no_signal      <= 1'b0;
+      lock_lost      <= 1'b0;
     end else if (restart) begin
       state          <= RESTART;
       previous_state <= state;
       step_ticks     <= '0;
       trained_start  <= 1'b0;
+      lock_previous  <= 1'b0;
+      lock_seen      <= 1'b0;
       fll_timeout    <= 1'b0;
       no_signal      <= 1'b0;
+      lock_lost      <= 1'b0;
     end else begin
       previous_state <= state;
+      lock_previous  <= lock;
+
+      // Lock may come and go while the phase loop pulls in. Once the phase
+      // step is over, a fall is a lost lock.
+      if ((state == TAPS || state == RUN) && lock_previous && !lock) lock_lost <= 1'b1;
 
       if (entering)                         step_ticks <= '0;
       else if (tick && step_ticks != 7'h7f) step_ticks <= step_ticks + 7'd1;
@@ -99,12 +114,18 @@ module sequencer #(
           end
         end
 
-        // A late far end still trains, and no_signal clears at lock.
+        // A late far end still trains, and no_signal clears at the step.
+        // The tap search also waits for the monitor's first window, which
+        // covers the phase loop's pull-in from the search's code. A trained
+        // start has no pull-in and runs at lock.
         PHASE: begin
-          if (lock) begin
+          if (entering)  lock_seen <= 1'b0;
+          else if (lock) lock_seen <= 1'b1;
+
+          if (lock && (trained_start || frequency_checked)) begin
             state     <= trained_start ? RUN : TAPS;
             no_signal <= 1'b0;
-          end else if (!entering && step_ticks >= PHASE_TICKS) begin
+          end else if (!entering && !lock && !lock_seen && step_ticks >= PHASE_TICKS) begin
             no_signal <= 1'b1;
           end
         end

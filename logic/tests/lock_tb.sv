@@ -1,5 +1,5 @@
 // =============================================================================
-// lock_tb.sv    lock flag on PRBS7 offsets and on silent lines
+// lock_tb.sv    lock flag on PRBS7 offsets and silent lines
 // =============================================================================
 `timescale 1ps/1ps
 module lock_tb;
@@ -74,6 +74,52 @@ module lock_tb;
     join
   endtask
 
+  // PRBS7 for data_words, then a silent line. A fall while data is sent is
+  // counted, and the words from the silence to the fall.
+  logic line_silent = 1'b0;
+
+  task automatic hold_then_lose(input int data_words, output int falls, output int words_to_fall);
+    int n;
+    n             = 0;
+    falls         = 0;
+    words_to_fall = -1;
+    line_silent   = 1'b0;
+    rst_n         = 1'b0;
+    fork
+      begin
+        for (int w = -4; w < 2 * (data_words + 200); w++) begin
+          @(negedge ck2);
+          if (w == 0) rst_n = 1'b1;
+          if (w == 2 * data_words) line_silent = 1'b1;
+          for (int i = 0; i < 8; i++) begin
+            d8[i] = line_silent ? (i % 4 < 2) : pattern[(n + i) % 127];
+            e8[i] = line_silent ? (i % 2 == 0)
+                  : (pattern[(n + i) % 127] != pattern[(n + i + 1) % 127]) ? 1'($urandom_range(1))
+                                                                          : pattern[(n + i) % 127];
+          end
+          n += 8;
+        end
+      end
+      begin
+        int after;
+        logic was_locked;
+        after      = 0;
+        was_locked = 1'b0;
+        @(posedge lock);
+        while (words_to_fall < 0) begin
+          @(posedge ck4);
+          if (line_silent) after++;
+          if (was_locked && lock !== 1'b1) begin
+            if (line_silent) words_to_fall = after;
+            else             falls++;
+          end
+          was_locked = (lock === 1'b1);
+          if (after > 300) break;
+        end
+      end
+    join
+  endtask
+
   // the line's levels are set before the release, so no stale word counts
   task automatic reset_device(input logic [7:0] data, input logic [7:0] edges);
     rst_n = 1'b0;
@@ -118,6 +164,15 @@ module lock_tb;
     end
     if (locked != 0 || signal_flags != 256) failures++;
     $display("silent line, 256 sign patterns: locked %0d, no_signal set in %0d", locked, signal_flags);
+
+    // lock held on PRBS7, then lost on a silent line
+    begin
+      int falls, words_to_fall;
+      hold_then_lose(4000, falls, words_to_fall);
+      if (falls != 0 || words_to_fall < 1 || words_to_fall > 80 || host_rdata[15] !== 1'b1) failures++;
+      $display("hold: falls on data %0d, words from silence to fall %0d, lock_lost %b",
+               falls, words_to_fall, host_rdata[15]);
+    end
 
     $display("lock_failures = %0d", failures);
     if (failures != 0) $fatal(1, "lock_tb failed");
