@@ -24,10 +24,15 @@ constexpr double reset_hold = 100e-9;            // rst_n low from t = 0
 constexpr double cal_q_delay = 2e-9;             // after cal_clk falls
 constexpr double infinite_time = 1e300;
 
-// host registers read back when ready
+// host registers
+constexpr int register_control = 0x00;           // bit 2 PRBS31 checker
+constexpr int register_status = 0x01;            // bit 15 lock_lost
 constexpr int register_fraction = 0x05;          // integral[11:0]
 constexpr int register_whole = 0x06;             // integral[20:12]
 constexpr int register_found = 0x0f;             // tap 1 range, high and low
+constexpr int register_monitor = 0x11;           // bit 15 miss, count[11:0]
+constexpr int control_long_sequence = 0x4;
+constexpr long control_write_word = 4;           // words after release, past the reset synchroniser
 
 // The comparator's reading at a code: the table, or stuck for a reference
 // resistor outside the trim range.
@@ -111,12 +116,15 @@ RunResult run_link(const Params& params, const RunOptions& options) {
   FarEnd far_end;
   far_end.period = params.ui / (1.0 + options.ppm * 1e-6);
   far_end.silent = options.silent;
+  far_end.long_sequence = options.long_sequence;
   if (options.idle_until_loop) {
     far_end.first_bit = std::numeric_limits<long>::max() / 4;   // idle
   } else {
     far_end.start = -far_phase * far_end.period;
     far_end.first_bit = -std::numeric_limits<long>::max() / 4;  // always on
     far_end.pattern_offset = pattern_start + options.pattern_offset;
+    // PRBS31 counts from bit 0 at reset, clear of its loop's seam
+    if (options.long_sequence) far_end.pattern_offset += far_end.first_bit;
   }
   const double period = far_end.period;
 
@@ -186,6 +194,7 @@ RunResult run_link(const Params& params, const RunOptions& options) {
   double latency_sum = 0;
   long latency_count = 0;
   double count_from = infinite_time;
+  double silence_time = infinite_time;
 
   auto release_time = [&](double t) { return t - reset_hold; };
 
@@ -246,6 +255,25 @@ RunResult run_link(const Params& params, const RunOptions& options) {
   auto on_word = [&](double t, long cycle) {
     ++state.words;
     state.time = release_time(t);
+
+    // PRBS31: the checker's sequence set by a host write, held one word
+    if (options.long_sequence && state.words == control_write_word) {
+      top->host_addr = register_control;
+      top->host_wdata = control_long_sequence;
+      top->host_we = 1;
+      top->eval();
+    } else if (options.long_sequence && state.words == control_write_word + 1) {
+      top->host_we = 0;
+      top->host_wdata = 0;
+      top->host_addr = 0;
+      top->eval();
+    }
+
+    // the line falls silent from the next bit on
+    if (t >= silence_time && state.silent_time < 0) {
+      far_end.last_bit = static_cast<long>(std::ceil((t - far_end.start) / period));
+      state.silent_time = state.time;
+    }
     if (trace)
       std::fprintf(trace, "%.4f %d %d %d\n", 1e6 * state.time, last.fine, last.band,
                    last.tap1);
@@ -263,6 +291,10 @@ RunResult run_link(const Params& params, const RunOptions& options) {
     state.fll_done = last.fll_done;
     if (last.lock && !state.lock) {
       if (fll_done_words >= 0) result.lock_words = state.words - fll_done_words;
+    }
+    if (!last.lock && state.lock) {
+      ++result.lock_falls;
+      if (state.ready) ++result.lock_falls_ready;
     }
     state.lock = last.lock;
 
@@ -297,6 +329,7 @@ RunResult run_link(const Params& params, const RunOptions& options) {
       }
       counting = options.bits > 0;
       count_from = t;
+      if (options.silence_after_ready >= 0) silence_time = t + options.silence_after_ready;
       prbs_at_start = top->prbs_errors;
       result.fine_min = result.fine_max = last.fine;
     }
@@ -429,6 +462,10 @@ RunResult run_link(const Params& params, const RunOptions& options) {
   result.state.lock = last.lock;
   result.state.no_signal = last.no_signal;
   result.state.tap_done = last.tap_done;
+  result.lock_lost = (host_read(*top, register_status) >> 15) & 1;
+  const int monitor = host_read(*top, register_monitor);
+  result.frequency_miss = (monitor >> 15) & 1;
+  result.monitor_count = monitor & 0xfff;
 
   // ------------------------------------------------- errors after ready
   if (finished && any_bit_seen) {

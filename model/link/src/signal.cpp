@@ -22,8 +22,29 @@ const std::array<std::uint8_t, 127>& prbs7_period() {
   return bits;
 }
 
+const std::vector<std::uint8_t>& prbs31_bits() {
+  static const std::vector<std::uint8_t> bits = [] {
+    std::vector<std::uint8_t> out(std::size_t{1} << 24);
+    std::uint32_t state = 0x7fffffffu;
+    for (auto& b : out) {
+      const std::uint32_t next = ((state >> 30) ^ (state >> 27)) & 1u;
+      state = ((state << 1) | next) & 0x7fffffffu;
+      b = static_cast<std::uint8_t>(next);
+    }
+    return out;
+  }();
+  return bits;
+}
+
 int FarEnd::symbol(long n) const {
-  if (silent || n < first_bit) return 0;
+  if (silent || n < first_bit || n >= last_bit) return 0;
+  if (long_sequence) {
+    const auto& bits = prbs31_bits();
+    const long length = static_cast<long>(bits.size());
+    long i = (n - first_bit + pattern_offset) % length;
+    if (i < 0) i += length;
+    return bits[static_cast<std::size_t>(i)] ? 1 : -1;
+  }
   long i = (n - first_bit + pattern_offset) % 127;
   if (i < 0) i += 127;
   return prbs7_period()[static_cast<std::size_t>(i)] ? 1 : -1;

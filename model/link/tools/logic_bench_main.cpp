@@ -1,6 +1,7 @@
 // =============================================================================
 // logic_bench_main.cpp    self-checking logic bench, loops closed
 // =============================================================================
+#include <algorithm>
 #include <atomic>
 #include <cstdarg>
 #include <cmath>
@@ -28,6 +29,11 @@ constexpr long bench_bits = 100000;          // compared after ready
 constexpr long lock_word_limit = 9;          // PRBS7 at any word offset
 constexpr double common_mode_hold = 32e-6;   // s of cm_fast before calibration
 constexpr double silent_watch = 20e-6;       // s after no_signal
+constexpr double ring_miss = 0.16;           // ring's reach short of (or past) 500 MHz
+constexpr double far_end_miss_ppm = 10000;   // far end outside its 300 ppm
+constexpr long hold_bits = 1000000;          // clean run after ready, lock held
+constexpr double silence_after = 2e-6;       // s after ready, line silent
+constexpr double lost_watch = 5e-6;          // s after the line falls silent
 
 struct Case {
   std::string name;
@@ -154,6 +160,110 @@ int main(int argc, char** argv) {
       }});
     }
 
+    // ------------------------------------------------- ring off frequency
+    // The ring's table scaled so its top code sits 16 % short of 500 MHz, or
+    // its bottom code 16 % past it: no code reaches the data rate, so the
+    // frequency search ends at an end code and lock must never rise.
+    double top = 0, bottom = 1e300;
+    for (const auto& band : params.ring)
+      for (const double f : band.frequency) {
+        top = std::max(top, f);
+        bottom = std::min(bottom, f);
+      }
+    for (const bool short_of : {true, false}) {
+      const double rate = 0.25 / params.ui;   // ring at four bits a cycle
+      const double scale = short_of ? (1.0 - ring_miss) * rate / top : (1.0 + ring_miss) * rate / bottom;
+      cases.push_back({short_of ? "ring_16_percent_short" : "ring_16_percent_fast",
+                       [&, scale](bool& pass) {
+        Params shifted = params;
+        for (auto& band : shifted.ring)
+          for (double& f : band.frequency) f *= scale;
+        RunOptions run;
+        run.ppm = 300;
+        run.seed = 13;
+        run.bits = 0;
+        run.time_limit = train_limit;
+        run.source = &long_source;
+        const RunResult outcome = run_link(shifted, run);
+        pass = !outcome.lock_ever && !outcome.state.ready && outcome.state.fll_timeout;
+        return format("lock_seen %d  fll_timeout %d  no_signal %d  ready %d  band %d fine %d  ring_mhz %.1f",
+                      outcome.lock_ever, outcome.state.fll_timeout, outcome.state.no_signal,
+                      outcome.state.ready, outcome.band, outcome.fine,
+                      1e-6 * shifted.ring_frequency(outcome.band, outcome.fine));
+      }});
+    }
+
+    // ------------------------------------------- far end off its 300 ppm
+    // The search puts the ring on the reference and the phase loop then
+    // pulls it 1 % away: the monitor's window must drop or withhold lock.
+    cases.push_back({"far_end_1_percent_fast", [&](bool& pass) {
+      RunOptions run;
+      run.ppm = far_end_miss_ppm;
+      run.seed = 17;
+      run.bits = 0;
+      run.time_limit = train_limit;
+      run.source = &long_source;
+      const RunResult outcome = run_link(params, run);
+      pass = !outcome.state.lock && outcome.frequency_miss;
+      return format("lock %d  lock_seen %d  lock_lost %d  frequency_miss %d  monitor_count %d  fine %d",
+                    outcome.state.lock, outcome.lock_ever, outcome.lock_lost, outcome.frequency_miss,
+                    outcome.monitor_count, outcome.fine);
+    }});
+
+    // ----------------------------------------------------- lock held
+    // A clean run long enough for every word offset of PRBS7 (each period
+    // of 127 bits moves it by one bit) and many of PRBS31's: lock must not
+    // fall once after the phase step, and lock_lost must stay clear.
+    for (const Channel channel : {Channel::long_channel, Channel::short_channel})
+      for (const bool long_sequence : {false, true})
+        for (const double ppm : {300.0, -300.0}) {
+          const std::string name = std::string("hold_") +
+              (channel == Channel::long_channel ? "long" : "short") +
+              (long_sequence ? "_prbs31" : "_prbs7") + (ppm > 0 ? "_plus300" : "_minus300");
+          cases.push_back({name, [&, channel, long_sequence, ppm](bool& pass) {
+            RunOptions run;
+            run.channel = channel;
+            run.ppm = ppm;
+            run.long_sequence = long_sequence;
+            run.bits = hold_bits;
+            run.seed = 19;
+            run.time_limit = train_limit + 1.2 * static_cast<double>(hold_bits) * params.ui;
+            run.source = source_of(channel);
+            const RunResult outcome = run_link(params, run);
+            pass = outcome.state.ready && outcome.state.lock && outcome.lock_falls_ready == 0 &&
+                   !outcome.lock_lost && outcome.errors == 0 && outcome.bits >= hold_bits &&
+                   outcome.prbs_errors == 0;
+              return format("lock %d  lock_falls %ld (after ready %ld)  lock_lost %d  errors %ld  bits %ld  "
+                          "prbs_errors %ld  monitor_count %d",
+                          outcome.state.lock, outcome.lock_falls, outcome.lock_falls_ready, outcome.lock_lost,
+                          outcome.errors,
+                          outcome.bits, outcome.prbs_errors, outcome.monitor_count);
+          }});
+        }
+
+    // ------------------------------------------------ line lost after lock
+    for (const Channel channel : {Channel::long_channel, Channel::short_channel}) {
+      const std::string name = std::string("silent_after_lock_") +
+          (channel == Channel::long_channel ? "long" : "short");
+      cases.push_back({name, [&, channel](bool& pass) {
+        RunOptions run;
+        run.channel = channel;
+        run.ppm = 300;
+        run.seed = 23;
+        run.bits = 0;
+        run.silence_after_ready = silence_after;
+        run.time_limit = 1e-3;
+        run.source = source_of(channel);
+        run.stop = [](const LinkState& s) { return s.silent_time >= 0 && s.time > s.silent_time + lost_watch; };
+        const RunResult outcome = run_link(params, run);
+        pass = outcome.state.ready && outcome.state.silent_time >= 0 && !outcome.state.lock &&
+               outcome.lock_falls_ready >= 1 && outcome.lock_lost;
+        return format("lock %d  lock_falls_after_ready %ld  lock_lost %d  silent_at_us %.2f",
+                      outcome.state.lock, outcome.lock_falls_ready, outcome.lock_lost,
+                      1e6 * outcome.state.silent_time);
+      }});
+    }
+
     // ---------------------------------------------------------- run them
     std::vector<std::size_t> selected;
     for (std::size_t i = 0; i < cases.size(); ++i)
@@ -186,7 +296,7 @@ int main(int argc, char** argv) {
 
     int failures = 0;
     for (std::size_t c : selected) {
-      std::printf("case %-24s %s  %s\n", cases[c].name.c_str(), passed[c] ? "pass" : "FAIL",
+      std::printf("case %-28s %s  %s\n", cases[c].name.c_str(), passed[c] ? "pass" : "FAIL",
                   lines[c].c_str());
       if (!passed[c]) ++failures;
     }

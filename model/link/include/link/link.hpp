@@ -27,6 +27,7 @@ struct LinkState {
   bool fll_timeout = false, lock = false, no_signal = false;
   bool tap_done = false, ready = false;
   double no_signal_time = -1; // s, first seen
+  double silent_time = -1;    // s, line silent from (silence_after_ready)
   long counted_bits = 0;
 };
 
@@ -43,6 +44,8 @@ struct RunOptions {
   bool idle_until_loop = false;
   long pattern_offset = 0;
   std::optional<std::array<double, 8>> offsets;   // else the seeded draw
+  bool long_sequence = false;      // PRBS31 far end, checker set to it by the host
+  double silence_after_ready = -1; // s; >= 0: the line goes silent then
   double time_limit = 1e-3;        // s from reset release
   std::function<bool(const LinkState&)> stop;     // checked every word
   std::string trace_path;
@@ -57,6 +60,11 @@ struct RunResult {
   double cm_fast_time = -1;        // s, cm_fast held from reset release
   double first_cal_clock = -1;     // s, first cal_clk rise
   bool lock_ever = false;
+  long lock_falls = 0;             // lock's falls from reset release
+  long lock_falls_ready = 0;       // of them after ready
+  bool lock_lost = false;          // status bit at the end
+  bool frequency_miss = false;     // monitor register's bit at the end
+  int monitor_count = -1;          // its last window, word clocks
 
   // codes when ready (or at the end)
   int term = 0, band = 0, fine = 0, tap0 = 0, tap1 = 0, tap2 = 0, gsel = 0;

@@ -5,6 +5,7 @@
 
 #include <array>
 #include <cstdint>
+#include <limits>
 #include <vector>
 
 #include "link/params.hpp"
@@ -16,17 +17,24 @@ namespace link_model {
 // x^7 + x^6 + 1 from the all-ones state, one period.
 const std::array<std::uint8_t, 127>& prbs7_period();
 
+// --------------------------------------------------------------- PRBS31
+// x^31 + x^28 + 1 from the all-ones state: the first 2^24 bits, used as a
+// loop. A run from bit 0 meets its seam only after 16 777 216 bits.
+const std::vector<std::uint8_t>& prbs31_bits();
+
 // ------------------------------------------------------------- far end
-// Bit n starts at start + n * period. Before `first_bit` (and always when
-// silent) the line idles at 0 V differential; after it bit n is PRBS7 bit
-// (n - first_bit + pattern_offset) mod 127, sent as +-1/2 of the pulse's
-// 800 mVppd step.
+// Bit n starts at start + n * period. Before `first_bit`, from `last_bit`
+// on (and always when silent) the line idles at 0 V differential; between
+// them bit n is PRBS7 bit (n - first_bit + pattern_offset) mod 127, or the
+// PRBS31 loop's, sent as +-1/2 of the pulse's 800 mVppd step.
 struct FarEnd {
   double start = 0;          // s
   double period = 500e-12;   // s
   long first_bit = 0;
+  long last_bit = std::numeric_limits<long>::max();
   long pattern_offset = 0;
   bool silent = false;
+  bool long_sequence = false;   // PRBS31
 
   int symbol(long n) const;  // +1, -1, or 0 when idle
   std::uint8_t bit(long n) const { return symbol(n) > 0 ? 1 : 0; }
