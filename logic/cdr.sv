@@ -106,9 +106,9 @@ module cdr #(
   // vote above three quarters, and each of the four data slicers seen at 0
   // and at 1. A silent line whose slicer offsets pair up then cannot pass.
   // Lock also needs the frequency verdict, and drops when it fails or when
-  // the eight-word rule fails for HOLD_WORDS words in a row. PRBS31 at
-  // 300 ppm fails the rule for up to 15 words in a row on a good lock.
-  localparam logic [6:0] HOLD_WORDS = 7'd64;     // four times PRBS31's longest
+  // the eight-word rule fails for HOLD_WORDS words in a row. On a good lock
+  // PRBS31 at 300 ppm failed it 16 words in a row, never 32, in 10^7 bits.
+  localparam logic [6:0] HOLD_WORDS = 7'd64;     // twice PRBS31's bound
 
   logic [4:0] late_history  [8];
   logic [4:0] early_history [8];
