@@ -290,7 +290,7 @@ RunResult run_link(const Params& params, const RunOptions& options) {
     }
     state.fll_done = last.fll_done;
     if (last.lock && !state.lock) {
-      if (fll_done_words >= 0) result.lock_words = state.words - fll_done_words;
+      if (fll_done_words >= 0 && result.lock_words < 0) result.lock_words = state.words - fll_done_words;
     }
     if (!last.lock && state.lock) {
       ++result.lock_falls;

@@ -72,7 +72,7 @@ struct RunResult {
   int found_low = -1, found_high = -1;
   bool tap_fail = false, tap_edge = false;
 
-  long lock_words = -1;            // frequency search done to lock
+  long lock_words = -1;            // frequency search done to the first lock
   long words_to_lock = -1;         // first data at the slicers to lock
   double data_start = -1;          // s
 
