@@ -14,7 +14,7 @@ module cdr #(
   input  logic        frequency_good,
   input  logic        seed_load,
   input  logic [8:0]  seed_fine,
-  input  logic [1:0]  proportional_gain,    // fine LSB
+  input  logic [3:0]  proportional_gain,    // fine LSB / 4
   input  logic [7:0]  integral_gain,        // fine LSB / 4096
   input  logic        host_write_fraction,
   input  logic        host_write_whole,
@@ -57,7 +57,10 @@ module cdr #(
   // -------------------------------------------------------------- loop filter
   logic [21:0] integral_step, integral_sum;
   logic [20:0] integral_next;
-  logic [10:0] fine_step, fine_sum;
+  logic [22:0] proportional_step, command;
+  logic [12:0] residue_sum;
+  logic [11:0] residue;
+  logic [10:0] code_sum;
   logic [8:0]  fine_next;
 
   assign integral_step = move_up   ? {14'd0, integral_gain}
@@ -68,10 +71,16 @@ module cdr #(
   assign integral_next = !integral_sum[21] ? integral_sum[20:0]
                        : move_up ? 21'h1fffff : 21'h000000;
 
-  assign fine_step = move_up   ? {9'd0, proportional_gain}
-                   : move_down ? -{9'd0, proportional_gain} : 11'd0;
-  assign fine_sum  = {2'b00, integral_next[20:12]} + fine_step;
-  assign fine_next = fine_sum[10] ? 9'd0 : fine_sum[9] ? 9'd511 : fine_sum[8:0];
+  // The command carries 12 fraction bits, the proportional step two of
+  // them. The fraction reaches the DAC as a first-order sigma-delta carry,
+  // since a truncated integral holds the code a whole LSB off for many
+  // words at a time.
+  assign proportional_step = move_up   ? {9'd0, proportional_gain, 10'd0}
+                           : move_down ? -{9'd0, proportional_gain, 10'd0} : 23'd0;
+  assign command           = {2'b00, integral_next} + proportional_step;
+  assign residue_sum       = {1'b0, residue} + {1'b0, command[11:0]};
+  assign code_sum          = command[22:12] + {10'd0, residue_sum[12]};
+  assign fine_next         = code_sum[10] ? 9'd0 : code_sum[9] ? 9'd511 : code_sum[8:0];
 
   // One register from the word to fine, since the loop's latency sets its
   // dither.
@@ -81,6 +90,7 @@ module cdr #(
       previous_e <= 1'b0;
       integral   <= INTEGRAL_INIT;
       fine       <= INTEGRAL_INIT[20:12];
+      residue    <= '0;
     end else begin
       previous_d <= word_d[15];
       previous_e <= word_e[15];
@@ -95,6 +105,7 @@ module cdr #(
       end else if (enable && !hold) begin
         integral <= integral_next;
         fine     <= fine_next;
+        residue  <= residue_sum[11:0];
       end else begin
         fine     <= integral[20:12];
       end

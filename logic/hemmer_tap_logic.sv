@@ -153,7 +153,7 @@ module hemmer_tap_logic #(
 
   // --------------------------------------------------------------- phase loop
   logic        fraction_write, whole_write;
-  logic [1:0]  proportional_gain;
+  logic [3:0]  proportional_gain;
   logic [7:0]  integral_gain;
   logic [20:0] integral;
 

@@ -48,7 +48,7 @@ module regs #(
   output logic        gsel,
   output logic [4:0]  range_low,
   output logic [4:0]  range_high,
-  output logic [1:0]  proportional_gain,
+  output logic [3:0]  proportional_gain,
   output logic [7:0]  integral_gain
 );
 
@@ -78,7 +78,7 @@ module regs #(
   localparam logic       LONG_GSEL  = 1'b0;
   localparam logic [4:0] LONG_LOW   = 5'd0;
   localparam logic [4:0] LONG_HIGH  = 5'd31;
-  localparam logic [1:0] LONG_KP    = 2'd1;
+  localparam logic [3:0] LONG_KP    = 4'd4;     // one LSB
   localparam logic [7:0] LONG_KI    = 8'd32;    // 1/128 LSB a word
 
   // short channel: first values, to be set from the model's runs
@@ -87,7 +87,7 @@ module regs #(
   localparam logic       SHORT_GSEL = 1'b1;
   localparam logic [4:0] SHORT_LOW  = 5'd0;
   localparam logic [4:0] SHORT_HIGH = 5'd31;
-  localparam logic [1:0] SHORT_KP   = 2'd1;
+  localparam logic [3:0] SHORT_KP   = 4'd4;
   localparam logic [7:0] SHORT_KI   = 8'd32;
 
   // ------------------------------------------------------------------- writes
@@ -158,7 +158,7 @@ module regs #(
         range_high <= host_wdata[12:8];
       end
       if (write_gains) begin
-        proportional_gain <= host_wdata[1:0];
+        proportional_gain <= host_wdata[3:0];
         integral_gain     <= host_wdata[15:8];
       end
     end
@@ -187,7 +187,7 @@ module regs #(
       TAP2:      host_rdata = {13'd0, tap2};
       GSEL:      host_rdata = {15'd0, gsel};
       RANGE:     host_rdata = {3'd0, range_high, 3'd0, range_low};
-      GAINS:     host_rdata = {integral_gain, 6'd0, proportional_gain};
+      GAINS:     host_rdata = {integral_gain, 4'd0, proportional_gain};
       ERRORS:    host_rdata = prbs_errors;
       FREQUENCY: host_rdata = {4'd0, frequency_count};
       FOUND:     host_rdata = {3'd0, found_high, 3'd0, found_low};

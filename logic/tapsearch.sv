@@ -24,6 +24,7 @@ module tapsearch #(
 
   localparam logic [6:0] SETTLE_WORDS = 7'd16;    // 256 bits
   localparam logic [6:0] COUNT_WORDS  = 7'd64;    // 1024 bits
+  localparam logic [6:0] APPLY_WORDS  = 7'd127;   // phase loop re-centred after the last step
 
   localparam logic [2:0] IDLE   = 3'd0;
   localparam logic [2:0] SETTLE = 3'd1;
@@ -152,10 +153,12 @@ module tapsearch #(
           end
         end
 
-        // settle on the chosen code before the errors count for the run
+        // Settle on the chosen code before the errors count for the run. The
+        // step back from the sweep's last code moves the eye's crossing, and
+        // the phase loop takes about 100 words to follow it at one LSB.
         APPLY: begin
           word_count <= word_count + 7'd1;
-          if (word_count == SETTLE_WORDS - 7'd1) begin
+          if (word_count == APPLY_WORDS - 7'd1) begin
             state <= IDLE;
             done  <= 1'b1;
           end
