@@ -47,7 +47,6 @@ module sequencer #(
   logic [2:0] previous_state;
   logic [6:0] step_ticks;
   logic       trained_start;     // skip the tap search after a trained start
-  logic       lock_previous;
   logic       lock_seen;         // lock in this phase step, so a line is there
 
   // -------------------------------------------------------------- step starts
@@ -72,7 +71,6 @@ module sequencer #(
       previous_state <= FIRST_STEP;
       step_ticks     <= '0;
       trained_start  <= START_TRAINED;
-      lock_previous  <= 1'b0;
       lock_seen      <= 1'b0;
       fll_timeout    <= 1'b0;
       no_signal      <= 1'b0;
@@ -82,18 +80,17 @@ module sequencer #(
       previous_state <= state;
       step_ticks     <= '0;
       trained_start  <= 1'b0;
-      lock_previous  <= 1'b0;
       lock_seen      <= 1'b0;
       fll_timeout    <= 1'b0;
       no_signal      <= 1'b0;
       lock_lost      <= 1'b0;
     end else begin
       previous_state <= state;
-      lock_previous  <= lock;
 
-      // Lock may come and go while the phase loop pulls in. Once the phase
-      // step is over, a fall is a lost lock.
-      if ((state == TAPS || state == RUN) && lock_previous && !lock) lock_lost <= 1'b1;
+      // Lock may come and go while the phase loop pulls in and while the
+      // tap search tries codes that close the eye. Lock low while ready is
+      // a lost lock.
+      if (ready && !lock) lock_lost <= 1'b1;
 
       if (entering)                         step_ticks <= '0;
       else if (tick && step_ticks != 7'h7f) step_ticks <= step_ticks + 7'd1;
