@@ -19,10 +19,10 @@ module frequency_monitor (
   localparam logic [11:0] TARGET       = 12'd2048;
 
   // Locked, the ring runs at the far end's rate whatever its code, since the
-  // fine range (over 28 %) spans the band spacing and the drift. The window
-  // then holds 0.6 count for the far end's 300 ppm, 2 for the two
-  // synchronised window ends and 1 for the pull-in in the first window.
-  // A ring outside it has run out of fine code and slips phase.
+  // fine range spans the band spacing and the drift. The window then holds
+  // 0.6 count for the far end's 300 ppm, 2 for the two synchronised window
+  // ends and 1.3 for the phase slipped in the first window's pull-in. A ring
+  // outside it has run out of fine code and slips phase.
   localparam logic [11:0] TOLERANCE    = 12'd4;     // 0.2 %
 
   // ----------------------------------------------------------------- counters

@@ -130,8 +130,9 @@ module hemmer_tap_logic #(
   // -------------------------------------------------------- frequency verdict
   // Lock needs a frequency search ended without a time-out or an end code,
   // or the codes of a trained start, and no window of the monitor outside.
-  // The monitor's first verdict comes 2048 words into the phase loop, so the
-  // search's verdict stands until then and the lock time is not lengthened.
+  // The monitor's first verdict comes about 2100 words into the phase loop,
+  // so the search's verdict stands until then and the lock time is not
+  // lengthened.
   logic        searched, trained_codes, frequency_good;
   logic        monitor_measured, monitor_in_window, monitor_miss;
   logic [11:0] monitor_count;

@@ -194,8 +194,9 @@ int main(int argc, char** argv) {
     }
 
     // ------------------------------------------- far end off its 300 ppm
-    // The search puts the ring on the reference and the phase loop then
-    // pulls it 1 % away: the monitor's window must drop or withhold lock.
+    // The search puts the ring on the reference, and the far end runs 1 %
+    // off it, outside its 300 ppm: lock must not stand at the end, and a
+    // monitor window must have been flagged.
     cases.push_back({"far_end_1_percent_fast", [&](bool& pass) {
       RunOptions run;
       run.ppm = far_end_miss_ppm;
