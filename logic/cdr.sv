@@ -11,9 +11,10 @@ module cdr #(
   input  logic [15:0] word_e,
   input  logic        enable,
   input  logic        hold,
+  input  logic        frequency_good,
   input  logic        seed_load,
   input  logic [8:0]  seed_fine,
-  input  logic [1:0]  proportional_gain,    // fine LSB
+  input  logic [3:0]  proportional_gain,    // fine LSB / 4
   input  logic [7:0]  integral_gain,        // fine LSB / 4096
   input  logic        host_write_fraction,
   input  logic        host_write_whole,
@@ -56,7 +57,10 @@ module cdr #(
   // -------------------------------------------------------------- loop filter
   logic [21:0] integral_step, integral_sum;
   logic [20:0] integral_next;
-  logic [10:0] fine_step, fine_sum;
+  logic [22:0] proportional_step, command;
+  logic [12:0] residue_sum;
+  logic [11:0] residue;
+  logic [10:0] code_sum;
   logic [8:0]  fine_next;
 
   assign integral_step = move_up   ? {14'd0, integral_gain}
@@ -67,10 +71,16 @@ module cdr #(
   assign integral_next = !integral_sum[21] ? integral_sum[20:0]
                        : move_up ? 21'h1fffff : 21'h000000;
 
-  assign fine_step = move_up   ? {9'd0, proportional_gain}
-                   : move_down ? -{9'd0, proportional_gain} : 11'd0;
-  assign fine_sum  = {2'b00, integral_next[20:12]} + fine_step;
-  assign fine_next = fine_sum[10] ? 9'd0 : fine_sum[9] ? 9'd511 : fine_sum[8:0];
+  // The command carries 12 fraction bits, the proportional step two of
+  // them. The fraction reaches the DAC as a first-order sigma-delta carry,
+  // since a truncated integral holds the code a whole LSB off for many
+  // words at a time.
+  assign proportional_step = move_up   ? {9'd0, proportional_gain, 10'd0}
+                           : move_down ? -{9'd0, proportional_gain, 10'd0} : 23'd0;
+  assign command           = {2'b00, integral_next} + proportional_step;
+  assign residue_sum       = {1'b0, residue} + {1'b0, command[11:0]};
+  assign code_sum          = command[22:12] + {10'd0, residue_sum[12]};
+  assign fine_next         = code_sum[10] ? 9'd0 : code_sum[9] ? 9'd511 : code_sum[8:0];
 
   // One register from the word to fine, since the loop's latency sets its
   // dither.
@@ -80,6 +90,7 @@ module cdr #(
       previous_e <= 1'b0;
       integral   <= INTEGRAL_INIT;
       fine       <= INTEGRAL_INIT[20:12];
+      residue    <= '0;
     end else begin
       previous_d <= word_d[15];
       previous_e <= word_e[15];
@@ -94,6 +105,7 @@ module cdr #(
       end else if (enable && !hold) begin
         integral <= integral_next;
         fine     <= fine_next;
+        residue  <= residue_sum[11:0];
       end else begin
         fine     <= integral[20:12];
       end
@@ -104,6 +116,11 @@ module cdr #(
   // Lock needs eight words in a row with at least 32 transitions, neither
   // vote above three quarters, and each of the four data slicers seen at 0
   // and at 1. A silent line whose slicer offsets pair up then cannot pass.
+  // Lock also needs the frequency verdict, and drops when it fails or when
+  // the eight-word rule fails for HOLD_WORDS words in a row. On a good lock
+  // PRBS31 at 300 ppm failed it 16 words in a row, never 32, in 10^7 bits.
+  localparam logic [6:0] HOLD_WORDS = 7'd64;     // twice PRBS31's bound
+
   logic [4:0] late_history  [8];
   logic [4:0] early_history [8];
   logic [3:0] one_history   [8];
@@ -115,6 +132,7 @@ module cdr #(
   logic [3:0] ones_seen, zeros_seen;
   logic [9:0] late_triple, early_triple;
   logic       window_good;
+  logic [6:0] failed_words;
 
   always_comb begin
     for (int j = 0; j < 4; j++) begin
@@ -150,10 +168,11 @@ module cdr #(
         one_history[k]   <= '0;
         zero_history[k]  <= '0;
       end
-      late_total  <= '0;
-      early_total <= '0;
-      words_seen  <= '0;
-      lock        <= 1'b0;
+      late_total   <= '0;
+      early_total  <= '0;
+      words_seen   <= '0;
+      failed_words <= '0;
+      lock         <= 1'b0;
     end else if (!enable) begin
       for (int k = 0; k < 8; k++) begin
         late_history[k]  <= '0;
@@ -161,10 +180,11 @@ module cdr #(
         one_history[k]   <= '0;
         zero_history[k]  <= '0;
       end
-      late_total  <= '0;
-      early_total <= '0;
-      words_seen  <= '0;
-      lock        <= 1'b0;
+      late_total   <= '0;
+      early_total  <= '0;
+      words_seen   <= '0;
+      failed_words <= '0;
+      lock         <= 1'b0;
     end else begin
       late_history[0]  <= late_votes;
       early_history[0] <= early_votes;
@@ -179,7 +199,17 @@ module cdr #(
       late_total  <= late_next;
       early_total <= early_next;
       if (words_seen != 4'd8) words_seen <= words_seen + 4'd1;
-      if (window_good) lock <= 1'b1;
+
+      // set, hold and drop
+      if (!lock) begin
+        failed_words <= '0;
+        if (window_good && frequency_good) lock <= 1'b1;
+      end else if (!frequency_good || (failed_words == HOLD_WORDS - 7'd1 && !window_good)) begin
+        failed_words <= '0;
+        lock         <= 1'b0;
+      end else begin
+        failed_words <= window_good ? 7'd0 : failed_words + 7'd1;
+      end
     end
   end
 
