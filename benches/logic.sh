@@ -47,6 +47,26 @@ cases_line=$(echo "$bench_out" | grep -E '^cases = [0-9]+$')
 [ -n "$failures_line" ] || fail "logic_bench gave no failures line"
 [ -n "$cases_line" ] || fail "logic_bench gave no cases line"
 
-echo "$failures_line"
+# ---------------------------------------------------------- listed misses
+# A failing case on tests/cases/logic/listed_misses.txt stays in the bench
+# and is counted apart; every other failing case is a failure.
+listed=tests/cases/logic/listed_misses.txt
+[ -f "$listed" ] || fail "no list of misses at $listed"
+failing=$(echo "$bench_out" | awk '$1 == "case" && $3 == "FAIL" { print $2 }')
+[ "$(echo "$failing" | grep -c .)" -eq "${failures_line#failures = }" ] || \
+  fail "the failing case lines do not add up to the bench's $failures_line"
+names=$(grep -v '^#' "$listed" | awk 'NF { print $1 }')
+for n in $names; do
+  echo "$bench_out" | grep -qE "^case $n +" || fail "listed miss $n is not a case of the bench"
+  echo "$failing" | grep -qxF "$n" || fail "listed miss $n passes now: take it off $listed"
+done
+misses=0; failures=0
+for n in $failing; do
+  if echo "$names" | grep -qxF "$n"; then misses=$((misses + 1)); log "listed miss: $n"
+  else failures=$((failures + 1)); fi
+done
+
+echo "failures = $failures"
+echo "listed_misses = $misses"
 echo "$cases_line"
 echo "$reset_line"

@@ -470,6 +470,34 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     `ngbehavior=hsa`, which changes how ngspice draws mismatch; a design run
     outside the tool must set the same to reproduce the tool's samples.
 
+18. **The path offset was split again by block.** The path offset was
+    12.43 mV sigma (path_offset, 40 samples, tt, sign-off tool). The split
+    used design runs with the same seeds, with mismatch in one block at a
+    time through a per-instance switch in copies of the kit's models, so
+    every other draw stayed the same. The sections gave 9.3 mV, the tap cells
+    8.3 mV, the summer 3.3 mV and the input buffer 2.5 mV sigma. The tap
+    pairs alone gave 8.1 mV, of which tap 0 gave 3.3 mV and tap 1 gave
+    7.9 mV. The tails at L 2 now give about 1.5 mV.
+19. **Tap 1's pair is the largest single source.** The kit scales a device's
+    threshold mismatch up for short and narrow devices. Tap 1's W 1 / L 0.25
+    unit carries 1.85 times the plain area figure. The pair is lightly
+    degenerated (2/gm 9.7 kohm against 2.75 kohm), so its gain follows gm. A
+    larger pair must therefore keep its W/L.
+20. **A larger tap 1 pair met the row but cost gain at 1 GHz** (third
+    attempt at the path offset). Tap 1's pairs and the dummies went to
+    W 1.4 / L 0.35 and tap 2's pairs to W 6.2 / L 0.35; tap 1's degeneration
+    was lengthened to hold its gain, and each section's fixed MIM was cut by
+    the added gate load. The path offset fell to 11.42 mV sigma (sign-off
+    tool, 40 samples, tt) and the tap spacing held at 488.6 ps (ctf_spacing.sp,
+    design run). The gain at 1 GHz fell by about 0.4 dB and the highest boost
+    with DC gain at least 0.1 V/V from 20.4 to 19.6 dB (ctf_ac.sp, design
+    runs), likely from the wider pairs' drain load on the summer's output.
+    Not kept: the eye at slow needs every part of a dB at 1 GHz, while the
+    path and slicer offsets together, 12.43 and 8.24 mV, make 14.9 mV sigma,
+    inside the 15 mV the two rows were budgeted for. The row stays listed at
+    12.43 mV. The next try is a longer tap 1 pair at W 1, which adds no drain
+    load on the summer.
+
 ## Slicer and deserialiser
 
 1. **NAND SR latch skewed the decision by the state it held** (slicer bench,
@@ -591,8 +619,14 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
 5. **The short preset touches tap 1's lowest code** (`link tapscan`,
    synthetic folder, model: best code 1, range 0 to 21, `tap_edge`, the rule's
    code at 0.70 of the best eye). Cause: the short channel needs almost no
-   tap 1 at tap 0 = 15. The short preset is set from the transistor folder's
-   scan (blocks bench).
+   tap 1 at tap 0 = 15. The same held on the transistor folders after the
+   filter's rework: with tap 2 = 0 the error-free range ran from code 0 and
+   the rule's code gave 74.8, 77.0 and 76.1 % of the best eye at tt, slow and
+   fast (blocks bench, model). Fix: the short preset takes tap 2 = 5, which
+   moves the best tap-1 code to 13 and the range's centre next to it: 93.0,
+   93.2 and 96.6 %, and the rule's eye rises from 260, 242 and 265 mVppd to
+   275, 276 and 262 (`link tapscan` on those folders). Tap 2 = 6 reaches 98 %
+   but gives 250 mVppd at fast.
 6. **The phase loop's dither is over its budget on the long channel** (10^6
    bits a run, synthetic folder, model: 0.107 to 0.139 UIpp against 0.08; the
    short channel 0.079 to 0.088). The ring's settling is not the cause (0.113
@@ -615,6 +649,43 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    at 0.55 of its frequency: 418.9 MHz at band 7 fine 511). `lock` rose, while
    `fll_timeout` and `tap_fail` were set. Cause: at 16 % frequency error the
    phase moves several UI a word, so the votes balance and every data slicer
-   sees both levels. Not fixed: the step from phase loop to tap search should
-   also need a frequency window within 256 +- 2 counts. Listed in
-   `signoff/pending`.
+   sees both levels. Fixed by entry 5.
+5. **The false lock with the ring short of 500 MHz is closed** (logic bench,
+   synthetic folder, `ring_16_percent_short`, ring table scaled to 420 MHz at
+   its top code). Fix: lock needs a frequency search ended without a time-out
+   or an end code, or a trained start, and no window of a new frequency
+   monitor outside 2048 +- 4 word clocks in 2048 reference cycles. The step
+   to the tap search also waits for the monitor's first window. Run: no lock
+   ever, `fll_timeout` set, and the same with the ring 16 % fast.
+6. **Lock never fell once set** (drift runs). Fix: lock drops when the
+   frequency verdict fails, or when the eight-word rule fails for 64 words in
+   a row. `lock_lost` (status bit 15) is set by lock low while ready and
+   cleared by reset or restart. On a good lock PRBS31 at 300 ppm failed the
+   rule 16 words in a row but never 32, in 10^7 bits a case. Run: `hold_*`
+   (8 cases, 10^6 bits, no fall) and `silent_after_lock_*` (lock drops 72
+   words after the line goes silent).
+7. **The first lock came during the pull-in from the search's code** (logic
+   bench, first runs of the lock hold). The search leaves the ring up to about
+   2000 ppm below the far end, and the integral takes about 10 us to follow.
+   The eight-word rule passed meanwhile, so the tap search began while the
+   phase still slipped. Fix: the step to the tap search waits for the
+   monitor's first window. Training rises from 135.5 to 153.7 us.
+8. **The phase loop's dither was over its budget (R21)** (`link train`,
+   synthetic folder, 10^6 bits, seeds 1 to 3). Attempt 1: a sigma-delta carry
+   for the integral's fraction, with Kp of one LSB: long 0.110 to 0.136 UIpp,
+   short 0.065 to 0.082. Attempt 2: the same with Kp of half an LSB: long
+   0.165 to 0.188, short 0.068 to 0.089. Cause: per-word phase traces (200 000
+   bits) showed the truncated integral held the code an LSB off (0.105 to
+   0.138 UIpp steady), and with the carry about 100 words of re-centring after
+   the tap search's last step back to the chosen code made most of the peak
+   to peak. Attempt 3: the carry, Kp of one LSB and 127 words of settling on
+   the chosen code: long 0.060 to 0.070, short 0.060 to 0.065, training
+   153.7 us, 0 errors at +-300 ppm.
+9. **A far end 1 % off the reference holds a false lock** (logic bench,
+   `far_end_1_percent_fast`, a listed miss). A proportional step of one LSB
+   (about 450 ppm) cannot pull the loop in, so the phase turns 0.16 UI a word
+   and the eight-word rule still passes. The monitor counts 2047 because the
+   ring sits on the reference. Not fixed: a rule that counts edge samples
+   unlike two equal data neighbours would see a turning phase. The case
+   stays in the bench; `benches/logic.sh` counts it apart as a listed miss
+   (tests/cases/logic/listed_misses.txt) and `signoff/pending` names it.
