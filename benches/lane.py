@@ -426,7 +426,7 @@ def lane(st):
     # bits. The lane's own ring at the trained codes scales the model's
     # table, and the model trains again on it.
     codes = {k: int(first[k]) for k in ("term", "band", "fine", "tap0", "tap1", "tap2", "gsel")}
-    ring_run = lane_deck.ring_pass(st, codes)
+    ring_run = lane_deck.ring_pass(st, dict(codes, integral=int(first["integral"])))
     f_table = table_frequency(ring["table"], codes["band"], codes["fine"])
     scale = (1 / ring_run["period"]) / f_table
     lane_ring = dict(ring, table={c: hz * scale for c, hz in ring["table"].items()})

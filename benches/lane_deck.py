@@ -311,9 +311,9 @@ LOGIC_SAVES = (["lock", "no_signal", "ready", "tap_done"] + LOGIC_PINS["clock"]
                + [f"tap1_{i}" for i in range(4, -1, -1)] + [f"prbs_errors{i}" for i in range(15, -1, -1)])
 
 
-def cosim_build(st, trained):
+def cosim_build(st, trained, folder="lane_cosim"):
     """The logic as a d_cosim library, started trained at the given codes."""
-    out = st["base"] / "lane_cosim"
+    out = st["base"] / folder
     integral = int(trained.get("integral", int(trained["fine"]) << 12))
     params = {"TERM_INIT": trained["term"], "BAND_INIT": trained["band"], "INTEG_INIT": integral,
               "TAP0_INIT": trained["tap0"], "TAP1_INIT": trained["tap1"], "TAP2_INIT": trained["tap2"],
@@ -406,31 +406,27 @@ def lane_text_closed(st, cosim, trained, vdd, tstop, stop_at_lock):
                        tstop=f"{tstop*1e9:.3f}n", words=words, saves=saves, run=run, write=write)
 
 
-def ring_pass(st, codes):
-    """The whole lane at the codes with static controls and the transmitter
-    idle, RING_PASS_NS long: the ring's settled period there and the time
-    of crossing 0's last rising edge. The model's ring table reads a ring
-    alone, which runs a few hundred ppm apart from the ring in the lane."""
+def ring_pass(st, trained):
+    """The whole lane at the trained codes, the logic in d_cosim and the
+    transmitter idle, RING_PASS_NS long: the ring's settled period there and
+    its crossing-0 edges. The model's ring table reads a ring alone, which
+    runs a few hundred ppm apart from the ring in the lane. The deck is the
+    data pass's up to the data, so that the ring starts the same way in both."""
     vdd = st["vdd"]
+    trained = dict(trained)
+    trained.setdefault("integral", int(trained["fine"]) << 12)
+    cosim = cosim_build(st, trained, "lane_cosim_ring")
     run = st["base"] / "lane_ring"
     run.mkdir(parents=True, exist_ok=True)
     t1 = RING_PASS_NS * 1e-9
     write_tx(run / "tx.spice", [], t0=t1 + UI, name="idle")
-    words = " ".join(f"v(d8_{i})" for i in range(8)) + " " + " ".join(f"v(e8_{i})" for i in range(8))
-    saves = " ".join([f"v(xafe.ph{k})" for k in range(8)] + ["v(ck2)", "v(ck4)", "v(xafe.sl_p)", "v(xafe.sl_n)", "i(vdd)"]
-                     + [f"v(xafe.{x}{k})" for x in "de" for k in range(4)]
-                     + [f"v(d8_{i})" for i in range(8)] + [f"v(e8_{i})" for i in range(8)])
-    text = LANE.format(vdd=vdd, ring_inc=ring_include(st), controls="\n".join(control_lines(codes, vdd)),
-                       dloads="", kick=ring_kick("xafe.", vdd), tstep=TSTEP, tmax=TMAX,
-                       tstop=f"{t1*1e9:.3f}n", words=words, saves=saves, run="run", write="")
-    cpu = write_and_run(run, text, st)
+    cpu = write_and_run(run, lane_text_closed(st, cosim, trained, vdd, t1, False), st)
     c = read_wrdata(run / "clocks.txt")
     e0 = rising_edges(c["time"], c["v(xafe.ph0)"], vdd / 2)
     settled = e0[e0 > RING_SETTLED_NS * 1e-9]
     if len(settled) < 3:
         raise DeckError(f"the ring gave {len(settled)} edges of crossing 0 after {RING_SETTLED_NS} ns of the ring pass")
-    return {"period": float(np.mean(np.diff(settled))), "edges": e0, "t1": t1, "cpu_s": cpu,
-            "codes": dict(codes)}
+    return {"period": float(np.mean(np.diff(settled))), "edges": e0, "t1": t1, "cpu_s": cpu}
 
 
 def lane_run_closed(st, trained, ring, period_scale=1.0, pulse_latency_s=None):

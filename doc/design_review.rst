@@ -34,7 +34,7 @@ The plan's review found eight cases, listed below with the runs that answer them
      - The delay sections limit instead of delaying, so taps 1 and 2 carry clipped copies of the data.
      - serious
      - Sections with a degenerated input pair of gain near 1 (section 1 at 0.5); every stage within 1 dB of linear at the largest input.
-     - ``ctf_step.sp`` in the blocks bench, the largest gap between each tap path's step at the lane's amplitude and at half of it (``r1_step_gap_pct``, at most 5 %): tt 20.8 %, slow 4.1 %, fast 3.2 % at gain select 0 (1.2 %, 0.4 %, 0.3 % at gain select 1) with this revision's ring and the filter before its rework (blocks bench's runs, CI run of 2026-12-20); missed at tt, pending
+     - ``ctf_step.sp`` in the blocks bench, the largest gap between each tap path's step at the lane's amplitude and at half of it (``r1_step_gap_pct``, at most 5 %): 4.25 / 5.02 / 4.53 % at tt / slow / fast after the filter's rework (D2); slow misses by 0.02 % and stays pending
    * - R2
      - The transistor lane cannot reach steady state within its 127 bits.
      - serious
@@ -44,7 +44,7 @@ The plan's review found eight cases, listed below with the runs that answer them
      - A 1.2 V centre tap leaves no usable trim switch.
      - serious
      - Centre tap at vdd/4 with NMOS switches, MIM coupling to the inbuf, replica switches at the centre tap's voltage.
-     - Blocks bench: return loss at the calibrated code (``rl_min_db``, row at least 20 dB) and the pad capacitance at both end codes (budget 150 fF): return loss at the logic's calibrated code 24.97 / 24.85 / 25.24 dB at tt / slow / fast (codes 15, 28, 4); pad capacitance at codes 0 / 31: tt 128.5 / 81.3 fF, slow 155.1 / 104.4 fF, fast 120.3 / 77.9 fF (blocks bench's runs, CI run of 2026-12-20); the 150 fF budget missed at slow, code 0, pending
+     - Blocks bench: return loss at the calibrated code (``rl_min_db``, row at least 20 dB) and the pad capacitance at both end codes (budget 150 fF): return loss at the logic's code 25.5 / 25.4 / 25.7 dB at tt / slow / fast (codes 15, 28, 4); pad capacitance at code 0: 108.3 / 132.9 / 101.9 fF, at code 31: 61.1 / 82.0 / 59.1 fF after the cm_fast switches were made smaller (D2); met
    * - R4
      - One retiming phase cannot serve eight slicers 250 ps apart.
      - serious
@@ -128,18 +128,18 @@ The review of the landed lane found fourteen cases, R9 to R22.
    * - R10
      - The filter lost about 1 dB at 1 GHz at every code, so the eye at slow was 80 mVppd.
      - serious
-     - not in this revision: the filter's rework (summer and degeneration) is built in the work tree and met +2.7 dB at tt in design runs, short of +5 dB; it did not land with this revision
-     - ``ctf_ac.sp`` prints the 1 GHz gain; the lane's ``eye_height_mv`` at slow: eye at the slicer inputs after lock at tt 108.1 mVppd, 0.78 UI (lane bench, CI run); no figure at slow (no lock); pending
+     - the filter's rework: band-switched section degeneration, matched gm cells and summer; +1.7 dB at 1 GHz at tt at the highest-boost codes, short of the +5 dB target, since the summer's output range caps the taps' gain (design notes, input buffer and filter 15)
+     - ``ctf_ac.sp`` prints the 1 GHz gain (``ctf_gain_1g_db``: 1.72 / 0.29 / 2.00 dB at tt / slow / fast, D2); the lane's ``eye_height_mv``: see the closing note's lane figures; the +5 dB target stays pending
    * - R11
      - The highest-boost figure came from near-cancellation (DC gain 0.014 V/V).
      - moderate
      - The highest boost is taken over codes whose DC gain is at least 0.1 V/V.
-     - Blocks bench: ``ctf_boost_max_db`` with ``ctf_dc_gain`` and ``ctf_gain_1g_db``: tt 17.9 dB at tap 2 = 4 (DC gain 0.112 V/V, −1.1 dB at 1 GHz), slow 11.2 dB at tap 2 = 0 (0.216 V/V); at fast no tap-2 code keeps 0.1 V/V (best 0.075 V/V), so the row has no figure there and is pending (blocks bench, CI run of 2026-12-20)
+     - Blocks bench: ``ctf_boost_max_db`` with ``ctf_dc_gain`` and ``ctf_gain_1g_db``: 20.5 dB at tap 2 = 5 (0.115 V/V), 20.1 dB at tap 2 = 3 (0.102 V/V), 19.9 dB at tap 2 = 7 (0.128 V/V) at tt / slow / fast (D2); met
    * - R12
      - Tap spacing tracked the ring only to −9 % and +7.5 %.
      - serious
-     - not in this revision: the sections' capacitance matched to the ring's whole load is part of the filter's rework that did not land
-     - ``tap_spacing_ps`` at the three corners and the cross corners: tt 482.0, slow 454.0, fast 549.99 ps (CI run): the ±25 ps target is missed at slow and fast; cross corners not rerun
+     - the sections' MIM at 0.246 times the ring cell's plus a fixed 31 fF for the device load a section lacks (section 1 plus 46 fF), and band-switched degeneration (design notes, input buffer and filter 12 and 16)
+     - ``tap_spacing_ps`` at the three corners: 482.6 / 513.9 / 518.9 ps at tt / slow / fast (D2), inside the 475 to 525 ps target; the cross corners: see ``doc/cross_corners.md``
    * - R13
      - The trained code cannot hold over temperature.
      - serious
@@ -168,23 +168,23 @@ The review of the landed lane found fourteen cases, R9 to R22.
    * - R18
      - The centre of the error-free tap-1 range is far from the best code.
      - serious
-     - the tap search takes the centre of the error-free range and flags ``tap_edge``; tap 1's reach is not extended in this revision (the filter's rework did not land)
-     - Blocks bench: the model's eye at every tap-1 code, the range and the chosen code (project row: the chosen code's eye at least 90 % of the best): the tap search's code against the best code's eye (model on the tt, slow and fast folders of the CI run): long channel 96.2 / 86.6 / 98.9 %, short channel 81.0 / 95.3 / 78.6 %; the long channel's range touches code 31 at tt and slow, the short channel's touches 0; pending
+     - the tap search takes the centre of the error-free range and flags ``tap_edge``; the short preset takes tap 2 = 5, which puts the best tap-1 code near mid range
+     - Blocks bench: the model's eye at every tap-1 code, the range and the chosen code (project row: the chosen code's eye at least 90 % of the best): long channel 100 / 100 / 100 %, short channel 93.0 / 93.2 / 96.6 % at tt / slow / fast (model on the D2 folders); met
    * - R19
      - The model counted the input buffer twice.
      - serious
      - The front end's pulse ends at the inbuf's input; tap responses are step derivatives; every block enters once.
-     - Blocks bench: the model's pulse against a transistor pulse at the same codes (peak time within 10 ps, peak within 5 %): the model's pulse peak against the transistors' at the long preset, tap 1 = 16: time +22.9 / +18.9 / +24.9 ps, peak +9.9 / +4.7 / +15.6 % at tt / slow / fast (CI run); pending: the filter's taps do not add
+     - Blocks bench: the model's pulse against a transistor pulse at the same codes (peak time within 10 ps, peak within 5 %), long preset, tap 1 = 16: time +14.9 / +16.9 / +6.9 ps, peak +2.1 / −1.2 / +4.7 % at tt / slow / fast (D2); the time misses at tt and slow and stays pending: the filter's taps do not add (design notes, link model 3)
    * - R20
      - The ring table would be run six times a CI run.
      - moderate
-     - Nine codes only in the bands next to 500 MHz, the end codes elsewhere, all in one ngspice run.
-     - ``ring_table.sp``; ``.ci/run`` prints each bench's ngspice runs: one ``ring_table.sp`` run a corner for about 30 codes and a fine step, 152 to 217 CPU seconds (against 97 to 110 s a code in single runs); agreement with single runs within 0.1 %
+     - Nine codes only in the bands next to 500 MHz, the end codes elsewhere, all in one ngspice run; the codes the model locks on read after 12 ns of settling; the lane scales the table by its own ring at the trained codes
+     - ``ring_table.sp``; ``.ci/run`` prints each bench's ngspice runs; the settling and the lane's scale are design notes, the lane 17
    * - R21
      - Bang-bang dither with the loop's real latency.
      - moderate
-     - One register from the word to ``fine``; the ring settles to a fine step within a word; Kp of one LSB.
-     - ``ring_table.sp`` prints the settling; the lane prints the fine code a word and the dither: a one-LSB fine step settles in 3.4 / 5.4 / 3.5 ns at tt / slow / fast (``ring_table.sp``, CI run; one carry step at tt, 127 to 128, takes 8.1 ns in a design run); the model's dither on the long channel 0.11 to 0.14 UIpp (pending); the lane's figure is in the closing note
+     - One register from the word to ``fine``; the ring settles to a fine step within a word; Kp of one LSB counted in quarter LSBs; the integral's fraction reaches the DAC as a sigma-delta carry; 127 words of settling on the chosen tap-1 code
+     - ``ring_table.sp`` prints the settling: a one-LSB fine step settles in 3.4 / 5.4 / 3.5 ns at tt / slow / fast; the model's dither on the four trainings: 0.081 to 0.089 / 0.078 to 0.091 / 0.089 to 0.103 UIpp at tt / slow / fast (D2 folders, 10^6 bits each), 0.060 to 0.075 on the synthetic folder; over 0.08 on the transistor folders, pending
    * - R22
      - CI does not fit its time, even on 8 cores.
      - serious
@@ -204,3 +204,14 @@ with the two ``ctf_step`` runs that its first pass lost to the machine's
 memory run again in the same folders. ``make review-runs``, ``make drift``
 and ``make cross-corners`` are the recorded sweeps of the same day; a design
 run is named in ``doc/design-notes.md``.
+
+D2 is the design runs of the second session of 2026-12-20, on the reworked
+filter and termination: the blocks bench at tt by ``signoff sim
+signoff/hemmer_tap.toml blocks --corner tt``, and at slow and fast by
+``python3 benches/lane.py blocks`` on the corner headers that
+``tools/corner_header.sh`` writes (without the sign-off tool's
+``.spiceinit``); the model's steps of all three then ran again on those
+folders with the merged logic and the short preset at tap 2 = 5. The lane
+figures of that day are ``python3 benches/lane.py lane`` at each corner,
+given in the closing note with the CI run's.
+
