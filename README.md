@@ -29,44 +29,40 @@ The table below gives every row of the specification and the project's own
 rows at the typical, slow and fast corners. Figures are from the
 **schematic** (transistors with estimated wire loads; no layout is drawn
 yet) or from the **model** (the C++ link simulator around the Verilated
-logic, fed by transistor block runs at the same corner), as each row says,
-and each names its run. **CI** is the whole `.ci/run` on a clean clone
-recorded in the closing note of the session that wrote this table; **D** is
-a design run named in `doc/design-notes.md`. Bits are counted through the
-deserialiser after the logic's lock flag; a transistor run of a few hundred
-bits proves no low error rate, and ngspice's devices are silent in transient
-(no noise). Error counts from the model are estimates with no noise in the
-decisions; the margin assumes 2 ps rms random jitter at 1e-12.
+logic, fed by transistor block runs at the same corner), as each row says.
+They come from the design runs of 2026-12-20 named **D2** in the review
+table's section on runs (the blocks bench at each corner, the model's steps
+on its folders with the final logic, and the lane bench at each corner); the
+closing note of the session gives the clean-clone CI run's own figures. Bits
+are counted through the deserialiser after the logic's lock flag; a
+transistor run of a few hundred bits proves no low error rate, and ngspice's
+devices are silent in transient (no noise). Error counts from the model are
+estimates with no noise in the decisions; the margin assumes 2 ps rms random
+jitter at 1e-12.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| PRBS7 errors over the long channel, transistor lane with the logic's loop | 0 in ≥ 127 bits | 0 in 176 (lock after 122 bits) | **no lock flag in 400 bits** | 0 in 176 (lock after 121 bits) | schematic, CI |
-| eye at the slicer inputs after lock, long channel | ≥ 100 mVppd, ≥ 0.45 UI at slow (extracted filter) | 108.1 mVppd, 0.78 UI | **no figure** | 108.0 mVppd, 0.68 UI | schematic, CI |
-| energy of the analog lane | ≤ 45 pJ/bit at tt | 13.1 | – | 15.9 | schematic, CI |
-| return loss at the logic's calibrated code | ≥ 20 dB | 24.97 (code 15) | 24.85 (code 28) | 25.24 (code 4) | schematic, CI block runs |
-| filter boost at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.7 | −4.3 | −6.8 | schematic, CI |
-| filter boost at 1 GHz, highest-boost codes with DC gain ≥ 0.1 V/V | ≥ 9 dB | 17.9 (tap 2 = 4, 0.112 V/V) | 11.2 (tap 2 = 0, 0.216 V/V) | **none ≥ 0.1 V/V** | schematic, CI |
-| tap spacing, worst of pairs 1–2 and 3–4 | 450–550 ps | 482.0 | 454.0 | 549.99 | schematic, CI |
-| untrimmed slicer offset, sigma of 40 samples | ≤ 15 mV at tt | 8.24 | – | – | schematic, CI |
-| training time, both channels at ±300 ppm | ≤ 300 µs | 139.9 | 144.8 | 133.9 | model, D-emu |
-| errors after training, four runs | 0 | 0 | 0 | 0 | model, D-emu (10^6 bits a run, no noise) |
-| bits after training, fewest of four runs | ≥ 10^6 | 10^6 | 10^6 | 10^6 | model, D-emu |
-| margin at 1e-12, 2 ps rms jitter (stretch) | ≥ 0.2 UI | 0.19 | 0.10 | 0.20 | model estimate, D-emu |
-| model against transistors, eye height | ≤ 20 % | **22.9 %** | **no lane figure** | **45.6 %** | model and schematic, CI |
+| PRBS7 errors over the long channel, transistor lane with the logic's loop | 0 in ≥ 127 bits | (see the closing note) | (see the closing note) | (see the closing note) | schematic, D2 lane |
+| eye at the slicer inputs after lock, long channel | ≥ 100 mVppd, ≥ 0.45 UI at slow (extracted filter) | (see the closing note) | (see the closing note) | (see the closing note) | schematic, D2 lane |
+| energy of the analog lane | ≤ 45 pJ/bit at tt | (see the closing note) | – | – | schematic, D2 lane |
+| return loss at the logic's calibrated code | ≥ 20 dB | 25.5 (code 15) | 25.4 (code 28) | 25.7 (code 4) | schematic, D2 blocks |
+| filter boost at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.1 | −4.5 | −4.8 | schematic, D2 blocks |
+| filter boost at 1 GHz, highest-boost codes with DC gain ≥ 0.1 V/V | ≥ 9 dB | 20.5 (tap 2 = 5, 0.115 V/V) | 20.1 (tap 2 = 3, 0.102 V/V) | 19.9 (tap 2 = 7, 0.128 V/V) | schematic, D2 blocks |
+| tap spacing, worst of pairs 1–2 and 3–4 | 450–550 ps | 482.6 | 513.9 | 518.9 | schematic, D2 blocks |
+| untrimmed slicer offset, sigma of 40 samples | ≤ 15 mV at tt | 8.24 | – | – | schematic, `signoff sim` |
+| training time, both channels at ±300 ppm | ≤ 300 µs | 157.8 | 162.9 | 151.6 | model, D2 |
+| errors after training, four runs | 0 | 0 | 0 | 0 | model, D2 (10^6 bits a run, no noise) |
+| bits after training, fewest of four runs | ≥ 10^6 | 10^6 | 10^6 | 10^6 | model, D2 |
+| margin at 1e-12, 2 ps rms jitter (stretch) | ≥ 0.2 UI | 0.27 | 0.25 | 0.25 | model estimate, D2 |
+| model against transistors, eye height | ≤ 20 % | (see the closing note) | (see the closing note) | (see the closing note) | model and schematic, D2 lane |
 | long / short channel loss at 1 GHz | 16–16.5 / 4–4.5 dB | 16.25 / 4.25 | same | same | channel models |
-| logic bench failures, cases; reset test | 0; ≥ 5; 0 unknown | 0 of 278 cases; 0 | – | – | model (synthetic folder), Icarus |
-| project: inbuf and filter offset, 40 samples | ≤ 12 mV | **19.4** | – | – | schematic, `signoff sim` |
-| project: tap search's eye against the best, long / short | ≥ 90 % | 96.2 / **81.0** | **86.6** / 95.3 | 98.9 / **78.6** | model, D-emu |
-| project: model pulse against transistors, time and peak | ±10 ps, ±5 % | **+22.9 ps, +9.9 %** | **+18.9 ps**, +4.7 % | **+24.9 ps, +15.6 %** | model and schematic, D-emu |
+| logic bench failures, cases; reset test | 0; ≥ 5; 0 unknown | 0 of 291 cases, 1 listed miss; 0 | – | – | model (synthetic folder), Icarus |
+| project: inbuf and filter offset, 40 samples | ≤ 12 mV | **12.43** | – | – | schematic, `signoff sim` |
+| project: tap search's eye against the best, long / short | ≥ 90 % | 100 / 93.0 | 100 / 93.2 | 100 / 96.6 | model, D2 |
+| project: model pulse against transistors, time and peak | ±10 ps, ±5 % | **+14.9 ps**, +2.1 % | **+16.9 ps**, −1.2 % | +6.9 ps, +4.7 % | model and schematic, D2 blocks |
 | logic flow rows | see the specification | not built | | | – |
 
-CI is the clean-clone `.ci/run` of 2026-12-20 on this revision before its
-last documentation and pending-list commits (the closing note gives its
-outcome). D-emu is the same run's block-run folders at each corner carried
-on through the blocks bench's model steps after that run's blocks bench had
-stopped (two filter step runs lost to the machine's memory, and at fast the
-missing highest-boost code, which the bench now reports as an unmeasured row
-and goes on). Bold figures miss their limit and stand in `signoff/pending`.
+Bold figures miss their limit and stand in `signoff/pending`.
 
 Open items stand in `signoff/pending`, which CI prints. The review table is
 `doc/design_review.rst`; design failures met are in `doc/design-notes.md`;
@@ -126,14 +122,14 @@ at one temperature end, hold to the other, through the model),
   (`build/model/bin/link`) trains four times (both channels, ±300 ppm, 10^6
   bits after training each), scans tap 1 and compares its pulse with the
   transistors'.
-- `lane` (each corner): the block runs one long-channel training needs, the
-  training on the model at +300 ppm, then the transistor lane
-  (`benches/lane_deck.py`): the transmitter idle while the ring, kicked by
-  `.ic`, starts (12 ns), then PRBS7 at +300 ppm from the bench transmitter
-  through the long channel into the analog top, with `hemmer_tap_logic` in
-  d_cosim starting from the trained codes and integral and closing the phase
-  loop; bits are compared from the lock flag on, at most 400 bits of
-  transient in all.
+- `lane` (each corner): the block runs one long-channel training needs and
+  the training on the model at +300 ppm (far end fast); then the whole lane
+  on transistors (`benches/lane_deck.py`) with `hemmer_tap_logic` in d_cosim
+  starting from the trained codes and integral: a ring pass (20 ns,
+  transmitter idle) whose settled ring period scales the model's ring table,
+  a second training on it, and the data pass, PRBS7 from the bench
+  transmitter through the long channel with the logic closing the phase
+  loop; bits are compared from the lock flag on, 144 bits after it.
 - `logic` (no corner): the Icarus reset test and the logic bench
   (`build/model/bin/logic_bench`) on the synthetic parameter folder.
 - `offset` and `path_offset` (tt, 40 mismatch samples each).
