@@ -4,20 +4,27 @@
 .subckt bias ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd vss
 
 *------ reference voltage -----------------------------------------------------
-* vdd/4 from four equal units, 4 x 27 kohm
-Xrv1  vdd rv1 vss           sky130_fd_pr__res_high_po  w=0.35 l=26
-Xrv2  rv1 rv2 vss           sky130_fd_pr__res_high_po  w=0.35 l=26
-Xrv3  rv2 vref vss          sky130_fd_pr__res_high_po  w=0.35 l=26
-Xrv4  vref vss vss          sky130_fd_pr__res_high_po  w=0.35 l=26
+* vdd/4 from four 27 kohm units
+Xrv1  vdd rv1 vss           sky130_fd_pr__res_high_po   w=0.35 l=26
+Xrv2  rv1 rv2 vss           sky130_fd_pr__res_high_po   w=0.35 l=26
+* third unit, 8.5 kohm high_po and 18.4 kohm xhigh_po, split for the
+* temperature match below
+Xrv3  rv2 rv3 vss           sky130_fd_pr__res_high_po   w=0.35 l=7.53
+Xrvx  rv3 vref vss          sky130_fd_pr__res_xhigh_po  w=1.41 l=12.42
+Xrv4  vref vss vss          sky130_fd_pr__res_high_po   w=0.35 l=26
 * ripple filter
 Xcv   vref vss              sky130_fd_pr__cap_mim_m3_1  w=10 l=10
+* The xhigh_po piece makes vref rise with temperature as the reference
+* resistor does, so that the declared coefficients cancel in V/R. It sits
+* in the divider, whose voltages the supply alone sets, because the kit's
+* voltage fit of its body turns negative past about 20 V and on the loop's
+* node the operating point settled on that false branch.
 
 *------ reference resistor ----------------------------------------------------
-* high_po 18.7 kohm and xhigh_po 3.85 kohm. The xhigh body is 0.21 of the
-* high body so that the declared temperature coefficients cancel. ngspice
-* applies none to the xhigh body, so in simulation V/R falls 0.045 %/K.
-Xrh   x rh vss              sky130_fd_pr__res_high_po  w=0.35 l=17.75
-Xrx   rh vss vss            sky130_fd_pr__res_xhigh_po  w=1.41 l=2.57
+* high_po 22.5 kohm, 20 uA at vdd/4
+* ngspice applies no temperature coefficient to the xhigh_po body, so in
+* simulation V/R falls 0.045 %/K.
+Xrh   x vss vss             sky130_fd_pr__res_high_po   w=0.35 l=21.61
 
 *------ amplifier -------------------------------------------------------------
 * Its tail has a resistor of its own, so it is biased before the loop starts.

@@ -150,32 +150,44 @@ no five periods to measure); hence 2 us.
 
 ## Bias
 
-`analog/bias.spice`: V = vdd/4 (four equal res_high_po), forced across R =
-res_high_po + res_xhigh_po by a PMOS-input OTA driving the PMOS pass device;
-PMOS L 2 copies source the outputs. benches/blocks/bias.sp (supplies ramped
-0 → vdd in 2 us, 8 us run, each output into a diode-connected NMOS):
+`analog/bias.spice` forces V = vdd/4 across R, 22.5 kohm of res_high_po, by a
+PMOS-input OTA driving the PMOS pass device, and PMOS L 2 copies source the
+outputs. The third unit of the vdd/4 divider is 8.5 kohm of res_high_po and
+18.4 kohm of res_xhigh_po, so that V rises with temperature as R does by the
+kit's declared coefficients. benches/blocks/bias.sp ramps the supply from 0
+to vdd in 2 us and runs 8 us with each output into a diode-connected NMOS.
+The table gives its figures at the three corners.
 
-| corner | ib_term, ib_inbuf, ib_ctf, ib_ring (uA) | ib_clk (uA) | supply (uA) | start |
-|---|---|---|---|---|
-| tt | 19.67 | 156.9 | 281 | 1 |
-| slow | 16.02 | 127.5 | 229 | 1 |
-| fast | 24.18 | 193.0 | 345 | 1 |
+| corner | ib_term, ib_inbuf, ib_ctf (uA) | ib_ring (uA) | ib_clk (uA) | supply (uA) | start |
+|---|---|---|---|---|---|
+| tt | 19.68 | 19.71 | 157.1 | 285.2 | 1 |
+| slow | 16.01 | 18.22 | 127.7 | 235.6 | 1 |
+| fast | 24.18 | 22.25 | 193.2 | 347.9 | 1 |
 
-The spread (−19 %/+23 %) is V/R: vdd ±5 % and the kit's resistor corner
-(res_high_po 325 → 370 / 280 ohm/sq). At tt with only the temperature moved:
-20.14 uA at −40 °C, 18.79 uA at 125 °C.
+The spread of V/R (−19 %/+23 %) comes from vdd ±5 % and the kit's resistor
+corner (res_high_po 325 → 370 / 280 ohm/sq). At tt with only the temperature
+moved, ib_term is 20.14 uA at −40 °C and 18.78 uA at 125 °C.
 
-Finding: the kit declares a body tc1 of −2.47e-3/K for res_xhigh_po, and I
-sized the xhigh part (0.21 of the high_po body) to cancel res_high_po's
-+0.51e-3/K. In ngspice the xhigh_po body shows no temperature coefficient
-(3841, 3844, 3821 ohm at −40, 27, 125 °C for the bias's W 1.41 / L 2.57
-piece; its body is a voltage-dependent expression and the model's tc1 is not
-applied to it), so in simulation the pair follows res_high_po alone. Whether
-silicon follows the declared coefficient cannot be settled here.
+The kit declares a body tc1 of −2.47e-3/K for res_xhigh_po against
++0.51e-3/K for res_high_po. In ngspice the xhigh_po body shows no temperature
+coefficient, because its body is a voltage-dependent expression and the
+model's tc1 is not applied to it. In simulation V/R therefore falls
+0.045 %/K. Whether silicon follows the declared coefficient cannot be
+settled here.
 
-Start-up: the OTA's tail is fed by its own xhigh_po resistor, so the loop has
-no zero-current state: at power-up x < V and the OTA pulls vpb down. Started
-at all three corners (bias_start = 1), ib_ring past 15 uA at 2.0-2.2 us,
-i.e. as the 2 us supply ramp reaches its top.
+The OTA's tail is fed by its own xhigh_po resistor, so the loop has no
+zero-current state. At power-up x is below V and the OTA pulls vpb down. The
+bias starts from the supply ramp at every 5 °C from −40 to 125 °C at tt, slow
+and fast, with ib_ring past 15 uA at 1.9 to 3.0 us.
+
+The kit fits the res_xhigh_po body to its voltage with a curve whose
+resistance falls to zero near 20 V across a W 1.41 / L 2.57 piece and is
+negative beyond. While such a piece formed part of R, the circuit had false
+operating points with node x above vdd or thousands of volts below it, and
+the operating point settled on one at 6 of 34 temperatures at tt, 6 at slow
+and 2 at fast. In the divider the supply alone sets the piece's voltage.
+benches/blocks/bias_op.sp sweeps the operating point from −40 to 125 °C in
+5 °C steps and now finds the live state at all 34 temperatures at each
+corner.
 
 Design failures met while building this block are in `doc/design-notes.md` (Ring cell, ring and bias).
