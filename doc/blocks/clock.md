@@ -62,26 +62,108 @@ node carries two clkbuf pins (clkbuf k and k+4): about 24 fF a node, plus the
 
 ### Mismatch (not a specification row; a risk to know)
 
-The ring's crossings slew only about 1 V/ns (0.6 Vppd near 500 MHz), so 1 mV
-of buffer offset is about 1 ps of edge. The buffer's offset is set mostly by
-its input pair, whose area is bounded by the ≲ 15 fF load asked for the ring.
-Runs with the kit's mismatch models on (`MC_MM_SWITCH=1`, the header's fixed
-seed; one sample each, not a sigma), tt:
+The ring's crossings slew only about 1 V/ns near 500 MHz, so 1 mV of
+buffer offset moves an edge by about 1 ps. Design review R9 asks for the eight
+edges within ±10 ps of their ideal places under mismatch. Every run in this
+section is at tt with the kit's mismatch models on (`MC_MM_SWITCH=1`) and the
+header's fixed seed, one sample a seed.
 
-- eight buffers on one source drive (a design run, not a committed deck):
-  DC offsets −21.6 … −2.3 mV (6 mV rms around a common −11.8 mV, which is
-  the same in all eight and only adds delay); delays 307.6–318.7 ps with the
-  bench's 100 ps edges, 332.8–348.1 ps with 400 ps edges (0.8 V/ns).
-- `clock_edges.sp` (ring, buffers and slicers all with mismatch): edges
-  −22.9 … +35.4 ps; the ring's own crossings within ±14.6 ps, the buffers'
-  own share up to 25.2 ps (`clkbuf_skew_max_ps`).
+`benches/edges_split.sh` runs `clock_edges.sp` with the mismatch of every
+subcircuit but one block set to zero. It sets a local `mismatch_factor` of 0
+in each other subcircuit, so every device that keeps its mismatch draws the
+same value as in a run with mismatch everywhere. The table gives the largest
+edge error of each seed with mismatch everywhere, in the clock buffers alone
+and in the ring alone.
 
-So the ±10 ps of design review R7 holds on the nominal schematic at every
-corner, but not in this mismatch sample. The buffers' share is larger in the
-ring than on the bench drive; I have not traced why (the ring's per-node
-amplitude and slope differences meeting the common −12 mV offset are one
-candidate). Whoever owns the model's per-slicer sampling offsets should know
-that the nominal δ_k (below) leave out a mismatch term of this size.
+| seed | everywhere (ps) | clock buffers alone (ps) | ring alone (ps) |
+|---|---|---|---|
+| 1 | 17.4 | 28.0 | 11.7 |
+| 2 | 23.9 | 26.0 | 6.1 |
+| 3 | 15.6 | 16.0 | 9.6 |
+| 4 | 27.9 | 18.8 | 13.8 |
+| 5 | 30.5 | 28.1 | 11.9 |
+| 6 | 15.3 | 10.6 | 5.7 |
+| 7 | 18.1 | 15.8 | 20.6 |
+| 8 | 32.1 | 23.2 | 10.2 |
+
+The clock buffers spread the edges more than the ring in seven of the eight
+seeds. The ring alone still misses ±10 ps in five seeds, so sizing the buffers
+cannot meet R9 by itself.
+
+`benches/blocks/clkbuf_match.sp` drives eight buffers from one sine of the
+ring's slope and prints each buffer's delay less their mean. To attribute the
+buffers' share, a copy of the buffer kept the mismatch of one device group
+and gave every other device `mult=1e12`, which the kit uses only to scale a
+device's mismatch draw. The table gives the sigma of the 32 delays of seeds 1
+to 4 for each group.
+
+| group kept | sigma (ps) |
+|---|---|
+| all devices | 10.45 |
+| stage 2 NMOS mirror, W 2 / L 0.3 | 6.92 |
+| stage 1 input pair, W 4 / L 0.3 | 5.24 |
+| stage 2 PMOS diodes and copies, W 6 / L 0.35 | 3.94 |
+| stage 2 lvt pair, W 4 / L 0.3 | 2.20 |
+| stage 1 load resistors | 1.12 |
+| inverters | 0.88 |
+| tails and bias diode | 0.72 |
+
+Sizing for matching was tried on the same bench. The next table gives each
+attempt with the same seeds, its delay at seed 4 and the input capacitance a
+pin at 500 MHz with the pins in antiphase (12.0 fF as drawn, from an AC
+design run that is not a committed deck).
+
+| attempt | sigma (ps) | delay (ps) | pin capacitance (fF) |
+|---|---|---|---|
+| as drawn | 10.45 | 344 | 12.0 |
+| mirror W 4 / L 0.6 | 8.33 | 391 | 12.0 |
+| mirror W 6 / L 0.9 | 8.50 | 450 | not run |
+| mirror W 6 / L 0.9, stage 2 pair W 6 / L 0.45 | 9.35 | 542 | not run |
+| mirror W 6 / L 0.9, PMOS W 12 / L 0.7, stage 2 pair W 6 / L 0.45 | 9.60 | 675 | not run |
+| mirror W 6 / L 0.9, PMOS W 4 / L 0.35 | 11.04 | 495 | not run |
+| mirror W 6 / L 0.9, PMOS W 6 / L 0.5 | 10.52 | 537 | not run |
+| mirror W 4 / L 0.6, stage 2 tail 320 µA | 9.02 | 380 | not run |
+| mirror W 4 / L 0.6, stage 1 tail 240 µA, loads 3.5 kΩ | 8.73 | 370 | not run |
+| mirror W 4 / L 0.6, input pair W 5 / L 0.3 | 7.48 | 387 | 15.4 |
+| mirror W 4 / L 0.6, input pair W 6 / L 0.3 | 6.88 | 386 | 19.0 |
+| mirror W 4 / L 0.6, input pair W 4 / L 0.45 | 8.36 | 410 | not run |
+| mirror W 4 / L 0.6, input pair W 5, stage 2 pair W 6 / L 0.3 | 7.90 | 421 | not run |
+| mirror W 4 / L 0.6, input pair W 6, cross-coupled neutralizing NMOS W 4.7 / L 0.3 | 7.65 | 424 | 12.1 |
+
+A larger mirror or larger PMOS copies slow the nodes that they load and give
+back what their matching gains. More tail current made it worse. The input
+pair helps, but its area is bounded by the 15 fF a pin asked for the ring,
+and neutralizing its Miller capacitance loads stage 1 and slows it.
+
+The best attempt within the ring's load, the mirror at W 4 / L 0.6, was then
+run in `clock_edges.sp` with mismatch everywhere at seeds 1 to 8. The table
+compares it with the buffer as drawn.
+
+| seed | as drawn (ps) | mirror W 4 / L 0.6 (ps) |
+|---|---|---|
+| 1 | 17.4 | 15.0 |
+| 2 | 23.9 | 23.5 |
+| 3 | 15.6 | 15.0 |
+| 4 | 27.9 | 23.2 |
+| 5 | 30.5 | 30.2 |
+| 6 | 15.3 | 15.4 |
+| 7 | 18.1 | 21.2 |
+| 8 | 32.1 | 34.5 |
+
+The sigma of the 64 edges fell only from 13.25 to 12.58 ps, while the delay
+from the ring's crossing to the slicer pin grew from 364.4 to 414.3 ps
+(nominal run, tt). The change was therefore not kept, and the buffer is as
+drawn.
+
+The ring's own share comes from its stages' input pairs. In seed 7, the
+ring's worst, the input pairs alone gave 17.1 ps of crossing error against
+19.2 ps with every ring device drawn, the loads alone 3.0 ps, the tails alone
+0.6 ps and the capacitors alone under 0.1 ps. Halving it needs about four
+times the pair's area at the same W/L (W 10 / L 0.3 in place of W 5 / L 0.15),
+about 60 fF more on each ring node, which the fixed capacitor would have to
+give back and the filter's sections would have to copy. Halving the buffers'
+share needs about four times the input pair's area, about 48 fF a pin against
+the 15 fF asked. Both change the ring's load and so its tap spacing.
 
 ## Clock edges (design review R7), `benches/blocks/clock_edges.sp`
 
