@@ -158,7 +158,9 @@ drawn.
 The ring's own share comes from its stages' input pairs. In seed 7, the
 ring's worst, the input pairs alone gave 17.1 ps of crossing error against
 19.2 ps with every ring device drawn, the loads alone 3.0 ps, the tails alone
-0.6 ps and the capacitors alone under 0.1 ps. Halving it needs about four
+0.6 ps and the capacitors alone under 0.1 ps. In seed 4 the input pairs alone
+gave 12.7 ps against 13.4 ps, the loads 1.5 ps, the tails 0.2 ps and the
+capacitors under 0.1 ps. Halving it needs about four
 times the pair's area at the same W/L (W 10 / L 0.3 in place of W 5 / L 0.15),
 about 60 fF more on each ring node, which the fixed capacitor would have to
 give back and the filter's sections would have to copy. Halving the buffers'
