@@ -189,7 +189,7 @@ and 2 at fast. In the divider the supply alone sets the piece's voltage.
 benches/blocks/bias_op.sp sweeps the operating point from −40 to 125 °C in
 5 °C steps and now finds the live state at all 34 temperatures at each
 corner, and at 1.71, 1.8 and 1.89 V with each process and its resistor
-corner. Before the move it missed 3 to 10 of the 34 at each of those nine
+corner. Before the move it missed 2 to 10 of the 34 at each of those nine
 supplies and processes.
 
 Design failures met while building this block are in `doc/design-notes.md` (Ring cell, ring and bias).
