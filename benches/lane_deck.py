@@ -415,6 +415,7 @@ def ring_pass(st, trained):
     vdd = st["vdd"]
     trained = dict(trained)
     trained.setdefault("integral", int(trained["fine"]) << 12)
+    trained["fine"] = int(trained["integral"]) >> 12
     cosim = cosim_build(st, trained, "lane_cosim_ring")
     run = st["base"] / "lane_ring"
     run.mkdir(parents=True, exist_ok=True)
@@ -444,7 +445,7 @@ def lane_run_closed(st, trained, ring, period_scale=1.0, pulse_latency_s=None):
     vdd = st["vdd"]
     trained = dict(trained)
     trained.setdefault("integral", int(trained["fine"]) << 12)
-    trained.setdefault("fine", int(trained["integral"]) >> 12)
+    trained["fine"] = int(trained["integral"]) >> 12
     if pulse_latency_s is None:
         pulse_latency_s = pulse_run(st, "lane_pulse", trained)["latency"]
     cosim = cosim_build(st, trained)

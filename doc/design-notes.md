@@ -98,21 +98,29 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    error in 314 bits, but the deserialiser's edge word equalled its data word
    in every bit: every vote said early, the proportional step held fine one
    code under the trained 214, and the integral, at 1/128 LSB a word, could
-   not move the two codes needed within the run. Cause: in the lane the ring
-   ran 1999.1 ps a period at fine 213, 740 ppm fast of the transmitter at
-   +300 ppm, where the model's table put it 220 ppm slow. Two parts, both in
-   ring_table.sp at slow, band 7: the table read each code 6 ns after the
-   ring's kick, 230 ppm before the ring settles (fine 214 reads 500.117,
-   500.225, 500.230 and 500.234 MHz after 6, 12, 20 and 40 ns); and the
-   simulated ring runs about 640 ppm faster with any copy of the filter in
-   the same deck, even one on its own supply, bias and band levels, at
-   20 ps and at 5 ps largest steps (499.817 against 500.136 MHz, and 499.989
-   against 500.310 MHz, fine 213). The second is a property of the
-   simulation, not of a wire. Fix: the table reads the codes the model locks
-   on after 12 ns; and the lane runs the whole lane at the trained codes with
-   static controls for 20 ns first, scales the model's ring table by the
-   ring's settled rate there, trains the model again and starts the data
-   pass from those codes (`ring_lane_offset_ppm` prints the scale).
+   not move the codes needed within the run. The ring ran 740 ppm fast of
+   the transmitter. Causes, three:
+   - the model's far end at +300 ppm is fast (its period is the UI over
+     1 + 300e-6), while the lane's transmitter took +300 ppm as a longer UI:
+     the two differed by 600 ppm;
+   - the ring table read each code 6 ns after the ring's kick, 230 ppm
+     before the ring settles (ring_table.sp, slow, fine 214: 500.117,
+     500.225, 500.230 and 500.234 MHz after 6, 12, 20 and 40 ns);
+   - the simulated ring's rate depends on what else the deck holds, by a few
+     hundred ppm (an isolated copy of the filter on its own supply, bias and
+     band levels in ring_table.sp moved it +640 ppm, at 20 ps and at 5 ps
+     largest steps), so a table read in a small deck need not hold in the
+     whole lane.
+   Fix: the transmitter sends the model's far end; the table reads the codes
+   the model locks on after 12 ns; and the lane first runs its own deck with
+   the transmitter idle for 20 ns at the trained integral's whole part,
+   scales the model's ring table by the ring's settled rate there
+   (`ring_lane_offset_ppm`), trains again and starts the data pass from those
+   codes. Two slips on the way, both seen as a lane with no lock: a ring
+   pass with static controls in place of the logic started the ring a
+   different way, so the data met the clocks 0.42 UI off (start phase error
+   -0.423 UI); and the table was read at the fine code the training ended
+   on, which carries the proportional step, one code from the integral's.
 
 ## Board channels and bench transmitter
 
@@ -294,22 +302,28 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
 15. **Slow corner compressed** (ring_table.sp, slow: band 7 range 24 %, vbp
    0.07 V at fine 511). Cause: the drift share adds current hot. Fix: pc
    diode 19 units instead of 16, every ring current x 0.84.
-16. **Bias operating point dead at 60 C** (op, tt, ss and ff at 60 C: every
-   output off, node rh at 116 V). Cause not settled; the node between the
-   high_po and xhigh_po pieces points at the xhigh_po body's voltage-
-   dependent expression. Open. From a supply ramp it starts at every
-   corner; a deck that starts from an operating point at 60 C needs a ramp
-   or a .nodeset.
+16. **Bias operating point dead at several temperatures** (`bias_op.sp`, op
+   every 5 C from -40 to 125 C: 6 of 34 dead at tt, 6 at slow, 2 at fast; 3
+   to 10 at the other supplies). Cause: the kit fits the res_xhigh_po body to
+   voltage with a curve that reaches zero near 20 V across the reference
+   resistor's W 1.41 / L 2.57 piece and goes negative beyond. The loop then
+   has false operating points (rh at 116 V with 6 mA flowing back into the
+   supply, or x thousands of volts below ground), and the operating point
+   settled on them. The loop has no zero-current state. A wider piece
+   (W 2.85 / L 5.29) and a swapped order both still failed. Fix: the
+   xhigh_po piece moved into the vdd/4 divider (8.5 kohm high_po and
+   18.4 kohm xhigh_po as the third unit), so the supply alone sets its
+   voltage, and R is 22.5 kohm of high_po. Now live at all 34 temperatures
+   at nine supply and process points. The supply ramp starts at all 102
+   points. Outputs are within 0.08 % of before.
 17. **clock_edges.sp counted the ring-to-clkbuf route twice** (the ring
    netlist holds it). Fix: removed from the deck.
 18. **Clock edges under mismatch miss their +-10 ps budget** (clock_edges.sp,
    tt, band 4 fine 284, one fixed-seed mismatch sample each of seeds 1 to 8,
    with the mult fix in): the largest edge error a seed is 15.3 to 32.1 ps
-   (none without mismatch: 0.91 ps); the ring's own crossings give 5.5 to
-   18.8 ps of it and the clock buffers 11.3 to 28.0 ps. Before the mult fix
-   one sample spread -23 to +35 ps. Not fixed: the clock buffers' and the
-   ring's matching (device area) is the next step; the link model does not
-   yet draw the edges under mismatch. Listed in `signoff/pending`.
+   (none without mismatch: 0.91 ps). Before the mult fix one sample spread
+   -23 to +35 ps. Attributed in the clock buffers' notes (entry 10); not
+   fixed. Listed in `signoff/pending`.
 
 19. **The first drift run lost lock in 8 of 12 cases** (`tools/drift.py`,
    model, ring tables from the ring as it stood before its temperature-rising
@@ -369,6 +383,20 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    failed meas reads as a failure, not as the previous copy's value.
 9. Bench syntax: `>` inside an ngspice `let` is an output redirect ("ambiguous
    output redirect"); use `gt`/`lt`.
+
+10. **Clock edges under mismatch, attributed** (`clock_edges.sp`, tt, seeds
+    1 to 8, largest edge error of each seed). Mismatch everywhere gives 15.3
+    to 32.1 ps, the buffers alone (`benches/edges_split.sh`) 10.6 to
+    28.1 ps, the ring alone 5.7 to 20.6 ps. Within a buffer
+    (`clkbuf_match.sp`, seeds 1 to 4) the stage-2 NMOS mirror gives 6.9 ps
+    sigma, the input pair 5.2, the PMOS copies 3.9, and all devices together
+    10.5. The mirror at W 4 / L 0.6 gave 8.3 ps on the bench, but in the ring
+    only 12.6 against 13.3 ps sigma, with 50 ps more delay, so it was not
+    kept. The input pair is bounded by the ring's 15 fF a pin. The ring's
+    share comes from its stages' input pairs (17.1 of 19.2 ps at seed 7,
+    12.7 of 13.4 ps at seed 4). Both the ring's input pairs and the buffers'
+    at about four times the area are needed, and both move the ring's load
+    and so the filter's tap spacing. R9 stays pending.
 
 ## Input buffer and filter
 
