@@ -39,7 +39,7 @@ The plan's review found eight cases, listed below with the runs that answer them
      - The transistor lane cannot reach steady state within its 127 bits.
      - serious
      - Transmitter idle while the ring starts; the logic starts from the model's codes and integral with the loop closed; bits counted after the lock flag.
-     - Lane bench: ``bits_before_lock``, ``bits``, ``start_phase_error_ui``: tt: 122 bits before lock, start phase error +0.003 UI, 176 bits compared, 0 errors; slow: no lock flag in 400 bits with a start phase error of −0.004 UI, pending (lane bench, CI run of 2026-12-20)
+     - Lane bench: ``bits_before_lock``, ``bits``, ``start_phase_error_ui``: lock after 131 / 131 / 130 bits, start phase error −0.003 / +0.007 / −0.029 UI, 144 bits compared with 0 errors at tt / slow / fast (D2 lane runs); at slow in the CI run before, no lock flag in 400 bits (design notes, the lane 17)
    * - R3
      - A 1.2 V centre tap leaves no usable trim switch.
      - serious
@@ -129,7 +129,7 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - The filter lost about 1 dB at 1 GHz at every code, so the eye at slow was 80 mVppd.
      - serious
      - the filter's rework: band-switched section degeneration, matched gm cells and summer; +1.7 dB at 1 GHz at tt at the highest-boost codes, short of the +5 dB target, since the summer's output range caps the taps' gain (design notes, input buffer and filter 15)
-     - ``ctf_ac.sp`` prints the 1 GHz gain (``ctf_gain_1g_db``: 1.72 / 0.29 / 2.00 dB at tt / slow / fast, D2); the lane's ``eye_height_mv``: see the closing note's lane figures; the +5 dB target stays pending
+     - ``ctf_ac.sp`` prints the 1 GHz gain (``ctf_gain_1g_db``: 1.72 / 0.29 / 2.00 dB at tt / slow / fast, D2); the lane's eye at the slicer inputs after lock: 137.8 / 112.3 / 147.5 mVppd at tt / slow / fast on the schematic (D2 lane runs), under the 150 mVppd target at slow that leaves room for the extracted filter; the +5 dB target stays pending
    * - R11
      - The highest-boost figure came from near-cancellation (DC gain 0.014 V/V).
      - moderate

@@ -42,9 +42,9 @@ jitter at 1e-12.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| PRBS7 errors over the long channel, transistor lane with the logic's loop | 0 in ≥ 127 bits | (see the closing note) | (see the closing note) | (see the closing note) | schematic, D2 lane |
-| eye at the slicer inputs after lock, long channel | ≥ 100 mVppd, ≥ 0.45 UI at slow (extracted filter) | (see the closing note) | (see the closing note) | (see the closing note) | schematic, D2 lane |
-| energy of the analog lane | ≤ 45 pJ/bit at tt | (see the closing note) | – | – | schematic, D2 lane |
+| PRBS7 errors over the long channel, transistor lane with the logic's loop | 0 in ≥ 127 bits | 0 in 144 (lock after 131 bits) | 0 in 144 (lock after 131 bits) | 0 in 144 (lock after 130 bits) | schematic, D2 lane |
+| eye at the slicer inputs after lock, long channel | ≥ 100 mVppd, ≥ 0.45 UI at slow (extracted filter) | 137.8 mVppd, 0.82 UI | 112.3 mVppd, 0.85 UI | 147.5 mVppd, 0.75 UI | schematic, D2 lane |
+| energy of the analog lane | ≤ 45 pJ/bit at tt | 13.4 | – | – | schematic, D2 lane |
 | return loss at the logic's calibrated code | ≥ 20 dB | 25.5 (code 15) | 25.4 (code 28) | 25.7 (code 4) | schematic, D2 blocks |
 | filter boost at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.1 | −4.5 | −4.8 | schematic, D2 blocks |
 | filter boost at 1 GHz, highest-boost codes with DC gain ≥ 0.1 V/V | ≥ 9 dB | 20.5 (tap 2 = 5, 0.115 V/V) | 20.1 (tap 2 = 3, 0.102 V/V) | 19.9 (tap 2 = 7, 0.128 V/V) | schematic, D2 blocks |
@@ -54,7 +54,7 @@ jitter at 1e-12.
 | errors after training, four runs | 0 | 0 | 0 | 0 | model, D2 (10^6 bits a run, no noise) |
 | bits after training, fewest of four runs | ≥ 10^6 | 10^6 | 10^6 | 10^6 | model, D2 |
 | margin at 1e-12, 2 ps rms jitter (stretch) | ≥ 0.2 UI | 0.27 | 0.25 | 0.25 | model estimate, D2 |
-| model against transistors, eye height | ≤ 20 % | (see the closing note) | (see the closing note) | (see the closing note) | model and schematic, D2 lane |
+| model against transistors, eye height | ≤ 20 % | 19.3 % | 15.0 % | **23.7 %** | model and schematic, D2 lane |
 | long / short channel loss at 1 GHz | 16–16.5 / 4–4.5 dB | 16.25 / 4.25 | same | same | channel models |
 | logic bench failures, cases; reset test | 0; ≥ 5; 0 unknown | 0 of 291 cases, 1 listed miss; 0 | – | – | model (synthetic folder), Icarus |
 | project: inbuf and filter offset, 40 samples | ≤ 12 mV | **12.43** | – | – | schematic, `signoff sim` |
@@ -69,8 +69,8 @@ Open items stand in `signoff/pending`, which CI prints. The review table is
 block notes in `doc/blocks/`; the drift run in `doc/drift.md`.
 
 ![Long and short channel loss](doc/channel_loss.png)
-![Eye at the slicer inputs after lock, tt, CI run](doc/eye_tt.png)
-![Training trace on the model, long channel, +300 ppm, tt folder of the CI run](doc/training_tt.png)
+![Eye at the slicer inputs after lock, tt, D2 lane run](doc/eye_tt.png)
+![Training trace on the model, long channel, +300 ppm, tt block folder of D2](doc/training_tt.png)
 
 ## Set-up and use
 

@@ -601,6 +601,14 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    5 ps largest step. At tt: term_cal 116 CPU s and the same end code (14),
    clock_edges 69 CPU s with every edge within 0.01 ps of the longer run
    (design runs, 2026-12-20, against 260 and 254 CPU s before).
+5. **The lane ran block runs and bits it did not need.** Its tap steps ran
+   all eight cases of ctf_step.sp though the model reads the three taps at
+   full amplitude; it compared 176 bits after lock for 127. Fix: a three-case
+   deck (ctf_tap_steps.sp, 113 against 339 CPU s at tt in design runs, the
+   same steps within 1.6 mV), 144 bits after lock, and one ngspice run at a
+   time in a bench unless LANE_WORKERS says more, since the sign-off tool
+   runs every bench of every corner side by side. The lane's design runs then
+   took 27 to 34 CPU-minutes a corner with its ring pass (D2 lane runs).
 
 ## Link model
 
