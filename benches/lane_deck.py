@@ -205,7 +205,7 @@ def pulse_run(st, name, codes):
     idle_ui = 20
     write_tx(run / "tx.spice", [1], t0=idle_ui * UI, name="one step (0 to a 1)")
     t_pulse_centre = (idle_ui + 0.5) * UI
-    tstop = (idle_ui + 40) * UI     # the cursor comes about 12 UI after the bit
+    tstop = (idle_ui + 30) * UI     # the cursor comes about 12 UI after the bit
     slicers = "\n".join(f"Xs{k} sl_p sl_n 0 q{k} qb{k} vdd 0 slicer" for k in range(8))
     text = FRONTEND.format(vdd=vdd, ring_inc=ring_include(st), slicers=slicers, controls="\n".join(control_lines(codes, vdd)),
                            kick=ring_kick("", vdd), tstep=TSTEP, tmax=TMAX, tstop=f"{tstop*1e9:.3f}n")
@@ -288,11 +288,11 @@ def measure(tool, *args):
 # ------------------------------------------------------------ closed-loop lane
 COSIM_DELAY     = "300p"     # the logic's output register, clock to output
 RESET_NS        = 2.0        # reset held while the ring starts
-AFTER_LOCK_BITS = 144        # 127 compared and a word to spare; nine words for the dither
+AFTER_LOCK_BITS = 136        # 127 compared and some to spare; eight words for the dither
 LANE_DATA_BITS_MAX = 340     # data pass, from the first bit at the slicers
 DATA_START_NS   = 8.0        # the transmitter's first bit in the data pass, the ring near settled
 FINE_STEP_S     = 4.9e-12    # phase moved by one fine LSB held one word
-RING_PASS_NS    = 20.0       # the ring alone in the whole lane, transmitter idle
+RING_PASS_NS    = 18.0       # the ring alone in the whole lane, transmitter idle
 RING_SETTLED_NS = 12.0       # its period is read after this
 
 # the logic's pins, each port vector's first node its highest bit

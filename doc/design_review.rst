@@ -34,7 +34,7 @@ The plan's review found eight cases, listed below with the runs that answer them
      - The delay sections limit instead of delaying, so taps 1 and 2 carry clipped copies of the data.
      - serious
      - Sections with a degenerated input pair of gain near 1 (section 1 at 0.5); every stage within 1 dB of linear at the largest input.
-     - ``ctf_step.sp`` in the blocks bench, the largest gap between each tap path's step at the lane's amplitude and at half of it (``r1_step_gap_pct``, at most 5 %): 4.25 / 5.02 / 4.53 % at tt / slow / fast after the filter's rework (D2); slow misses by 0.02 % and stays pending
+     - ``ctf_step.sp`` in the blocks bench, the largest gap between each tap path's step at the lane's amplitude and at half of it (``r1_step_gap_pct``, at most 5 %): 4.25 / 4.96 / 4.34 % at tt / slow / fast after the filter's rework (clean-clone CI run of 2026-12-20); the D2 design run gave 5.02 % at slow, so the margin there is under 0.1 %
    * - R2
      - The transistor lane cannot reach steady state within its 127 bits.
      - serious

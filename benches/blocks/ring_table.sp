@@ -7,7 +7,7 @@ ring table
 * lock target (Hz), bands next to it that get nine codes
 .param target=500e6 near=2
 * reading of a code, its start after the kick, periods and largest step
-.param settle=6n periods=3 tstep=20p
+.param settle=6n periods=2 tstep=20p
 * codes the model locks on (the bands next to target, or a code list) read
 * after 12 ns: at 6 ns the ring is still 230 ppm from its settled rate at slow
 .param settle_near=12n

@@ -609,6 +609,15 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    time in a bench unless LANE_WORKERS says more, since the sign-off tool
    runs every bench of every corner side by side. The lane's design runs then
    took 27 to 34 CPU-minutes a corner with its ring pass (D2 lane runs).
+6. **The check took 201.4 CPU-minutes** in the clean-clone CI run of
+   2026-12-20 on the revision with the cuts above (the lane 105.8, blocks
+   75.2, the rest about 20), 1.4 over the architecture's 200. The lane's
+   ring table alone took 324 to 353 CPU s. Cuts: the ring table reads two
+   periods a code in place of three; the lane compares 136 bits after lock;
+   its ring pass runs 18 ns; its pulse run ends 30 UI after the bit, not 40.
+   The same run failed on the logic bench's raw count: the bench's own
+   `failures = 1` (its listed miss) reached the log, where the sign-off tool
+   reads every figure line; logic.sh now renames those lines in the log.
 
 ## Link model
 
