@@ -188,8 +188,8 @@ The review of the landed lane found fourteen cases, R9 to R22.
    * - R22
      - CI does not fit its time, even on 8 cores.
      - serious
-     - The check held to 200 CPU-minutes; fewer and shorter ngspice runs.
-     - ``.ci/run`` prints its CPU-minutes and each bench's time: the lane bench took 51.5 CPU-minutes at tt (CI run of 2026-12-20); the whole check is over its 200 CPU-minute budget in this revision and stands in the pending list as ``ci_cpu_budget``; ``.ci/run`` prints the total and each bench's share
+     - The check held to 200 CPU-minutes: one ring run a corner and bench, a windowed termination calibration, the lane's tap steps from a three-case deck, shorter clock-edge, ring-table and lane runs, one ngspice run at a time in a bench
+     - ``.ci/run`` prints its CPU-minutes and each bench's time: 195.4 CPU-minutes and 2515 s of wall time in the clean-clone CI run of 2026-12-20 (the lane 102.6, blocks 73.2), within the budget; the run before these last cuts took 201.4
 
 3. Runs
 =======
