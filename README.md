@@ -125,11 +125,11 @@ at one temperature end, hold to the other, through the model),
 - `lane` (each corner): the block runs one long-channel training needs and
   the training on the model at +300 ppm (far end fast); then the whole lane
   on transistors (`benches/lane_deck.py`) with `hemmer_tap_logic` in d_cosim
-  starting from the trained codes and integral: a ring pass (20 ns,
+  starting from the trained codes and integral: a ring pass (18 ns,
   transmitter idle) whose settled ring period scales the model's ring table,
   a second training on it, and the data pass, PRBS7 from the bench
   transmitter through the long channel with the logic closing the phase
-  loop; bits are compared from the lock flag on, 144 bits after it.
+  loop; bits are compared from the lock flag on, 136 bits after it.
 - `logic` (no corner): the Icarus reset test and the logic bench
   (`build/model/bin/logic_bench`) on the synthetic parameter folder.
 - `offset` and `path_offset` (tt, 40 mismatch samples each).
