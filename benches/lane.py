@@ -425,10 +425,8 @@ def lane(st):
     # in ring_table.sp, more than the phase loop pulls in within the lane's
     # bits. The lane's own ring at the trained codes scales the model's
     # table, and the model trains again on it.
-    # the logic starts at the integral's whole part, not at the fine code the
-    # training ended on (that one carries the proportional step)
-    codes = {k: int(first[k]) for k in ("term", "band", "integral", "tap0", "tap1", "tap2", "gsel")}
-    codes["fine"] = codes["integral"] >> 12
+    codes = lane_deck.start_codes({k: int(first[k]) for k in
+                                   ("term", "band", "integral", "tap0", "tap1", "tap2", "gsel")})
     ring_run = lane_deck.ring_pass(st, codes)
     f_table = table_frequency(ring["table"], codes["band"], codes["fine"])
     scale = (1 / ring_run["period"]) / f_table
@@ -436,7 +434,7 @@ def lane(st):
     params = write_params(st, "model_params_lane", cal_q, lane_ring, steps, fe, None)
     trained = train_long(params, ppm)
     log("trained again on the lane's ring: " + ", ".join(f"{k} {v}" for k, v in trained.items()))
-    trained["fine"] = int(trained["integral"]) >> 12
+    trained = lane_deck.start_codes(trained)
     period_scale = f_table / table_frequency(ring["table"], int(trained["band"]), trained["fine"])
     if int(trained["band"]) != codes["band"]:
         raise BenchError(f"the second training chose band {int(trained['band'])}, the first {codes['band']}")

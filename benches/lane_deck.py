@@ -406,6 +406,17 @@ def lane_text_closed(st, cosim, trained, vdd, tstop, stop_at_lock):
                        tstop=f"{tstop*1e9:.3f}n", words=words, saves=saves, run=run, write=write)
 
 
+def start_codes(trained):
+    """The codes the logic starts from: the integral (from the fine code when
+    none is given) and fine at its whole part, not the fine code a training
+    ended on, which carries the proportional step."""
+    codes = dict(trained)
+    if "integral" not in codes:
+        codes["integral"] = int(codes["fine"]) << 12
+    codes["fine"] = int(codes["integral"]) >> 12
+    return codes
+
+
 def ring_pass(st, trained):
     """The whole lane at the trained codes, the logic in d_cosim and the
     transmitter idle, RING_PASS_NS long: the ring's settled period there and
@@ -413,9 +424,7 @@ def ring_pass(st, trained):
     runs a few hundred ppm apart from the ring in the lane. The deck is the
     data pass's up to the data, so that the ring starts the same way in both."""
     vdd = st["vdd"]
-    trained = dict(trained)
-    trained.setdefault("integral", int(trained["fine"]) << 12)
-    trained["fine"] = int(trained["integral"]) >> 12
+    trained = start_codes(trained)
     cosim = cosim_build(st, trained, "lane_cosim_ring")
     run = st["base"] / "lane_ring"
     run.mkdir(parents=True, exist_ok=True)
@@ -443,9 +452,7 @@ def lane_run_closed(st, trained, ring, period_scale=1.0, pulse_latency_s=None):
     pulse_latency_s: the front-end pulse's latency at the same codes (bit
     centre to eye centre); a pulse run gives it when it is not given."""
     vdd = st["vdd"]
-    trained = dict(trained)
-    trained.setdefault("integral", int(trained["fine"]) << 12)
-    trained["fine"] = int(trained["integral"]) >> 12
+    trained = start_codes(trained)
     if pulse_latency_s is None:
         pulse_latency_s = pulse_run(st, "lane_pulse", trained)["latency"]
     cosim = cosim_build(st, trained)
