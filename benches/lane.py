@@ -42,6 +42,7 @@ PRESET = {
     "short": {"tap0": 15, "tap2": 5, "gsel": 1},
 }
 TAP1_MID = 16                    # tap 1 of the front-end pulse runs
+FILTER_TAP1 = (0, 11, 21, 31)    # tap 1 of the whole filter's steps, 16 not among them
 TAP_FULL = (15, 31, 7)
 STEP_AMP_V = 0.7                 # ctf_step.sp's step at the inbuf input
 FE_T50 = 10.0e-9                 # fe_step.sp's transmitter step, 50 % point
@@ -203,14 +204,27 @@ def filter_figures(st, ring):
     return res
 
 
+def step_cases(g):
+    """The step decks' cases in their order: each tap alone at full code,
+    then the whole filter at the preset of gain select g with tap 1 at
+    FILTER_TAP1 (ctf_step.sp and ctf_tap_steps.sp hold the same list)."""
+    p = next(p for p in PRESET.values() if p["gsel"] == g)
+    return [(TAP_FULL[0], 0, 0), (0, TAP_FULL[1], 0), (0, 0, TAP_FULL[2])] + \
+           [(p["tap0"], c1, p["tap2"]) for c1 in FILTER_TAP1]
+
+
 def tap_steps(st, ring, gsels, halves=True):
-    """Each tap path's step from the inbuf input at full code, at the lane's
-    amplitude and, with halves, at half of it (review R1), for each inbuf
-    gain select."""
+    """Each tap path's step from the inbuf input at full code, and the whole
+    filter's at its preset over tap 1's range, at the lane's amplitude and,
+    with halves, at half of it (review R1), for each inbuf gain select."""
     deck = "ctf_step.sp" if halves else "ctf_tap_steps.sp"
+    runs = {}
     # one after the other: a run holds up to 2 GB
-    return {g: run_deck(st, deck, f"ctf_step_g{g}", band=ring["band"], fine=ring["fine"], gsel=g)
-            for g in gsels}
+    for g in gsels:
+        p = next(p for p in PRESET.values() if p["gsel"] == g)
+        runs[g] = run_deck(st, deck, f"ctf_step_g{g}", band=ring["band"], fine=ring["fine"],
+                           c0=p["tap0"], c2=p["tap2"], gsel=g)
+    return runs
 
 
 def fe_step(st, ring, code):
@@ -233,7 +247,14 @@ def pulse_of_step(t, s):
     return s - np.interp(t - UI, t, s, left=s[0])
 
 
-def write_params(st, name, cal_q, ring, steps, fe, edges):
+def summer_load(st, ring):
+    """The summer's node as G + sC with no tap on and each tap alone at full
+    code (benches/blocks/ctf_load.sp), which the model needs because the
+    taps' steps, each taken alone, do not add (design notes, link model 3)."""
+    return run_deck(st, "ctf_load.sp", "ctf_load", band=ring["band"], fine=ring["fine"])
+
+
+def write_params(st, name, cal_q, ring, steps, fe, edges, load):
     """The model's parameter folder (model/link reads it) from this run's
     block runs: nothing is taken from another bench or an earlier run."""
     d = st["base"] / name
@@ -248,29 +269,35 @@ def write_params(st, name, cal_q, ring, steps, fe, edges):
           for k in range(8)],
         f"slicer_sigma_v = {SLICER_SIGMA_V}", f"path_sigma_v = {PATH_SIGMA_V}", f"offset_seed = {OFFSET_SEED}",
         f"ring_fine_tau_s = {ring['tau']:.6e}",
+        *[f"summer_{q}_{k}_{u} = {need(load, f'summer_{q}_{k}_{u}', 'ctf_load'):.6e}"
+          for k in ("none", "tap0", "tap1", "tap2") for q, u in (("g", "s"), ("c", "f"))],
         *[f"cal_q {k} {q}" for k, q in enumerate(cal_q)],
         *[f"ring {b} {f} {hz:.6e}" for (b, f), hz in sorted(ring["table"].items())],
     ]
     (d / "model.txt").write_text("\n".join(lines) + "\n")
-    # tap steps: time from the input step's 50 % point
+    # steps, each in its own file: time from the input step's 50 % point at
+    # the inbuf input itself, which its 50 ohm source and the input's
+    # capacitance put after the source's own (6.05 ns)
+    filters = []
     for g, f in steps.items():
-        # ctf_step_resp.txt (ngspice wrdata, no header): a time column before
-        # each of full and half amplitude of taps 0, 1, 2 and the full filter
-        # (ctf_step.sp), or before each tap at full amplitude (ctf_tap_steps.sp)
-        w = np.loadtxt(f["_dir"] / "ctf_step_resp.txt", ndmin=2)
-        if w.shape[1] not in (16, 6) or w.shape[0] < 100:
-            raise BenchError(f"{f['_dir']}/ctf_step_resp.txt: {w.shape} is not a step table")
-        stride = 4 if w.shape[1] == 16 else 2
-        # times from the step's 50 % point at the inbuf input itself, which
-        # its 50 ohm source and the input's capacitance put after the
-        # source's own (6.05 ns)
-        t = w[:, 0] - need(f, "step_in_t50_s", "ctf_step")
-        for k in range(3):
-            col = w[:, 1 + stride * k]                  # tap k at the full amplitude
+        for k, (c0, c1, c2) in enumerate(step_cases(g)):
+            # ngspice wrdata, no header: a time column before the full
+            # amplitude's step (and, in ctf_step.sp, before the half's)
+            w = np.loadtxt(f["_dir"] / f"ctf_step_{k}.txt", ndmin=2)
+            if w.shape[1] not in (2, 4) or w.shape[0] < 100:
+                raise BenchError(f"{f['_dir']}/ctf_step_{k}.txt: {w.shape} is not a step table")
+            t = w[:, 0] - need(f, f"step_in_t50_s_{k}", "ctf_step")
             m = t >= -0.5e-9
-            write_cols(d / f"step_tap{k}_g{g}.txt", t[m], col[m],
-                       f"tap {k} path alone at full code, gsel {g}: step at the slicer inputs for "
-                       f"a {STEP_AMP_V} V step at the inbuf input at t = 0")
+            amp = f"a {STEP_AMP_V} V step at the inbuf input at t = 0"
+            if k < 3:
+                write_cols(d / f"step_tap{k}_g{g}.txt", t[m], w[m, 1],
+                           f"tap {k} path alone at full code, gsel {g}: step at the slicer inputs for {amp}")
+            else:
+                write_cols(d / f"step_filter_g{g}_{c0}_{c1}_{c2}.txt", t[m], w[m, 1],
+                           f"whole filter at {c0}, {c1}, {c2}, gsel {g}: step at the slicer inputs for {amp}")
+                filters.append(f"filter_step {g} {c0} {c1} {c2}")
+    with open(d / "model.txt", "a") as out:
+        out.write("".join(line + "\n" for line in filters))
     # front-end pulses: time from the transmitter's bit start (its 50 % point)
     w = lane_deck.read_wrdata(fe["_dir"] / "fe_step.txt")
     t = w["time"] - FE_T50
@@ -360,8 +387,8 @@ def blocks(st):
     r = together(st, rl=lambda: return_loss(st, code), fl=lambda: filter_figures(st, ring),
                  steps=lambda: tap_steps(st, ring, (0, 1)),
                  edges=lambda: run_deck(st, "clock_edges.sp", "clock_edges", band=ring["band"], fine=ring["fine"]),
-                 fe=lambda: fe_step(st, ring, code))
-    rl, fl, steps, edges, fe = r["rl"], r["fl"], r["steps"], r["edges"], r["fe"]
+                 fe=lambda: fe_step(st, ring, code), load=lambda: summer_load(st, ring))
+    rl, fl, steps, edges, fe, load = r["rl"], r["fl"], r["steps"], r["edges"], r["fe"], r["load"]
     figs["term_code"] = code
     figs["rl_code0_db"], figs["rl_code31_db"] = rl[0][0], rl[31][0]
     for c in (0, 31):
@@ -374,10 +401,13 @@ def blocks(st):
         figs["ctf_dc_gain"] = need(fl["max"], "ctf_dc_gain_v", "ctf_ac max")
         figs["ctf_gain_1g_db"] = need(fl["max"], "ctf_gain_1g_db", "ctf_ac max")
     figs["tap_spacing_ps"] = need(fl["spacing"], "tap_spacing_ps", "ctf_spacing")
-    figs["r1_step_gap_pct"] = max(need(steps[g], "r1_step_gap_pct", "ctf_step") for g in (0, 1))
+    figs["r1_step_gap_pct"] = max(need(steps[g], f"r1_gap_end_pct_{k}", "ctf_step")
+                                  for g in (0, 1) for k in range(3))
+    figs["r1_gap_filter_pct"] = max(need(steps[g], f"r1_gap_peak_pct_{k}", "ctf_step")
+                                    for g in (0, 1) for k in range(3, 3 + len(FILTER_TAP1)))
     figs["r7_edge_err_max_ps"] = need(edges, "edge_err_max_ps", "clock_edges")
 
-    params = write_params(st, "model_params", cal_q, ring, steps, fe, edges)
+    params = write_params(st, "model_params", cal_q, ring, steps, fe, edges, load)
     mf, runs = model_runs(st, params, fe)
     figs.update(mf)
     # return loss at the code the logic's calibration chose on the model
@@ -411,12 +441,13 @@ def train_long(params, ppm):
 def lane(st):
     r = together(st, term=lambda: term_runs(st), ring=lambda: ring_lock(st))
     (code, cal_q), ring = r["term"], r["ring"]
-    r = together(st, steps=lambda: tap_steps(st, ring, (0,), halves=False), fe=lambda: fe_step(st, ring, code))
-    steps, fe = r["steps"], r["fe"]
+    r = together(st, steps=lambda: tap_steps(st, ring, (0,), halves=False), fe=lambda: fe_step(st, ring, code),
+                 load=lambda: summer_load(st, ring))
+    steps, fe, load = r["steps"], r["fe"], r["load"]
     # The lane's training takes the eight clock edges at their nominal
     # crossings: the blocks bench measures them within about 1 ps of it
     # (clock_edges.sp, review R7), and the run would cost a fifth of the lane.
-    params = write_params(st, "model_params", cal_q, ring, steps, fe, None)
+    params = write_params(st, "model_params", cal_q, ring, steps, fe, None, load)
     ppm = 300
     first = train_long(params, ppm)
     log("trained on the model: " + ", ".join(f"{k} {v}" for k, v in first.items()))
@@ -431,7 +462,7 @@ def lane(st):
     f_table = table_frequency(ring["table"], codes["band"], codes["fine"])
     scale = (1 / ring_run["period"]) / f_table
     lane_ring = dict(ring, table={c: hz * scale for c, hz in ring["table"].items()})
-    params = write_params(st, "model_params_lane", cal_q, lane_ring, steps, fe, None)
+    params = write_params(st, "model_params_lane", cal_q, lane_ring, steps, fe, None, load)
     trained = train_long(params, ppm)
     log("trained again on the lane's ring: " + ", ".join(f"{k} {v}" for k, v in trained.items()))
     trained = lane_deck.start_codes(trained)

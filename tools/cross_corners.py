@@ -15,6 +15,7 @@ import concurrent.futures as futures
 import hashlib
 import json
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -57,7 +58,7 @@ RING_ERROR_PPM = 600
 BOOST_LOW = {"c0": 15, "c1": 0, "c2": 7, "gsel": 0}
 BOOST_HIGH = {"c0": 15, "c1": 31, "gsel": 0}
 DC_GAIN_FLOOR = 0.1             # V/V at the highest-boost codes
-NGSPICE_SLOTS = 2
+NGSPICE_SLOTS = int(os.environ.get("CROSS_SLOTS", "2"))   # runs at once
 
 
 class RunFailed(RuntimeError):

@@ -1,106 +1,95 @@
 ctf_step
 *==============================================================================
-* ctf_step.sp    tap step responses at full and half amplitude
+* ctf_step.sp    filter steps at full and half amplitude
 *==============================================================================
 
 *------ models, cells and codes -----------------------------------------------
 .include header.spice
 .include cells.spice
-.param band=4 fine=287 c0=15 c1=31 c2=7 fc0=15 fc1=21 fc2=4 gsel=0
+.param band=4 fine=287 c0=15 c2=4 gsel=0
 .include params.spice
 .include root/analog/ring.spice
 .include root/benches/blocks/ctf_step_drive.spice
+.csparam pc0={c0}
+.csparam pc2={c2}
 
-*------ cases -----------------------------------------------------------------
-* taps 0, 1 and 2 alone at full code, at full and half amplitude, and the
-* whole filter at the full-filter codes
-Xt0f sfp sfn ot0f_p ot0f_n vbn vbp band2 band1 band0 b_c0_3 b_c0_2 b_c0_1 b_c0_0
-+ lo lo lo lo lo lo lo lo gsel sck vdd tap_case
-Xt0h shp shn ot0h_p ot0h_n vbn vbp band2 band1 band0 b_c0_3 b_c0_2 b_c0_1 b_c0_0
-+ lo lo lo lo lo lo lo lo gsel sck vdd tap_case
-Xt1f sfp sfn ot1f_p ot1f_n vbn vbp band2 band1 band0 lo lo lo lo
-+ b_c1_4 b_c1_3 b_c1_2 b_c1_1 b_c1_0 lo lo lo gsel sck vdd tap_case
-Xt1h shp shn ot1h_p ot1h_n vbn vbp band2 band1 band0 lo lo lo lo
-+ b_c1_4 b_c1_3 b_c1_2 b_c1_1 b_c1_0 lo lo lo gsel sck vdd tap_case
-Xt2f sfp sfn ot2f_p ot2f_n vbn vbp band2 band1 band0 lo lo lo lo
-+ lo lo lo lo lo b_c2_2 b_c2_1 b_c2_0 gsel sck vdd tap_case
-Xt2h shp shn ot2h_p ot2h_n vbn vbp band2 band1 band0 lo lo lo lo
-+ lo lo lo lo lo b_c2_2 b_c2_1 b_c2_0 gsel sck vdd tap_case
-Xff sfp sfn off_p off_n vbn vbp band2 band1 band0 b_fc0_3 b_fc0_2 b_fc0_1 b_fc0_0
-+ b_fc1_4 b_fc1_3 b_fc1_2 b_fc1_1 b_fc1_0 b_fc2_2 b_fc2_1 b_fc2_0 gsel sck vdd tap_case
-Xfh shp shn ofh_p ofh_n vbn vbp band2 band1 band0 b_fc0_3 b_fc0_2 b_fc0_1 b_fc0_0
-+ b_fc1_4 b_fc1_3 b_fc1_2 b_fc1_1 b_fc1_0 b_fc2_2 b_fc2_1 b_fc2_0 gsel sck vdd tap_case
+*------ the filter at each amplitude --------------------------------------------
+Xf sfp sfn of_p of_n vbn vbp band2 band1 band0 b_c0_3 b_c0_2 b_c0_1 b_c0_0
++ b_c1_4 b_c1_3 b_c1_2 b_c1_1 b_c1_0 b_c2_2 b_c2_1 b_c2_0 gsel sck vdd tap_case
+Xh shp shn oh_p oh_n vbn vbp band2 band1 band0 b_c0_3 b_c0_2 b_c0_1 b_c0_0
++ b_c1_4 b_c1_3 b_c1_2 b_c1_1 b_c1_0 b_c2_2 b_c2_1 b_c2_0 gsel sck vdd tap_case
 
 *------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
-tran 5p 11n 0 5p
-* the step as it reaches the inbuf input, behind its 50 ohm source: the
-* model times the taps' steps from this crossing
-let din = v(xt0f.i_p) - v(xt0f.i_n)
-meas tran tin when din=0 cross=1 td=5n
-echo "fig: step_in_t50_s = $&tin"
-let dt0f = v(ot0f_p) - v(ot0f_n)
-meas tran it0f avg dt0f from=5n to=5.95n
-let rt0f = dt0f - it0f
-meas tran et0f avg rt0f from=10.5n to=11n
-let dt0h = v(ot0h_p) - v(ot0h_n)
-meas tran it0h avg dt0h from=5n to=5.95n
-let rt0h = dt0h - it0h
-meas tran et0h avg rt0h from=10.5n to=11n
-let dt1f = v(ot1f_p) - v(ot1f_n)
-meas tran it1f avg dt1f from=5n to=5.95n
-let rt1f = dt1f - it1f
-meas tran et1f avg rt1f from=10.5n to=11n
-let dt1h = v(ot1h_p) - v(ot1h_n)
-meas tran it1h avg dt1h from=5n to=5.95n
-let rt1h = dt1h - it1h
-meas tran et1h avg rt1h from=10.5n to=11n
-let dt2f = v(ot2f_p) - v(ot2f_n)
-meas tran it2f avg dt2f from=5n to=5.95n
-let rt2f = dt2f - it2f
-meas tran et2f avg rt2f from=10.5n to=11n
-let dt2h = v(ot2h_p) - v(ot2h_n)
-meas tran it2h avg dt2h from=5n to=5.95n
-let rt2h = dt2h - it2h
-meas tran et2h avg rt2h from=10.5n to=11n
-let dff = v(off_p) - v(off_n)
-meas tran iff avg dff from=5n to=5.95n
-let rff = dff - iff
-meas tran eff avg rff from=10.5n to=11n
-let dfh = v(ofh_p) - v(ofh_n)
-meas tran ifh avg dfh from=5n to=5.95n
-let rfh = dfh - ifh
-meas tran efh avg rfh from=10.5n to=11n
-wrdata ctf_step_resp.txt rt0f rt0h rt1f rt1h rt2f rt2h rff rfh
-let gt0 = 2*rt0h - rt0f
-meas tran mt0 max gt0 from=5.95n to=11n
-meas tran nt0 min gt0 from=5.95n to=11n
-let pt0 = 100*max(abs(mt0), abs(nt0))/abs(et0f)
-let gt1 = 2*rt1h - rt1f
-meas tran mt1 max gt1 from=5.95n to=11n
-meas tran nt1 min gt1 from=5.95n to=11n
-let pt1 = 100*max(abs(mt1), abs(nt1))/abs(et1f)
-let gt2 = 2*rt2h - rt2f
-meas tran mt2 max gt2 from=5.95n to=11n
-meas tran nt2 min gt2 from=5.95n to=11n
-let pt2 = 100*max(abs(mt2), abs(nt2))/abs(et2f)
-let gf = 2*rfh - rff
-meas tran mf max gf from=5.95n to=11n
-meas tran nf min gf from=5.95n to=11n
-meas tran pkx max rff from=5.95n to=11n
-meas tran pkn min rff from=5.95n to=11n
-let pf = 100*max(abs(mf), abs(nf))/max(abs(pkx), abs(pkn))
-let pw = max(pt0, pt1)
-let pw = max(pw, pt2)
-echo "fig: r1_step_gap_pct = $&pw"
-echo "fig: r1_gap_tap0_pct = $&pt0"
-echo "fig: r1_gap_tap1_pct = $&pt1"
-echo "fig: r1_gap_tap2_pct = $&pt2"
-echo "fig: r1_gap_filter_pct = $&pf"
-echo "fig: step_final_tap0_v = $&et0f"
-echo "fig: step_final_tap1_v = $&et1f"
-echo "fig: step_final_tap2_v = $&et2f"
-echo "fig: step_final_filter_v = $&eff"
+* cases: taps 0, 1 and 2 alone at full code, then the whole filter at the
+* preset's taps 0 and 2 with tap 1 at 0, 11, 21 and 31, one after another
+* on the same instances, so that the deck is set up once
+compose c0s values 15 0 0 15 15 15 15
+compose c1s values 0 31 0 0 11 21 31
+compose c2s values 0 0 7 0 0 0 0
+let c0s[3] = pc0
+let c0s[4] = pc0
+let c0s[5] = pc0
+let c0s[6] = pc0
+let c2s[3] = pc2
+let c2s[4] = pc2
+let c2s[5] = pc2
+let c2s[6] = pc2
+foreach k 0 1 2 3 4 5 6
+  let c0 = c0s[$k]
+  let c1 = c1s[$k]
+  let c2 = c2s[$k]
+  let b = vsup*(floor(c0/1) - 2*floor(c0/2))
+  alter vb_c0_0 = $&b
+  let b = vsup*(floor(c0/2) - 2*floor(c0/4))
+  alter vb_c0_1 = $&b
+  let b = vsup*(floor(c0/4) - 2*floor(c0/8))
+  alter vb_c0_2 = $&b
+  let b = vsup*(floor(c0/8) - 2*floor(c0/16))
+  alter vb_c0_3 = $&b
+  let b = vsup*(floor(c1/1) - 2*floor(c1/2))
+  alter vb_c1_0 = $&b
+  let b = vsup*(floor(c1/2) - 2*floor(c1/4))
+  alter vb_c1_1 = $&b
+  let b = vsup*(floor(c1/4) - 2*floor(c1/8))
+  alter vb_c1_2 = $&b
+  let b = vsup*(floor(c1/8) - 2*floor(c1/16))
+  alter vb_c1_3 = $&b
+  let b = vsup*(floor(c1/16) - 2*floor(c1/32))
+  alter vb_c1_4 = $&b
+  let b = vsup*(floor(c2/1) - 2*floor(c2/2))
+  alter vb_c2_0 = $&b
+  let b = vsup*(floor(c2/2) - 2*floor(c2/4))
+  alter vb_c2_1 = $&b
+  let b = vsup*(floor(c2/4) - 2*floor(c2/8))
+  alter vb_c2_2 = $&b
+  tran 5p 11n 0 5p
+  * the step as it reaches the inbuf input, behind its 50 ohm source: the
+  * model times the steps from this crossing
+  let din = v(xf.i_p) - v(xf.i_n)
+  meas tran tin when din=0 cross=1 td=5n
+  let df = v(of_p) - v(of_n)
+  meas tran idf avg df from=5n to=5.95n
+  let rf = df - idf
+  meas tran ef avg rf from=10.5n to=11n
+  let dh = v(oh_p) - v(oh_n)
+  meas tran idh avg dh from=5n to=5.95n
+  let rh = dh - idh
+  wrdata ctf_step_{$k}.txt rf rh
+  * review R1: twice the half step against the full step, as a share of
+  * the full step's end value (a tap alone) and of its largest value
+  let gap = 2*rh - rf
+  meas tran gx max gap from=5.95n to=11n
+  meas tran gn min gap from=5.95n to=11n
+  meas tran px max rf from=5.95n to=11n
+  meas tran pn min rf from=5.95n to=11n
+  let gend = 100*max(abs(gx), abs(gn))/abs(ef)
+  let gpeak = 100*max(abs(gx), abs(gn))/max(abs(px), abs(pn))
+  echo "fig: r1_gap_end_pct_$k = $&gend"
+  echo "fig: r1_gap_peak_pct_$k = $&gpeak"
+  echo "fig: step_in_t50_s_$k = $&tin"
+  echo "fig: step_final_v_$k = $&ef"
+end
 .endc
 .end

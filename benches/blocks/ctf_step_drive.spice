@@ -31,31 +31,18 @@ Vf1 fine1 0 {f1*vdd}
 Vf0 fine0 0 {f0*vdd}
 Vgs gsel 0 {gsel*vdd}
 
-*------ ring and clock buffers ------------------------------------------------
-* ring with its bias and its eight clkbufs, each ck into 25 fF (estimate of
-* one slicer clk pin, one deser ph pin and route)
+*------ ring -------------------------------------------------------------------
+* the ring with its bias: the filter takes only its vbn and vbp. The eight
+* clock buffers are left out, their bias output into a diode: the steps
+* with and without them agree within 0.05 mV at tt, for two thirds of the
+* CPU time (design notes, the check's time 7)
 Xbr rb_t rb_i rb_f ib_ring ib_clk vdd 0 bias
 Xdrt rb_t rb_t 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdri rb_i rb_i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdrf rb_f rb_f 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdrk ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
-Xk0 ckp0 ckn0 ck0 ib_clk vdd 0 clkbuf
-Xk1 ckp1 ckn1 ck1 ib_clk vdd 0 clkbuf
-Xk2 ckp2 ckn2 ck2 ib_clk vdd 0 clkbuf
-Xk3 ckp3 ckn3 ck3 ib_clk vdd 0 clkbuf
-Xk4 ckn0 ckp0 ck4 ib_clk vdd 0 clkbuf
-Xk5 ckn1 ckp1 ck5 ib_clk vdd 0 clkbuf
-Xk6 ckn2 ckp2 ck6 ib_clk vdd 0 clkbuf
-Xk7 ckn3 ckp3 ck7 ib_clk vdd 0 clkbuf
-Cl0 ck0 0 25f
-Cl1 ck1 0 25f
-Cl2 ck2 0 25f
-Cl3 ck3 0 25f
-Cl4 ck4 0 25f
-Cl5 ck5 0 25f
-Cl6 ck6 0 25f
-Cl7 ck7 0 25f
 .ic v(ckp0)={vdd} v(ckn0)={vdd-0.4}
 
 *------ steps and tap codes ---------------------------------------------------
@@ -65,31 +52,20 @@ Vfn sfn 0 pwl(0 {1.2+afu/4} {ts} {1.2+afu/4} {ts+100p} {1.2-afu/4})
 Vhp shp 0 pwl(0 {1.2-afu/8} {ts} {1.2-afu/8} {ts+100p} {1.2+afu/8})
 Vhn shn 0 pwl(0 {1.2+afu/8} {ts} {1.2+afu/8} {ts+100p} {1.2-afu/8})
 Vck sck 0 0
-* tap code bits
-Vb_c0_0 b_c0_0 0 {(floor(c0/1)-2*floor(c0/2))*vdd}
-Vb_c0_1 b_c0_1 0 {(floor(c0/2)-2*floor(c0/4))*vdd}
-Vb_c0_2 b_c0_2 0 {(floor(c0/4)-2*floor(c0/8))*vdd}
-Vb_c0_3 b_c0_3 0 {(floor(c0/8)-2*floor(c0/16))*vdd}
-Vb_c1_0 b_c1_0 0 {(floor(c1/1)-2*floor(c1/2))*vdd}
-Vb_c1_1 b_c1_1 0 {(floor(c1/2)-2*floor(c1/4))*vdd}
-Vb_c1_2 b_c1_2 0 {(floor(c1/4)-2*floor(c1/8))*vdd}
-Vb_c1_3 b_c1_3 0 {(floor(c1/8)-2*floor(c1/16))*vdd}
-Vb_c1_4 b_c1_4 0 {(floor(c1/16)-2*floor(c1/32))*vdd}
-Vb_c2_0 b_c2_0 0 {(floor(c2/1)-2*floor(c2/2))*vdd}
-Vb_c2_1 b_c2_1 0 {(floor(c2/2)-2*floor(c2/4))*vdd}
-Vb_c2_2 b_c2_2 0 {(floor(c2/4)-2*floor(c2/8))*vdd}
-Vb_fc0_0 b_fc0_0 0 {(floor(fc0/1)-2*floor(fc0/2))*vdd}
-Vb_fc0_1 b_fc0_1 0 {(floor(fc0/2)-2*floor(fc0/4))*vdd}
-Vb_fc0_2 b_fc0_2 0 {(floor(fc0/4)-2*floor(fc0/8))*vdd}
-Vb_fc0_3 b_fc0_3 0 {(floor(fc0/8)-2*floor(fc0/16))*vdd}
-Vb_fc1_0 b_fc1_0 0 {(floor(fc1/1)-2*floor(fc1/2))*vdd}
-Vb_fc1_1 b_fc1_1 0 {(floor(fc1/2)-2*floor(fc1/4))*vdd}
-Vb_fc1_2 b_fc1_2 0 {(floor(fc1/4)-2*floor(fc1/8))*vdd}
-Vb_fc1_3 b_fc1_3 0 {(floor(fc1/8)-2*floor(fc1/16))*vdd}
-Vb_fc1_4 b_fc1_4 0 {(floor(fc1/16)-2*floor(fc1/32))*vdd}
-Vb_fc2_0 b_fc2_0 0 {(floor(fc2/1)-2*floor(fc2/2))*vdd}
-Vb_fc2_1 b_fc2_1 0 {(floor(fc2/2)-2*floor(fc2/4))*vdd}
-Vb_fc2_2 b_fc2_2 0 {(floor(fc2/4)-2*floor(fc2/8))*vdd}
+* tap code bits, one source a bit, which the analysis sets case by case
+Vb_c0_0 b_c0_0 0 0
+Vb_c0_1 b_c0_1 0 0
+Vb_c0_2 b_c0_2 0 0
+Vb_c0_3 b_c0_3 0 0
+Vb_c1_0 b_c1_0 0 0
+Vb_c1_1 b_c1_1 0 0
+Vb_c1_2 b_c1_2 0 0
+Vb_c1_3 b_c1_3 0 0
+Vb_c1_4 b_c1_4 0 0
+Vb_c2_0 b_c2_0 0 0
+Vb_c2_1 b_c2_1 0 0
+Vb_c2_2 b_c2_2 0 0
+.csparam vsup={vdd}
 
 *------ one case --------------------------------------------------------------
 * a step source behind 50 ohm per side into the inbuf and filter at the

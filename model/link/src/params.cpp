@@ -123,12 +123,17 @@ Params read_model_text(const std::string& path) {
   std::set<std::string> known = {
       "corner", "ui_s", "step_amp_v", "tap0_full", "tap1_full", "tap2_full",
       "slicer_delay_s", "slicer_sigma_v", "path_sigma_v", "offset_seed",
-      "ring_fine_tau_s"};
+      "ring_fine_tau_s", "summer_g_none_s", "summer_c_none_f"};
   for (int k = 0; k < 8; ++k) known.insert("edge_offset_s_" + std::to_string(k));
+  for (int k = 0; k < 3; ++k) {
+    known.insert("summer_g_tap" + std::to_string(k) + "_s");
+    known.insert("summer_c_tap" + std::to_string(k) + "_f");
+  }
 
   struct CalLine { long code, value; std::size_t line; };
   struct RingLine { long band, fine; double frequency; std::size_t line; };
   std::vector<CalLine> cal_lines;
+  std::vector<std::pair<FilterStep, std::size_t>> filter_lines;
   std::vector<RingLine> ring_lines;
 
   std::istringstream in(text);
@@ -166,9 +171,18 @@ Params read_model_text(const std::string& path) {
       ring_lines.push_back({whole(tokens[1], path, lineno),
                             whole(tokens[2], path, lineno),
                             number(tokens[3], path, lineno), lineno});
+    } else if (tokens[0] == "filter_step") {
+      if (tokens.size() != 5)
+        throw Error(where(path, lineno) + "filter_step needs GSEL TAP0 TAP1 TAP2");
+      FilterStep f;
+      f.gsel = static_cast<int>(whole(tokens[1], path, lineno));
+      f.tap0 = static_cast<int>(whole(tokens[2], path, lineno));
+      f.tap1 = static_cast<int>(whole(tokens[3], path, lineno));
+      f.tap2 = static_cast<int>(whole(tokens[4], path, lineno));
+      filter_lines.push_back({f, lineno});
     } else {
       throw Error(where(path, lineno) +
-                  "neither 'key = value' nor a cal_q or ring line: '" +
+                  "neither 'key = value' nor a cal_q, ring or filter_step line: '" +
                   trim(line) + "'");
     }
   }
@@ -211,6 +225,26 @@ Params read_model_text(const std::string& path) {
     p.offset_seed = static_cast<std::uint64_t>(seed);
   }
   p.ring_fine_tau = value("ring_fine_tau_s", 0.0, 1e-6);
+  p.summer_g_none = value("summer_g_none_s", 1e-5, 1.0);
+  p.summer_c_none = value("summer_c_none_f", 1e-15, 1e-10);
+  for (int k = 0; k < 3; ++k) {
+    const std::string tap = "tap" + std::to_string(k);
+    p.summer_g_tap[static_cast<std::size_t>(k)] = value("summer_g_" + tap + "_s", 1e-5, 1.0);
+    p.summer_c_tap[static_cast<std::size_t>(k)] = value("summer_c_" + tap + "_f", 1e-15, 1e-10);
+  }
+
+  // whole filter's steps: codes in range, none twice
+  for (const auto& [f, line] : filter_lines) {
+    in_range(f.gsel, 0, 1, "filter_step gain select", path, line);
+    in_range(f.tap0, 0, p.tap_full[0], "filter_step tap 0", path, line);
+    in_range(f.tap1, 0, p.tap_full[1], "filter_step tap 1", path, line);
+    in_range(f.tap2, 0, p.tap_full[2], "filter_step tap 2", path, line);
+    for (const auto& other : p.filter_steps)
+      if (other.gsel == f.gsel && other.tap0 == f.tap0 && other.tap1 == f.tap1 &&
+          other.tap2 == f.tap2)
+        throw Error(where(path, line) + "filter_step given twice");
+    p.filter_steps.push_back(f);
+  }
 
   // calibration comparator table
   std::array<std::size_t, 32> cal_seen{};
@@ -276,6 +310,14 @@ Params read_params(const std::string& folder) {
           read_two_columns(folder + "/step_tap" + std::to_string(k) + "_g" +
                                std::to_string(g) + ".txt",
                            p.ui);
+  for (auto& f : p.filter_steps) {
+    if (f.gsel == 1 && !p.has_short)
+      throw Error(folder + "/model.txt: a long-only folder has a gain-select-1 filter_step");
+    f.step = read_two_columns(folder + "/step_filter_g" + std::to_string(f.gsel) + "_" +
+                                  std::to_string(f.tap0) + "_" + std::to_string(f.tap1) + "_" +
+                                  std::to_string(f.tap2) + ".txt",
+                              p.ui);
+  }
   return p;
 }
 

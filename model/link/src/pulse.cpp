@@ -4,6 +4,8 @@
 #include "link/pulse.hpp"
 
 #include <algorithm>
+#include <tuple>
+#include <utility>
 #include <cmath>
 
 namespace link_model {
@@ -35,18 +37,22 @@ PulseSource::PulseSource(const Params& params, Channel channel, double grid_step
     throw measure::Error(params.folder + ": a long-only folder has no short-channel pulse");
   for (int k = 0; k < 3; ++k)
     for (int g = 0; g < (params.has_short ? 2 : 1); ++g)
-      components_[static_cast<std::size_t>(k)][static_cast<std::size_t>(g)] = component(k, g);
+      components_[static_cast<std::size_t>(k)][static_cast<std::size_t>(g)] =
+          component(params.step[static_cast<std::size_t>(k)][static_cast<std::size_t>(g)]);
+  for (const FilterStep& f : params.filter_steps)
+    filters_.push_back({f.gsel, f.tap0, f.tap1, f.tap2, component(f.step)});
+  std::sort(filters_.begin(), filters_.end(), [](const FilterComponent& a, const FilterComponent& b) {
+    return std::tie(a.gsel, a.tap0, a.tap2, a.tap1) < std::tie(b.gsel, b.tap0, b.tap2, b.tap1);
+  });
 }
 
-// --------------------------------------------------------- one tap path
-// p_k[n] = sum_j p_fe[n - j] h_k[j], h_k[j] the step's rise over grid step
-// j over the step amplitude: the derivative taken on the grid itself, so a
-// pulse of area A through a unit step gives area A.
-Pulse PulseSource::component(int tap, int gsel) const {
+// --------------------------------------------------------- one step
+// p[n] = sum_j p_fe[n - j] h[j], h[j] the step's rise over grid step j over
+// the step amplitude: the derivative taken on the grid itself, so a pulse
+// of area A through a unit step gives area A.
+Pulse PulseSource::component(const measure::Waveform& step) const {
   const measure::Waveform& front =
       channel_ == Channel::long_channel ? params_.pulse_long : params_.pulse_short;
-  const measure::Waveform& step =
-      params_.step[static_cast<std::size_t>(tap)][static_cast<std::size_t>(gsel)];
 
   // front-end pulse, zero outside its file
   const long front_first = static_cast<long>(std::floor(front.t.front() / grid_));
@@ -81,12 +87,29 @@ Pulse PulseSource::component(int tap, int gsel) const {
   return out;
 }
 
-// ------------------------------------------------------ weighted sum
-Pulse PulseSource::pulse(const TapCodes& codes) const {
+// ------------------------------------------------------ the taps' sum
+// Where the folder has no whole-filter steps for the codes. Tap k's step
+// was taken alone at full code, into the summer's node
+// Y_k = G_k + s C_k. At codes c the node is Y = G + s C, each of G and C
+// moving from its no-tap value by c_k / full_k of tap k's share, so tap k's
+// part of the pulse is its component times Y_k / Y:
+//   Y_k / Y = C_k / C + (G_k - G C_k / C) / (G + s C),
+// the second term a one-pole low pass, C y' + G y = x, taken once for the
+// three taps' sum by the trapezoid rule on the grid.
+Pulse PulseSource::taps_sum(const TapCodes& codes) const {
   const std::array<int, 3> code = {codes.tap0, codes.tap1, codes.tap2};
   const int g = codes.gsel ? 1 : 0;
-  if (g == 1 && !params_.has_short)
-    throw measure::Error(params_.folder + ": a long-only folder has no gain-select-1 steps");
+  std::array<double, 3> weight{};
+  double G = params_.summer_g_none, C = params_.summer_c_none;
+  for (std::size_t k = 0; k < 3; ++k) {
+    weight[k] = static_cast<double>(code[k]) / params_.tap_full[k];
+    G += weight[k] * (params_.summer_g_tap[k] - params_.summer_g_none);
+    C += weight[k] * (params_.summer_c_tap[k] - params_.summer_c_none);
+  }
+  if (!(G > 0) || !(C > 0))
+    throw measure::Error(params_.folder + ": the summer's conductance or capacitance at codes " +
+                         std::to_string(codes.tap0) + ", " + std::to_string(codes.tap1) + ", " +
+                         std::to_string(codes.tap2) + " is not positive");
   double start = 0, end = 0;
   bool any = false;
   for (int k = 0; k < 3; ++k) {
@@ -95,18 +118,79 @@ Pulse PulseSource::pulse(const TapCodes& codes) const {
     if (!any || c.end() > end) end = c.end();
     any = true;
   }
+  // the low pass's tail: ten time constants past the components' end
+  end += 10 * C / G;
   Pulse p;
   p.step = grid_;
   p.start = start;
   p.v.assign(static_cast<std::size_t>(std::llround((end - start) / grid_)) + 1, 0.0);
-  for (int k = 0; k < 3; ++k) {
-    const double weight = static_cast<double>(code[static_cast<std::size_t>(k)]) /
-                          params_.tap_full[static_cast<std::size_t>(k)];
-    if (weight == 0.0) continue;
-    const Pulse& c = components_[static_cast<std::size_t>(k)][static_cast<std::size_t>(g)];
+  std::vector<double> x(p.v.size(), 0.0);
+  for (std::size_t k = 0; k < 3; ++k) {
+    if (weight[k] == 0.0) continue;
+    const double direct = weight[k] * params_.summer_c_tap[k] / C;
+    const double through =
+        weight[k] * (params_.summer_g_tap[k] - G * params_.summer_c_tap[k] / C);
+    const Pulse& c = components_[k][static_cast<std::size_t>(g)];
     const std::size_t offset =
         static_cast<std::size_t>(std::llround((c.start - start) / grid_));
-    for (std::size_t i = 0; i < c.v.size(); ++i) p.v[offset + i] += weight * c.v[i];
+    for (std::size_t i = 0; i < c.v.size(); ++i) {
+      p.v[offset + i] += direct * c.v[i];
+      x[offset + i] += through * c.v[i];
+    }
+  }
+  // y[n] = hold y[n-1] + gain (x[n] + x[n-1])
+  const double hold = (2 * C - G * grid_) / (2 * C + G * grid_);
+  const double gain = grid_ / (2 * C + G * grid_);
+  double y = 0, x_last = 0;
+  for (std::size_t i = 0; i < p.v.size(); ++i) {
+    y = hold * y + gain * (x[i] + x_last);
+    x_last = x[i];
+    p.v[i] += y;
+  }
+  return p;
+}
+
+// ------------------------------------------------------ the whole filter
+std::pair<long, long> PulseSource::bracket(const TapCodes& codes) const {
+  const int g = codes.gsel ? 1 : 0;
+  long below = -1, above = -1;
+  for (std::size_t i = 0; i < filters_.size(); ++i) {
+    const FilterComponent& f = filters_[i];
+    if (f.gsel != g || f.tap0 != codes.tap0 || f.tap2 != codes.tap2) continue;
+    if (f.tap1 <= codes.tap1) below = static_cast<long>(i);
+    if (f.tap1 >= codes.tap1 && above < 0) above = static_cast<long>(i);
+  }
+  if (below < 0 || above < 0) return {-1, -1};
+  return {below, above};
+}
+
+bool PulseSource::measured(const TapCodes& codes) const { return bracket(codes).first >= 0; }
+
+Pulse PulseSource::pulse(const TapCodes& codes) const {
+  const int g = codes.gsel ? 1 : 0;
+  if (g == 1 && !params_.has_short)
+    throw measure::Error(params_.folder + ": a long-only folder has no gain-select-1 steps");
+  Pulse p;
+  const auto [below, above] = bracket(codes);
+  if (below < 0) {
+    p = taps_sum(codes);
+  } else {
+    // p = (1 - x) p_below + x p_above, x tap 1's place between their codes
+    const FilterComponent& a = filters_[static_cast<std::size_t>(below)];
+    const FilterComponent& b = filters_[static_cast<std::size_t>(above)];
+    const double x = a.tap1 == b.tap1 ? 0.0
+                                      : static_cast<double>(codes.tap1 - a.tap1) / (b.tap1 - a.tap1);
+    p.step = grid_;
+    p.start = std::min(a.pulse.start, b.pulse.start);
+    const double end = std::max(a.pulse.end(), b.pulse.end());
+    p.v.assign(static_cast<std::size_t>(std::llround((end - p.start) / grid_)) + 1, 0.0);
+    for (const auto& [c, w] : {std::pair<const Pulse*, double>{&a.pulse, 1.0 - x},
+                               std::pair<const Pulse*, double>{&b.pulse, x}}) {
+      if (w == 0.0) continue;
+      const std::size_t offset =
+          static_cast<std::size_t>(std::llround((c->start - p.start) / grid_));
+      for (std::size_t i = 0; i < c->v.size(); ++i) p.v[offset + i] += w * c->v[i];
+    }
   }
   // trim the silent ends (bulk delay and settled tail)
   const double floor_v = 1e-7 * std::max(1e-6, std::fabs(p.peak()));

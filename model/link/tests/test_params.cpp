@@ -119,6 +119,27 @@ TEST_CASE(missing_short_step) {
   expect_refusal(f, {"step_tap1_g1.txt", "cannot open"});
 }
 
+// A filter_step line reads its file, and is refused when the file is
+// missing or its codes are out of range.
+TEST_CASE(filter_step_files) {
+  const auto good = damaged("filter_step_good", [](const std::string& d) {
+    spit(d + "/model.txt", slurp(d + "/model.txt") + "filter_step 0 15 11 4\n");
+    fs::copy_file(d + "/step_tap0_g0.txt", d + "/step_filter_g0_15_11_4.txt");
+  });
+  const auto p = read_params(good);
+  CHECK_EQ(p.filter_steps.size(), 1u);
+  CHECK_EQ(p.filter_steps[0].tap1, 11);
+  CHECK(p.filter_steps[0].step.t.size() > 1000);
+  const auto missing = damaged("filter_step_missing", [](const std::string& d) {
+    spit(d + "/model.txt", slurp(d + "/model.txt") + "filter_step 0 15 11 4\n");
+  });
+  expect_refusal(missing, {"step_filter_g0_15_11_4.txt", "cannot open"});
+  const auto range = damaged("filter_step_range", [](const std::string& d) {
+    spit(d + "/model.txt", slurp(d + "/model.txt") + "filter_step 0 15 32 4\n");
+  });
+  expect_refusal(range, {"model.txt:", "filter_step tap 1", "out of range"});
+}
+
 // A long-only folder reads, and refuses the short channel when asked.
 TEST_CASE(long_only_folder) {
   const auto f = damaged("long_only_folder", [](const std::string& d) {

@@ -55,6 +55,11 @@ Params hand_params() {
   p.tap_full = {15, 31, 7};
   p.pulse_long = triangle();
   p.pulse_short = triangle();
+  // an ideal summer: no tap's slices change its load
+  p.summer_g_none = 1.8e-3;
+  p.summer_c_none = 290e-15;
+  p.summer_g_tap = {1.8e-3, 1.8e-3, 1.8e-3};
+  p.summer_c_tap = {290e-15, 290e-15, 290e-15};
   for (int g = 0; g < 2; ++g) {
     p.step[0][static_cast<std::size_t>(g)] = ideal_step(0.0, 0.25);
     p.step[1][static_cast<std::size_t>(g)] = ideal_step(T, -0.25);
@@ -77,6 +82,75 @@ TEST_CASE(known_pulse_codes) {
   CHECK_NEAR(p.peak_time(), centre, 1e-13);
   // half way between cursors the triangles meet at half their peaks
   CHECK_NEAR(p.at(centre + T / 2), 0.5 * P * (1.0 - 10.0 / 31.0), 1e-9);
+}
+
+// ----------------------------------------------------- the summer's load
+// With tap k's step taken into G_k + s C_k and the filter's node at
+// G + s C, tap k's part is scaled by G_k / G at DC, so the pulse's area is
+//   P T (w0 G_0 - w1 G_1 + w2 G_2) / G,  G = G_n + sum w_k (G_k - G_n),
+// and long after the last cursor the low pass has settled to nothing.
+// At 15, 10, 2 with the loads below: G = 1.88442e-3 S and the area is
+// 1e-10 V s times 0.97643 - 0.32867 + 0.27595 = 0.92370.
+TEST_CASE(summer_load_pulse) {
+  Params params = hand_params();
+  params.summer_g_tap = {1.84e-3, 1.92e-3, 1.82e-3};
+  params.summer_c_tap = {287e-15, 309e-15, 295e-15};
+  params.summer_c_none = 288e-15;
+  const PulseSource source(params, Channel::long_channel);
+  const Pulse p = source.pulse({15, 10, 2, 0});
+  const double w1 = 10.0 / 31.0, w2 = 2.0 / 7.0;
+  const double G = 1.8e-3 + 0.04e-3 + w1 * 0.12e-3 + w2 * 0.02e-3;
+  const double area_hand = P * T * (1.84e-3 - w1 * 1.92e-3 + w2 * 1.82e-3) / G;
+  double area = 0;
+  for (double v : p.v) area += v * p.step;
+  std::printf("  area %.6e V s (hand %.6e), G %.6e S\n", area, area_hand, G);
+  CHECK_NEAR(G, 1.88442e-3, 1e-8);
+  CHECK_NEAR(area_hand, 0.92370e-10, 1e-15);
+  CHECK_NEAR(area, area_hand, 1e-4 * area_hand);
+  CHECK_NEAR(p.at(centre + 5 * T), 0.0, 1e-6);
+  // the plain sum's cursor, lowered by the load, is within 7 % of P here
+  CHECK(std::fabs(p.at(centre) / P - 1.0) < 0.07);
+}
+
+// ------------------------------------------------ whole filter's steps
+// Whole-filter steps at 15, 0, 2 and 15, 31, 2 made of the ideal taps and
+// scaled by 0.9, so that a pulse taken from them is told from the taps'
+// sum: at 15, 10, 2 the cursors are 0.9 P times w0, -w1 and w2, tap 1's
+// being linear in its code; at 15, 10, 3 (no steps at tap 2 = 3) and at
+// gain select 1 the taps' sum gives them unscaled.
+measure::Waveform filter_step(int tap1, double scale) {
+  measure::Waveform w;
+  for (int i = -1; i <= 3000; ++i) {
+    const double t = i * 1e-12;
+    double v = (t >= 0 ? 1.0 : 0.0) - (t >= T ? tap1 / 31.0 : 0.0) + (t >= 2 * T ? 2.0 / 7.0 : 0.0);
+    w.t.push_back(t);
+    w.v.push_back(scale * 0.25 * v);
+  }
+  return w;
+}
+
+TEST_CASE(filter_steps_used) {
+  Params params = hand_params();
+  for (int tap1 : {0, 31}) {
+    FilterStep f;
+    f.gsel = 0;
+    f.tap0 = 15;
+    f.tap1 = tap1;
+    f.tap2 = 2;
+    f.step = filter_step(tap1, 0.9);
+    params.filter_steps.push_back(f);
+  }
+  const PulseSource source(params, Channel::long_channel);
+  CHECK(source.measured({15, 10, 2, 0}));
+  CHECK(!source.measured({15, 10, 3, 0}));
+  CHECK(!source.measured({15, 10, 2, 1}));
+  const Pulse p = source.pulse({15, 10, 2, 0});
+  CHECK_NEAR(p.at(centre), 0.9 * P, 1e-9);
+  CHECK_NEAR(p.at(centre + T), -0.9 * P * 10.0 / 31.0, 1e-9);
+  CHECK_NEAR(p.at(centre + 2 * T), 0.9 * P * 2.0 / 7.0, 1e-9);
+  const Pulse q = source.pulse({15, 10, 3, 0});
+  CHECK_NEAR(q.at(centre + T), -P * 10.0 / 31.0, 1e-9);
+  CHECK_NEAR(q.at(centre + 2 * T), P * 3.0 / 7.0, 1e-9);
 }
 
 TEST_CASE(known_pulse_eye) {

@@ -238,6 +238,8 @@ int pulse(int argc, char** argv) {
   if (std::fclose(f) != 0) throw Error(out + ": write failed");
   print("pulse_peak_mv", 1e3 * p.peak(), "%.3f");
   print("pulse_peak_time_s", p.peak_time(), "%.6e");
+  // 1: from the whole filter's steps; 0: from the taps' steps and the summer's load
+  print("pulse_from_filter_steps", source.measured(codes_of(given, params, true)) ? 1.0 : 0.0, "%.0f");
   print("pulse_points", static_cast<double>(p.v.size()), "%.0f");
 
   // against a transistor pulse at the same codes (time, volts)

@@ -116,6 +116,10 @@ def main(argv):
     scalars += [(f"edge_offset_s_{k}", f"{e:g}") for k, e in enumerate(edges)]
     scalars += [("slicer_sigma_v", "0.008"), ("path_sigma_v", "0.012"),
                 ("offset_seed", "1"), ("ring_fine_tau_s", "2e-9")]
+    # an ideal summer: its load the same at every code, so the taps add
+    scalars += [("summer_g_none_s", "1.8e-3"), ("summer_c_none_f", "290e-15")]
+    scalars += [(f"summer_{q}_tap{k}_{u}", v) for k in range(3)
+                for q, u, v in (("g", "s", "1.8e-3"), ("c", "f", "290e-15"))]
     width = max(len(k) for k, _ in scalars)
     lines += [f"{k:<{width}} = {v}" for k, v in scalars]
 

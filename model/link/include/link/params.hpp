@@ -22,6 +22,14 @@ struct RingBand {
   std::vector<double> frequency;
 };
 
+// ------------------------------------------------- whole filter's steps
+// The whole filter's step at codes tap0, tap1, tap2 and gain select gsel,
+// from step_filter_g{gsel}_{tap0}_{tap1}_{tap2}.txt.
+struct FilterStep {
+  int gsel = 0, tap0 = 0, tap1 = 0, tap2 = 0;
+  measure::Waveform step;
+};
+
 // ------------------------------------------------------------ the folder
 struct Params {
   std::string folder;
@@ -35,6 +43,13 @@ struct Params {
   double path_sigma = 0;              // V
   std::uint64_t offset_seed = 0;
   double ring_fine_tau = 0;           // s
+  // The summer's node, one side, as G + sC: with no tap on, and with each
+  // tap alone at full code (the settings of its step below). A slice that
+  // is on adds its pair's output admittance; one that is off adds none.
+  double summer_g_none = 0;           // S
+  double summer_c_none = 0;           // F
+  std::array<double, 3> summer_g_tap{};  // S
+  std::array<double, 3> summer_c_tap{};  // F
   std::array<int, 32> cal_q{};        // comparator output at each term code
   std::array<RingBand, 8> ring;
 
@@ -43,6 +58,8 @@ struct Params {
   bool has_short = true;              // false: a long-only folder
   // step_tap{k}_g{g}.txt, index [k][g]
   std::array<std::array<measure::Waveform, 2>, 3> step;
+  // the lines 'filter_step GSEL TAP0 TAP1 TAP2' of model.txt, each with its file
+  std::vector<FilterStep> filter_steps;
 
   // Ring frequency at a code, linear in fine between measured codes.
   double ring_frequency(int band, double fine) const;

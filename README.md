@@ -116,13 +116,16 @@ at one temperature end, hold to the other, through the model),
 
 - `blocks` (each corner): channel loss, the termination's calibration table
   and return loss, the ring table in one run (`ring_table.sp`), the filter's
-  boost and tap spacing, each tap path's steps at both gain selects, the clock
-  edges, the centre-tap settling and the front end's steps over both channels
-  (`fe_step.sp`); they write the model's parameter folder, and the model
+  boost and tap spacing, the filter's steps at both gain selects (each tap
+  alone, and the whole filter at each preset with tap 1 at 0, 11, 21 and 31:
+  `ctf_step.sp`), the summer's load at those settings (`ctf_load.sp`), the
+  clock edges, the centre-tap settling and the front end's steps over both
+  channels (`fe_step.sp`); they write the model's parameter folder, and the model
   (`build/model/bin/link`) trains four times (both channels, ±300 ppm, 10^6
   bits after training each), scans tap 1 and compares its pulse with the
   transistors'.
-- `lane` (each corner): the block runs one long-channel training needs and
+- `lane` (each corner): the block runs one long-channel training needs (the
+  filter's steps at full amplitude only, `ctf_tap_steps.sp`) and
   the training on the model at +300 ppm (far end fast); then the whole lane
   on transistors (`benches/lane_deck.py`) with `hemmer_tap_logic` in d_cosim
   starting from the trained codes and integral: a ring pass (18 ns,

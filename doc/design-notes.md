@@ -619,6 +619,22 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    `failures = 1` (its listed miss) reached the log, where the sign-off tool
    reads every figure line; logic.sh now renames those lines in the log.
 
+7. **The step deck spent 43 % of its time being set up.** ngspice took
+   141 CPU s to read and set up ctf_step.sp's eight filter cases before its
+   transient (a deck with only the set-up, tt), against 329 s for the whole
+   run; one case alone sets up in about 7 s, so the set-up grows faster than
+   the deck. Fix: the step decks hold one filter a step amplitude and run
+   their cases one after another on it, setting the tap bits by `alter`
+   (seven cases: each tap alone and the whole filter at four tap-1 codes):
+   311 CPU s at tt for the seven cases at both amplitudes; the taps'
+   steps within 0.7 mV of the eight-filter deck's (tap 0 within 0.01 mV).
+   ctf_load.sp runs its four settings the same way (10 s against 48 s with
+   four filters). The step decks then dropped the ring's eight clock
+   buffers, which load only the ring's outputs: the filter takes the ring's
+   vbn and vbp alone. ctf_tap_steps.sp at tt took 135 against 202 CPU s
+   (the two run side by side on a loaded machine), every step within
+   0.05 mV of the run with the buffers.
+
 ## Link model
 
 1. **The model halved every symbol.** Its slicer input summed each bit as
@@ -653,6 +669,7 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    load, so a tap alone sees a higher load and a slower output pole than the
    whole filter does. The model's pulse at 15, 16, 4 then peaks 14.9 ps after
    the transistors' and 2.1 % above (blocks bench, tt).
+   Traced in the third session of 2026-12-20 (item 7).
 
 4. **The model reproduced design review R18 on the synthetic folder.** With
    tap 1's gain at -1.0 V/V the long channel's error-free range was 20 to 31
@@ -677,6 +694,37 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    short channel 0.079 to 0.088). The ring's settling is not the cause (0.113
    to 0.132 with its time constant at zero). Cause not traced; the loop gains
    were not varied yet.
+
+7. **Why the taps do not add, and the model's fix.** The summer's
+   half-circuit impedance with the inputs held (ctf_load.sp, tt, band 4
+   fine 285, design run of the third session of 2026-12-20) is 562.5 ohm
+   with no tap on, 544.0 / 520.2 / 550.8 ohm with tap 0, 1 or 2 alone at
+   full code, and 511.9 ohm at 15, 21, 4: a slice that is on loads the
+   summer with its pair's output conductance (L 0.25), one that is off hangs
+   on a cascoded tail and does not. The conductances add (15, 21, 4
+   predicted 510.8 ohm), and each tap's transconductance per code is
+   constant (ctf_ac.sp at 31 and 16 on tap 1: 91.50 and 91.46 uS a code), so
+   the summer's load alone predicts the whole filter's DC gain: 0.7550
+   against 0.7561 V/V simulated at 15, 16, 4 (the plain sum of the taps
+   0.8334), 0.2588 against 0.2576 at 15, 31, 7. It does not predict the
+   timing: a model that passes each tap's step through the summer's node
+   as G + sC at the codes against the node it was taken into (G from the
+   impedance at 1 MHz, C from its -3 dB frequency) gives the whole filter's
+   one-UI pulse at 15, 21, 4 to 0.3 % in height (0.7120 against 0.7097 V;
+   the plain sum 0.7629) but still 19 ps late (the plain sum 24 ps;
+   ctf_step.sp at tt, a Python check on its table, not kept). The rest is
+   not traced by a run of its own; the slices that are on also load the
+   sections that feed them (their pairs conduct), which moves the delay
+   line with the codes. Fix: the model takes the whole filter's steps at
+   each preset's taps 0 and 2 with tap 1 at 0, 11, 21 and 31, and
+   interpolates them linearly in tap 1; off those codes it takes the taps'
+   steps through the summer's load (ctf_load.sp, the model's `summer_*`
+   keys). On the tt design folders the model's pulse at the long preset
+   with tap 1 = 16 (a code the steps do not hold) then peaks 5.6 ps after
+   the transistors' and 3.8 % below (was 15.6 ps and 2.2 % above); the
+   remaining gap in height is the filter's compression at the step's
+   0.7 V, which the front end's single-bit pulse does not reach (review R1:
+   twice the half step lies 4.2 % from the full step at tt).
 
 ## Logic
 
