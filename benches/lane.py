@@ -44,7 +44,7 @@ PRESET = {
 TAP1_MID = 16                    # tap 1 of the front-end pulse runs
 FILTER_TAP1 = (0, 11, 21, 31)    # tap 1 of the whole filter's steps, 16 not among them
 TAP_FULL = (15, 31, 7)
-STEP_AMP_V = 0.7                 # ctf_step.sp's step at the inbuf input
+STEP_AMP_V = 0.7                 # ctf_step.sp's full step at the inbuf input
 FE_T50 = 10.0e-9                 # fe_step.sp's transmitter step, 50 % point
 
 # The filter's lowest-boost codes, and the highest-boost codes' taps 0 and 1
@@ -277,24 +277,30 @@ def write_params(st, name, cal_q, ring, steps, fe, edges, load):
     (d / "model.txt").write_text("\n".join(lines) + "\n")
     # steps, each in its own file: time from the input step's 50 % point at
     # the inbuf input itself, which its 50 ohm source and the input's
-    # capacitance put after the source's own (6.05 ns)
+    # capacitance put after the source's own (6.05 ns). The model takes
+    # twice the step at half amplitude: the front end's one-UI pulse, which
+    # it convolves, stays in the filter's small-signal range, where the full
+    # step's compression (review R1, up to 5 %) put the pulse's peak 5.5 %
+    # low at slow (design notes, link model 8).
     filters = []
     for g, f in steps.items():
         for k, (c0, c1, c2) in enumerate(step_cases(g)):
-            # ngspice wrdata, no header: a time column before the full
-            # amplitude's step (and, in ctf_step.sp, before the half's)
+            # ngspice wrdata, no header: in ctf_step.sp a time column before
+            # the full amplitude's step and one before the half's; in
+            # ctf_tap_steps.sp the half's alone
             w = np.loadtxt(f["_dir"] / f"ctf_step_{k}.txt", ndmin=2)
             if w.shape[1] not in (2, 4) or w.shape[0] < 100:
                 raise BenchError(f"{f['_dir']}/ctf_step_{k}.txt: {w.shape} is not a step table")
             t = w[:, 0] - need(f, f"step_in_t50_s_{k}", "ctf_step")
+            step = 2 * w[:, -1]
             m = t >= -0.5e-9
-            amp = f"a {STEP_AMP_V} V step at the inbuf input at t = 0"
+            amp = f"twice the step for a {STEP_AMP_V / 2} V step at the inbuf input at t = 0"
             if k < 3:
-                write_cols(d / f"step_tap{k}_g{g}.txt", t[m], w[m, 1],
-                           f"tap {k} path alone at full code, gsel {g}: step at the slicer inputs for {amp}")
+                write_cols(d / f"step_tap{k}_g{g}.txt", t[m], step[m],
+                           f"tap {k} path alone at full code, gsel {g}: at the slicer inputs, {amp}")
             else:
-                write_cols(d / f"step_filter_g{g}_{c0}_{c1}_{c2}.txt", t[m], w[m, 1],
-                           f"whole filter at {c0}, {c1}, {c2}, gsel {g}: step at the slicer inputs for {amp}")
+                write_cols(d / f"step_filter_g{g}_{c0}_{c1}_{c2}.txt", t[m], step[m],
+                           f"whole filter at {c0}, {c1}, {c2}, gsel {g}: at the slicer inputs, {amp}")
                 filters.append(f"filter_step {g} {c0} {c1} {c2}")
     with open(d / "model.txt", "a") as out:
         out.write("".join(line + "\n" for line in filters))

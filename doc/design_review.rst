@@ -34,7 +34,7 @@ The plan's review found eight cases, listed below with the runs that answer them
      - The delay sections limit instead of delaying, so taps 1 and 2 carry clipped copies of the data.
      - serious
      - Sections with a degenerated input pair of gain near 1 (section 1 at 0.5); every stage within 1 dB of linear at the largest input.
-     - ``ctf_step.sp`` in the blocks bench, the largest gap between each tap path's step at the lane's amplitude and at half of it (``r1_step_gap_pct``, at most 5 %): 4.25 / 4.96 / 4.34 % at tt / slow / fast after the filter's rework (clean-clone CI run of 2026-12-20); the D2 design run gave 5.02 % at slow, so the margin there is under 0.1 %
+     - ``ctf_step.sp`` in the blocks bench, the largest gap between each tap path's step at the lane's amplitude and at half of it (``r1_step_gap_pct``, at most 5 %): 4.25 / 4.96 / 4.34 % at tt / slow / fast after the filter's rework (clean-clone CI run of 2026-12-20); the D2 and D3 design runs gave 5.02 % at slow, so the margin there is under 0.1 %; the whole filter at its four tap-1 codes, against its largest value (``r1_gap_filter_pct``): 5.55 / 6.76 / 6.16 % (D3), largest at tap 1 = 31. The model takes twice the half-amplitude step, since the full step's compression put its pulse 5.5 % low at slow (design notes, link model 8)
    * - R2
      - The transistor lane cannot reach steady state within its 127 bits.
      - serious
@@ -54,7 +54,7 @@ The plan's review found eight cases, listed below with the runs that answer them
      - A constant-gm bias hides its spread from the three corners.
      - serious
      - V/R bias for the ring's tail and fine DAC, so the frequency goes as 1/(R·C).
-     - ``make cross-corners``: the band and fine code for 500 MHz and the divider's start at each cross corner: the crossed corners were run by ``make cross-corners`` on the blocks before this revision's ring; its rerun on this revision is open (``cross_corners`` in the pending list)
+     - ``make cross-corners`` on this revision (third session of 2026-12-20, ``doc/cross_corners.md``): a band and fine code within 600 ppm of 500 MHz at all six crossed corners (band 7 fine 188 at ss_cold to band 1 fine 297 at ff_hot), and the divider starts at the ring's lowest and highest codes everywhere; the ring's top code at ff_hot, 947.6 MHz, is above the divider's 900 MHz budget, though the divider starts there too (``cross_ff_hot_ring_top`` in the pending list)
    * - R6
      - Tap spacing moves with step amplitude by more than its budget.
      - moderate
@@ -139,7 +139,7 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - Tap spacing tracked the ring only to −9 % and +7.5 %.
      - serious
      - the sections' MIM at 0.246 times the ring cell's plus a fixed 31 fF for the device load a section lacks (section 1 plus 46 fF), and band-switched degeneration (design notes, input buffer and filter 12 and 16)
-     - ``tap_spacing_ps`` at the three corners: 482.6 / 513.9 / 518.9 ps at tt / slow / fast (D2), inside the 475 to 525 ps target; the cross corners: see ``doc/cross_corners.md``
+     - ``tap_spacing_ps`` at the three corners: 482.6 / 513.9 / 518.9 ps at tt / slow / fast (D2), inside the 475 to 525 ps target; at the crossed corners (``make cross-corners``, third session of 2026-12-20) 450.9 to 549.9 ps at five and 614.0 ps at ss_cold, where the sections lag the ring (design notes, input buffer and filter 21; ``cross_ss_cold_tap_spacing`` and ``cross_spacing_budget`` in the pending list)
    * - R13
      - The trained code cannot hold over temperature.
      - serious
@@ -174,7 +174,7 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - The model counted the input buffer twice.
      - serious
      - The front end's pulse ends at the inbuf's input; tap responses are step derivatives; every block enters once.
-     - Blocks bench: the model's pulse against a transistor pulse at the same codes (peak time within 10 ps, peak within 5 %), long preset, tap 1 = 16: time +14.9 / +16.9 / +6.9 ps, peak +2.1 / −1.2 / +4.7 % at tt / slow / fast (D2); the time misses at tt and slow and stays pending: the filter's taps do not add (design notes, link model 3)
+     - Blocks bench: the model's pulse against a transistor pulse at the same codes (peak time within 10 ps, peak within 5 %), long preset, tap 1 = 16, a code between the whole filter's steps at 11 and 21: time +2.6 / +3.9 / −7.1 ps, peak −1.0 / −1.1 / −1.1 % at tt / slow / fast (D3); with the taps' steps summed (D2) the time was +14.9 / +16.9 / +6.9 ps, since the taps do not add (design notes, link model 3, 7 and 8). Lane bench: the model's eye against the transistor lane's, 12.8 / 11.6 / 6.0 % apart (D3 lane)
    * - R20
      - The ring table would be run six times a CI run.
      - moderate
@@ -184,7 +184,7 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - Bang-bang dither with the loop's real latency.
      - moderate
      - One register from the word to ``fine``; the ring settles to a fine step within a word; Kp of one LSB counted in quarter LSBs; the integral's fraction reaches the DAC as a sigma-delta carry; 127 words of settling on the chosen tap-1 code
-     - ``ring_table.sp`` prints the settling: a one-LSB fine step settles in 3.4 / 5.4 / 3.5 ns at tt / slow / fast; the model's dither on the four trainings: 0.081 to 0.089 / 0.078 to 0.091 / 0.089 to 0.103 UIpp at tt / slow / fast (D2 folders, 10^6 bits each), 0.060 to 0.075 on the synthetic folder; over 0.08 on the transistor folders, pending
+     - ``ring_table.sp`` prints the settling: a one-LSB fine step settles in 3.4 / 5.4 / 3.5 ns at tt / slow / fast; the model's dither on the four trainings: 0.082 to 0.106 / 0.082 to 0.090 / 0.090 to 0.101 UIpp at tt / slow / fast (D3 folders, 10^6 bits each; 0.081 to 0.103 on the D2 folders), 0.060 to 0.075 on the synthetic folder; over 0.08 on the transistor folders, pending
    * - R22
      - CI does not fit its time, even on 8 cores.
      - serious
@@ -214,4 +214,16 @@ signoff/hemmer_tap.toml blocks --corner tt``, and at slow and fast by
 folders with the merged logic and the short preset at tap 2 = 5. The lane
 figures of that day are ``python3 benches/lane.py lane`` at each corner,
 given in the closing note with the CI run's.
+
+D3 is the design runs of the third session of 2026-12-20, on the model
+that takes the whole filter's steps (twice the half-amplitude step) and the
+summer's load: the blocks and lane benches at tt, slow and fast by
+``python3 benches/lane.py blocks`` and ``lane`` on the corner headers that
+``tools/corner_header.sh`` writes (without the sign-off tool's
+``.spiceinit``), all six side by side on 8 cores. The circuits are those of
+D2; at slow and fast the blocks bench's tap spacing, boost and return loss
+of D3 lie within 0.2 ps, 0.1 dB and 0.1 dB of D2's. At tt its tap spacing
+(473.8 ps) differs from D2's ``signoff sim`` run (482.6 ps), whose set-up
+differs by the tool's ``.spiceinit``; the circuit rows of the results table
+stay D2's.
 

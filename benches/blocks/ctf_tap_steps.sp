@@ -1,6 +1,6 @@
 ctf_tap_steps
 *==============================================================================
-* ctf_tap_steps.sp    filter steps at full amplitude
+* ctf_tap_steps.sp    filter steps at half amplitude, for the lane's model
 *==============================================================================
 
 *------ models, cells and codes -----------------------------------------------
@@ -13,8 +13,10 @@ ctf_tap_steps
 .csparam pc0={c0}
 .csparam pc2={c2}
 
-*------ the filter at each amplitude --------------------------------------------
-Xf sfp sfn of_p of_n vbn vbp band2 band1 band0 b_c0_3 b_c0_2 b_c0_1 b_c0_0
+*------ the filter at half amplitude ---------------------------------------------
+* the model takes twice the half-amplitude step (benches/lane.py); the
+* blocks bench's ctf_step.sp runs both amplitudes for review R1
+Xh shp shn oh_p oh_n vbn vbp band2 band1 band0 b_c0_3 b_c0_2 b_c0_1 b_c0_0
 + b_c1_4 b_c1_3 b_c1_2 b_c1_1 b_c1_0 b_c2_2 b_c2_1 b_c2_0 gsel sck vdd tap_case
 
 *------ analysis --------------------------------------------------------------
@@ -65,15 +67,15 @@ foreach k 0 1 2 3 4 5 6
   tran 5p 11n 0 5p
   * the step as it reaches the inbuf input, behind its 50 ohm source: the
   * model times the steps from this crossing
-  let din = v(xf.i_p) - v(xf.i_n)
+  let din = v(xh.i_p) - v(xh.i_n)
   meas tran tin when din=0 cross=1 td=5n
-  let df = v(of_p) - v(of_n)
-  meas tran idf avg df from=5n to=5.95n
-  let rf = df - idf
-  meas tran ef avg rf from=10.5n to=11n
-  wrdata ctf_step_{$k}.txt rf
+  let dh = v(oh_p) - v(oh_n)
+  meas tran idh avg dh from=5n to=5.95n
+  let rh = dh - idh
+  meas tran eh avg rh from=10.5n to=11n
+  wrdata ctf_step_{$k}.txt rh
   echo "fig: step_in_t50_s_$k = $&tin"
-  echo "fig: step_final_v_$k = $&ef"
+  echo "fig: step_half_final_v_$k = $&eh"
 end
 .endc
 .end

@@ -30,10 +30,10 @@ rows at the typical, slow and fast corners. Figures are from the
 **schematic** (transistors with estimated wire loads; no layout is drawn
 yet) or from the **model** (the C++ link simulator around the Verilated
 logic, fed by transistor block runs at the same corner), as each row says.
-They come from the design runs of 2026-12-20 named **D2** in the review
-table's section on runs (the blocks bench at each corner, the model's steps
-on its folders with the final logic, and the lane bench at each corner); the
-closing note of the session gives the clean-clone CI run's own figures. Bits
+They come from the design runs of 2026-12-20 named **D2** (the circuit
+rows of the blocks bench) and **D3** (the model and lane rows, on the model
+that takes the whole filter's steps) in the review table's section on runs;
+the closing note of the session gives the clean-clone CI run's own figures. Bits
 are counted through the deserialiser after the logic's lock flag; a
 transistor run of a few hundred bits proves no low error rate, and ngspice's
 devices are silent in transient (no noise). Error counts from the model are
@@ -42,24 +42,24 @@ jitter at 1e-12.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| PRBS7 errors over the long channel, transistor lane with the logic's loop | 0 in ≥ 127 bits | 0 in 144 (lock after 131 bits) | 0 in 144 (lock after 131 bits) | 0 in 144 (lock after 130 bits) | schematic, D2 lane |
-| eye at the slicer inputs after lock, long channel | ≥ 100 mVppd, ≥ 0.45 UI at slow (extracted filter) | 137.8 mVppd, 0.82 UI | 112.3 mVppd, 0.85 UI | 147.5 mVppd, 0.75 UI | schematic, D2 lane |
-| energy of the analog lane | ≤ 45 pJ/bit at tt | 13.4 | – | – | schematic, D2 lane |
+| PRBS7 errors over the long channel, transistor lane with the logic's loop | 0 in ≥ 127 bits | 0 in 136 (lock after 131 bits) | 0 in 136 (lock after 131 bits) | 0 in 136 (lock after 130 bits) | schematic, D3 lane |
+| eye at the slicer inputs after lock, long channel | ≥ 100 mVppd, ≥ 0.45 UI at slow (extracted filter) | 140.9 mVppd, 0.88 UI | 112.7 mVppd, 0.85 UI | 156.0 mVppd, 0.85 UI | schematic, D3 lane |
+| energy of the analog lane | ≤ 45 pJ/bit at tt | 13.4 | – | – | schematic, D3 lane |
 | return loss at the logic's calibrated code | ≥ 20 dB | 25.5 (code 15) | 25.4 (code 28) | 25.7 (code 4) | schematic, D2 blocks |
 | filter boost at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.1 | −4.5 | −4.8 | schematic, D2 blocks |
 | filter boost at 1 GHz, highest-boost codes with DC gain ≥ 0.1 V/V | ≥ 9 dB | 20.5 (tap 2 = 5, 0.115 V/V) | 20.1 (tap 2 = 3, 0.102 V/V) | 19.9 (tap 2 = 7, 0.128 V/V) | schematic, D2 blocks |
 | tap spacing, worst of pairs 1–2 and 3–4 | 450–550 ps | 482.6 | 513.9 | 518.9 | schematic, D2 blocks |
 | untrimmed slicer offset, sigma of 40 samples | ≤ 15 mV at tt | 8.24 | – | – | schematic, `signoff sim` |
-| training time, both channels at ±300 ppm | ≤ 300 µs | 157.8 | 162.9 | 151.6 | model, D2 |
-| errors after training, four runs | 0 | 0 | 0 | 0 | model, D2 (10^6 bits a run, no noise) |
-| bits after training, fewest of four runs | ≥ 10^6 | 10^6 | 10^6 | 10^6 | model, D2 |
-| margin at 1e-12, 2 ps rms jitter (stretch) | ≥ 0.2 UI | 0.27 | 0.25 | 0.25 | model estimate, D2 |
-| model against transistors, eye height | ≤ 20 % | 19.3 % | 15.0 % | **23.7 %** | model and schematic, D2 lane |
+| training time, both channels at ±300 ppm | ≤ 300 µs | 157.8 | 162.9 | 151.6 | model, D3 |
+| errors after training, four runs | 0 | 0 | 0 | 0 | model, D3 (10^6 bits a run, no noise) |
+| bits after training, fewest of four runs | ≥ 10^6 | 10^6 | 10^6 | 10^6 | model, D3 |
+| margin at 1e-12, 2 ps rms jitter (stretch) | ≥ 0.2 UI | 0.27 | 0.24 | 0.26 | model estimate, D3 |
+| model against transistors, eye height | ≤ 20 % | 12.8 % | 11.6 % | 6.0 % | model and schematic, D3 lane |
 | long / short channel loss at 1 GHz | 16–16.5 / 4–4.5 dB | 16.25 / 4.25 | same | same | channel models |
 | logic bench failures, cases; reset test | 0; ≥ 5; 0 unknown | 0 of 291 cases, 1 listed miss; 0 | – | – | model (synthetic folder), Icarus |
 | project: inbuf and filter offset, 40 samples | ≤ 12 mV | **12.43** | – | – | schematic, `signoff sim` |
-| project: tap search's eye against the best, long / short | ≥ 90 % | 100 / 93.0 | 100 / 93.2 | 100 / 96.6 | model, D2 |
-| project: model pulse against transistors, time and peak | ±10 ps, ±5 % | **+14.9 ps**, +2.1 % | **+16.9 ps**, −1.2 % | +6.9 ps, +4.7 % | model and schematic, D2 blocks |
+| project: tap search's eye against the best, long / short | ≥ 90 % | 100 / 93.9 | 97.0 / 91.0 | 100 / 96.6 | model, D3 |
+| project: model pulse against transistors, time and peak | ±10 ps, ±5 % | +2.6 ps, −1.0 % | +3.9 ps, −1.1 % | −7.1 ps, −1.1 % | model and schematic, D3 blocks |
 | logic flow rows | see the specification | not built | | | – |
 
 Bold figures miss their limit and stand in `signoff/pending`.
@@ -69,8 +69,8 @@ Open items stand in `signoff/pending`, which CI prints. The review table is
 block notes in `doc/blocks/`; the drift run in `doc/drift.md`.
 
 ![Long and short channel loss](doc/channel_loss.png)
-![Eye at the slicer inputs after lock, tt, D2 lane run](doc/eye_tt.png)
-![Training trace on the model, long channel, +300 ppm, tt block folder of D2](doc/training_tt.png)
+![Eye at the slicer inputs after lock, tt, D3 lane run](doc/eye_tt.png)
+![Training trace on the model, long channel, +300 ppm, tt block folder of D3](doc/training_tt.png)
 
 ## Set-up and use
 

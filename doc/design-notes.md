@@ -526,6 +526,24 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     12.43 mV. The next try is a longer tap 1 pair at W 1, which adds no drain
     load on the summer.
 
+21. **The sections lag the ring at slow and cold** (`make cross-corners` on
+    this revision, third session of 2026-12-20: 186 runs, 8 failing rows,
+    doc/cross_corners.md). At ss, 1.71 V, -40 C with high passives, at the
+    ring's 500 MHz codes (band 7 fine 188), the spacing is 543 / 546 ps for a
+    small step and 584 / 614 ps for the full one (pairs 1-2 / 3-4), against
+    the row's 450 to 550; the filter before its rework gave 515.5 ps there.
+    The same deck at the same codes with nominal passives (ring at 603 MHz,
+    design run) gives 457 to 508 ps: against the ring's own two stages the
+    sections are 9 to 10 % slow for a small step and 16 to 23 % for the full
+    step at both passive corners, so the cause is the transistors at slow,
+    cold and low supply, and it grows with amplitude. The likely cause, not
+    shown by a run of its own, is the sections' headroom, which the cold
+    threshold takes. The other crossed corners hold the row (450.9 to 549.9 ps) but
+    miss the +-25 ps budget at ff_hot, ss_high, ff_low and fs. Not fixed:
+    listed in the pending list; a fix needs more headroom in the sections
+    (a lower degeneration drop or a lower input common mode), which moves
+    the spacing and the boost at every corner.
+
 ## Slicer and deserialiser
 
 1. **NAND SR latch skewed the decision by the state it held** (slicer bench,
@@ -725,6 +743,23 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    remaining gap in height is the filter's compression at the step's
    0.7 V, which the front end's single-bit pulse does not reach (review R1:
    twice the half step lies 4.2 % from the full step at tt).
+
+8. **The full step's compression put the model's pulse 5.5 % low at
+   slow.** With the whole filter's steps at the full 0.7 V step (item 7),
+   the model's pulse at the long preset with tap 1 = 16 against the
+   transistors' was +5.6 / +6.9 / -5.1 ps and -3.8 / -5.5 / -2.9 % at tt /
+   slow / fast (blocks bench at each corner, design runs of the third
+   session of 2026-12-20), so the peak row failed at slow, where it had
+   passed with the taps' plain sum. Cause: the full step compresses the
+   filter by up to 5 % (review R1), while the front end's one-UI pulse,
+   which the model convolves with the step's derivative, stays in its
+   small-signal range. Fix: the model takes twice the step at half
+   amplitude; the full step is run for R1 alone, and the lane's deck runs
+   the half step only. From the same runs' half-amplitude columns: +2.6 /
+   +3.9 / -7.1 ps and -0.95 / -1.06 / -1.12 %. The model's static eye at
+   15, 22, 4 grows from 152.8 / 121.5 / 158.2 to 158.9 / 129.6 / 158.6
+   mVppd; the transistor lane at tt gave 140.9 mVppd (model with the full
+   steps 152.7, 8.4 % apart; lane bench, design run of the same session).
 
 ## Logic
 
