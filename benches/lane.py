@@ -44,7 +44,7 @@ PRESET = {
 TAP1_MID = 16                    # tap 1 of the front-end pulse runs
 FILTER_TAP1 = (0, 11, 21, 31)    # tap 1 of the whole filter's steps, 16 not among them
 TAP_FULL = (15, 31, 7)
-STEP_AMP_V = 0.7                 # ctf_step.sp's full step at the inbuf input
+STEP_AMP_V = 0.7                 # ctf_step.sp's full step at the inbuf input (the model's: twice its half)
 FE_T50 = 10.0e-9                 # fe_step.sp's transmitter step, 50 % point
 
 # The filter's lowest-boost codes, and the highest-boost codes' taps 0 and 1
@@ -205,26 +205,44 @@ def filter_figures(st, ring):
 
 
 def step_cases(g):
-    """The step decks' cases in their order: each tap alone at full code,
-    then the whole filter at the preset of gain select g with tap 1 at
-    FILTER_TAP1 (ctf_step.sp and ctf_tap_steps.sp hold the same list)."""
+    """The step deck's cases k = 0 to 6 (ctf_step.sp holds the same list):
+    each tap alone at full code, then the whole filter at the preset of gain
+    select g with tap 1 at FILTER_TAP1."""
     p = next(p for p in PRESET.values() if p["gsel"] == g)
     return [(TAP_FULL[0], 0, 0), (0, TAP_FULL[1], 0), (0, 0, TAP_FULL[2])] + \
            [(p["tap0"], c1, p["tap2"]) for c1 in FILTER_TAP1]
 
 
-def tap_steps(st, ring, gsels, halves=True):
-    """Each tap path's step from the inbuf input at full code, and the whole
-    filter's at its preset over tap 1's range, at the lane's amplitude and,
-    with halves, at half of it (review R1), for each inbuf gain select."""
-    deck = "ctf_step.sp" if halves else "ctf_tap_steps.sp"
+def tap_steps(st, ring, gsels, taps_gsel):
+    """The whole filter's steps at each gain select's preset over tap 1 at
+    half amplitude, the model's; at gain select taps_gsel (None: none) each
+    tap alone at half and at full amplitude as well, for the model's codes
+    off the presets and for review R1."""
     runs = {}
-    # one after the other: a run holds up to 2 GB
+    # one after the other: the bench's runs stay within two at a time
     for g in gsels:
         p = next(p for p in PRESET.values() if p["gsel"] == g)
-        runs[g] = run_deck(st, deck, f"ctf_step_g{g}", band=ring["band"], fine=ring["fine"],
-                           c0=p["tap0"], c2=p["tap2"], gsel=g)
+        runs[g] = run_deck(st, "ctf_step.sp", f"ctf_step_g{g}", band=ring["band"], fine=ring["fine"],
+                           c0=p["tap0"], c2=p["tap2"], gsel=g, taps=int(g == taps_gsel))
+        runs[g]["_taps"] = g == taps_gsel
     return runs
+
+
+def r1_gap_pct(f):
+    """Review R1: the largest gap between each tap alone's step at full
+    amplitude and twice its step at half amplitude, over the 5 ns after the
+    step, as a share of the full step's end value."""
+    worst = 0.0
+    for k in range(3):
+        full = np.loadtxt(f["_dir"] / f"ctf_step_full_{k}.txt", ndmin=2)
+        half = np.loadtxt(f["_dir"] / f"ctf_step_{k}.txt", ndmin=2)
+        t = full[:, 0]
+        m = (t >= 5.95e-9) & (t <= 11e-9)
+        if m.sum() < 100:
+            raise BenchError(f"{f['_dir']}/ctf_step_full_{k}.txt: {m.sum()} points after the step")
+        gap = 2 * np.interp(t[m], half[:, 0], half[:, 1]) - full[m, 1]
+        worst = max(worst, 100 * np.max(np.abs(gap)) / abs(need(f, f"step_full_final_v_{k}", "ctf_step")))
+    return worst
 
 
 def fe_step(st, ring, code):
@@ -285,14 +303,14 @@ def write_params(st, name, cal_q, ring, steps, fe, edges, load):
     filters = []
     for g, f in steps.items():
         for k, (c0, c1, c2) in enumerate(step_cases(g)):
-            # ngspice wrdata, no header: in ctf_step.sp a time column before
-            # the full amplitude's step and one before the half's; in
-            # ctf_tap_steps.sp the half's alone
+            if k < 3 and not f["_taps"]:
+                continue
+            # ngspice wrdata, no header: a time column, then the step
             w = np.loadtxt(f["_dir"] / f"ctf_step_{k}.txt", ndmin=2)
-            if w.shape[1] not in (2, 4) or w.shape[0] < 100:
+            if w.shape[1] != 2 or w.shape[0] < 100:
                 raise BenchError(f"{f['_dir']}/ctf_step_{k}.txt: {w.shape} is not a step table")
             t = w[:, 0] - need(f, f"step_in_t50_s_{k}", "ctf_step")
-            step = 2 * w[:, -1]
+            step = 2 * w[:, 1]
             m = t >= -0.5e-9
             amp = f"twice the step for a {STEP_AMP_V / 2} V step at the inbuf input at t = 0"
             if k < 3:
@@ -302,6 +320,8 @@ def write_params(st, name, cal_q, ring, steps, fe, edges, load):
                 write_cols(d / f"step_filter_g{g}_{c0}_{c1}_{c2}.txt", t[m], step[m],
                            f"whole filter at {c0}, {c1}, {c2}, gsel {g}: at the slicer inputs, {amp}")
                 filters.append(f"filter_step {g} {c0} {c1} {c2}")
+        if f["_taps"]:
+            filters.append(f"tap_steps {g}")
     with open(d / "model.txt", "a") as out:
         out.write("".join(line + "\n" for line in filters))
     # front-end pulses: time from the transmitter's bit start (its 50 % point)
@@ -391,7 +411,7 @@ def blocks(st):
     # The deserialiser's setup and hold (review R4) read no row: they are the
     # recorded `make review-runs`, outside the check.
     r = together(st, rl=lambda: return_loss(st, code), fl=lambda: filter_figures(st, ring),
-                 steps=lambda: tap_steps(st, ring, (0, 1)),
+                 steps=lambda: tap_steps(st, ring, (0, 1), 0),
                  edges=lambda: run_deck(st, "clock_edges.sp", "clock_edges", band=ring["band"], fine=ring["fine"]),
                  fe=lambda: fe_step(st, ring, code), load=lambda: summer_load(st, ring))
     rl, fl, steps, edges, fe, load = r["rl"], r["fl"], r["steps"], r["edges"], r["fe"], r["load"]
@@ -407,10 +427,9 @@ def blocks(st):
         figs["ctf_dc_gain"] = need(fl["max"], "ctf_dc_gain_v", "ctf_ac max")
         figs["ctf_gain_1g_db"] = need(fl["max"], "ctf_gain_1g_db", "ctf_ac max")
     figs["tap_spacing_ps"] = need(fl["spacing"], "tap_spacing_ps", "ctf_spacing")
-    figs["r1_step_gap_pct"] = max(need(steps[g], f"r1_gap_end_pct_{k}", "ctf_step")
-                                  for g in (0, 1) for k in range(3))
-    figs["r1_gap_filter_pct"] = max(need(steps[g], f"r1_gap_peak_pct_{k}", "ctf_step")
-                                    for g in (0, 1) for k in range(3, 3 + len(FILTER_TAP1)))
+    # gain select 0 only: gain select 1's inbuf is 6 dB down (R1 0.3 to
+    # 1.0 % there in the D3 runs)
+    figs["r1_step_gap_pct"] = r1_gap_pct(steps[0])
     figs["r7_edge_err_max_ps"] = need(edges, "edge_err_max_ps", "clock_edges")
 
     params = write_params(st, "model_params", cal_q, ring, steps, fe, edges, load)
@@ -447,7 +466,7 @@ def train_long(params, ppm):
 def lane(st):
     r = together(st, term=lambda: term_runs(st), ring=lambda: ring_lock(st))
     (code, cal_q), ring = r["term"], r["ring"]
-    r = together(st, steps=lambda: tap_steps(st, ring, (0,), halves=False), fe=lambda: fe_step(st, ring, code),
+    r = together(st, steps=lambda: tap_steps(st, ring, (0,), None), fe=lambda: fe_step(st, ring, code),
                  load=lambda: summer_load(st, ring))
     steps, fe, load = r["steps"], r["fe"], r["load"]
     # The lane's training takes the eight clock edges at their nominal

@@ -34,7 +34,7 @@ The plan's review found eight cases, listed below with the runs that answer them
      - The delay sections limit instead of delaying, so taps 1 and 2 carry clipped copies of the data.
      - serious
      - Sections with a degenerated input pair of gain near 1 (section 1 at 0.5); every stage within 1 dB of linear at the largest input.
-     - ``ctf_step.sp`` in the blocks bench, the largest gap between each tap path's step at the lane's amplitude and at half of it (``r1_step_gap_pct``, at most 5 %): 4.25 / 4.96 / 4.34 % at tt / slow / fast after the filter's rework (clean-clone CI run of 2026-12-20); the D2 and D3 design runs gave 5.02 % at slow, so the margin there is under 0.1 %; the whole filter at its four tap-1 codes, against its largest value (``r1_gap_filter_pct``): 5.55 / 6.76 / 6.16 % (D3), largest at tap 1 = 31. The model takes twice the half-amplitude step, since the full step's compression put its pulse 5.5 % low at slow (design notes, link model 8)
+     - ``ctf_step.sp`` in the blocks bench, the largest gap between each tap path's step at the lane's amplitude and at half of it (``r1_step_gap_pct``, at most 5 %): 4.25 / 4.96 / 4.34 % at tt / slow / fast after the filter's rework (clean-clone CI run of 2026-12-20); the D2 and D3 design runs gave 5.02 % at slow, so the margin there is under 0.1 %; the whole filter at its four tap-1 codes, against its largest value: 5.55 / 6.76 / 6.16 % (D3), largest at tap 1 = 31. The model takes twice the half-amplitude step, since the full step's compression put its pulse 5.5 % low at slow (design notes, link model 8); the bench now runs the full step for the taps alone at gain select 0 only (gain select 1 gave 0.3 to 1.0 % in D3), to hold the check's time (design notes, the check's time 8)
    * - R2
      - The transistor lane cannot reach steady state within its 127 bits.
      - serious

@@ -1,30 +1,37 @@
 ctf_step
 *==============================================================================
-* ctf_step.sp    filter steps at full and half amplitude
+* ctf_step.sp    filter steps for the link model and review R1
 *==============================================================================
 
 *------ models, cells and codes -----------------------------------------------
+* taps = 1: each tap alone at half and at full amplitude as well
 .include header.spice
 .include cells.spice
-.param band=4 fine=287 c0=15 c2=4 gsel=0
+.param band=4 fine=287 c0=15 c2=4 gsel=0 taps=0
 .include params.spice
 .include root/analog/ring.spice
 .include root/benches/blocks/ctf_step_drive.spice
 .csparam pc0={c0}
 .csparam pc2={c2}
+.csparam ptaps={taps}
 
-*------ the filter at each amplitude --------------------------------------------
-Xf sfp sfn of_p of_n vbn vbp band2 band1 band0 b_c0_3 b_c0_2 b_c0_1 b_c0_0
-+ b_c1_4 b_c1_3 b_c1_2 b_c1_1 b_c1_0 b_c2_2 b_c2_1 b_c2_0 gsel sck vdd tap_case
-Xh shp shn oh_p oh_n vbn vbp band2 band1 band0 b_c0_3 b_c0_2 b_c0_1 b_c0_0
+*------ the filter --------------------------------------------------------------
+* one filter, its step from the full step through a VCVS a side whose gain
+* the analysis sets: 0.5 for the half step, 1 for the full
+Vcmr cmr 0 1.2
+Esp dsp cmr sfp cmr 0.5
+Esn dsn cmr sfn cmr 0.5
+Xf dsp dsn of_p of_n vbn vbp band2 band1 band0 b_c0_3 b_c0_2 b_c0_1 b_c0_0
 + b_c1_4 b_c1_3 b_c1_2 b_c1_1 b_c1_0 b_c2_2 b_c2_1 b_c2_0 gsel sck vdd tap_case
 
 *------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
-* cases: taps 0, 1 and 2 alone at full code, then the whole filter at the
-* preset's taps 0 and 2 with tap 1 at 0, 11, 21 and 31, one after another
-* on the same instances, so that the deck is set up once
+* case k: 0, 1 and 2 each tap alone at full code, 3 to 6 the whole filter at
+* the preset's taps 0 and 2 with tap 1 at 0, 11, 21 and 31. The model takes
+* the half-amplitude steps; with taps = 1 the taps alone also run at full
+* amplitude, for review R1. One after another on the same filter, so that
+* the deck is set up once.
 compose c0s values 15 0 0 15 15 15 15
 compose c1s values 0 31 0 0 11 21 31
 compose c2s values 0 0 7 0 0 0 0
@@ -36,7 +43,19 @@ let c2s[3] = pc2
 let c2s[4] = pc2
 let c2s[5] = pc2
 let c2s[6] = pc2
-foreach k 0 1 2 3 4 5 6
+if ptaps > 0.5
+  compose ks values 0 1 2 3 4 5 6 0 1 2
+  compose gains values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 1 1 1
+else
+  compose ks values 3 4 5 6
+  compose gains values 0.5 0.5 0.5 0.5
+end
+let j = 0
+let runs = length(ks)
+while j < runs
+  set j = "$&j"
+  let k = ks[$j]
+  set k = "$&k"
   let c0 = c0s[$k]
   let c1 = c1s[$k]
   let c2 = c2s[$k]
@@ -64,6 +83,9 @@ foreach k 0 1 2 3 4 5 6
   alter vb_c2_1 = $&b
   let b = vsup*(floor(c2/4) - 2*floor(c2/8))
   alter vb_c2_2 = $&b
+  let a = gains[$j]
+  alter esp gain = $&a
+  alter esn gain = $&a
   tran 5p 11n 0 5p
   * the step as it reaches the inbuf input, behind its 50 ohm source: the
   * model times the steps from this crossing
@@ -73,23 +95,15 @@ foreach k 0 1 2 3 4 5 6
   meas tran idf avg df from=5n to=5.95n
   let rf = df - idf
   meas tran ef avg rf from=10.5n to=11n
-  let dh = v(oh_p) - v(oh_n)
-  meas tran idh avg dh from=5n to=5.95n
-  let rh = dh - idh
-  wrdata ctf_step_{$k}.txt rf rh
-  * review R1: twice the half step against the full step, as a share of
-  * the full step's end value (a tap alone) and of its largest value
-  let gap = 2*rh - rf
-  meas tran gx max gap from=5.95n to=11n
-  meas tran gn min gap from=5.95n to=11n
-  meas tran px max rf from=5.95n to=11n
-  meas tran pn min rf from=5.95n to=11n
-  let gend = 100*max(abs(gx), abs(gn))/abs(ef)
-  let gpeak = 100*max(abs(gx), abs(gn))/max(abs(px), abs(pn))
-  echo "fig: r1_gap_end_pct_$k = $&gend"
-  echo "fig: r1_gap_peak_pct_$k = $&gpeak"
-  echo "fig: step_in_t50_s_$k = $&tin"
-  echo "fig: step_final_v_$k = $&ef"
+  if a < 0.75
+    wrdata ctf_step_{$k}.txt rf
+    echo "fig: step_in_t50_s_$k = $&tin"
+    echo "fig: step_half_final_v_$k = $&ef"
+  else
+    wrdata ctf_step_full_{$k}.txt rf
+    echo "fig: step_full_final_v_$k = $&ef"
+  end
+  let j = const.j + 1
 end
 .endc
 .end

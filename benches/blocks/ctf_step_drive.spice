@@ -32,10 +32,12 @@ Vf0 fine0 0 {f0*vdd}
 Vgs gsel 0 {gsel*vdd}
 
 *------ ring -------------------------------------------------------------------
-* the ring with its bias: the filter takes only its vbn and vbp. The eight
-* clock buffers are left out, their bias output into a diode: the steps
-* with and without them agree within 0.05 mV at tt, for two thirds of the
-* CPU time (design notes, the check's time 7)
+* the ring with its bias, held still: the filter takes only its vbn and
+* vbp. The eight clock buffers are left out, their bias output into a
+* diode, and 1 ohm across stage 0's outputs keeps the ring from running:
+* at tt the steps agree within 0.05 mV without the buffers and within
+* 0.4 mV with the ring held, for 22 % less CPU time again (design notes,
+* the check's time 7 and 9)
 Xbr rb_t rb_i rb_f ib_ring ib_clk vdd 0 bias
 Xdrt rb_t rb_t 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdri rb_i rb_i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,7 +45,7 @@ Xdrf rb_f rb_f 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 Xdrk ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
-.ic v(ckp0)={vdd} v(ckn0)={vdd-0.4}
+Rhold ckp0 ckn0 1
 
 *------ steps and tap codes ---------------------------------------------------
 * full (0.7 Vppd) and half steps, 1.2 V common mode, 100 ps ramps

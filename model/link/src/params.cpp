@@ -171,6 +171,14 @@ Params read_model_text(const std::string& path) {
       ring_lines.push_back({whole(tokens[1], path, lineno),
                             whole(tokens[2], path, lineno),
                             number(tokens[3], path, lineno), lineno});
+    } else if (tokens[0] == "tap_steps") {
+      if (tokens.size() != 2)
+        throw Error(where(path, lineno) + "tap_steps needs GSEL");
+      const long g = whole(tokens[1], path, lineno);
+      in_range(static_cast<double>(g), 0, 1, "tap_steps gain select", path, lineno);
+      if (p.has_tap_steps[static_cast<std::size_t>(g)])
+        throw Error(where(path, lineno) + "tap_steps " + std::to_string(g) + " given twice");
+      p.has_tap_steps[static_cast<std::size_t>(g)] = true;
     } else if (tokens[0] == "filter_step") {
       if (tokens.size() != 5)
         throw Error(where(path, lineno) + "filter_step needs GSEL TAP0 TAP1 TAP2");
@@ -182,7 +190,7 @@ Params read_model_text(const std::string& path) {
       filter_lines.push_back({f, lineno});
     } else {
       throw Error(where(path, lineno) +
-                  "neither 'key = value' nor a cal_q, ring or filter_step line: '" +
+                  "neither 'key = value' nor a cal_q, ring, tap_steps or filter_step line: '" +
                   trim(line) + "'");
     }
   }
@@ -301,15 +309,21 @@ Params read_params(const std::string& folder) {
   p.folder = folder;
   p.pulse_long = read_two_columns(folder + "/pulse_fe_long.txt", p.ui);
   // A long-only folder (the lane's training) has no short-channel pulse and
-  // no gain-select-1 steps; a folder with the pulse must have the steps.
+  // no gain-select-1 steps.
   p.has_short = std::ifstream(folder + "/pulse_fe_short.txt").good();
   if (p.has_short) p.pulse_short = read_two_columns(folder + "/pulse_fe_short.txt", p.ui);
-  for (int k = 0; k < 3; ++k)
-    for (int g = 0; g < (p.has_short ? 2 : 1); ++g)
+  if (p.has_tap_steps[1] && !p.has_short)
+    throw Error(folder + "/model.txt: a long-only folder has 'tap_steps 1'");
+  for (int g = 0; g < 2; ++g) {
+    if (!p.has_tap_steps[static_cast<std::size_t>(g)]) continue;
+    for (int k = 0; k < 3; ++k)
       p.step[static_cast<std::size_t>(k)][static_cast<std::size_t>(g)] =
           read_two_columns(folder + "/step_tap" + std::to_string(k) + "_g" +
                                std::to_string(g) + ".txt",
                            p.ui);
+  }
+  if (!p.has_tap_steps[0] && !p.has_tap_steps[1] && p.filter_steps.empty())
+    throw Error(folder + "/model.txt: no 'tap_steps' and no 'filter_step' line: the folder has no filter");
   for (auto& f : p.filter_steps) {
     if (f.gsel == 1 && !p.has_short)
       throw Error(folder + "/model.txt: a long-only folder has a gain-select-1 filter_step");

@@ -35,10 +35,11 @@ PulseSource::PulseSource(const Params& params, Channel channel, double grid_step
     : params_(params), channel_(channel), grid_(grid_step) {
   if (channel == Channel::short_channel && !params.has_short)
     throw measure::Error(params.folder + ": a long-only folder has no short-channel pulse");
-  for (int k = 0; k < 3; ++k)
-    for (int g = 0; g < (params.has_short ? 2 : 1); ++g)
-      components_[static_cast<std::size_t>(k)][static_cast<std::size_t>(g)] =
-          component(params.step[static_cast<std::size_t>(k)][static_cast<std::size_t>(g)]);
+  for (int g = 0; g < 2; ++g)
+    if (params.has_tap_steps[static_cast<std::size_t>(g)])
+      for (int k = 0; k < 3; ++k)
+        components_[static_cast<std::size_t>(k)][static_cast<std::size_t>(g)] =
+            component(params.step[static_cast<std::size_t>(k)][static_cast<std::size_t>(g)]);
   for (const FilterStep& f : params.filter_steps)
     filters_.push_back({f.gsel, f.tap0, f.tap1, f.tap2, component(f.step)});
   std::sort(filters_.begin(), filters_.end(), [](const FilterComponent& a, const FilterComponent& b) {
@@ -99,6 +100,11 @@ Pulse PulseSource::component(const measure::Waveform& step) const {
 Pulse PulseSource::taps_sum(const TapCodes& codes) const {
   const std::array<int, 3> code = {codes.tap0, codes.tap1, codes.tap2};
   const int g = codes.gsel ? 1 : 0;
+  if (!params_.has_tap_steps[static_cast<std::size_t>(g)])
+    throw measure::Error(params_.folder + ": no whole filter's steps at codes " +
+                         std::to_string(codes.tap0) + ", " + std::to_string(codes.tap1) + ", " +
+                         std::to_string(codes.tap2) + ", gain select " + std::to_string(g) +
+                         ", and no taps' steps at that gain select");
   std::array<double, 3> weight{};
   double G = params_.summer_g_none, C = params_.summer_c_none;
   for (std::size_t k = 0; k < 3; ++k) {
@@ -172,7 +178,12 @@ Pulse PulseSource::pulse(const TapCodes& codes) const {
     throw measure::Error(params_.folder + ": a long-only folder has no gain-select-1 steps");
   Pulse p;
   const auto [below, above] = bracket(codes);
-  if (below < 0) {
+  if (codes.tap0 == 0 && codes.tap1 == 0 && codes.tap2 == 0) {
+    // every slice off: nothing reaches the summer, whatever the folder holds
+    p.step = grid_;
+    p.v.assign(3, 0.0);
+    return p;
+  } else if (below < 0) {
     p = taps_sum(codes);
   } else {
     // p = (1 - x) p_below + x p_above, x tap 1's place between their codes

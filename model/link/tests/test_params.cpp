@@ -145,6 +145,7 @@ TEST_CASE(long_only_folder) {
   const auto f = damaged("long_only_folder", [](const std::string& d) {
     fs::remove(d + "/pulse_fe_short.txt");
     for (int k = 0; k < 3; ++k) fs::remove(d + "/step_tap" + std::to_string(k) + "_g1.txt");
+    replace_line(d + "/model.txt", "tap_steps 1", "# no gain-select-1 steps");
   });
   const auto p = read_params(f);
   CHECK(!p.has_short);

@@ -55,6 +55,7 @@ Params hand_params() {
   p.tap_full = {15, 31, 7};
   p.pulse_long = triangle();
   p.pulse_short = triangle();
+  p.has_tap_steps = {true, true};
   // an ideal summer: no tap's slices change its load
   p.summer_g_none = 1.8e-3;
   p.summer_c_none = 290e-15;
@@ -151,6 +152,22 @@ TEST_CASE(filter_steps_used) {
   const Pulse q = source.pulse({15, 10, 3, 0});
   CHECK_NEAR(q.at(centre + T), -P * 10.0 / 31.0, 1e-9);
   CHECK_NEAR(q.at(centre + 2 * T), P * 3.0 / 7.0, 1e-9);
+
+  // without the taps' steps, codes off the whole filter's steps are refused
+  params.has_tap_steps = {false, false};
+  const PulseSource tables_only(params, Channel::long_channel);
+  CHECK_NEAR(tables_only.pulse({15, 10, 2, 0}).at(centre), 0.9 * P, 1e-9);
+  bool refused = false;
+  try {
+    tables_only.pulse({15, 10, 3, 0});
+  } catch (const measure::Error& e) {
+    refused = std::string(e.what()).find("no taps' steps") != std::string::npos;
+  }
+  CHECK(refused);
+  // with every tap at 0 the pulse is nil, steps or none
+  const Pulse nil = tables_only.pulse({0, 0, 0, 0});
+  CHECK_NEAR(nil.peak(), 0.0, 1e-15);
+  CHECK_NEAR(nil.at(centre), 0.0, 1e-15);
 }
 
 TEST_CASE(known_pulse_eye) {

@@ -123,6 +123,9 @@ def main(argv):
     width = max(len(k) for k, _ in scalars)
     lines += [f"{k:<{width}} = {v}" for k, v in scalars]
 
+    lines += ["", "# each tap's step alone at both gain selects"]
+    lines += ["tap_steps 0", "tap_steps 1"]
+
     lines += ["", "# comparator: termination above target below code 14"]
     lines += [f"cal_q {c:2d} {1 if c < 14 else 0}" for c in range(32)]
 

@@ -56,8 +56,10 @@ struct Params {
   // pulse_fe_long.txt, pulse_fe_short.txt
   measure::Waveform pulse_long, pulse_short;
   bool has_short = true;              // false: a long-only folder
-  // step_tap{k}_g{g}.txt, index [k][g]
+  // step_tap{k}_g{g}.txt, index [k][g], for each gain select g of a line
+  // 'tap_steps G' in model.txt (has_tap_steps[g])
   std::array<std::array<measure::Waveform, 2>, 3> step;
+  std::array<bool, 2> has_tap_steps{};
   // the lines 'filter_step GSEL TAP0 TAP1 TAP2' of model.txt, each with its file
   std::vector<FilterStep> filter_steps;
 

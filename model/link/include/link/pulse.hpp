@@ -50,7 +50,8 @@ struct Pulse {
 // interpolated linearly in tap 1. Elsewhere it is the taps' components, each
 // weighted by c_k / c_k,full and passed through the summer's load at those
 // codes against the load it was taken into (pulse.cpp): the taps' steps
-// alone do not add (design notes, link model 3). Read-only after
+// alone do not add (design notes, link model 3). With every tap at 0 the
+// pulse is nil. Read-only after
 // construction, so runs may share one.
 class PulseSource {
  public:

@@ -116,16 +116,18 @@ at one temperature end, hold to the other, through the model),
 
 - `blocks` (each corner): channel loss, the termination's calibration table
   and return loss, the ring table in one run (`ring_table.sp`), the filter's
-  boost and tap spacing, the filter's steps at both gain selects (each tap
-  alone, and the whole filter at each preset with tap 1 at 0, 11, 21 and 31:
-  `ctf_step.sp`), the summer's load at those settings (`ctf_load.sp`), the
+  boost and tap spacing, the filter's steps at half amplitude, of which the
+  model takes twice (`ctf_step.sp`: the whole filter at each gain select's
+  preset with tap 1 at 0, 11, 21 and 31; each tap alone at gain select 0,
+  also at full amplitude for review R1), the summer's load with no tap on and
+  with each tap alone (`ctf_load.sp`), the
   clock edges, the centre-tap settling and the front end's steps over both
   channels (`fe_step.sp`); they write the model's parameter folder, and the model
   (`build/model/bin/link`) trains four times (both channels, ±300 ppm, 10^6
   bits after training each), scans tap 1 and compares its pulse with the
   transistors'.
 - `lane` (each corner): the block runs one long-channel training needs (the
-  filter's steps at full amplitude only, `ctf_tap_steps.sp`) and
+  whole filter's steps at the long preset alone, `ctf_step.sp`) and
   the training on the model at +300 ppm (far end fast); then the whole lane
   on transistors (`benches/lane_deck.py`) with `hemmer_tap_logic` in d_cosim
   starting from the trained codes and integral: a ring pass (18 ns,

@@ -653,6 +653,34 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    (the two run side by side on a loaded machine), every step within
    0.05 mV of the run with the buffers.
 
+8. **The check took 226.0 CPU-minutes** in the clean-clone CI run of the
+   third session of 2026-12-20 (commit 58c227f: blocks 88.9, lane 117.0,
+   against 73.2 and 102.6 in the run before), 26 over the architecture's
+   200, though its `signoff run` ended SIGNOFF OPEN and CI passed. Cause:
+   the step deck's seven cases at both amplitudes made fourteen filter
+   transients a gain select, 7.1 to 7.7 CPU-minutes a run under the check's
+   load, and the lane's deck seven; every deck also ran slower beside them
+   (the lane's transient 4.1 to 5.9 CPU s a bit against 2.8 to 3.8 in the
+   D3 design runs). Fix: one step deck for both benches with one filter whose
+   step amplitude a controlled source sets; the model's steps at half
+   amplitude only; each tap alone only at gain select 0, at both amplitudes
+   there for R1 (gain select 1's R1 was 0.3 to 1.0 % in the D3 runs, its
+   inbuf 6 dB down); the lane runs the whole filter's four steps at the long preset alone,
+   its folder without the taps' steps (the model refuses codes off the
+   whole filter's steps there, but for every tap at 0, the logic's codes
+   in reset, where the pulse is nil). The blocks bench at tt then took
+   1024 CPU s with both step runs at 170 and 66 s (design run, 4 runs at a
+   time; against 1478 s in D3), its model figures as in D3 (pulse +2.6 ps,
+   -0.95 %; R1 4.20 %).
+9. **The step deck's ring need not run.** The filter takes the ring's vbn
+   and vbp alone; with 1 ohm across stage 0's outputs the ring holds still
+   and its bias stays. The lane's step deck of then (seven half-amplitude
+   cases) at tt took 125 against 161 CPU s (run side by side), every step
+   within 0.37 mV of the running ring's (tap 2 alone, 0.194 V; the whole
+   filter within 0.20 mV). A lead-in of 4 ns in place of 6 ns saved 18 % on the four
+   whole-filter cases (74 against 90 CPU s) but moved the steps by up to
+   1.07 mV; not kept.
+
 ## Link model
 
 1. **The model halved every symbol.** Its slicer input summed each bit as

@@ -1,5 +1,12 @@
 # inbuf and ctf: design notes
 
+These notes and their tables are of the filter before its rework of
+2026-12-20 (band-switched section degeneration, matched taps, sections and
+summer, section capacitance that tracks the ring) and were not run again on
+it. The current filter's figures are in the README's results table, the
+review table (`doc/design_review.rst`) and `doc/design-notes.md` (input
+buffer and filter 12 to 21, link model 3, 7 and 8).
+
 Blocks: `analog/inbuf.spice` (subckt `inbuf`), `analog/ctf.spice` (subckt
 `ctf`). Benches: `benches/blocks/ctf_step.sp`, `ctf_ac.sp`, `ctf_spacing.sp`,
 `path_offset.sp`. Every figure here is from the schematic (transistors with
