@@ -174,7 +174,7 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - The model counted the input buffer twice.
      - serious
      - The front end's pulse ends at the inbuf's input; tap responses are step derivatives; every block enters once.
-     - Blocks bench: the model's pulse against a transistor pulse at the same codes (peak time within 10 ps, peak within 5 %), long preset, tap 1 = 16, a code between the whole filter's steps at 11 and 21: time +2.6 / +3.9 / −7.1 ps, peak −1.0 / −1.1 / −1.1 % at tt / slow / fast (D3); with the taps' steps summed (D2) the time was +14.9 / +16.9 / +6.9 ps, since the taps do not add (design notes, link model 3, 7 and 8). Lane bench: the model's eye against the transistor lane's, 12.8 / 11.6 / 6.0 % apart (D3 lane)
+     - Blocks bench: the model's pulse against a transistor pulse at the same codes (peak time within 10 ps, peak within 5 %), long preset, tap 1 = 16, a code between the whole filter's steps at 11 and 21: time +2.6 / +3.9 / −7.1 ps, peak −1.0 / −1.1 / −1.1 % at tt / slow / fast (D3); +1.9 / +1.9 / −7.1 ps and −0.96 / −1.07 / −1.09 % in the clean-clone CI run of commit 21e7072; with the taps' steps summed (D2) the time was +14.9 / +16.9 / +6.9 ps, since the taps do not add (design notes, link model 3, 7 and 8). Lane bench: the model's eye against the transistor lane's, 12.8 / 11.6 / 6.0 % apart (D3 lane), 13.1 / 11.4 / 6.0 % in that CI run
    * - R20
      - The ring table would be run six times a CI run.
      - moderate
@@ -188,8 +188,8 @@ The review of the landed lane found fourteen cases, R9 to R22.
    * - R22
      - CI does not fit its time, even on 8 cores.
      - serious
-     - The check held to 200 CPU-minutes: one ring run a corner and bench, a windowed termination calibration, the lane's tap steps from a three-case deck, shorter clock-edge, ring-table and lane runs, one ngspice run at a time in a bench
-     - ``.ci/run`` prints its CPU-minutes and each bench's time: 195.4 CPU-minutes and 2515 s of wall time in the clean-clone CI run of 2026-12-20 (the lane 102.6, blocks 73.2), within the budget; the run before these last cuts took 201.4
+     - The check held to 200 CPU-minutes: one ring run a corner and bench, a windowed termination calibration, one step deck whose cases run in turn on one filter with the ring held still, shorter clock-edge, ring-table and lane runs, one ngspice run at a time in a bench
+     - ``.ci/run`` prints its CPU-minutes and each bench's time: 188.8 CPU-minutes and 2762 s of wall time in the clean-clone CI run of commit 21e7072 (third session of 2026-12-20; the lane 109.4, blocks 60.4), within the budget; the run before, with the step deck's fourteen filter transients a gain select, took 226.0 (design notes, the check's time 8 and 9)
 
 3. Runs
 =======
@@ -226,4 +226,9 @@ of D3 lie within 0.2 ps, 0.1 dB and 0.1 dB of D2's. At tt its tap spacing
 (473.8 ps) differs from D2's ``signoff sim`` run (482.6 ps), whose set-up
 differs by the tool's ``.spiceinit``; the circuit rows of the results table
 stay D2's.
+
+The clean-clone CI run of commit 21e7072 (third session of 2026-12-20) is
+``.ci/run`` on a clean clone of that commit with an empty HOME, on an
+otherwise idle machine; its step deck holds the ring still (design notes,
+the check's time 9), which the D3 runs did not.
 

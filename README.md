@@ -81,7 +81,9 @@ install what is missing through `tools/setup.sh`):
     make test    # unit tests, the channel test, `signoff run` on every configuration in signoff/
 
 CI (`.ci/run`) runs `make test` and prints its wall time, its CPU time and
-each bench's share.
+each bench's share: 2762 s and 188.8 CPU-minutes (the lane 109.4, blocks
+60.4) in the clean-clone run of commit 21e7072, against the architecture's
+200 CPU-minutes.
 
 The project needs these tools of the machine: ngspice (with XSPICE and
 d_cosim), Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, cmake

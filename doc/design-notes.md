@@ -672,6 +672,8 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    1024 CPU s with both step runs at 170 and 66 s (design run, 4 runs at a
    time; against 1478 s in D3), its model figures as in D3 (pulse +2.6 ps,
    -0.95 %; R1 4.20 %).
+   The clean-clone CI run of commit 21e7072 then took 188.8 CPU-minutes
+   (blocks 60.4, lane 109.4) and 2762 s.
 9. **The step deck's ring need not run.** The filter takes the ring's vbn
    and vbp alone; with 1 ohm across stage 0's outputs the ring holds still
    and its bias stays. The lane's step deck of then (seven half-amplitude
