@@ -26,8 +26,6 @@ ctf_load
 
 *------ supply and control bits -----------------------------------------------
 Vdd vdd 0 {vdd}
-Vlo lo 0 0
-Vhi hi 0 {vdd}
 * static levels through 1 kohm, as a buf_2 in the lane
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k

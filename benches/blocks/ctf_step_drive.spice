@@ -12,7 +12,6 @@
 
 *------ supply and control bits -----------------------------------------------
 Vdd vdd 0 {vdd}
-Vlo lo 0 0
 * static levels through 1 kohm, as a buf_2 in the lane
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
@@ -48,11 +47,10 @@ Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 Rhold ckp0 ckn0 1
 
 *------ steps and tap codes ---------------------------------------------------
-* full (0.7 Vppd) and half steps, 1.2 V common mode, 100 ps ramps
+* the full step (0.7 Vppd), 1.2 V common mode, 100 ps ramp; the deck
+* scales it for the half step
 Vfp sfp 0 pwl(0 {1.2-afu/4} {ts} {1.2-afu/4} {ts+100p} {1.2+afu/4})
 Vfn sfn 0 pwl(0 {1.2+afu/4} {ts} {1.2+afu/4} {ts+100p} {1.2-afu/4})
-Vhp shp 0 pwl(0 {1.2-afu/8} {ts} {1.2-afu/8} {ts+100p} {1.2+afu/8})
-Vhn shn 0 pwl(0 {1.2+afu/8} {ts} {1.2+afu/8} {ts+100p} {1.2-afu/8})
 Vck sck 0 0
 * tap code bits, one source a bit, which the analysis sets case by case
 Vb_c0_0 b_c0_0 0 0

@@ -51,8 +51,7 @@ struct Pulse {
 // weighted by c_k / c_k,full and passed through the summer's load at those
 // codes against the load it was taken into (pulse.cpp): the taps' steps
 // alone do not add (design notes, link model 3). With every tap at 0 the
-// pulse is nil. Read-only after
-// construction, so runs may share one.
+// pulse is nil. Read-only after construction, so runs may share one.
 class PulseSource {
  public:
   PulseSource(const Params& params, Channel channel, double grid_step = 1e-12);
