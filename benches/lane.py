@@ -156,12 +156,13 @@ def return_loss(st, code):
 RING_CODE = re.compile(r"^ring_b\{?(\d+)\}?_f\{?(\d+)\}?_hz$")
 
 
-def ring_lock(st):
+def ring_lock(st, near=2):
     """The ring table in one ngspice run (benches/blocks/ring_table.sp): both
-    end codes of every band, nine codes in the bands next to 500 MHz (review
-    R20), the code nearest 500 MHz with the spare on each side, and a one-LSB
-    fine step's settling (R21)."""
-    f = run_deck(st, "ring_table.sp", "ring_table", target=500e6, near=2, step=1)
+    end codes of every band, nine codes in the NEAR bands next to 500 MHz
+    (review R20; the lane's training needs its lock band alone), the code
+    nearest 500 MHz with the spare on each side, and a one-LSB fine step's
+    settling (R21)."""
+    f = run_deck(st, "ring_table.sp", "ring_table", target=500e6, near=near, step=1)
     table = {}
     for k, v in f.items():
         m = RING_CODE.match(k)
@@ -464,7 +465,7 @@ def train_long(params, ppm):
 
 
 def lane(st):
-    r = together(st, term=lambda: term_runs(st), ring=lambda: ring_lock(st))
+    r = together(st, term=lambda: term_runs(st), ring=lambda: ring_lock(st, near=1))
     (code, cal_q), ring = r["term"], r["ring"]
     r = together(st, steps=lambda: tap_steps(st, ring, (0,), None), fe=lambda: fe_step(st, ring, code),
                  load=lambda: summer_load(st, ring))
@@ -476,6 +477,9 @@ def lane(st):
     ppm = 300
     first = train_long(params, ppm)
     log("trained on the model: " + ", ".join(f"{k} {v}" for k, v in first.items()))
+    if int(first["band"]) != ring["band"]:
+        raise BenchError(f"the training chose band {int(first['band'])}, but the lane's ring table holds "
+                         f"its inner codes in band {ring['band']} alone")
 
     # The ring in the whole lane runs a few hundred ppm from the ring alone
     # in ring_table.sp, more than the phase loop pulls in within the lane's

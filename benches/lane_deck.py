@@ -151,6 +151,8 @@ Xring ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 {controls}
 .save v(sl_p) v(sl_n)
 .ic {kick}
+* KLU, the faster solver for this deck's transient
+.option klu
 .tran {tstep} {tstop} 0 {tmax}
 .control
 set num_threads=1
@@ -247,6 +249,8 @@ Xafe pad_p pad_n rext cal_clk cal_q cm_fast gsel term4 term3 term2 term1 term0
 {dloads}
 .save {saves}
 .ic {kick}
+* KLU, the faster solver for this deck's transient
+.option klu
 .tran {tstep} {tstop} 0 {tmax}
 .control
 set num_threads=1
@@ -288,7 +292,8 @@ def measure(tool, *args):
 # ------------------------------------------------------------ closed-loop lane
 COSIM_DELAY     = "300p"     # the logic's output register, clock to output
 RESET_NS        = 2.0        # reset held while the ring starts
-AFTER_LOCK_BITS = 136        # 127 compared and some to spare; eight words for the dither
+COMPARED_WORDS  = 16         # words compared from the first full word of data: 128 bits for 127
+DESER_LATENCY_S = 8e-9       # a bit's sampling to the ck2 edge that reads its word, about
 LANE_DATA_BITS_MAX = 340     # data pass, from the first bit at the slicers
 DATA_START_NS   = 8.0        # the transmitter's first bit in the data pass, the ring near settled
 FINE_STEP_S     = 4.9e-12    # phase moved by one fine LSB held one word
@@ -375,7 +380,7 @@ def logic_lines(cosim, vdd):
     return lines
 
 
-def lane_text_closed(st, cosim, trained, vdd, tstop, stop_at_lock):
+def lane_text_closed(st, cosim, trained, vdd, tstop, t_needed=None):
     words = " ".join(f"v(d8_{i})" for i in range(8)) + " " + " ".join(f"v(e8_{i})" for i in range(8))
     saves = " ".join([f"v(xafe.ph{k})" for k in range(8)] + ["v(ck2)", "v(ck4)", "v(xafe.sl_p)", "v(xafe.sl_n)", "i(vdd)"]
                      + [f"v(xafe.{x}{k})" for x in "de" for k in range(4)]
@@ -384,16 +389,16 @@ def lane_text_closed(st, cosim, trained, vdd, tstop, stop_at_lock):
     dloads = "\n".join(f"Cl_{n} {n} 0 5f" for n in
                        [f"d8_{i}" for i in range(8)] + [f"e8_{i}" for i in range(8)] + ["ck2", "ck4", "cal_q"])
     run = "run"
-    if stop_at_lock:
-        # stop a fixed count of bits after the lock flag rises
+    if t_needed is not None:
+        # run through the compared words; where the lock flag has not risen
+        # by then, go on until it does (or the transient ends, a failure)
         run = "\n".join([
-            f"stop when v(lock) > {vdd / 2}",
+            f"stop when time > {t_needed:.6e}",
             "run",
-            "let time_lock = time[length(time) - 1]",
-            f"if time_lock < {tstop - 1e-12:.6e}",
-            f"  let time_end = time_lock + {AFTER_LOCK_BITS * UI:.6e}",
+            "let lock_max = vecmax(v(lock))",
+            f"if lock_max < {vdd / 2}",
             "  delete all",
-            "  stop when time > $&time_end",
+            f"  stop when v(lock) > {vdd / 2}",
             "  resume",
             "end"])
     write = "wrdata logic.txt " + " ".join(f"v({n})" for n in LOGIC_SAVES)
@@ -430,7 +435,7 @@ def ring_pass(st, trained):
     run.mkdir(parents=True, exist_ok=True)
     t1 = RING_PASS_NS * 1e-9
     write_tx(run / "tx.spice", [], t0=t1 + UI, name="idle")
-    cpu = write_and_run(run, lane_text_closed(st, cosim, trained, vdd, t1, False), st)
+    cpu = write_and_run(run, lane_text_closed(st, cosim, trained, vdd, t1), st)
     c = read_wrdata(run / "clocks.txt")
     e0 = rising_edges(c["time"], c["v(xafe.ph0)"], vdd / 2)
     settled = e0[e0 > RING_SETTLED_NS * 1e-9]
@@ -474,13 +479,17 @@ def lane_run_closed(st, trained, ring, period_scale=1.0, pulse_latency_s=None):
     j = int(np.ceil((DATA_START_NS * 1e-9 + lat - t_edge) / step))
     t_start = t_edge + j * step - lat
     tstop = t_start + lat + LANE_DATA_BITS_MAX * UI
+    # the first full word of data is read about the deserialiser's latency
+    # after the first bit's sampling, up to a word later at a word boundary;
+    # then the compared words, and half a word to spare
+    t_needed = t_start + lat + DESER_LATENCY_S + (COMPARED_WORDS + 1.5) * 8 * UI
     bits_sent = int((tstop - t_start) / ui_tx) + 1
     bits = tx.prbs7(bits_sent)
     run2 = st["base"] / "lane_data"
     run2.mkdir(parents=True, exist_ok=True)
     write_tx(run2 / "tx.spice", bits, t0=t_start, ppm=tx_ppm)
     (run2 / "sent.txt").write_text("".join(str(b) for b in bits) + "\n")
-    cpu += write_and_run(run2, lane_text_closed(st, cosim, trained, vdd, tstop, True), st)
+    cpu += write_and_run(run2, lane_text_closed(st, cosim, trained, vdd, tstop, t_needed), st)
     timing = {"t_start": t_start, "t_sample0": t_start + lat, "t_pass1": t1, "period": period,
               "pulse_latency": pulse_latency_s, "start_latency": lat, "ui_tx": ui_tx, "ppm": ppm}
     figs = analyse_closed(run2, st, trained, bits, timing)
@@ -526,51 +535,63 @@ def analyse_closed(run, st, trained, bits, tm):
     t_lock = float(lock_up[0])
     figs["bits_before_lock"] = int(round((t_lock - t_sample0) / ui))
 
-    # bits of the deserialiser's words read after the lock flag
+    # the deserialiser's words from the data's start: aligned on the words
+    # well inside the data, then compared from the first full word of data
     words = read_wrdata(run / "words.txt")
     ck2_up = rising_edges(t, clk["v(ck2)"], vdd / 2)
-    ck2_up = ck2_up[(ck2_up > t_lock) & (ck2_up < t_end - 0.2e-9)]
+    ck2_up = ck2_up[(ck2_up > t_sample0) & (ck2_up < t_end - 0.2e-9)]
     rx = []
     for te in ck2_up:
         rx += [int(np.interp(te, words["time"], words[f"v(d8_{i})"]) > vdd / 2) for i in range(8)]
     (run / "rx_deser.txt").write_text("".join(map(str, rx)) + "\n")
-    expect = int(round((ck2_up[0] - 8e-9 - t_sample0) / ui)) if len(ck2_up) else 0
-    e = measure("errors", "--rx", run / "rx_deser.txt", "--tx", run / "sent.txt",
-                "--offset-min", expect - 16, "--offset-max", expect + 16, "--expect", expect, "--min-bits", 127)
+    if len(ck2_up) < COMPARED_WORDS + 1:
+        raise DeckError(f"{len(ck2_up)} words read after the first bit's sampling, fewer than {COMPARED_WORDS + 1}")
+    expect = int(round((ck2_up[0] - DESER_LATENCY_S - t_sample0) / ui))
+    clean = 8 * int(np.ceil(max(0, -expect + 16) / 8))
+    a = measure("errors", "--rx", run / "rx_deser.txt", "--tx", run / "sent.txt", "--skip", clean,
+                "--offset-min", expect - 16, "--offset-max", expect + 16, "--expect", expect, "--min-bits", 64)
+    offset = int(a["offset"])
+    first_word = 8 * int(np.ceil(max(0, -offset) / 8))
+    e = measure("errors", "--rx", run / "rx_deser.txt", "--tx", run / "sent.txt", "--skip", first_word,
+                "--offset-min", offset, "--offset-max", offset, "--expect", offset, "--min-bits", 127)
     figs["bits"], figs["errors"] = int(e["bits"]), int(e["errors"])
+    figs["word_offset_bits"] = offset
+    # the compared bits' sampling, from the first compared bit to the last read
+    t_from = t_sample0 + (first_word + offset) * ui
+    t_to = float(ck2_up[-1]) - DESER_LATENCY_S
 
-    # eye at the slicer inputs after the lock flag
+    # eye at the slicer inputs over the compared bits
     eye = measure("eye", "--wave", run / "eye_in.txt", "--bits", run / "sent.txt", "--t0", f"{t_sample0:.6e}",
-                  "--from", f"{t_lock:.6e}", "--to", f"{t_end - 1e-9:.6e}", "--lat-min", -6, "--lat-max", 6,
+                  "--from", f"{t_from - 0.5 * ui:.6e}", "--to", f"{t_to:.6e}", "--lat-min", -6, "--lat-max", 6,
                   "--ui", f"{ui:.9e}")
     figs["eye_height_mv"], figs["eye_width_ui"] = eye["eye_height_mv"], eye["eye_width_ui"]
     figs["eye_bits"] = int(eye["bits"])
 
-    # energy of the analog lane's supply after the lock flag
+    # energy of the analog lane's supply over the compared bits
     sup = read_wrdata(run / "supply.txt")
-    m = (sup["time"] > t_lock) & (sup["time"] < t_end)
+    m = (sup["time"] > t_from) & (sup["time"] < t_to)
     ts, isup = sup["time"][m], -sup[list(sup)[1]][m]
     i_avg = float(np.trapezoid(isup, ts) / (ts[-1] - ts[0]))
     figs["energy_pj"] = i_avg * vdd / 2e9 * 1e12
     figs["supply_ma"] = i_avg * 1e3
 
-    # fine code a word after the lock flag, read just before the next word clock
+    # fine code over the compared bits, read just before each word clock
     ck4_up = rising_edges(t, clk["v(ck4)"], vdd / 2)
-    ck4_up = ck4_up[(ck4_up > t_lock + 8e-9) & (ck4_up < t_end)]
+    ck4_up = ck4_up[(ck4_up > t_from + 8e-9) & (ck4_up < t_end)]
     fine = code_at(lg, fine_names, ck4_up - 0.2e-9, vdd)
     if len(fine) < 2:
-        raise DeckError(f"only {len(fine)} words after the lock flag")
+        raise DeckError(f"only {len(fine)} words over the compared bits")
     phase = np.cumsum(fine - fine.mean()) * FINE_STEP_S
     figs["fine_min"], figs["fine_max"] = int(fine.min()), int(fine.max())
     figs["dither_uipp"] = float((phase.max() - phase.min()) / UI)
     figs["fine_words"] = len(fine)
 
-    # sampling phase after the lock flag against the pulse's eye centres: its
-    # mean over the data clocks, its movement on crossing 0 alone
-    after = data_edges[(data_edges > t_lock) & (data_edges < t_end - 1e-9)]
+    # sampling phase over the compared bits against the pulse's eye centres:
+    # its mean over the data clocks, its movement on crossing 0 alone
+    after = data_edges[(data_edges > t_from) & (data_edges < t_to)]
     figs["lock_phase_error_ui"] = float(np.mean(wrap_ui((after - centre0) / ui)))
     ph0 = rising_edges(t, clk["v(xafe.ph0)"], vdd / 2)
-    ph0 = ph0[(ph0 > t_lock) & (ph0 < t_end - 1e-9)]
+    ph0 = ph0[(ph0 > t_from) & (ph0 < t_to)]
     err0 = wrap_ui((ph0 - centre0) / ui)
     figs["clock_phase_uipp"] = float(err0.max() - err0.min())
     figs["ring_period_ps"] = tm["period"] * 1e12
@@ -581,8 +602,8 @@ def analyse_closed(run, st, trained, bits, tm):
             for bus, sep, w in (("tap1", "_", 5), ("band", "", 3), ("fine", "", 9), ("prbs_errors", "", 16))}
     # the logic's own checker, counting each wrong bit three times
     figs["logic_prbs_errors"] = ends["end_prbs_errors"]
-    rec = dict(figs, locked=1, t_lock_s=t_lock, t_end_s=t_end, eye_t0_s=t_sample0, eye_from_s=t_lock,
-               eye_to_s=t_end - 1e-9, t_start_s=tm["t_start"], start_latency_s=tm["start_latency"],
+    rec = dict(figs, locked=1, t_lock_s=t_lock, t_end_s=t_end, eye_t0_s=t_sample0, eye_from_s=t_from - 0.5 * ui,
+               eye_to_s=t_to, t_start_s=tm["t_start"], start_latency_s=tm["start_latency"],
                pulse_latency_s=tm["pulse_latency"], fine_codes=" ".join(map(str, fine)), **ends,
                **{f"code_{k}": v for k, v in trained.items() if k != "start_latency_s"})
     (run / "lane.txt").write_text("".join(f"{k} = {v}\n" for k, v in rec.items()))
