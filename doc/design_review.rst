@@ -54,7 +54,7 @@ The plan's review found eight cases, listed below with the runs that answer them
      - A constant-gm bias hides its spread from the three corners.
      - serious
      - V/R bias for the ring's tail and fine DAC, so the frequency goes as 1/(R·C).
-     - ``make cross-corners`` on this revision (third session of 2026-12-20, ``doc/cross_corners.md``): a band and fine code within 600 ppm of 500 MHz at all six crossed corners (band 7 fine 188 at ss_cold to band 1 fine 297 at ff_hot), and the divider starts at the ring's lowest and highest codes everywhere; the ring's top code at ff_hot, 947.6 MHz, is above the divider's 900 MHz budget, though the divider starts there too (``cross_ff_hot_ring_top`` in the pending list)
+     - ``make cross-corners`` on the circuits of commit 58c227f (``doc/cross_corners.md``): a band and fine code within 600 ppm of 500 MHz at all six crossed corners (band 7 fine 188 at ss_cold to band 1 fine 297 at ff_hot), and the divider starts at the ring's lowest and highest codes everywhere; the ring's top code at ff_hot, 947.6 MHz, is above the divider's 900 MHz budget, though the divider starts there too (``cross_ff_hot_ring_top`` in the pending list)
    * - R6
      - Tap spacing moves with step amplitude by more than its budget.
      - moderate
@@ -139,7 +139,7 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - Tap spacing tracked the ring only to −9 % and +7.5 %.
      - serious
      - the sections' MIM at 0.246 times the ring cell's plus a fixed 31 fF for the device load a section lacks (section 1 plus 46 fF), and band-switched degeneration (design notes, input buffer and filter 12 and 16)
-     - ``tap_spacing_ps`` at the three corners: 482.6 / 513.9 / 518.9 ps at tt / slow / fast (D2), inside the 475 to 525 ps target; at the crossed corners (``make cross-corners``, third session of 2026-12-20) 450.9 to 549.9 ps at five and 614.0 ps at ss_cold, where the sections lag the ring (design notes, input buffer and filter 21; ``cross_ss_cold_tap_spacing`` and ``cross_spacing_budget`` in the pending list)
+     - ``tap_spacing_ps`` at the three corners: 482.6 / 513.9 / 518.9 ps at tt / slow / fast (D2), inside the 475 to 525 ps target; at the crossed corners (``make cross-corners`` on the circuits of commit 58c227f) 450.9 to 549.9 ps at five and 614.0 ps at ss_cold, where the sections lag the ring (design notes, input buffer and filter 21; ``cross_ss_cold_tap_spacing`` and ``cross_spacing_budget`` in the pending list)
    * - R13
      - The trained code cannot hold over temperature.
      - serious
@@ -189,7 +189,7 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - CI does not fit its time, even on 8 cores.
      - serious
      - The check held to 200 CPU-minutes: one ring run a corner and bench, a windowed termination calibration, one step deck whose cases run in turn on one filter with the ring held still, shorter clock-edge, ring-table and lane runs, one ngspice run at a time in a bench
-     - ``.ci/run`` prints its CPU-minutes and each bench's time: 188.8 CPU-minutes and 2762 s of wall time in the clean-clone CI run of commit 21e7072 (third session of 2026-12-20; the lane 109.4, blocks 60.4), within the budget; the run before, with the step deck's fourteen filter transients a gain select, took 226.0 (design notes, the check's time 8 and 9)
+     - ``.ci/run`` prints its CPU-minutes and each bench's time: 188.8 CPU-minutes and 2762 s of wall time in the clean-clone CI run of commit 21e7072 (the lane 109.4, blocks 60.4), within the budget; the run before, with the step deck's fourteen filter transients a gain select, took 226.0 (design notes, the check's time 8 and 9)
 
 3. Runs
 =======
@@ -205,8 +205,8 @@ memory run again in the same folders. ``make review-runs``, ``make drift``
 and ``make cross-corners`` are the recorded sweeps of the same day; a design
 run is named in ``doc/design-notes.md``.
 
-D2 is the design runs of the second session of 2026-12-20, on the reworked
-filter and termination: the blocks bench at tt by ``signoff sim
+D2 is the design runs of 2026-12-20 on the reworked filter and termination
+(the circuits of commit eaed5db): the blocks bench at tt by ``signoff sim
 signoff/hemmer_tap.toml blocks --corner tt``, and at slow and fast by
 ``python3 benches/lane.py blocks`` on the corner headers that
 ``tools/corner_header.sh`` writes (without the sign-off tool's
@@ -215,8 +215,8 @@ folders with the merged logic and the short preset at tap 2 = 5. The lane
 figures of that day are ``python3 benches/lane.py lane`` at each corner,
 given in the closing note with the CI run's.
 
-D3 is the design runs of the third session of 2026-12-20, on the model
-that takes the whole filter's steps (twice the half-amplitude step) and the
+D3 is the design runs of 2026-12-20 on the model of commit 4e50458, which
+takes the whole filter's steps (twice the half-amplitude step) and the
 summer's load: the blocks and lane benches at tt, slow and fast by
 ``python3 benches/lane.py blocks`` and ``lane`` on the corner headers that
 ``tools/corner_header.sh`` writes (without the sign-off tool's
@@ -227,7 +227,7 @@ of D3 lie within 0.2 ps, 0.1 dB and 0.1 dB of D2's. At tt its tap spacing
 differs by the tool's ``.spiceinit``; the circuit rows of the results table
 stay D2's.
 
-The clean-clone CI run of commit 21e7072 (third session of 2026-12-20) is
+The clean-clone CI run of commit 21e7072 is
 ``.ci/run`` on a clean clone of that commit with an empty HOME, on an
 otherwise idle machine; its step deck holds the ring still (design notes,
 the check's time 9), which the D3 runs did not.

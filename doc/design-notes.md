@@ -527,7 +527,7 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     load on the summer.
 
 21. **The sections lag the ring at slow and cold** (`make cross-corners` on
-    this revision, third session of 2026-12-20: 186 runs, 8 failing rows,
+    the circuits of commit 58c227f: 186 runs, 8 failing rows,
     doc/cross_corners.md). At ss, 1.71 V, -40 C with high passives, at the
     ring's 500 MHz codes (band 7 fine 188), the spacing is 543 / 546 ps for a
     small step and 584 / 614 ps for the full one (pairs 1-2 / 3-4), against
@@ -653,8 +653,8 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    (the two run side by side on a loaded machine), every step within
    0.05 mV of the run with the buffers.
 
-8. **The check took 226.0 CPU-minutes** in the clean-clone CI run of the
-   third session of 2026-12-20 (commit 58c227f: blocks 88.9, lane 117.0,
+8. **The check took 226.0 CPU-minutes** in the clean-clone CI run of
+   commit 58c227f (blocks 88.9, lane 117.0,
    against 73.2 and 102.6 in the run before), 26 over the architecture's
    200, though its `signoff run` ended SIGNOFF OPEN and CI passed. Cause:
    the step deck's seven cases at both amplitudes made fourteen filter
@@ -717,7 +717,7 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    load, so a tap alone sees a higher load and a slower output pole than the
    whole filter does. The model's pulse at 15, 16, 4 then peaks 14.9 ps after
    the transistors' and 2.1 % above (blocks bench, tt).
-   Traced in the third session of 2026-12-20 (item 7).
+   Traced in the D3 design runs (item 7).
 
 4. **The model reproduced design review R18 on the synthetic folder.** With
    tap 1's gain at -1.0 V/V the long channel's error-free range was 20 to 31
@@ -745,7 +745,7 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
 
 7. **Why the taps do not add, and the model's fix.** The summer's
    half-circuit impedance with the inputs held (ctf_load.sp, tt, band 4
-   fine 285, design run of the third session of 2026-12-20) is 562.5 ohm
+   fine 285, a D3 design run) is 562.5 ohm
    with no tap on, 544.0 / 520.2 / 550.8 ohm with tap 0, 1 or 2 alone at
    full code, and 511.9 ohm at 15, 21, 4: a slice that is on loads the
    summer with its pair's output conductance (L 0.25), one that is off hangs
@@ -778,8 +778,7 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    slow.** With the whole filter's steps at the full 0.7 V step (item 7),
    the model's pulse at the long preset with tap 1 = 16 against the
    transistors' was +5.6 / +6.9 / -5.1 ps and -3.8 / -5.5 / -2.9 % at tt /
-   slow / fast (blocks bench at each corner, design runs of the third
-   session of 2026-12-20), so the peak row failed at slow, where it had
+   slow / fast (blocks bench at each corner, D3 design runs), so the peak row failed at slow, where it had
    passed with the taps' plain sum. Cause: the full step compresses the
    filter by up to 5 % (review R1), while the front end's one-UI pulse,
    which the model convolves with the step's derivative, stays in its
@@ -789,7 +788,7 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    +3.9 / -7.1 ps and -0.95 / -1.06 / -1.12 %. The model's static eye at
    15, 22, 4 grows from 152.8 / 121.5 / 158.2 to 158.9 / 129.6 / 158.6
    mVppd; the transistor lane at tt gave 140.9 mVppd (model with the full
-   steps 152.7, 8.4 % apart; lane bench, design run of the same session).
+   steps 152.7, 8.4 % apart; lane bench, a D3 design run).
 
 ## Logic
 
