@@ -683,6 +683,36 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    whole-filter cases (74 against 90 CPU s) but moved the steps by up to
    1.07 mV; not kept.
 
+10. **The lane simulated its bits before lock only to wait for the flag.**
+   The clean-clone run of commit 0093490 took 230.7 CPU-minutes on 8 cores
+   (the lane 133.3, about 44 a corner), over the check's budget; on a 2-core
+   machine that is past CI's 120 minutes, and the extracted filter adds to
+   every run. The lane compared 136 bits after the lock flag, which rose
+   131 bits after the data's start. Fix: the logic starts from the trained
+   codes with the loop closed, so the data pass compares the deserialiser's
+   words from its first full word of data (16 words, 128 bits or more) and
+   ends there, the lock flag still required to rise before the run ends
+   (where it has not, the run goes on until it does, and fails at 340 bits);
+   the eye, energy, dither and phase figures are taken over the compared
+   bits. The lane's ring table reads nine codes in its lock band alone
+   (`near=1`), and the bench fails where the training chooses another band.
+   The lane bench at tt (`signoff sim`, the machine loaded by three other
+   workers) then took 17.6 CPU-minutes against about 34: 228 transient bits
+   with the ring pass, 152 compared with 0 errors, lock 131 bits after the
+   start, eye 141.2 mVppd (141.2 after lock in D3), energy 13.3 pJ/bit
+   (run L1). The spare after the compared words was then cut from two and a
+   half words to one and a half.
+11. **KLU helps the lane's decks only.** The whole lane's ring pass (18 ns,
+   the logic in d_cosim) took 172.8 CPU s on KLU against 191.0 on Sparse,
+   run side by side, its crossing-0 edges within 0.0002 ps. The block decks
+   gained nothing that stood out from the machine's load: term_cal 135.9
+   against 124.2 CPU s, clock_edges 63.7 against 58.9, ctf_step 169.5
+   against 153.5, ctf_spacing 194.6 against 221.1, fe_step 65.1 against
+   73.2, ring_table 147.7 against 215.4 one after the other but 177.3
+   against 187.5 side by side (KLU first; tt, the runs of L1's corner
+   header and cells; every figure the same to the printed digits). KLU stays on the lane's and the front-end pulse's decks, and
+   Sparse on the block decks.
+
 ## Link model
 
 1. **The model halved every symbol.** Its slicer input summed each bit as
