@@ -19,7 +19,6 @@
 namespace link_model {
 namespace {
 
-constexpr double training_allowance = 2e-3;   // s, as link train allows
 constexpr int fine_top = 511;
 constexpr int steps_limit = 100000;
 
@@ -117,7 +116,7 @@ DriftResult run_drift(const Params& start, const Params& end, const DriftOptions
   run.channel = options.channel;
   run.ppm = options.ppm;
   run.seed = options.seed;
-  run.time_limit = training_allowance;
+  run.time_limit = time_limit_for(0, start.ui);
 
   // ------------------------------------------------------ training probe
   // The same seed trains the same way, so a run stopped at ready gives the
@@ -167,7 +166,7 @@ DriftResult run_drift(const Params& start, const Params& end, const DriftOptions
   Params running = start;
   ScratchTrace trace(options.trace_path);
   run.bits = total_bits;
-  run.time_limit = training_allowance + 1.1 * static_cast<double>(total_bits) * start.ui;
+  run.time_limit = time_limit_for(total_bits, start.ui);
   run.trace_path = trace.path;
   run.trace_title = options.trace_title;
 

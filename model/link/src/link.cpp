@@ -12,6 +12,7 @@
 #include "Vhemmer_tap_logic.h"
 #include "link/signal.hpp"
 #include "link/static_eye.hpp"
+#include "link/statistical_eye.hpp"
 #include "measure/align.hpp"
 #include "verilated.h"
 
@@ -89,18 +90,44 @@ int host_read(Vhemmer_tap_logic& top, int address) {
 }
 
 // ------------------------------------------------------- data slicer eye
-// Per data slicer at its own threshold: the eye that sets its bathtub.
+// Per data slicer at its own threshold: the bathtubs of random data and of
+// the PRBS7 pattern eye, and the phases it sampled at.
 struct SlicerEye {
   double centre = 0;      // s, bit 0's eye centre in its own frame
-  EyeEdges edges;
-  Bathtub tub;
+  EyeEdges edges;         // PRBS7
+  Bathtub tub_prbs7;
+  Bathtub tub;            // random data
   double low_time = infinite_time, high_time = -infinite_time;  // samples
 };
 
+// The least distance of the sampled phases from a bathtub's ends; from a
+// closed bathtub's single phase it is not positive.
+double tub_margin(const SlicerEye& e, const Bathtub& tub) {
+  return std::min(e.low_time - tub.low, tub.high - e.high_time);
+}
+
 }  // namespace
+
+// ------------------------------------------------------------ run length
+double time_limit_for(long bits, double ui) {
+  return training_allowance + 1.1 * static_cast<double>(std::max(bits, 0L)) * ui;
+}
+
+void require_bits(const RunResult& result, long asked) {
+  if (result.bits >= asked) return;
+  char text[256];
+  std::snprintf(text, sizeof text,
+                "%ld of the %ld bits asked were compared after ready (%s, %ld received "
+                "when the run ended at %.1f us)",
+                result.bits, asked, result.state.ready ? "ready" : "never ready",
+                result.state.counted_bits, 1e6 * result.state.time);
+  throw Error(text);
+}
 
 // ================================================================ the run
 RunResult run_link(const Params& params, const RunOptions& options) {
+  if (params.scope != Scope::training)
+    throw Error(params.folder + ": a front-end folder has no ring or comparator table to train on");
   RunResult result;
   std::mt19937_64 random(options.seed);
   auto uniform = [&] { return static_cast<double>(random() >> 11) / 9007199254740992.0; };
@@ -111,6 +138,8 @@ RunResult run_link(const Params& params, const RunOptions& options) {
 
   result.offsets = options.offsets ? *options.offsets : draw_offsets(params);
   const auto& offsets = result.offsets;
+  result.edges = options.edges ? *options.edges : draw_edges(params);
+  const auto& edges = result.edges;
 
   // ---------------------------------------------------------------- far end
   FarEnd far_end;
@@ -244,7 +273,7 @@ RunResult run_link(const Params& params, const RunOptions& options) {
     const int slicer = 2 * static_cast<int>(position % 4);
     const double clock_edge =
         ring.time_of(static_cast<double>(cycle) + slicer / 8.0) +
-        params.edge_offset[static_cast<std::size_t>(slicer)];
+        edges[static_cast<std::size_t>(slicer)];
     far_end.start = clock_edge + params.slicer_delay - centre;
     far_end.first_bit = 0;
     far_end.pattern_offset = 0;
@@ -318,14 +347,30 @@ RunResult run_link(const Params& params, const RunOptions& options) {
       result.found_high = (found >> 8) & 31;
       after_eval(t);
 
-      // each data slicer's eye at the trained codes
+      // each data slicer's eye at the trained codes: PRBS7's pattern eye,
+      // then random data's over a UI round its centre
       const PatternWave wave = pattern_wave(pulse, period);
+      result.eye_prbs7_mv = 1e3 * pattern_eye(wave).height_v;
+      StatisticalEyeOptions random;
+      random.error_rate = margin_error_rate;
+      random.jitter = margin_jitter;
+      random.from = infinite_time;
+      random.to = -infinite_time;
       for (int j = 0; j < 4; ++j) {
         const auto eye = pattern_eye(wave, offsets[static_cast<std::size_t>(2 * j)]);
         auto& e = eyes[static_cast<std::size_t>(j)];
         e.centre = eye.t_bit0;
         e.edges = eye_edges(eye, period);
-        e.tub = bathtub(e.edges, margin_jitter, margin_error_rate);
+        e.tub_prbs7 = bathtub(e.edges, margin_jitter, margin_error_rate);
+        random.thresholds.push_back(offsets[static_cast<std::size_t>(2 * j)]);
+        random.from = std::min(random.from, e.centre - period / 2 - 10 * margin_jitter);
+        random.to = std::max(random.to, e.centre + period / 2 + 10 * margin_jitter);
+      }
+      if (options.bits > 0) {
+        const StatisticalEye stat = statistical_eye(pulse, period, random);
+        result.eye_random_mv = 1e3 * stat.best_height;
+        for (std::size_t j = 0; j < 4; ++j)
+          eyes[j].tub = statistical_bathtub(stat, j, eyes[j].centre, margin_error_rate);
       }
       counting = options.bits > 0;
       count_from = t;
@@ -355,7 +400,7 @@ RunResult run_link(const Params& params, const RunOptions& options) {
     const long m = crossing++;
     const int k = static_cast<int>(m & 7);
     const long cycle = m >> 3;
-    const double clock_edge = t + params.edge_offset[static_cast<std::size_t>(k)];
+    const double clock_edge = t + edges[static_cast<std::size_t>(k)];
     const double sample_time = clock_edge + params.slicer_delay;
     const double v = slicer_input(pulse, far_end, sample_time);
     decisions[static_cast<std::size_t>(cycle & 3)][static_cast<std::size_t>(k)] =
@@ -481,16 +526,26 @@ RunResult run_link(const Params& params, const RunOptions& options) {
     result.aligned = a.aligned;
     result.alignment_offset = a.offset + from;
 
-    // margin: each data slicer's samples against its bathtub
+    // margin: each data slicer's samples against its bathtub, random data's
+    double margin = infinite_time, tub_width = infinite_time;
+    for (const auto& e : eyes) {
+      margin = std::min(margin, tub_margin(e, e.tub));
+      tub_width = std::min(tub_width, e.tub.open ? e.tub.high - e.tub.low : 0.0);
+    }
+    result.margin_ui = margin / period;
+    result.bathtub_ui = tub_width / period;
+
+    // and PRBS7's, from its pattern eye's edges and the jitter's tails
     const double q = 7.034484;   // Q(q) = 1e-12
-    double margin = infinite_time, tub_width = infinite_time, spread = 0;
+    margin = infinite_time;
+    tub_width = infinite_time;
     for (const auto& e : eyes) {
       double m;
       if (!e.edges.open) {
         m = std::numeric_limits<double>::quiet_NaN();
-      } else if (e.tub.open) {
-        m = std::min(e.low_time - e.tub.low, e.tub.high - e.high_time);
-        tub_width = std::min(tub_width, e.tub.high - e.tub.low);
+      } else if (e.tub_prbs7.open) {
+        m = tub_margin(e, e.tub_prbs7);
+        tub_width = std::min(tub_width, e.tub_prbs7.high - e.tub_prbs7.low);
       } else {
         m = std::min(e.low_time - (e.edges.left + q * margin_jitter),
                      (e.edges.right - q * margin_jitter) - e.high_time);
@@ -499,9 +554,9 @@ RunResult run_link(const Params& params, const RunOptions& options) {
       margin = std::isnan(m) || std::isnan(margin) ? std::numeric_limits<double>::quiet_NaN()
                                                    : std::min(margin, m);
     }
-    spread = eyes[0].high_time - eyes[0].low_time;
-    result.margin_ui = margin / period;
-    result.bathtub_ui = tub_width / period;
+    result.margin_prbs7_ui = margin / period;
+    result.bathtub_prbs7_ui = tub_width / period;
+    const double spread = eyes[0].high_time - eyes[0].low_time;
     result.dither_uipp = spread / period;
     if (latency_count) result.start_latency = latency_sum / static_cast<double>(latency_count);
   }

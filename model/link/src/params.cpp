@@ -116,13 +116,15 @@ struct Entry {
 }  // namespace
 
 // ---------------------------------------------------------------- model.txt
-Params read_model_text(const std::string& path) {
+Params read_model_text(const std::string& path, Scope scope) {
   const std::string text = slurp(path);
   Params p;
+  p.scope = scope;
+  const bool training = scope == Scope::training;
   std::map<std::string, Entry> keys;
   std::set<std::string> known = {
       "corner", "ui_s", "step_amp_v", "tap0_full", "tap1_full", "tap2_full",
-      "slicer_delay_s", "slicer_sigma_v", "path_sigma_v", "offset_seed",
+      "slicer_delay_s", "edge_sigma_s", "edge_seed", "slicer_sigma_v", "path_sigma_v", "offset_seed",
       "ring_fine_tau_s", "summer_g_none_s", "summer_c_none_f"};
   for (int k = 0; k < 8; ++k) known.insert("edge_offset_s_" + std::to_string(k));
   for (int k = 0; k < 3; ++k) {
@@ -224,21 +226,30 @@ Params read_model_text(const std::string& path) {
   for (int k = 0; k < 8; ++k)
     p.edge_offset[static_cast<std::size_t>(k)] =
         value("edge_offset_s_" + std::to_string(k), -p.ui / 4, p.ui / 4);
+  p.edge_sigma = value("edge_sigma_s", 0.0, p.ui / 8);
   p.slicer_sigma = value("slicer_sigma_v", 0.0, 0.2);
   p.path_sigma = value("path_sigma_v", 0.0, 0.2);
-  {
-    const Entry& e = get("offset_seed");
-    const long seed = whole(e.value, path, e.line);
-    in_range(static_cast<double>(seed), 0, 9.0e15, "offset_seed", path, e.line);
-    p.offset_seed = static_cast<std::uint64_t>(seed);
-  }
-  p.ring_fine_tau = value("ring_fine_tau_s", 0.0, 1e-6);
-  p.summer_g_none = value("summer_g_none_s", 1e-5, 1.0);
-  p.summer_c_none = value("summer_c_none_f", 1e-15, 1e-10);
+  auto seed = [&](const std::string& key) {
+    const Entry& e = get(key);
+    const long v = whole(e.value, path, e.line);
+    in_range(static_cast<double>(v), 0, 9.0e15, key, path, e.line);
+    return static_cast<std::uint64_t>(v);
+  };
+  p.offset_seed = seed("offset_seed");
+  p.edge_seed = seed("edge_seed");
+  // a front-end folder's optional parts stay 0 when left out
+  auto needed = [&](const std::string& key, bool part_needed) {
+    return part_needed || keys.count(key) != 0;
+  };
+  if (needed("ring_fine_tau_s", training)) p.ring_fine_tau = value("ring_fine_tau_s", 0.0, 1e-6);
+  const bool summer = training || p.has_tap_steps[0] || p.has_tap_steps[1];
+  if (needed("summer_g_none_s", summer)) p.summer_g_none = value("summer_g_none_s", 1e-5, 1.0);
+  if (needed("summer_c_none_f", summer)) p.summer_c_none = value("summer_c_none_f", 1e-15, 1e-10);
   for (int k = 0; k < 3; ++k) {
-    const std::string tap = "tap" + std::to_string(k);
-    p.summer_g_tap[static_cast<std::size_t>(k)] = value("summer_g_" + tap + "_s", 1e-5, 1.0);
-    p.summer_c_tap[static_cast<std::size_t>(k)] = value("summer_c_" + tap + "_f", 1e-15, 1e-10);
+    const std::string g = "summer_g_tap" + std::to_string(k) + "_s";
+    const std::string c = "summer_c_tap" + std::to_string(k) + "_f";
+    if (needed(g, summer)) p.summer_g_tap[static_cast<std::size_t>(k)] = value(g, 1e-5, 1.0);
+    if (needed(c, summer)) p.summer_c_tap[static_cast<std::size_t>(k)] = value(c, 1e-15, 1e-10);
   }
 
   // whole filter's steps: codes in range, none twice
@@ -266,7 +277,7 @@ Params read_model_text(const std::string& path) {
     seen = c.line;
     p.cal_q[static_cast<std::size_t>(c.code)] = static_cast<int>(c.value);
   }
-  for (int code = 0; code < 32; ++code)
+  for (int code = 0; code < 32 && (training || !cal_lines.empty()); ++code)
     if (!cal_seen[static_cast<std::size_t>(code)])
       throw Error(path + ": no cal_q line for code " + std::to_string(code));
 
@@ -284,7 +295,7 @@ Params read_model_text(const std::string& path) {
                   std::to_string(band[fine].second) + ")");
     band[fine] = {r.frequency, r.line};
   }
-  for (std::size_t b = 0; b < 8; ++b) {
+  for (std::size_t b = 0; b < 8 && (training || !ring_lines.empty()); ++b) {
     const auto& band = bands[b];
     if (!band.count(0) || !band.count(511))
       throw Error(path + ": ring band " + std::to_string(b) +
@@ -304,8 +315,8 @@ Params read_model_text(const std::string& path) {
 }
 
 // ------------------------------------------------------------- whole folder
-Params read_params(const std::string& folder) {
-  Params p = read_model_text(folder + "/model.txt");
+Params read_params(const std::string& folder, Scope scope) {
+  Params p = read_model_text(folder + "/model.txt", scope);
   p.folder = folder;
   p.pulse_long = read_two_columns(folder + "/pulse_fe_long.txt", p.ui);
   // A long-only folder (the lane's training) has no short-channel pulse and

@@ -63,19 +63,44 @@ double slicer_input(const Pulse& pulse, const FarEnd& far_end, double t) {
   return v;
 }
 
-std::array<double, 8> draw_offsets(const Params& params) {
-  std::mt19937_64 engine(params.offset_seed);
-  const double pi = std::acos(-1.0);
-  auto uniform = [&] {  // (0, 1]
-    return (static_cast<double>(engine() >> 11) + 1.0) * (1.0 / 9007199254740992.0);
-  };
-  auto gauss = [&] {
+namespace {
+
+// Box-Muller on mt19937_64: the same draws on any standard library.
+class Gauss {
+ public:
+  explicit Gauss(std::uint64_t seed) : engine_(seed) {}
+  double operator()() {
     const double u1 = uniform(), u2 = uniform();
-    return std::sqrt(-2.0 * std::log(u1)) * std::cos(2.0 * pi * u2);
-  };
+    return std::sqrt(-2.0 * std::log(u1)) * std::cos(2.0 * std::acos(-1.0) * u2);
+  }
+
+ private:
+  double uniform() {  // (0, 1]
+    return (static_cast<double>(engine_() >> 11) + 1.0) * (1.0 / 9007199254740992.0);
+  }
+  std::mt19937_64 engine_;
+};
+
+}  // namespace
+
+std::array<double, 8> draw_offsets(const Params& params) {
+  Gauss gauss(params.offset_seed);
   const double path = params.path_sigma * gauss();
   std::array<double, 8> out{};
   for (auto& o : out) o = path + params.slicer_sigma * gauss();
+  return out;
+}
+
+std::array<double, 8> draw_edges(const Params& params) {
+  Gauss gauss(params.edge_seed);
+  std::array<double, 8> draw{};
+  double mean = 0;
+  for (auto& d : draw) {
+    d = params.edge_sigma * gauss();
+    mean += d / 8;
+  }
+  std::array<double, 8> out{};
+  for (std::size_t k = 0; k < 8; ++k) out[k] = params.edge_offset[k] + draw[k] - mean;
   return out;
 }
 

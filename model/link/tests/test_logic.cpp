@@ -81,4 +81,57 @@ TEST_CASE(calibration_timeout) {
   CHECK_EQ(r.term, 31);
 }
 
+// ------------------------------------------------------------- run length
+// The limit follows the bits asked: 10^7 bits at 500 ps need 5 ms, past
+// the fixed 2 ms that the command once gave every run, and the limit
+// holds them at a far end 2000 ppm slow after the whole training
+// allowance.
+TEST_CASE(time_limit_follows_bits) {
+  const double ui = 500e-12;
+  const long bits = 10000000;
+  const double limit = time_limit_for(bits, ui);
+  std::printf("  %ld bits: %.3f ms\n", bits, 1e3 * limit);
+  CHECK(limit > 2e-3 + bits * ui);
+  CHECK(limit >= training_allowance + static_cast<double>(bits) * ui * (1 + 2000e-6));
+  CHECK(time_limit_for(2 * bits, ui) > limit);
+  CHECK_NEAR(time_limit_for(0, ui), training_allowance, 1e-15);
+}
+
+// A run that fails on purpose: cut 5 us after ready it compares fewer
+// bits than the 20000 asked, and require_bits refuses it with a message
+// that gives both counts. The same run with the limit for its bits
+// compares them all and passes.
+TEST_CASE(bits_short_of_asked) {
+  RunOptions o;
+  o.channel = Channel::long_channel;
+  o.ppm = 300;
+  o.seed = 7;
+  o.bits = 16;
+  o.time_limit = time_limit_for(o.bits, synthetic().ui);
+  o.stop = [](const LinkState& s) { return s.ready; };
+  const auto trained = run_link(synthetic(), o);
+  CHECK(trained.state.ready);
+
+  o.stop = nullptr;
+  o.bits = 20000;
+  o.time_limit = trained.train_time + 5e-6;
+  const auto cut = run_link(synthetic(), o);
+  std::printf("  cut at %.2f us: %ld bits compared\n", 1e6 * o.time_limit, cut.bits);
+  CHECK(cut.state.ready);
+  CHECK(cut.bits < o.bits);
+  bool refused = false;
+  try {
+    require_bits(cut, o.bits);
+  } catch (const measure::Error& e) {
+    std::printf("  refused as expected: %s\n", e.what());
+    refused = std::string(e.what()).find("of the 20000 bits asked") != std::string::npos;
+  }
+  CHECK(refused);
+
+  o.time_limit = time_limit_for(o.bits, synthetic().ui);
+  const auto whole = run_link(synthetic(), o);
+  CHECK_EQ(whole.bits, 20000L);
+  require_bits(whole, o.bits);
+}
+
 TEST_MAIN

@@ -11,11 +11,14 @@
 #include "check.hpp"
 #include "link/params.hpp"
 #include "link/pulse.hpp"
+#include "link/link.hpp"
+#include "link/signal.hpp"
 
 namespace fs = std::filesystem;
 using link_model::read_params;
 using link_model::PulseSource;
 using link_model::Channel;
+using link_model::draw_edges;
 
 namespace {
 
@@ -229,6 +232,147 @@ TEST_CASE(pulse_cut_short) {
     spit(d + "/pulse_fe_long.txt", text.substr(0, text.size() / 2 + 5));
   });
   expect_refusal(f, {"pulse_fe_long.txt", "cut short"});
+}
+
+// ------------------------------------------------------------ clock edges
+// The edges' mismatch sigma and seed are read, and refused out of range
+// (above an eighth of the UI) or missing.
+TEST_CASE(edge_keys) {
+  const auto p = read_params(synthetic);
+  CHECK_NEAR(p.edge_sigma, 0.0, 1e-30);
+  CHECK_EQ(p.edge_seed, 1u);
+  const auto set = damaged("edge_keys_set", [](const std::string& d) {
+    replace_line(d + "/model.txt", "edge_sigma_s", "edge_sigma_s    = 7.5e-12");
+    replace_line(d + "/model.txt", "edge_seed", "edge_seed       = 12");
+  });
+  const auto q = read_params(set);
+  CHECK_NEAR(q.edge_sigma, 7.5e-12, 1e-24);
+  CHECK_EQ(q.edge_seed, 12u);
+  const auto wide = damaged("edge_sigma_wide", [](const std::string& d) {
+    replace_line(d + "/model.txt", "edge_sigma_s", "edge_sigma_s    = 70e-12");
+  });
+  expect_refusal(wide, {"model.txt:", "edge_sigma_s", "out of range"});
+  const auto negative = damaged("edge_sigma_negative", [](const std::string& d) {
+    replace_line(d + "/model.txt", "edge_sigma_s", "edge_sigma_s    = -1e-12");
+  });
+  expect_refusal(negative, {"model.txt:", "edge_sigma_s", "out of range"});
+  const auto unseeded = damaged("edge_seed_missing", [](const std::string& d) {
+    replace_line(d + "/model.txt", "edge_seed", "# no seed for the edges");
+  });
+  expect_refusal(unseeded, {"model.txt", "edge_seed"});
+  const auto fraction = damaged("edge_seed_fraction", [](const std::string& d) {
+    replace_line(d + "/model.txt", "edge_seed", "edge_seed       = 1.5");
+  });
+  expect_refusal(fraction, {"model.txt:", "not a whole number"});
+}
+
+// The draw: nominal where the sigma is 0; otherwise the same for a seed,
+// another for another seed, its deviations summing to nothing, and over
+// many seeds their rms sigma sqrt(7/8) (eight draws less their mean).
+TEST_CASE(edge_draw) {
+  auto p = read_params(synthetic);
+  const auto nominal = draw_edges(p);
+  for (std::size_t k = 0; k < 8; ++k) CHECK_EQ(nominal[k], p.edge_offset[k]);
+
+  p.edge_sigma = 10e-12;
+  p.edge_seed = 3;
+  const auto a = draw_edges(p), again = draw_edges(p);
+  p.edge_seed = 4;
+  const auto b = draw_edges(p);
+  double sum = 0, apart = 0;
+  for (std::size_t k = 0; k < 8; ++k) {
+    CHECK_EQ(a[k], again[k]);
+    sum += a[k] - p.edge_offset[k];
+    apart = std::max(apart, std::fabs(a[k] - b[k]));
+  }
+  CHECK_NEAR(sum, 0.0, 1e-24);
+  CHECK(apart > 1e-12);
+
+  double squares = 0;
+  const int seeds = 4000;
+  for (int seed = 0; seed < seeds; ++seed) {
+    p.edge_seed = static_cast<std::uint64_t>(seed);
+    const auto e = draw_edges(p);
+    for (std::size_t k = 0; k < 8; ++k) squares += std::pow(e[k] - p.edge_offset[k], 2);
+  }
+  const double rms = std::sqrt(squares / (8.0 * seeds));
+  std::printf("  rms deviation %.3f ps over %d seeds (expected %.3f)\n", 1e12 * rms, seeds,
+              10 * std::sqrt(7.0 / 8.0));
+  CHECK_NEAR(rms, 10e-12 * std::sqrt(7.0 / 8.0), 0.2e-12);
+}
+
+// ---------------------------------------------------------- front end
+// A folder with only what the pulse needs: the whole filter's steps, no
+// ring, comparator, settling or summer lines. It reads as a front-end
+// folder, and a training read refuses it; with a tap_steps line the
+// summer's load is needed again.
+std::string front_end_only(const std::string& name, bool keep_tap_steps) {
+  return damaged(name, [keep_tap_steps](const std::string& d) {
+    std::istringstream in(slurp(d + "/model.txt"));
+    std::string out, l;
+    while (std::getline(in, l)) {
+      const bool drop = l.rfind("cal_q", 0) == 0 || l.rfind("ring", 0) == 0 ||
+                        l.rfind("summer_", 0) == 0 ||
+                        (!keep_tap_steps && l.rfind("tap_steps", 0) == 0);
+      if (!drop) out += l + "\n";
+    }
+    out += "filter_step 0 15 0 4\nfilter_step 0 15 31 4\n";
+    spit(d + "/model.txt", out);
+    fs::copy_file(d + "/step_tap0_g0.txt", d + "/step_filter_g0_15_0_4.txt");
+    fs::copy_file(d + "/step_tap0_g0.txt", d + "/step_filter_g0_15_31_4.txt");
+  });
+}
+
+TEST_CASE(front_end_folder) {
+  const auto f = front_end_only("front_end_folder", false);
+  const auto p = read_params(f, link_model::Scope::front_end);
+  CHECK(p.scope == link_model::Scope::front_end);
+  CHECK_EQ(p.filter_steps.size(), 2u);
+  CHECK(p.ring[0].fine.empty());
+  CHECK_NEAR(p.ring_fine_tau, 0.0, 1e-30);
+  const PulseSource source(p, Channel::long_channel);
+  CHECK(source.pulse({15, 20, 4, 0}).peak() > 0);
+  expect_refusal(f, {"model.txt", "ring_fine_tau_s"});
+
+  // a training run refuses a front-end folder
+  bool refused = false;
+  try {
+    link_model::RunOptions o;
+    o.bits = 16;
+    link_model::run_link(p, o);
+  } catch (const measure::Error& e) {
+    std::printf("  refused as expected: %s\n", e.what());
+    refused = std::string(e.what()).find("front-end folder") != std::string::npos;
+  }
+  CHECK(refused);
+
+  // with the taps' steps the summer's load is needed
+  const auto taps = front_end_only("front_end_taps", true);
+  bool summer = false;
+  try {
+    read_params(taps, link_model::Scope::front_end);
+  } catch (const measure::Error& e) {
+    std::printf("  refused as expected: %s\n", e.what());
+    summer = std::string(e.what()).find("summer_") != std::string::npos;
+  }
+  CHECK(summer);
+
+  // a ring table given in part is still refused
+  const auto part = damaged("front_end_part_ring", [](const std::string& d) {
+    std::istringstream in(slurp(d + "/model.txt"));
+    std::string out, l;
+    while (std::getline(in, l))
+      if (l.rfind("ring 5", 0) != 0) out += l + "\n";
+    spit(d + "/model.txt", out);
+  });
+  bool ring = false;
+  try {
+    read_params(part, link_model::Scope::front_end);
+  } catch (const measure::Error& e) {
+    std::printf("  refused as expected: %s\n", e.what());
+    ring = std::string(e.what()).find("ring band 5") != std::string::npos;
+  }
+  CHECK(ring);
 }
 
 TEST_MAIN

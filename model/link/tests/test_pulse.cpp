@@ -7,6 +7,7 @@
 #include "link/pulse.hpp"
 #include "link/signal.hpp"
 #include "link/static_eye.hpp"
+#include "link/statistical_eye.hpp"
 
 using namespace link_model;
 
@@ -244,6 +245,143 @@ TEST_CASE(bathtub_known) {
   CHECK_NEAR(tub.high, 100e-12 - 7.0345 * 2e-12, 0.01e-12);
   e.right = -100e-12 + 20e-12;            // 20 ps: under two 14 ps tails
   CHECK(!bathtub(e, 2e-12, 1e-12).open);
+}
+
+// ------------------------------------------------- random data's eye
+// A triangle of peak P and half-width T at t_c: sampled x from t_c, with
+// |x| < T, bit n's pulse gives c0 = P (1 - |x| / T) and one neighbour's
+// gives c1 = P |x| / T; no other cursor. Random data then has two levels
+// a side, c0 + c1 and c0 - c1, each at one half, so at any error rate
+// above zero and below one half the inner height is
+//   H(x) = 2 (c0 - c1) = 2 P (1 - 2 |x| / T),
+// open for |x| < T / 2 (1 UI wide) and 2P at x = 0. At a threshold u,
+// 0 < u < P, a 1 read below u (c0 - c1 < u) and a 0 read above it
+// (c1 - c0 > u) each take a quarter of the bits, from
+//   x_a = T (1 - u / P) / 2  and  x_b = T (1 + u / P) / 2
+// outwards. With Gaussian jitter of sigma s on the sampling instant,
+//   BER(x) = [Q((x_a - x) / s) + Q((x_b - x) / s)
+//             + Q((x_a + x) / s) + Q((x_b + x) / s)] / 4.
+// P = 0.2 V, u = 39.6 mV put x_a and x_b at 200.5 and 299.5 ps, half way
+// between the 1 ps phases, where the grid's jitter sum is the integral.
+Pulse triangle_pulse(double peak) {
+  Pulse p;
+  p.start = centre - T;
+  p.step = 1e-12;
+  for (int i = 0; i <= 1000; ++i)
+    p.v.push_back(peak * (1.0 - std::fabs(i - 500) / 500.0));
+  return p;
+}
+
+double q_function(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
+
+TEST_CASE(random_eye_two_cursors) {
+  const Pulse p = triangle_pulse(P);
+  const double u = 0.0396, sigma = 2e-12;
+  const double xa = T * (1 - u / P) / 2, xb = T * (1 + u / P) / 2;
+  CHECK_NEAR(xa, 200.5e-12, 1e-18);
+  CHECK_NEAR(xb, 299.5e-12, 1e-18);
+  StatisticalEyeOptions o;
+  o.from = centre - 0.75 * T;
+  o.to = centre + 0.75 * T;
+  o.jitter = sigma;
+  o.thresholds = {u};
+  const StatisticalEye eye = statistical_eye(p, T, o);
+
+  // inner height, no jitter or threshold
+  for (double x : {-200e-12, -50e-12, 0.0, 120e-12, 240e-12}) {
+    const std::size_t i = static_cast<std::size_t>(std::lround((centre + x - o.from) / o.grid));
+    // the inner level within one 50 uV voltage step (a split cursor's sliver
+    // of mass), so the height within two
+    CHECK_NEAR(eye.height[i], 2 * P * (1 - 2 * std::fabs(x) / T), 1.05e-4);
+  }
+  CHECK_NEAR(eye.best_height, 2 * P, 1e-4);
+  CHECK_NEAR(eye.best_time, centre, 0.5e-12);
+  CHECK_NEAR(eye.width, T, 1e-12);
+
+  // the error rate with jitter against its closed form
+  auto ber = [&](double x) {
+    return 0.25 * (q_function((xa - x) / sigma) + q_function((xb - x) / sigma) +
+                   q_function((xa + x) / sigma) + q_function((xb + x) / sigma));
+  };
+  for (double x : {0.0, 180e-12, 190e-12, 197e-12, 200e-12, 204e-12, 260e-12, 299e-12, -195e-12}) {
+    const std::size_t i = static_cast<std::size_t>(std::lround((centre + x - o.from) / o.grid));
+    const double got = eye.error_rate[0][i], hand = ber(x);
+    std::printf("  x %6.1f ps  rate %.4e (hand %.4e)\n", 1e12 * x, got, hand);
+    if (hand > 1e-20) CHECK(std::fabs(got / hand - 1) < 1e-6);
+    else CHECK(got < 1e-20);
+  }
+
+  // the bathtub's ends at 1e-12: where ber(x) = 1e-12, about 7 sigma in
+  // from x_a, by bisection on the closed form
+  double a = 0, b = xa;
+  for (int i = 0; i < 200; ++i) {
+    const double m = 0.5 * (a + b);
+    (ber(m) > 1e-12 ? b : a) = m;
+  }
+  const Bathtub tub = statistical_bathtub(eye, 0, centre, 1e-12);
+  std::printf("  bathtub %.3f to %.3f ps from the centre (hand +-%.3f)\n",
+              1e12 * (tub.low - centre), 1e12 * (tub.high - centre), 1e12 * a);
+  CHECK(tub.open);
+  // between phases the rate's logarithm is taken as a straight line
+  CHECK_NEAR(tub.high - centre, a, 0.05e-12);
+  CHECK_NEAR(centre - tub.low, a, 0.05e-12);
+
+  // a threshold past the pulse's level closes it: the least rate is a half
+  o.thresholds = {1.5 * P};
+  const StatisticalEye shut = statistical_eye(p, T, o);
+  const Bathtub closed = statistical_bathtub(shut, 0, centre, 1e-12);
+  CHECK(!closed.open);
+  CHECK_NEAR(closed.low, closed.high, 1e-18);
+}
+
+// Forty equal cursors c after a main cursor A: the others' sum is
+// c (2K - 40), K binomial over 40 at one half. Its top value, 40 c, has
+// probability 2^-40 = 9.09e-13, and 38 c and above 41 x 2^-40 = 3.73e-11,
+// so the inner level at 1e-12 is A - 38 c (the worst case would be
+// A - 40 c); at 1e-10, 36 c and above reach 821 x 2^-40 = 7.47e-10, so it
+// is A - 36 c. A = 0.4 V and c = 4 mV make c a whole 40 of the 0.1 mV
+// voltage steps, so no mass is split.
+TEST_CASE(random_eye_binomial) {
+  const double A = 0.4, c = 0.004;
+  Pulse p;
+  p.start = centre - T;
+  p.step = 1e-12;
+  p.v.assign(500 * 43 + 1, 0.0);
+  for (int n = 0; n <= 40; ++n)
+    for (int i = -500; i <= 500; ++i)
+      p.v[static_cast<std::size_t>(500 * (n + 1) + i)] +=
+          (n == 0 ? A : c) * (1.0 - std::fabs(i) / 500.0);
+  StatisticalEyeOptions o;
+  o.from = centre - 2e-12;
+  o.to = centre + 2e-12;
+  o.jitter = 0;
+  const StatisticalEye eye = statistical_eye(p, T, o);
+  CHECK_NEAR(eye.height[2], 2 * (A - 38 * c), 1e-9);
+  o.error_rate = 1e-10;
+  CHECK_NEAR(statistical_eye(p, T, o).height[2], 2 * (A - 36 * c), 1e-9);
+
+  const IsiDistribution d = isi_distribution(std::vector<double>(40, c), 1e-4);
+  CHECK_NEAR(d.above(39 * c), std::ldexp(1.0, -40), 1e-25);
+  CHECK_NEAR(d.above(37 * c), 41 * std::ldexp(1.0, -40), 1e-23);
+  CHECK_NEAR(d.below(-39 * c), std::ldexp(1.0, -40), 1e-25);
+  CHECK_NEAR(d.upper(1e-12), 38 * c, 1e-12);
+}
+
+// A cursor of 1.5 voltage steps: each sign's mass is split half and half
+// between 1 and 2 steps, so the four points carry a quarter each and the
+// mean stays 0.
+TEST_CASE(isi_split_mass) {
+  const IsiDistribution d = isi_distribution({1.5e-3}, 1e-3);
+  double total = 0, mean = 0;
+  for (std::size_t i = 0; i < d.mass.size(); ++i) {
+    total += d.mass[i];
+    mean += d.mass[i] * d.value(i);
+  }
+  CHECK_NEAR(total, 1.0, 1e-15);
+  CHECK_NEAR(mean, 0.0, 1e-18);
+  CHECK_NEAR(d.above(1.5e-3), 0.25, 1e-15);
+  CHECK_NEAR(d.above(0.5e-3), 0.5, 1e-15);
+  CHECK_NEAR(d.below(-1.5e-3), 0.25, 1e-15);
 }
 
 TEST_MAIN

@@ -12,13 +12,15 @@
 #include "link/pulse.hpp"
 #include "link/signal.hpp"
 #include "link/static_eye.hpp"
+#include "link/statistical_eye.hpp"
 #include "measure/io.hpp"
 
 using namespace link_model;
 
 static const char* usage_text =
     "usage: link train   --params DIR --channel long|short --ppm PPM --bits N --seed N\n"
-    "                    [--trace FILE] [--rext-out-of-range]\n"
+    "                    [--trace FILE] [--rext-out-of-range] [--nominal-edges]\n"
+    "                    [--time-limit-us T]\n"
     "       link eye     --params DIR --channel long|short --tap0 A --tap1 B --tap2 C --gsel G\n"
     "       link tapscan --params DIR --channel long|short --tap0 A --tap2 C --gsel G\n"
     "                    [--low L --high H]\n"
@@ -26,8 +28,12 @@ static const char* usage_text =
     "                    --out FILE [--compare WRDATA]\n"
     "       link drift   --params DIR --to DIR --channel long|short --ppm PPM --seed N\n"
     "                    [--steps N] [--step-bits N] [--hold-bits N] [--trace FILE]\n"
-    "Prints 'name = value' lines. Exit 0 measured, 1 could not run, 2 train\n"
-    "ran but the logic never reached ready (train, drift).\n";
+    "eye, tapscan and pulse also read a front-end folder (no ring or comparator\n"
+    "table). Prints 'name = value' lines. Exit 0 measured, 1 could not run (train: or\n"
+    "compared fewer bits than asked), 2 train ran but the logic never reached\n"
+    "ready (train, drift). Eyes and margins at 1e-12 named 'random' or with no\n"
+    "pattern come from random data's statistical eye; those named prbs7, and\n"
+    "eye's eye_height_mv and eye_width_ui, from the PRBS7 pattern eye.\n";
 
 namespace {
 
@@ -54,10 +60,22 @@ void print(const char* name, double v, const char* format = "%.6g") {
   std::printf("\n");
 }
 
+// Random data's eye at 1e-12 over a UI and a half round a centre, no
+// threshold or jitter.
+StatisticalEye random_eye(const Pulse& pulse, double period, double centre) {
+  StatisticalEyeOptions o;
+  o.from = centre - 0.75 * period;
+  o.to = centre + 0.75 * period;
+  o.error_rate = margin_error_rate;
+  o.jitter = 0;
+  return statistical_eye(pulse, period, o);
+}
+
 // ------------------------------------------------------------------ train
 int train(int argc, char** argv) {
   const auto given = arguments::parse(argc, argv, 2,
-      {"params", "channel", "ppm", "bits", "seed", "trace"}, {"rext-out-of-range"}, usage_text);
+      {"params", "channel", "ppm", "bits", "seed", "trace", "time-limit-us"},
+      {"rext-out-of-range", "nominal-edges"}, usage_text);
   const Params params = read_params(given.text("params"));
   RunOptions run;
   run.channel = channel_of(given);
@@ -72,11 +90,16 @@ int train(int argc, char** argv) {
                 params.folder.c_str(), given.text("channel").c_str(), run.ppm,
                 given.integer("seed"), given.flag("rext-out-of-range") ? ", reference resistor out of range" : "");
   run.trace_title = title;
-  run.time_limit = 2e-3;
+  // the clock edges at their nominal crossings, without the drawn mismatch
+  if (given.flag("nominal-edges")) run.edges = params.edge_offset;
+  // a cap on the simulated time, below what the bits need, makes the run fail
+  run.time_limit = given.has("time-limit-us") ? 1e-6 * given.number("time-limit-us")
+                                              : time_limit_for(run.bits, params.ui);
 
   const std::clock_t cpu0 = std::clock();
   const RunResult outcome = run_link(params, run);
   const double cpu = static_cast<double>(std::clock() - cpu0) / CLOCKS_PER_SEC;
+  if (outcome.state.ready) require_bits(outcome, run.bits);
 
   print("ready", outcome.state.ready ? 1 : 0);
   print("train_us", outcome.train_time >= 0 ? 1e6 * outcome.train_time : NAN, "%.3f");
@@ -91,9 +114,15 @@ int train(int argc, char** argv) {
                                        (outcome.prbs_errors <= 3 * outcome.errors || outcome.prbs_errors == 65535)));
   print("errors_agree", agree ? 1 : 0);
   print("margin_ui", outcome.margin_ui, "%.4f");
+  print("margin_prbs7_ui", outcome.margin_prbs7_ui, "%.4f");
   print("margin_rj_ps", 1e12 * margin_jitter, "%g");
   print("margin_bits", static_cast<double>(outcome.bits), "%.0f");
   print("bathtub_ui", outcome.bathtub_ui, "%.4f");
+  print("bathtub_prbs7_ui", outcome.bathtub_prbs7_ui, "%.4f");
+  print("eye_random_mv", outcome.eye_random_mv, "%.3f");
+  print("eye_prbs7_mv", outcome.eye_prbs7_mv, "%.3f");
+  print("edge_sigma_ps", given.flag("nominal-edges") ? 0.0 : 1e12 * params.edge_sigma, "%g");
+  print("edge_seed", static_cast<double>(params.edge_seed), "%.0f");
   print("term", outcome.term);
   print("band", outcome.band);
   print("fine", outcome.fine);
@@ -122,13 +151,17 @@ int train(int argc, char** argv) {
 int eye(int argc, char** argv) {
   const auto given = arguments::parse(argc, argv, 2,
       {"params", "channel", "tap0", "tap1", "tap2", "gsel"}, {}, usage_text);
-  const Params params = read_params(given.text("params"));
+  const Params params = read_params(given.text("params"), Scope::front_end);
   const PulseSource source(params, channel_of(given));
   const Pulse pulse = source.pulse(codes_of(given, params, true));
   const auto e = pattern_eye(pattern_wave(pulse, params.ui));
+  const StatisticalEye random = random_eye(pulse, params.ui, e.t_bit0);
   print("eye_height_mv", 1e3 * e.height_v, "%.3f");
   print("eye_width_ui", e.width_ui, "%.4f");
   print("eye_centre_s", e.t_bit0, "%.6e");
+  print("eye_random_mv", 1e3 * random.best_height, "%.3f");
+  print("eye_random_width_ui", random.width / params.ui, "%.4f");
+  print("eye_random_centre_s", random.best_time, "%.6e");
   print("pulse_peak_mv", 1e3 * pulse.peak(), "%.3f");
   print("pulse_peak_time_s", pulse.peak_time(), "%.6e");
   print("eye_bits", static_cast<double>(e.bits), "%.0f");
@@ -144,7 +177,7 @@ int eye(int argc, char** argv) {
 int tapscan(int argc, char** argv) {
   const auto given = arguments::parse(argc, argv, 2,
       {"params", "channel", "tap0", "tap2", "gsel", "low", "high"}, {}, usage_text);
-  const Params params = read_params(given.text("params"));
+  const Params params = read_params(given.text("params"), Scope::front_end);
   const PulseSource source(params, channel_of(given));
   TapCodes codes = codes_of(given, params, false);
   const int low = static_cast<int>(given.integer("low", 0));
@@ -152,8 +185,9 @@ int tapscan(int argc, char** argv) {
   if (low < 0 || high > params.tap_full[1] || low > high)
     throw Error("--low and --high must satisfy 0 <= low <= high <= tap1_full");
   const auto offsets = draw_offsets(params);
+  const auto edges = draw_edges(params);
   double edge_mean = 0;
-  for (int i = 0; i < 4; ++i) edge_mean += params.edge_offset[static_cast<std::size_t>(2 * i + 1)] / 4;
+  for (int i = 0; i < 4; ++i) edge_mean += edges[static_cast<std::size_t>(2 * i + 1)] / 4;
 
   std::vector<double> height(32, NAN);
   std::vector<int> clean(32, 0);
@@ -165,7 +199,7 @@ int tapscan(int argc, char** argv) {
     bool ok = true;
     for (int j = 0; j < 4; ++j) {
       const double time = e.t_bit0 + crossing +
-                          params.edge_offset[static_cast<std::size_t>(2 * j)] - edge_mean;
+                          edges[static_cast<std::size_t>(2 * j)] - edge_mean;
       double min1, max0;
       eye_at(e, params.ui, time, min1, max0);
       const double threshold = offsets[static_cast<std::size_t>(2 * j)];
@@ -211,6 +245,11 @@ int tapscan(int argc, char** argv) {
   print("error_free_high", end);
   print("tap1_chosen", chosen);
   print("eye_chosen_mv", 1e3 * height[static_cast<std::size_t>(chosen)], "%.3f");
+  codes.tap1 = chosen;
+  const Pulse chosen_pulse = source.pulse(codes);
+  const auto chosen_eye = pattern_eye(pattern_wave(chosen_pulse, params.ui));
+  print("eye_chosen_random_mv",
+        1e3 * random_eye(chosen_pulse, params.ui, chosen_eye.t_bit0).best_height, "%.3f");
   print("chosen_over_best", ratio, "%.4f");
   print("chosen_within_90pct", ratio >= 0.9 ? 1 : 0);
   print("tap_edge", (best_start == low || end == high) ? 1 : 0);
@@ -222,7 +261,7 @@ int tapscan(int argc, char** argv) {
 int pulse(int argc, char** argv) {
   const auto given = arguments::parse(argc, argv, 2,
       {"params", "channel", "tap0", "tap1", "tap2", "gsel", "out", "compare"}, {}, usage_text);
-  const Params params = read_params(given.text("params"));
+  const Params params = read_params(given.text("params"), Scope::front_end);
   const PulseSource source(params, channel_of(given));
   const Pulse p = source.pulse(codes_of(given, params, true));
   const std::string out = given.text("out");

@@ -114,6 +114,8 @@ def main(argv):
     ]
     edges = [2e-12, -3e-12, 1e-12, 4e-12, -2e-12, 0.0, 3e-12, -1e-12]
     scalars += [(f"edge_offset_s_{k}", f"{e:g}") for k, e in enumerate(edges)]
+    # no mismatch drawn on the edges: the tests' hand values take them as listed
+    scalars += [("edge_sigma_s", "0"), ("edge_seed", "1")]
     scalars += [("slicer_sigma_v", "0.008"), ("path_sigma_v", "0.012"),
                 ("offset_seed", "1"), ("ring_fine_tau_s", "2e-9")]
     # an ideal summer: its load the same at every code, so the taps add

@@ -44,6 +44,7 @@ struct RunOptions {
   bool idle_until_loop = false;
   long pattern_offset = 0;
   std::optional<std::array<double, 8>> offsets;   // else the seeded draw
+  std::optional<std::array<double, 8>> edges;     // else nominal plus the seeded draw
   bool long_sequence = false;      // PRBS31 far end, checker set to it by the host
   double silence_after_ready = -1; // s; >= 0: the line goes silent then
   double time_limit = 1e-3;        // s from reset release
@@ -81,17 +82,36 @@ struct RunResult {
   long alignment_offset = 0;
   bool aligned = false;
   long prbs_errors = -1;           // the logic's checker, same window
+  // margin and bathtub at margin_error_rate: from random data's statistical
+  // eye, and from the PRBS7 pattern eye's edges
   double margin_ui = std::numeric_limits<double>::quiet_NaN();
   double bathtub_ui = std::numeric_limits<double>::quiet_NaN();
+  double margin_prbs7_ui = std::numeric_limits<double>::quiet_NaN();
+  double bathtub_prbs7_ui = std::numeric_limits<double>::quiet_NaN();
+  // inner eye at the trained codes, threshold 0, no jitter
+  double eye_random_mv = std::numeric_limits<double>::quiet_NaN();   // at margin_error_rate
+  double eye_prbs7_mv = std::numeric_limits<double>::quiet_NaN();
   double start_latency = std::numeric_limits<double>::quiet_NaN();  // s
   double dither_uipp = std::numeric_limits<double>::quiet_NaN();
   int fine_min = -1, fine_max = -1;
   std::array<double, 8> offsets{};
+  std::array<double, 8> edges{};   // s, clock edge k from k/8 of a cycle
 };
 
 // Margin assumptions, printed beside the figure.
 constexpr double margin_jitter = 2e-12;   // s rms random jitter
 constexpr double margin_error_rate = 1e-12;
+
+// ------------------------------------------------------------ run length
+// Simulated time from reset release that a run asking for `bits` after
+// ready is given: the training's allowance, then the bits at the far end's
+// rate with a tenth to spare (up to 2000 ppm slow).
+constexpr double training_allowance = 2e-3;   // s
+double time_limit_for(long bits, double ui);
+
+// A run that was asked for `asked` bits after ready and compared fewer
+// throws measure::Error saying how many, so that it never reads as a pass.
+void require_bits(const RunResult& result, long asked);
 
 RunResult run_link(const Params& params, const RunOptions& options);
 

@@ -30,15 +30,26 @@ struct FilterStep {
   measure::Waveform step;
 };
 
+// ------------------------------------------------------------ the scope
+// What a folder must hold: all that a training run reads, or only what the
+// pulse and its eyes read (link eye, tapscan, pulse). A front-end folder
+// may leave out the ring table, the comparator's table, the ring's
+// settling and, with no tap_steps line, the summer's load; whatever it
+// gives is checked as in a whole folder.
+enum class Scope { training, front_end };
+
 // ------------------------------------------------------------ the folder
 struct Params {
   std::string folder;
+  Scope scope = Scope::training;
   std::string corner;
   double ui = 0;                      // s
   double step_amplitude = 0;          // V at the inbuf input
   std::array<int, 3> tap_full{};     // full codes of taps 0, 1, 2
   double slicer_delay = 0;            // s, clock edge to sampling instant
   std::array<double, 8> edge_offset{};  // s, crossing k from k/8 of a cycle
+  double edge_sigma = 0;              // s, each edge's mismatch
+  std::uint64_t edge_seed = 0;
   double slicer_sigma = 0;            // V
   double path_sigma = 0;              // V
   std::uint64_t offset_seed = 0;
@@ -69,9 +80,9 @@ struct Params {
 
 // Reads model.txt and the data files of a folder. Every failure throws
 // measure::Error naming the file and, where it has one, the line.
-Params read_params(const std::string& folder);
+Params read_params(const std::string& folder, Scope scope = Scope::training);
 
 // model.txt alone (the data files left empty), for the tests.
-Params read_model_text(const std::string& path);
+Params read_model_text(const std::string& path, Scope scope = Scope::training);
 
 }  // namespace link_model

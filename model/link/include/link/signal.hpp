@@ -50,6 +50,13 @@ double slicer_input(const Pulse& pulse, const FarEnd& far_end, double t);
 // standard library.
 std::array<double, 8> draw_offsets(const Params& params);
 
+// ---------------------------------------------------------- clock edges
+// Each crossing's nominal offset plus a fixed-seed draw of its mismatch at
+// edge_sigma, less the draws' mean: the mismatch run that sets the sigma
+// measures each edge from the mean of its eight, and the phase loop takes
+// out a shift they share.
+std::array<double, 8> draw_edges(const Params& params);
+
 // ----------------------------------------------------------- ring phase
 // The frequency relaxes to its target with time constant tau after a code
 // change, so the phase in cycles is, from the last change at t_a,

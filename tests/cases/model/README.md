@@ -24,7 +24,7 @@ sets these values.
 | front-end pulse | one UI from the 800 mVppd transmitter with 80 ps edges, half of it across the far end's 50 Ω, 2 ps points |
 | tap paths | gains 1.4, −1.6 and 0.55 at full code, 60 ps plus 0, 1 and 2 UI of delay, two to four real poles; gain select 1 halves each |
 | step amplitude | 0.2 V at the inbuf input |
-| slicers | delay 30 ps, clock edges within ±4 ps, offsets 8 mV σ each and 12 mV σ shared, seed 1 |
+| slicers | delay 30 ps, clock edges within ±4 ps with no mismatch drawn on them (σ 0, seed 1), offsets 8 mV σ each and 12 mV σ shared, seed 1 |
 | comparator | `cal_q` 1 below code 14, 0 from code 14 up |
 | ring | 350 MHz × 1.1^band × (1 + 0.3x − 0.03x²), x = fine / 511; nine codes in bands 2 and 3, the end codes elsewhere; fine settling 2 ns |
 
