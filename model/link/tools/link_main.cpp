@@ -231,6 +231,13 @@ int tapscan(int argc, char** argv) {
     if (height[static_cast<std::size_t>(c)] > height[static_cast<std::size_t>(best)]) best = c;
   print("tap1_best", best);
   print("eye_best_mv", 1e3 * height[static_cast<std::size_t>(best)], "%.3f");
+  auto random_at = [&](int tap1) {
+    codes.tap1 = tap1;
+    const Pulse p = source.pulse(codes);
+    const auto e = pattern_eye(pattern_wave(p, params.ui));
+    return 1e3 * random_eye(p, params.ui, e.t_bit0).best_height;
+  };
+  print("eye_best_random_mv", random_at(best), "%.3f");
   if (best_length == 0) {
     print("error_free_low", NAN);
     print("error_free_high", NAN);
@@ -245,11 +252,7 @@ int tapscan(int argc, char** argv) {
   print("error_free_high", end);
   print("tap1_chosen", chosen);
   print("eye_chosen_mv", 1e3 * height[static_cast<std::size_t>(chosen)], "%.3f");
-  codes.tap1 = chosen;
-  const Pulse chosen_pulse = source.pulse(codes);
-  const auto chosen_eye = pattern_eye(pattern_wave(chosen_pulse, params.ui));
-  print("eye_chosen_random_mv",
-        1e3 * random_eye(chosen_pulse, params.ui, chosen_eye.t_bit0).best_height, "%.3f");
+  print("eye_chosen_random_mv", random_at(chosen), "%.3f");
   print("chosen_over_best", ratio, "%.4f");
   print("chosen_within_90pct", ratio >= 0.9 ? 1 : 0);
   print("tap_edge", (best_start == low || end == high) ? 1 : 0);
