@@ -21,10 +21,11 @@ import lane  # noqa: E402
 import lane_deck  # noqa: E402
 
 # ------------------------------------------------------------------- codes
-# The codes at tt of the blocks bench (run B1, design notes, link model 10):
-# the ring table's code nearest 500 MHz, which biases the filter's sections,
-# and the termination search's end code. The bench holds them rather than
-# running the ring table and the calibration (about 320 CPU s at tt).
+# The codes at tt of the blocks bench (run B1, design notes, link model 11
+# and 12): the ring table's code nearest 500 MHz, which biases the filter's
+# sections, and the termination search's end code. The bench holds them
+# rather than running the ring table and the calibration (358 CPU s at tt
+# in B1).
 CORNER = "tt"
 RING_CODE = {"band": 4, "fine": 285}
 TERM_CODE = 14

@@ -791,6 +791,96 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    mVppd; the transistor lane at tt gave 140.9 mVppd (model with the full
    steps 152.7, 8.4 % apart; lane bench, design run of the same session).
 
+9. **A long run of the model simulated nothing and reported no error.**
+   `link train` asked for 10^7 bits printed `bits = 0` and `errors = nan`
+   and exited 0 (design review R24). Cause: its event loop stopped at a
+   fixed 2 ms from reset release, which holds the training and about
+   3.7 × 10^6 bits. Fix: the limit is the training's 2 ms allowance and then
+   1.1 UI for each bit asked, and a run that compares fewer bits than asked
+   exits 1 with both counts. On the tt folder of run B1 (item 11), long
+   channel, +300 ppm, seed 7, 10^7 bits are compared with 0 errors in 33.7
+   CPU s. The same run held to 2 ms by `--time-limit-us 2000` receives
+   3 685 632 bits, compares none and exits 1.
+
+10. **The margin left out the clock edges' mismatch** (design review R23).
+    The model took the eight edges from the nominal run, 0.9 ps apart at
+    most. Run E1 measures the mismatch: `clock_edges.sp` at tt, band 4 fine
+    285, one run at a time for each of seeds 1 to 8, each with the header of
+    `tools/corner_header.sh` at that seed and `MC_MM_SWITCH=1`, and the
+    leaf cells that the sign-off tool gave the blocks bench. The largest
+    edge error of a seed is 14.7 to 31.9 ps, and the sigma of the 64 edge
+    errors, each seed's eight taken from their mean (seven degrees of
+    freedom a seed), is 14.23 ps. Fix: the parameter folder carries
+    `edge_sigma_s` and `edge_seed`, and the model adds to each nominal edge
+    a draw at that sigma from that seed, the eight draws less their mean, so
+    that data and edge slicers of one phase group see different edges. The
+    blocks bench writes E1's sigma with seed 1 (`EDGE_SIGMA_S` in
+    `benches/lane.py`). The lane's folders keep the nominal edges, since the
+    transistor lane has no mismatch.
+
+11. **The margin at 1e-12 came from PRBS7's 127 patterns** (design review
+    R32). The pulse's tail runs past PRBS7's longest run, so random data
+    closes the eye further. Fix: at the trained codes the model builds the
+    distribution of every other cursor's sum for random symbols at each
+    phase of a 1 ps grid (point masses on 1/4000 of the pulse's peak, each
+    cursor's shift split between the two masses round it), takes each data
+    slicer's error rate at its drawn offset, spreads it over 2 ps rms of
+    random jitter, and reads the bathtub at 1e-12 against the phases the
+    slicer sampled at. The eye at 1e-12 is the inner height of the same
+    distribution at threshold 0. The PRBS7 figures stay beside these, named
+    so. The first cut weighed the jitter by the Gaussian's value at each
+    phase: against the unit test's closed form (a triangle pulse, two
+    cursors at every phase) its rate was 25 % low 5 sigma from a step and
+    its bathtub 0.13 ps wide. Cause: a Gaussian of 2 ps sampled at 1 ps is
+    poor in its tails. Fix: each phase takes the Gaussian's mass over its
+    own cell, which is exact for a rate that steps between phases. The test
+    then agrees within 10^-6 of the rate and 0.005 ps of the bathtub.
+
+    Run B1 is the blocks bench at tt, slow and fast on commit 720b2b6. Its
+    first run at fast stopped without a message 16 minutes in, during the
+    gain-select-1 step run, while other benches shared the machine. The
+    second ran through and is the one given. The next table gives, from its
+    four trainings a corner (10^6 bits each), the least margin at 1e-12
+    with the edges drawn (the row `margin_stretch`), without them, and over
+    PRBS7 with and without them, then the inner eyes at the long channel's
+    trained codes at +300 ppm.
+
+    | corner | margin, random, edges (UI) | random, no edges (UI) | PRBS7, edges (UI) | PRBS7, no edges (UI) | tap 1 | eye at 1e-12, random (mVppd) | eye, PRBS7 (mVppd) |
+    |---|---|---|---|---|---|---|---|
+    | tt | 0.2097 | 0.2157 | 0.2427 | 0.2655 | 22 | 120.2 | 159.2 |
+    | slow | 0.1524 | 0.1798 | 0.2183 | 0.2409 | 24 | 95.2 | 126.8 |
+    | fast | 0.2045 | 0.1917 | 0.2353 | 0.2566 | 20 | 122.1 | 165.3 |
+
+    The least margin is the long channel's at every corner. At slow the
+    stretch row's 0.2 UI is missed with the edges and without them, so
+    sizing up the clock buffers' input pairs, which E1's edges would call
+    for, cannot meet it there by itself. The circuits are left as they are.
+    At fast the drawn edges give more margin than the nominal ones, with the
+    phase loop's dither on the long channel at 0.078 UIpp against 0.091 to
+    0.095, so one seed's draw does not bound what the edges can cost.
+    The random eye at slow, 95.2 mVppd, lies within 0.4 mVppd of the
+    design review's own figure at the same codes.
+
+12. **No circuit fault could move a row of the model** (design review R25
+    and R31). The model's rows are read by the blocks and lane benches,
+    whose rerun at every corner does not fit the check, and the filter will
+    be replaced by its extraction, so a fault in `analog/ctf.spice` would
+    move nothing. Fix: the bench `model_frontend` (`benches/model_frontend.py`)
+    runs `fe_step.sp` and the whole filter's four steps at the long preset
+    (`ctf_step.sp`, gain select 0) at the ring and termination codes of
+    B1 at tt (band 4 fine 285, code 14), writes a front-end folder, which
+    the model's eye and tap scan read and its training refuses, and prints
+    random data's eye at 1e-12 at the tap-1 code that the logic's rule
+    chooses. The row `model_eye_long` holds it to 100 mVppd at tt. The
+    fault `inbuf_gain_select_bit` drives the input buffer's degeneration
+    switch from `gsel` in place of `gselb`, so the long preset runs the
+    buffer at half gain. Run F1, the bench at tt on commit 720b2b6, gives
+    120.3 mVppd at tap 1 = 22 (error-free from 14 to 30, PRBS7 159.3 mVppd)
+    in 191.7 CPU s. Run F2, the same bench on a copy of that commit with the
+    fault's patch applied by hand, gives 65.8 mVppd at tap 1 = 22
+    (error-free from 16 to 28, PRBS7 85.5 mVppd) in 171.7 CPU s, and the
+    row fails.
+
 ## Logic
 
 1. **`no_signal` set 0.01 us after frequency lock** (`make logic-training`,
