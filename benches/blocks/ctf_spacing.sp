@@ -116,6 +116,9 @@ Cwoan oa_n 0 20f
 Cwobp ob_p 0 20f
 Cwobn ob_n 0 20f
 
+* KLU, the faster solver with the filter's extracted wiring
+.option klu
+
 *------ analysis --------------------------------------------------------------
 .control
 set num_threads=1

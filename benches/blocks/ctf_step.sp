@@ -24,6 +24,9 @@ Esn dsn cmr sfn cmr 0.5
 Xf dsp dsn of_p of_n vbn vbp band2 band1 band0 b_c0_3 b_c0_2 b_c0_1 b_c0_0
 + b_c1_4 b_c1_3 b_c1_2 b_c1_1 b_c1_0 b_c2_2 b_c2_1 b_c2_0 gsel sck vdd tap_case
 
+* KLU, the faster solver with the filter's extracted wiring
+.option klu
+
 *------ analysis --------------------------------------------------------------
 .control
 set num_threads=1

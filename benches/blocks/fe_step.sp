@@ -141,6 +141,8 @@ Cwsn ssl_n 0 20f
 .ic v(ckp0)={vdd} v(ckn0)={vdd-0.4} v(ckp1)={vdd-0.4} v(ckn1)={vdd} v(ckp2)={vdd-0.4} v(ckn2)={vdd}
 + v(ckp3)={vdd-0.4} v(ckn3)={vdd}
 .save v(ltin_p) v(ltin_n) v(lsl_p) v(lsl_n) v(stin_p) v(stin_n) v(ssl_p) v(ssl_n)
+* KLU, the faster solver with the filter's extracted wiring
+.option klu
 .tran 5p 34n 0 20p
 .control
 set num_threads=1
