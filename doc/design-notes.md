@@ -710,8 +710,13 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    against 153.5, ctf_spacing 194.6 against 221.1, fe_step 65.1 against
    73.2, ring_table 147.7 against 215.4 one after the other but 177.3
    against 187.5 side by side (KLU first; tt, the runs of L1's corner
-   header and cells; every figure the same to the printed digits). KLU stays on the lane's and the front-end pulse's decks, and
-   Sparse on the block decks.
+   header and cells; every figure the same to the printed digits). With
+   the filter's folded extraction (its first drawn revision, 2,609
+   capacitors) `ctf_spacing.sp` at tt took 240.9 CPU s on KLU against
+   322.9 on Sparse, side by side, with every figure the same. KLU stays on
+   the lane's and the front-end pulse's decks and goes on every transient
+   deck that holds the filter (`ctf_spacing`, `ctf_step`, `fe_step`); the
+   other block decks keep Sparse.
 
 ## Link model
 
