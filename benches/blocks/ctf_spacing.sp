@@ -122,7 +122,8 @@ Cwobn ob_n 0 20f
 *------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
-tran 2p 18n 0 2p
+* 5 ps steps: the crossings within 0.01 ps of 2 ps steps, in half the time
+tran 5p 18n 0 5p
 * ring frequency over five periods before the step
 let vr = v(ckp0) - v(ckn0)
 meas tran ra when vr=0 rise=1 td=6n

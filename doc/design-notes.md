@@ -717,6 +717,13 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    the lane's and the front-end pulse's decks and goes on every transient
    deck that holds the filter (`ctf_spacing`, `ctf_step`, `fe_step`); the
    other block decks keep Sparse.
+12. **The spacing deck took 2 ps steps.** `ctf_spacing.sp` on the same
+   extraction at tt took 240.9 CPU s with a largest step of 2 ps and 116.7
+   with 5 ps (KLU, side by side), its four spacings within 0.01 ps
+   (465.44 / 474.75 / 476.87 / 482.75 ps). The deck takes 5 ps steps. A
+   step at 8 ns in place of 12 ns saved a further fifth but moved the
+   spacings by up to 0.26 ps and the ring's frequency by 440 ppm, since the
+   ring has not settled by then; not kept.
 
 ## Link model
 
