@@ -465,9 +465,6 @@ def blocks(st):
         figs["ctf_dc_gain"] = need(fl["max"], "ctf_dc_gain_v", "ctf_ac max")
         figs["ctf_gain_1g_db"] = need(fl["max"], "ctf_gain_1g_db", "ctf_ac max")
     figs["tap_spacing_ps"] = need(fl["spacing"], "tap_spacing_ps", "ctf_spacing")
-    # gain select 0 only: gain select 1's inbuf is 6 dB down (R1 0.3 to
-    # 1.0 % there in the D3 runs)
-    figs["r1_step_gap_pct"] = r1_gap_pct(steps[0])
     figs["r7_edge_err_max_ps"] = need(edges, "edge_err_max_ps", "clock_edges")
 
     params = write_params(st, "model_params", cal_q, ring, steps, fe, edges, load)

@@ -3,9 +3,10 @@
 # review_runs.sh    the review's runs that no row reads
 #==============================================================================
 # The deserialiser's setup and hold margins with real slicers at 1 mV and
-# 300 mV (design review R4) at tt, slow and fast. A recorded sweep outside
-# the check: it prints a table and writes build/review/results.md; a run that
-# fails is recorded as failed.
+# 300 mV (design review R4), and the filter's steps at two amplitudes (R1,
+# tools/review_r1.py), at tt, slow and fast. A recorded sweep outside the
+# check: it prints its tables and writes build/review/results.md and
+# results_r1.md; a run that fails is recorded as failed.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 out=build/review
@@ -35,4 +36,5 @@ for corner in "tt tt 1.8 27 nom nom" "slow ss 1.71 125 high high" "fast ff 1.89 
   done
 done
 cat "$out/results.md"
+python3 tools/review_r1.py "$out" || fails=$((fails+1))
 exit $fails

@@ -4,16 +4,18 @@ ctf_step
 *==============================================================================
 
 *------ models, cells and codes -----------------------------------------------
-* taps = 1: each tap alone at half and at full amplitude as well
+* taps = 1: each tap alone at half amplitude as well; full = 1 with it:
+* each tap alone at full amplitude too, for review R1
 .include header.spice
 .include cells.spice
-.param band=4 fine=287 c0=15 c2=4 gsel=0 taps=0
+.param band=4 fine=287 c0=15 c2=4 gsel=0 taps=0 full=0
 .include params.spice
 .include root/analog/ring.spice
 .include root/benches/blocks/ctf_step_drive.spice
 .csparam pc0={c0}
 .csparam pc2={c2}
 .csparam ptaps={taps}
+.csparam pfull={full}
 
 *------ the filter --------------------------------------------------------------
 * one filter, its step from the full step through a VCVS a side whose gain
@@ -32,9 +34,9 @@ Xf dsp dsn of_p of_n vbn vbp band2 band1 band0 b_c0_3 b_c0_2 b_c0_1 b_c0_0
 set num_threads=1
 * case k: 0, 1 and 2 each tap alone at full code, 3 to 6 the whole filter at
 * the preset's taps 0 and 2 with tap 1 at 0, 11, 21 and 31. The model takes
-* the half-amplitude steps; with taps = 1 the taps alone also run at full
-* amplitude, for review R1. One after another on the same filter, so that
-* the deck is set up once.
+* the half-amplitude steps; with taps = 1 and full = 1 the taps alone also
+* run at full amplitude, for review R1. One after another on the same
+* filter, so that the deck is set up once.
 compose c0s values 15 0 0 15 15 15 15
 compose c1s values 0 31 0 0 11 21 31
 compose c2s values 0 0 7 0 0 0 0
@@ -46,12 +48,15 @@ let c2s[3] = pc2
 let c2s[4] = pc2
 let c2s[5] = pc2
 let c2s[6] = pc2
+compose ks values 3 4 5 6
+compose gains values 0.5 0.5 0.5 0.5
 if ptaps > 0.5
-  compose ks values 0 1 2 3 4 5 6 0 1 2
-  compose gains values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 1 1 1
-else
-  compose ks values 3 4 5 6
-  compose gains values 0.5 0.5 0.5 0.5
+  compose ks values 0 1 2 3 4 5 6
+  compose gains values 0.5 0.5 0.5 0.5 0.5 0.5 0.5
+  if pfull > 0.5
+    compose ks values 0 1 2 3 4 5 6 0 1 2
+    compose gains values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 1 1 1
+  end
 end
 let j = 0
 let runs = length(ks)
