@@ -7,7 +7,7 @@ SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup build measure unit channel-test signoff test lane blocks plots review-runs clean
+.PHONY: all setup build measure unit channel-test signoff test lane blocks plots review-runs clean layout layout-png
 
 all: build
 
@@ -26,7 +26,7 @@ unit: build
 channel-test: setup
 	python3 tests/test_channel.py
 
-signoff: build
+signoff: build layout
 	@rc=0; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
@@ -39,6 +39,23 @@ lane: build
 
 blocks: build
 	signoff sim signoff/hemmer_tap.toml blocks --corner tt
+
+# the filter's layout: the GDS, Magic's extraction, and the extraction with its
+# parallel unit copies folded, which the configurations name
+LAYOUT := $(BUILD)/layout
+layout: $(LAYOUT)/ctf_folded.spice
+
+$(LAYOUT)/ctf.gds: layout/ctf.py analog/ctf.spice | setup
+	@mkdir -p $(LAYOUT)
+	$(PYTHON_EXE) layout/ctf.py analog/ctf.spice $@
+
+$(LAYOUT)/ctf_folded.spice: $(LAYOUT)/ctf.gds layout/fold.py signoff/ctf.toml
+	signoff extract signoff/ctf.toml ctf -D folded= --to $(LAYOUT)/magic --out $(LAYOUT)/extract
+	python3 layout/fold.py $(LAYOUT)/magic/ctf.spice $@
+
+# the drawn filter's picture
+layout-png: $(LAYOUT)/ctf.gds
+	klayout -zz -r layout/png.py -rd gds=$(LAYOUT)/ctf.gds -rd png=doc/ctf_layout.png
 
 # every committed PNG from the runs that made them: the channel loss deck, and
 # the tt runs of `make blocks` and `make lane`

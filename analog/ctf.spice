@@ -241,10 +241,10 @@ Xtap0C1a    tap0x1p tap0x1n              sky130_fd_pr__cap_mim_m3_1   w=2.2 l=2.
 Xtap0C1b    tap0x1n tap0x1p              sky130_fd_pr__cap_mim_m3_1   w=2.2 l=2.2 m=2 mult=2
 Xtap0T1p    tap0t1p ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtap0T1n    tap0t1n ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap0S1p    tap0x1p tap0_1 tap0t1p vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0S1n    tap0x1n tap0_1 tap0t1n vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0D1p    out_n tap0b1 tap0t1p vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0D1n    out_p tap0b1 tap0t1n vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtap0S1p    tap0x1p tap0_1 tap0t1p vss   sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtap0S1n    tap0x1n tap0_1 tap0t1n vss   sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtap0D1p    out_n tap0b1 tap0t1p vss     sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtap0D1n    out_p tap0b1 tap0t1n vss     sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 2, 4 slices
 Xtap0I2p    tap0b2 tap0_2 vdd vdd        sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap0I2n    tap0b2 tap0_2 vss vss        sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -255,10 +255,10 @@ Xtap0C2a    tap0x2p tap0x2n              sky130_fd_pr__cap_mim_m3_1   w=2.2 l=2.
 Xtap0C2b    tap0x2n tap0x2p              sky130_fd_pr__cap_mim_m3_1   w=2.2 l=2.2 m=4 mult=4
 Xtap0T2p    tap0t2p ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtap0T2n    tap0t2n ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap0S2p    tap0x2p tap0_2 tap0t2p vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0S2n    tap0x2n tap0_2 tap0t2n vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0D2p    out_n tap0b2 tap0t2p vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0D2n    out_p tap0b2 tap0t2n vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtap0S2p    tap0x2p tap0_2 tap0t2p vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap0S2n    tap0x2n tap0_2 tap0t2n vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap0D2p    out_n tap0b2 tap0t2p vss     sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap0D2n    out_p tap0b2 tap0t2n vss     sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 3, 8 slices
 Xtap0I3p    tap0b3 tap0_3 vdd vdd        sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap0I3n    tap0b3 tap0_3 vss vss        sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -269,10 +269,10 @@ Xtap0C3a    tap0x3p tap0x3n              sky130_fd_pr__cap_mim_m3_1   w=2.2 l=2.
 Xtap0C3b    tap0x3n tap0x3p              sky130_fd_pr__cap_mim_m3_1   w=2.2 l=2.2 m=8 mult=8
 Xtap0T3p    tap0t3p ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtap0T3n    tap0t3n ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap0S3p    tap0x3p tap0_3 tap0t3p vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0S3n    tap0x3n tap0_3 tap0t3n vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0D3p    out_n tap0b3 tap0t3p vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap0D3n    out_p tap0b3 tap0t3n vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtap0S3p    tap0x3p tap0_3 tap0t3p vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap0S3n    tap0x3n tap0_3 tap0t3n vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap0D3p    out_n tap0b3 tap0t3p vss     sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap0D3n    out_p tap0b3 tap0t3n vss     sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *------ tap 1 (-, from s2), 5 bits --------------------------------------------
 * bit 0, 1 slice
@@ -300,10 +300,10 @@ Xtap1M1n    out_n s2n tap1x1n vss        sky130_fd_pr__nfet_01v8      w=1 l=0.25
 Xtap1R1     tap1x1p tap1x1n vss          sky130_fd_pr__res_high_po    w=0.5 l=3.173 m=2 mult=2
 Xtap1T1p    tap1t1p ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtap1T1n    tap1t1n ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap1S1p    tap1x1p tap1_1 tap1t1p vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1S1n    tap1x1n tap1_1 tap1t1n vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D1p    out_n tap1b1 tap1t1p vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D1n    out_p tap1b1 tap1t1n vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtap1S1p    tap1x1p tap1_1 tap1t1p vss   sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtap1S1n    tap1x1n tap1_1 tap1t1n vss   sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtap1D1p    out_n tap1b1 tap1t1p vss     sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtap1D1n    out_p tap1b1 tap1t1n vss     sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 2, 4 slices
 Xtap1I2p    tap1b2 tap1_2 vdd vdd        sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap1I2n    tap1b2 tap1_2 vss vss        sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -312,10 +312,10 @@ Xtap1M2n    out_n s2n tap1x2n vss        sky130_fd_pr__nfet_01v8      w=1 l=0.25
 Xtap1R2     tap1x2p tap1x2n vss          sky130_fd_pr__res_high_po    w=0.5 l=3.173 m=4 mult=4
 Xtap1T2p    tap1t2p ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtap1T2n    tap1t2n ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap1S2p    tap1x2p tap1_2 tap1t2p vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1S2n    tap1x2n tap1_2 tap1t2n vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D2p    out_n tap1b2 tap1t2p vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D2n    out_p tap1b2 tap1t2n vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtap1S2p    tap1x2p tap1_2 tap1t2p vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap1S2n    tap1x2n tap1_2 tap1t2n vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap1D2p    out_n tap1b2 tap1t2p vss     sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap1D2n    out_p tap1b2 tap1t2n vss     sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 3, 8 slices
 Xtap1I3p    tap1b3 tap1_3 vdd vdd        sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap1I3n    tap1b3 tap1_3 vss vss        sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -324,10 +324,10 @@ Xtap1M3n    out_n s2n tap1x3n vss        sky130_fd_pr__nfet_01v8      w=1 l=0.25
 Xtap1R3     tap1x3p tap1x3n vss          sky130_fd_pr__res_high_po    w=0.5 l=3.173 m=8 mult=8
 Xtap1T3p    tap1t3p ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtap1T3n    tap1t3n ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap1S3p    tap1x3p tap1_3 tap1t3p vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1S3n    tap1x3n tap1_3 tap1t3n vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D3p    out_n tap1b3 tap1t3p vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D3n    out_p tap1b3 tap1t3n vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtap1S3p    tap1x3p tap1_3 tap1t3p vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap1S3n    tap1x3n tap1_3 tap1t3n vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap1D3p    out_n tap1b3 tap1t3p vss     sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap1D3n    out_p tap1b3 tap1t3n vss     sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 4, 16 slices
 Xtap1I4p    tap1b4 tap1_4 vdd vdd        sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap1I4n    tap1b4 tap1_4 vss vss        sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -336,10 +336,10 @@ Xtap1M4n    out_n s2n tap1x4n vss        sky130_fd_pr__nfet_01v8      w=1 l=0.25
 Xtap1R4     tap1x4p tap1x4n vss          sky130_fd_pr__res_high_po    w=0.5 l=3.173 m=16 mult=16
 Xtap1T4p    tap1t4p ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtap1T4n    tap1t4n ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap1S4p    tap1x4p tap1_4 tap1t4p vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1S4n    tap1x4n tap1_4 tap1t4n vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D4p    out_n tap1b4 tap1t4p vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap1D4n    out_p tap1b4 tap1t4n vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtap1S4p    tap1x4p tap1_4 tap1t4p vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap1S4n    tap1x4n tap1_4 tap1t4n vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap1D4p    out_n tap1b4 tap1t4p vss     sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap1D4n    out_p tap1b4 tap1t4n vss     sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *------ tap 2 (+, from s4), 3 bits --------------------------------------------
 * bit 0, 1 slice
@@ -367,10 +367,10 @@ Xtap2M1n    out_p s4n tap2x1n vss        sky130_fd_pr__nfet_01v8      w=4.43 l=0
 Xtap2R1     tap2x1p tap2x1n vss          sky130_fd_pr__res_high_po    w=0.5 l=5.096 m=2 mult=2
 Xtap2T1p    tap2t1p ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtap2T1n    tap2t1n ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap2S1p    tap2x1p tap2_1 tap2t1p vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap2S1n    tap2x1n tap2_1 tap2t1n vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap2D1p    out_n tap2b1 tap2t1p vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap2D1n    out_p tap2b1 tap2t1n vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtap2S1p    tap2x1p tap2_1 tap2t1p vss   sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtap2S1n    tap2x1n tap2_1 tap2t1n vss   sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtap2D1p    out_n tap2b1 tap2t1p vss     sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtap2D1n    out_p tap2b1 tap2t1n vss     sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 2, 4 slices
 Xtap2I2p    tap2b2 tap2_2 vdd vdd        sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtap2I2n    tap2b2 tap2_2 vss vss        sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -379,10 +379,10 @@ Xtap2M2n    out_p s4n tap2x2n vss        sky130_fd_pr__nfet_01v8      w=4.43 l=0
 Xtap2R2     tap2x2p tap2x2n vss          sky130_fd_pr__res_high_po    w=0.5 l=5.096 m=4 mult=4
 Xtap2T2p    tap2t2p ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtap2T2n    tap2t2n ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtap2S2p    tap2x2p tap2_2 tap2t2p vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap2S2n    tap2x2n tap2_2 tap2t2n vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap2D2p    out_n tap2b2 tap2t2p vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtap2D2n    out_p tap2b2 tap2t2n vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtap2S2p    tap2x2p tap2_2 tap2t2p vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap2S2n    tap2x2n tap2_2 tap2t2n vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap2D2p    out_n tap2b2 tap2t2p vss     sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtap2D2n    out_p tap2b2 tap2t2n vss     sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *------ dummy loads -----------------------------------------------------------
 * a tap-1 pair on s1 and s3 and a section pair on s4, so that every
@@ -407,17 +407,4 @@ XRLn        vdd out_n vss                sky130_fd_pr__res_high_po    w=5.73 l=9
 * the slow corner, and L 0.5 holds their mismatch down
 XBp         out_p pb vdd vdd             sky130_fd_pr__pfet_01v8      w=16 l=0.5 m=10 mult=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XBn         out_n pb vdd vdd             sky130_fd_pr__pfet_01v8      w=16 l=0.5 m=10 mult=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-*------ wire loads ------------------------------------------------------------
-* estimates, which go when the block is drawn
-Cwoutp      out_p vss                    10f
-Cwoutn      out_n vss                    10f
-Cws1p       s1p vss                      5f
-Cws1n       s1n vss                      5f
-Cws2p       s2p vss                      8f
-Cws2n       s2n vss                      8f
-Cws3p       s3p vss                      5f
-Cws3n       s3n vss                      5f
-Cws4p       s4p vss                      8f
-Cws4n       s4n vss                      8f
 .ends ctf

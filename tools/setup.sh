@@ -5,7 +5,8 @@
 # Debian packages where missing: cmake, g++, make, python3-numpy,
 # python3-matplotlib. The machine's own tools, which the project needs and
 # does not install: ngspice (with XSPICE), Verilator, Icarus Verilog, the kit
-# under $PDK_ROOT, and the sign-off command `signoff`. A missing one fails
+# under $PDK_ROOT, the sign-off command `signoff`, and for the filter's layout
+# Magic, Netgen, KLayout and $PYTHON_EXE with its klayout module. A missing one fails
 # with a clear message.
 set -euo pipefail
 missing_apt=()
@@ -31,6 +32,11 @@ command -v ngspice >/dev/null 2>&1 || { echo "setup: ngspice is missing (the mac
 command -v verilator >/dev/null 2>&1 || { echo "setup: verilator is missing (the machine's own)" >&2; fail=1; }
 command -v iverilog >/dev/null 2>&1 || { echo "setup: iverilog is missing (the machine's own)" >&2; fail=1; }
 command -v signoff >/dev/null 2>&1 || { echo "setup: the sign-off command 'signoff' is missing (the machine's own)" >&2; fail=1; }
+command -v magic >/dev/null 2>&1 || { echo "setup: magic is missing (the machine's own; the filter's extraction)" >&2; fail=1; }
+command -v netgen >/dev/null 2>&1 || { echo "setup: netgen is missing (the machine's own; the filter's match)" >&2; fail=1; }
+[ -n "${PYTHON_EXE:-}" ] && "$PYTHON_EXE" -c 'import klayout.db' >/dev/null 2>&1 \
+  || { echo "setup: \$PYTHON_EXE is not a Python with the klayout module (the filter's layout)" >&2; fail=1; }
+command -v klayout >/dev/null 2>&1 || { echo "setup: klayout is missing (the machine's own; the layout picture)" >&2; fail=1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A/libs.tech/combined" ] \
   || { echo "setup: the SKY130 kit is not at \$PDK_ROOT/sky130A" >&2; fail=1; }
 exit $fail
