@@ -153,7 +153,7 @@ class Row:
     to the tracks below, gates up to the tracks above. A track is a y for
     a metal 2 line, or ("m1", y) for a metal 1 rail that the caller draws."""
 
-    def __init__(self, d, kind, w, l, units, x0, y0, below, above, cw=290, flip=False):
+    def __init__(self, d, kind, w, l, units, x0, y0, below, above, cw=290, flip=False, li_cols=None):
         self.d, self.kind, self.w, self.l = d, kind, u(w), u(l)
         self.below, self.above = below, above
         if flip:
@@ -208,6 +208,11 @@ class Row:
         nmc = max(1, (span + 160 - 170) // 360 + 1)
         mspan = (nmc - 1) * 360 + 170
         my0 = y0 + (w - mspan) // 2
+        # up to 2 um a column's local interconnect carries its current alone
+        # and meets metal 1 under the strip, which keeps the drain's metal
+        # away from the source's beside it
+        if li_cols is None:
+            li_cols = w <= 2000
         self.sd = []
         for i, net in enumerate(cols):
             if net is None:
@@ -215,15 +220,26 @@ class Row:
             xc = colx[i]
             for k in range(nlic):
                 d.cbox("licon", xc, ly0 + k * 340 + 85, 170, 170)
-            d.box("li", xc - 85, ly0 - 80, xc + 85, ly0 + span + 80, net)
-            for k in range(nmc):
-                d.cbox("mcon", xc, my0 + k * 360 + 85, 170, 170)
             spec = below[net]
-            if isinstance(spec, tuple):
-                d.box("m1", xc - 130, spec[1], xc + 130, max(my0 + mspan + 60, y0 + w), net)
+            if li_cols:
+                land = y0 - 300
+                d.box("li", xc - 85, land - 85, xc + 85, ly0 + span + 80, net)
+                d.cbox("mcon", xc, land, 170, 170)
+                top = land + 145
+                if isinstance(spec, tuple):
+                    d.box("m1", xc - 130, spec[1], xc + 130, top, net)
+                else:
+                    d.box("m1", xc - 130, min(land - 145, spec - 160), xc + 130, top, net)
+                    d.cbox("via1", xc, spec, 150, 150)
             else:
-                d.box("m1", xc - 130, min(my0 - 60, spec - 160), xc + 130, max(my0 + mspan + 60, y0 + w), net)
-                d.cbox("via1", xc, spec, 150, 150)
+                d.box("li", xc - 85, ly0 - 80, xc + 85, ly0 + span + 80, net)
+                for k in range(nmc):
+                    d.cbox("mcon", xc, my0 + k * 360 + 85, 170, 170)
+                if isinstance(spec, tuple):
+                    d.box("m1", xc - 130, spec[1], xc + 130, max(my0 + mspan + 60, y0 + w), net)
+                else:
+                    d.box("m1", xc - 130, min(my0 - 60, spec - 160), xc + 130, max(my0 + mspan + 60, y0 + w), net)
+                    d.cbox("via1", xc, spec, 150, 150)
             self.sd.append((xc, net))
 
         # gates: poly over the strip, a contact pad above it, metal 1 up
@@ -239,14 +255,18 @@ class Row:
             d.box("poly", px - pw // 2, cy - 165, px + pw - pw // 2, cy + 165, net)
             d.cbox("licon", px, cy, 170, 170)
             d.cbox("li", px, cy, 330, 190, net)
-            d.cbox("mcon", px, cy, 170, 170)
             spec = above.get(net)
+            if not (spec is None and net == "vss" and li_cols):
+                d.cbox("mcon", px, cy, 170, 170)
             if spec is None and net == "vss":
                 # shorted dummy: pad tied to the vss column beside it
                 cxs = [x for x, n in zip(colx, cols) if n == "vss" and abs(x - px) <= l // 2 + cw]
                 xa = min(cxs + [px]) - 130
                 xb = max(cxs + [px]) + 130
-                d.box("m1", xa, y0 + w - 200, xb, cy + 175, net)
+                if li_cols:
+                    d.box("li", xa + 45, ly0 + span - 100, xb - 45, cy + 95, net)
+                else:
+                    d.box("m1", xa, y0 + w - 200, xb, cy + 175, net)
             elif isinstance(spec, tuple):
                 d.box("m1", px - 130, cy - 145, px + 130, spec[1], net)
             else:
@@ -594,14 +614,13 @@ BREAK = (None, None, None)
 
 
 def runs(n):
-    """Common-centroid order of n p-side and n n-side units, in runs that
-    share their drains: p n n p for a quarter of the bit each."""
-    if n == 1:
-        return [("p", 1), ("n", 1)]
-    if n == 2:
-        return [("p", 1), ("n", 2), ("p", 1)]
-    q = n // 4
-    return [("p", q), ("n", 2 * q), ("p", 2 * q), ("n", 2 * q), ("p", q)]
+    """Order of n p-side and n n-side units in runs that share their drains:
+    p n p for a quarter, a half and a quarter of the bit, so that both sides
+    have the same count of drains and one centroid; a bit of two slices side
+    by side."""
+    if n <= 2:
+        return [("p", n), ("n", n)]
+    return [("p", n // 2), ("n", n), ("p", n // 2)]
 
 
 def pair_units(bits):
@@ -1051,9 +1070,12 @@ def build(netlist, gds):
     u2 = pair_units([(1 << b, up2[b], un2[b]) for b in (2, 1, 0)])
     s0 = ["out_p", None, "out_n", None] + [n for b in (3, 2, 1, 0) for n in (up0[b][2], un0[b][2])]
     s2 = ["out_p", None, "out_n", None] + [n for b in (2, 1, 0) for n in (up2[b][2], un2[b][2])]
+    # taps 0 and 2 meet at the output lines so that their output tracks stay short
+    fr2 = slots(2, avoid=(xcol[2],))
+    xm = (fr2[-7] + fr2[-4]) // 2
     k1, yk = band(d, xk0, xk1, yk, [
-        ("n", w0, l0, u0, xk0 + 2500, ["in_p", None, None, "in_n"], s0),
-        ("n", w2, l2, u2, xk1 - 2500 - row_width(u2, l2), ["s4p", None, None, "s4n"], s2)])
+        ("n", w0, l0, u0, xm - 600 - row_width(u0, l0), ["in_p", None, None, "in_n"], s0),
+        ("n", w2, l2, u2, xm + 600, ["s4p", None, None, "s4n"], s2)])
     def steer_specs(t, x):
         bits = sorted((int(n[len(f"Xtap{t}S"):-1]) for n in devs if n.startswith(f"Xtap{t}S") and n.endswith("p")),
                       reverse=True)
@@ -1067,11 +1089,11 @@ def build(netlist, gds):
             x += row_width(units, 0.15) + 800
         return out, x - 800
     specs, xr = steer_specs(1, 0)
-    specs, xr = steer_specs(1, xcol[2] + SW // 2 - half(xr))
+    specs, xr = steer_specs(1, xm - half(xr))
     k2a, yk = band(d, xk0, xk1, yk, specs)
-    specs0, _ = steer_specs(0, xk0 + 2500)
-    specs2, xr = steer_specs(2, 0)
-    specs2, _ = steer_specs(2, xk1 - 2500 - xr)
+    specs0, xr = steer_specs(0, 0)
+    specs0, _ = steer_specs(0, xm - 600 - xr)
+    specs2, _ = steer_specs(2, xm + 600)
     k2b, yk = band(d, xk0, xk1, yk, specs0 + specs2)
     k3, yk = summer(d, devs, xk0, xk1, yk)
     t1 = [(w, l, nt[0], nt[1]) for b in (4, 3, 2, 1, 0) for nt, _, w, l, m in [devs[f"Xtap1R{b}"]] for i in range(m)]
@@ -1105,7 +1127,6 @@ def build(netlist, gds):
         return lambda n: n.startswith(f"tap{t}")
     outs = [t_ for r in k1 + k2a + k2b for t_ in r.tracks if t_[0] in ("out_p", "out_n")]
     outs += [t_ for t_ in tracks[2] + k3 if t_[0] in ("out_p", "out_n")]
-    fr2 = slots(2, avoid=(xcol[2],))
     vout = verticals(d, outs, [], yk, {"out_p": fr2[-7], "out_n": fr2[-4]})
     clear = lambda xs_: [x for x in xs_ if min(abs(x - v) for v in vout.values()) > 1500]
     tr1 = [t_ for t_ in tracks[2] + rt1 + [t_ for r in k2a for t_ in r.tracks] if t_[0].startswith("tap1")]
