@@ -153,7 +153,8 @@ class Row:
     to the tracks below, gates up to the tracks above. A track is a y for
     a metal 2 line, or ("m1", y) for a metal 1 rail that the caller draws."""
 
-    def __init__(self, d, kind, w, l, units, x0, y0, below, above, cw=290, flip=False, li_cols=None):
+    def __init__(self, d, kind, w, l, units, x0, y0, below, above, cw=290, flip=False, li_cols=None,
+                 li_nets=()):
         self.d, self.kind, self.w, self.l = d, kind, u(w), u(l)
         self.below, self.above = below, above
         if flip:
@@ -221,7 +222,7 @@ class Row:
             for k in range(nlic):
                 d.cbox("licon", xc, ly0 + k * 340 + 85, 170, 170)
             spec = below[net]
-            if li_cols:
+            if li_cols or net in li_nets:
                 land = y0 - 300
                 d.box("li", xc - 85, land - 85, xc + 85, ly0 + span + 80, net)
                 d.cbox("mcon", xc, land, 170, 170)
@@ -534,7 +535,8 @@ def section(d, devs, k, xs, L):
     below["vss"] = ("m1", L["c_rail"])
     _, wp, lp, mp = dev(devs, f"XM{k}p")
     a, b = (ip, sn, xp), (inn, sp, xn)
-    pairs = Row(d, "n", wp, lp, [a] * (mp // 2) + [b] * mp + [a] * (mp // 2), xs + 1500, y0, below, above)
+    pairs = Row(d, "n", wp, lp, [a] * (mp // 2) + [b] * mp + [a] * (mp // 2), xs + 1500, y0, below, above,
+                li_nets=(sp, sn))
     _, wl, ll, _ = dev(devs, f"XL{k}p")
     loads = Row(d, "plvt", wl, ll, [("vbp", "vdd", sp), ("vbp", sn, "vdd")], pairs.x1 + 2000, y0, below, above)
     tx = loads.x1 + 270 + 145
@@ -639,7 +641,7 @@ class Stack:
     def __init__(self, d, x0, x1, y):
         self.d, self.x0, self.x1, self.y = d, x0, x1, y
 
-    def row(self, kind, w, l, units, x, gates, sds, rail="vss", gap=0):
+    def row(self, kind, w, l, units, x, gates, sds, rail="vss", gap=0, li_nets=()):
         w = u(w)
         tg = {n: self.y - 300 - i * TRK for i, n in enumerate(gates)}
         lowest = self.y - 300 - (len(gates) - 1) * TRK
@@ -650,7 +652,7 @@ class Stack:
         below = dict(ts)
         if rail:
             below[rail] = ("m1", yr)
-        r = Row(self.d, kind, w / 1000, l, units, x, y0, below, {n: y for n, y in tg.items() if n})
+        r = Row(self.d, kind, w / 1000, l, units, x, y0, below, {n: y for n, y in tg.items() if n}, li_nets=li_nets)
         if rail:
             tap_strip(self.d, "p" if kind == "n" else "n", self.x0, self.x1, yr, rail)
         if kind != "n":
@@ -763,7 +765,7 @@ def band(d, x0, x1, ytop, rows, gap=300, rail="vss"):
         yr = ybot - 500 - (ns - 1) * TRK - 700
         if rail:
             below[rail] = ("m1", yr)
-        r = Row(d, kind, w, l, units, x, top - u(w), below, above)
+        r = Row(d, kind, w, l, units, x, top - u(w), below, above, li_nets=("out_p", "out_n"))
         used = set(c for c in r.cols if c) | set(g for _, g in r.gates)
         r.tracks = [(n, y, r.x0 - 200, r.x1 + 200) for n, y in list(below.items()) + list(above.items())
                     if n in used and not isinstance(y, tuple)]
@@ -916,16 +918,10 @@ def inverters(d, devs, names, x0, x1, y, vx, free, ybottom):
     return vx, st.y
 
 
-def summer(d, devs, x0, x1, y):
-    """The summer's load resistors, its bleeds and their reference between
-    x0 and x1 under y. Returns their tracks and the y below."""
-    items = []
-    for name in ("XRLp", "XRLn"):
-        nets_, model, w, l, m = devs[name]
-        items.append((w, l, nets_[0], nets_[1]))
-    width = sum(u(it[0]) + 400 for it in items) - 400
-    tracks, ynext = res_tracks(d, (x0 + x1) // 2 - half(width), y, items)
-    st = Stack(d, x0, x1, ynext)
+def summer(d, devs, x0, x1, y, xc):
+    """The summer's bleeds with their reference under them, and its load
+    resistors beside the bleeds on the same output tracks, centred on xc.
+    Returns their tracks and the y below."""
     bp, bn, bd = devs["XBp"], devs["XBn"], devs["XMpbd"]
     up, un = (bp[0][1], bp[0][0], bp[0][2]), (bn[0][1], bn[0][0], bn[0][2])
     seq, left, side = [], {"p": bp[4], "n": bn[4]}, "p"
@@ -936,16 +932,40 @@ def summer(d, devs, x0, x1, y):
         side = "n" if side == "p" else "p"
     seq += [(bd[0][1], bd[0][0], bd[0][2])]
     pb = bd[0][0]
-    width = row_width(seq, bp[3])
-    r = st.row("p", bp[2], bp[3], seq, (x0 + x1) // 2 - half(width), [pb], [up[1], None, un[1], None, pb],
-               rail="vdd", gap=300)
-    tracks += row_tracks(r) + [(pb, r.tg[pb], r.x0 - 200, r.x1 + 200)]
+    items = [(devs[n][2], devs[n][3], devs[n][0][1], devs[n][0][0]) for n in ("XRLp", "XRLn")]
+    wr = sum(u(it[0]) + 400 for it in items) - 400
+    wb = row_width(seq, bp[3])
+    xb = xc - half(wb + 2500 + wr)
+    st = Stack(d, xb - 1500, xb + wb + 1500, y)
+    r = st.row("p", bp[2], bp[3], seq, xb, [pb], [up[1], None, un[1], None, pb], rail="vdd", gap=300)
+    tracks = row_tracks(r) + [(pb, r.tg[pb], r.x0 - 200, r.x1 + 200)]
+    # the well's rail reaches the supply through a track piece at its end
+    xv = xb + wb + 700
+    d.cbox("m1", xv, r.yr, 320, 290, "vdd")
+    d.cbox("via1", xv, r.yr, 150, 150)
+    d.cbox("m2", xv, r.yr, 320, 300, "vdd")
+    tracks.append(("vdd", r.yr, xv - 300, xv + 300))
+
+    # loads beside the bleeds, their output ends on the bleeds' output tracks
+    bot = {n: yy for n, yy in r.below.items() if n in ("out_p", "out_n")}
+    ry = max(bot.values()) + 2780
+    ltop = max(u(it[1]) for it in items)
+    top = {items[0][3]: ry + ltop + 2780}
+    xr, xr1 = res_row(d, xb + wb + 2500, ry, items, bot, top)
+    for n, yy in list(bot.items()) + list(top.items()):
+        xx = [c for c, a, b in xr if n in (a, b)]
+        d.hwire("m2", min(xx) - 300, max(xx) + 300, yy, WM2, n)
+        tracks.append((n, yy, min(xx) - 300, max(xx) + 300))
+        if n in bot:
+            d.hwire("m2", r.x1, min(xx), yy, WM2, n)
+
+    st2 = Stack(d, x0, x1, st.y)
     ref, mr = devs["XMpb0"], devs["XMref"]
     seq = [(ref[0][1], ref[0][0], ref[0][2])] * ref[4] + [(mr[0][1], mr[0][0], mr[0][2])] * mr[4]
     ib = mr[0][1]
-    for r in dummy_rows(st, "n", ref[2], ref[3], seq, x0, x1, [ib]):
+    for r in dummy_rows(st2, "n", ref[2], ref[3], seq, x0, x1, [ib]):
         tracks += row_tracks(r) + [(ib, r.tg[ib], r.x0 - 200, r.x1 + 200)]
-    return tracks, st.y
+    return tracks, st2.y
 
 
 #------ top level -------------------------------------------------------------
@@ -1036,7 +1056,7 @@ def build(netlist, gds):
     a_, b_ = (dp[0][1], dp[0][0], dp[0][2]), (dn[0][1], dn[0][0], dn[0][2])
     dsu = [a_] * (dp[4] // 2) + [b_] * dp[4] + [a_] * (dp[4] // 2)
     r = st[4].row("n", dp[2], dp[3], dsu, xcol[4] - half(row_width(dsu, dp[3])), ["s4p", None, None, "s4n"],
-                  [a_[1], a_[2], b_[2]], gap=400)
+                  [a_[1], a_[2], b_[2]], gap=400, li_nets=("vdd",))
     tracks[4] += row_tracks(r)
     gtr[4] += [(n, y, r.x0 - 200, r.x1 + 200) for n, y in r.tg.items() if n]
     items = [(devs[n][2], devs[n][3], devs[n][0][0], devs[n][0][1]) for n in ("XDSRp", "XDSRn")]
@@ -1095,7 +1115,7 @@ def build(netlist, gds):
     specs0, _ = steer_specs(0, xm - 600 - xr)
     specs2, _ = steer_specs(2, xm + 600)
     k2b, yk = band(d, xk0, xk1, yk, specs0 + specs2)
-    k3, yk = summer(d, devs, xk0, xk1, yk)
+    k3, yk = summer(d, devs, xk0, xk1, yk, xm)
     t1 = [(w, l, nt[0], nt[1]) for b in (4, 3, 2, 1, 0) for nt, _, w, l, m in [devs[f"Xtap1R{b}"]] for i in range(m)]
     t2 = [(w, l, nt[0], nt[1]) for b in (2, 1, 0) for nt, _, w, l, m in [devs[f"Xtap2R{b}"]] for i in range(m)]
     rt1, ya = res_tracks(d, xk0 + 2500, yk, t1)
