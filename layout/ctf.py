@@ -113,7 +113,7 @@ class Draw:
 #------ transistor rows -------------------------------------------------------
 def arrange(units):
     """Orients each unit (gate, drain, source) so that it shares its left
-    column with the one before; returns columns and gates for mos_row."""
+    column with the one before; returns the columns and the gates for Row."""
     cols, gates = [], []
     for g, d, s in units:
         if g is None:
@@ -368,6 +368,7 @@ def vtap(d, kind, x, y0, y1, net):
 
 #------ netlist ---------------------------------------------------------------
 def read_netlist(path):
+    """Devices of the filter's netlist: name -> (nets, model, w, l, m)."""
     devs = {}
     for line in open(path):
         if not line.startswith("X"):
@@ -433,6 +434,7 @@ HALO = 1340       # capm to unrelated metal 3
 
 
 def dev(devs, name):
+    """nets, w, l and m of one device."""
     nets, model, w, l, m = devs[name]
     return nets, w, l, m
 
@@ -666,12 +668,6 @@ class Stack:
         return r
 
 
-def slots(xs, xc):
-    """Free x positions for metal 3 verticals in a column, off its channel
-    and spines."""
-    return [x for x in range(xs + 1300, xs + SW - 2100, 700) if abs(x - xc) > 1700]
-
-
 def res_row(d, x, y, items, bot, top, w_gap=400):
     """Resistors side by side from x, bodies from y up; items are (w, l,
     bottom net, top net). Returns the heads' x and the row's extent."""
@@ -742,6 +738,7 @@ def res_tracks(d, x, ytop, items):
 
 
 def row_tracks(r):
+    """The tracks below row r that its columns use: (net, y, x0, x1)."""
     used = set(c for c in r.cols if c)
     return [(n, yy, r.x0 - 200, r.x1 + 200) for n, yy in r.below.items()
             if n in used and not isinstance(yy, tuple)]
@@ -794,61 +791,8 @@ def steer_units(devs, t, bits):
     return groups
 
 
-def steer_rows(d, devs, t, x0, x1, ytop, xc, gap=300):
-    """Steering switches of tap t under ytop, mirrored so that their tracks
-    lie above them with the outputs nearest; one row a finger width, side by
-    side and aligned at the top. Returns the tracks and the y below."""
-    bits = sorted((int(n[len(f"Xtap{t}S"):-1]) for n in devs if n.startswith(f"Xtap{t}S") and n.endswith("p")), reverse=True)
-    band = []
-    for b in bits:
-        band += [devs[f"Xtap{t}S{b}p"][0][0], devs[f"Xtap{t}S{b}n"][0][0]]
-    for b in bits:
-        band += [devs[f"Xtap{t}S{b}p"][0][2], devs[f"Xtap{t}S{b}n"][0][2]]
-    band += ["out_p", None, "out_n"]
-    tb = {n: ytop - 300 - i * TRK for i, n in enumerate(band) if n}
-    ytd = ytop - 300 - (len(band) - 1) * TRK - 500
-    groups = {}
-    for b in bits:
-        groups.setdefault(devs[f"Xtap{t}S{b}p"][2], []).append(b)
-    widths = sorted(groups, reverse=True)
-    units_of, sizes = {}, {}
-    for w in widths:
-        units = []
-        for b in groups[w]:
-            for side in "pn":
-                S, D = devs[f"Xtap{t}S{b}{side}"], devs[f"Xtap{t}D{b}{side}"]
-                su = (S[0][1], S[0][2], S[0][0])
-                du = (D[0][1], D[0][0], D[0][2])
-                for i in range(S[4]):
-                    units += [su, du] if i % 2 == 0 else [du, su]
-                units.append(BREAK)
-        units_of[w] = units[:-1]
-        sizes[w] = row_width(units_of[w], devs[f"Xtap{t}S{bits[0]}p"][3])
-    total = sum(sizes.values()) + 600 * (len(widths) - 1)
-    x = xc - half(total)
-    sl = devs[f"Xtap{t}S{bits[0]}p"][3]
-    lowest = min(ytd - u(w) for w in widths)
-    gates = []
-    for b in bits:
-        gates += [devs[f"Xtap{t}S{b}p"][0][1], devs[f"Xtap{t}D{b}p"][0][1]]
-    tg = {n: lowest - 335 - 710 - i * TRK for i, n in enumerate(gates)}
-    rows = []
-    for w in widths:
-        r = Row(d, "n", w, sl, units_of[w], x, ytd - u(w), dict(tb), dict(tg), flip=True)
-        rows.append(r)
-        x = r.x1 + 600
-    yr = lowest - 335 - 710 - (len(gates) - 1) * TRK - 700
-    tap_strip(d, "p", x0, x1, yr, "vss")
-    tracks = []
-    for r in rows:
-        used = set(c for c in r.cols if c) | set(g for _, g in r.gates)
-        for n, y in list(tb.items()) + list(tg.items()):
-            if n in used:
-                tracks.append((n, y, r.x0 - 200, r.x1 + 200))
-    return tracks, yr - 300 - gap
-
-
 def pair_rows(devs, prefix, bits):
+    """(gate, drain, source) of each bit's p and n device of a steering pair."""
     up = {b: tuple(devs[f"{prefix}{b}p"][0][i] for i in (1, 0, 2)) for b in bits}
     un = {b: tuple(devs[f"{prefix}{b}n"][0][i] for i in (1, 0, 2)) for b in bits}
     return up, un
@@ -970,6 +914,8 @@ def summer(d, devs, x0, x1, y, xc):
 
 #------ top level -------------------------------------------------------------
 def build(netlist, gds):
+    """Draws the whole filter from its netlist and writes the GDS; returns
+    the layout, its top cell and the drawing (whose tags the check reads)."""
     devs = read_netlist(netlist)
     ly = db.Layout()
     ly.dbu = 0.001
@@ -1143,8 +1089,6 @@ def build(netlist, gds):
     # verticals: the outputs in column 2, tap 1's nets in columns 2 and 3,
     # tap 0's sources in column 0 and its other nets in column 1, tap 2's in
     # columns 3 and 4
-    def nets_of(t):
-        return lambda n: n.startswith(f"tap{t}")
     outs = [t_ for r in k1 + k2a + k2b for t_ in r.tracks if t_[0] in ("out_p", "out_n")]
     outs += [t_ for t_ in tracks[2] + k3 if t_[0] in ("out_p", "out_n")]
     vout = verticals(d, outs, [], yk, {"out_p": fr2[-7], "out_n": fr2[-4]})
