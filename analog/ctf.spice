@@ -60,12 +60,14 @@ XT1m        x1m vbn vss vss              sky130_fd_pr__nfet_01v8      w=6 l=0.5 
 * the device load that the ring has and a section lacks, so that two
 * sections track the ring at every band. Section 1 carries 1.68 times the
 * others' MIM because its input edge is sharper, which evens pairs 1-2
-* and 3-4. The fixed one (Cx) is cut by each node's drawn wiring over the
-* estimate it was set with (5 fF on s1 and s3, 8 fF on s2 and s4).
+* and 3-4. The fixed one (Cx) is cut by a share of each node's drawn
+* wiring over the estimate it was set with (5 fF on s1 and s3, 8 fF on s2
+* and s4): a quarter on sections 1 and 2, 0.7 on 3 and 4, which holds the
+* spacing inside 465 to 535 ps at tt, slow and fast (layout/node_caps.py).
 XC1fp       s1p vss                      sky130_fd_pr__cap_mim_m3_1   w=6.68 l=6.68
 XC1fn       s1n vss                      sky130_fd_pr__cap_mim_m3_1   w=6.68 l=6.68
-XC1xp       s1p vss                      sky130_fd_pr__cap_mim_m3_1   w=2.94 l=2.94
-XC1xn       s1n vss                      sky130_fd_pr__cap_mim_m3_1   w=3.04 l=3.04
+XC1xp       s1p vss                      sky130_fd_pr__cap_mim_m3_1   w=4.35 l=4.35
+XC1xn       s1n vss                      sky130_fd_pr__cap_mim_m3_1   w=4.365 l=4.365
 * band capacitors
 XC10p       s1p c10p                     sky130_fd_pr__cap_mim_m3_1   w=1.959 l=1.959
 XW10p       c10p bb0 vss vss             sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -107,8 +109,8 @@ XT2m        x2m vbn vss vss              sky130_fd_pr__nfet_01v8      w=6 l=0.5 
 * capacitors
 XC2fp       s2p vss                      sky130_fd_pr__cap_mim_m3_1   w=5.154 l=5.154
 XC2fn       s2n vss                      sky130_fd_pr__cap_mim_m3_1   w=5.154 l=5.154
-XC2xp       s2p vss                      sky130_fd_pr__cap_mim_m3_1   w=2.105 l=2.105
-XC2xn       s2n vss                      sky130_fd_pr__cap_mim_m3_1   w=2.245 l=2.245
+XC2xp       s2p vss                      sky130_fd_pr__cap_mim_m3_1   w=3.675 l=3.675
+XC2xn       s2n vss                      sky130_fd_pr__cap_mim_m3_1   w=3.695 l=3.695
 * band capacitors
 XC20p       s2p c20p                     sky130_fd_pr__cap_mim_m3_1   w=1.511 l=1.511
 XW20p       c20p bb0 vss vss             sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -150,8 +152,8 @@ XT3m        x3m vbn vss vss              sky130_fd_pr__nfet_01v8      w=6 l=0.5 
 * capacitors
 XC3fp       s3p vss                      sky130_fd_pr__cap_mim_m3_1   w=5.154 l=5.154
 XC3fn       s3n vss                      sky130_fd_pr__cap_mim_m3_1   w=5.154 l=5.154
-XC3xp       s3p vss                      sky130_fd_pr__cap_mim_m3_1   w=1.805 l=1.805
-XC3xn       s3n vss                      sky130_fd_pr__cap_mim_m3_1   w=1.95 l=1.95
+XC3xp       s3p vss                      sky130_fd_pr__cap_mim_m3_1   w=2.68 l=2.68
+XC3xn       s3n vss                      sky130_fd_pr__cap_mim_m3_1   w=2.755 l=2.755
 * band capacitors
 XC30p       s3p c30p                     sky130_fd_pr__cap_mim_m3_1   w=1.511 l=1.511
 XW30p       c30p bb0 vss vss             sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -193,8 +195,8 @@ XT4m        x4m vbn vss vss              sky130_fd_pr__nfet_01v8      w=6 l=0.5 
 * capacitors
 XC4fp       s4p vss                      sky130_fd_pr__cap_mim_m3_1   w=5.154 l=5.154
 XC4fn       s4n vss                      sky130_fd_pr__cap_mim_m3_1   w=5.154 l=5.154
-XC4xp       s4p vss                      sky130_fd_pr__cap_mim_m3_1   w=2.615 l=2.615
-XC4xn       s4n vss                      sky130_fd_pr__cap_mim_m3_1   w=2.665 l=2.665
+XC4xp       s4p vss                      sky130_fd_pr__cap_mim_m3_1   w=3.12 l=3.12
+XC4xn       s4n vss                      sky130_fd_pr__cap_mim_m3_1   w=3.15 l=3.15
 * band capacitors
 XC40p       s4p c40p                     sky130_fd_pr__cap_mim_m3_1   w=1.511 l=1.511
 XW40p       c40p bb0 vss vss             sky130_fd_pr__nfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -11,6 +11,12 @@ from collections import defaultdict
 # fixed MIMs' sides they were set with
 ESTIMATE = {"s1": 5, "s2": 8, "s3": 5, "s4": 8, "out": 10}
 FIXED = {1: 4.73, 2: 4.07, 3: 4.07, 4: 4.07}
+# the share of each node's excess taken off its fixed MIM: a whole cut left
+# tt 36 to 71 ps short of 500 and slow on it, since the wiring does not
+# follow the kit's capacitor corner as the MIM does; these shares put pairs
+# 1-2 and 3-4 inside 465 to 535 ps at tt, slow and fast (design notes,
+# filter layout)
+SHARE = {1: 0.25, 2: 0.25, 3: 0.7, 4: 0.7}
 CA, DW = 2.0, 0.15      # MIM fF/um2 and its edge growth in um, nominal corner
 
 
@@ -36,16 +42,16 @@ def main(extracted, schematic):
         m = re.match(r"^(XC\dx[pn])\s.*\sw=([\d.]+) l=([\d.]+)", line)
         if m:
             sizes[m.group(1)] = float(m.group(2))
-    print("node     wiring fF  estimate  excess  fixed MIM before  cut to side um  drawn side um")
+    print("node     wiring fF  estimate  excess  share  fixed MIM before  cut to side um  drawn side um")
     for k in range(1, 5):
         for side in "pn":
             node = f"s{k}{side}"
             est = ESTIMATE[f"s{k}"]
             excess = total[node] - est
             c = CA * (FIXED[k] + DW) ** 2
-            left = c - excess
+            left = c - SHARE[k] * excess
             new = math.sqrt(left / CA) - DW if left > 0 else float("nan")
-            print(f"{node:7s} {total[node]:9.1f} {est:9.0f} {excess:7.1f} {c:9.1f} fF {new:12.3f} {sizes[f'XC{k}x{side}']:14.3f}")
+            print(f"{node:7s} {total[node]:9.1f} {est:9.0f} {excess:7.1f} {SHARE[k]:6.2f} {c:9.1f} fF {new:12.3f} {sizes[f'XC{k}x{side}']:14.3f}")
     for node in ("out_p", "out_n"):
         print(f"{node:7s} {total[node]:9.1f} {ESTIMATE['out']:9.0f} {total[node] - ESTIMATE['out']:7.1f}")
 
