@@ -544,6 +544,172 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     (a lower degeneration drop or a lower input common mode), which moves
     the spacing and the boost at every corner.
 
+## Filter layout
+
+1. **How the filter is drawn.** `layout/ctf.py` draws the filter from its
+   netlist with klayout.db (`make layout`): the kit's layers for each unit
+   device, straight metal of its own, and a check of its own drawn nets
+   against the netlist (`--check`, shorts and opens). The block is
+   169 x 246 um (41,616 um2). The four delay sections stand in a row 32 um
+   apart, drawn alike: MIMs at the bottom, then the band switches, the pair
+   with its loads and tails, the degeneration and band resistors. The input
+   column on the left holds tap 0's degeneration and crossed capacitors.
+   Under the sections lie tap 1's pair rows with the same rows drawn as the
+   dummy loads on sections 1 and 3, and under sections 2 and 3 one cluster
+   with every device on the summer's output: taps 0 and 2's pairs, the three
+   taps' steering switches, the summer's loads and bleeds. The tails, the
+   bit inverters and the ports follow at the bottom. Pairs are drawn in runs
+   p n p that share their drains, so that both sides have one centroid, and
+   every row ends in a shorted dummy unit. Magic's extraction writes each
+   unit copy as its own device (1146 devices); `layout/fold.py` folds them
+   into 300 devices of `m=N mult=N` and keeps all 2609 capacitors. Every
+   bench that uses the filter simulates this folded netlist.
+
+2. **Steering switches as drawn units.** The steering switches of four or
+   more slices are now fingers of W 2 (m = n/4), those of two slices W 1
+   and of one W 0.5, so that each bit draws as whole units in a row. This
+   is a schematic change made for the layout; the drain areas follow.
+
+3. **The first extraction put 56 fF on s1p and 223 / 237 fF on the outputs**
+   (run X1, the first drawing to match the schematic, Magic's extraction,
+   against estimates of 5 fF and 10 fF). Cause: the steering switches'
+   stubs crossed the band rows to reach the outputs, and the two output
+   verticals ran side by side over the whole height. Fix, in steps: every
+   device on the summer's output in one cluster under sections 2 and 3,
+   the section and output tracks spaced, device columns up to 2 um in local
+   interconnect, the MIMs contacted along one edge (item 4), the pairs in
+   runs, then the pairs' drains and the output columns in local
+   interconnect with the summer's loads beside its bleeds on their own
+   output tracks. The outputs carried 110 / 127 fF on the layout of commit
+   19a2e38 (run X2, 37 fF on s1p), 93 / 106 fF on commit 237d0bb and
+   89 / 102 fF on commit 1d67788 (run X3). The table in item 6 is from run
+   X3's layout with the final MIMs.
+
+4. **Metal 4 over a MIM counted as wiring.** Magic extracts the overlap of
+   a top plate's metal 4 with the metal 3 bottom plate as a capacitor of its
+   own. A 5 x 5 um MIM gave 2.36 fF of wiring with metal 4 over the whole
+   plate and 0.59 fF contacted along one edge (design runs, Magic's
+   extraction of a test cell). Fix: every MIM is contacted by one row of
+   vias along one edge.
+
+5. **A missing extracted netlist stopped the extraction.** With
+   `extracted` set in the filter's `[[cell]]`, `signoff extract` refused to
+   extract while the folded netlist did not exist yet ("extracted of ctf:
+   there is no file ..."). Fix: the file is named by a variable `folded`,
+   which `make layout` sets empty for the extraction that makes it.
+
+6. **Section nodes against their estimates.** The table below gives each
+   node's extracted wiring (Magic's extraction, final layout,
+   `layout/node_caps.py`) against the estimate each fixed MIM (XC1x to
+   XC4x) was set with, the share of the excess cut from that MIM and its
+   side before and after.
+   Every section node stays within 31 fF of its estimate. The summer's
+   outputs do not stay under 40 fF (item 9).
+
+   | node  | wiring fF | estimate fF | excess fF | share | MIM side before um | MIM side after um |
+   |-------|-----------|-------------|-----------|-------|--------------------|-------------------|
+   | s1p   | 33.7      | 5           | 28.7      | 0.25  | 4.73               | 4.35              |
+   | s1n   | 32.4      | 5           | 27.4      | 0.25  | 4.73               | 4.365             |
+   | s2p   | 33.6      | 8           | 25.6      | 0.25  | 4.07               | 3.675             |
+   | s2n   | 32.3      | 8           | 24.3      | 0.25  | 4.07               | 3.695             |
+   | s3p   | 33.1      | 5           | 28.1      | 0.70  | 4.07               | 2.68              |
+   | s3n   | 31.9      | 5           | 26.9      | 0.70  | 4.07               | 2.755             |
+   | s4p   | 28.4      | 8           | 20.4      | 0.70  | 4.07               | 3.12              |
+   | s4n   | 27.8      | 8           | 19.8      | 0.70  | 4.07               | 3.15              |
+   | out_p | 89.1      | 10          | 79.1      |       |                    |                   |
+   | out_n | 101.5     | 10          | 91.5      |       |                    |                   |
+
+7. **A whole cut of the excess left the spacing short at tt** (tap spacing,
+   three attempts). The runs are the blocks bench's ctf_spacing deck, or the
+   same deck alone at the corner's lock code (design runs), on the extracted
+   filter; each gives pairs 1-2 and 3-4 for a small step, then for a full
+   step.
+   - Attempt 1, no cut (run P1, design run at tt, band 4 fine 285): 479.5,
+     516.3 / 491.2, 525.1 ps, just outside 500 +- 25 at pair 3-4.
+   - Attempt 2, each fixed MIM cut by its node's whole excess (run P2, the
+     blocks bench at tt, slow and fast on the layout of commit fb863a1):
+     tt 428.9, 459.1 / 439.5, 467.0 ps, outside the row's 450; slow 482.0,
+     499.6 / 487.1, 503.1 ps; fast 441.9, 478.7 / 463.2, 503.5 ps. Cause: the sections
+     respond more to the same cut at slow (60 to 70 ps for the whole cut,
+     from these runs) than at tt (51 to 58 ps) or fast (about 44 ps); the
+     likely reason, not shown by a run of its own, is that the wiring does
+     not follow the kit's capacitor corner as the MIM does.
+   - Attempt 3, a share of the excess, a quarter on sections 1 and 2 and
+     0.7 on 3 and 4 (run P3, design runs at band 4 fine 285, band 7 fine 208,
+     band 1 fine 261; two runs between, a half on all at slow and 0.3 / 0.6
+     at tt, set the shares): tt 465.1, 474.5 / 476.5, 482.5 ps; slow 529.4,
+     521.3 / 534.9, 524.8 ps; fast 474.6, 492.5 / 498.0, 518.0 ps. Kept. All
+     are inside the row's 450 to 550 ps. The 500 +- 25 ps budget is missed
+     by up to 35 ps at tt and slow: pair 1-2 sets the shares, and its tt to
+     slow gap is about 60 ps on the extracted filter against 31 ps on the
+     schematic, so no single cut centres both.
+   The blocks bench on the final layout is in item 8.
+
+8. **The blocks bench on the final layout** (run P4, the blocks bench at
+   tt, slow and fast on commit e61c44e, extracted filter). The next table
+   gives the filter's rows and the tap-1 scan of the long channel. Against
+   run P3 the spacing reads 5 to 8 ps higher; P3's design runs ran without
+   the sign-off tool's ngspice settings (input buffer and filter, item 17).
+
+   | corner | spacing, small 1-2 / 3-4 (ps) | full 1-2 / 3-4 (ps) | boost_low (dB) | boost_high (dB) | gain at 1 GHz (dB) | tap 1 best, range (long) |
+   |--------|-------------------------------|---------------------|----------------|-----------------|--------------------|--------------------------|
+   | tt     | 472.6 / 478.9                 | 483.9 / 486.9       | -4.05          | 21.48           | 2.01               | 20, 13 to 29             |
+   | slow   | 534.2 / 521.9                 | 539.5 / 525.5       | -4.85          | 19.45           | 0.04               | 20, 15 to 29             |
+   | fast   | 482.7 / 496.4                 | 505.5 / 521.2       | -4.13          | 20.09           | 2.93               | 19, 12 to 26             |
+
+   The rows boost_low, boost_high and tap_spacing are met at every corner.
+   The best tap-1 code at slow, 20, lies 11 codes from 31, so tap 1's full
+   scale stays (design review R27). The gain at 1 GHz at the highest-boost
+   codes reads 2.01 / 0.04 / 2.93 dB against 1.72 / 0.29 / 2.00 dB on the
+   schematic (the blocks bench's runs of 2026-12-20). The model's random
+   eye at 1e-12 on the long channel reads 119.2 / 81.6 / 132.9 mVppd
+   against 120.2 / 95.2 / 122.1 on the schematic (run B1). Two rows of the model
+   against transistors miss on the extracted filter: tap1_choice_short at
+   tt, 87.8 % against 90 (best code 11, chosen 15 of the error-free range
+   0 to 30; 93.0 % on the schematic's folders, link model item 5), and
+   model_pulse_time at slow, 13.9 ps against 10 (tt 7.9, fast -8.1 ps).
+
+9. **The summer's outputs carry 89 / 101 fF of wiring** against about 40 fF
+   a side (run X3). The largest parts, read from Magic's extraction of the
+   output nets split by place (design runs): the bleeds and their loads
+   about 27 fF a side, 18 of it to vdd; taps 0 and 2's pairs about 17 to
+   20 fF; the output verticals about 15 fF; each tap's steering switches
+   8 to 10 fF; tap 1's pair rows 6 to 8 fF each. Of the totals, 19.0 /
+   20.5 fF couple to vdd and 15.9 fF from one output to the other, which
+   counts twice for a differential signal. Not mended: the rows that the output pole feeds are
+   met at every corner (items 8 and 12), the eye at slow by 0.6 mVppd over
+   its 110 mVppd target. The miss is listed in the pending list.
+
+10. **The filter's bias servo on the bench ran away at fast.** The deck of
+    the filter alone (`benches/ctf_alone.sp`) sets vbp with a behavioural
+    servo on a replica; at fast its node settled at -1395 V (design run).
+    Fix: the servo's output is clamped to the supply.
+
+11. **The extracted filter costs more CPU.** ctf_spacing took 5 min 50 s of
+    CPU at tt on the layout of commit 19a2e38 (the blocks bench) against
+    190 s on the schematic. On the final layout (run P4, tt) ctf_spacing
+    took 502 s, ctf_step 404 s at gain select 0 and 177 s at 1, and the
+    whole blocks bench 28.7 CPU minutes; the lane's runs are in item 12.
+
+12. **The lane on the extracted filter** (run P5, the lane bench at tt,
+    slow and fast on commit e61c44e). The next table gives the lane's rows.
+    Every row is met; the eye at tt reads 140.2 mVppd against 141.2 on the
+    schematic (run L1).
+
+    | corner | errors in compared bits | eye height (mVppd) | eye width (UI) | tap 1 code | ngspice CPU (s) |
+    |--------|-------------------------|--------------------|----------------|------------|-----------------|
+    | tt     | 0 in 144                | 140.2              | 0.876          | 21         | 1340            |
+    | slow   | 0 in 144                | 110.6              | 0.812          | 22         | 1309            |
+    | fast   | 0 in 144                | 161.6              | 0.835          | 20         | 1658            |
+
+13. **The filter's own sign-off** (run P6, `signoff run signoff/ctf.toml -j 1`
+    on the layout of commit 5a34f6c) passes in 58.6 s of CPU: no DRC error
+    in the kit's KLayout deck or Magic's rules, 299 devices and 24 ports
+    matched by netgen, 3866 fF of wiring extracted, boost_high 16.79 dB at
+    slow (16.79 to 20.46 dB over the three corners, the filter alone), and
+    the layout fault, a hop via drawn on the wrong line of s2, caught by the
+    match.
+
 ## Slicer and deserialiser
 
 1. **NAND SR latch skewed the decision by the state it held** (slicer bench,
