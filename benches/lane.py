@@ -366,7 +366,14 @@ def transistor_pulse(fe, ch):
     s = s - np.median(s[t < -1e-9])
     p = pulse_of_step(t, s)
     i = int(np.argmax(np.abs(p)))
-    return t[i], p[i]
+    if not 0 < i < len(p) - 1:
+        raise BenchError(f"{fe['_dir']}/fe_step.txt: the {ch} pulse peaks at the end of its run")
+    # peak time at the vertex of the parabola through the largest sample
+    # and its neighbours: the samples are up to 5 ps apart
+    a, b, c = abs(p[i - 1]), abs(p[i]), abs(p[i + 1])
+    shift = 0.5 * (a - c) / (a - 2 * b + c)
+    dt = t[i + 1] - t[i] if shift > 0 else t[i] - t[i - 1]
+    return t[i] + shift * dt, p[i]
 
 
 def model_runs(st, params, fe):

@@ -143,7 +143,9 @@ Cwsn ssl_n 0 20f
 .save v(ltin_p) v(ltin_n) v(lsl_p) v(lsl_n) v(stin_p) v(stin_n) v(ssl_p) v(ssl_n)
 * KLU, the faster solver with the filter's extracted wiring
 .option klu
-.tran 5p 34n 0 20p
+* steps of 5 ps at most: at 20 ps the pulse's peak fell on a 20 ps grid
+* and its time was up to 10 ps off (design notes, link model 13)
+.tran 5p 34n 0 5p
 .control
 set num_threads=1
 run
