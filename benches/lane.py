@@ -39,7 +39,7 @@ LINK = ROOT / "build" / "model" / "bin" / "link"
 # The logic's presets (logic/regs.sv); tap 1 is the tap search's.
 PRESET = {
     "long":  {"tap0": 15, "tap2": 4, "gsel": 0},
-    "short": {"tap0": 15, "tap2": 5, "gsel": 1},
+    "short": {"tap0": 15, "tap2": 7, "gsel": 1},
 }
 TAP1_MID = 16                    # tap 1 of the front-end pulse runs
 FILTER_TAP1 = (0, 11, 21, 31)    # tap 1 of the whole filter's steps, 16 not among them
