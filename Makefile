@@ -74,7 +74,7 @@ plots: build
 
 # the review's runs that no row reads (deserialiser setup and hold, R4),
 # recorded with their failures
-review-runs:
+review-runs: layout
 	bash tools/review_runs.sh
 
 clean:
@@ -131,11 +131,11 @@ cosim:
 # cross corners
 .PHONY: cross-corners
 
-cross-corners: measure
+cross-corners: measure layout
 	python3 tools/cross_corners.py
 
 # drift
 .PHONY: drift
 
-drift: measure
+drift: measure layout
 	python3 tools/drift.py

@@ -78,6 +78,11 @@ def take_snapshot():
     for folder in ("analog", "channel", "benches/blocks"):
         shutil.copytree(ROOT / folder, SNAPSHOT / folder)
     shutil.copy2(ROOT / "benches" / "run_deck.sh", SNAPSHOT / "benches" / "run_deck.sh")
+    # the filter is drawn: its folded extraction stands in for its schematic
+    folded = ROOT / "build" / "layout" / "ctf_folded.spice"
+    if not folded.exists():
+        raise RunFailed(f"no {folded} (make layout)")
+    shutil.copy2(folded, SNAPSHOT / "ctf_folded.spice")
 
 
 def write_cells(path):
@@ -86,6 +91,8 @@ def write_cells(path):
     for spice in sorted((SNAPSHOT / "analog").glob("*.spice")):
         if spice.name in ("afe.spice", "ring.spice"):
             continue
+        if spice.name == "ctf.spice":
+            spice = SNAPSHOT / "ctf_folded.spice"
         parts.append(spice.read_text())
     path.write_text("\n".join(parts) + "\n")
 
