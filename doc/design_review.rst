@@ -6,12 +6,14 @@ hemmer-tap design review table
 ========
 
 This table holds each finding of the design reviews of hemmer-tap: the plan's
-review (R1 to R8), the second review's four cases, and the review of the first
-transistor lane (R9 to R22). Each row gives the failing case, its severity, the
-fix or the reason for none, and the test or run that covers it with its
-figure. Figures name their run and are from the schematic (transistors with
-estimated wire loads) unless the row says model. The runs are named in
-section 3.
+review (R1 to R8), the second review's four cases, the review of the first
+transistor lane (R9 to R22), and the review of the self-training lane and of
+the plan for the layout and the flow (R23 to R32). Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that
+covers it with its figure. Figures name their run and say whether they come
+from the schematic (transistors with estimated wire loads), the extracted
+filter (its drawn layout's folded extraction, every other block schematic)
+or the model. The runs are named in section 3.
 
 2. Findings
 ===========
@@ -34,7 +36,7 @@ The plan's review found eight cases, listed below with the runs that answer them
      - The delay sections limit instead of delaying, so taps 1 and 2 carry clipped copies of the data.
      - serious
      - Sections with a degenerated input pair of gain near 1 (section 1 at 0.5); every stage within 1 dB of linear at the largest input.
-     - ``ctf_step.sp`` in the blocks bench, the largest gap between each tap path's step at the lane's amplitude and at half of it (``r1_step_gap_pct``, at most 5 %): 4.25 / 4.96 / 4.34 % at tt / slow / fast after the filter's rework (clean-clone CI run of 2026-12-20); the D2 and D3 design runs gave 5.02 % at slow, so the margin there is under 0.1 %; the whole filter at its four tap-1 codes, against its largest value: 5.55 / 6.76 / 6.16 % (D3), largest at tap 1 = 31. The model takes twice the half-amplitude step, since the full step's compression put its pulse 5.5 % low at slow (design notes, link model 8); the bench now runs the full step for the taps alone at gain select 0 only (gain select 1 gave 0.3 to 1.0 % in D3), to hold the check's time (design notes, the check's time 8)
+     - ``ctf_step.sp``, the largest gap between each tap path's step at the lane's amplitude and at half of it (``r1_step_gap_pct``, at most 5 %): 4.25 / 4.96 / 4.34 % at tt / slow / fast after the filter's rework (clean-clone CI run of 2026-12-20); the D2 and D3 design runs gave 5.02 % at slow, so the margin there is under 0.1 %; the whole filter at its four tap-1 codes, against its largest value: 5.55 / 6.76 / 6.16 % (D3), largest at tap 1 = 31. The model takes twice the half-amplitude step, since the full step's compression put its pulse 5.5 % low at slow (design notes, link model 8); the bench now runs the full step for the taps alone at gain select 0 only (gain select 1 gave 0.3 to 1.0 % in D3), to hold the check's time (design notes, the check's time 8); on the extracted filter the taps alone give 5.76 / 5.93 / 6.49 % (R1r, ``make review-runs``, where the full step moved to hold the check's time, R28), over the 5 % (pending, ``review_r1``)
    * - R2
      - The transistor lane cannot reach steady state within its 127 bits.
      - serious
@@ -190,6 +192,72 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - serious
      - The check held to 200 CPU-minutes: one ring run a corner and bench, a windowed termination calibration, one step deck whose cases run in turn on one filter with the ring held still, shorter clock-edge, ring-table and lane runs, one ngspice run at a time in a bench
      - ``.ci/run`` prints its CPU-minutes and each bench's time: 188.8 CPU-minutes and 2762 s of wall time in the clean-clone CI run of commit 21e7072 (the lane 109.4, blocks 60.4), within the budget; the run before, with the step deck's fourteen filter transients a gain select, took 226.0 (design notes, the check's time 8 and 9)
+
+2.4 Review of the self-training lane
+------------------------------------
+
+The review of the self-training lane and of the plan for what remained found
+ten cases, R23 to R32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, figure
+   * - R23
+     - The model's margin left out the clock edges' mismatch (15.3 to 32.1 ps largest edge error a seed).
+     - serious
+     - The model draws the eight edge offsets at the sigma of run E1, 14.23 ps, with seed 1, each seed's eight less their mean. The clock buffers' input pairs are not sized up: at slow the margin without the edges is itself under 0.2 UI (0.118 UI on the extracted filter), so the buffers cannot bring the stretch row to 0.2 there; at tt the edges take 0.018 UI (pending, ``review_r23_margin``).
+     - Blocks bench prints ``model_margin_ui`` with the edges, ``model_margin_no_edges_ui``, ``model_edge_sigma_ps`` and ``model_edge_seed``: with / without the edges 0.191 / 0.209, 0.093 / 0.118, 0.215 / 0.217 UI at tt / slow / fast (P4, extracted filter, model, random data at 1e-12, 2 ps rms jitter); 0.210 / 0.216, 0.152 / 0.180, 0.205 / 0.192 on the schematic (B1)
+   * - R24
+     - ``link train`` asked for 10^7 bits printed ``bits = 0`` and exited 0: the event loop stopped at a fixed 2 ms.
+     - serious
+     - The time limit follows the bits asked (2 ms for the training, then 1.1 UI a bit); fewer bits compared than asked exits 1 with both counts.
+     - Unit tests of the limit's function and of a run held short on purpose (``--time-limit-us``); on B1's tt folder, long channel, +300 ppm, seed 7: 10^7 bits compared, 0 errors; held to 2 ms: 3,685,632 bits received, none compared, exit 1 (model)
+   * - R25
+     - No circuit fault moved a row of the model.
+     - serious
+     - A short command bench ``model_frontend`` (the front end's and the whole filter's steps at the long preset, tt) whose row ``model_eye_long`` holds random data's eye at 1e-12 at the chosen tap-1 code to the specification's 100 mVppd; the fault ``inbuf_gain_select_bit``.
+     - M1, the bench on the schematic: 120.3 mVppd in 191.7 CPU s; M2, with the fault's patch applied to a copy: 65.8 mVppd, the row fails (model fed by transistor steps); the check's fault run: see section 3, the CI run
+   * - R26
+     - The check would not fit its time once the filter is extracted (230.7 CPU-minutes in a clean-clone run).
+     - serious
+     - The lane compares the deserialiser's words from the first full word of data (128 bits or more) with the loop closed from the trained codes, the lock flag still required; see R28.
+     - L1 to L3, the lane bench on the schematic: 17.6 / 19.2 / 19.9 CPU-minutes at tt / slow / fast against about 34 to 44, 0 errors in 152 / 144 / 144 bits; ``.ci/run`` prints the check's CPU-minutes and each bench's share (section 3)
+   * - R27
+     - The tap-1 search met the end of its DAC at slow (range 16 to 31).
+     - moderate
+     - None needed on the extracted filter: the best tap-1 code at slow is 20, eleven codes from 31, so tap 1's full scale stays.
+     - Blocks bench, long channel, model on the extracted filter's steps: best 20 / 20 / 19, error-free 13 to 29, 15 to 29, 12 to 26 at tt / slow / fast (P4)
+   * - R28
+     - Magic's extraction writes every unit copy as its own device, and the filter's decks would outgrow the check.
+     - serious
+     - ``layout/fold.py`` folds Magic's extraction into ``m=N mult=N`` devices (1,146 into 300) and keeps its 2,609 capacitors, which the sign-off command accepts as the filter's netlist; KLU on every transient deck that holds the filter and on the lane's; the spacing deck at 5 ps steps; the lane's ring table in its lock band alone; review R1's full-amplitude steps moved to ``make review-runs``.
+     - ctf_spacing at tt on the extraction: 240.9 CPU s on KLU against 322.9 on Sparse, 116.7 at 5 ps steps, every spacing within 0.01 ps (design notes, the check's time 11 and 12); the check's total: section 3
+   * - R29
+     - Tap spacing on the extracted filter had 15 to 30 fF of room a node.
+     - serious
+     - Section nodes drawn within 31 fF of their estimates (19.8 to 28.7 fF over), the dummy buses on s1 and s3 drawn as s2's, and each section's fixed MIM cut by a share of its node's excess (a whole cut left tt at 428.9 ps; three attempts in the design notes, filter layout 7). The summer's outputs carry 89.1 / 101.5 fF against about 40 (pending, ``ctf_output_wiring``).
+     - Blocks bench ``tap_spacing_ps`` on the extracted filter: 472.6 / 539.5 / 521.2 ps at tt / slow / fast (P4), inside the row's 450 to 550 ps, outside the 500 ± 25 ps target at slow (``review_r12``); the lane's eye at slow 110.6 mVppd (P5)
+   * - R30
+     - A flow timing ``ck2`` and ``ck4`` alone would leave the reference clock's 23 registers untimed.
+     - serious
+     - ``refclk`` defined at 8 ns, asynchronous to the related ``ck2`` and ``ck4`` group; the flow bench prints the unclocked register pins from ``check_setup``, a project row held at 0.
+     - ``flow.unclocked_pins`` = 0; refclk timed at 44 endpoints a corner; with refclk's clock deleted, ``check_setup`` counts 23 (flow runs F4 and F5, design notes, logic flow)
+   * - R31
+     - A circuit fault planted in the drawn filter cannot move a row.
+     - moderate
+     - The fault on the model is planted in the input buffer, which stays schematic: its gain-select switch driven by ``gsel`` in place of ``gselb``.
+     - See R25
+   * - R32
+     - The margin at 1e-12 was taken on PRBS7's 127 patterns.
+     - moderate
+     - The model's margin and eye at 1e-12 come from the statistical eye of random data (every cursor's distribution, the drawn offsets and edges, 2 ps rms jitter), printed beside the PRBS7 figures; the stretch row takes the statistical one.
+     - Unit test, a two-cursor triangle pulse against its closed form: the rate within 10^-6 and the bathtub within 0.005 ps; the long channel's eye at 1e-12, random / PRBS7: 119.2 / 155.5, 81.6 / 116.0, 132.9 / 178.9 mVppd at tt / slow / fast (P4, model on the extracted filter's steps); 95.2 against the review's 95.6 mVppd at slow on the schematic (B1)
 
 3. Runs
 =======
