@@ -710,6 +710,16 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     the layout fault, a hop via drawn on the wrong line of s2, caught by the
     match.
 
+14. **The taps compress more on the extracted filter** (design review R1,
+    run R1r: `make review-runs`, `tools/review_r1.py`, each tap alone at full
+    code at the lane's full step and at half of it, long preset, at the lane
+    bench's lock codes, on commit 1ec5b65's layout). The largest gap between
+    the full step and twice the half step is 5.76 / 5.93 / 6.49 % at tt /
+    slow / fast, against 4.25 / 4.96 / 4.34 % on the schematic and the
+    review's 5 %. The model takes the half-amplitude step, so its pulse is
+    not compressed, and the lane's eye rows hold (item 12). Not fixed; the
+    miss is listed in the pending list.
+
 ## Slicer and deserialiser
 
 1. **NAND SR latch skewed the decision by the state it held** (slicer bench,
