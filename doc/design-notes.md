@@ -1098,6 +1098,88 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     (error-free from 16 to 28, PRBS7 85.5 mVppd) in 171.7 CPU s, and the
     row fails.
 
+13. **The model's pulse peaked up to 13.9 ps after the transistors' on the
+    extracted filter** (design review R19). Run P4 gave +7.93 / +13.93 /
+    -8.07 ps at tt / slow / fast against +1.9 / +1.9 / -7.1 ps on the
+    schematic. Runs S0 to S5 are design runs at tt on P4's cells and corner
+    header, with the kit's ngspice settings as the sign-off tool sets them.
+    S0 is `fe_step.sp` at 5 ps steps, equal to M3's own run at tt. S1 is
+    the whole filter's step at 15, 16, 4 alone with the ring held, S2 the
+    same with the ring running, S3 the running ring without the step,
+    whose ripple is taken from S2, S4 S1 with a 10 ps input edge in place
+    of 100 ps, and S5 the steps at tap 1 = 11 and 21, which equal the bench's own
+    to 0.01 ps. Each model pulse
+    below takes the front end's pulse of run M3 at tt (item 14), where the
+    bench's interpolation between 11 and 21 peaks at 6105.90 ps and 138.73
+    mV from the transmitter's 50 % point.
+    - Attempt 1, the ring running in the step deck (S2 less S3 against S1).
+      The pulse peaks at 6105.94 ps against 6105.96 ps, so the held ring
+      is not the cause.
+    - Attempt 2, the whole filter's step at tap 1 = 16 itself (S1) in place
+      of the interpolation. It peaks at 6105.96 ps and 137.63 mV, 0.06 ps
+      later and 0.8 % lower, so the interpolation is not the cause.
+    - Attempt 3, a 10 ps input edge (S4). The step's reference crossing at
+      the input buffer's input moves 45 ps earlier, while the pulse peaks
+      0.4 ps earlier and 0.6 % higher, so neither the edge nor the crossing
+      the steps are timed from is the cause.
+
+    Cause: `fe_step.sp` took steps of 20 ps at most, and the bench took the
+    transistor pulse's peak at its largest sample. P4's peaks lay at
+    6099.07 / 6139.07 / 6079.07 ps, each 19.07 ps past a multiple of 20 ps,
+    so the peak time fell on a 20 ps grid and could be 10 ps off, while the
+    model's pulse lies on a 1 ps grid. At 5 ps steps (S0) the transistor
+    pulse at tt peaks at 6103.47 ps and 139.25 mV, 4.4 ps after P4's sample.
+    Fix: the deck takes steps of 5 ps at most, and the bench takes the
+    transistor's peak time at the vertex of the parabola through the
+    largest sample and its neighbours. The remaining +2.5 ps at tt is not
+    traced, since attempts 1 to 3 move it by 0.4 ps at most. The deck's CPU
+    time grows from 127 / 118 / 134 s to 251 / 254 / 209 s at tt / slow /
+    fast (P4, M3). The rows are in item 14's table. Design runs as S0
+    without the kit's ngspice settings put the same pulse 0.5 % lower and
+    its peak 1.5 ps later, so such runs are compared only with each other.
+
+14. **The short preset's tap-1 choice fell to 87.8 % of the best eye on
+    the extracted filter** (design review R18). In run P4 at tt the best
+    code was 11 and the error-free range 0 to 30, so the rule chose 15
+    (93.6 % at slow, 90.7 % at fast). Cause: with the drawn filter, tap 2
+    at 5 no longer moves the best code to mid range (item 5). The bench's
+    folders hold the taps alone at gain select 0 only, so runs T1, design
+    runs of the step deck on P4's cells with each tap alone at full code at
+    gain select 1 at each corner, gave the model the taps' sum off the
+    preset. These and W1 below ran without the kit's ngspice settings
+    (item 13). On that sum the model's tap scan over tap 0 from 8 to 15
+    and tap 2 from 0 to 7 gives 88.3 / 91.8 / 92.0 % at tt / slow / fast
+    for the old preset 15, 5, 90.4 / 94.5 / 95.0 % for 15, 6, and 96.3 /
+    96.2 / 100.0 % for 15, 7, which keeps the largest chosen eye of the
+    presets at 95 % or more (282 / 288 / 260 mVppd). Lower codes of tap 0
+    reach 100 % with chosen eyes of 84 to 177 mVppd. Runs W1, the whole
+    filter's steps at 15, 7 with tap 1 at 0, 11, 21 and 31, gain select 1,
+    at each corner, give 95.5 / 98.9 / 99.1 %, and the short channel's four
+    trainings on them are error-free (10^6 bits each, seed 1). Fix: the
+    short preset takes tap 2 = 7, in `logic/regs.sv` and in the bench's
+    presets. `make logic-lint logic-reset logic-units` and the logic bench
+    (`signoff sim signoff/hemmer_tap.toml logic`) pass with it (291 cases,
+    0 failures, the one listed miss).
+
+    Run M3 is the blocks bench at tt, slow and fast on commit 3b13e12,
+    extracted filter. The next table gives the two rows and the short
+    channel's tap scan and trainings on the model.
+
+    | corner | pulse time (ps) | pulse peak (%) | short: best, range, chosen | chosen share (%) | chosen eye (mVppd) | short trainings: errors, least margin (UI), eye at 1e-12 (mVppd) |
+    |--------|-----------------|----------------|----------------------------|------------------|--------------------|--------------------------------------------------------------------|
+    | tt     | +2.53           | -0.37          | 14, 0 to 31, 16            | 95.04            | 277.7              | 0, 0.3077, 263.8                                                   |
+    | slow   | +4.53           | -0.51          | 14, 0 to 31, 16            | 98.54            | 285.7              | 0, 0.2965, 271.4                                                   |
+    | fast   | +1.31           | -0.52          | 14, 0 to 30, 15            | 99.19            | 255.4              | 0, 0.2820, 242.0                                                   |
+
+    Both rows are met at every corner. The error-free range still spans
+    almost the whole DAC and `tap_edge` is set, so the rule's code lies
+    next to the best because the best now lies near the DAC's middle. At
+    the old preset in P4 the short channel's least margin was 0.3020 /
+    0.2925 / 0.3076 UI and its eye 270.5 / 271.9 / 256.7 mVppd, so tap 2 =
+    7 costs 0.026 UI and 15 mVppd at fast, where the long channel's margin
+    (0.2148 UI in M3) still sets the least. The long channel's figures
+    moved by less than 0.6 mVppd and 0.002 UI from P4.
+
 ## Logic
 
 1. **`no_signal` set 0.01 us after frequency lock** (`make logic-training`,
