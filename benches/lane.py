@@ -369,7 +369,7 @@ def transistor_pulse(fe, ch):
     if not 0 < i < len(p) - 1:
         raise BenchError(f"{fe['_dir']}/fe_step.txt: the {ch} pulse peaks at the end of its run")
     # peak time at the vertex of the parabola through the largest sample
-    # and its neighbours: the samples are up to 5 ps apart
+    # and its neighbours: the samples are up to 20 ps apart
     a, b, c = abs(p[i - 1]), abs(p[i]), abs(p[i + 1])
     shift = 0.5 * (a - c) / (a - 2 * b + c)
     dt = t[i + 1] - t[i] if shift > 0 else t[i] - t[i - 1]

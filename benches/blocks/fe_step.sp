@@ -143,9 +143,9 @@ Cwsn ssl_n 0 20f
 .save v(ltin_p) v(ltin_n) v(lsl_p) v(lsl_n) v(stin_p) v(stin_n) v(ssl_p) v(ssl_n)
 * KLU, the faster solver with the filter's extracted wiring
 .option klu
-* steps of 5 ps at most: at 20 ps the pulse's peak fell on a 20 ps grid
-* and its time was up to 10 ps off (design notes, link model 13)
-.tran 5p 34n 0 5p
+* steps of 20 ps at most: the bench takes the pulse's peak time from a
+* parabola through its samples, within 1 ps of 5 ps steps in half the time
+.tran 5p 34n 0 20p
 .control
 set num_threads=1
 run

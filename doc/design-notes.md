@@ -1129,12 +1129,19 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     so the peak time fell on a 20 ps grid and could be 10 ps off, while the
     model's pulse lies on a 1 ps grid. At 5 ps steps (S0) the transistor
     pulse at tt peaks at 6103.47 ps and 139.25 mV, 4.4 ps after P4's sample.
-    Fix: the deck takes steps of 5 ps at most, and the bench takes the
-    transistor's peak time at the vertex of the parabola through the
-    largest sample and its neighbours. The remaining +2.5 ps at tt is not
+    Fix: the bench takes the transistor's peak time at the vertex of the
+    parabola through the largest sample and its neighbours (the deck at
+    5 ps steps was tried first and not kept, below). The remaining +2.5 ps at tt is not
     traced, since attempts 1 to 3 move it by 0.4 ps at most. The deck's CPU
     time grows from 127 / 118 / 134 s to 251 / 254 / 209 s at tt / slow /
-    fast (P4, M3). The rows are in item 14's table. Design runs as S0
+    fast (P4, M3), 16 CPU-minutes more in the check with the lane's and
+    the model_frontend bench's runs. The parabola alone is enough: on P4's
+    own fe_step runs at 20 ps it puts the peak at 6104.47 / 6148.39 /
+    6070.63 ps at tt / slow / fast, within 1.0 / 0.9 / 0.9 ps of M3's runs
+    at 5 ps (6103.47 / 6147.47 / 6069.69 ps), the peak within 0.2 mV. So
+    the deck keeps its 20 ps steps with the parabola, and the pulse-time
+    rows read about 1 ps later than in M3. The rows are in item 14's
+    table. Design runs as S0
     without the kit's ngspice settings put the same pulse 0.5 % lower and
     its peak 1.5 ps later, so such runs are compared only with each other.
 
