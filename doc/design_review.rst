@@ -170,13 +170,13 @@ The review of the landed lane found fourteen cases, R9 to R22.
    * - R18
      - The centre of the error-free tap-1 range is far from the best code.
      - serious
-     - the tap search takes the centre of the error-free range and flags ``tap_edge``; the short preset takes tap 2 = 5, which puts the best tap-1 code near mid range
-     - Blocks bench: the model's eye at every tap-1 code, the range and the chosen code (project row: the chosen code's eye at least 90 % of the best): long channel 100 / 100 / 100 %, short channel 93.0 / 93.2 / 96.6 % at tt / slow / fast (model on the D2 folders); met
+     - the tap search takes the centre of the error-free range and flags ``tap_edge``; the short preset took tap 2 = 5, which put the best tap-1 code near mid range, and takes tap 2 = 7 on the extracted filter, where tap 2 = 5 gave 87.8 % at tt (P4; design notes, link model 14)
+     - Blocks bench: the model's eye at every tap-1 code, the range and the chosen code (project row: the chosen code's eye at least 90 % of the best): long channel 100 / 100 / 100 %, short channel 93.0 / 93.2 / 96.6 % at tt / slow / fast (model on the D2 folders); on the extracted filter with tap 2 = 7, long 97.8 / 96.7 / 100 % and short 95.0 / 98.5 / 99.2 % (M3); met
    * - R19
      - The model counted the input buffer twice.
      - serious
      - The front end's pulse ends at the inbuf's input; tap responses are step derivatives; every block enters once.
-     - Blocks bench: the model's pulse against a transistor pulse at the same codes (peak time within 10 ps, peak within 5 %), long preset, tap 1 = 16, a code between the whole filter's steps at 11 and 21: time +2.6 / +3.9 / −7.1 ps, peak −1.0 / −1.1 / −1.1 % at tt / slow / fast (D3); +1.9 / +1.9 / −7.1 ps and −0.96 / −1.07 / −1.09 % in the clean-clone CI run of commit 21e7072; with the taps' steps summed (D2) the time was +14.9 / +16.9 / +6.9 ps, since the taps do not add (design notes, link model 3, 7 and 8). Lane bench: the model's eye against the transistor lane's, 12.8 / 11.6 / 6.0 % apart (D3 lane), 13.1 / 11.4 / 6.0 % in that CI run
+     - Blocks bench: the model's pulse against a transistor pulse at the same codes (peak time within 10 ps, peak within 5 %), long preset, tap 1 = 16, a code between the whole filter's steps at 11 and 21: time +2.6 / +3.9 / −7.1 ps, peak −1.0 / −1.1 / −1.1 % at tt / slow / fast (D3); +1.9 / +1.9 / −7.1 ps and −0.96 / −1.07 / −1.09 % in the clean-clone CI run of commit 21e7072; with the taps' steps summed (D2) the time was +14.9 / +16.9 / +6.9 ps, since the taps do not add (design notes, link model 3, 7 and 8). On the extracted filter the transistor pulse's peak fell on the front-end deck's 20 ps grid (+7.9 / +13.9 / −8.1 ps, P4); with the peak time from a parabola through its samples +2.5 / +4.5 / +1.3 ps on 5 ps steps (M3), within 1 ps of that on the 20 ps steps the deck keeps (design notes, link model 13). Lane bench: the model's eye against the transistor lane's, 12.8 / 11.6 / 6.0 % apart (D3 lane), 13.1 / 11.4 / 6.0 % in that CI run
    * - R20
      - The ring table would be run six times a CI run.
      - moderate
