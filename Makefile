@@ -68,7 +68,7 @@ plots: build
 	  bash benches/run_deck.sh benches/blocks/channel_loss.sp $(BUILD)/plots/channel_loss >/dev/null
 	python3 channel/plot_loss.py $(BUILD)/plots/channel_loss doc/channel_loss.png
 	python3 benches/plot_eye.py $(SIM).lane/spec/lane/tt/lane_data \
-	  "Slicer inputs, long channel, tt, schematic, logic's phase loop (make lane)" doc/eye_tt.png
+	  "Slicer inputs, long channel, tt, extracted filter, logic's phase loop (make lane)" doc/eye_tt.png
 	python3 benches/plot_training.py $(SIM).blocks/spec/blocks/tt/trace_long_+300.txt doc/training_tt.png \
 	  --title "Training on the link model, long channel, +300 ppm, tt block folder (make blocks)"
 

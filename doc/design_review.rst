@@ -262,16 +262,31 @@ ten cases, R23 to R32.
 3. Runs
 =======
 
-The runs named in the table are these.
+The runs named in the table are these. A design run ran outside the check;
+each is told in full in ``doc/design-notes.md`` where the table points.
 
-The CI run of 2026-12-20 is ``.ci/run`` on a clean clone of this
-revision's commit before its last documentation and pending-list commits,
-with an empty HOME, on 8 cores that other runs loaded too; the tt, slow and
-fast blocks figures of the model come from that run's block run folders,
-with the two ``ctf_step`` runs that its first pass lost to the machine's
-memory run again in the same folders. ``make review-runs``, ``make drift``
-and ``make cross-corners`` are the recorded sweeps of the same day; a design
-run is named in ``doc/design-notes.md``.
+Clean-clone CI runs
+-------------------
+
+The clean-clone CI run of commit @CI_COMMIT@ is ``.ci/run`` on a clean clone
+of that commit with an empty HOME, on an otherwise idle machine of 8 cores:
+@CI_SUMMARY@
+
+The clean-clone CI run of commit 21e7072 is ``.ci/run`` on a clean clone of
+that commit with an empty HOME, on an otherwise idle machine; its step deck
+holds the ring still (design notes, the check's time 9), which the D3 runs
+did not. The figures of commit 0093490's run, which only removed sources
+left unconnected, were the same.
+
+The CI run of 2026-12-20 is ``.ci/run`` on a clean clone of that day's
+revision before its last documentation and pending-list commits, with an
+empty HOME, on 8 cores that other runs loaded too; the tt, slow and fast
+blocks figures of the model come from that run's block run folders, with
+the two ``ctf_step`` runs that its first pass lost to the machine's memory
+run again in the same folders.
+
+Schematic design runs
+---------------------
 
 D2 is the design runs of 2026-12-20 on the reworked filter and termination
 (the circuits of commit eaed5db): the blocks bench at tt by ``signoff sim
@@ -279,9 +294,7 @@ signoff/hemmer_tap.toml blocks --corner tt``, and at slow and fast by
 ``python3 benches/lane.py blocks`` on the corner headers that
 ``tools/corner_header.sh`` writes (without the sign-off tool's
 ``.spiceinit``); the model's steps of all three then ran again on those
-folders with the merged logic and the short preset at tap 2 = 5. The lane
-figures of that day are ``python3 benches/lane.py lane`` at each corner,
-given in the closing note with the CI run's.
+folders with the merged logic and the short preset at tap 2 = 5.
 
 D3 is the design runs of 2026-12-20 on the model of commit 4e50458, which
 takes the whole filter's steps (twice the half-amplitude step) and the
@@ -292,11 +305,57 @@ summer's load: the blocks and lane benches at tt, slow and fast by
 D2; at slow and fast the blocks bench's tap spacing, boost and return loss
 of D3 lie within 0.2 ps, 0.1 dB and 0.1 dB of D2's. At tt its tap spacing
 (473.8 ps) differs from D2's ``signoff sim`` run (482.6 ps), whose set-up
-differs by the tool's ``.spiceinit``; the circuit rows of the results table
-stay D2's.
+differs by the tool's ``.spiceinit``.
 
-The clean-clone CI run of commit 21e7072 is
-``.ci/run`` on a clean clone of that commit with an empty HOME, on an
-otherwise idle machine; its step deck holds the ring still (design notes,
-the check's time 9), which the D3 runs did not.
+B1 is the blocks bench at tt, slow and fast on commit 720b2b6 (schematic),
+the model's margins with and without the drawn clock edges (design notes,
+link model 11).
 
+E1 is ``clock_edges.sp`` at tt, band 4 fine 285, seeds 1 to 8 with
+mismatch, on the leaf cells of the blocks bench: the clock edges' sigma,
+14.23 ps (design notes, link model 10).
+
+M1 and M2 are the bench ``model_frontend`` at tt on commit 720b2b6
+(schematic), M2 on a copy with the fault ``inbuf_gain_select_bit`` applied
+by hand (design notes, link model 12).
+
+L1 to L3 are the lane bench (``signoff sim``) at tt, slow and fast on the
+lane of commit 724fb3e, which compares the deserialiser's words from its
+first full word of data (schematic; design notes, the check's time 10).
+L4 is the lane bench at tt on the extracted filter with the logic of the
+flow's commit 257016f, merged with commit d0bd0cd (design notes, logic
+flow 10).
+
+Extracted-filter design runs
+----------------------------
+
+X2 and X3 are Magic's extractions of the filter's layouts of commits
+19a2e38 and 1d67788, read by ``layout/node_caps.py`` (design notes, filter
+layout 3 and 9).
+
+P3 is design runs of the spacing deck at band 4 fine 285, band 7 fine 208
+and band 1 fine 261 on the cut MIMs (design notes, filter layout 7).
+
+P4 is the blocks bench at tt, slow and fast on commit e61c44e, extracted
+filter; P5 the lane bench at tt, slow and fast on the same commit (design
+notes, filter layout 8 and 12).
+
+P6 is ``signoff run signoff/ctf.toml -j 1`` on the layout of commit 5a34f6c,
+the filter's own sign-off (design notes, filter layout 13).
+
+R1r is ``make review-runs`` (``tools/review_r1.py``) on commit 1ec5b65's
+layout: each tap alone at full code, at the lane's full step and at half of
+it (design notes, filter layout 14).
+
+S0 to S5 are design runs at tt on P4's cells that traced the model's pulse
+time on the extracted filter; T1 and W1 are design runs of the step deck on
+P4's cells at gain select 1 that chose the short preset's tap 2; M3 is the
+blocks bench at tt, slow and fast on commit 3b13e12, extracted filter
+(design notes, link model 13 and 14).
+
+Logic flow runs
+---------------
+
+F1 to F5 took the logic through the stock OpenROAD flow on the way to
+commit 7a1cd13, F5 being the command bench ``flow`` on that commit; @FLOW_RUNS@
+(design notes, logic flow).

@@ -1091,9 +1091,9 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     chooses. The row `model_eye_long` holds it to 100 mVppd at tt. The
     fault `inbuf_gain_select_bit` drives the input buffer's degeneration
     switch from `gsel` in place of `gselb`, so the long preset runs the
-    buffer at half gain. Run F1, the bench at tt on commit 720b2b6, gives
+    buffer at half gain. Run M1, the bench at tt on commit 720b2b6, gives
     120.3 mVppd at tap 1 = 22 (error-free from 14 to 30, PRBS7 159.3 mVppd)
-    in 191.7 CPU s. Run F2, the same bench on a copy of that commit with the
+    in 191.7 CPU s. Run M2, the same bench on a copy of that commit with the
     fault's patch applied by hand, gives 65.8 mVppd at tap 1 = 22
     (error-free from 16 to 28, PRBS7 85.5 mVppd) in 171.7 CPU s, and the
     row fails.
