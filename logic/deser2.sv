@@ -13,40 +13,31 @@ module deser2 (
   output logic [15:0] word_e
 );
 
-  // --------------------------------------------------------------- word phase
-  // A toggle on ck4, read on ck2's falling edges, marks the ck2 period after
-  // each ck4 rising edge. The earlier half then loads on the next ck2 edge,
-  // where ck4 falls, and holds across ck4's rising edge. The toggle keeps ck4
-  // off any data pin.
-  logic word_toggle, toggle_seen, toggle_before, ck4_high;
+  // ------------------------------------------------------------- earlier half
+  // Every ck2 rising edge takes d8 and e8 and every falling edge passes them
+  // on, so the half taken 4 ns before a ck4 rising edge is held across it
+  // from 2 ns before to 2 ns after. No path needs ck4's phase: an enable
+  // worked out on ck2's falling edge left half a ck2 cycle for a flop, its
+  // fanout and a mux, which the slow corner does not meet.
+  logic [7:0] taken_d, taken_e, early_d, early_e;
 
-  always_ff @(posedge ck4 or negedge ck4_reset_n) begin
-    if (!ck4_reset_n) word_toggle <= 1'b0;
-    else              word_toggle <= !word_toggle;
+  always_ff @(posedge ck2 or negedge ck2_reset_n) begin
+    if (!ck2_reset_n) begin
+      taken_d <= '0;
+      taken_e <= '0;
+    end else begin
+      taken_d <= d8;
+      taken_e <= e8;
+    end
   end
 
   always_ff @(negedge ck2 or negedge ck2_reset_n) begin
     if (!ck2_reset_n) begin
-      toggle_seen   <= 1'b0;
-      toggle_before <= 1'b0;
-    end else begin
-      toggle_seen   <= word_toggle;
-      toggle_before <= toggle_seen;
-    end
-  end
-
-  assign ck4_high = toggle_seen != toggle_before;
-
-  // ------------------------------------------------------------- earlier half
-  logic [7:0] early_d, early_e;
-
-  always_ff @(posedge ck2 or negedge ck2_reset_n) begin
-    if (!ck2_reset_n) begin
       early_d <= '0;
       early_e <= '0;
-    end else if (ck4_high) begin
-      early_d <= d8;
-      early_e <= e8;
+    end else begin
+      early_d <= taken_d;
+      early_e <= taken_e;
     end
   end
 

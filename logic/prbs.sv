@@ -50,7 +50,6 @@ module prbs (
 
   always_comb begin
     received_line = {received, received_history};
-    error_count   = '0;
     for (int k = 31; k < 47; k++) begin
       if (long_sequence) begin
         bit_error[k - 31] = (received_line[k] != (received_line[k - 28] ^ received_line[k - 31]))
@@ -59,9 +58,22 @@ module prbs (
         bit_error[k - 31] = (received_line[k] != (received_line[k - 6] ^ received_line[k - 7]))
                           | (received_line[k - 1 -: 7] == 7'd0);
       end
-      error_count = error_count + {4'd0, bit_error[k - 31]};
     end
   end
+
+  // A balanced sum, four adders deep: a running count over the sixteen bits
+  // is sixteen deep and misses the word clock at the slow corner.
+  function automatic logic [4:0] count16(input logic [15:0] bits);
+    logic [7:0][1:0] pairs;
+    logic [3:0][2:0] quads;
+    logic [1:0][3:0] octets;
+    for (int i = 0; i < 8; i++) pairs[i]  = {1'b0, bits[2*i]}  + {1'b0, bits[2*i + 1]};
+    for (int i = 0; i < 4; i++) quads[i]  = {1'b0, pairs[2*i]}  + {1'b0, pairs[2*i + 1]};
+    for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2*i]}  + {1'b0, quads[2*i + 1]};
+    return {1'b0, octets[0]} + {1'b0, octets[1]};
+  endfunction
+
+  assign error_count = count16(bit_error);
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin

@@ -44,14 +44,21 @@ module tapsearch #(
 
   // ------------------------------------------------------------- run tracking
   logic [10:0] errors_total;
-  logic        code_clean;
+  logic        code_saturated, code_clean, fewer_errors;
+  logic [11:0] errors_room;
   logic [4:0]  run_start_next;
   logic [5:0]  run_length_next;
   logic [4:0]  best_end;
 
-  assign errors_total    = (code_errors > 11'd2047 - 11'd16) ? 11'd2047
-                         : code_errors + {6'd0, errors};
-  assign code_clean      = (errors_total == 11'd0);
+  assign code_saturated  = (code_errors > 11'd2047 - 11'd16);
+  assign errors_total    = code_saturated ? 11'd2047 : code_errors + {6'd0, errors};
+  assign code_clean      = !code_saturated && (code_errors == 11'd0) && (errors == 5'd0);
+
+  // The word's errors are compared with the room left below the fewest so
+  // far, worked out from registers, rather than through the sum.
+  assign errors_room     = {1'b0, fewest_errors} - {1'b0, code_errors};
+  assign fewer_errors    = !code_saturated && !errors_room[11]
+                        && ((errors_room > 12'd31) || ({7'd0, errors} < errors_room));
   assign run_start_next  = (run_length == 6'd0) ? tap1 : run_start;
   assign run_length_next = run_length + 6'd1;
   assign best_end        = best_start + best_length[4:0] - 5'd1;
@@ -107,7 +114,7 @@ module tapsearch #(
             code_errors <= '0;
 
             // fewest errors, first code on a tie
-            if (errors_total < fewest_errors) begin
+            if (fewer_errors) begin
               fewest_errors <= errors_total;
               fewest_code   <= tap1;
             end
