@@ -3,6 +3,7 @@
 #                channel through the whole analog top on transistors
 #   make test    unit tests, the channel test, then `signoff run` on every
 #                configuration in signoff/, and the pending list (CI runs this)
+#   make flow    the logic through the stock OpenROAD flow, figures printed
 SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
@@ -122,3 +123,9 @@ cross-corners: measure
 
 drift: measure
 	python3 tools/drift.py
+
+# logic flow
+.PHONY: flow
+
+flow: setup
+	python3 flow/flow.py

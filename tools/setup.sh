@@ -4,9 +4,9 @@
 #==============================================================================
 # Debian packages where missing: cmake, g++, make, python3-numpy,
 # python3-matplotlib. The machine's own tools, which the project needs and
-# does not install: ngspice (with XSPICE), Verilator, Icarus Verilog, the kit
-# under $PDK_ROOT, and the sign-off command `signoff`. A missing one fails
-# with a clear message.
+# does not install: ngspice (with XSPICE), Verilator, Icarus Verilog, Yosys,
+# OpenROAD with its stock flow under $FLOW_HOME, the kit under $PDK_ROOT, and
+# the sign-off command `signoff`. A missing one fails with a clear message.
 set -euo pipefail
 missing_apt=()
 command -v cmake   >/dev/null 2>&1 || missing_apt+=(cmake)
@@ -30,6 +30,10 @@ fail=0
 command -v ngspice >/dev/null 2>&1 || { echo "setup: ngspice is missing (the machine's own)" >&2; fail=1; }
 command -v verilator >/dev/null 2>&1 || { echo "setup: verilator is missing (the machine's own)" >&2; fail=1; }
 command -v iverilog >/dev/null 2>&1 || { echo "setup: iverilog is missing (the machine's own)" >&2; fail=1; }
+command -v yosys >/dev/null 2>&1 || { echo "setup: yosys is missing (the machine's own)" >&2; fail=1; }
+command -v openroad >/dev/null 2>&1 || { echo "setup: openroad is missing (the machine's own)" >&2; fail=1; }
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] \
+  || { echo "setup: the OpenROAD flow is not at \$FLOW_HOME" >&2; fail=1; }
 command -v signoff >/dev/null 2>&1 || { echo "setup: the sign-off command 'signoff' is missing (the machine's own)" >&2; fail=1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A/libs.tech/combined" ] \
   || { echo "setup: the SKY130 kit is not at \$PDK_ROOT/sky130A" >&2; fail=1; }
