@@ -38,8 +38,8 @@ export CORE_MARGIN      = 4
 export PLACE_DENSITY    = 0.60
 
 # ------------------------------------------------------------------- repair
-# Setup repair takes the worst tenth of the failing endpoints. Repair of all
-# of them held the flow at 69 CPU-minutes while the slow corner still failed.
+# Setup repair takes the worst tenth of the failing endpoints, since the
+# phase loop's paths at the slow corner do not close by repair.
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.10
 export TNS_END_PERCENT    = 10

@@ -150,8 +150,32 @@ def area_figures():
     return figs
 
 
+# ---------------------------------------------------------------- picture
+def picture(path):
+    gds = WORK / "results" / DESIGN / "6_final.gds"
+    if not gds.is_file():
+        raise FlowError(f"no routed layout at {gds.relative_to(ROOT)}: run the flow first")
+    if shutil.which("klayout") is None:
+        raise FlowError("klayout is missing on PATH")
+    command = ["klayout", "-zz", "-r", str(ROOT / "flow" / "picture.py"),
+               "-rd", f"gds={gds}", "-rd", f"png={Path(path).resolve()}"]
+    if subprocess.run(command).returncode != 0:
+        raise FlowError("klayout could not draw the picture")
+
+
 # ------------------------------------------------------------------- main
 def main():
+    # --picture PATH draws the last run's layout and runs nothing else
+    if len(sys.argv) == 3 and sys.argv[1] == "--picture":
+        try:
+            picture(sys.argv[2])
+        except FlowError as error:
+            log(str(error))
+            return 1
+        return 0
+    if len(sys.argv) != 1:
+        log("usage: flow.py [--picture PATH]")
+        return 2
     try:
         flow_home = check_tools()
         run_flow(flow_home)

@@ -847,3 +847,135 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    unlike two equal data neighbours would see a turning phase. The case
    stays in the bench; `benches/logic.sh` counts it apart as a listed miss
    (tests/cases/logic/listed_misses.txt) and `signoff/pending` names it.
+
+## Logic flow
+
+The logic goes through the kit's stock OpenROAD flow by `flow/flow.py`
+(`make flow`, and the command bench `flow`). Its settings are in
+`flow/config.mk` and its constraints in `flow/hemmer_tap_logic.sdc`.
+`flow/corner_report.tcl` writes each corner's slack and the count of
+unclocked register pins after the flow's final report, and
+`python3 flow/flow.py --picture doc/logic_routed.png` draws the last run's
+layout. The runs named here are F1 to F5. F1 ran on the logic of commit
+0093490 with the platform's adder cells. F2 ran with entries 1 to 3 below.
+F3 was stopped after placement for synthesis trials. F4 ran on commit
+0f2be91 with entries 4 to 7 at a core utilisation of 40 % and setup repair
+on every failing endpoint. F5 is the command bench `flow` on commit 7a1cd13
+(`signoff sim signoff/hemmer_tap.toml flow`). Every figure is from the
+flow's routed layout with its extracted parasitics unless an entry says
+otherwise. F1 and F2 were stopped before routing ended.
+
+F5 routed the logic with no violation. It gave a setup slack of -3.39 ns
+and a hold slack of +0.22 ns at the slow corner, and +0.98 ns and +0.09 ns
+at the fast corner, with no unclocked register pin. The block is 414.8 um
+square with 70,102 um^2 of cells (7,959 cells without fill and tap cells,
+43 % of the core). The run took 40.7 minutes and 73.0 CPU-minutes on two
+cores.
+
+The constraints were chosen as follows. ck2 (4 ns) and ck4 (8 ns) are
+clocks on their ports in one group, so that the deserialiser's half-cycle
+and full-cycle paths between them are timed. ck4 carries a source latency
+of 0.17 to 0.29 ns, the divider's delay from ck2 at fast and slow (clock
+block notes, divider table). refclk (8 ns) is a third clock, asynchronous to
+the ck2 and ck4 group. Its two crossings, cm_fast and the tick toggle, are
+levels that two-flop synchronisers on ck4 take. ck2 and ck4 are not
+asynchronous to each other. A setup uncertainty of 0.10 ns and a hold
+uncertainty of 0.05 ns stand for the ring's jitter and edge placement, and a
+derate of 0.95 early and 1.05 late applies to every cell and net. The ports'
+budgets count from the clock's edge at the port, since the analog
+deserialiser and the host see the clocks there and not behind the logic's
+clock tree. The analog deserialiser changes d8 and e8 0.27 to 0.44 ns after
+ck2 falls (slicer block notes, deserialiser table, with the divider's
+delay), so they have 0.0 to 0.8 ns. The host's inputs arrive 0.3 to 2.0 ns
+after ck4, and every output has 2.0 ns after ck4 (cm_fast after refclk).
+cal_q and mode are asynchronous levels into synchronisers, bounded at one
+word clock with no hold check. rst_n asserts at once and is released
+through a synchroniser in each domain, so it has no timing. Inputs are
+driven by a buf_4 and outputs load 20 fF. The slow corner is the kit's ss
+view at 1.60 V and 100 C, which stands for the specification's 1.71 V and
+125 C with 110 mV less supply. The fast corner is ff at 1.95 V and -40 C.
+
+The slack figures were checked in three ways. `6_corners.rpt` names each
+corner's worst setup and hold path with its slack, and the smaller of the
+two corners' figures equals the flow's own `report_worst_slack` and metrics
+(F4: setup -3.52069 ns at slow, hold 0.0775982 ns at fast). The same report
+gives the worst slack of each pair of launch and capture clocks with the
+count of endpoints timed. refclk to refclk has 44 endpoints at each corner
+for setup and for hold, which are the reference domain's 22 data pins, its
+21 reset and set pins and the cm_fast port (listed from F5's routed
+database). With refclk's clock deleted from a floorplan of a synthesis
+trial, check_setup gave 23 unclocked register pins, the 23 registers on the
+reference. The bench fails when check_setup's count differs from a count of
+register clock pins that no clock reaches.
+
+The flow's `make lvs` is not run and not counted on. As installed its deck
+cannot read a resistor of the cells' CDL (the machine's notes).
+
+1. **The phase loop missed the word clock at slow by 23 ns** (F1, -23.05 ns
+   on the placed design, worst at fine). Cause: each vote count was a
+   running sum of sixteen increments, and the loop filter's four additions
+   (integral, command, carried fraction, code) came one after another behind
+   the votes. Fix: balanced counts, and the filter's three outcomes (up,
+   down, hold) worked out from the registers alone in one sum each, with the
+   votes choosing among them. The loop keeps one register from the word to
+   fine. On commit 0f2be91 Yosys (`equiv_make`, `equiv_simple`,
+   `equiv_induct`) proves 286 of the 287 signals of `cdr` equal to commit
+   0093490's, and entry 4 covers the last one.
+2. **The PRBS checker's error count was sixteen adders deep** (F1). Fix:
+   the same balanced count. Yosys proves it equal on all 214 signals.
+3. **Adders came out as ripple chains** (F1). With the platform's adder
+   cells the counts became chains of half and full adders. Fix: no adder
+   cell map, arithmetic kept as prefix trees that the placer may swap
+   (`SWAP_ARITH_OPERATORS`, `OPENROAD_HIERARCHICAL`), and Yosys's own abc
+   pass skipped (`SYNTH_ARGS = -noabc`). F2 then stood at -5.05 ns after the
+   clock tree and -5.21 ns after global routing, worst at the lock flag.
+   Smaller adders and compares still leave the flow's abc as chains of
+   majority cells (F4's and F5's worst paths).
+4. **The lock rule was the worst path** (F2, -5.05 ns at lock). Cause: the
+   rule summed each word's votes into the window totals and then compared
+   one total against three times the other. Fix: each condition splits into
+   the new word's share (a weighted sum over the sixteen positions) and what
+   the seven older words need of it, worked out from registers. The two
+   rules are equal wherever the window totals equal the sum of their history
+   with at most sixteen votes a word, which reset, the clear and every
+   update keep. A Yosys SAT proof shows the weighted sums equal to the vote
+   counts they stand for, and a check of the two rules' arithmetic over all
+   985,473 reachable cases of older totals and new votes found no
+   difference.
+5. **The deserialiser's earlier half missed its half cycle** (F2, -0.75 ns
+   at slow). Cause: an enable worked out on ck2's falling edge had 2 ns to
+   reach sixteen enable muxes. Fix: the earlier half is taken on every ck2
+   rising edge and passed on at the falling edge, so it is held from 2 ns
+   before to 2 ns after each ck4 rising edge. F4 gave +0.69 ns from ck2 to
+   ck2 and +1.62 ns from ck2 to ck4 at slow. The first word after the word
+   clock's reset now carries its earlier half where it carried zeros. An
+   Icarus run of the two deserialisers side by side over 1,004 words found
+   that word the only difference. On commit 0f2be91 the logic bench gave 0
+   failures in 291 cases with its one listed miss, and the reset test 0
+   unknown bits.
+6. **The tap search's compare missed by 1.65 ns** (F2). Cause: a word's
+   errors were added to the code's count and the sum compared with the
+   fewest so far. Fix: the word's errors are compared with the room left
+   below the fewest, worked out from registers. Yosys proves the two equal
+   for the checker's range of at most sixteen errors a word.
+7. **Twelve metal spacing faults stayed after detailed routing** (F2, met3,
+   VDD against pins on the right edge, through sixteen iterations). Cause:
+   with a 1 um core margin the pins sat beside the core's power. Fix: a
+   4 um core margin. F4 and F5 routed with no violation.
+8. **The flow takes over three times its 20 CPU-minutes** (F4 69.2, F5
+   73.0). In F4 detailed routing took 39.4, global routing with its timing
+   repair 16.7 and the clock tree with its repair 6.3 CPU-minutes. F5 repaired
+   setup on the worst tenth of the failing endpoints on a core at 30 %
+   utilisation, and its detailed routing took 42.5 and global routing 18.6.
+   Not fixed.
+9. **Setup at the slow corner is still missed** (F5 -3.39 ns, F4 -3.52 ns).
+   F4's failing endpoints are the lock detector (-3.52 ns), the loop's fine,
+   integral and fraction (-3.16, -3.11, -2.85), the window totals (-2.27),
+   the checker's count (-1.77), the tap search (-0.86) and the vote
+   histories (-0.61). Cause: the votes, their sums and the loop filter take
+   about 10.8 ns at the slow corner from the word register's clock to fine,
+   inside one word clock by design, since the loop's latency sets its
+   dither. The three attempts are entries 1 to 3 (F2, -5.21 ns), entries 4
+   to 6 (F4, -3.52 ns) and entry 8's repair settings (F5, -3.39 ns). Not
+   fixed: a further register in the loop or in the lock detector changes the
+   logic's behaviour.
