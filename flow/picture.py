@@ -1,7 +1,6 @@
 # =============================================================================
 # picture.py    PNG of the routed logic for the datasheet
 # =============================================================================
-# Run by KLayout: klayout -zz -r flow/picture.py -rd gds=IN -rd png=OUT
 import struct
 import zlib
 
