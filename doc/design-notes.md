@@ -527,7 +527,7 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     load on the summer.
 
 21. **The sections lag the ring at slow and cold** (`make cross-corners` on
-    this revision, third session of 2026-12-20: 186 runs, 8 failing rows,
+    the circuits of commit 58c227f: 186 runs, 8 failing rows,
     doc/cross_corners.md). At ss, 1.71 V, -40 C with high passives, at the
     ring's 500 MHz codes (band 7 fine 188), the spacing is 543 / 546 ps for a
     small step and 584 / 614 ps for the full one (pairs 1-2 / 3-4), against
@@ -653,8 +653,8 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    (the two run side by side on a loaded machine), every step within
    0.05 mV of the run with the buffers.
 
-8. **The check took 226.0 CPU-minutes** in the clean-clone CI run of the
-   third session of 2026-12-20 (commit 58c227f: blocks 88.9, lane 117.0,
+8. **The check took 226.0 CPU-minutes** in the clean-clone CI run of
+   commit 58c227f (blocks 88.9, lane 117.0,
    against 73.2 and 102.6 in the run before), 26 over the architecture's
    200, though its `signoff run` ended SIGNOFF OPEN and CI passed. Cause:
    the step deck's seven cases at both amplitudes made fourteen filter
@@ -682,6 +682,48 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    filter within 0.20 mV). A lead-in of 4 ns in place of 6 ns saved 18 % on the four
    whole-filter cases (74 against 90 CPU s) but moved the steps by up to
    1.07 mV; not kept.
+
+10. **The lane simulated its bits before lock only to wait for the flag.**
+   The clean-clone run of commit 0093490 took 230.7 CPU-minutes on 8 cores
+   (the lane 133.3, about 44 a corner), over the check's budget; on a 2-core
+   machine that is past CI's 120 minutes, and the extracted filter adds to
+   every run. The lane compared 136 bits after the lock flag, which rose
+   131 bits after the data's start. Fix: the logic starts from the trained
+   codes with the loop closed, so the data pass compares the deserialiser's
+   words from its first full word of data (16 words, 128 bits or more) and
+   ends there, the lock flag still required to rise before the run ends
+   (where it has not, the run goes on until it does, and fails at 340 bits);
+   the eye, energy, dither and phase figures are taken over the compared
+   bits. The lane's ring table reads nine codes in its lock band alone
+   (`near=1`), and the bench fails where the training chooses another band.
+   The lane bench at tt (`signoff sim`, the machine loaded by three other
+   workers) then took 17.6 CPU-minutes against about 34: 228 transient bits
+   with the ring pass, 152 compared with 0 errors, lock 131 bits after the
+   start, eye 141.2 mVppd (141.2 after lock in D3), energy 13.3 pJ/bit
+   (run L1). The spare after the compared words was then cut from two and a
+   half words to one and a half.
+11. **KLU helps the lane's decks only.** The whole lane's ring pass (18 ns,
+   the logic in d_cosim) took 172.8 CPU s on KLU against 191.0 on Sparse,
+   run side by side, its crossing-0 edges within 0.0002 ps. The block decks
+   gained nothing that stood out from the machine's load: term_cal 135.9
+   against 124.2 CPU s, clock_edges 63.7 against 58.9, ctf_step 169.5
+   against 153.5, ctf_spacing 194.6 against 221.1, fe_step 65.1 against
+   73.2, ring_table 147.7 against 215.4 one after the other but 177.3
+   against 187.5 side by side (KLU first; tt, the runs of L1's corner
+   header and cells; every figure the same to the printed digits). With
+   the filter's folded extraction (its first drawn revision, 2,609
+   capacitors) `ctf_spacing.sp` at tt took 240.9 CPU s on KLU against
+   322.9 on Sparse, side by side, with every figure the same. KLU stays on
+   the lane's and the front-end pulse's decks and goes on every transient
+   deck that holds the filter (`ctf_spacing`, `ctf_step`, `fe_step`); the
+   other block decks keep Sparse.
+12. **The spacing deck took 2 ps steps.** `ctf_spacing.sp` on the same
+   extraction at tt took 240.9 CPU s with a largest step of 2 ps and 116.7
+   with 5 ps (KLU, side by side), its four spacings within 0.01 ps
+   (465.44 / 474.75 / 476.87 / 482.75 ps). The deck takes 5 ps steps. A
+   step at 8 ns in place of 12 ns saved a further fifth but moved the
+   spacings by up to 0.26 ps and the ring's frequency by 440 ppm, since the
+   ring has not settled by then; not kept.
 
 ## Link model
 
@@ -717,7 +759,7 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    load, so a tap alone sees a higher load and a slower output pole than the
    whole filter does. The model's pulse at 15, 16, 4 then peaks 14.9 ps after
    the transistors' and 2.1 % above (blocks bench, tt).
-   Traced in the third session of 2026-12-20 (item 7).
+   Traced in the D3 design runs (item 7).
 
 4. **The model reproduced design review R18 on the synthetic folder.** With
    tap 1's gain at -1.0 V/V the long channel's error-free range was 20 to 31
@@ -745,7 +787,7 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
 
 7. **Why the taps do not add, and the model's fix.** The summer's
    half-circuit impedance with the inputs held (ctf_load.sp, tt, band 4
-   fine 285, design run of the third session of 2026-12-20) is 562.5 ohm
+   fine 285, a D3 design run) is 562.5 ohm
    with no tap on, 544.0 / 520.2 / 550.8 ohm with tap 0, 1 or 2 alone at
    full code, and 511.9 ohm at 15, 21, 4: a slice that is on loads the
    summer with its pair's output conductance (L 0.25), one that is off hangs
@@ -778,8 +820,7 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    slow.** With the whole filter's steps at the full 0.7 V step (item 7),
    the model's pulse at the long preset with tap 1 = 16 against the
    transistors' was +5.6 / +6.9 / -5.1 ps and -3.8 / -5.5 / -2.9 % at tt /
-   slow / fast (blocks bench at each corner, design runs of the third
-   session of 2026-12-20), so the peak row failed at slow, where it had
+   slow / fast (blocks bench at each corner, D3 design runs), so the peak row failed at slow, where it had
    passed with the taps' plain sum. Cause: the full step compresses the
    filter by up to 5 % (review R1), while the front end's one-UI pulse,
    which the model convolves with the step's derivative, stays in its
@@ -789,7 +830,97 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    +3.9 / -7.1 ps and -0.95 / -1.06 / -1.12 %. The model's static eye at
    15, 22, 4 grows from 152.8 / 121.5 / 158.2 to 158.9 / 129.6 / 158.6
    mVppd; the transistor lane at tt gave 140.9 mVppd (model with the full
-   steps 152.7, 8.4 % apart; lane bench, design run of the same session).
+   steps 152.7, 8.4 % apart; lane bench, a D3 design run).
+
+9. **A long run of the model simulated nothing and reported no error.**
+   `link train` asked for 10^7 bits printed `bits = 0` and `errors = nan`
+   and exited 0 (design review R24). Cause: its event loop stopped at a
+   fixed 2 ms from reset release, which holds the training and about
+   3.7 × 10^6 bits. Fix: the limit is the training's 2 ms allowance and then
+   1.1 UI for each bit asked, and a run that compares fewer bits than asked
+   exits 1 with both counts. On the tt folder of run B1 (item 11), long
+   channel, +300 ppm, seed 7, 10^7 bits are compared with 0 errors in 33.7
+   CPU s. The same run held to 2 ms by `--time-limit-us 2000` receives
+   3 685 632 bits, compares none and exits 1.
+
+10. **The margin left out the clock edges' mismatch** (design review R23).
+    The model took the eight edges from the nominal run, 0.9 ps apart at
+    most. Run E1 measures the mismatch: `clock_edges.sp` at tt, band 4 fine
+    285, one run at a time for each of seeds 1 to 8, each with the header of
+    `tools/corner_header.sh` at that seed and `MC_MM_SWITCH=1`, and the
+    leaf cells that the sign-off tool gave the blocks bench. The largest
+    edge error of a seed is 14.7 to 31.9 ps, and the sigma of the 64 edge
+    errors, each seed's eight taken from their mean (seven degrees of
+    freedom a seed), is 14.23 ps. Fix: the parameter folder carries
+    `edge_sigma_s` and `edge_seed`, and the model adds to each nominal edge
+    a draw at that sigma from that seed, the eight draws less their mean, so
+    that data and edge slicers of one phase group see different edges. The
+    blocks bench writes E1's sigma with seed 1 (`EDGE_SIGMA_S` in
+    `benches/lane.py`). The lane's folders keep the nominal edges, since the
+    transistor lane has no mismatch.
+
+11. **The margin at 1e-12 came from PRBS7's 127 patterns** (design review
+    R32). The pulse's tail runs past PRBS7's longest run, so random data
+    closes the eye further. Fix: at the trained codes the model builds the
+    distribution of every other cursor's sum for random symbols at each
+    phase of a 1 ps grid (point masses on 1/4000 of the pulse's peak, each
+    cursor's shift split between the two masses round it), takes each data
+    slicer's error rate at its drawn offset, spreads it over 2 ps rms of
+    random jitter, and reads the bathtub at 1e-12 against the phases the
+    slicer sampled at. The eye at 1e-12 is the inner height of the same
+    distribution at threshold 0. The PRBS7 figures stay beside these, named
+    so. The first cut weighed the jitter by the Gaussian's value at each
+    phase: against the unit test's closed form (a triangle pulse, two
+    cursors at every phase) its rate was 25 % low 5 sigma from a step and
+    its bathtub 0.13 ps wide. Cause: a Gaussian of 2 ps sampled at 1 ps is
+    poor in its tails. Fix: each phase takes the Gaussian's mass over its
+    own cell, which is exact for a rate that steps between phases. The test
+    then agrees within 10^-6 of the rate and 0.005 ps of the bathtub.
+
+    Run B1 is the blocks bench at tt, slow and fast on commit 720b2b6. Its
+    first run at fast stopped without a message 16 minutes in, during the
+    gain-select-1 step run, while other benches shared the machine. The
+    second ran through and is the one given. The next table gives, from its
+    four trainings a corner (10^6 bits each), the least margin at 1e-12
+    with the edges drawn (the row `margin_stretch`), without them, and over
+    PRBS7 with and without them, then the inner eyes at the long channel's
+    trained codes at +300 ppm.
+
+    | corner | margin, random, edges (UI) | random, no edges (UI) | PRBS7, edges (UI) | PRBS7, no edges (UI) | tap 1 | eye at 1e-12, random (mVppd) | eye, PRBS7 (mVppd) |
+    |---|---|---|---|---|---|---|---|
+    | tt | 0.2097 | 0.2157 | 0.2427 | 0.2655 | 22 | 120.2 | 159.2 |
+    | slow | 0.1524 | 0.1798 | 0.2183 | 0.2409 | 24 | 95.2 | 126.8 |
+    | fast | 0.2045 | 0.1917 | 0.2353 | 0.2566 | 20 | 122.1 | 165.3 |
+
+    The least margin is the long channel's at every corner. At slow the
+    stretch row's 0.2 UI is missed with the edges and without them, so
+    sizing up the clock buffers' input pairs, which E1's edges would call
+    for, cannot meet it there by itself. The circuits are left as they are.
+    At fast the drawn edges give more margin than the nominal ones, with the
+    phase loop's dither on the long channel at 0.078 UIpp against 0.091 to
+    0.095, so one seed's draw does not bound what the edges can cost.
+    The random eye at slow, 95.2 mVppd, lies within 0.4 mVppd of the
+    design review's own figure at the same codes.
+
+12. **No circuit fault could move a row of the model** (design review R25
+    and R31). The model's rows are read by the blocks and lane benches,
+    whose rerun at every corner does not fit the check, and the filter will
+    be replaced by its extraction, so a fault in `analog/ctf.spice` would
+    move nothing. Fix: the bench `model_frontend` (`benches/model_frontend.py`)
+    runs `fe_step.sp` and the whole filter's four steps at the long preset
+    (`ctf_step.sp`, gain select 0) at the ring and termination codes of
+    B1 at tt (band 4 fine 285, code 14), writes a front-end folder, which
+    the model's eye and tap scan read and its training refuses, and prints
+    random data's eye at 1e-12 at the tap-1 code that the logic's rule
+    chooses. The row `model_eye_long` holds it to 100 mVppd at tt. The
+    fault `inbuf_gain_select_bit` drives the input buffer's degeneration
+    switch from `gsel` in place of `gselb`, so the long preset runs the
+    buffer at half gain. Run F1, the bench at tt on commit 720b2b6, gives
+    120.3 mVppd at tap 1 = 22 (error-free from 14 to 30, PRBS7 159.3 mVppd)
+    in 191.7 CPU s. Run F2, the same bench on a copy of that commit with the
+    fault's patch applied by hand, gives 65.8 mVppd at tap 1 = 22
+    (error-free from 16 to 28, PRBS7 85.5 mVppd) in 171.7 CPU s, and the
+    row fails.
 
 ## Logic
 
