@@ -7,8 +7,10 @@ module cdr #(
 ) (
   input  logic        clock,
   input  logic        reset_n,
+  input  logic [15:0] next_d,               // the word register's inputs
+  input  logic [14:0] next_e,
   input  logic [15:0] word_d,
-  input  logic [15:0] word_e,
+  input  logic        word_e_last,          // word_e[15]
   input  logic        enable,
   input  logic        hold,
   input  logic        frequency_good,
@@ -26,23 +28,33 @@ module cdr #(
 
   // ----------------------------------------------------------- phase detector
   // Votes come only where data bits differ. An edge bit equal to the earlier
-  // data bit means the clock is early.
-  logic        previous_d, previous_e;
+  // data bit means the clock is early. The vote bits are worked out from the
+  // word register's inputs and registered beside the word, which takes their
+  // gates off the path to fine and keeps its one register.
   logic [16:0] data_line;
   logic [15:0] edge_line;
   logic [15:0] transition, early_bits, late_bits;
   logic [4:0]  late_votes, early_votes;
   logic        move_up, move_down;
 
-  assign data_line  = {word_d, previous_d};
-  assign edge_line  = {word_e[14:0], previous_e};
-  assign transition = data_line[15:0] ^ data_line[16:1];
-  assign early_bits = transition & ~(edge_line ^ data_line[15:0]);
-  assign late_bits  = transition &  (edge_line ^ data_line[15:0]);
+  assign data_line = {next_d, word_d[15]};
+  assign edge_line = {next_e, word_e_last};
 
-  // Counts and weighted sums over the sixteen positions are balanced trees:
-  // a running count is sixteen adders deep and misses the word clock at the
-  // slow corner.
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      transition <= '0;
+      early_bits <= '0;
+    end else begin
+      transition <= data_line[15:0] ^ data_line[16:1];
+      early_bits <= (data_line[15:0] ^ data_line[16:1]) & ~(edge_line ^ data_line[15:0]);
+    end
+  end
+
+  assign late_bits = transition & ~early_bits;
+
+  // Counts and sums over the sixteen positions are balanced trees: a running
+  // count is sixteen adders deep and misses the word clock at the slow
+  // corner.
   function automatic logic [4:0] count16(input logic [15:0] bits);
     logic [7:0][1:0] pairs;
     logic [3:0][2:0] quads;
@@ -53,111 +65,123 @@ module cdr #(
     return {1'b0, octets[0]} + {1'b0, octets[1]};
   endfunction
 
-  // weight times the heavy bits less the light bits, summed by groups of four
-  function automatic logic [6:0] weigh16(input logic [15:0] heavy, input logic [15:0] light,
-                                         input logic [1:0]  weight);
-    logic [3:0][5:0] groups;     // sign-extended by one bit
-    logic [5:0]      group;
-    logic [6:0]      lower, upper;
-    for (int g = 0; g < 4; g++) begin
-      group = '0;
-      for (int i = 0; i < 4; i++)
-        group = group + (heavy[4*g + i] ? {4'd0, weight} : 6'd0) - {5'd0, light[4*g + i]};
-      groups[g] = group;
+  // Sums of votes as thermometer codes: bit j set when a sum over a range
+  // of -n to n is at least j - n + 1. Two sums combine by AND-OR terms, a
+  // few gates a level where adders would be several, since the loop needs
+  // only the sign of the whole word's sum.
+  function automatic logic sum_at_least(input logic [31:0] a, input logic [31:0] b,
+                                        input int n, input int k);
+    logic at;
+    logic a_at, b_at;
+    at = 1'b0;
+    for (int i = -n; i <= n; i++) begin
+      a_at = (i <= -n)     ? 1'b1 : (i > n)     ? 1'b0 : a[i + n - 1];
+      b_at = (k - i <= -n) ? 1'b1 : (k - i > n) ? 1'b0 : b[k - i + n - 1];
+      at   = at | (a_at & b_at);
     end
-    lower = {groups[0][5], groups[0]} + {groups[1][5], groups[1]};
-    upper = {groups[2][5], groups[2]} + {groups[3][5], groups[3]};
-    return lower + upper;
+    return at;
+  endfunction
+
+  function automatic logic [31:0] at_least_sum(input logic [31:0] a, input logic [31:0] b,
+                                               input int n);
+    logic [31:0] sum;
+    sum = '0;
+    for (int k = 1 - 2*n; k <= 2*n; k++) sum[k + 2*n - 1] = sum_at_least(a, b, n, k);
+    return sum;
   endfunction
 
   assign late_votes  = count16(late_bits);
   assign early_votes = count16(early_bits);
 
-  // The loop moves on the sign of late less early votes, summed over the
-  // positions rather than from the two counts, which keeps the compare of
-  // the counts off the path to fine.
-  logic [6:0] vote_balance;    // -16 to 16
+  // The loop moves on the sign of late less early votes over the sixteen
+  // positions.
+  logic [15:0][31:0] single_at;
+  logic [7:0][31:0]  pair_at;
+  logic [3:0][31:0]  quad_at;
+  logic [1:0][31:0]  octet_at;
+  logic              word_positive, word_negative;
 
-  assign vote_balance = weigh16(late_bits, early_bits, 2'd1);
+  always_comb begin
+    for (int i = 0; i < 16; i++) single_at[i] = {30'd0, late_bits[i], !early_bits[i]};
+    for (int i = 0; i < 8; i++)  pair_at[i]  = at_least_sum(single_at[2*i], single_at[2*i + 1], 1);
+    for (int i = 0; i < 4; i++)  quad_at[i]  = at_least_sum(pair_at[2*i],   pair_at[2*i + 1],   2);
+    for (int i = 0; i < 2; i++)  octet_at[i] = at_least_sum(quad_at[2*i],   quad_at[2*i + 1],   4);
+  end
+
+  assign word_positive =  sum_at_least(octet_at[0], octet_at[1], 8, 1);
+  assign word_negative = !sum_at_least(octet_at[0], octet_at[1], 8, 0);
 
   // A silent line votes by its slicers' offsets alone, so the loop holds
   // until every data slicer has been seen at 0 and at 1 in eight words.
   logic line_active;
 
-  assign move_up   = line_active && !vote_balance[6] && (vote_balance != 7'd0);
-  assign move_down = line_active &&  vote_balance[6];
+  assign move_up   = line_active && word_positive;
+  assign move_down = line_active && word_negative;
 
   // -------------------------------------------------------------- loop filter
   // The three outcomes of a word (up, down, hold) are worked out from the
   // registers alone and the votes only choose among them, so that the path
-  // from the word to fine fits one word clock.
+  // from the word to fine fits one word clock. The proportional step sits
+  // above the integral step's bits, so the two make one constant, and each
+  // outcome is one carry-save sum of integral, carried fraction and that
+  // constant. The fraction reaches the DAC as a first-order sigma-delta
+  // carry, since a truncated integral holds the code a whole LSB off for
+  // many words at a time.
   typedef struct packed {
     logic [20:0] integral;
     logic [11:0] residue;
     logic [8:0]  fine;
   } filter_state;
 
-  function automatic filter_state filter_outcome(
-    input logic        up,
-    input logic        down,
-    input logic [20:0] integral_now,
-    input logic [11:0] residue_now,
-    input logic [7:0]  integral_step_size,
-    input logic [3:0]  proportional_step_size
-  );
-    logic [21:0] integral_step, integral_sum;
-    logic [22:0] proportional_step, integral_end, direct_total, end_total, total;
-    logic [10:0] code_sum;
-    filter_state outcome;
-
-    integral_step     = up   ?  {14'd0, integral_step_size}
-                      : down ? -{14'd0, integral_step_size} : 22'd0;
-    proportional_step = up   ?  {9'd0, proportional_step_size, 10'd0}
-                      : down ? -{9'd0, proportional_step_size, 10'd0} : 23'd0;
-    integral_sum      = {1'b0, integral_now} + integral_step;
-
-    // saturate at both ends
-    outcome.integral = !integral_sum[21] ? integral_sum[20:0]
-                     : up ? 21'h1fffff : 21'h000000;
-
-    // The command carries 12 fraction bits, the proportional step two of
-    // them. The fraction reaches the DAC as a first-order sigma-delta carry,
-    // since a truncated integral holds the code a whole LSB off for many
-    // words at a time. The integral, the proportional step and the carried
-    // fraction are added in one sum, once for each end of the saturation.
-    integral_end = up ? 23'h1fffff : 23'd0;
-    direct_total = {2'b00, integral_now} + {integral_step[21], integral_step}
-                 + proportional_step + {11'd0, residue_now};
-    end_total    = integral_end + proportional_step + {11'd0, residue_now};
-    total        = integral_sum[21] ? end_total : direct_total;
-
-    outcome.residue = total[11:0];
-    code_sum        = total[22:12];
-    outcome.fine    = code_sum[10] ? 9'd0 : code_sum[9] ? 9'd511 : code_sum[8:0];
-    return outcome;
-  endfunction
-
   logic [11:0] residue;
+  logic [22:0] loop_step;                   // integral and proportional steps
+  logic [22:0] total_up, total_down, total_hold;
+  logic [21:0] integral_up, integral_down;
+  logic [11:0] residue_up_end, residue_down_end;
   filter_state step_up, step_down, step_hold, step_chosen;
 
-  assign step_up     = filter_outcome(1'b1, 1'b0, integral, residue, integral_gain, proportional_gain);
-  assign step_down   = filter_outcome(1'b0, 1'b1, integral, residue, integral_gain, proportional_gain);
-  assign step_hold   = filter_outcome(1'b0, 1'b0, integral, residue, integral_gain, proportional_gain);
+  assign loop_step = {9'd0, proportional_gain, 2'd0, integral_gain};
+
+  // three operands in one carry-save level and one carry chain
+  function automatic logic [22:0] sum3(input logic [22:0] a, input logic [22:0] b,
+                                       input logic [22:0] c, input logic carry_in);
+    logic [22:0] partial, carries;
+    partial = a ^ b ^ c;
+    carries = {(a[21:0] & b[21:0]) | (a[21:0] & c[21:0]) | (b[21:0] & c[21:0]), carry_in};
+    return partial + carries;
+  endfunction
+
+  // the sum's whole part, held to the DAC's range
+  function automatic logic [8:0] clip(input logic [10:0] whole);
+    return whole[10] ? 9'd0 : whole[9] ? 9'd511 : whole[8:0];
+  endfunction
+
+  assign total_up   = sum3({2'd0, integral}, {11'd0, residue},  loop_step, 1'b0);
+  assign total_down = sum3({2'd0, integral}, {11'd0, residue}, ~loop_step, 1'b1);
+  assign total_hold = {2'd0, integral} + {11'd0, residue};
+
+  // saturation at both ends of the integral
+  assign integral_up      = {1'b0, integral} + {14'd0, integral_gain};
+  assign integral_down    = {1'b0, integral} - {14'd0, integral_gain};
+  assign residue_up_end   = residue + {proportional_gain[1:0], 10'd0} - 12'd1;
+  assign residue_down_end = residue - {proportional_gain[1:0], 10'd0};
+
+  assign step_up   = integral_up[21]   ? {21'h1fffff, residue_up_end, 9'd511}
+                                       : {integral_up[20:0], total_up[11:0], clip(total_up[22:12])};
+  assign step_down = integral_down[21] ? {21'h000000, residue_down_end, 9'd0}
+                                       : {integral_down[20:0], total_down[11:0], clip(total_down[22:12])};
+  assign step_hold = {integral, total_hold[11:0], clip(total_hold[22:12])};
+
   assign step_chosen = move_up ? step_up : move_down ? step_down : step_hold;
 
   // One register from the word to fine, since the loop's latency sets its
   // dither.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      previous_d <= 1'b0;
-      previous_e <= 1'b0;
       integral   <= INTEGRAL_INIT;
       fine       <= INTEGRAL_INIT[20:12];
       residue    <= '0;
     end else begin
-      previous_d <= word_d[15];
-      previous_e <= word_e[15];
-
       if (seed_load) begin
         integral <= {seed_fine, 12'd0};
         fine     <= seed_fine;
@@ -184,24 +208,33 @@ module cdr #(
   // PRBS31 at 300 ppm failed it 16 words in a row, never 32, in 10^7 bits.
   localparam logic [6:0] HOLD_WORDS = 7'd64;     // twice PRBS31's bound
 
-  logic [4:0] late_history  [8];
-  logic [4:0] early_history [8];
-  logic [3:0] one_history   [8];
-  logic [3:0] zero_history  [8];
-  logic [3:0] word_ones, word_zeros;
-  logic [3:0] words_seen;
-  logic [7:0] late_total, early_total;
-  logic [7:0] late_base, early_base;        // the seven older words
-  logic [7:0] late_next, early_next;
-  logic [3:0] ones_seen, zeros_seen;
-  logic       window_good;
+  // The detector judges each word one word later, from its registered vote
+  // counts, since the counts and the rule together do not fit one word clock
+  // at the slow corner. The flag rises and falls one word after the word
+  // that decides it.
+  logic [4:0] late_counted, early_counted;
+  logic       counting, frequency_counted;
 
-  logic [6:0]  early_excess, late_excess;   // 3E - L and 3L - E of the new word
-  logic [4:0]  transitions;
-  logic [9:0]  transitions_needed;
-  logic [10:0] early_needed, late_needed;
-  logic        window_counts;
-  logic [6:0] failed_words;
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      late_counted      <= '0;
+      early_counted     <= '0;
+      counting          <= 1'b0;
+      frequency_counted <= 1'b0;
+    end else begin
+      late_counted      <= late_votes;
+      early_counted     <= early_votes;
+      counting          <= enable;
+      frequency_counted <= frequency_good;
+    end
+  end
+
+  // slicer levels seen
+  logic [3:0] one_history  [8];
+  logic [3:0] zero_history [8];
+  logic [3:0] word_ones, word_zeros;
+  logic [3:0] ones_seen, zeros_seen;          // this word and the seven before
+  logic [3:0] ones_counted, zeros_counted;    // the counted word and the seven before
 
   always_comb begin
     for (int j = 0; j < 4; j++) begin
@@ -209,84 +242,100 @@ module cdr #(
       word_zeros[j] = !(word_d[j] & word_d[j + 4] & word_d[j + 8] & word_d[j + 12]);
     end
 
-    // the oldest word's votes leave the window off the vote path
-    late_base  = late_total  - {3'd0, late_history[7]};
-    early_base = early_total - {3'd0, early_history[7]};
-    late_next  = late_base   + {3'd0, late_votes};
-    early_next = early_base  + {3'd0, early_votes};
-
-    ones_seen  = word_ones;
-    zeros_seen = word_zeros;
+    ones_seen     = word_ones;
+    zeros_seen    = word_zeros;
+    ones_counted  = one_history[7];
+    zeros_counted = zero_history[7];
     for (int k = 0; k < 7; k++) begin
-      ones_seen  = ones_seen  | one_history[k];
-      zeros_seen = zeros_seen | zero_history[k];
+      ones_seen     = ones_seen     | one_history[k];
+      zeros_seen    = zeros_seen    | zero_history[k];
+      ones_counted  = ones_counted  | one_history[k];
+      zeros_counted = zeros_counted | zero_history[k];
     end
 
     line_active = (ones_seen == 4'hf) && (zeros_seen == 4'hf);
-    window_good = (words_seen >= 4'd7) && line_active && window_counts;
   end
-
-  // The rule on the eight words' votes, L + E >= 32, L <= 3E and E <= 3L, is
-  // split into the new word's share and what the seven older words need of
-  // it, worked out from registers alone. The totals hold at most 128 votes,
-  // so neither share wraps.
-  assign early_excess = weigh16(early_bits, late_bits, 2'd3);
-  assign late_excess  = weigh16(late_bits, early_bits, 2'd3);
-  assign transitions  = count16(transition);
-
-  assign transitions_needed = 10'd32 - {2'd0, late_base} - {2'd0, early_base};
-  assign early_needed       = {3'd0, late_base}  - {2'd0, early_base, 1'b0} - {3'd0, early_base};
-  assign late_needed        = {3'd0, early_base} - {2'd0, late_base, 1'b0}  - {3'd0, late_base};
-
-  assign window_counts = ($signed({5'd0, transitions}) >= $signed(transitions_needed))
-                      && ($signed({{4{early_excess[6]}}, early_excess}) >= $signed(early_needed))
-                      && ($signed({{4{late_excess[6]}},  late_excess})  >= $signed(late_needed));
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       for (int k = 0; k < 8; k++) begin
+        one_history[k]  <= '0;
+        zero_history[k] <= '0;
+      end
+    end else if (!enable) begin
+      for (int k = 0; k < 8; k++) begin
+        one_history[k]  <= '0;
+        zero_history[k] <= '0;
+      end
+    end else begin
+      one_history[0]  <= word_ones;
+      zero_history[0] <= word_zeros;
+      for (int k = 1; k < 8; k++) begin
+        one_history[k]  <= one_history[k - 1];
+        zero_history[k] <= zero_history[k - 1];
+      end
+    end
+  end
+
+  // window rule
+  logic [4:0] late_history  [7];
+  logic [4:0] early_history [7];
+  logic [7:0] late_recent, early_recent;      // the seven words before the counted one
+  logic [7:0] late_window, early_window;
+  logic [9:0] late_three, early_three;
+  logic [3:0] words_seen;
+  logic       window_good;
+  logic [6:0] failed_words;
+
+  // The totals hold at most 128 votes, so no sum wraps.
+  assign late_window  = late_recent  + {3'd0, late_counted};
+  assign early_window = early_recent + {3'd0, early_counted};
+  assign late_three   = {1'b0, late_window, 1'b0}  + {2'd0, late_window};
+  assign early_three  = {1'b0, early_window, 1'b0} + {2'd0, early_window};
+
+  assign window_good = (words_seen >= 4'd7)
+                    && (ones_counted == 4'hf) && (zeros_counted == 4'hf)
+                    && ({1'b0, late_window} + {1'b0, early_window} >= 9'd32)
+                    && ({2'd0, late_window}  <= early_three)
+                    && ({2'd0, early_window} <= late_three);
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      for (int k = 0; k < 7; k++) begin
         late_history[k]  <= '0;
         early_history[k] <= '0;
-        one_history[k]   <= '0;
-        zero_history[k]  <= '0;
       end
-      late_total   <= '0;
-      early_total  <= '0;
+      late_recent  <= '0;
+      early_recent <= '0;
       words_seen   <= '0;
       failed_words <= '0;
       lock         <= 1'b0;
-    end else if (!enable) begin
-      for (int k = 0; k < 8; k++) begin
+    end else if (!counting) begin
+      for (int k = 0; k < 7; k++) begin
         late_history[k]  <= '0;
         early_history[k] <= '0;
-        one_history[k]   <= '0;
-        zero_history[k]  <= '0;
       end
-      late_total   <= '0;
-      early_total  <= '0;
+      late_recent  <= '0;
+      early_recent <= '0;
       words_seen   <= '0;
       failed_words <= '0;
       lock         <= 1'b0;
     end else begin
-      late_history[0]  <= late_votes;
-      early_history[0] <= early_votes;
-      one_history[0]   <= word_ones;
-      zero_history[0]  <= word_zeros;
-      for (int k = 1; k < 8; k++) begin
+      late_history[0]  <= late_counted;
+      early_history[0] <= early_counted;
+      for (int k = 1; k < 7; k++) begin
         late_history[k]  <= late_history[k - 1];
         early_history[k] <= early_history[k - 1];
-        one_history[k]   <= one_history[k - 1];
-        zero_history[k]  <= zero_history[k - 1];
       end
-      late_total  <= late_next;
-      early_total <= early_next;
+      late_recent  <= late_window  - {3'd0, late_history[6]};
+      early_recent <= early_window - {3'd0, early_history[6]};
       if (words_seen != 4'd8) words_seen <= words_seen + 4'd1;
 
       // set, hold and drop
       if (!lock) begin
         failed_words <= '0;
-        if (window_good && frequency_good) lock <= 1'b1;
-      end else if (!frequency_good || (failed_words == HOLD_WORDS - 7'd1 && !window_good)) begin
+        if (window_good && frequency_counted) lock <= 1'b1;
+      end else if (!frequency_counted || (failed_words == HOLD_WORDS - 7'd1 && !window_good)) begin
         failed_words <= '0;
         lock         <= 1'b0;
       end else begin

@@ -9,6 +9,8 @@ module deser2 (
   input  logic        ck4_reset_n,
   input  logic [7:0]  d8,
   input  logic [7:0]  e8,
+  output logic [15:0] next_d,
+  output logic [14:0] next_e,      // next_e[15] reaches the loop as word_e[15]
   output logic [15:0] word_d,
   output logic [15:0] word_e
 );
@@ -43,13 +45,17 @@ module deser2 (
 
   // --------------------------------------------------------------------- word
   // The later half is taken straight from d8 on ck4's edge, which is a ck2
-  // rising edge, one register less between the slicers and the loop.
+  // rising edge, one register less between the slicers and the loop. The
+  // phase detector reads the register's inputs too.
+  assign next_d = {d8, early_d};
+  assign next_e = {e8[6:0], early_e};
+
   always_ff @(posedge ck4 or negedge ck4_reset_n) begin
     if (!ck4_reset_n) begin
       word_d <= '0;
       word_e <= '0;
     end else begin
-      word_d <= {d8, early_d};
+      word_d <= next_d;
       word_e <= {e8, early_e};
     end
   end

@@ -46,9 +46,11 @@ module fll #(
   assign window_end  = tick && (window_ticks == ((state == BANDS) ? BAND_TICKS : FINE_TICKS));
   assign result_next = (cycle_count < FINE_TARGET) ? fine : result;
 
-  // lower band when 500 MHz sits nearer its middle
+  // Lower band when 500 MHz sits nearer its middle, that is when its count
+  // lay nearer the target. That count is below the target and this one
+  // above, so the two distances compare as one sum against twice the target.
   assign take_lower  = (band != 3'd0) && (cycle_count >= BAND_TARGET)
-                     && ((BAND_TARGET - previous_count) < (cycle_count - BAND_TARGET));
+                     && ({1'b0, previous_count} + {1'b0, cycle_count} > {BAND_TARGET, 1'b0});
 
   // ------------------------------------------------------------------- search
   always_ff @(posedge clock or negedge reset_n) begin

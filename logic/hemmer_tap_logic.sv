@@ -86,8 +86,12 @@ module hemmer_tap_logic #(
   assign tick = tick_level ^ tick_previous;
 
   // --------------------------------------------------------------------- word
+  logic [15:0] next_d;
+  logic [14:0] next_e;
+
   deser2 deserialiser (
-    .ck2, .ck4, .ck2_reset_n, .ck4_reset_n(reset_n), .d8, .e8, .word_d, .word_e
+    .ck2, .ck4, .ck2_reset_n, .ck4_reset_n(reset_n), .d8, .e8,
+    .next_d, .next_e, .word_d, .word_e
   );
 
   // ---------------------------------------------------------------- sequencer
@@ -159,7 +163,7 @@ module hemmer_tap_logic #(
   logic [20:0] integral;
 
   cdr #(.INTEGRAL_INIT(INTEGRAL_RESET)) phase (
-    .clock(ck4), .reset_n, .word_d, .word_e,
+    .clock(ck4), .reset_n, .next_d, .next_e, .word_d, .word_e_last(word_e[15]),
     .enable(loop_enable), .hold(loop_hold), .frequency_good,
     .seed_load(fll_active && fll_enable), .seed_fine(fll_fine),
     .proportional_gain, .integral_gain,

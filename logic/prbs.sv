@@ -42,18 +42,37 @@ module prbs (
 
   // ------------------------------------------------------------------ checker
   // A plain self-synchronising checker reads a silent line as PRBS with no
-  // errors, so a bit whose history is all zero counts as an error.
+  // errors, so a bit whose history is all zero counts as an error. Whether
+  // each tail of the history is all zero is registered with the history, so
+  // that only the new word's bits are searched in the word they arrive in.
   logic [30:0] received_history;
+  logic [15:0] quiet_long;             // the history's bits 30 to k all zero, PRBS31's bit k
+  logic [6:0]  quiet_short;            // the history's bits 30 to 24 + k all zero, PRBS7's bit k
+  logic [15:0] quiet_long_next;
+  logic [6:0]  quiet_short_next;
   logic [46:0] received_line;
+  logic [30:0] history_next;
+  logic [15:0] received_before;        // the word's bits below k all zero
   logic [15:0] bit_error;
   logic [4:0]  error_count;
 
+  assign history_next = {received, received_history[30:16]};
+
   always_comb begin
     received_line = {received, received_history};
+
+    for (int k = 0; k < 16; k++) received_before[k] = ((received & ((16'd1 << k) - 16'd1)) == 16'd0);
+
+    for (int k = 0; k < 16; k++) quiet_long_next[k]  = ((history_next >> k) == 31'd0);
+    for (int k = 0; k < 7; k++)  quiet_short_next[k] = ((history_next >> (24 + k)) == 31'd0);
+
     for (int k = 31; k < 47; k++) begin
       if (long_sequence) begin
         bit_error[k - 31] = (received_line[k] != (received_line[k - 28] ^ received_line[k - 31]))
-                          | (received_line[k - 1 -: 31] == 31'd0);
+                          | (quiet_long[k - 31] & received_before[k - 31]);
+      end else if (k < 38) begin
+        bit_error[k - 31] = (received_line[k] != (received_line[k - 6] ^ received_line[k - 7]))
+                          | (quiet_short[k - 31] & received_before[k - 31]);
       end else begin
         bit_error[k - 31] = (received_line[k] != (received_line[k - 6] ^ received_line[k - 7]))
                           | (received_line[k - 1 -: 7] == 7'd0);
@@ -78,9 +97,13 @@ module prbs (
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       received_history <= '0;
+      quiet_long       <= '1;
+      quiet_short      <= '1;
       errors           <= '0;
     end else begin
-      received_history <= received_line[46:16];
+      received_history <= history_next;
+      quiet_long       <= quiet_long_next;
+      quiet_short      <= quiet_short_next;
       errors           <= error_count;
     end
   end

@@ -138,11 +138,12 @@ module lock_tb;
     locked       = 0;
     signal_flags = 0;
 
-    // PRBS7 at each of the 16 word offsets
+    // PRBS7 at each of the 16 word offsets. Eight words fill the window and
+    // the detector judges a word one word after it arrives.
     for (int offset = 0; offset < 16; offset++) begin
       send_prbs(offset, 40, words);
       $write("%0d ", words);
-      if (words < 0 || words > 9) failures++;
+      if (words < 0 || words > 10) failures++;
       if (words > worst || words < 0) worst = (words < 0) ? 999 : words;
     end
     $display("");
