@@ -39,7 +39,7 @@ LINK = ROOT / "build" / "model" / "bin" / "link"
 # The logic's presets (logic/regs.sv); tap 1 is the tap search's.
 PRESET = {
     "long":  {"tap0": 15, "tap2": 4, "gsel": 0},
-    "short": {"tap0": 15, "tap2": 5, "gsel": 1},
+    "short": {"tap0": 15, "tap2": 7, "gsel": 1},
 }
 TAP1_MID = 16                    # tap 1 of the front-end pulse runs
 FILTER_TAP1 = (0, 11, 21, 31)    # tap 1 of the whole filter's steps, 16 not among them
@@ -366,7 +366,14 @@ def transistor_pulse(fe, ch):
     s = s - np.median(s[t < -1e-9])
     p = pulse_of_step(t, s)
     i = int(np.argmax(np.abs(p)))
-    return t[i], p[i]
+    if not 0 < i < len(p) - 1:
+        raise BenchError(f"{fe['_dir']}/fe_step.txt: the {ch} pulse peaks at the end of its run")
+    # peak time at the vertex of the parabola through the largest sample
+    # and its neighbours: the samples are up to 20 ps apart
+    a, b, c = abs(p[i - 1]), abs(p[i]), abs(p[i + 1])
+    shift = 0.5 * (a - c) / (a - 2 * b + c)
+    dt = t[i + 1] - t[i] if shift > 0 else t[i] - t[i - 1]
+    return t[i] + shift * dt, p[i]
 
 
 def model_runs(st, params, fe):
@@ -465,9 +472,6 @@ def blocks(st):
         figs["ctf_dc_gain"] = need(fl["max"], "ctf_dc_gain_v", "ctf_ac max")
         figs["ctf_gain_1g_db"] = need(fl["max"], "ctf_gain_1g_db", "ctf_ac max")
     figs["tap_spacing_ps"] = need(fl["spacing"], "tap_spacing_ps", "ctf_spacing")
-    # gain select 0 only: gain select 1's inbuf is 6 dB down (R1 0.3 to
-    # 1.0 % there in the D3 runs)
-    figs["r1_step_gap_pct"] = r1_gap_pct(steps[0])
     figs["r7_edge_err_max_ps"] = need(edges, "edge_err_max_ps", "clock_edges")
 
     params = write_params(st, "model_params", cal_q, ring, steps, fe, edges, load)
