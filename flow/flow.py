@@ -128,6 +128,16 @@ def route_violations():
     return listed
 
 
+def antenna_nets():
+    # The flow's check of antennas after detailed routing writes its count to
+    # the routing log; the repair after routing is skipped (config.mk).
+    text = read(WORK / "logs" / DESIGN / "5_2_route.log")
+    counts = re.findall(r"Found ([0-9]+) net violations", text)
+    if not counts:
+        raise FlowError("no antenna count in logs/.../5_2_route.log")
+    return int(counts[-1])
+
+
 def area_figures():
     path = WORK / "logs" / DESIGN / "6_report.log"
     text = read(path)
@@ -179,7 +189,7 @@ def main():
     try:
         flow_home = check_tools()
         run_flow(flow_home)
-        figs = {"route_violations": route_violations()}
+        figs = {"route_violations": route_violations(), "antenna_nets": antenna_nets()}
         figs.update(corner_figures())
         figs.update(area_figures())
     except FlowError as error:
