@@ -65,11 +65,12 @@ export SKIP_INCREMENTAL_REPAIR = 1
 
 # ------------------------------------------------------------------ routing
 # Global routing leaves met1 to the cells' pins (fastroute.tcl). Pin access
-# is worked out once, before global routing, and detailed routing reuses it
-# rather than working it out again. The repair of antennas after detailed
-# routing is skipped: it would route again with pin access for its diodes
-# (design notes, logic flow 14).
+# is worked out once, before global routing, with one access point a pin at
+# least (global_route.tcl), and detailed routing reuses it. The repair of
+# antennas after detailed routing is skipped: it would route again with pin
+# access for its diodes (design notes, logic flow 14).
 export FASTROUTE_TCL                = $(FLOW_DIR)/fastroute.tcl
+export PRE_GLOBAL_ROUTE_TCL         = $(FLOW_DIR)/global_route.tcl
 export DETAILED_ROUTE_ARGS          = -or_seed 1 -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export OR_SEED = 1

@@ -112,30 +112,31 @@ def corner_figures():
     return figs
 
 
+def last_count(log, pattern, what):
+    # the last count that a pattern finds in one of the flow's logs
+    counts = re.findall(pattern, read(WORK / "logs" / DESIGN / log))
+    if not counts:
+        raise FlowError(f"no {what} in logs/.../{log}")
+    return int(counts[-1])
+
+
 def route_violations():
     # The router writes its remaining violations, one "violation type" line
     # each, and its last count to the log.
-    text = read(WORK / "logs" / DESIGN / "5_2_route.log")
-    counts = re.findall(r"Number of violations = ([0-9]+)", text)
-    if not counts:
-        raise FlowError("no violation count in logs/.../5_2_route.log")
+    count = last_count("5_2_route.log", r"Number of violations = ([0-9]+)", "violation count")
     drc = WORK / "reports" / DESIGN / "5_route_drc.rpt"
     listed = len(re.findall(r"^violation type:", drc.read_text(errors="replace"), re.M)) \
         if drc.is_file() else 0
-    if listed != int(counts[-1]):
-        raise FlowError(f"the router's log counts {counts[-1]} violations, "
+    if listed != count:
+        raise FlowError(f"the router's log counts {count} violations, "
                         f"5_route_drc.rpt lists {listed}")
     return listed
 
 
 def antenna_nets():
-    # The flow's check of antennas after detailed routing writes its count to
-    # the routing log; the repair after routing is skipped (config.mk).
-    text = read(WORK / "logs" / DESIGN / "5_2_route.log")
-    counts = re.findall(r"Found ([0-9]+) net violations", text)
-    if not counts:
-        raise FlowError("no antenna count in logs/.../5_2_route.log")
-    return int(counts[-1])
+    # The flow's check of antennas after detailed routing; the repair after
+    # routing is skipped (config.mk).
+    return last_count("5_2_route.log", r"Found ([0-9]+) net violations", "antenna count")
 
 
 def area_figures():

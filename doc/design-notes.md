@@ -1259,14 +1259,27 @@ F3 was stopped after placement for synthesis trials. F4 ran on commit
 on every failing endpoint. F5 is the command bench `flow` on commit 7a1cd13
 (`signoff sim signoff/hemmer_tap.toml flow`). Every figure is from the
 flow's routed layout with its extracted parasitics unless an entry says
-otherwise. F1 and F2 were stopped before routing ended.
+otherwise. F1 and F2 were stopped before routing ended. F6 to F16 ran in
+trial folders outside the bench on the logic of commit 257016f (entries 10
+to 14), each a copy of `flow/config.mk` with its changes, on 2 or 3
+threads: F6 with entries 10 and 11, F7 F6 with pin access again in
+detailed routing, F8 F6 with the clock tree's repair of entry 13, F9 F8 on
+one thread, F10 F8 with one access point a pin, F11 F10 with the antenna
+margin, F12 F11 with the repair after global routing, F13 F12 with the
+antenna repair after routing, F14 F11 with two access points a pin, F15
+and F16 F8 with the antenna margin (F15 also with the repair after
+routing). F6 to F16 took the short preset's tap 2 at 5, before the merge
+of commit 3b13e12. F17 is the command bench `flow` on commit 9606f60 with
+F8's settings; F18 is F10's settings on the same logic in a trial folder
+(3 threads), which `flow/config.mk` keeps (entry 15).
 
-F5 routed the logic with no violation. It gave a setup slack of -3.39 ns
-and a hold slack of +0.22 ns at the slow corner, and +0.98 ns and +0.09 ns
-at the fast corner, with no unclocked register pin. The block is 414.8 um
-square with 70,102 um^2 of cells (7,959 cells without fill and tap cells,
-43 % of the core). The run took 40.7 minutes and 73.0 CPU-minutes on two
-cores.
+F18 routed the logic with no violation. It gave a setup slack of -0.32 ns
+and a hold slack of +0.27 ns at the slow corner, and +0.90 ns and +0.10 ns
+at the fast corner, with no unclocked register pin; five nets break the
+antenna rules (entry 14). The block is 305.6 um square with 53,650 um^2 of
+cells (5,825 cells without fill and tap cells, 61 % of the core). The run
+took 10.8 minutes and 22.1 CPU-minutes on three threads. The figures of the
+clean-clone CI run are in the review table's section on runs.
 
 The constraints were chosen as follows. ck2 (4 ns) and ck4 (8 ns) are
 clocks on their ports in one group, so that the deserialiser's half-cycle
@@ -1375,3 +1388,105 @@ cannot read a resistor of the cells' CDL (the machine's notes).
    to 6 (F4, -3.52 ns) and entry 8's repair settings (F5, -3.39 ns). Not
    fixed: a further register in the loop or in the lock detector changes the
    logic's behaviour.
+10. **The phase loop still took 10.8 ns at slow** (F5, entry 9). Fix
+    (commit 257016f): the phase detector's transitions and early votes are
+    registered beside the word, from the deserialiser register's own inputs,
+    so that the path to fine starts at those registers and the loop keeps
+    its one register from the word to fine; the sign of the word's votes
+    comes from thermometer sums of AND-OR terms in place of adders; each of
+    the filter's three outcomes is one carry-save sum. In the status and
+    search paths: the lock detector judges each word one word later from
+    registered vote counts, so the flag rises and falls one word later (the
+    lock test allows the extra word); the PRBS checker keeps its history's
+    all-zero tails in registers; the band search compares its two counts as
+    one sum. Checks, each run on commit 257016f: the old and new `cdr`
+    side by side in Verilator over 200,000 words at each of four seeds
+    (random and patterned words, gains, holds, seeds and host writes drawn
+    at random) gave fine and integral equal at every word and the new lock
+    flag equal to the old one a word later, the integral reaching both its
+    ends in three of the four runs; Yosys proves the PRBS checker equal to
+    the old one on its 214 signals; the band search's new compare equals
+    the old one wherever the search reaches it, since the count before is
+    stored only while it lies under the target (Yosys's induction leaves
+    that one signal unproven, the fact not being inductive by itself); the
+    logic bench gave 0 failures in 291 cases with its one listed miss, and
+    the reset test 0 unknown bits. The lane bench at tt on the extracted
+    filter (run L4, `signoff sim`, this logic merged with commit d0bd0cd)
+    gave 0 errors in 144 bits, lock after 147 bits (131 in run L1, the
+    detector now a word later), an eye of 140.3 mVppd and 0.876 UI, a
+    dither of 0.036 UIpp, 13.3 pJ/bit and 10.9 % between model and
+    transistors, in 17.3 CPU-minutes.
+11. **Four- and five-input and OR cells set the slow corner's paths.**
+    Cause: at the ss view the kit's OR2 to OR4, NOR4, MAJ3, XOR3, XNOR3,
+    MUX4, A2111O, O2111A and O41A cells take 0.58 to 1.65 ns at 0.2 ns slew
+    and 5 fF, against 0.10 to 0.40 ns for the inverting two- and
+    three-input gates (read from the kit's ss and tt Liberty). Fix: those
+    families are kept out of synthesis (`DONT_USE_CELLS`). With the adders
+    gone from the RTL's critical paths, the placer's arithmetic swaps and
+    the hierarchical netlist are off, and the core is at 50 % utilisation
+    and 0.65 placement density (30 % and 0.60 in F5). These settings came
+    from trial runs to the clock tree on the way to commit 257016f, which
+    reached +0.05 to +0.11 ns of estimated slack there.
+12. **Pin access cost the flow half its time.** Run F6 (entries 10 and 11,
+    the clock tree's repair as in F5, a trial folder outside the bench, 3
+    threads) took 31.8 CPU-minutes: pin access 6.9 CPU-minutes in global
+    routing and detailed routing 18.3 in four iterations of 3.8 to 5.5
+    each. F7, the same with detailed routing working out its own pin access
+    again as the flow does by default, took 39.4. A profile of pin access
+    (`perf`, one thread) spends most of its time allocating and freeing
+    memory in the design-rule checker it sets up for each access pattern.
+    Fix: detailed routing reuses the pin access of global routing
+    (`-no_pin_access`), and global routing leaves met1 to the cells' pins
+    (met1 shorts were most of the faults at the router's first iteration).
+13. **Setup at slow: the read port, then the loop.** F6 missed by 0.25 ns
+    on the host's read path, from `host_addr` through the register mux to
+    `host_rdata`, which its clock tree's repair (the worst tenth of the
+    failing endpoints, 0.05 ns margin) had left. F8 repairs every failing
+    endpoint towards 0.4 ns at the clock tree and gave +0.117 ns at slow
+    after routing, on the loop's path from `phase.transition` to
+    `phase.integral`, with 0 violations, in 34.2 CPU-minutes; F9, F8's
+    settings on one thread, gave the same figures to the last digit in
+    33.3. Attempts to cut the time cost the slack. One access point a pin
+    at least in place of three (F10) took pin access to 1.9 CPU-minutes and
+    each routing iteration to 1.7 to 4.8, 22.1 CPU-minutes in all, but left
+    -0.32 ns at slow on the loop's path to `phase.fine`; two a pin (F14)
+    gave -0.32 ns in 28.0. F11, F10 with the
+    antenna repair after global routing at a 30 % margin on the ratios,
+    gave -0.38 ns in 22.9. The repair after global routing on F11's
+    settings (F12) read -1.14 ns on global routing's wires, stopped at
+    -0.57, and gave -0.22 ns after routing in 31.8 CPU-minutes, 8.9 more
+    than F11. F8's settings were kept at first, since the slack is a row
+    of the specification and the flow's time is not; entry 15 takes them
+    back.
+14. **Four nets break the antenna rules after routing** (F8: 4 nets, 5
+    pins, each over the side-area ratio, all long nets to ports' buffers).
+    Cause: the repair of antennas after detailed routing is skipped. Two
+    trial runs before F6 that kept it with the routing's pin access skipped
+    stopped in the router's guide processing (an abort in `coverPins`)
+    once the repair had added diodes, which had no access worked out. F13,
+    F12 with the repair kept and detailed routing working out its own pin
+    access (one point a pin), cleared every antenna in 40.4 CPU-minutes at
+    -0.22 ns. F15 and F16, F8 with the repair after global routing at a
+    30 % margin on the ratios, added 19 diodes after pin access, and the
+    router stood at 26 violations from its sixth iteration on; both were
+    stopped. Not fixed: the count is printed by the flow bench
+    (`antenna_nets`) and stands in the pending list.
+15. **F8's slack did not stand on the merged logic** (F17, the bench on
+    commit 9606f60: -0.34 ns at slow on the loop's path to `phase.fine`, 0
+    violations, 46.9 CPU-minutes with nine routing iterations). Cause: the
+    merge of the short preset's tap 2 = 7 (commit 3b13e12) changed the
+    netlist by 15 cells, and the slack after routing moves by up to 0.45 ns
+    with such a change or with the pin access settings (F8 +0.12, F10 and
+    F14 -0.32, F11 -0.38, F12 and F13 -0.22 ns), since the detailed router
+    does not weigh timing. With the slack missed either way the cheaper
+    settings are kept: F18, F10's one access point a pin on the merged
+    logic, gave -0.32 ns in 22.1 CPU-minutes. Not fixed; the loop's path
+    from the registered votes to fine takes about 8.0 ns at the slow view
+    (F10's report: a dfrtp's clock to output 0.91 ns, the votes'
+    thermometer sums to their sign about 4.3, the choice among the three
+    outcomes and its fan-out to 42 state bits about 2.7), and a register on it changes the loop's
+    latency and so its dither (design review R21). The three attempts on
+    this row are entries 1 to 3 (F2, -5.21 ns), entries 4 to 9 (F5, -3.39)
+    and entries 10 to 13 (F8 +0.12 on the earlier logic, F17 -0.34, F18
+    -0.32). The flow's time stays over its 20 CPU-minutes: F5 73.0, F6
+    31.8, F18 22.1.
