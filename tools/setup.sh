@@ -5,9 +5,10 @@
 # Debian packages where missing: cmake, g++, make, python3-numpy,
 # python3-matplotlib. The machine's own tools, which the project needs and
 # does not install: ngspice (with XSPICE), Verilator, Icarus Verilog, the kit
-# under $PDK_ROOT, the sign-off command `signoff`, and for the filter's layout
-# Magic, Netgen, KLayout and $PYTHON_EXE with its klayout module. A missing one fails
-# with a clear message.
+# under $PDK_ROOT, the sign-off command `signoff`, for the logic's flow Yosys
+# and OpenROAD with its stock flow under $FLOW_HOME, and for the filter's
+# layout Magic, Netgen, KLayout and $PYTHON_EXE with its klayout module. A
+# missing one fails with a clear message.
 set -euo pipefail
 missing_apt=()
 command -v cmake   >/dev/null 2>&1 || missing_apt+=(cmake)
@@ -31,6 +32,10 @@ fail=0
 command -v ngspice >/dev/null 2>&1 || { echo "setup: ngspice is missing (the machine's own)" >&2; fail=1; }
 command -v verilator >/dev/null 2>&1 || { echo "setup: verilator is missing (the machine's own)" >&2; fail=1; }
 command -v iverilog >/dev/null 2>&1 || { echo "setup: iverilog is missing (the machine's own)" >&2; fail=1; }
+command -v yosys >/dev/null 2>&1 || { echo "setup: yosys is missing (the machine's own)" >&2; fail=1; }
+command -v openroad >/dev/null 2>&1 || { echo "setup: openroad is missing (the machine's own)" >&2; fail=1; }
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] \
+  || { echo "setup: the OpenROAD flow is not at \$FLOW_HOME" >&2; fail=1; }
 command -v signoff >/dev/null 2>&1 || { echo "setup: the sign-off command 'signoff' is missing (the machine's own)" >&2; fail=1; }
 command -v magic >/dev/null 2>&1 || { echo "setup: magic is missing (the machine's own; the filter's extraction)" >&2; fail=1; }
 command -v netgen >/dev/null 2>&1 || { echo "setup: netgen is missing (the machine's own; the filter's match)" >&2; fail=1; }

@@ -1243,3 +1243,250 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    unlike two equal data neighbours would see a turning phase. The case
    stays in the bench; `benches/logic.sh` counts it apart as a listed miss
    (tests/cases/logic/listed_misses.txt) and `signoff/pending` names it.
+
+## Logic flow
+
+The logic goes through the kit's stock OpenROAD flow by `flow/flow.py`
+(`make flow`, and the command bench `flow`). Its settings are in
+`flow/config.mk` and its constraints in `flow/hemmer_tap_logic.sdc`.
+`flow/corner_report.tcl` writes each corner's slack and the count of
+unclocked register pins after the flow's final report, and
+`python3 flow/flow.py --picture doc/logic_routed.png` draws the last run's
+layout. The runs named here are F1 to F5. F1 ran on the logic of commit
+0093490 with the platform's adder cells. F2 ran with entries 1 to 3 below.
+F3 was stopped after placement for synthesis trials. F4 ran on commit
+0f2be91 with entries 4 to 7 at a core utilisation of 40 % and setup repair
+on every failing endpoint. F5 is the command bench `flow` on commit 7a1cd13
+(`signoff sim signoff/hemmer_tap.toml flow`). Every figure is from the
+flow's routed layout with its extracted parasitics unless an entry says
+otherwise. F1 and F2 were stopped before routing ended. F6 to F16 ran in
+trial folders outside the bench on the logic of commit 257016f (entries 10
+to 14), each a copy of `flow/config.mk` with its changes, on 2 or 3
+threads: F6 with entries 10 and 11, F7 F6 with pin access again in
+detailed routing, F8 F6 with the clock tree's repair of entry 13, F9 F8 on
+one thread, F10 F8 with one access point a pin, F11 F10 with the antenna
+margin, F12 F11 with the repair after global routing, F13 F12 with the
+antenna repair after routing, F14 F11 with two access points a pin, F15
+and F16 F8 with the antenna margin (F15 also with the repair after
+routing). F6 to F16 took the short preset's tap 2 at 5, before the merge
+of commit 3b13e12. F17 is the command bench `flow` on commit 9606f60 with
+F8's settings; F18 is F10's settings on the same logic in a trial folder
+(3 threads), which `flow/config.mk` keeps (entry 15).
+
+F18 routed the logic with no violation. It gave a setup slack of -0.32 ns
+and a hold slack of +0.27 ns at the slow corner, and +0.90 ns and +0.10 ns
+at the fast corner, with no unclocked register pin; five nets break the
+antenna rules (entry 14). The block is 305.6 um square with 53,650 um^2 of
+cells (5,825 cells without fill and tap cells, 61 % of the core). The run
+took 10.8 minutes and 22.1 CPU-minutes on three threads. The figures of the
+clean-clone CI run are in the review table's section on runs.
+
+The constraints were chosen as follows. ck2 (4 ns) and ck4 (8 ns) are
+clocks on their ports in one group, so that the deserialiser's half-cycle
+and full-cycle paths between them are timed. ck4 carries a source latency
+of 0.17 to 0.29 ns, the divider's delay from ck2 at fast and slow (clock
+block notes, divider table). refclk (8 ns) is a third clock, asynchronous to
+the ck2 and ck4 group. Its two crossings, cm_fast and the tick toggle, are
+levels that two-flop synchronisers on ck4 take. ck2 and ck4 are not
+asynchronous to each other. A setup uncertainty of 0.10 ns and a hold
+uncertainty of 0.05 ns stand for the ring's jitter and edge placement, and a
+derate of 0.95 early and 1.05 late applies to every cell and net. The ports'
+budgets count from the clock's edge at the port, since the analog
+deserialiser and the host see the clocks there and not behind the logic's
+clock tree. The analog deserialiser changes d8 and e8 0.27 to 0.44 ns after
+ck2 falls (slicer block notes, deserialiser table, with the divider's
+delay), so they have 0.0 to 0.8 ns. The host's inputs arrive 0.3 to 2.0 ns
+after ck4, and every output has 2.0 ns after ck4 (cm_fast after refclk).
+cal_q and mode are asynchronous levels into synchronisers, bounded at one
+word clock with no hold check. rst_n asserts at once and is released
+through a synchroniser in each domain, so it has no timing. Inputs are
+driven by a buf_4 and outputs load 20 fF. The slow corner is the kit's ss
+view at 1.60 V and 100 C, which stands for the specification's 1.71 V and
+125 C with 110 mV less supply. The fast corner is ff at 1.95 V and -40 C.
+
+The slack figures were checked in three ways. `6_corners.rpt` names each
+corner's worst setup and hold path with its slack, and the smaller of the
+two corners' figures equals the flow's own `report_worst_slack` and metrics
+(F4: setup -3.52069 ns at slow, hold 0.0775982 ns at fast). The same report
+gives the worst slack of each pair of launch and capture clocks with the
+count of endpoints timed. refclk to refclk has 44 endpoints at each corner
+for setup and for hold, which are the reference domain's 22 data pins, its
+21 reset and set pins and the cm_fast port (listed from F5's routed
+database). With refclk's clock deleted from a floorplan of a synthesis
+trial, check_setup gave 23 unclocked register pins, the 23 registers on the
+reference. The bench fails when check_setup's count differs from a count of
+register clock pins that no clock reaches.
+
+The flow's `make lvs` is not run and not counted on. As installed its deck
+cannot read a resistor of the cells' CDL (the machine's notes).
+
+1. **The phase loop missed the word clock at slow by 23 ns** (F1, -23.05 ns
+   on the placed design, worst at fine). Cause: each vote count was a
+   running sum of sixteen increments, and the loop filter's four additions
+   (integral, command, carried fraction, code) came one after another behind
+   the votes. Fix: balanced counts, and the filter's three outcomes (up,
+   down, hold) worked out from the registers alone in one sum each, with the
+   votes choosing among them. The loop keeps one register from the word to
+   fine. On commit 0f2be91 Yosys (`equiv_make`, `equiv_simple`,
+   `equiv_induct`) proves 286 of the 287 signals of `cdr` equal to commit
+   0093490's, and entry 4 covers the last one.
+2. **The PRBS checker's error count was sixteen adders deep** (F1). Fix:
+   the same balanced count. Yosys proves it equal on all 214 signals.
+3. **Adders came out as ripple chains** (F1). With the platform's adder
+   cells the counts became chains of half and full adders. Fix: no adder
+   cell map, arithmetic kept as prefix trees that the placer may swap
+   (`SWAP_ARITH_OPERATORS`, `OPENROAD_HIERARCHICAL`), and Yosys's own abc
+   pass skipped (`SYNTH_ARGS = -noabc`). F2 then stood at -5.05 ns after the
+   clock tree and -5.21 ns after global routing, worst at the lock flag.
+   Smaller adders and compares still leave the flow's abc as chains of
+   majority cells (F4's and F5's worst paths).
+4. **The lock rule was the worst path** (F2, -5.05 ns at lock). Cause: the
+   rule summed each word's votes into the window totals and then compared
+   one total against three times the other. Fix: each condition splits into
+   the new word's share (a weighted sum over the sixteen positions) and what
+   the seven older words need of it, worked out from registers. The two
+   rules are equal wherever the window totals equal the sum of their history
+   with at most sixteen votes a word, which reset, the clear and every
+   update keep. A Yosys SAT proof shows the weighted sums equal to the vote
+   counts they stand for, and a check of the two rules' arithmetic over all
+   985,473 reachable cases of older totals and new votes found no
+   difference.
+5. **The deserialiser's earlier half missed its half cycle** (F2, -0.75 ns
+   at slow). Cause: an enable worked out on ck2's falling edge had 2 ns to
+   reach sixteen enable muxes. Fix: the earlier half is taken on every ck2
+   rising edge and passed on at the falling edge, so it is held from 2 ns
+   before to 2 ns after each ck4 rising edge. F4 gave +0.69 ns from ck2 to
+   ck2 and +1.62 ns from ck2 to ck4 at slow. The first word after the word
+   clock's reset now carries its earlier half where it carried zeros. An
+   Icarus run of the two deserialisers side by side over 1,004 words found
+   that word the only difference. On commit 0f2be91 the logic bench gave 0
+   failures in 291 cases with its one listed miss, and the reset test 0
+   unknown bits.
+6. **The tap search's compare missed by 1.65 ns** (F2). Cause: a word's
+   errors were added to the code's count and the sum compared with the
+   fewest so far. Fix: the word's errors are compared with the room left
+   below the fewest, worked out from registers. Yosys proves the two equal
+   for the checker's range of at most sixteen errors a word.
+7. **Twelve metal spacing faults stayed after detailed routing** (F2, met3,
+   VDD against pins on the right edge, through sixteen iterations). Cause:
+   with a 1 um core margin the pins sat beside the core's power. Fix: a
+   4 um core margin. F4 and F5 routed with no violation.
+8. **The flow takes over three times its 20 CPU-minutes** (F4 69.2, F5
+   73.0). In F4 detailed routing took 39.4, global routing with its timing
+   repair 16.7 and the clock tree with its repair 6.3 CPU-minutes. F5 repaired
+   setup on the worst tenth of the failing endpoints on a core at 30 %
+   utilisation, and its detailed routing took 42.5 and global routing 18.6.
+   Not fixed.
+9. **Setup at the slow corner is still missed** (F5 -3.39 ns, F4 -3.52 ns).
+   F4's failing endpoints are the lock detector (-3.52 ns), the loop's fine,
+   integral and fraction (-3.16, -3.11, -2.85), the window totals (-2.27),
+   the checker's count (-1.77), the tap search (-0.86) and the vote
+   histories (-0.61). Cause: the votes, their sums and the loop filter take
+   about 10.8 ns at the slow corner from the word register's clock to fine,
+   inside one word clock by design, since the loop's latency sets its
+   dither. The three attempts are entries 1 to 3 (F2, -5.21 ns), entries 4
+   to 6 (F4, -3.52 ns) and entry 8's repair settings (F5, -3.39 ns). Not
+   fixed: a further register in the loop or in the lock detector changes the
+   logic's behaviour.
+10. **The phase loop still took 10.8 ns at slow** (F5, entry 9). Fix
+    (commit 257016f): the phase detector's transitions and early votes are
+    registered beside the word, from the deserialiser register's own inputs,
+    so that the path to fine starts at those registers and the loop keeps
+    its one register from the word to fine; the sign of the word's votes
+    comes from thermometer sums of AND-OR terms in place of adders; each of
+    the filter's three outcomes is one carry-save sum. In the status and
+    search paths: the lock detector judges each word one word later from
+    registered vote counts, so the flag rises and falls one word later (the
+    lock test allows the extra word); the PRBS checker keeps its history's
+    all-zero tails in registers; the band search compares its two counts as
+    one sum. Checks, each run on commit 257016f: the old and new `cdr`
+    side by side in Verilator over 200,000 words at each of four seeds
+    (random and patterned words, gains, holds, seeds and host writes drawn
+    at random) gave fine and integral equal at every word and the new lock
+    flag equal to the old one a word later, the integral reaching both its
+    ends in three of the four runs; Yosys proves the PRBS checker equal to
+    the old one on its 214 signals; the band search's new compare equals
+    the old one wherever the search reaches it, since the count before is
+    stored only while it lies under the target (Yosys's induction leaves
+    that one signal unproven, the fact not being inductive by itself); the
+    logic bench gave 0 failures in 291 cases with its one listed miss, and
+    the reset test 0 unknown bits. The lane bench at tt on the extracted
+    filter (run L4, `signoff sim`, this logic merged with commit d0bd0cd)
+    gave 0 errors in 144 bits, lock after 147 bits (131 in run L1, the
+    detector now a word later), an eye of 140.3 mVppd and 0.876 UI, a
+    dither of 0.036 UIpp, 13.3 pJ/bit and 10.9 % between model and
+    transistors, in 17.3 CPU-minutes.
+11. **Four- and five-input and OR cells set the slow corner's paths.**
+    Cause: at the ss view the kit's OR2 to OR4, NOR4, MAJ3, XOR3, XNOR3,
+    MUX4, A2111O, O2111A and O41A cells take 0.58 to 1.65 ns at 0.2 ns slew
+    and 5 fF, against 0.10 to 0.40 ns for the inverting two- and
+    three-input gates (read from the kit's ss and tt Liberty). Fix: those
+    families are kept out of synthesis (`DONT_USE_CELLS`). With the adders
+    gone from the RTL's critical paths, the placer's arithmetic swaps and
+    the hierarchical netlist are off, and the core is at 50 % utilisation
+    and 0.65 placement density (30 % and 0.60 in F5). These settings came
+    from trial runs to the clock tree on the way to commit 257016f, which
+    reached +0.05 to +0.11 ns of estimated slack there.
+12. **Pin access cost the flow half its time.** Run F6 (entries 10 and 11,
+    the clock tree's repair as in F5, a trial folder outside the bench, 3
+    threads) took 31.8 CPU-minutes: pin access 6.9 CPU-minutes in global
+    routing and detailed routing 18.3 in four iterations of 3.8 to 5.5
+    each. F7, the same with detailed routing working out its own pin access
+    again as the flow does by default, took 39.4. A profile of pin access
+    (`perf`, one thread) spends most of its time allocating and freeing
+    memory in the design-rule checker it sets up for each access pattern.
+    Fix: detailed routing reuses the pin access of global routing
+    (`-no_pin_access`), and global routing leaves met1 to the cells' pins
+    (met1 shorts were most of the faults at the router's first iteration).
+13. **Setup at slow: the read port, then the loop.** F6 missed by 0.25 ns
+    on the host's read path, from `host_addr` through the register mux to
+    `host_rdata`, which its clock tree's repair (the worst tenth of the
+    failing endpoints, 0.05 ns margin) had left. F8 repairs every failing
+    endpoint towards 0.4 ns at the clock tree and gave +0.117 ns at slow
+    after routing, on the loop's path from `phase.transition` to
+    `phase.integral`, with 0 violations, in 34.2 CPU-minutes; F9, F8's
+    settings on one thread, gave the same figures to the last digit in
+    33.3. Attempts to cut the time cost the slack. One access point a pin
+    at least in place of three (F10) took pin access to 1.9 CPU-minutes and
+    each routing iteration to 1.7 to 4.8, 22.1 CPU-minutes in all, but left
+    -0.32 ns at slow on the loop's path to `phase.fine`; two a pin (F14)
+    gave -0.32 ns in 28.0. F11, F10 with the
+    antenna repair after global routing at a 30 % margin on the ratios,
+    gave -0.38 ns in 22.9. The repair after global routing on F11's
+    settings (F12) read -1.14 ns on global routing's wires, stopped at
+    -0.57, and gave -0.22 ns after routing in 31.8 CPU-minutes, 8.9 more
+    than F11. F8's settings were kept at first, since the slack is a row
+    of the specification and the flow's time is not; entry 15 takes them
+    back.
+14. **Four nets break the antenna rules after routing** (F8: 4 nets, 5
+    pins, each over the side-area ratio, all long nets to ports' buffers).
+    Cause: the repair of antennas after detailed routing is skipped. Two
+    trial runs before F6 that kept it with the routing's pin access skipped
+    stopped in the router's guide processing (an abort in `coverPins`)
+    once the repair had added diodes, which had no access worked out. F13,
+    F12 with the repair kept and detailed routing working out its own pin
+    access (one point a pin), cleared every antenna in 40.4 CPU-minutes at
+    -0.22 ns. F15 and F16, F8 with the repair after global routing at a
+    30 % margin on the ratios, added 19 diodes after pin access, and the
+    router stood at 26 violations from its sixth iteration on; both were
+    stopped. Not fixed: the count is printed by the flow bench
+    (`antenna_nets`) and stands in the pending list.
+15. **F8's slack did not stand on the merged logic** (F17, the bench on
+    commit 9606f60: -0.34 ns at slow on the loop's path to `phase.fine`, 0
+    violations, 46.9 CPU-minutes with nine routing iterations). Cause: the
+    merge of the short preset's tap 2 = 7 (commit 3b13e12) changed the
+    netlist by 15 cells, and the slack after routing moves by up to 0.45 ns
+    with such a change or with the pin access settings (F8 +0.12, F10 and
+    F14 -0.32, F11 -0.38, F12 and F13 -0.22 ns), since the detailed router
+    does not weigh timing. With the slack missed either way the cheaper
+    settings are kept: F18, F10's one access point a pin on the merged
+    logic, gave -0.32 ns in 22.1 CPU-minutes. Not fixed; the loop's path
+    from the registered votes to fine takes about 8.0 ns at the slow view
+    (F10's report: a dfrtp's clock to output 0.91 ns, the votes'
+    thermometer sums to their sign about 4.3, the choice among the three
+    outcomes and its fan-out to 42 state bits about 2.7), and a register on it changes the loop's
+    latency and so its dither (design review R21). The three attempts on
+    this row are entries 1 to 3 (F2, -5.21 ns), entries 4 to 9 (F5, -3.39)
+    and entries 10 to 13 (F8 +0.12 on the earlier logic, F17 -0.34, F18
+    -0.32). The flow's time stays over its 20 CPU-minutes: F5 73.0, F6
+    31.8, F18 22.1.
