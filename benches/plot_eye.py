@@ -52,7 +52,7 @@ def main(argv):
     ax.set_xlim(-1, 1)
     ax.set_title(title, fontsize=9)
     ax.text(0.02, 0.97, f"height {fig_eye['eye_height_mv']:.0f} mV, width {fig_eye['eye_width_ui']:.2f} UI, "
-            f"{int(fig_eye['bits'])} bits (schematic)", transform=ax.transAxes, va="top", fontsize=8)
+            f"{int(fig_eye['bits'])} bits on transistors", transform=ax.transAxes, va="top", fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
