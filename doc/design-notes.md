@@ -1490,3 +1490,11 @@ cannot read a resistor of the cells' CDL (the machine's notes).
     and entries 10 to 13 (F8 +0.12 on the earlier logic, F17 -0.34, F18
     -0.32). The flow's time stays over its 20 CPU-minutes: F5 73.0, F6
     31.8, F18 22.1.
+16. **The planted logic fault stopped applying.** The clean-clone CI run
+    of commit f108e9b ended SIGNOFF FAIL: the patch of `logic_vote_swap`
+    still named the phase loop's decision of commit 0093490, which entries
+    1 and 10 rewrote, so it could not be applied. Fix: the patch swaps the
+    decision's up and down in the new `cdr` (`word_negative` drives up).
+    On a copy with it the logic bench gave 12 failures of 291 cases (the
+    four trainings and the eight lock holds) besides its listed miss, as
+    the patch's header says.
