@@ -222,12 +222,12 @@ ten cases, R23 to R32.
      - No circuit fault moved a row of the model.
      - serious
      - A short command bench ``model_frontend`` (the front end's and the whole filter's steps at the long preset, tt) whose row ``model_eye_long`` holds random data's eye at 1e-12 at the chosen tap-1 code to the specification's 100 mVppd; the fault ``inbuf_gain_select_bit``.
-     - M1, the bench on the schematic: 120.3 mVppd in 191.7 CPU s; M2, with the fault's patch applied to a copy: 65.8 mVppd, the row fails (model fed by transistor steps); the check's fault run: see section 3, the CI run
+     - M1, the bench on the schematic: 120.3 mVppd in 191.7 CPU s; M2, with the fault's patch applied to a copy: 65.8 mVppd, the row fails (model fed by transistor steps); the clean-clone CI run of commit 1378a84: 119.1 mVppd at tap 1 = 22 on the extracted filter, 65.7 with the fault, caught
    * - R26
      - The check would not fit its time once the filter is extracted (230.7 CPU-minutes in a clean-clone run).
      - serious
      - The lane compares the deserialiser's words from the first full word of data (128 bits or more) with the loop closed from the trained codes, the lock flag still required; see R28.
-     - L1 to L3, the lane bench on the schematic: 17.6 / 19.2 / 19.9 CPU-minutes at tt / slow / fast against about 34 to 44, 0 errors in 152 / 144 / 144 bits; ``.ci/run`` prints the check's CPU-minutes and each bench's share (section 3)
+     - L1 to L3, the lane bench on the schematic: 17.6 / 19.2 / 19.9 CPU-minutes at tt / slow / fast against about 34 to 44, 0 errors in 152 / 144 / 144 bits; the clean-clone CI run of commit 1378a84, extracted filter, flow and four faults: 167.3 CPU-minutes in 1,807 s on 8 cores (lane 59.0, blocks 53.5, flow 24.0), within the 170; 0 errors in 144 bits a corner
    * - R27
      - The tap-1 search met the end of its DAC at slow (range 16 to 31).
      - moderate
@@ -237,7 +237,7 @@ ten cases, R23 to R32.
      - Magic's extraction writes every unit copy as its own device, and the filter's decks would outgrow the check.
      - serious
      - ``layout/fold.py`` folds Magic's extraction into ``m=N mult=N`` devices (1,146 into 300) and keeps its 2,609 capacitors, which the sign-off command accepts as the filter's netlist; KLU on every transient deck that holds the filter and on the lane's; the spacing deck at 5 ps steps; the lane's ring table in its lock band alone; review R1's full-amplitude steps moved to ``make review-runs``.
-     - ctf_spacing at tt on the extraction: 240.9 CPU s on KLU against 322.9 on Sparse, 116.7 at 5 ps steps, every spacing within 0.01 ps (design notes, the check's time 11 and 12); the check's total: section 3
+     - ctf_spacing at tt on the extraction: 240.9 CPU s on KLU against 322.9 on Sparse, 116.7 at 5 ps steps, every spacing within 0.01 ps (design notes, the check's time 11 and 12); the check's total, 167.3 CPU-minutes (the clean-clone CI run of commit 1378a84)
    * - R29
      - Tap spacing on the extracted filter had 15 to 30 fF of room a node.
      - serious
@@ -247,7 +247,7 @@ ten cases, R23 to R32.
      - A flow timing ``ck2`` and ``ck4`` alone would leave the reference clock's 23 registers untimed.
      - serious
      - ``refclk`` defined at 8 ns, asynchronous to the related ``ck2`` and ``ck4`` group; the flow bench prints the unclocked register pins from ``check_setup``, a project row held at 0.
-     - ``flow.unclocked_pins`` = 0; refclk timed at 44 endpoints a corner; with refclk's clock deleted, ``check_setup`` counts 23 (flow runs F4 and F5, design notes, logic flow)
+     - ``flow.unclocked_pins`` = 0 of 741 register clock pins; refclk timed at 44 endpoints a corner; with refclk's clock deleted, ``check_setup`` counts 23 (flow runs F4 and F5, design notes, logic flow); 0 of 741 and 44 endpoints in the clean-clone CI run of commit 1378a84
    * - R31
      - A circuit fault planted in the drawn filter cannot move a row.
      - moderate
@@ -268,9 +268,23 @@ each is told in full in ``doc/design-notes.md`` where the table points.
 Clean-clone CI runs
 -------------------
 
-The clean-clone CI run of commit @CI_COMMIT@ is ``.ci/run`` on a clean clone
+The clean-clone CI run of commit 1378a84 is ``.ci/run`` on a clean clone
 of that commit with an empty HOME, on an otherwise idle machine of 8 cores:
-@CI_SUMMARY@
+``ci: 4 passed, 0 failed`` in 1,807 s and 167.3 CPU-minutes (blocks 53.5,
+lane 59.0, flow 24.0, model_frontend 3.3, the rest 27.5). Its last lines
+were ``SIGNOFF PASS ctf: 5 passed; not applicable: lock, lef, rebuilt,
+goals`` and ``SIGNOFF OPEN hemmer_tap (not signed off): 1 passed; open:
+spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt,
+goals``, with 31 of 33 rows met (``setup_slow`` -0.32 ns and
+``path_offset`` 12.31 mV pending) and the four planted faults caught:
+``logic_vote_swap`` by ``logic_failures`` (12 failures), ``slicer_pair_size``
+by ``slicer_offset`` (507.6 mV), ``inbuf_gain_select_bit`` by
+``model_eye_long`` (65.7 mVppd) and ``layout_hop_via`` by the filter's LVS.
+Its filter is the folded extraction of the drawn layout in every bench
+that holds it. The run of commit f108e9b before it, the same but for the
+logic fault's patch, which no longer applied to the new phase loop, ended
+SIGNOFF FAIL in 1,810 s and 166.8 CPU-minutes (design notes, logic flow
+16).
 
 The clean-clone CI run of commit 21e7072 is ``.ci/run`` on a clean clone of
 that commit with an empty HOME, on an otherwise idle machine; its step deck
@@ -357,5 +371,12 @@ Logic flow runs
 ---------------
 
 F1 to F5 took the logic through the stock OpenROAD flow on the way to
-commit 7a1cd13, F5 being the command bench ``flow`` on that commit; @FLOW_RUNS@
-(design notes, logic flow).
+commit 7a1cd13, F5 being the command bench ``flow`` on that commit; F6 to
+F16 are trial runs in folders outside the bench on the logic of commit
+257016f, F17 the bench on commit 9606f60 and F18 the settings kept, in a
+trial folder, on the merged logic (design notes, logic flow).
+
+B2 is the blocks bench at tt (``signoff sim``) on the flow branch's commit
+030b8f6, which merged the flow's logic with commit d0bd0cd, extracted
+filter; its training trace is ``doc/training_tt.png``, and L4's eye
+``doc/eye_tt.png``.

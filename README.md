@@ -6,11 +6,13 @@ short and a long board channel. Its equaliser is a continuous-time 3-tap
 transversal filter with fixed tap polarities (+, −, +) whose one-UI tap delays
 are two cascaded sections, each a replica of a stage of the CDR's ring
 oscillator, so the 500 ps spacing tracks the recovered clock over corners.
-Every block of the analog lane is hand-written SPICE on the kit's devices; the
-logic (calibration, frequency and phase loops, tap search, PRBS, registers) is
-synthesisable SystemVerilog; a C++ link model around the Verilated logic
-trains the lane, and the transistor lane runs the logic's phase loop through
-ngspice's d_cosim.
+Every block of the analog lane is hand-written SPICE on the kit's devices, and
+the filter is drawn (`layout/ctf.py`) and simulated from its extracted
+netlist; the logic (calibration, frequency and phase loops, tap search, PRBS,
+registers) is synthesisable SystemVerilog, taken through the kit's stock
+OpenROAD flow; a C++ link model around the Verilated logic trains the lane,
+and the transistor lane runs the logic's phase loop through ngspice's
+d_cosim.
 
 ```
  bench TX ─ pad ─ channel ─ AC ─┬──────────── hemmer_tap_afe (analog top, analog/afe.spice) ───────────────┐
@@ -25,52 +27,67 @@ ngspice's d_cosim.
 
 ## Results
 
-The table below gives every row of the specification and the project's own
-rows at the typical, slow and fast corners. Figures are from the
-**schematic** (transistors with estimated wire loads; no layout is drawn
-yet) or from the **model** (the C++ link simulator around the Verilated
-logic, fed by transistor block runs at the same corner), as each row says.
-They come from the design runs of 2026-12-20 named **D2** (the circuit
-rows of the blocks bench) and **D3** (the model and lane rows, on the model
-that takes the whole filter's steps) in the review table's section on runs;
-the closing note of the session gives the clean-clone CI run's own figures. Bits
-are counted through the deserialiser after the logic's lock flag; a
-transistor run of a few hundred bits proves no low error rate, and ngspice's
-devices are silent in transient (no noise). Error counts from the model are
-estimates with no noise in the decisions; the margin assumes 2 ps rms random
-jitter at 1e-12.
+The table gives every row of the specification and the project's own rows
+at the typical, slow and fast corners, from the clean-clone CI run of commit
+1378a84 (review table, section 3) unless a row names another run. Each row
+says where its figure comes from: **extracted** (transistors, with the filter
+simulated from its drawn layout's extraction and every other block from its
+schematic with estimated wire loads), **schematic** (blocks that do not hold
+the filter), **model** (the C++ link simulator around the Verilated logic,
+fed by transistor runs of the blocks, the filter extracted, at the same
+corner) or **flow** (the logic's routed layout with its extracted
+parasitics). Bits are counted through the deserialiser; a transistor run of a
+few hundred bits proves no low error rate, and ngspice's devices are silent
+in transient (no noise). Error counts from the model are estimates with no
+noise in the decisions; its margins and eyes at 1e-12 are estimates from the
+statistical eye of random data with 2 ps rms random jitter, the slicers'
+drawn offsets and, where said, the clock edges drawn at run E1's 14.23 ps
+sigma. The sign-off command's own tables (`spec/values.csv`) call a run
+"schematic" while any block in it is simulated from its schematic; in the
+runs marked extracted here it takes the filter from its folded extraction,
+as its notes say.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| PRBS7 errors over the long channel, transistor lane with the logic's loop | 0 in ≥ 127 bits | 0 in 136 (lock after 131 bits) | 0 in 136 (lock after 131 bits) | 0 in 136 (lock after 130 bits) | schematic, D3 lane |
-| eye at the slicer inputs after lock, long channel | ≥ 100 mVppd, ≥ 0.45 UI at slow (extracted filter) | 140.9 mVppd, 0.88 UI | 112.7 mVppd, 0.85 UI | 156.0 mVppd, 0.85 UI | schematic, D3 lane |
-| energy of the analog lane | ≤ 45 pJ/bit at tt | 13.4 | – | – | schematic, D3 lane |
-| return loss at the logic's calibrated code | ≥ 20 dB | 25.5 (code 15) | 25.4 (code 28) | 25.7 (code 4) | schematic, D2 blocks |
-| filter boost at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.1 | −4.5 | −4.8 | schematic, D2 blocks |
-| filter boost at 1 GHz, highest-boost codes with DC gain ≥ 0.1 V/V | ≥ 9 dB | 20.5 (tap 2 = 5, 0.115 V/V) | 20.1 (tap 2 = 3, 0.102 V/V) | 19.9 (tap 2 = 7, 0.128 V/V) | schematic, D2 blocks |
-| tap spacing, worst of pairs 1–2 and 3–4 | 450–550 ps | 482.6 | 513.9 | 518.9 | schematic, D2 blocks |
-| untrimmed slicer offset, sigma of 40 samples | ≤ 15 mV at tt | 8.24 | – | – | schematic, `signoff sim` |
-| training time, both channels at ±300 ppm | ≤ 300 µs | 157.8 | 162.9 | 151.6 | model, D3 |
-| errors after training, four runs | 0 | 0 | 0 | 0 | model, D3 (10^6 bits a run, no noise) |
-| bits after training, fewest of four runs | ≥ 10^6 | 10^6 | 10^6 | 10^6 | model, D3 |
-| margin at 1e-12, 2 ps rms jitter (stretch) | ≥ 0.2 UI | 0.27 | 0.24 | 0.26 | model estimate, D3 |
-| model against transistors, eye height | ≤ 20 % | 12.8 % | 11.6 % | 6.0 % | model and schematic, D3 lane |
+| PRBS7 errors over the long channel, transistor lane with the logic's loop | 0 in ≥ 127 bits | 0 in 144 (lock flag 147 bits after the data's start) | 0 in 144 (147) | 0 in 144 (146) | extracted |
+| eye at the slicer inputs, long channel | ≥ 100 mVppd and ≥ 0.45 UI at slow | 140.3 mVppd, 0.876 UI | 110.8 mVppd, 0.812 UI | 161.6 mVppd, 0.835 UI | extracted |
+| eye width (stretch) | ≥ 0.55 UI at slow | – | 0.812 | – | extracted |
+| energy of the analog lane | ≤ 45 pJ/bit at tt | 13.3 | 10.8 | 16.2 | extracted |
+| return loss at the logic's calibrated code | ≥ 20 dB | 25.5 (code 14) | 25.4 (code 27) | 25.7 (code 3) | schematic |
+| filter boost at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.05 | −4.85 | −4.13 | extracted |
+| filter boost at 1 GHz, highest-boost codes with DC gain ≥ 0.1 V/V | ≥ 9 dB | 21.5 (tap 2 = 5, 0.106 V/V) | 19.5 (tap 2 = 3, 0.107 V/V) | 20.1 (tap 2 = 7, 0.139 V/V) | extracted |
+| the same, the drawn filter alone (`signoff/ctf.toml`) | ≥ 9 dB | 20.5 | 16.8 | 20.0 | extracted |
+| tap spacing, worst of pairs 1–2 and 3–4 | 450–550 ps | 472.6 | 539.5 | 521.2 | extracted sections, schematic ring |
+| untrimmed slicer offset, sigma of 40 samples | ≤ 15 mV at tt | 8.24 | – | – | schematic |
+| training time, both channels at ±300 ppm | ≤ 300 µs | 157.8 | 162.9 | 151.6 | model |
+| errors after training, four runs | 0 | 0 | 0 | 0 | model (10^6 bits a run, no noise) |
+| bits after training, fewest of four runs | ≥ 10^6 | 10^6 | 10^6 | 10^6 | model |
+| margin at 1e-12 (stretch), random data, clock edges drawn | ≥ 0.2 UI | **0.191** | **0.093** | 0.215 | model estimate |
+| the same without the edges; on PRBS7 with them | – | 0.209; 0.247 | 0.118; 0.167 | 0.217; 0.235 | model estimate |
+| model against transistors, eye height | ≤ 20 % | 10.9 % | 8.0 % | 8.7 % | model and extracted |
 | long / short channel loss at 1 GHz | 16–16.5 / 4–4.5 dB | 16.25 / 4.25 | same | same | channel models |
 | logic bench failures, cases; reset test | 0; ≥ 5; 0 unknown | 0 of 291 cases, 1 listed miss; 0 | – | – | model (synthetic folder), Icarus |
-| project: inbuf and filter offset, 40 samples | ≤ 12 mV | **12.43** | – | – | schematic, `signoff sim` |
-| project: tap search's eye against the best, long / short | ≥ 90 % | 100 / 93.9 | 97.0 / 91.0 | 100 / 96.6 | model, D3 |
-| project: model pulse against transistors, time and peak | ±10 ps, ±5 % | +2.6 ps, −1.0 % | +3.9 ps, −1.1 % | −7.1 ps, −1.1 % | model and schematic, D3 blocks |
-| logic flow rows | see the specification | not built | | | – |
+| flow: violations after detailed routing | 0 | 0 (five nets break the antenna rules) | – | – | flow |
+| flow: setup and hold slack, 5 % derate | ≥ 0 ns | – | **−0.32**, +0.27 | +0.90, +0.10 | flow (slow: ss 1.60 V 100 °C; fast: ff 1.95 V −40 °C) |
+| project: unclocked register pins | 0 | 0 of 741 | – | – | flow |
+| project: inbuf and filter offset, 40 samples | ≤ 12 mV | **12.31** | – | – | extracted |
+| project: tap search's eye against the best, long / short | ≥ 90 % | 97.8 / 95.0 | 96.7 / 98.7 | 100 / 99.2 | model |
+| project: model pulse against transistors, time and peak | ±10 ps, ±5 % | +2.5 ps, −0.38 % | +4.6 ps, −0.47 % | +0.4 ps, −0.49 % | model and extracted |
+| project: random data's eye at 1e-12, long preset, chosen tap 1 | ≥ 100 mVppd at tt | 119.1 (tap 1 = 22) | – | – | model fed by extracted steps |
+| project: the filter drawn: DRC, LVS; area | 0 errors, match | 0 errors (KLayout and Magic), 299 devices and 24 ports matched; 169.3 × 245.8 µm, 41,616 µm² | | | layout |
+| project: the logic routed: area | – | 305.6 µm square, 5,825 cells (53,650 µm², 61 %) | | | flow |
 
-Bold figures miss their limit and stand in `signoff/pending`.
-
-Open items stand in `signoff/pending`, which CI prints. The review table is
+Bold figures miss their limit and stand in `signoff/pending` with their
+reasons and attempts, as does everything not yet built. The review table is
 `doc/design_review.rst`; design failures met are in `doc/design-notes.md`;
-block notes in `doc/blocks/`; the drift run in `doc/drift.md`.
+block notes in `doc/blocks/`; the drift run in `doc/drift.md`, the crossed
+corners in `doc/cross_corners.md`.
 
 ![Long and short channel loss](doc/channel_loss.png)
-![Eye at the slicer inputs after lock, tt, D3 lane run](doc/eye_tt.png)
-![Training trace on the model, long channel, +300 ppm, tt block folder of D3](doc/training_tt.png)
+![Eye at the slicer inputs, tt, extracted filter, run L4](doc/eye_tt.png)
+![Training trace on the link model, long channel, +300 ppm, tt block folder of run B2](doc/training_tt.png)
+![The filter's layout, 169.3 x 245.8 um](doc/ctf_layout.png)
+![The logic's routed layout, 305.6 um square, run F18](doc/logic_routed.png)
 
 ## Set-up and use
 
@@ -80,39 +97,60 @@ install what is missing through `tools/setup.sh`):
     make lane    # the typical-corner lane: block runs, training on the model, the transistor lane with the logic's loop
     make test    # unit tests, the channel test, `signoff run` on every configuration in signoff/
 
-CI (`.ci/run`) runs `make test` and prints its wall time, its CPU time and
-each bench's share: 2762 s and 188.8 CPU-minutes (the lane 109.4, blocks
-60.4) in the clean-clone run of commit 21e7072, against the architecture's
-200 CPU-minutes.
-
 The project needs these tools of the machine: ngspice (with XSPICE and
-d_cosim), Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, cmake
-and g++, python3 with numpy and matplotlib, and the sign-off command
-`signoff`. `signoff` is the project's sign-off: it runs the benches at the
-typical, slow and fast corners and holds every figure to the specification's
-locked limits (`signoff/hemmer_tap.limits.toml`). Only a last line of
+d_cosim), Verilator, Icarus Verilog, Yosys and OpenROAD with its stock flow
+under `$FLOW_HOME`, Magic, Netgen, KLayout and a Python with its `klayout`
+module (`$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, cmake and g++,
+python3 with numpy and matplotlib, and the sign-off command `signoff`.
+`signoff` is the project's sign-off: it runs the benches at the typical,
+slow and fast corners and holds every figure to the specification's locked
+limits (`signoff/hemmer_tap.limits.toml`), and signs the drawn filter off
+on its own configuration (`signoff/ctf.toml`). Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every check that
 failed stands in `signoff/pending` with its reason, which CI prints.
 
 Recorded make targets outside the check, failures kept: `make drift` (train
 at one temperature end, hold to the other, through the model),
-`make cross-corners`, `make review-runs` (the deserialiser's margins),
-`make logic-training` (whole training on a behavioural ring in Icarus),
-`make plots` (every committed PNG from the runs that made them).
+`make cross-corners`, `make review-runs` (the deserialiser's margins and
+review R1's full-amplitude steps), `make logic-training` (whole training on
+a behavioural ring in Icarus), `make flow` (the logic's flow alone),
+`make layout` and `make layout-png` (the filter's GDS, extraction and
+picture), `make plots` (every committed PNG from the runs that made them).
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block; `afe.spice` (the analog top) and `ring.spice` are levels above the leaf cells |
+| `layout/` | `ctf.py` (the filter drawn with klayout.db), `fold.py` (Magic's extraction with parallel unit copies folded), `node_caps.py` (wiring a node), `png.py` |
 | `logic/` | `hemmer_tap_logic` and its modules in SystemVerilog, one a file; Icarus tests in `logic/tests/` |
-| `model/` | `measure/` (eye, error count, return loss) and `link/` (the link model around the Verilated logic, the logic bench, the drift run), with unit tests |
+| `flow/` | the logic's stock OpenROAD flow: `config.mk`, the constraints, the routing hooks, the per-corner report, `flow.py` (the `flow` bench) and `picture.py` |
+| `model/` | `measure/` (eye, error count, return loss) and `link/` (the link model around the Verilated logic, its statistical eye, the logic bench, the drift run), with unit tests |
 | `channel/` | `make_channel.py` and the long and short channel models it writes |
-| `benches/` | `lane.py` (the `blocks` and `lane` command benches), `lane_deck.py` (the lane and front-end decks), `deck_run.py` (one block deck run and its figures), `cosim/` (the logic's d_cosim top), `logic.sh`, `offset.sp`, `path_offset.sh`, `blocks/*.sp` (block decks), plot scripts |
-| `signoff/` | the configuration, the locked limits' copy, the pending list |
+| `benches/` | `lane.py` (the `blocks` and `lane` command benches), `lane_deck.py` (the lane and front-end decks), `model_frontend.py`, `deck_run.py` (one block deck run and its figures), `cosim/` (the logic's d_cosim top), `logic.sh`, `offset.sp`, `path_offset.sh`, `ctf_alone.sp`, `blocks/*.sp` (block decks), plot scripts |
+| `signoff/` | the two configurations, the locked limits' copy, the pending list |
 | `tests/` | the channel test; inputs the project writes in `tests/cases/`; planted faults in `tests/faults/` |
 | `tools/` | set-up, corner headers for design runs, the drift, cross-corner and review sweeps, the CI time table |
-| `doc/` | review table, design notes, drift results, block notes, plots |
+| `doc/` | review table, design notes, drift and cross-corner results, block notes, plots |
+
+## Check time
+
+CI (`.ci/run`) runs `make test` and prints its wall time, its CPU time and
+each bench's share. The clean-clone run of commit 1378a84 took 1,807 s and
+167.3 CPU-minutes on 8 cores, against the architecture's 170:
+
+| part | CPU-minutes |
+|---|---|
+| blocks, three corners (72 ngspice runs) | 53.5 |
+| lane, three corners (24 ngspice runs, 144 bits compared a corner) | 59.0 |
+| flow (the logic's stock OpenROAD flow, slow and fast in one run, 2 threads) | 24.0 |
+| model_frontend (tt) | 3.3 |
+| the rest, not printed by a bench: build and unit tests, channel test, the filter's layout, extraction and sign-off, offset and path_offset (40 samples each), the logic bench, the four fault runs | 27.5 |
+| total | 167.3 |
+
+On a machine of 2 cores that is about 84 minutes of benches side by side,
+inside CI's 120. The flow stays over its own 20 CPU-minutes (pending,
+`flow_cpu`).
 
 ## Runs behind the figures
 
@@ -120,23 +158,38 @@ at one temperature end, hold to the other, through the model),
   and return loss, the ring table in one run (`ring_table.sp`), the filter's
   boost and tap spacing, the filter's steps at half amplitude, of which the
   model takes twice (`ctf_step.sp`: the whole filter at each gain select's
-  preset with tap 1 at 0, 11, 21 and 31; each tap alone at gain select 0,
-  also at full amplitude for review R1), the summer's load with no tap on and
-  with each tap alone (`ctf_load.sp`), the
-  clock edges, the centre-tap settling and the front end's steps over both
-  channels (`fe_step.sp`); they write the model's parameter folder, and the model
-  (`build/model/bin/link`) trains four times (both channels, ±300 ppm, 10^6
-  bits after training each), scans tap 1 and compares its pulse with the
-  transistors'.
-- `lane` (each corner): the block runs one long-channel training needs (the
-  whole filter's steps at the long preset alone, `ctf_step.sp`) and
+  preset with tap 1 at 0, 11, 21 and 31, and each tap alone at gain
+  select 0), the summer's load with no tap on and with each tap alone
+  (`ctf_load.sp`), the clock edges, the centre-tap settling and the front
+  end's steps over both channels (`fe_step.sp`); they write the model's
+  parameter folder, and the model (`build/model/bin/link`) trains four times
+  (both channels, ±300 ppm, 10^6 bits after training each), scans tap 1,
+  compares its pulse with the transistors' and prints the margin and eye at
+  1e-12 from the statistical eye of random data, with the clock edges drawn
+  at run E1's sigma (seed 1) and without them, beside the PRBS7 figures.
+- `lane` (each corner): the block runs one long-channel training needs and
   the training on the model at +300 ppm (far end fast); then the whole lane
-  on transistors (`benches/lane_deck.py`) with `hemmer_tap_logic` in d_cosim
-  starting from the trained codes and integral: a ring pass (18 ns,
-  transmitter idle) whose settled ring period scales the model's ring table,
-  a second training on it, and the data pass, PRBS7 from the bench
-  transmitter through the long channel with the logic closing the phase
-  loop; bits are compared from the lock flag on, 136 bits after it.
+  on transistors (`benches/lane_deck.py`, KLU) with `hemmer_tap_logic` in
+  d_cosim starting from the trained codes and integral: a ring pass (18 ns,
+  transmitter idle) whose settled ring period scales the model's ring table
+  in the trained band, a second training on it, and the data pass, PRBS7
+  from the bench transmitter through the long channel with the logic
+  closing the phase loop. Bits are compared from the deserialiser's first
+  full word of data (at least 127), and the lock flag must rise before the
+  run ends.
+- `model_frontend` (tt): the front end's and the whole filter's steps at
+  the long preset on transistors feed the model, which prints random
+  data's eye at 1e-12 at the tap-1 code the logic's rule chooses (the row
+  that the circuit fault on the input buffer moves).
 - `logic` (no corner): the Icarus reset test and the logic bench
   (`build/model/bin/logic_bench`) on the synthetic parameter folder.
+- `flow` (no corner; its slow and fast corners in one run): `flow/flow.py`
+  takes `hemmer_tap_logic` through the kit's stock OpenROAD flow and prints
+  the router's violations, the slack at each corner, the unclocked register
+  pins from `check_setup`, the area and the cells. The flow's `make lvs`
+  cannot read a resistor of the cells' CDL as installed, and is not run.
 - `offset` and `path_offset` (tt, 40 mismatch samples each).
+- `signoff/ctf.toml` (kind analog): the filter's layout by `layout/ctf.py`,
+  DRC in the kit's KLayout deck and Magic's rules, LVS by Netgen, Magic's
+  capacitance extraction folded by `layout/fold.py`, and the highest boost
+  on the filter alone (`benches/ctf_alone.sp`) at the three corners.

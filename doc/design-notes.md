@@ -900,6 +900,15 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    step at 8 ns in place of 12 ns saved a further fifth but moved the
    spacings by up to 0.26 ps and the ring's frequency by 440 ppm, since the
    ring has not settled by then; not kept.
+13. **The check with the extracted filter, the flow and four faults.** The
+   clean-clone CI run of commit 1378a84 (empty HOME, 8 cores, an otherwise
+   idle machine) took 1,807 s and 167.3 CPU-minutes against the 170: the
+   lane 59.0 (about 20 a corner, 144 bits compared), the blocks bench 53.5,
+   the flow 24.0, model_frontend 3.3, and 27.5 for the build, the unit and
+   channel tests, the filter's layout, extraction and sign-off, the two
+   mismatch benches, the logic bench and the four fault runs. The flow is
+   over its own 20 CPU-minutes (logic flow 15), so the whole has 2.7
+   CPU-minutes of room.
 
 ## Link model
 
@@ -1399,7 +1408,7 @@ cannot read a resistor of the cells' CDL (the machine's notes).
     registered vote counts, so the flag rises and falls one word later (the
     lock test allows the extra word); the PRBS checker keeps its history's
     all-zero tails in registers; the band search compares its two counts as
-    one sum. Checks, each run on commit 257016f: the old and new `cdr`
+    one sum. Checks of this logic: the old and new `cdr`
     side by side in Verilator over 200,000 words at each of four seeds
     (random and patterned words, gains, holds, seeds and host writes drawn
     at random) gave fine and integral equal at every word and the new lock
@@ -1408,9 +1417,10 @@ cannot read a resistor of the cells' CDL (the machine's notes).
     the old one on its 214 signals; the band search's new compare equals
     the old one wherever the search reaches it, since the count before is
     stored only while it lies under the target (Yosys's induction leaves
-    that one signal unproven, the fact not being inductive by itself); the
-    logic bench gave 0 failures in 291 cases with its one listed miss, and
-    the reset test 0 unknown bits. The lane bench at tt on the extracted
+    that one signal unproven, the fact not being inductive by itself); on
+    its merge with commit d0bd0cd (030b8f6) the logic bench gave 0
+    failures in 291 cases with its one listed miss, and the reset test 0
+    unknown bits. The lane bench at tt on the extracted
     filter (run L4, `signoff sim`, this logic merged with commit d0bd0cd)
     gave 0 errors in 144 bits, lock after 147 bits (131 in run L1, the
     detector now a word later), an eye of 140.3 mVppd and 0.876 UI, a
