@@ -1261,7 +1261,7 @@ The logic goes through the kit's stock OpenROAD flow by `flow/flow.py`
 `flow/corner_report.tcl` writes each corner's slack and the count of
 unclocked register pins after the flow's final report, and
 `python3 flow/flow.py --picture doc/logic_routed.png` draws the last run's
-layout. The runs named here are F1 to F5. F1 ran on the logic of commit
+layout. The runs named here are F1 to F18. F1 ran on the logic of commit
 0093490 with the platform's adder cells. F2 ran with entries 1 to 3 below.
 F3 was stopped after placement for synthesis trials. F4 ran on commit
 0f2be91 with entries 4 to 7 at a core utilisation of 40 % and setup repair
@@ -1277,8 +1277,8 @@ one thread, F10 F8 with one access point a pin, F11 F10 with the antenna
 margin, F12 F11 with the repair after global routing, F13 F12 with the
 antenna repair after routing, F14 F11 with two access points a pin, F15
 and F16 F8 with the antenna margin (F15 also with the repair after
-routing). F6 to F16 took the short preset's tap 2 at 5, before the merge
-of commit 3b13e12. F17 is the command bench `flow` on commit 9606f60 with
+routing). F6 to F9 took the short preset's tap 2 at 5, before the merge
+of commit 3b13e12; F10 to F16 took the merged logic. F17 is the command bench `flow` on commit 9606f60 with
 F8's settings; F18 is F10's settings on the same logic in a trial folder
 (3 threads), which `flow/config.mk` keeps (entry 15).
 
@@ -1456,11 +1456,11 @@ cannot read a resistor of the cells' CDL (the machine's notes).
     after routing, on the loop's path from `phase.transition` to
     `phase.integral`, with 0 violations, in 34.2 CPU-minutes; F9, F8's
     settings on one thread, gave the same figures to the last digit in
-    33.3. Attempts to cut the time cost the slack. One access point a pin
-    at least in place of three (F10) took pin access to 1.9 CPU-minutes and
-    each routing iteration to 1.7 to 4.8, 22.1 CPU-minutes in all, but left
-    -0.32 ns at slow on the loop's path to `phase.fine`; two a pin (F14)
-    gave -0.32 ns in 28.0. F11, F10 with the
+    33.3. F10 to F14 ran on the merged logic (entry 15). One access point a
+    pin at least in place of three (F10) took pin access to 1.9 CPU-minutes
+    and each routing iteration to 1.7 to 4.8, 22.1 CPU-minutes in all, and
+    left -0.32 ns at slow on the loop's path to `phase.fine`; two a pin
+    (F14) gave -0.32 ns in 28.0. F11, F10 with the
     antenna repair after global routing at a 30 % margin on the ratios,
     gave -0.38 ns in 22.9. The repair after global routing on F11's
     settings (F12) read -1.14 ns on global routing's wires, stopped at
@@ -1485,17 +1485,19 @@ cannot read a resistor of the cells' CDL (the machine's notes).
     commit 9606f60: -0.34 ns at slow on the loop's path to `phase.fine`, 0
     violations, 46.9 CPU-minutes with nine routing iterations). Cause: the
     merge of the short preset's tap 2 = 7 (commit 3b13e12) changed the
-    netlist by 15 cells, and the slack after routing moves by up to 0.45 ns
-    with such a change or with the pin access settings (F8 +0.12, F10 and
-    F14 -0.32, F11 -0.38, F12 and F13 -0.22 ns), since the detailed router
-    does not weigh timing. With the slack missed either way the cheaper
-    settings are kept: F18, F10's one access point a pin on the merged
-    logic, gave -0.32 ns in 22.1 CPU-minutes. Not fixed; the loop's path
-    from the registered votes to fine takes about 8.0 ns at the slow view
-    (F10's report: a dfrtp's clock to output 0.91 ns, the votes'
-    thermometer sums to their sign about 4.3, the choice among the three
-    outcomes and its fan-out to 42 state bits about 2.7), and a register on it changes the loop's
-    latency and so its dither (design review R21). The three attempts on
+    netlist by 15 cells, and the slack after routing moved by 0.46 ns with
+    it (F8 +0.12 ns on the logic before; on the merged logic F10 and F14
+    -0.32, F11 -0.38, F12 and F13 -0.22 ns), since the detailed router
+    does not weigh timing; on the merged logic three access points a pin
+    (F17, -0.34 ns) and one (F10, -0.32 ns) come out alike. With the slack
+    missed either way the cheaper settings are kept: F18, F10's settings
+    run again, gave F10's figures to the last digit in 22.1 CPU-minutes.
+    Not fixed; the loop's path from the registered votes to fine takes
+    about 8.0 ns at the slow view (F10's report: a dfrtp's clock to output
+    0.91 ns, the votes' thermometer sums to their sign about 4.3, the
+    choice among the three outcomes and its fan-out to 42 state bits about
+    2.7), and a register on it changes the loop's latency and so its dither
+    (design review R21). The three attempts on
     this row are entries 1 to 3 (F2, -5.21 ns), entries 4 to 9 (F5, -3.39)
     and entries 10 to 13 (F8 +0.12 on the earlier logic, F17 -0.34, F18
     -0.32). The flow's time stays over its 20 CPU-minutes: F5 73.0, F6
