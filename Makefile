@@ -1,6 +1,7 @@
 # hemmer-tap: build, tests and runs.
 #   make lane    the typical-corner lane: block runs, then PRBS7 over the long
 #                channel through the whole analog top on transistors
+#   make lane-short  the same over the short channel
 #   make test    unit tests, the channel test, then `signoff run` on every
 #                configuration in signoff/, and the pending list (CI runs this)
 #   make flow    the logic through the stock OpenROAD flow, figures printed
@@ -8,7 +9,7 @@ SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup build measure unit channel-test signoff test lane blocks plots review-runs clean layout layout-png
+.PHONY: all setup build measure unit channel-test signoff test lane lane-short blocks plots review-runs clean layout layout-png
 
 all: build
 
@@ -35,11 +36,19 @@ signoff: build layout
 
 test: unit channel-test signoff
 
-lane: build
+lane: build layout
 	signoff sim signoff/hemmer_tap.toml lane --corner tt
 
-blocks: build
+blocks: build layout
 	signoff sim signoff/hemmer_tap.toml blocks --corner tt
+
+# the same transistor lane over the short channel at the short preset, trained
+# on the model and closed by the logic in d_cosim; CORNER=slow or fast for
+# another corner (outside the check: about 20 CPU-minutes a corner)
+CORNER ?= tt
+lane-short: build layout
+	LANE_CHANNEL=short signoff sim signoff/hemmer_tap.toml lane --corner $(CORNER) \
+	  --out $(BUILD)/signoff/hemmer_tap.sim.lane_short_$(CORNER)
 
 # the filter's layout: the GDS, Magic's extraction, and the extraction with its
 # parallel unit copies folded, which the configurations name

@@ -92,8 +92,13 @@ def setting():
     # benches of every corner side by side, and a run's CPU time grows when
     # more runs than cores share the machine
     workers = int(os.environ.get("LANE_WORKERS", "0")) or 1
+    # the lane's channel: the check's lane is the long one; `make lane-short`
+    # runs the same bench over the short channel at its preset
+    channel = os.environ.get("LANE_CHANNEL", "long")
+    if channel not in PRESET:
+        raise BenchError(f"LANE_CHANNEL must be long or short, not '{channel}'")
     return {"header": hdr, "cells": cells, "corner": corner, "base": base,
-            "vdd": vdd, "workers": workers, "runs": 0}
+            "vdd": vdd, "workers": workers, "runs": 0, "channel": channel}
 
 
 def run_deck(st, deck, name, **params):
@@ -416,6 +421,28 @@ def model_runs(st, params, fe):
     figs["model_eye_long_prbs7_mv"] = need(runs[("long", 300)], "eye_prbs7_mv", "link train")
     figs["model_tap1_long"] = int(need(runs[("long", 300)], "tap1", "link train"))
     figs["model_tap1_short"] = int(need(runs[("short", 300)], "tap1", "link train"))
+    # each channel's own figures for the datasheet: the worse of its two
+    # offsets, and the eyes at the codes its +300 ppm training ended on
+    for ch in ("long", "short"):
+        mine = [r for (c, _), r in runs.items() if c == ch]
+        bare = [r for (c, _), r in nominal.items() if c == ch]
+        figs[f"model_{ch}_train_us"] = max(need(r, "train_us", "link train") for r in mine)
+        figs[f"model_{ch}_errors"] = int(sum(need(r, "errors", "link train") for r in mine))
+        figs[f"model_{ch}_bits"] = int(sum(need(r, "bits", "link train") for r in mine))
+        figs[f"model_{ch}_margin_ui"] = min(need(r, "margin_ui", "link train") for r in mine)
+        figs[f"model_{ch}_margin_no_edges_ui"] = min(need(r, "margin_ui", "link train") for r in bare)
+        figs[f"model_{ch}_margin_prbs7_ui"] = min(need(r, "margin_prbs7_ui", "link train") for r in mine)
+        figs[f"model_{ch}_margin_prbs7_no_edges_ui"] = min(need(r, "margin_prbs7_ui", "link train") for r in bare)
+        figs[f"model_{ch}_eye_random_mv"] = min(need(r, "eye_random_mv", "link train") for r in mine)
+        figs[f"model_{ch}_eye_prbs7_mv"] = min(need(r, "eye_prbs7_mv", "link train") for r in mine)
+        figs[f"model_{ch}_dither_uipp"] = max(need(r, "dither_uipp", "link train") for r in mine)
+        t = runs[(ch, 300)]
+        e = tool("link", "eye", "--params", params, "--channel", ch, "--tap0", int(need(t, "tap0", "link train")),
+                 "--tap1", int(need(t, "tap1", "link train")), "--tap2", int(need(t, "tap2", "link train")),
+                 "--gsel", int(need(t, "gsel", "link train")))
+        figs[f"model_{ch}_eye_height_mv"] = need(e, "eye_height_mv", "link eye")
+        figs[f"model_{ch}_eye_width_ui"] = need(e, "eye_width_ui", "link eye")
+        figs[f"model_{ch}_eye_random_width_ui"] = need(e, "eye_random_width_ui", "link eye")
     for ch in ("long", "short"):
         p = PRESET[ch]
         s = tool("link", "tapscan", "--params", params, "--channel", ch,
@@ -496,8 +523,8 @@ def table_frequency(table, band, fine):
     return table[(band, f0)] + (table[(band, f1)] - table[(band, f0)]) * (fine - f0) / (f1 - f0)
 
 
-def train_long(params, ppm):
-    trained = tool("link", "train", "--params", params, "--channel", "long", "--ppm", f"{ppm:+d}",
+def train_lane(params, ppm, ch):
+    trained = tool("link", "train", "--params", params, "--channel", ch, "--ppm", f"{ppm:+d}",
                    "--bits", 20000, "--seed", 1)
     for k in ("term", "band", "fine", "integral", "tap0", "tap1", "tap2", "gsel", "start_latency_s"):
         need(trained, k, "link train")
@@ -506,9 +533,11 @@ def train_long(params, ppm):
 
 
 def lane(st):
+    ch = st["channel"]
     r = together(st, term=lambda: term_runs(st), ring=lambda: ring_lock(st, near=1))
     (code, cal_q), ring = r["term"], r["ring"]
-    r = together(st, steps=lambda: tap_steps(st, ring, (0,), None), fe=lambda: fe_step(st, ring, code),
+    r = together(st, steps=lambda: tap_steps(st, ring, (PRESET[ch]["gsel"],), None),
+                 fe=lambda: fe_step(st, ring, code),
                  load=lambda: summer_load(st, ring))
     steps, fe, load = r["steps"], r["fe"], r["load"]
     # The lane's training takes the eight clock edges at their nominal
@@ -516,7 +545,7 @@ def lane(st):
     # (clock_edges.sp, review R7), and the run would cost a fifth of the lane.
     params = write_params(st, "model_params", cal_q, ring, steps, fe, None, load)
     ppm = 300
-    first = train_long(params, ppm)
+    first = train_lane(params, ppm, ch)
     log("trained on the model: " + ", ".join(f"{k} {v}" for k, v in first.items()))
     if int(first["band"]) != ring["band"]:
         raise BenchError(f"the training chose band {int(first['band'])}, but the lane's ring table holds "
@@ -533,7 +562,7 @@ def lane(st):
     scale = (1 / ring_run["period"]) / f_table
     lane_ring = dict(ring, table={c: hz * scale for c, hz in ring["table"].items()})
     params = write_params(st, "model_params_lane", cal_q, lane_ring, steps, fe, None, load)
-    trained = train_long(params, ppm)
+    trained = train_lane(params, ppm, ch)
     log("trained again on the lane's ring: " + ", ".join(f"{k} {v}" for k, v in trained.items()))
     trained = lane_deck.start_codes(trained)
     period_scale = f_table / table_frequency(ring["table"], int(trained["band"]), trained["fine"])
@@ -544,7 +573,7 @@ def lane(st):
     # codes plus the model's own offset of its lock phase from its eye
     # centre; the model's absolute timing against the transistors (review
     # R19) is printed as model_start_error_ui.
-    eye = tool("link", "eye", "--params", params, "--channel", "long", "--tap0", int(trained["tap0"]),
+    eye = tool("link", "eye", "--params", params, "--channel", ch, "--tap0", int(trained["tap0"]),
                "--tap1", int(trained["tap1"]), "--tap2", int(trained["tap2"]), "--gsel", int(trained["gsel"]))
     codes = {k: int(trained[k]) for k in ("term", "band", "fine", "tap0", "tap1", "tap2", "gsel")}
     pulse_lat = lane_deck.pulse_run(st, "lane_pulse", codes)["latency"]     # from the bit's centre

@@ -124,19 +124,19 @@ def sample(t, v, times):
 
 # ------------------------------------------------------------- front end pulse
 FRONTEND = """* hemmer-tap front end: one-UI pulse from the bench transmitter through the
-* long channel, pad, termination, input buffer and filter (ring and bias for the
+* {channel} channel, pad, termination, input buffer and filter (ring and bias for the
 * filter's sections; eight slicers, idle, as the filter's load)
 .include header.spice
 .include cells.spice
 {ring_inc}
 .include buf2.spice
-.include root/channel/long.spice
+.include root/channel/{channel}.spice
 .include tx.spice
 Vdd vdd 0 {{vdd}}
 Vdl vdl 0 {{vdd}}
 Ctx_p tx_p 0 200f
 Ctx_n tx_n 0 200f
-Xch tx_p tx_n pad_p pad_n channel_long
+Xch tx_p tx_n pad_p pad_n channel_{channel}
 Rext rext 0 400
 Xbias ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd 0 bias
 Rclk ib_clk vdd 10k
@@ -209,7 +209,7 @@ def pulse_run(st, name, codes):
     t_pulse_centre = (idle_ui + 0.5) * UI
     tstop = (idle_ui + 30) * UI     # the cursor comes about 12 UI after the bit
     slicers = "\n".join(f"Xs{k} sl_p sl_n 0 q{k} qb{k} vdd 0 slicer" for k in range(8))
-    text = FRONTEND.format(vdd=vdd, ring_inc=ring_include(st), slicers=slicers, controls="\n".join(control_lines(codes, vdd)),
+    text = FRONTEND.format(vdd=vdd, channel=st["channel"], ring_inc=ring_include(st), slicers=slicers, controls="\n".join(control_lines(codes, vdd)),
                            kick=ring_kick("", vdd), tstep=TSTEP, tmax=TMAX, tstop=f"{tstop*1e9:.3f}n")
     write_and_run(run, text, st)
     w = read_wrdata(run / "slicer_in.txt")
@@ -223,21 +223,21 @@ def pulse_run(st, name, codes):
 
 
 # ------------------------------------------------------------------ the lane
-LANE = """* hemmer-tap lane: PRBS7 at 2 Gb/s from the bench transmitter over the long
+LANE = """* hemmer-tap lane: PRBS7 at 2 Gb/s from the bench transmitter over the {channel}
 * channel into the whole analog top on transistors; controls through kit buffers
 .include header.spice
 .include cells.spice
 {ring_inc}
 .include root/analog/afe.spice
 .include buf2.spice
-.include root/channel/long.spice
+.include root/channel/{channel}.spice
 .include tx.spice
 * the analog lane's supply (its energy figure) and the control buffers' own
 Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
 Ctx_p tx_p 0 200f
 Ctx_n tx_n 0 200f
-Xch tx_p tx_n pad_p pad_n channel_long
+Xch tx_p tx_n pad_p pad_n channel_{channel}
 Rext rext 0 400
 {controls}
 Xafe pad_p pad_n rext cal_clk cal_q cm_fast gsel term4 term3 term2 term1 term0
@@ -322,7 +322,7 @@ def cosim_build(st, trained, folder="lane_cosim"):
     integral = int(trained.get("integral", int(trained["fine"]) << 12))
     params = {"TERM_INIT": trained["term"], "BAND_INIT": trained["band"], "INTEG_INIT": integral,
               "TAP0_INIT": trained["tap0"], "TAP1_INIT": trained["tap1"], "TAP2_INIT": trained["tap2"],
-              "GSEL_INIT": trained.get("gsel", 0)}
+              "GSEL_INIT": trained.get("gsel", 0), "MODE": int(st["channel"] == "short")}
     env = dict(os.environ)
     if st.get("logic_dir"):
         env["LOGIC_DIR"] = str(st["logic_dir"])
@@ -406,7 +406,7 @@ def lane_text_closed(st, cosim, trained, vdd, tstop, t_needed=None):
     # the operating point: the controls are held there at the trained codes so
     # that the bias and the ring's swing loop start settled.
     held = " ".join(f"v({n})={vdd if b else 0}" for n, b in control_bits(trained).items())
-    return LANE.format(vdd=vdd, ring_inc=ring_include(st), controls="\n".join(logic_lines(cosim, vdd)),
+    return LANE.format(vdd=vdd, channel=st["channel"], ring_inc=ring_include(st), controls="\n".join(logic_lines(cosim, vdd)),
                        dloads=dloads, kick=ring_kick("xafe.", vdd) + "\n.ic " + held, tstep=TSTEP, tmax=TMAX,
                        tstop=f"{tstop*1e9:.3f}n", words=words, saves=saves, run=run, write=write)
 
@@ -445,7 +445,7 @@ def ring_pass(st, trained):
 
 
 def lane_run_closed(st, trained, ring, period_scale=1.0, pulse_latency_s=None):
-    """The transistor lane over the long channel with the logic in d_cosim,
+    """The transistor lane over the lane's channel with the logic in d_cosim,
     started from the trained codes and integral, loop closed from the start.
     trained: term band integral fine tap0 tap1 tap2 gsel, and start_latency_s
     (a bit's start at the transmitter to the data slicer clock that samples
