@@ -24,8 +24,13 @@ build: measure
 unit: build
 	ctest --test-dir $(BUILD)/model --output-on-failure
 
-channel-test: setup
-	python3 tests/test_channel.py
+channel-test: touchstone
+	python3 tests/test_channel.py --touchstone $(BUILD)/channel
+
+# the channels' 4-port S-parameters, build/channel/long.s4p and short.s4p
+.PHONY: touchstone
+touchstone: setup
+	python3 channel/touchstone.py --out $(BUILD)/channel
 
 signoff: build layout
 	@rc=0; for c in $(CONFIGS); do \

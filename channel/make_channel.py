@@ -1,47 +1,7 @@
 #!/usr/bin/env python3
-"""Board channels of the hemmer-tap bench: writes channel/long.spice and channel/short.spice.
-
-    python3 channel/make_channel.py            # write both files
-    python3 channel/make_channel.py --report   # also print the fit against the physics
-
-The specification (section 2, "Test conditions") asks for two board channels:
-long, 80 cm of FR4 stripline (tan d 0.02) through two connectors, 16 dB at 1 GHz;
-short, a 10 cm trace plus two package traces with via stubs, 4 dB at 1 GHz. The
-loss is taken between 50 ohm ports (100 ohm differential), pads excluded, and its
-limits are [16.0, 16.5] dB and [4.0, 4.5] dB. Each side of a pair is the same
-single-ended 50 ohm line and the two are uncoupled, so the differential loss is
-the single-ended loss.
-
-Physics of a lossy line (per metre; f in Hz, w = 2 pi f):
-    Z(w) = Rdc * sqrt(1 + j f/fs) + j w L      conductor: Rdc at DC, (1+j) sqrt(f) skin above fs
-    Y(w) = j w C * eps(w)/eps'(1 GHz)           dielectric: wideband Debye, tan d flat over 1 kHz..1 THz
-    eps(w) = eps_inf + d_eps * ln((w2 + j w)/(w1 + j w)) / ln(w2/w1)
-    L = Z0 sqrt(er)/c0,  C = sqrt(er)/(c0 Z0),  Z0 = 50 ohm at 1 GHz
-fs is set from the skin resistance at 1 GHz (Rac1g) that the specified loss needs.
-
-Model (per side): a lossless T element (rel=10) carries the bulk delay; a ladder of
-NSEC symmetric sections carries the loss with the delay taken out. A section's
-series arm is a DC resistance and skin rungs (R || L, corner frequencies fixed, two
-a decade); its shunt arm holds series R-C branches to ground, each the dual of a
-rung (R' = Z0^2/R, C' = L/Z0^2). A rung and its dual together give a loss that
-rises with frequency while the section stays 50 ohm, and the rungs are fitted so
-that the ladder's loss follows the line's, skin (sqrt f) and dielectric (f)
-together. The line itself puts skin loss in series and dielectric loss in shunt;
-it stays matched only because its w L >> R, which a ladder without the delay
-does not have: lumped that way the loss reflects (return loss down to 7.6 dB, see the
-channel's design note). The rung resistances and the T delay are fitted (NNLS,
-then Levenberg-Marquardt on the exact ABCD cascade) to the physical S21 with its
-delay removed, 10 MHz to 6 GHz at full weight, 0.3-2 GHz at three times that. The
-ladder holds no L-C resonance; its shortest time constant is L/R of the top rung
-(about 5 ps), which trapezoidal integration takes at steps far longer than that.
-
-Connectors are short L-C-L sections; via stubs are open stubs written as series
-L-C to ground (quarter-wave resonance of the stub). The AC coupling, 100 nF per
-side, sits at the receiver end between the line and rx_p/rx_n.
-
-The skin resistance at 1 GHz is tuned (secant) until the model's loss at 1 GHz,
-connectors, stubs and coupling included, sits at the middle of the window.
-"""
+# =============================================================================
+# make_channel.py    long and short board channel models
+# =============================================================================
 import argparse
 import os
 import sys
@@ -50,18 +10,19 @@ import numpy as np
 
 C0 = 299792458.0
 Z0 = 50.0
-NSEC = 4                                          # ladder sections: fit within 0.2-0.4 dB to 3 GHz, about 1 dB to 6 GHz
+NSEC = 4                                          # ladder sections, enough for 0.2 to 0.4 dB to 3 GHz, 1 dB to 6 GHz
 FK = np.logspace(np.log10(0.3e6), np.log10(30e9), 11)  # rung corners, two a decade
 CAC = 100e-9                                      # AC coupling at the receiver end
 
-# Long: 80 cm stripline, FR4, through two backplane connectors.
+# long channel, 80 cm FR4 stripline through two backplane connectors
 LONG = dict(
     name="channel_long", target_db=16.25, window=(16.0, 16.5),
-    trace=dict(length=0.80, er=4.1, tand=0.02, rdc=7.5),   # 6 ohm a side: 0.5 dB at DC
-    conn=dict(l=0.8e-9, c=0.55e-12),                         # 54 ohm, 30 ps: a press-fit connector
+    trace=dict(length=0.80, er=4.1, tand=0.02, rdc=7.5),   # 6 ohm a side, 0.5 dB at DC
+    conn=dict(l=0.8e-9, c=0.55e-12),                         # 54 ohm and 30 ps, a press-fit connector
 )
-# Short: 10 cm of the same stripline between two packages, a via with an open stub
-# at each end of the board trace.
+
+# short channel, 10 cm of the same stripline between two packages
+# A via with an open stub sits at each end of the board trace.
 SHORT = dict(
     name="channel_short", target_db=4.25, window=(4.0, 4.5),
     trace=dict(length=0.10, er=4.1, tand=0.02, rdc=7.5),
@@ -71,8 +32,8 @@ SHORT = dict(
 
 
 # ----------------------------------------------------------------- physics --
+# wideband Debye permittivity, eps'(1 GHz) = er and tan d(1 GHz) = tand
 def eps_debye(f, er, tand, f1=1e3, f2=1e12):
-    """Wideband Debye permittivity with eps'(1 GHz) = er and tan d(1 GHz) = tand."""
     w1, w2 = 2 * np.pi * f1, 2 * np.pi * f2
     g = lambda w: np.log((w2 + 1j * w) / (w1 + 1j * w)) / np.log(w2 / w1)
     gr = g(2 * np.pi * 1e9)
@@ -81,13 +42,14 @@ def eps_debye(f, er, tand, f1=1e3, f2=1e12):
     return e_inf + d_eps * g(2 * np.pi * np.asarray(f, float))
 
 
+# skin corner fs that gives Re(rdc sqrt(1 + j 1GHz/fs)) = rac1g
 def skin_corner(rdc, rac1g):
-    """fs such that Re(rdc sqrt(1 + j 1GHz/fs)) = rac1g."""
     rho = rac1g / rdc
     x = np.sqrt((2 * rho ** 2 - 1) ** 2 - 1)
     return 1e9 / x
 
 
+# lossy line, skin loss in series and dielectric loss in shunt
 def line_abcd(f, length, er, tand, rdc, rac1g, z0=Z0):
     w = 2 * np.pi * f
     lpm = z0 * np.sqrt(er) / C0
@@ -132,8 +94,9 @@ def conn_abcd(f, conn):
     return cascade(ser(jw * conn["l"]), shu(jw * conn["c"]), ser(jw * conn["l"]))
 
 
+# open stub as series L-C to ground
+# C is the stub's whole capacitance and L resonates it at the quarter wave, 1/(4 td).
 def stub_lc(stub):
-    """Open stub as series L-C to ground: C its total capacitance, L resonating it at 1/(4 td)."""
     c = stub["td"] / stub["z"]
     l = 4 * stub["z"] * stub["td"] / np.pi ** 2
     return l, c
@@ -150,8 +113,10 @@ def cac_abcd(f):
 
 
 # ------------------------------------------------------------------ ladder --
+# symmetric T sections, half series arms at the ends
+# Each shunt arm holds the duals of the series rungs (R' = Z0^2/R, C' = L/Z0^2),
+# which keeps every section at 50 ohm while it carries loss.
 def ladder_abcd(f, r0, rk, n=NSEC):
-    """Symmetric T sections: half series arms at the ends, duals as the shunt arms."""
     zr = sum(r * (1j * f / fk) / (1 + 1j * f / fk) for r, fk in zip(rk, FK))
     zs = (r0 + zr) / n
     ys = (zr / Z0 ** 2) / n
@@ -161,8 +126,8 @@ def ladder_abcd(f, r0, rk, n=NSEC):
     return cascade(*ms)
 
 
+# Lawson-Hanson non-negative least squares
 def nnls(a, b, iters=500):
-    """Lawson-Hanson non-negative least squares."""
     n = a.shape[1]
     p = np.zeros(n, bool)
     x = np.zeros(n)
@@ -184,6 +149,7 @@ def nnls(a, b, iters=500):
     return x
 
 
+# Levenberg-Marquardt
 def levmar(fun, p, iters=80):
     r = fun(p)
     cost = r @ r
@@ -212,18 +178,17 @@ def levmar(fun, p, iters=80):
     return p
 
 
+# fit grid and weights
 FGRID = np.logspace(5, np.log10(20e9), 500)
 WEIGHT = (np.where((FGRID >= 1e7) & (FGRID <= 6e9), 1.0, 0.3)
           * np.where((FGRID >= 3e8) & (FGRID <= 2e9), 3.0, 1.0))   # the band around Nyquist counts most
 
 
+# rungs and T delay of the core, T and ladder, inside the whole channel
+# s_lines and tau0 are the lossy lines' S21 and delay, for the first guess.
+# around(core) gives the whole channel's model and physical S21, for the
+# refinement. tau_core is the delay the core's T starts from.
 def fit_ladder(s_lines, tau0, r0, around, tau_core):
-    """Fit rungs and T delay so that T + ladder, inside `around`, matches the physics.
-
-    s_lines: physical S21 of the lossy lines alone, tau0 their delay (initial guess);
-    around(m_core) -> (model S21, physical S21) for the whole channel (refinement);
-    tau_core: the delay the core's T starts from. Returns rungs and the core's T delay.
-    """
     f, w = FGRID, 2 * np.pi * FGRID
     th = -np.log(s_lines * np.exp(1j * w * tau0))
     th = th.real + 1j * np.unwrap(th.imag)
@@ -233,10 +198,13 @@ def fit_ladder(s_lines, tau0, r0, around, tau_core):
     a = np.vstack([np.hstack([h.real, np.c_[zcol, zcol]]),
                    np.hstack([h.imag, np.c_[w * 1e-9, -w * 1e-9]])])
     wt2 = np.r_[WEIGHT, WEIGHT]
+
+    # first guess, linear in the rungs
     x = nnls(a * wt2[:, None], np.r_[rhs.real, rhs.imag] * wt2)
     rk0 = np.maximum(x[:-2], 1e-3)
     dt0 = (x[-2] - x[-1]) * 1e-9 * 1e12
 
+    # refinement on the exact cascade
     def resid(p):
         rk = np.exp(np.clip(p[:-1], -30.0, 12.0))
         sm, sp = around(cascade(tline(f, tau_core + p[-1] * 1e-12), ladder_abcd(f, r0, rk)))
@@ -250,8 +218,8 @@ def fit_ladder(s_lines, tau0, r0, around, tau_core):
 
 
 # ---------------------------------------------------------------- channels --
+# one channel fitted for given skin resistances
 def build(ch, rac_tr, rac_pkg=None):
-    """Fit one channel for given skin resistances; returns the design dict."""
     f = FGRID
     tr = ch["trace"]
     line_tr = line_abcd(f, tr["length"], tr["er"], tr["tand"], tr["rdc"], rac_tr)
@@ -318,8 +286,8 @@ def loss_db(d, f=1e9):
     return float(-20 * np.log10(abs(s21(model_abcd(d, np.array([f]))))[0]))
 
 
+# secant on one skin resistance until the model's loss at 1 GHz is the target
 def tune(ch, knob, x0, x1, build_at):
-    """Secant on one skin resistance until the model's 1 GHz loss is ch['target_db']."""
     y0 = loss_db(build_at(x0)) - ch["target_db"]
     for _ in range(12):
         d = build_at(x1)
@@ -342,8 +310,8 @@ def g(x):
     return f"{x:.6g}"
 
 
+# element lines of one side, s is p or n
 def side_netlist(d, s):
-    """Element lines of one side; s is 'p' or 'n'. Ports tx_s, rx_s."""
     ch = d["ch"]
     out = []
     rk = [(r, fk) for r, fk in zip(d["rk"], FK) if r > 0]
@@ -357,18 +325,18 @@ def side_netlist(d, s):
                 f"L{tag}b_{s} {m}a {b} {g(conn['l'])}"]
 
     if "conn" in ch:
-        out.append(f"* connector at the transmitter's card")
+        out.append("* connector at the transmitter's card")
         out += lcl("cn1", node, f"ln_{s}", ch["conn"])
         node = f"ln_{s}"
     else:
-        out.append("* package trace at the transmitter, then the via and its open stub")
+        out.append("* transmitter package trace, via and open stub")
         out.append(f"Tpk1_{s} {node} 0 via1_{s} 0 z0=50 td={g(d['td_pkg'])} rel=10")
         l, c = stub_lc(ch["stub"])
         out += [f"Lsb1_{s} via1_{s} sb1_{s} {g(l)}", f"Csb1_{s} sb1_{s} 0 {g(c)}"]
         node = f"via1_{s}"
-    out.append(f"* bulk delay of the line, then its loss")
+    out.append("* line bulk delay")
     out.append(f"Tln_{s} {node} 0 lad0_{s} 0 z0=50 td={g(d['td'])} rel=10")
-    # ladder: series group k between lad{k} boundary nodes; shunts at the inner boundaries
+    # ladder, series arm k between its boundary nodes, shunt arm k + 1 at the next
     for k in range(n + 1):
         frac = 0.5 if k in (0, n) else 1.0
         a = f"lad{k}_{s}" if k == 0 else f"sh{k}_{s}"
@@ -376,7 +344,7 @@ def side_netlist(d, s):
         if k == 0:
             a = f"lad0_{s}"
         chain = [a] + [f"s{k}r{i}_{s}" for i in range(len(rk))] + [b]
-        out.append(f"* ladder series arm {k}" + (" (half arm)" if frac < 1 else "") + ": DC R, then the rungs")
+        out.append(f"* ladder series arm {k}" + (", half" if frac < 1 else ""))
         out.append(f"Rdc{k}_{s} {chain[0]} {chain[1]} {g(d['r0'] / n * frac)}")
         for i, (r, fk) in enumerate(rk):
             rr = r / n * frac
@@ -384,7 +352,7 @@ def side_netlist(d, s):
             out.append(f"Rsk{k}_{i}_{s} {chain[i + 1]} {chain[i + 2]} {g(rr)}")
             out.append(f"Lsk{k}_{i}_{s} {chain[i + 1]} {chain[i + 2]} {g(ll)}")
         if k < n:
-            out.append(f"* ladder shunt arm {k + 1}: the rungs' duals")
+            out.append(f"* ladder shunt arm {k + 1}, rung duals")
             for i, (r, fk) in enumerate(rk):
                 rr = r / n
                 ll = rr / (2 * np.pi * fk)
@@ -392,53 +360,73 @@ def side_netlist(d, s):
                 out.append(f"Cdi{k + 1}_{i}_{s} d{k + 1}_{i}_{s} 0 {g(ll / Z0 ** 2)}")
     node = f"lout_{s}"
     if "conn" in ch:
-        out.append(f"* connector at the receiver's card")
+        out.append("* connector at the receiver's card")
         out += lcl("cn2", node, f"ac_{s}", ch["conn"])
     else:
-        out.append("* via and its open stub, package trace at the receiver")
+        out.append("* via and open stub, receiver package trace")
         l, c = stub_lc(ch["stub"])
         out += [f"Lsb2_{s} {node} sb2_{s} {g(l)}", f"Csb2_{s} sb2_{s} 0 {g(c)}"]
         out.append(f"Tpk2_{s} {node} 0 ac_{s} 0 z0=50 td={g(d['td_pkg'])} rel=10")
-    out.append(f"* AC coupling at the receiver end")
+    out.append("* AC coupling at the receiver end")
     out.append(f"Cac_{s} ac_{s} rx_{s} {g(CAC)}")
     return out
 
 
-def netlist(d):
+def netlist(d, fn):
     ch = d["ch"]
     rk = [(r, fk) for r, fk in zip(d["rk"], FK) if r > 0]
     tr = ch["trace"]
     loss = loss_db(d)
     dcl = float(-20 * np.log10(abs(s21(model_abcd(d, np.array([1e6]))))[0]))
     total = d["td"] + (2 * d["td_pkg"] if "td_pkg" in d else 0.0)
-    h = [f"* {ch['name']}: GENERATED by channel/make_channel.py; do not edit by hand.",
-         "* Regenerate with: python3 channel/make_channel.py",
-         "*",
-         ]
+    rule = "*" + "=" * 78
+
+    def title(text):
+        return f"*------ {text} ".ljust(79, "-")
+
+    def row(label, value):
+        return f"* {label:<22} {value}"
+
+    def hertz(x):
+        return f"{x / 1e9:.3g} GHz" if x >= 1e9 else f"{x / 1e6:.3g} MHz"
+
+    # banner
+    h = [rule,
+         f"* {fn}    {'long' if 'conn' in ch else 'short'} board channel, from channel/make_channel.py",
+         rule,
+         "* Do not edit by hand, run python3 channel/make_channel.py to write it again.",
+         "",
+         title("model")]
+
+    # parts
     if "conn" in ch:
-        h += [f"* Long board channel: {tr['length'] * 100:.0f} cm of FR4 stripline (er {tr['er']}, tan d {tr['tand']},",
-              f"* 50 ohm a side, {tr['rdc'] * tr['length']:.2g} ohm DC) through two connectors (L-C-L,",
-              f"* {g(ch['conn']['l'] * 1e9)} nH - {g(ch['conn']['c'] * 1e12)} pF - {g(ch['conn']['l'] * 1e9)} nH), "
-              f"{g(CAC * 1e9)} nF AC coupling at the receiver end.",
-              f"* Skin resistance of the trace at 1 GHz: {d['rac_tr']:.4g} ohm/m (set by the loss the specification asks)."]
+        cn = ch["conn"]
+        h += [row("trace", f"{tr['length'] * 100:.0f} cm of FR4 stripline, er {tr['er']}, tan d {tr['tand']}, "
+                           f"50 ohm, {tr['rdc'] * tr['length']:.2g} ohm DC"),
+              row("connectors", f"one at each end, L-C-L, {g(cn['l'] * 1e9)} nH, {g(cn['c'] * 1e12)} pF, "
+                                f"{g(cn['l'] * 1e9)} nH"),
+              row("skin resistance", f"{d['rac_tr']:.4g} ohm/m at 1 GHz, tuned to the loss at 1 GHz")]
     else:
         pk = ch["pkg"]
         lsb, csb = stub_lc(ch["stub"])
-        h += [f"* Short board channel: package trace ({pk['length'] * 1000:.0f} mm, er {pk['er']}, tan d {pk['tand']},",
-              f"* {d['rac_pkg']:.4g} ohm/m at 1 GHz), via with an open stub ({g(lsb * 1e9)} nH + {g(csb * 1e12)} pF,",
-              f"* quarter wave at {1 / (4 * ch['stub']['td']) / 1e9:.3g} GHz), {tr['length'] * 100:.0f} cm of the long channel's stripline",
-              f"* ({d['rac_tr']:.4g} ohm/m at 1 GHz), via and stub, package trace; {g(CAC * 1e9)} nF AC coupling at the receiver end."]
-    h += ["* Each side: T (lossless, rel=10) for the bulk delay, then a ladder of "
-          f"{NSEC} symmetric sections fitted to the",
-          "* line's skin and dielectric loss with the delay taken out: series arm a DC R and rungs (R || L),",
-          "* shunt arm series R-C branches to ground, each the dual of a rung (R' = 2500/R, C' = L/2500),",
-          "* so that every section stays 50 ohm while it carries loss.",
-          "* The two sides are identical and uncoupled; ground is node 0.",
-          f"* Model: loss {loss:.3f} dB at 1 GHz (window {ch['window'][0]}-{ch['window'][1]} dB), {dcl:.2f} dB at 1 MHz.",
-          f"* Delay: {total * 1e9:.3f} ns in T elements; group delay of the whole channel at 1 GHz "
-          f"{group_delay(d) * 1e9:.3f} ns.",
-          f"* Rungs (total a side, R ohm @ corner): " + ", ".join(f"{r:.3g}@{fk / 1e6:.3g}M" for r, fk in rk),
-          f".subckt {ch['name']} tx_p tx_n rx_p rx_n"]
+        h += [row("package traces", f"{pk['length'] * 1000:.0f} mm, er {pk['er']}, tan d {pk['tand']}, "
+                                    f"{d['rac_pkg']:.4g} ohm/m at 1 GHz"),
+              row("via stubs", f"open, {g(lsb * 1e9)} nH and {g(csb * 1e12)} pF, quarter wave at "
+                               f"{1 / (4 * ch['stub']['td']) / 1e9:.3g} GHz"),
+              row("board trace", f"{tr['length'] * 100:.0f} cm of the long channel's stripline, "
+                                 f"{d['rac_tr']:.4g} ohm/m at 1 GHz"),
+              row("order", "package trace, via and stub, board trace, via and stub, package trace")]
+    h += [row("AC coupling", f"{g(CAC * 1e9)} nF at the receiver end"),
+          row("sides", "identical and uncoupled, ground at node 0"),
+          row("each side", f"lossless T (rel=10) for the bulk delay, then a dual ladder of {NSEC} sections"),
+          row("loss", f"{loss:.3f} dB at 1 GHz, {dcl:.2f} dB at 1 MHz"),
+          row("delay in T elements", f"{total * 1e9:.3f} ns"),
+          row("group delay", f"{group_delay(d) * 1e9:.3f} ns at 1 GHz"),
+          "",
+          title("rungs, total a side"),
+          "* corner      R"]
+    h += [f"* {hertz(fk):<11} {float(f'{r:.3g}'):g} ohm" for r, fk in rk]
+    h += ["", f".subckt {ch['name']} tx_p tx_n rx_p rx_n"]
     body = side_netlist(d, "p") + side_netlist(d, "n")
     return "\n".join(h + body + [f".ends {ch['name']}", ""])
 
@@ -458,9 +446,10 @@ def s11(m):
     return (m[0, 0] + m[0, 1] / Z0 - m[1, 0] * Z0 - m[1, 1]) / (m[0, 0] + m[0, 1] / Z0 + m[1, 0] * Z0 + m[1, 1])
 
 
+# contrast, the long line's loss lumped as the line has it
+# Series skin and shunt dielectric loss go into n L-C sections that hold tl of
+# the delay, and a T holds the rest.
 def report_lumped_as_line(d, tl=0.2e-9, n=8):
-    """For contrast: the long line's loss lumped as the line has it (series skin, shunt
-    dielectric) into n L-C sections holding tl of the delay, a T holding the rest."""
     tr = d["ch"]["trace"]
     f = np.array([1e7, 1e8, 1e9, 2e9])
     w = 2 * np.pi * f
@@ -486,14 +475,14 @@ def report_lumped_as_line(d, tl=0.2e-9, n=8):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="long and short board channel models")
     ap.add_argument("--report", action="store_true", help="print the fit against the physics")
     ap.add_argument("--outdir", default=os.path.dirname(os.path.abspath(__file__)))
     a = ap.parse_args(argv)
     long_d, short_d = design()
     for d, fn in ((long_d, "long.spice"), (short_d, "short.spice")):
         with open(os.path.join(a.outdir, fn), "w") as fh:
-            fh.write(netlist(d))
+            fh.write(netlist(d, fn))
         print(f"wrote {fn}: {d['ch']['name']} loss at 1 GHz {loss_db(d):.3f} dB")
         if a.report:
             report(d)

@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""Plots doc/channel_loss.png from a run of benches/blocks/channel_loss.sp.
-
-    benches/run_deck.sh benches/blocks/channel_loss.sp RUNDIR
-    python3 channel/plot_loss.py RUNDIR [doc/channel_loss.png]
-
-Reads RUNDIR/channel_loss.dat (frequency, long dB, short dB) and the figures
-long_loss_db and short_loss_db from RUNDIR/deck.log.
-"""
+# =============================================================================
+# plot_loss.py    channel loss picture from the channel loss deck
+# =============================================================================
 import os
 import re
 import sys
@@ -17,14 +12,19 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
+# arguments, a run folder of benches/blocks/channel_loss.sp and the picture
 def main(argv):
     run = argv[1]
     out = argv[2] if len(argv) > 2 else os.path.join(
         os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc", "channel_loss.png")
+
+    # loss table (frequency, long dB, short dB) and the deck's figures
     d = np.loadtxt(os.path.join(run, "channel_loss.dat"), skiprows=1)
     f, lng, sht = d[:, 0], d[:, 1], d[:, 2]
     figs = dict(re.findall(r"^fig: (\w+) = (\S+)", open(os.path.join(run, "deck.log")).read(), re.M))
     l1, s1 = float(figs["long_loss_db"]), float(figs["short_loss_db"])
+
+    # picture
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     ax.semilogx(f, lng, label="long: 80 cm FR4 stripline, two connectors")
     ax.semilogx(f, sht, label="short: 10 cm trace, two package traces, via stubs")

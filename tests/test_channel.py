@@ -1,29 +1,7 @@
 #!/usr/bin/env python3
-"""Checks of the board channel models, channel/long.spice and channel/short.spice.
-
-    python3 tests/test_channel.py [--tmax SECONDS]
-
-For each channel, ngspice (batch, one thread) runs between 50 ohm ports
-(100 ohm differential):
-  - AC: S21 from 10 MHz to 20 GHz every 10 MHz, a point at 1 MHz that stands
-    for DC (the 100 nF coupling blocks DC; its corner, 16 kHz, is far below
-    what a 30 ns window sees), and an exact point at 1 GHz;
-  - transient: a one-UI pulse (500 ps at 50 %, 80 ps 10-90 % linear edges),
-    0.8 V differential open circuit, with the step held to --tmax (the largest
-    step the channel is stated to need; default 10 ps).
-The transient is compared with the inverse Fourier transform of S21 times the
-pulse's spectrum (trapezoid: 0.8 V * 500 ps * sinc(f 500 ps) * sinc(f 100 ps)).
-Tolerances: peak within 3 % of the reference peak, peak time within 10 ps, and
-no point of the response more than 3 % of the peak away from the reference.
-The loss at 1 GHz must lie in the specification's window: long [16.0, 16.5] dB,
-short [4.0, 4.5] dB.
-The bench transmitter (benches/tx.py) is checked too: PRBS7's first bits and
-period, and its fragment in ngspice into a matched 100 ohm load: +/- 400 mV
-(within 1 mV) at the middle of every UI with the sign of the bit sent, and
-80 ps (within 2 ps) from 10 % to 90 % on an edge.
-Prints one line a check ('ok' or 'FAIL'), then 'N passed, N failed'; exits
-non-zero on a failure.
-"""
+# =============================================================================
+# test_channel.py    checks of the board channels and bench transmitter
+# =============================================================================
 import argparse
 import os
 import subprocess
@@ -33,15 +11,53 @@ import tempfile
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CHANNELS = [("channel_long", "long.spice", (16.0, 16.5)),
-            ("channel_short", "short.spice", (4.0, 4.5))]
+sys.path.insert(0, os.path.join(ROOT, "channel"))
+import touchstone  # noqa: E402
+
+# channels, loss windows at 1 GHz in dB
+CHANNELS = [("channel_long", "long", (16.0, 16.5)),
+            ("channel_short", "short", (4.0, 4.5))]
+
+# one-UI pulse
 UI, TR, VPP = 500e-12, 100e-12, 0.8      # 50 % width, full linear ramp (80 ps 10-90 %), volts
 T0 = 1e-9                                 # pulse start
 TSTOP = 30e-9
+
+# AC grid
 DF, FMAX = 10e6, 20e9
+
+# pulse against the IFFT
 TOL_PEAK, TOL_TPK, TOL_WAVE = 0.03, 10e-12, 0.03
 
-DECK = """* {sub}: AC and one-UI pulse between 50 ohm ports
+# Touchstone files against the test's AC run
+# Both are ngspice AC solutions of the same netlist at the same frequencies and
+# agree to the 9 digits that the test's run writes, about 1e-8 dB. The
+# tolerances sit five decades above that so that another ngspice build passes,
+# while a wrong port order, S formula or frequency moves Sdd21 by decibels or
+# degrees.
+S4P_DIR = os.path.join(ROOT, "build", "channel")
+F_CHECK = (100e6, 1e9, 2e9, 5e9)
+TOL_DB, TOL_DEG = 0.001, 0.01
+CASES = os.path.join(ROOT, "tests", "cases", "channel")
+
+# unit network, S worked by hand
+# Series 50 ohm from tx_p to rx_p, so S11 = S33 = 50/150 and S31 = S13 = 100/150.
+# A 50 ohm line of 100 ps from tx_n to rx_n, so S22 = S44 = 0 and
+# S42 = S24 = exp(-j 2 pi f 100 ps). Nothing couples the two sides.
+UNIT_TD = 100e-12
+UNIT_NETWORK = f"""* unit network of the S-parameter check, written by tests/test_channel.py
+.subckt unit_network tx_p tx_n rx_p rx_n
+rser tx_p rx_p 50
+tline tx_n 0 rx_n 0 z0=50 td={UNIT_TD:g}
+.ends unit_network
+"""
+UNIT_SWEEPS = tuple((1, f, f) for f in F_CHECK)
+
+
+# ------------------------------------------------------------- pulse deck --
+# The 1 MHz point stands for DC. The 100 nF coupling blocks DC, but its corner,
+# 16 kHz, is far below what a 30 ns window sees. The 1 GHz point is exact.
+DECK = """* {sub} AC and one-UI pulse between 50 ohm ports
 .include {lib}
 vp sp 0 dc 0 ac 0.5 pulse(0 {a} {t0} {tr} {tr} {pw} 1)
 vn sn 0 dc 0 ac 0.5 180 pulse(0 {na} {t0} {tr} {tr} {pw} 1)
@@ -88,9 +104,10 @@ def load_c(fn):
     return a[:, 0], a[:, 1] + 1j * a[:, 2]
 
 
+# IFFT of S21/2 times the pulse's spectrum, zero beyond FMAX
+# The pulse is a trapezoid, 0.8 V * 500 ps * sinc(f 500 ps) * sinc(f 100 ps).
 def reference(f, h, hdc, t):
-    """v(t) = IFFT of S21/2 * P(f) on a uniform grid (DC from 1 MHz), zero beyond FMAX."""
-    fpad = 40 * FMAX                                   # sets the reference's time grid, 1.25 ps
+    fpad = 40 * FMAX                                   # padding to 800 GHz, a 0.625 ps time grid
     n = int(round(fpad / DF))
     spec = np.zeros(n + 1, complex)
     k = np.rint(f / DF).astype(int)
@@ -105,6 +122,7 @@ def reference(f, h, hdc, t):
     return np.interp(t, tg, v), tg, v
 
 
+# peak by a parabola through the highest sample and its neighbours
 def peak(t, v):
     i = int(np.argmax(v))
     if 0 < i < len(v) - 1:
@@ -117,6 +135,136 @@ def peak(t, v):
     return v[i], t[i]
 
 
+# -------------------------------------------------------------- touchstone --
+class Rejected(Exception):
+    pass
+
+
+def read_s4p(path, need=F_CHECK):
+    if not os.path.isfile(path):
+        shown = os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else path
+        raise Rejected(f"{shown} is missing (make touchstone writes it)")
+    try:
+        import skrf
+    except ImportError:
+        raise Rejected("scikit-rf is missing (make setup installs it)")
+    try:
+        net = skrf.Network(path)
+    except Exception as e:
+        raise Rejected(f"scikit-rf can't read {os.path.basename(path)} ({type(e).__name__}: {e})")
+    name = os.path.basename(path)
+    if net.s.ndim != 3 or net.s.shape[1:] != (4, 4):
+        raise Rejected(f"{name} holds {net.s.shape[1] if net.s.ndim == 3 else '?'} ports, not 4")
+    if tuple(net.port_names or ()) != touchstone.PORTS:
+        raise Rejected(f"{name} names its ports {net.port_names}, not {list(touchstone.PORTS)}")
+    if not np.allclose(net.z0, touchstone.Z0, rtol=0, atol=1e-9):
+        raise Rejected(f"{name} is not referred to {touchstone.Z0:g} ohm")
+    f = net.f
+    if f.size == 0 or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(net.s)):
+        raise Rejected(f"{name}: frequencies that do not rise, or values that are not finite")
+    missing = [x for x in need if not np.any(np.abs(f - x) <= 1.0)]
+    if missing:
+        raise Rejected(f"{name} lacks " + ", ".join(f"{x / 1e9:g} GHz" for x in missing))
+    return net
+
+
+# differential S21 by port name
+# Half of S(rx_p,tx_p) - S(rx_p,tx_n) - S(rx_n,tx_p) + S(rx_n,tx_n).
+def sdd21(s, names):
+    tp, tn, rp, rn = (list(names).index(p) for p in ("tx_p", "tx_n", "rx_p", "rx_n"))
+    return 0.5 * (s[..., rp, tp] - s[..., rp, tn] - s[..., rn, tp] + s[..., rn, tn])
+
+
+# values at the check frequencies
+def at(f, x, fs):
+    k = [int(np.argmin(np.abs(f - y))) for y in fs]
+    if any(abs(f[i] - y) > 1.0 for i, y in zip(k, fs)):
+        raise Rejected("the test's AC grid lacks a check frequency")
+    return x[k]
+
+
+def check_s4p(check, sub, stem, folder, f, h):
+    path = os.path.join(folder, f"{stem}.s4p")
+    try:
+        net = read_s4p(path)
+        sf = at(net.f, sdd21(net.s, net.port_names), F_CHECK)
+        st = at(f, h, F_CHECK)
+    except Rejected as e:
+        check(False, f"{sub}: Touchstone file ({e})")
+        return
+    e_db = np.abs(20 * np.log10(np.abs(sf) / np.abs(st)))
+    e_deg = np.abs(np.degrees(np.angle(sf / st)))
+    check(e_db.max() <= TOL_DB and e_deg.max() <= TOL_DEG,
+          f"{sub}: Sdd21 of {stem}.s4p against the test's AC run at "
+          + ", ".join(f"{x / 1e9:g}" for x in F_CHECK)
+          + f" GHz, worst {e_db.max():.2g} dB and {e_deg.max():.2g} deg apart "
+          f"(tolerance {TOL_DB:g} dB, {TOL_DEG:g} deg), {20 * np.log10(abs(sf[1])):.3f} dB at 1 GHz")
+
+
+def check_unit(check):
+    fc = np.array(F_CHECK)
+    delay = np.exp(-2j * np.pi * fc * UNIT_TD)
+    hand = np.zeros((fc.size, 4, 4), complex)
+    hand[:, 0, 0] = hand[:, 2, 2] = 1 / 3
+    hand[:, 2, 0] = hand[:, 0, 2] = 2 / 3
+    hand[:, 3, 1] = hand[:, 1, 3] = delay
+    with tempfile.TemporaryDirectory() as d:
+        lib = os.path.join(d, "unit_network.spice")
+        with open(lib, "w") as fh:
+            fh.write(UNIT_NETWORK)
+
+        # S from the port voltages
+        try:
+            f, s, version = touchstone.s_parameters(lib, "unit_network", os.path.join(d, "run"), UNIT_SWEEPS)
+        except (RuntimeError, ValueError, OSError) as e:
+            check(False, f"unit network: touchstone.py's ngspice runs ({e})")
+            return
+        err = np.max(np.abs(s - hand))
+        check(err <= 1e-9, f"unit network: S from the port voltages against S by hand, "
+              f"S11 {s[1, 0, 0].real:.6f} (1/3), S31 {s[1, 2, 0].real:.6f} (2/3), "
+              f"S42 at 1 GHz {np.degrees(np.angle(s[1, 3, 1])):.3f} deg (-36), worst {err:.1g} apart")
+
+        # round trip through the writer and the reader
+        path = os.path.join(d, "unit.s4p")
+        try:
+            source = [f" Written by channel/touchstone.py through scikit-rf {touchstone.skrf_version()}",
+                      " for the unit network of tests/test_channel.py."]
+            touchstone.write(path, f, s, touchstone.header("unit.s4p", "unit_network", lib, "run/deck.sp",
+                                                           UNIT_SWEEPS, version, source))
+            net = read_s4p(path)
+            err = np.max(np.abs(net.s - s))
+            dd = sdd21(net.s, net.port_names)
+            err_dd = np.max(np.abs(dd - 0.5 * (2 / 3 + delay)))
+            ok = err <= 1e-12 and err_dd <= 1e-9
+            text = f"worst {err:.1g} apart, Sdd21 {err_dd:.1g} from (2/3 + exp(-j 2 pi f 100 ps))/2"
+        except Exception as e:
+            ok, text = False, f"{type(e).__name__}: {e}"
+        check(ok, f"unit network: written by skrf, read back, port order {','.join(touchstone.PORTS)}, {text}")
+
+        # files the reader must refuse, and the reason it must give
+        refused = [(os.path.join(CASES, "garbled.s4p"), "garbled file", "can't read"),
+                   (os.path.join(CASES, "truncated.s4p"), "truncated file", "can't read"),
+                   (os.path.join(d, "absent.s4p"), "missing file", "is missing")]
+        try:
+            import skrf
+            net = skrf.Network(path)
+            two = net.subnetwork([0, 2])
+            two.port_names = ["tx_p", "rx_p"]
+            two.write_touchstone(os.path.join(d, "two_ports.s2p"), skrf_comment=False)
+            refused.append((os.path.join(d, "two_ports.s2p"), "2-port file", "2 ports, not 4"))
+            net[:3].write_touchstone(os.path.join(d, "short_grid.s4p"), skrf_comment=False)
+            refused.append((os.path.join(d, "short_grid.s4p"), "file without 5 GHz", "lacks 5 GHz"))
+        except Exception as e:
+            check(False, f"unit network: the damaged files written ({type(e).__name__}: {e})")
+        for p, what, reason in refused:
+            try:
+                read_s4p(p)
+                check(False, f"reader: {what} {os.path.basename(p)} was read")
+            except Rejected as e:
+                check(reason in str(e), f"reader: {what} refused ({e})")
+
+
+# -------------------------------------------------------- bench transmitter --
 TX_DECK = """* bench transmitter into a matched load
 .include {frag}
 rlp tx_p 0 50
@@ -132,6 +280,9 @@ wrdata {d}/tx.dat y
 PRBS7_HEAD = "11111110000001000001100001010001111001000101100111010100111110100001110001"
 
 
+# PRBS7 and the transmitter's fragment into a matched 100 ohm load
+# Each UI's middle must be +/- 400 mV within 1 mV with the sign of the bit
+# sent, and an edge 80 ps from 10 % to 90 % within 2 ps.
 def check_tx(check):
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import tx
@@ -169,9 +320,11 @@ def check_tx(check):
           f"from its boundary, UI {u * 1e12:.3f} ps at {ppm:+g} ppm")
 
 
+# ------------------------------------------------------------------- main --
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--tmax", type=float, default=10e-12, help="largest transient step, s")
+    ap.add_argument("--touchstone", default=S4P_DIR, help="folder of long.s4p and short.s4p")
     a = ap.parse_args(argv)
     results = []
 
@@ -179,8 +332,8 @@ def main(argv=None):
         results.append(ok)
         print(("ok   " if ok else "FAIL ") + text)
 
-    for sub, fn, win in CHANNELS:
-        lib = os.path.join(ROOT, "channel", fn)
+    for sub, stem, win in CHANNELS:
+        lib = os.path.join(ROOT, "channel", f"{stem}.spice")
         with tempfile.TemporaryDirectory() as d:
             try:
                 ngspice(sub, lib, d, a.tmax)
@@ -192,10 +345,14 @@ def main(argv=None):
             f, h = load_c(os.path.join(d, "ac.dat"))
             tr = np.loadtxt(os.path.join(d, "tran.dat"), ndmin=2)
         t, y = tr[:, 0], tr[:, 1]
+
+        # loss and grid
         loss = -20 * np.log10(abs(h1g[0]))
         check(win[0] <= loss <= win[1], f"{sub}: loss at 1 GHz {loss:.3f} dB in [{win[0]}, {win[1]}] dB")
         check(f.max() >= 20e9 * (1 - 1e-9) and np.allclose(np.diff(f), DF, rtol=1e-6),
               f"{sub}: S21 on a {DF / 1e6:g} MHz grid to {f.max() / 1e9:.1f} GHz")
+
+        # pulse against the IFFT
         ref, tg, vg = reference(f, h, hdc[0], t)
         pk_r, tp_r = peak(tg[tg <= TSTOP], vg[tg <= TSTOP])
         pk_t, tp_t = peak(t, y)
@@ -209,6 +366,10 @@ def main(argv=None):
         check(e_wave <= TOL_WAVE, f"{sub}: largest waveform error {100 * e_wave:.2f} % of the peak over "
               f"0-{TSTOP * 1e9:g} ns (tolerance {100 * TOL_WAVE:g} %), step <= {a.tmax * 1e12:g} ps, "
               f"{len(t)} points")
+
+        # Touchstone file
+        check_s4p(check, sub, stem, a.touchstone, f, h)
+    check_unit(check)
     check_tx(check)
     npass = sum(results)
     print(f"{npass} passed, {len(results) - npass} failed")
