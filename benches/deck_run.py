@@ -12,10 +12,8 @@ class DeckFailed(RuntimeError):
     pass
 
 
+# one deck run, its figures by name
 def run(deck, folder, header, cells, params=None, script=None):
-    """Runs DECK in FOLDER on the corner's HEADER and the leaf CELLS; returns
-    its 'fig: NAME = VALUE' lines as floats by name. A failed run, or a
-    figure line that does not parse, raises DeckFailed."""
     script = script or ROOT / "benches" / "run_deck.sh"
     args = ["bash", str(script), str(deck), str(folder)]
     args += [f"{key}={value}" for key, value in (params or {}).items()]
@@ -23,6 +21,8 @@ def run(deck, folder, header, cells, params=None, script=None):
     process = subprocess.run(args, env=environment, capture_output=True, text=True)
     if process.returncode != 0:
         raise DeckFailed(f"{Path(deck).name} in {folder} failed: {process.stderr.strip()[-600:]}")
+
+    # figure lines
     figures = {}
     for line in process.stdout.splitlines():
         if line.startswith("fig: ") and "=" in line:

@@ -2,13 +2,12 @@
 #==============================================================================
 # dev_cells.sh    leaf cells for design runs outside the sign-off tool
 #==============================================================================
-# Writes build/dev/cells.spice, every leaf cell of analog/ (afe.spice and
-# ring.spice, the levels above, left out) in one file, as $SIGNOFF_NETLIST
-# would hold them, and prints its path. The filter is drawn: its folded
-# extraction (make layout) stands in place of its schematic, and a run
-# without it fails here.
 set -euo pipefail
+
+# ------------------------------------------------------------ leaf cells
 root=$(cd "$(dirname "$0")/.." && pwd)
+# Take the filter's folded extraction in place of its schematic, since the
+# filter is drawn.
 folded="$root/build/layout/ctf_folded.spice"
 [ -f "$folded" ] || { echo "dev_cells: no $folded (make layout)" >&2; exit 1; }
 mkdir -p "$root/build/dev"

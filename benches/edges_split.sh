@@ -4,9 +4,8 @@
 #==============================================================================
 set -euo pipefail
 
-#------ arguments -------------------------------------------------------------
-# KEEP (clkbuf or ring), run folder, parameters as for run_deck.sh
-# HEADER must switch the kit's mismatch on
+# ---------------------------------------------------------------- arguments
+# keep, run folder, deck parameters
 keep=$1; run=$2; shift 2
 root=$(cd "$(dirname "$0")/.." && pwd)
 cells=${CELLS:?set CELLS}
@@ -16,11 +15,9 @@ case $keep in
   *) echo "edges_split: KEEP is clkbuf or ring" >&2; exit 2 ;;
 esac
 
-#------ quiet copies ----------------------------------------------------------
-# Each subcircuit outside KEEP gets a local mismatch_factor of 0. The kit
-# scales every mismatch draw by it, and a local value reaches the devices of
-# nested instances too. The draws are still made, so every device that stays
-# loud gets the same draw as in a run with mismatch everywhere.
+# ------------------------------------------------------------- quiet copies
+# Give each subcircuit outside KEEP a local mismatch_factor of 0 rather than
+# drop its draws, so every loud device keeps the draw it has in a full run.
 quiet() {
   awk -v loud=" $loud " '
     function close_head() {
@@ -37,8 +34,8 @@ mkdir -p "$run/split"
 quiet "$cells" > "$run/split/cells.spice"
 quiet "$root/analog/ring.spice" > "$run/split/ring.spice"
 
-#------ deck ------------------------------------------------------------------
-# the ring from the quiet copy, the rest as drawn
+# --------------------------------------------------------------------- deck
+# ring from the quiet copy
 sed 's#^\.include root/analog/ring\.spice#.include split/ring.spice#' \
   "$root/benches/blocks/clock_edges.sp" > "$run/split/clock_edges.sp"
 grep -q '^\.include split/ring\.spice' "$run/split/clock_edges.sp" \

@@ -9,10 +9,8 @@ log()  { echo "logic.sh: $*" >&2; }
 fail() { log "$*"; exit 1; }
 
 # ------------------------------------------------------------------ build
-# An up-to-date build is left alone; a changed logic/*.sv is Verilated anew.
-# A build folder configured for another copy of the project (the sign-off
-# tool's fault copies carry the original's) would build the original's
-# sources, so it is configured again here.
+# Configure a build folder made for another copy of the project again, since
+# it would build that copy's sources.
 if [ -f build/model/CMakeCache.txt ] && \
    ! grep -qxF "CMAKE_HOME_DIRECTORY:INTERNAL=$PWD/model" build/model/CMakeCache.txt; then
   log "build/model was configured for another copy: configuring it again"
@@ -24,13 +22,12 @@ fi
 cmake --build build/model -j 2 --target logic_bench >&2 || fail "logic_bench did not build"
 
 # ------------------------------------------------------------ parameters
-# The logic bench runs on the synthetic folder, whose figures are worked by
-# hand: the transistor folders are the blocks bench's, at each corner.
+# synthetic folder, worked by hand
 params=tests/cases/model/synthetic
 [ -f "$params/model.txt" ] || fail "no parameter folder at $params"
 
 # ------------------------------------------------------------ reset test
-# make exits non-zero when the count is not 0; the count is the figure.
+# count as the figure
 reset_out=$(make --no-print-directory logic-reset 2>&1)
 reset_status=$?
 echo "$reset_out" >&2
@@ -40,8 +37,8 @@ reset_line=$(echo "$reset_out" | grep -E '^reset_unknown = [0-9]+$' | tail -n 1)
 # ---------------------------------------------------------- loop bench
 bench_out=$(build/model/bin/logic_bench --params "$params" --jobs "${LOGIC_JOBS:-2}")
 bench_status=$?
-# the bench's own count takes in the listed misses; its lines go to the log
-# renamed, so that only the figures below are read
+# Rename the bench's own count lines in the log, so only the figures below
+# are read.
 echo "$bench_out" | sed -E 's/^(failures|cases) = /logic_bench \1: /' >&2
 [ $bench_status -eq 0 ] || fail "logic_bench could not run (exit $bench_status)"
 failures_line=$(echo "$bench_out" | grep -E '^failures = [0-9]+$')
@@ -50,8 +47,7 @@ cases_line=$(echo "$bench_out" | grep -E '^cases = [0-9]+$')
 [ -n "$cases_line" ] || fail "logic_bench gave no cases line"
 
 # ---------------------------------------------------------- listed misses
-# A failing case on tests/cases/logic/listed_misses.txt stays in the bench
-# and is counted apart; every other failing case is a failure.
+# listed misses counted apart
 listed=tests/cases/logic/listed_misses.txt
 [ -f "$listed" ] || fail "no list of misses at $listed"
 failing=$(echo "$bench_out" | awk '$1 == "case" && $3 == "FAIL" { print $2 }')
@@ -62,12 +58,16 @@ for n in $names; do
   echo "$bench_out" | grep -qE "^case $n +" || fail "listed miss $n is not a case of the bench"
   echo "$failing" | grep -qxF "$n" || fail "listed miss $n passes now: take it off $listed"
 done
+
+# failures beyond the list
 misses=0; failures=0
 for n in $failing; do
   if echo "$names" | grep -qxF "$n"; then misses=$((misses + 1)); log "listed miss: $n"
   else failures=$((failures + 1)); fi
 done
 
+
+# --------------------------------------------------------------- figures
 echo "failures = $failures"
 echo "listed_misses = $misses"
 echo "$cases_line"

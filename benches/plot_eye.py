@@ -1,14 +1,7 @@
 #!/usr/bin/env python3
-"""Plots the eye at the slicer inputs from a lane run folder.
-
-    python3 benches/plot_eye.py RUNDIR TITLE [doc/eye_tt.png]
-
-RUNDIR is a `lane_data` folder of the lane bench (benches/lane_deck.py): it
-holds eye_in.txt (the differential voltage at the slicer inputs, ngspice
-wrdata), sent.txt (the bits sent) and lane.txt (the figures and times that the
-bench wrote). The eye is folded over two UIs around the phase that the C++
-eye tool (build/model/bin/eye) finds; its height and width are the tool's.
-"""
+# =============================================================================
+# plot_eye.py    eye at the slicer inputs as a PNG
+# =============================================================================
 import subprocess
 import sys
 from pathlib import Path
@@ -22,22 +15,28 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
 
 
+# ---------------------------------------------------------------------- main
 def main(argv):
+    # run folder and its figures
     run, title = Path(argv[1]), argv[2]
     out = Path(argv[3]) if len(argv) > 3 else ROOT / "doc" / "eye_tt.png"
     info = dict(l.split(" = ", 1) for l in (run / "lane.txt").read_text().splitlines() if " = " in l)
     t_from, t_to, t0 = (float(info[k]) for k in ("eye_from_s", "eye_to_s", "eye_t0_s"))
-    ui = UI / (1 + float(info["far_end_ppm"]) * 1e-6)        # the far end's UI, + for a faster far end
+    ui = UI / (1 + float(info["far_end_ppm"]) * 1e-6)        # far end's UI
+
+    # the eye tool's centre and figures
     p = subprocess.run([str(ROOT / "build/model/bin/eye"), "--wave", str(run / "eye_in.txt"),
                         "--bits", str(run / "sent.txt"), "--t0", f"{t0:.6e}", "--from", f"{t_from:.6e}",
                         "--to", f"{t_to:.6e}", "--lat-min", "-6", "--lat-max", "6", "--ui", f"{ui:.9e}"],
                        capture_output=True, text=True, check=True)
     fig_eye = {k.strip(): float(v) for k, v in (l.split("=", 1) for l in p.stdout.splitlines() if "=" in l)}
+
+    # traces folded over two UIs
     d = np.loadtxt(run / "eye_in.txt")
     t, v = d[:, 0], d[:, 1]
     m = (t >= t_from) & (t <= t_to)
     t, v = t[m], v[m]
-    # centre each trace on a sampling instant: t_bit0 + phase is a bit centre
+    # centred on a bit centre
     tc = fig_eye["t_bit0_s"]
     x = ((t - tc + ui) % (2 * ui)) - ui
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=80)
@@ -46,6 +45,8 @@ def main(argv):
     breaks = np.nonzero(np.diff(xs) < 0)[0] + 1
     for seg_x, seg_v in zip(np.split(xs, breaks), np.split(vs, breaks)):
         ax.plot(seg_x / ui, seg_v * 1e3, color="tab:blue", lw=0.4, alpha=0.35)
+
+    # axes and labels
     ax.axhline(0, color="0.5", lw=0.5)
     ax.set_xlabel("time from the eye centre (UI)")
     ax.set_ylabel("v(sl_p) - v(sl_n) (mV)")

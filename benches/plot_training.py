@@ -14,6 +14,8 @@ import numpy as np  # noqa: E402
 TRACE_HEAD = "# training trace of the link model: "
 
 
+# ------------------------------------------------------------------ trace
+# run title and rows
 def read_trace(path):
     run = None
     rows = []
@@ -36,6 +38,7 @@ def read_trace(path):
     return run, np.array(rows)
 
 
+# ---------------------------------------------------------------------- main
 def main(argv):
     parser = argparse.ArgumentParser(description="training trace of the link model as a PNG")
     parser.add_argument("trace")
@@ -50,6 +53,7 @@ def main(argv):
     out = Path(args.out) if args.out else Path(args.trace).with_suffix(".png")
     title = args.title or (f"Training, link model: {run}" if run else f"Training, link model: {args.trace}")
 
+    # fine, band and tap 1 against time
     time_us, fine, band, tap1 = data.T
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 4.8), dpi=80, sharex=True,
                                 gridspec_kw={"height_ratios": [2, 1, 1]})

@@ -1,58 +1,29 @@
 #!/usr/bin/env python3
-"""Bench transmitter for the hemmer-tap lane: PRBS7 as two PWL sources behind 50 ohm.
-
-    python3 benches/tx.py OUT.spice --bits 254 [--idle 64] [--ppm 0] [--ui 500e-12]
-                          [--vcm 0.45] [--bits-file OUT.bits] [--pwl-prefix OUT]
-                          [--pattern 0101...] [--t0 0]
-
-Writes an .include-able fragment with the sources
-    vtx_p txs_p 0 PWL(...)   rtx_p txs_p tx_p 50
-    vtx_n txs_n 0 PWL(...)   rtx_n txs_n tx_n 50
-so the lane deck connects its channel to tx_p/tx_n. The 200 fF transmitter pad
-is not in the fragment: the lane deck puts it (a capacitor to ground) at tx_p and
-tx_n. Optionally writes the two PWL waveforms as plain 'time value' files
-(PREFIX_p.pwl, PREFIX_n.pwl), and always the bits sent, one character ('0'/'1')
-a bit, first bit sent first, to the bits file (OUT with .bits).
-
-Levels: open circuit, each side swings vcm +/- 0.4 V, so a matched 100 ohm load
-sees 800 mVppd differential (+/- 400 mV). A '1' drives tx_p high. Idle UIs come
-first: both sides at vcm (0 V differential, the operating point of the lane).
-vcm defaults to 0.45 V, the receiver's centre tap, so that the 100 nF coupling
-capacitors carry no charge at the operating point; behind the coupling the
-choice does not matter.
-
-Edges: linear ramps of 100 ps, which is 80 ps from 10 % to 90 %, centred on the
-bit boundaries, so each 50 % crossing falls at t0 + k * UI, k counted from the
-first idle UI. The UI is 500 ps * (1 + ppm * 1e-6).
-
-PRBS7: polynomial x^7 + x^6 + 1, b[n] = b[n-6] XOR b[n-7], seeded with
-b[0..6] = 1 (all ones): the sequence starts 1111111 0000001 0000011, period 127.
-The logic's generator and checker use the same recurrence; bit 0 of a word is
-the earliest bit.
-"""
+# =============================================================================
+# tx.py    bench transmitter, PRBS7 as two PWL sources
+# =============================================================================
 import argparse
 import os
 import sys
 
+# ------------------------------------------------------------------ levels
 UI_DEFAULT = 500e-12
-RAMP = 100e-12          # full linear ramp; 80 ps from 10 % to 90 %
-SWING = 0.4             # open circuit, each side, around vcm
+RAMP = 100e-12          # 80 ps from 10 to 90 %
+SWING = 0.4             # each side, open circuit
 RSRC = 50.0
 
 
+# ------------------------------------------------------------------ pattern
+# first n bits of PRBS7
 def prbs7(n, seed=(1, 1, 1, 1, 1, 1, 1)):
-    """First n bits of PRBS7 (x^7 + x^6 + 1), b[k] = b[k-6] ^ b[k-7], seed = b[0..6]."""
     b = list(seed)
     while len(b) < n:
         b.append(b[-6] ^ b[-7])
     return b[:n]
 
 
+# level as PWL corner points
 def waveform(bits, idle=0, ui=UI_DEFAULT, ppm=0.0, t0=0.0):
-    """Differential level s(t) in {-1, 0, +1} as PWL corner points [(t, s)].
-
-    Idle UIs at s = 0, then the bits; every change of level is a RAMP-long
-    linear ramp centred on its bit boundary."""
     u = ui * (1.0 + ppm * 1e-6)
     levels = [0] * idle + [1 if x else -1 for x in bits]
     pts = [(0.0, 0)]
@@ -64,16 +35,19 @@ def waveform(bits, idle=0, ui=UI_DEFAULT, ppm=0.0, t0=0.0):
             pts.append((tb + RAMP / 2, lv))
             prev = lv
     pts.append((t0 + len(levels) * u + RAMP, prev))
-    if len(pts) > 2 and pts[1][0] <= 0.0:    # a ramp cut by t = 0 starts at its value there
+    if len(pts) > 2 and pts[1][0] <= 0.0:    # ramp cut at zero
         (ta, sa), (tb, sb) = pts[1], pts[2]
         pts = [(0.0, sa + (sb - sa) * (0.0 - ta) / (tb - ta))] + pts[2:]
     return pts
 
 
+# ---------------------------------------------------------------- fragment
+# one side's voltage
 def side(pts, vcm, sign):
     return [(t, vcm + sign * SWING * s) for t, s in pts]
 
 
+# PWL, four points a line
 def pwl_text(name, node, pts):
     lines = [f"{name} {node} 0 PWL("]
     row = []
@@ -88,6 +62,7 @@ def pwl_text(name, node, pts):
     return "\n".join(lines)
 
 
+# sources with their header
 def fragment(bits, idle, ui, ppm, vcm, t0, pattern_name):
     pts = waveform(bits, idle, ui, ppm, t0)
     u = ui * (1.0 + ppm * 1e-6)
@@ -106,6 +81,7 @@ def fragment(bits, idle, ui, ppm, vcm, t0, pattern_name):
     return "\n".join(head + body) + "\n"
 
 
+# ---------------------------------------------------------------------- main
 def main(argv=None):
     ap = argparse.ArgumentParser(description="bench transmitter: PRBS7 PWL sources behind 50 ohm")
     ap.add_argument("out", help="the .include-able fragment to write")

@@ -27,10 +27,8 @@ module cdr #(
 );
 
   // ----------------------------------------------------------- phase detector
-  // Votes come only where data bits differ. An edge bit equal to the earlier
-  // data bit means the clock is early. The vote bits are worked out from the
-  // word register's inputs and registered beside the word, which takes their
-  // gates off the path to fine and keeps its one register.
+  // Register the vote bits beside the word, which keeps their gates off the
+  // path to fine.
   logic [16:0] data_line;
   logic [15:0] edge_line;
   logic [15:0] transition, early_bits, late_bits;
@@ -52,9 +50,7 @@ module cdr #(
 
   assign late_bits = transition & ~early_bits;
 
-  // Counts and sums over the sixteen positions are balanced trees: a running
-  // count is sixteen adders deep and misses the word clock at the slow
-  // corner.
+  // balanced vote count
   function automatic logic [4:0] count16(input logic [15:0] bits);
     logic [7:0][1:0] pairs;
     logic [3:0][2:0] quads;
@@ -65,10 +61,7 @@ module cdr #(
     return {1'b0, octets[0]} + {1'b0, octets[1]};
   endfunction
 
-  // Sums of votes as thermometer codes: bit j set when a sum over a range
-  // of -n to n is at least j - n + 1. Two sums combine by AND-OR terms, a
-  // few gates a level where adders would be several, since the loop needs
-  // only the sign of the whole word's sum.
+  // thermometer vote sums
   function automatic logic sum_at_least(input logic [31:0] a, input logic [31:0] b,
                                         input int n, input int k);
     logic at;
@@ -93,8 +86,7 @@ module cdr #(
   assign late_votes  = count16(late_bits);
   assign early_votes = count16(early_bits);
 
-  // The loop moves on the sign of late less early votes over the sixteen
-  // positions.
+  // sign of late less early
   logic [15:0][31:0] single_at;
   logic [7:0][31:0]  pair_at;
   logic [3:0][31:0]  quad_at;
@@ -111,29 +103,23 @@ module cdr #(
   assign word_positive =  sum_at_least(octet_at[0], octet_at[1], 8, 1);
   assign word_negative = !sum_at_least(octet_at[0], octet_at[1], 8, 0);
 
-  // A silent line votes by its slicers' offsets alone, so the loop holds
-  // until every data slicer has been seen at 0 and at 1 in eight words.
+  // Hold the loop until every data slicer is seen at 0 and at 1, since a
+  // silent line votes by its slicers' offsets alone.
   logic line_active;
 
   assign move_up   = line_active && word_positive;
   assign move_down = line_active && word_negative;
 
   // -------------------------------------------------------------- loop filter
-  // The three outcomes of a word (up, down, hold) are worked out from the
-  // registers alone and the votes only choose among them, so that the path
-  // from the word to fine fits one word clock. The proportional step sits
-  // above the integral step's bits, so the two make one constant, and each
-  // outcome is one carry-save sum of integral, carried fraction and that
-  // constant. The fraction reaches the DAC as a first-order sigma-delta
-  // carry, since a truncated integral holds the code a whole LSB off for
-  // many words at a time.
+  // Work out all three outcomes from the registers and let the votes only
+  // choose, so the path from the word to fine fits one word clock.
   typedef struct packed {
     logic [20:0] integral;
     logic [11:0] residue;
     logic [8:0]  fine;
   } filter_state;
 
-  logic [11:0] residue;
+  logic [11:0] residue;                     // sigma-delta fraction carry
   logic [22:0] loop_step;                   // integral and proportional steps
   logic [22:0] total_up, total_down, total_hold;
   logic [21:0] integral_up, integral_down;
@@ -142,7 +128,7 @@ module cdr #(
 
   assign loop_step = {9'd0, proportional_gain, 2'd0, integral_gain};
 
-  // three operands in one carry-save level and one carry chain
+  // carry-save sum of three
   function automatic logic [22:0] sum3(input logic [22:0] a, input logic [22:0] b,
                                        input logic [22:0] c, input logic carry_in);
     logic [22:0] partial, carries;
@@ -151,7 +137,7 @@ module cdr #(
     return partial + carries;
   endfunction
 
-  // the sum's whole part, held to the DAC's range
+  // whole part, DAC range
   function automatic logic [8:0] clip(input logic [10:0] whole);
     return whole[10] ? 9'd0 : whole[9] ? 9'd511 : whole[8:0];
   endfunction
@@ -160,7 +146,7 @@ module cdr #(
   assign total_down = sum3({2'd0, integral}, {11'd0, residue}, ~loop_step, 1'b1);
   assign total_hold = {2'd0, integral} + {11'd0, residue};
 
-  // saturation at both ends of the integral
+  // integral saturation
   assign integral_up      = {1'b0, integral} + {14'd0, integral_gain};
   assign integral_down    = {1'b0, integral} - {14'd0, integral_gain};
   assign residue_up_end   = residue + {proportional_gain[1:0], 10'd0} - 12'd1;
@@ -174,8 +160,8 @@ module cdr #(
 
   assign step_chosen = move_up ? step_up : move_down ? step_down : step_hold;
 
-  // One register from the word to fine, since the loop's latency sets its
-  // dither.
+  // Keep one register from the word to fine, since the loop's latency sets
+  // its dither.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       integral   <= INTEGRAL_INIT;
@@ -200,18 +186,10 @@ module cdr #(
   end
 
   // ------------------------------------------------------------ lock detector
-  // Lock needs eight words in a row with at least 32 transitions, neither
-  // vote above three quarters, and each of the four data slicers seen at 0
-  // and at 1. A silent line whose slicer offsets pair up then cannot pass.
-  // Lock also needs the frequency verdict, and drops when it fails or when
-  // the eight-word rule fails for HOLD_WORDS words in a row. On a good lock
-  // PRBS31 at 300 ppm failed it 16 words in a row, never 32, in 10^7 bits.
-  localparam logic [6:0] HOLD_WORDS = 7'd64;     // twice PRBS31's bound
+  localparam logic [6:0] HOLD_WORDS = 7'd64;     // twice PRBS31's longest miss
 
-  // The detector judges each word one word later, from its registered vote
-  // counts, since the counts and the rule together do not fit one word clock
-  // at the slow corner. The flag rises and falls one word after the word
-  // that decides it.
+  // Judge each word one word later from registered counts, since counts and
+  // rule together miss the word clock at the slow corner.
   logic [4:0] late_counted, early_counted;
   logic       counting, frequency_counted;
 
@@ -233,8 +211,8 @@ module cdr #(
   logic [3:0] one_history  [8];
   logic [3:0] zero_history [8];
   logic [3:0] word_ones, word_zeros;
-  logic [3:0] ones_seen, zeros_seen;          // this word and the seven before
-  logic [3:0] ones_counted, zeros_counted;    // the counted word and the seven before
+  logic [3:0] ones_seen, zeros_seen;          // this word and seven before
+  logic [3:0] ones_counted, zeros_counted;    // counted word and seven before
 
   always_comb begin
     for (int j = 0; j < 4; j++) begin
@@ -277,17 +255,17 @@ module cdr #(
     end
   end
 
-  // window rule
+  // eight-word window rule
   logic [4:0] late_history  [7];
   logic [4:0] early_history [7];
-  logic [7:0] late_recent, early_recent;      // the seven words before the counted one
+  logic [7:0] late_recent, early_recent;      // seven words before counted
   logic [7:0] late_window, early_window;
   logic [9:0] late_three, early_three;
   logic [3:0] words_seen;
   logic       window_good;
   logic [6:0] failed_words;
 
-  // The totals hold at most 128 votes, so no sum wraps.
+  // 128 votes at most
   assign late_window  = late_recent  + {3'd0, late_counted};
   assign early_window = early_recent + {3'd0, early_counted};
   assign late_three   = {1'b0, late_window, 1'b0}  + {2'd0, late_window};

@@ -20,8 +20,7 @@ module fll #(
   output logic [11:0] count
 );
 
-  // A window is whole ticks of 128 reference cycles. Ring / 4 at 125 MHz
-  // counts one word clock a reference cycle.
+  // windows in ticks
   localparam logic [2:0]  BAND_TICKS  = 3'd1;     // 2 ticks, 256 cycles
   localparam logic [2:0]  FINE_TICKS  = 3'd7;     // 8 ticks, 1024 cycles
   localparam logic [11:0] BAND_TARGET = 12'd256;
@@ -46,9 +45,7 @@ module fll #(
   assign window_end  = tick && (window_ticks == ((state == BANDS) ? BAND_TICKS : FINE_TICKS));
   assign result_next = (cycle_count < FINE_TARGET) ? fine : result;
 
-  // Lower band when 500 MHz sits nearer its middle, that is when its count
-  // lay nearer the target. That count is below the target and this one
-  // above, so the two distances compare as one sum against twice the target.
+  // lower band nearer target
   assign take_lower  = (band != 3'd0) && (cycle_count >= BAND_TARGET)
                      && ({1'b0, previous_count} + {1'b0, cycle_count} > {BAND_TARGET, 1'b0});
 

@@ -13,16 +13,9 @@ module frequency_monitor (
   output logic        miss
 );
 
-  // A window is 16 ticks of 128 reference cycles. Ring / 4 at the far end's
-  // rate counts 2048 word clocks in it, one count 488 ppm.
+  // window and tolerance
   localparam logic [3:0]  WINDOW_TICKS = 4'd15;     // 16 ticks, 2048 cycles
   localparam logic [11:0] TARGET       = 12'd2048;
-
-  // Locked, the ring runs at the far end's rate whatever its code, since the
-  // fine range spans the band spacing and the drift. The window then holds
-  // 0.6 count for the far end's 300 ppm, 2 for the two synchronised window
-  // ends and 1.3 for the phase slipped in the first window's pull-in. A ring
-  // outside it has run out of fine code and slips phase.
   localparam logic [11:0] TOLERANCE    = 12'd4;     // 0.2 %
 
   // ----------------------------------------------------------------- counters
@@ -35,7 +28,7 @@ module frequency_monitor (
   assign count_in_window = (cycle_count >= TARGET - TOLERANCE) && (cycle_count <= TARGET + TOLERANCE);
 
   // -------------------------------------------------------------------- check
-  // The first tick after the loop starts opens the first window.
+  // first tick opens window
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       counting     <= 1'b0;

@@ -3,46 +3,45 @@
 // =============================================================================
 `timescale 1ps/1ps
 module hemmer_tap_logic #(
-  parameter bit          START_TRAINED = 1'b0,   // 1: start in the phase loop from the values below
+  parameter bit          START_TRAINED = 1'b0,   // start in the phase loop
   parameter logic [4:0]  TERM_INIT     = 5'd16,
   parameter logic [2:0]  BAND_INIT     = 3'd0,
-  parameter logic [20:0] INTEG_INIT    = 21'd0,  // phase-loop integral, fine LSB with 12 fraction bits
+  parameter logic [20:0] INTEG_INIT    = 21'd0,  // integral, 12 fraction bits
   parameter logic [3:0]  TAP0_INIT     = 4'd15,
   parameter logic [4:0]  TAP1_INIT     = 5'd16,
   parameter logic [2:0]  TAP2_INIT     = 3'd4,
   parameter bit          GSEL_INIT     = 1'b0
 ) (
-  input  logic        rst_n,       // asynchronous assert, synchronous release in each clock domain
-  input  logic        refclk,      // 125 MHz bench reference
-  input  logic        ck4,         // word clock from the divider (ring / 4), 125 MHz at lock
-  input  logic        ck2,         // ring / 2; ck4 toggles on ck2's rising edges
-  input  logic [7:0]  d8,          // data bits, d8[0] earliest; change on ck2's falling edges
-  input  logic [7:0]  e8,          // edge bits; e8[i] lies between d8[i] and d8[i+1], e8[7] between d8[7] and the next d8[0]
-  input  logic        cal_q,       // 1: termination above target, the code should rise
-  input  logic        mode,        // 0 long-channel preset, 1 short-channel preset
+  input  logic        rst_n,       // asynchronous assert
+  input  logic        refclk,      // 125 MHz reference
+  input  logic        ck4,         // word clock, ring / 4
+  input  logic        ck2,         // ring / 2
+  input  logic [7:0]  d8,          // data bits, d8[0] earliest
+  input  logic [7:0]  e8,          // edge bits after each d8
+  input  logic        cal_q,       // code should rise
+  input  logic        mode,        // 1 short-channel preset
   input  logic [5:0]  host_addr,
   input  logic [15:0] host_wdata,
   input  logic        host_we,     // write on ck4
   output logic [15:0] host_rdata,
-  output logic [4:0]  term,        // a higher code gives a lower resistance
+  output logic [4:0]  term,        // higher code, lower resistance
   output logic        cal_clk,     // word clock / 8
   output logic        cm_fast,
   output logic [2:0]  band,
-  output logic [8:0]  fine,        // a higher code gives a higher ring frequency
+  output logic [8:0]  fine,        // higher code, faster ring
   output logic [3:0]  tap0,
   output logic [4:0]  tap1,
   output logic [2:0]  tap2,
   output logic        gsel,
-  output logic [15:0] word_d,      // 16 data bits at 125 MHz, word_d[0] earliest
-  output logic [15:0] word_e,      // 16 edge bits, word_e[i] between word_d[i] and word_d[i+1]
+  output logic [15:0] word_d,      // word_d[0] earliest
+  output logic [15:0] word_e,      // edge after each word_d
   output logic        cal_done, cal_timeout, fll_done, fll_timeout,
   output logic        lock, no_signal, tap_done, tap_fail, tap_edge, ready,
-  output logic [15:0] prbs_errors  // saturating count of checker errors since ready (or since a clear by the host)
+  output logic [15:0] prbs_errors  // saturating checker count
 );
 
   // ------------------------------------------------------------- reset values
-  // A trained start takes the model's codes. Otherwise the ring starts at
-  // band 0 mid fine, the slowest band, so the word clock stays in range.
+  // Start the ring in its slowest band, so the word clock stays in range.
   localparam logic [4:0]  TERM_RESET     = START_TRAINED ? TERM_INIT  : 5'd16;
   localparam logic [2:0]  BAND_RESET     = START_TRAINED ? BAND_INIT  : 3'd0;
   localparam logic [20:0] INTEGRAL_RESET = START_TRAINED ? INTEG_INIT : 21'h100000;
@@ -132,11 +131,8 @@ module hemmer_tap_logic #(
   );
 
   // -------------------------------------------------------- frequency verdict
-  // Lock needs a frequency search ended without a time-out or an end code,
-  // or the codes of a trained start, and no window of the monitor outside.
-  // The monitor's first verdict comes about 2100 words into the phase loop,
-  // so the search's verdict stands until then and the lock time is not
-  // lengthened.
+  // Let the search's verdict stand until the monitor's first window, which
+  // keeps the lock time short.
   logic        searched, trained_codes, frequency_good;
   logic        monitor_measured, monitor_in_window, monitor_miss;
   logic [11:0] monitor_count;
@@ -147,6 +143,7 @@ module hemmer_tap_logic #(
     .miss(monitor_miss)
   );
 
+  // trained codes kept
   always_ff @(posedge ck4 or negedge reset_n) begin
     if (!reset_n)       trained_codes <= START_TRAINED;
     else if (fll_start) trained_codes <= 1'b0;
@@ -192,8 +189,7 @@ module hemmer_tap_logic #(
   );
 
   // --------------------------------------------------------------- run errors
-  // The checker sees one wrong bit three times, once in its own place and
-  // once in each of the two places that predict from it.
+  // one wrong bit counts three
   logic ready_previous;
 
   always_ff @(posedge ck4 or negedge reset_n) begin
@@ -213,6 +209,7 @@ module hemmer_tap_logic #(
   // ---------------------------------------------------------------- host port
   logic [15:0] status;
 
+  // status word
   assign status = {lock_lost, state, mode_level, common_mode_held,
                    ready, tap_edge, tap_fail, tap_done,
                    no_signal, lock, fll_timeout, fll_done,

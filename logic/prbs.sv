@@ -11,12 +11,9 @@ module prbs (
   output logic [4:0]  errors
 );
 
-  // Bit k of a word sits at index 31 + k of a line whose lower 31 bits are
-  // the bits before it, oldest at index 0.
-
   // ---------------------------------------------------------------- generator
   logic [30:0] generator_history;
-  logic [46:0] generator_line;
+  logic [46:0] generator_line;           // word bit k at 31 + k
   logic [15:0] generator_word;
 
   always_comb begin
@@ -41,18 +38,16 @@ module prbs (
   assign generated = generator_word;
 
   // ------------------------------------------------------------------ checker
-  // A plain self-synchronising checker reads a silent line as PRBS with no
-  // errors, so a bit whose history is all zero counts as an error. Whether
-  // each tail of the history is all zero is registered with the history, so
-  // that only the new word's bits are searched in the word they arrive in.
+  // Count a bit whose history is all zero as an error, since a plain
+  // self-synchronising checker reads a silent line as clean PRBS.
   logic [30:0] received_history;
-  logic [15:0] quiet_long;             // the history's bits 30 to k all zero, PRBS31's bit k
-  logic [6:0]  quiet_short;            // the history's bits 30 to 24 + k all zero, PRBS7's bit k
+  logic [15:0] quiet_long;             // PRBS31 tails all zero
+  logic [6:0]  quiet_short;            // PRBS7 tails all zero
   logic [15:0] quiet_long_next;
   logic [6:0]  quiet_short_next;
   logic [46:0] received_line;
   logic [30:0] history_next;
-  logic [15:0] received_before;        // the word's bits below k all zero
+  logic [15:0] received_before;        // word's bits below k zero
   logic [15:0] bit_error;
   logic [4:0]  error_count;
 
@@ -80,8 +75,7 @@ module prbs (
     end
   end
 
-  // A balanced sum, four adders deep: a running count over the sixteen bits
-  // is sixteen deep and misses the word clock at the slow corner.
+  // balanced error count
   function automatic logic [4:0] count16(input logic [15:0] bits);
     logic [7:0][1:0] pairs;
     logic [3:0][2:0] quads;

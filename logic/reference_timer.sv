@@ -12,7 +12,7 @@ module reference_timer #(
 );
 
   localparam int COMMON_MODE_CYCLES = 4000;     // 32 us at 125 MHz
-  localparam int TICK_CYCLES        = 128;      // 1.024 us, half the band window
+  localparam int TICK_CYCLES        = 128;      // 1.024 us
 
   // -------------------------------------------------------------- common mode
   logic [11:0] common_mode_count;
@@ -28,8 +28,8 @@ module reference_timer #(
   end
 
   // --------------------------------------------------------------------- tick
-  // The word domain takes each toggle as one tick, so its time-outs and the
-  // frequency windows hold their length while the ring is off frequency.
+  // Count time-outs on the reference, so they hold their length while the
+  // ring is off frequency.
   logic [6:0] tick_count;
 
   always_ff @(posedge refclk or negedge reset_n) begin

@@ -82,12 +82,8 @@ module regs #(
   localparam logic [7:0] LONG_KI    = 8'd32;    // 1/128 LSB a word
 
   // short channel
-  // Tap 2 at 7 puts the best tap-1 code near mid range, where the tap
-  // search's centre rule lands; at 0 the error-free range ran from code 0
-  // and the rule's code gave 0.76 of the best eye, at 5 on the drawn
-  // filter 0.88.
   localparam logic [3:0] SHORT_TAP0 = 4'd15;
-  localparam logic [2:0] SHORT_TAP2 = 3'd7;
+  localparam logic [2:0] SHORT_TAP2 = 3'd7;     // best tap 1 near mid range
   localparam logic       SHORT_GSEL = 1'b1;
   localparam logic [4:0] SHORT_LOW  = 5'd0;
   localparam logic [4:0] SHORT_HIGH = 5'd31;
@@ -111,8 +107,7 @@ module regs #(
     write_gains    = host_we && (host_addr == GAINS);
   end
 
-  // The mode's preset loads after reset and whenever the mode pin changes.
-  // A trained start keeps the codes it was given.
+  // preset load on mode change
   logic armed, mode_previous, load_preset;
   assign load_preset = armed ? (mode != mode_previous) : !START_TRAINED;
 

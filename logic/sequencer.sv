@@ -37,7 +37,7 @@ module sequencer #(
   localparam logic [2:0] TAPS        = 3'd5;
   localparam logic [2:0] RUN         = 3'd6;
 
-  // Time-outs count ticks of 1.024 us. Calibration keeps its own in termcal.
+  // time-outs in ticks
   localparam logic [6:0] FREQUENCY_TICKS = 7'd100;   // search takes 89 at most
   localparam logic [6:0] PHASE_TICKS     = 7'd10;
   localparam logic [6:0] TAPS_TICKS      = 7'd40;    // sweep of 32 codes takes 20
@@ -46,12 +46,12 @@ module sequencer #(
 
   logic [2:0] previous_state;
   logic [6:0] step_ticks;
-  logic       trained_start;     // skip the tap search after a trained start
-  logic       lock_seen;         // lock in this phase step, so a line is there
+  logic       trained_start;     // tap search skipped
+  logic       lock_seen;         // a line is there
 
   // -------------------------------------------------------------- step starts
-  // A block ignores its own done flag in the cycle of its start, when the
-  // flag still holds the previous run's value.
+  // Ignore a block's done flag in the cycle of its start, since the flag
+  // still holds the previous run's value.
   logic entering;
   assign entering    = (state != previous_state);
   assign cal_start   = entering && (state == CALIBRATE);
@@ -63,8 +63,8 @@ module sequencer #(
   assign ready       = (state == RUN);
 
   // --------------------------------------------------------------- step order
-  // The tick count clears in a step's first cycle, so a time-out reads it
-  // only after that cycle.
+  // Read a time-out only after a step's first cycle, since the tick count
+  // clears in it.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       state          <= FIRST_STEP;
@@ -87,9 +87,7 @@ module sequencer #(
     end else begin
       previous_state <= state;
 
-      // Lock may come and go while the phase loop pulls in and while the
-      // tap search tries codes that close the eye. Lock low while ready is
-      // a lost lock.
+      // lock low while ready
       if (ready && !lock) lock_lost <= 1'b1;
 
       if (entering)                         step_ticks <= '0;
@@ -111,10 +109,7 @@ module sequencer #(
           end
         end
 
-        // A late far end still trains, and no_signal clears at the step.
-        // The tap search also waits for the monitor's first window, which
-        // covers the phase loop's pull-in from the search's code. A trained
-        // start has no pull-in and runs at lock.
+        // lock, or no signal
         PHASE: begin
           if (entering)  lock_seen <= 1'b0;
           else if (lock) lock_seen <= 1'b1;

@@ -9,7 +9,7 @@ module tapsearch #(
   input  logic       reset_n,
   input  logic       start,
   input  logic       stop,
-  input  logic [4:0] errors,          // checker errors in the last word
+  input  logic [4:0] errors,          // last word's checker errors
   input  logic [4:0] range_low,
   input  logic [4:0] range_high,
   input  logic       host_write,
@@ -24,7 +24,7 @@ module tapsearch #(
 
   localparam logic [6:0] SETTLE_WORDS = 7'd16;    // 256 bits
   localparam logic [6:0] COUNT_WORDS  = 7'd64;    // 1024 bits
-  localparam logic [6:0] APPLY_WORDS  = 7'd127;   // phase loop re-centred after the last step
+  localparam logic [6:0] APPLY_WORDS  = 7'd127;   // phase loop re-centred
 
   localparam logic [2:0] IDLE   = 3'd0;
   localparam logic [2:0] SETTLE = 3'd1;
@@ -54,8 +54,8 @@ module tapsearch #(
   assign errors_total    = code_saturated ? 11'd2047 : code_errors + {6'd0, errors};
   assign code_clean      = !code_saturated && (code_errors == 11'd0) && (errors == 5'd0);
 
-  // The word's errors are compared with the room left below the fewest so
-  // far, worked out from registers, rather than through the sum.
+  // Compare the word's errors with the room below the fewest so far, taken
+  // from registers, which keeps the sum off the path.
   assign errors_room     = {1'b0, fewest_errors} - {1'b0, code_errors};
   assign fewer_errors    = !code_saturated && !errors_room[11]
                         && ((errors_room > 12'd31) || ({7'd0, errors} < errors_room));
@@ -160,9 +160,7 @@ module tapsearch #(
           end
         end
 
-        // Settle on the chosen code before the errors count for the run. The
-        // step back from the sweep's last code moves the eye's crossing, and
-        // the phase loop takes about 100 words to follow it at one LSB.
+        // settle on chosen code
         APPLY: begin
           word_count <= word_count + 7'd1;
           if (word_count == APPLY_WORDS - 7'd1) begin

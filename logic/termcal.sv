@@ -33,8 +33,7 @@ module termcal #(
   logic [4:0] tick_count;
 
   // --------------------------------------------------------- comparator clock
-  // The code changes as cal_clk rises and the comparator decides as it
-  // falls, four words later; cal_q is read as cal_clk next rises.
+  // decided on fall, read on rise
   logic sample;
   assign cal_clk = phase[2];
   assign sample  = (state != IDLE) && (phase == 3'd3);
@@ -102,7 +101,7 @@ module termcal #(
           end
         end
 
-        // With no sign change in time the walk sits at the nearer end code.
+        // bracket time-out
         if (tick) begin
           tick_count <= tick_count + 5'd1;
           if (tick_count == 5'(BRACKET_TICKS - 1)) begin

@@ -2,25 +2,16 @@
 # =============================================================================
 # bench_times.py    each bench's CPU share after a sign-off run
 # =============================================================================
-"""Prints, for each bench of each sign-off run under a build folder, its runs
-(corners and samples), the CPU seconds and ngspice runs its command printed
-(`cpu_s`, `ngspice_runs`), and the wall seconds of each run.
-
-    python3 tools/bench_times.py build/signoff
-
-A command bench of this project prints its own children's CPU time; a deck
-bench (one ngspice run a sample) prints none, and is listed with its count of
-runs and their wall time alone. Exits non-zero when no run is found.
-"""
 import re
 import sys
 from pathlib import Path
 
+# figure lines a command bench prints
 LINE = re.compile(r"^(cpu_s|ngspice_runs)\s*=\s*([0-9.eE+-]+)\s*$")
 
 
+# run folders by bench
 def runs_of(spec):
-    """Run folders under a configuration's spec folder, by bench."""
     out = {}
     for pattern in ("*/*/run.log", "*/*/command.log"):
         for log in sorted(spec.glob(pattern)):
@@ -28,6 +19,7 @@ def runs_of(spec):
     return out
 
 
+# ---------------------------------------------------------------------- main
 def main(argv):
     top = Path(argv[1] if len(argv) > 1 else "build/signoff")
     found = False
@@ -37,6 +29,7 @@ def main(argv):
         print(f"bench times of {spec.parent.name}:")
         print(f"  {'bench':<14}{'runs':>6}{'CPU min':>16}{'ngspice':>9}")
         total = 0.0
+        # one line a bench
         for bench, logs in sorted(runs_of(spec).items()):
             found = True
             cpu, nruns, have = 0.0, 0, 0

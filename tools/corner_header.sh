@@ -2,14 +2,13 @@
 #==============================================================================
 # corner_header.sh    a corner's model header for design runs
 #==============================================================================
-# For runs outside the sign-off tool (design runs, the cross-corner sweep).
-# Writes the same includes that the sign-off tool writes for a corner:
-#   tools/corner_header.sh OUT PROCESS VDD TEMP RES CAP [SEED]
-#   PROCESS tt ss ff sf fs; RES and CAP nom, high or low
-# Example: tools/corner_header.sh build/dev/header_slow.spice ss 1.71 125 high high
 set -euo pipefail
+
+# ---------------------------------------------------------------- arguments
 out=$1 process=$2 vdd=$3 temp=$4 res=$5 cap=$6 seed=${7:-1}
 kit=${PDK_ROOT:?set PDK_ROOT}/sky130A/libs.tech/combined
+
+# ------------------------------------------------------------------- corner
 case $res-$cap in
   nom-nom)   rc=res_typical__cap_typical ;;
   high-high) rc=res_high__cap_high ;;
@@ -18,6 +17,8 @@ case $res-$cap in
 esac
 [ -f "$kit/corners/$process.spice" ] || { echo "corner_header: no process corner $process" >&2; exit 2; }
 mkdir -p "$(dirname "$out")"
+
+# ------------------------------------------------------------------- header
 {
   echo "* $process, $vdd V, $temp C, res $res, cap $cap (tools/corner_header.sh)"
   echo ".param MC_MM_SWITCH=0"

@@ -2,15 +2,6 @@
 # =============================================================================
 # cross_corners.py    each block's shortest bench at the crossed corners
 # =============================================================================
-"""Runs each block's shortest bench once at every crossed corner and writes
-the results table to build/cross/results.md (and standard output).
-
-    python3 tools/cross_corners.py              every corner
-    python3 tools/cross_corners.py CORNER ...   the named corners only
-
-Every figure comes from a transistor schematic run. A run that fails, or a
-figure that is missing, stands in the table as a failure.
-"""
 import concurrent.futures as futures
 import hashlib
 import json
@@ -33,7 +24,7 @@ DECKS = SNAPSHOT / "benches" / "blocks"
 RETURN_LOSS = ROOT / "build" / "model" / "bin" / "rl"
 
 # ------------------------------------------------------------------ corners
-# name, process, supply, temperature, resistors and capacitors, reason
+# name, process, supply, temperature, passives, reason
 CORNERS = [
     ("ss_cold",  "ss", 1.71, -40, "high",
      "slow and cold: the least headroom, high resistors and the ring slowest"),
@@ -65,28 +56,29 @@ class RunFailed(RuntimeError):
     pass
 
 
+# progress on standard error
 def log(*words):
     print(*words, file=sys.stderr, flush=True)
 
 
 # ------------------------------------------------------------------- set-up
+# Copy the netlists, decks and run script once, so that other work in the
+# tree cannot change a block between two runs of the sweep.
 def take_snapshot():
-    """Netlists, decks and the run script copied once: other work in the tree
-    then cannot change a block between two runs of the sweep."""
     if SNAPSHOT.exists():
         shutil.rmtree(SNAPSHOT)
     for folder in ("analog", "channel", "benches/blocks"):
         shutil.copytree(ROOT / folder, SNAPSHOT / folder)
     shutil.copy2(ROOT / "benches" / "run_deck.sh", SNAPSHOT / "benches" / "run_deck.sh")
-    # the filter is drawn: its folded extraction stands in for its schematic
+    # folded extraction for the filter
     folded = ROOT / "build" / "layout" / "ctf_folded.spice"
     if not folded.exists():
         raise RunFailed(f"no {folded} (make layout)")
     shutil.copy2(folded, SNAPSHOT / "ctf_folded.spice")
 
 
+# leaf cells from the snapshot
 def write_cells(path):
-    """Leaf cells as benches/dev_cells.sh writes them, from the snapshot."""
     parts = ["* leaf cells for the cross-corner sweep, written by tools/cross_corners.py"]
     for spice in sorted((SNAPSHOT / "analog").glob("*.spice")):
         if spice.name in ("afe.spice", "ring.spice"):
@@ -97,6 +89,7 @@ def write_cells(path):
     path.write_text("\n".join(parts) + "\n")
 
 
+# digest of the netlists
 def analog_digest(root):
     digest = hashlib.sha256()
     for spice in sorted((root / "analog").glob("*.spice")):
@@ -104,6 +97,7 @@ def analog_digest(root):
     return digest.hexdigest()[:12]
 
 
+# corner's model header
 def write_header(corner):
     name, process, supply, temperature, passives, _ = corner
     header = BUILD / name / "header.spice"
@@ -113,8 +107,8 @@ def write_header(corner):
 
 
 # --------------------------------------------------------------------- runs
+# ngspice runs, a few at once
 class Runner:
-    """One ngspice run a call, at most NGSPICE_SLOTS at once."""
 
     def __init__(self, cells):
         self.cells = cells
@@ -138,14 +132,15 @@ class Runner:
         return figures
 
 
+# figure or failure
 def need(figures, key, deck):
     if key not in figures:
         raise RunFailed(f"{deck} printed no {key}")
     return figures[key]
 
 
+# least return loss from zin.txt
 def return_loss(folder):
-    """Least return loss over the band, from the deck's zin.txt."""
     process = subprocess.run([str(RETURN_LOSS), str(folder / "zin.txt")],
                              capture_output=True, text=True)
     if process.returncode != 0:
@@ -157,6 +152,7 @@ def return_loss(folder):
 
 
 # ------------------------------------------------------------------ results
+# one check a row
 class Table:
     def __init__(self):
         self.rows = []
@@ -177,8 +173,9 @@ class Table:
         self.add(corner, block, f"no figure ({error})", "", "fail")
 
 
+# Record a step's failure in the table rather than raise it, so that one
+# block cannot stop the sweep.
 def guarded(table, corner, block):
-    """Runs a block's step; a failure goes into the table, never up."""
     def wrap(step):
         def inner(*args):
             try:
@@ -192,6 +189,7 @@ def guarded(table, corner, block):
 
 
 # ------------------------------------------------------------- block steps
+# termination
 def termination(runner, table, name, header, base):
     @guarded(table, name, "term")
     def calibration():
@@ -244,6 +242,7 @@ def termination(runner, table, name, header, base):
             job.result()
 
 
+# bias
 def bias(runner, table, name, header, base):
     @guarded(table, name, "bias")
     def step():
@@ -254,6 +253,7 @@ def bias(runner, table, name, header, base):
     step()
 
 
+# slicer
 def slicer(runner, table, name, header, base):
     @guarded(table, name, "slicer")
     def step():
@@ -265,6 +265,7 @@ def slicer(runner, table, name, header, base):
     step()
 
 
+# deserialiser at 1 and 300 mV
 def deserialiser(runner, table, name, header, base):
     @guarded(table, name, "deser")
     def step(millivolts):
@@ -282,9 +283,8 @@ def deserialiser(runner, table, name, header, base):
 
 
 # -------------------------------------------------------------------- ring
+# range ends, then band and fine code
 def ring(runner, table, name, header, base):
-    """Both ends of the tuning range, then the band that puts 500 MHz nearest
-    the middle of its fine range and the fine code nearest 500 MHz."""
     frequency = {}
 
     def measure(codes):
@@ -373,6 +373,7 @@ def ring(runner, table, name, header, base):
     return extremes, code
 
 
+# divider at both range ends
 def divider(runner, table, name, header, base, extremes):
     @guarded(table, name, "div4")
     def step(label, frequency):
@@ -386,6 +387,7 @@ def divider(runner, table, name, header, base, extremes):
             job.result()
 
 
+# clock edges at the code
 def clock_edges(runner, table, name, header, base, code):
     @guarded(table, name, "clkbuf")
     def step():
@@ -395,6 +397,7 @@ def clock_edges(runner, table, name, header, base, code):
     step()
 
 
+# filter boost and spacing
 def filter_blocks(runner, table, name, header, base, code):
     ring_codes = {"band": code[0], "fine": code[1]}
 
@@ -440,6 +443,7 @@ def filter_blocks(runner, table, name, header, base, code):
 
 
 # ------------------------------------------------------------------ corners
+# one corner, blocks side by side
 def sweep_corner(runner, table, corner):
     name = corner[0]
     base = BUILD / name
@@ -469,6 +473,7 @@ def sweep_corner(runner, table, corner):
 BLOCK_ORDER = ["bias", "term", "ring", "div4", "clkbuf", "slicer", "deser", "ctf"]
 
 
+# results document
 def write_results(table, corners, digest_start, digest_end, runs, minutes):
     lines = ["# Cross corners", "",
              "Every figure below comes from a transistor schematic run with estimated",
@@ -496,6 +501,7 @@ def write_results(table, corners, digest_start, digest_end, runs, minutes):
     return text, failures
 
 
+# ---------------------------------------------------------------------- main
 def main():
     names = sys.argv[1:]
     corners = [c for c in CORNERS if not names or c[0] in names]

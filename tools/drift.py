@@ -2,11 +2,6 @@
 # =============================================================================
 # drift.py    train at one temperature end, hold to the other
 # =============================================================================
-"""
-    python3 tools/drift.py                the ring table deck's tables
-    python3 tools/drift.py --synthetic    synthetic tables, for the tool itself
-    python3 tools/drift.py --report       the document again from the last runs
-"""
 import argparse
 import concurrent.futures as futures
 import datetime
@@ -32,7 +27,7 @@ DOC = ROOT / "doc" / "drift.md"
 RESULTS = BUILD / "results.json"
 
 # ------------------------------------------------------------------ corners
-# name, kit process, supply, resistors and capacitors, sign-off corner
+# name, kit process, supply, passives, sign-off corner
 PROCESSES = [
     ("tt", "tt", 1.80, "nom",  "tt"),
     ("ss", "ss", 1.71, "high", "slow"),
@@ -46,25 +41,21 @@ PPMS = (+300, -300)
 CHANNEL = "long"
 SEED = 1
 MIN_STEPS = 40
-STEP_BITS = 4096                # the integral moves half an LSB in 1024
-HOLD_BITS = 65536               # before the first step and after the last
+STEP_BITS = 4096                # integral, half an LSB in 1024
+HOLD_BITS = 65536               # before and after the steps
 TARGET = 500e6                  # Hz, ring at 2 Gb/s
 FINE_TOP = 511
-SPARE_BUDGET_PCT = 1.0          # left after the drift (architecture, budgets)
+SPARE_BUDGET_PCT = 1.0          # left after the drift
 NGSPICE_SLOTS = 2
 MODEL_SLOTS = 2
 
 # ----------------------------------------------------------- table codes
-# The deck measures both ends of every band and nine codes in the two bands
-# next to 500 MHz. A band trained at one end may lack its inner codes at
-# the other, so those are run again on their own.
+# Run a band's inner codes again on their own where the deck left them out,
+# since a band trained at one end may lack them at the other.
 INNER = (64, 128, 192, 256, 320, 384, 448)
 FIGURE = re.compile(r"ring_b\{?(\d+)\}?_f\{?(\d+)\}?_hz")
 
-# Synthetic tables are the synthetic folder's ring times a process factor
-# and a temperature factor. The temperature factors are the ring's first
-# measured drift at a fixed code. The process factors are
-# round numbers off the band step, so that each process trains elsewhere.
+# synthetic table factors
 SYNTHETIC_PROCESS = {"tt": 1.0, "ss": 0.87, "ff": 1.13}
 SYNTHETIC_TEMPERATURE = {-40: 1.071, 27: 1.0, 125: 0.915}
 
@@ -73,13 +64,14 @@ class RunFailed(RuntimeError):
     pass
 
 
+# progress on standard error
 def log(*words):
     print(*words, file=sys.stderr, flush=True)
 
 
 # ------------------------------------------------------------ ring tables
+# model.txt lines and ring table
 def read_model(path):
-    """model.txt as its lines, and its ring table as {(band, fine): Hz}."""
     lines = path.read_text().splitlines()
     table = {}
     for line in lines:
@@ -89,6 +81,7 @@ def read_model(path):
     return lines, table
 
 
+# synthetic folder's ring, scaled
 def synthetic_table(process, temperature):
     _, table = read_model(SYNTHETIC / "model.txt")
     factor = SYNTHETIC_PROCESS[process] * SYNTHETIC_TEMPERATURE[temperature]
@@ -96,16 +89,16 @@ def synthetic_table(process, temperature):
     return {code: hz * factor for code, hz in table.items()}, tau
 
 
+# ring table deck, a few at once
 class Deck:
-    """The ring table deck, at most NGSPICE_SLOTS runs at once."""
 
     def __init__(self):
         self.slots = threading.Semaphore(NGSPICE_SLOTS)
         self.count = 0
         self.lock = threading.Lock()
 
+    # table and other figures
     def run(self, process, temperature, name, codes=()):
-        """The deck's table as {(band, fine): Hz} and its other figures."""
         corner, kit, supply, passives, _ = process
         folder = BUILD / f"{corner}_{temperature}"
         header = folder / "header.spice"
@@ -135,16 +128,15 @@ class Deck:
                             f"band {dead[0][0]} fine {dead[0][1]}")
         return table, figures
 
+    # band ends, inner codes, settling
     def table(self, process, temperature):
-        """Ends of every band, the inner codes of the bands next to 500 MHz,
-        and the fine step's settling."""
         table, figures = self.run(process, temperature, "ring_table")
         if "ring_fine_tau_s" not in figures:
             raise RunFailed(f"ring_table.sp {process[0]} {temperature} C printed no ring_fine_tau_s")
         return table, figures["ring_fine_tau_s"]
 
+    # missing inner codes
     def complete(self, process, temperature, table, bands):
-        """Inner codes of the bands that lack them, one run a band."""
         for band in sorted(bands):
             if all((band, f) in table for f in INNER):
                 continue
@@ -153,8 +145,8 @@ class Deck:
             table.update(more)
 
 
+# table the model accepts
 def rising(table):
-    """A table the model accepts: both ends of every band, rising with fine."""
     for band in range(8):
         points = sorted((f, hz) for (b, f), hz in table.items() if b == band)
         if not points or points[0][0] != 0 or points[-1][0] != FINE_TOP:
@@ -164,8 +156,8 @@ def rising(table):
     return ""
 
 
+# fractional fine code at hz
 def code_for(table, band, hz):
-    """Fine code (fractional) where a band reaches hz, or None."""
     points = sorted((f, v) for (b, f), v in table.items() if b == band)
     for (f0, v0), (f1, v1) in zip(points, points[1:]):
         if v0 <= hz <= v1:
@@ -173,9 +165,8 @@ def code_for(table, band, hz):
     return None
 
 
+# band as the blocks bench picks it
 def band_for(table):
-    """The band whose range holds 500 MHz nearest its middle, as the lead's
-    blocks bench picks it, and the code there."""
     best = None
     for band in range(8):
         low, high = table[(band, 0)], table[(band, FINE_TOP)]
@@ -189,9 +180,8 @@ def band_for(table):
 
 
 # -------------------------------------------------------------- the folders
+# blocks bench folder, else synthetic
 def base_folder(signoff_corner):
-    """The lead's blocks bench folder at the corner, newest first, else the
-    synthetic folder."""
     found = []
     if SIGNOFF_BUILD.is_dir():
         for model in SIGNOFF_BUILD.rglob("model_params/model.txt"):
@@ -205,9 +195,8 @@ def base_folder(signoff_corner):
     return SYNTHETIC, "synthetic"
 
 
+# base folder with this ring table
 def write_folder(folder, base, table, tau, source):
-    """A parameter folder: the base's model.txt with this ring table and
-    settling, and links to the base's data files."""
     folder.mkdir(parents=True, exist_ok=True)
     lines, _ = read_model(base / "model.txt")
     kept = []
@@ -232,6 +221,7 @@ def write_folder(folder, base, table, tau, source):
 
 
 # ----------------------------------------------------------------- the runs
+# one link drift run
 def drift_run(link, start, end, ppm, run):
     run.mkdir(parents=True, exist_ok=True)
     args = [str(link), "drift", "--params", str(start), "--to", str(end), "--channel", CHANNEL,
@@ -250,8 +240,8 @@ def drift_run(link, start, end, ppm, run):
     return figures
 
 
+# held, or the first reason
 def verdict(f):
-    """held or the first reason it was not."""
     if not f.get("ready"):
         return "fail, never trained"
     if not f.get("in_range"):
@@ -268,10 +258,12 @@ def verdict(f):
 
 
 # ------------------------------------------------------------------ results
+# figure or no figure
 def number(value, form="{:.0f}"):
     return "no figure" if value is None or not math.isfinite(value) else form.format(value)
 
 
+# drift document
 def write_doc(command, synthetic, today, sources, tables, rows, bits, minutes, ngspice):
     ring_source = ("synthetic tables from formulas, not from transistor runs" if synthetic
                    else "the ring table deck on the transistor schematic")
@@ -532,6 +524,7 @@ def main():
     return report(saved, Path(given.doc))
 
 
+# document from saved runs
 def report(saved, doc):
     sources = {k: (Path(v[0]), v[1]) for k, v in saved["sources"].items()}
     tables = {(name, temperature): entry if isinstance(entry, str) else

@@ -1,18 +1,7 @@
 #!/usr/bin/env python3
 # =============================================================================
-# review_r1.py    filter steps at two amplitudes, review R1
+# review_r1.py    filter steps at two amplitudes
 # =============================================================================
-"""Each tap of the filter alone at full code, at the lane's full step and at
-half of it (benches/blocks/ctf_step.sp with taps = 1 and full = 1), at tt,
-slow and fast, and the largest gap between the full step and twice the half
-step over the 5 ns after it, as a share of the full step's end value.
-
-    python3 tools/review_r1.py OUT
-
-The ring codes are the lane bench's lock codes at each corner (runs L1 to
-L3 of the design notes). Prints a table and writes OUT/results.md; a run
-that fails is recorded as failed and makes the exit non-zero.
-"""
 import subprocess
 import sys
 from pathlib import Path
@@ -29,6 +18,7 @@ CORNERS = [("tt",   ["tt", "1.8", "27", "nom", "nom"],     4, 285),
            ("fast", ["ff", "1.89", "-40", "low", "low"],   1, 261)]
 
 
+# ---------------------------------------------------------------------- main
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else ROOT / "build" / "review")
     out.mkdir(parents=True, exist_ok=True)
@@ -36,6 +26,8 @@ def main(argv):
                                 capture_output=True, text=True).stdout.strip())
     p = lane.PRESET["long"]
     rows, fails = [], 0
+
+    # one run a corner
     for name, args, band, fine in CORNERS:
         header = out / f"header_{name}.spice"
         subprocess.run(["bash", str(ROOT / "tools" / "corner_header.sh"), str(header)] + args, check=True)
@@ -48,6 +40,8 @@ def main(argv):
         except (deck_run.DeckFailed, lane.BenchError, OSError) as e:
             rows.append(f"| {name} | {band} | {fine} | run failed: {e} |")
             fails += 1
+
+    # results table
     text = "\n".join(["# Review R1, filter steps at two amplitudes", "",
                       f"Cells: {cells}", "",
                       "| corner | band | fine | largest gap (%) |", "|---|---|---|---|"] + rows) + "\n"

@@ -1,16 +1,13 @@
 #!/usr/bin/env bash
 #==============================================================================
-# review_runs.sh    the review's runs that no row reads
+# review_runs.sh    deserialiser margins and two-amplitude filter steps
 #==============================================================================
-# The deserialiser's setup and hold margins with real slicers at 1 mV and
-# 300 mV (design review R4), and the filter's steps at two amplitudes (R1,
-# tools/review_r1.py), at tt, slow and fast. A recorded sweep outside the
-# check: it prints its tables and writes build/review/results.md and
-# results_r1.md; a run that fails is recorded as failed.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 out=build/review
 mkdir -p "$out"
+
+# ------------------------------------------------------------------- set-up
 bash benches/dev_cells.sh > /dev/null
 cp build/dev/cells.spice "$out/cells.spice"
 {
@@ -20,6 +17,8 @@ cp build/dev/cells.spice "$out/cells.spice"
   echo "|---|---|---|---|---|"
 } > "$out/results.md"
 fails=0
+
+# ---------------------------------------------------------- deserialiser
 for corner in "tt tt 1.8 27 nom nom" "slow ss 1.71 125 high high" "fast ff 1.89 -40 low low"; do
   set -- $corner
   name=$1; shift
@@ -36,5 +35,7 @@ for corner in "tt tt 1.8 27 nom nom" "slow ss 1.71 125 high high" "fast ff 1.89 
   done
 done
 cat "$out/results.md"
+
+# ------------------------------------------------------------- filter steps
 python3 tools/review_r1.py "$out" || fails=$((fails+1))
 exit $fails

@@ -2,14 +2,9 @@
 #==============================================================================
 # setup.sh    installs what the build, benches and plots use
 #==============================================================================
-# Debian packages where missing: cmake, g++, make, python3-numpy,
-# python3-matplotlib. The machine's own tools, which the project needs and
-# does not install: ngspice (with XSPICE), Verilator, Icarus Verilog, the kit
-# under $PDK_ROOT, the sign-off command `signoff`, for the logic's flow Yosys
-# and OpenROAD with its stock flow under $FLOW_HOME, and for the filter's
-# layout Magic, Netgen, KLayout and $PYTHON_EXE with its klayout module. A
-# missing one fails with a clear message.
 set -euo pipefail
+
+# --------------------------------------------------------- Debian packages
 missing_apt=()
 command -v cmake   >/dev/null 2>&1 || missing_apt+=(cmake)
 command -v g++     >/dev/null 2>&1 || missing_apt+=(g++)
@@ -24,10 +19,12 @@ if [ ${#missing_apt[@]} -gt 0 ]; then
   else
     echo "setup: not root, can't install ${missing_apt[*]}" >&2; exit 1
   fi
-  # python3 on PATH may not be Debian's: fall back to pip
+  # Fall back to pip, since python3 on PATH may not be Debian's.
   python3 -c 'import numpy' >/dev/null 2>&1 || python3 -m pip install -q numpy
   python3 -c 'import matplotlib' >/dev/null 2>&1 || python3 -m pip install -q matplotlib
 fi
+
+# ------------------------------------------------------ the machine's tools
 fail=0
 command -v ngspice >/dev/null 2>&1 || { echo "setup: ngspice is missing (the machine's own)" >&2; fail=1; }
 command -v verilator >/dev/null 2>&1 || { echo "setup: verilator is missing (the machine's own)" >&2; fail=1; }

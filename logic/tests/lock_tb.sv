@@ -16,7 +16,7 @@ module lock_tb;
   logic        cal_done, cal_timeout, fll_done, fll_timeout;
   logic        lock, no_signal, tap_done, tap_fail, tap_edge, ready;
 
-  // trained start, as the transistor lane runs it
+  // trained start
   hemmer_tap_logic #(.START_TRAINED(1'b1), .BAND_INIT(3'd4), .INTEG_INIT(21'h107000)) dut (
     .rst_n, .refclk, .ck4, .ck2, .d8, .e8, .cal_q(1'b0), .mode(1'b0),
     .host_addr(6'h01), .host_wdata(16'd0), .host_we(1'b0), .*
@@ -39,10 +39,7 @@ module lock_tb;
     end
   end
 
-  // The clock is centred, so an edge bit at a transition falls either way
-  // and elsewhere equals its neighbours. Reset is released two words into
-  // the data, and the count is of word clock edges from the word domain's
-  // own release, the first edge loading the first word the loop sees.
+  // PRBS7 from an offset
   task automatic send_prbs(input int first, input int words, output int words_to_lock);
     int n;
     n = first;
@@ -74,8 +71,7 @@ module lock_tb;
     join
   endtask
 
-  // PRBS7 for data_words, then a silent line. A fall while data is sent is
-  // counted, and the words from the silence to the fall.
+  // data, then silent line
   logic line_silent = 1'b0;
 
   task automatic hold_then_lose(input int data_words, output int falls, output int words_to_fall);
@@ -120,7 +116,7 @@ module lock_tb;
     join
   endtask
 
-  // the line's levels are set before the release, so no stale word counts
+  // Set the line's levels before the release, so no stale word counts.
   task automatic reset_device(input logic [7:0] data, input logic [7:0] edges);
     rst_n = 1'b0;
     d8    = data;
@@ -138,8 +134,7 @@ module lock_tb;
     locked       = 0;
     signal_flags = 0;
 
-    // PRBS7 at each of the 16 word offsets. Eight words fill the window and
-    // the detector judges a word one word after it arrives.
+    // PRBS7 at each word offset
     for (int offset = 0; offset < 16; offset++) begin
       send_prbs(offset, 40, words);
       $write("%0d ", words);
@@ -149,12 +144,12 @@ module lock_tb;
     $display("");
     $display("prbs7 offsets: words to lock at most %0d", worst);
 
-    // silent line, every sign pattern of four data and four edge slicers
+    // silent line, every sign pattern
     for (int signs = 0; signs < 256; signs++) begin
       reset_device({2{signs[3:0]}}, {2{signs[7:4]}});
       fork
         begin
-          repeat (1400) @(posedge ck4);             // 11 us, past the 10-tick time-out
+          repeat (1400) @(posedge ck4);             // past the 10-tick time-out
         end
         begin
           @(posedge lock) locked++;
@@ -166,7 +161,7 @@ module lock_tb;
     if (locked != 0 || signal_flags != 256) failures++;
     $display("silent line, 256 sign patterns: locked %0d, no_signal set in %0d", locked, signal_flags);
 
-    // lock held on PRBS7, then lost on a silent line
+    // lock held, then lost
     begin
       int falls, words_to_fall;
       hold_then_lose(4000, falls, words_to_fall);

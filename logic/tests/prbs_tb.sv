@@ -17,7 +17,7 @@ module prbs_tb;
   prbs dut (.*);
 
   // ---------------------------------------------------------------- reference
-  // bench transmitter, b[k] = b[k-6] ^ b[k-7] from all ones (PRBS31 alike)
+  // bench transmitter
   logic line [BITS];
   logic sent [BITS];
 
@@ -31,7 +31,7 @@ module prbs_tb;
     end
   endtask
 
-  // serial checker with the same all-zero rule, from bit 32 on
+  // serial checker, all-zero rule
   function automatic int serial_errors(input logic long);
     int n = 0, span;
     logic zero;
@@ -45,7 +45,7 @@ module prbs_tb;
   endfunction
 
   // ---------------------------------------------------------------------- run
-  // Words 0 and 1 fill the checker's history and are not counted.
+  // words 0 and 1 uncounted
   task automatic run_line(output int counted);
     counted = 0;
     for (int w = 0; w < WORDS; w++) begin

@@ -29,9 +29,8 @@ module termcal_tb;
   end
 
   // --------------------------------------------------------------- comparator
-  // The comparator is unknown from each falling edge of cal_clk until 2 ns
-  // after it, then high while the code sits below the target. A read in that
-  // window breaks the search.
+  // Drive the comparator unknown for 2 ns after cal_clk falls, so a read in
+  // that window breaks the search.
   real target, noise = 0.0;
 
   always @(negedge cal_clk) begin
@@ -70,7 +69,7 @@ module termcal_tb;
     for (int c = 0; c < 31; c++) calibrate(real'(c) + 0.5, c + 1, 1'b0, 1'b0);
     $display("targets 0.5 to 30.5 by 1: %0d misses", failures);
 
-    // comparator noise of 0.7 code peak, 20 runs, 12 to 14 accepted
+    // noisy comparator, 20 runs
     noise = 0.7;
     for (int run = 0; run < 20; run++) begin
       target = 12.5;
@@ -85,7 +84,7 @@ module termcal_tb;
     noise = 0.0;
     $display("noisy comparator, 20 runs: %0d misses in all so far", failures);
 
-    // reference resistor outside the trim range, either side
+    // reference outside trim range
     calibrate(40.0, 31, 1'b1, 1'b1);
     calibrate(-5.0, 0,  1'b1, 1'b1);
 

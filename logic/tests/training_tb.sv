@@ -5,14 +5,7 @@
 module training_tb;
 
   // ----------------------------------------------------------------- settings
-  // plus arguments
-  //   scale    ring speed against typical
-  //   ppm      far end offset
-  //   low      lowest error-free tap-1 code
-  //   high     highest error-free tap-1 code
-  //   target   balance point of the termination, in codes
-  //   silent   1 for a line with no data
-  real ppm = 300.0, target = 14.5, scale = 1.0, fastest = 0.0;
+  real ppm = 300.0, target = 14.5, scale = 1.0, fastest = 0.0;   // plus arguments
   int  ok_low = 9, ok_high = 23, silent = 0;
 
   // ------------------------------------------------------------------- device
@@ -36,7 +29,7 @@ module training_tb;
   always #4000 refclk = !refclk;
 
   // --------------------------------------------------------------------- ring
-  // 10 % a band and 30 % over the fine range, band 4 mid at 497.8 MHz
+  // band 4 mid at 497.8 MHz
   function automatic real ring_hz(input logic [2:0] b, input logic [8:0] c);
     return scale * 340.0e6 * (1.1 ** real'(b)) * (1.0 + 0.3 * (real'(c) - 256.0) / 512.0);
   endfunction
@@ -68,8 +61,7 @@ module training_tb;
   endfunction
 
   // ------------------------------------------------------------------ slicers
-  // Sixteen samples a ck2 period, data and edge in turn. A silent line gives
-  // each slicer a fixed level of its own.
+  // sixteen samples a ck2 period
   logic [7:0] silent_d = 8'b1100_1100, silent_e = 8'b1010_0110;
 
   initial begin : slicers
@@ -150,7 +142,7 @@ module training_tb;
     if (ready !== 1'b1) begin
       $display("%8.2f us  not ready: state %0d lock %b no_signal %b", us(), dut.state, lock, no_signal);
     end else begin
-      // run with the trained codes, fine code spread over 10 000 bits
+      // trained run, fine spread
       fine_low = 511; fine_high = 0;
       repeat (625) begin
         @(posedge ck4);

@@ -22,7 +22,7 @@ namespace {
 constexpr int fine_top = 511;
 constexpr int steps_limit = 100000;
 
-// A table alone, for ring_frequency; the waveforms stay empty.
+// ring table alone
 Params table_of(const std::array<RingBand, 8>& ring) {
   Params p;
   p.ring = ring;
@@ -30,8 +30,7 @@ Params table_of(const std::array<RingBand, 8>& ring) {
 }
 
 // ------------------------------------------------------------ trace file
-// The training trace holds one line a word from reset release, so line k
-// is word k.
+// one line a word
 struct Word {
   int fine = 0, band = 0;
 };
@@ -39,7 +38,7 @@ struct Word {
 std::vector<Word> read_trace(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw Error(path + ": cannot read the trace back");
-  std::vector<Word> words(1);   // word 0 is before the first
+  std::vector<Word> words(1);   // word 0 before the first
   for (std::string line; std::getline(in, line);) {
     if (line.empty() || line[0] == '#') continue;
     std::istringstream fields(line);
@@ -53,7 +52,7 @@ std::vector<Word> read_trace(const std::string& path) {
   return words;
 }
 
-// A trace file of our own when none was asked for, removed at the end.
+// temporary trace file
 struct ScratchTrace {
   std::string path;
   bool own = false;
@@ -94,6 +93,7 @@ std::array<RingBand, 8> blend_ring(const Params& from, const Params& to, double 
   return out;
 }
 
+// fine code at a frequency
 double fine_for(const Params& params, int band, double frequency) {
   const RingBand& r = params.ring[static_cast<std::size_t>(std::clamp(band, 0, 7))];
   if (r.fine.size() < 2 || frequency < r.frequency.front() || frequency > r.frequency.back())
@@ -119,8 +119,8 @@ DriftResult run_drift(const Params& start, const Params& end, const DriftOptions
   run.time_limit = time_limit_for(0, start.ui);
 
   // ------------------------------------------------------ training probe
-  // The same seed trains the same way, so a run stopped at ready gives the
-  // band and code that set the number of steps.
+  // Stop a first run at ready for the band and code, since the same seed
+  // trains the same way.
   RunOptions probe = run;
   probe.bits = 16;
   probe.stop = [](const LinkState& s) { return s.ready; };
@@ -160,9 +160,8 @@ DriftResult run_drift(const Params& start, const Params& end, const DriftOptions
     tables.push_back(table_of(blend_ring(start, end, static_cast<double>(k) / steps)));
 
   // ------------------------------------------------------------- main run
-  // The ring reads its table when the logic moves a code, which the
-  // proportional path does on most words. A code pinned at an end would
-  // keep the old frequency, so a pinned code is judged from the table.
+  // Judge a code pinned at an end from the table, since the ring reads its
+  // table only when the logic moves a code.
   Params running = start;
   ScratchTrace trace(options.trace_path);
   run.bits = total_bits;
@@ -192,9 +191,8 @@ DriftResult run_drift(const Params& start, const Params& end, const DriftOptions
     }
     return false;
   };
-  // Slipped bits can leave no offset where the received bits match the
-  // sent ones, and the comparison then throws after a complete run. That
-  // run is recorded as a slip with its errors unknown.
+  // Record a complete run whose comparison throws as a slip with its errors
+  // unknown, since slipped bits can leave no matching offset.
   RunResult outcome;
   bool compared = true;
   try {
@@ -220,7 +218,7 @@ DriftResult run_drift(const Params& start, const Params& end, const DriftOptions
   result.aligned = compared && outcome.aligned;
   result.phase_spread_ui = outcome.dither_uipp;
   result.margin_ui = outcome.margin_ui;
-  // a sample half a UI from its centre takes the neighbouring bit
+  // half a UI is a slip
   result.slip = !result.aligned || !(outcome.dither_uipp < 0.5);
 
   // ----------------------------------------------- codes against tables
@@ -238,7 +236,7 @@ DriftResult run_drift(const Params& start, const Params& end, const DriftOptions
   int segment = 0;
   bool band_moved = false;
   for (long w = std::max(ready_word, 1L); ready_word >= 0 && w < static_cast<long>(words.size()); ++w) {
-    // a new table takes effect after the word that set it
+    // table from the next word
     while (segment < steps && step_words[static_cast<std::size_t>(segment + 1)] >= 0 &&
            step_words[static_cast<std::size_t>(segment + 1)] < w)
       ++segment;
@@ -251,6 +249,7 @@ DriftResult run_drift(const Params& start, const Params& end, const DriftOptions
   result.fine_min = *std::min_element(low.begin(), low.end());
   result.fine_max = *std::max_element(high.begin(), high.end());
 
+  // spare codes and frequency
   for (int k = 0; k <= steps; ++k) {
     const int lo = low[static_cast<std::size_t>(k)], hi = high[static_cast<std::size_t>(k)];
     if (hi < 0) continue;
@@ -265,6 +264,7 @@ DriftResult run_drift(const Params& start, const Params& end, const DriftOptions
       result.spare_pct = std::min(up, down);
   }
 
+  // every condition met
   const bool finished = counted >= total_bits && step_words.back() >= 0;
   result.held = result.ready && finished && !band_moved && result.lock_lost_words == 0 &&
                 result.ready_lost_words == 0 && result.errors == 0 && result.prbs_errors == 0 &&

@@ -74,7 +74,7 @@ void in_range(double v, double low, double high, const std::string& what,
 }
 
 // ------------------------------------------------------- two-column files
-// Time and volts, '#' comments, time strictly rising.
+// time and volts, rising
 measure::Waveform read_two_columns(const std::string& path, double ui) {
   const std::string text = slurp(path);
   measure::Waveform w;
@@ -237,7 +237,7 @@ Params read_model_text(const std::string& path, Scope scope) {
   };
   p.offset_seed = seed("offset_seed");
   p.edge_seed = seed("edge_seed");
-  // a front-end folder's optional parts stay 0 when left out
+  // optional front-end parts
   auto needed = [&](const std::string& key, bool part_needed) {
     return part_needed || keys.count(key) != 0;
   };
@@ -319,8 +319,7 @@ Params read_params(const std::string& folder, Scope scope) {
   Params p = read_model_text(folder + "/model.txt", scope);
   p.folder = folder;
   p.pulse_long = read_two_columns(folder + "/pulse_fe_long.txt", p.ui);
-  // A long-only folder (the lane's training) has no short-channel pulse and
-  // no gain-select-1 steps.
+  // long-only folder
   p.has_short = std::ifstream(folder + "/pulse_fe_short.txt").good();
   if (p.has_short) p.pulse_short = read_two_columns(folder + "/pulse_fe_short.txt", p.ui);
   if (p.has_tap_steps[1] && !p.has_short)
@@ -346,6 +345,7 @@ Params read_params(const std::string& folder, Scope scope) {
   return p;
 }
 
+// ------------------------------------------------------------ ring frequency
 double Params::ring_frequency(int band, double fine) const {
   const RingBand& r = ring[static_cast<std::size_t>(std::clamp(band, 0, 7))];
   fine = std::clamp(fine, 0.0, 511.0);

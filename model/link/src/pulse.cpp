@@ -11,7 +11,7 @@
 namespace link_model {
 namespace {
 
-// Clamped linear interpolation: the first and last values hold outside.
+// clamped linear interpolation
 double held(const measure::Waveform& w, double t) {
   if (t <= w.t.front()) return w.v.front();
   if (t >= w.t.back()) return w.v.back();
@@ -20,6 +20,7 @@ double held(const measure::Waveform& w, double t) {
 
 }  // namespace
 
+// -------------------------------------------------------------- pulse peak
 double Pulse::peak_time() const {
   std::size_t best = 0;
   for (std::size_t i = 1; i < v.size(); ++i)
@@ -31,6 +32,7 @@ double Pulse::peak() const {
   return v.empty() ? 0.0 : *std::max_element(v.begin(), v.end());
 }
 
+// ------------------------------------------------------------ construction
 PulseSource::PulseSource(const Params& params, Channel channel, double grid_step)
     : params_(params), channel_(channel), grid_(grid_step) {
   if (channel == Channel::short_channel && !params.has_short)
@@ -48,9 +50,8 @@ PulseSource::PulseSource(const Params& params, Channel channel, double grid_step
 }
 
 // --------------------------------------------------------- one step
-// p[n] = sum_j p_fe[n - j] h[j], h[j] the step's rise over grid step j over
-// the step amplitude: the derivative taken on the grid itself, so a pulse
-// of area A through a unit step gives area A.
+// Take the step's derivative on the grid itself, so a pulse of area A
+// through a unit step keeps area A.
 Pulse PulseSource::component(const measure::Waveform& step) const {
   const measure::Waveform& front =
       channel_ == Channel::long_channel ? params_.pulse_long : params_.pulse_short;
@@ -65,7 +66,7 @@ Pulse PulseSource::component(const measure::Waveform& step) const {
         (t < front.t.front() || t > front.t.back()) ? 0.0 : front.at(t);
   }
 
-  // step increments; the step holds its first and last values outside
+  // step increments, ends held
   const long step_first = static_cast<long>(std::floor(step.t.front() / grid_));
   const long step_last = static_cast<long>(std::ceil(step.t.back() / grid_));
   std::vector<double> rise(static_cast<std::size_t>(step_last - step_first + 1));
@@ -89,14 +90,7 @@ Pulse PulseSource::component(const measure::Waveform& step) const {
 }
 
 // ------------------------------------------------------ the taps' sum
-// Where the folder has no whole-filter steps for the codes. Tap k's step
-// was taken alone at full code, into the summer's node
-// Y_k = G_k + s C_k. At codes c the node is Y = G + s C, each of G and C
-// moving from its no-tap value by c_k / full_k of tap k's share, so tap k's
-// part of the pulse is its component times Y_k / Y:
-//   Y_k / Y = C_k / C + (G_k - G C_k / C) / (G + s C),
-// the second term a one-pole low pass, C y' + G y = x, taken once for the
-// three taps' sum by the trapezoid rule on the grid.
+// summer load at the codes
 Pulse PulseSource::taps_sum(const TapCodes& codes) const {
   const std::array<int, 3> code = {codes.tap0, codes.tap1, codes.tap2};
   const int g = codes.gsel ? 1 : 0;
@@ -124,7 +118,7 @@ Pulse PulseSource::taps_sum(const TapCodes& codes) const {
     if (!any || c.end() > end) end = c.end();
     any = true;
   }
-  // the low pass's tail: ten time constants past the components' end
+  // ten time constants of tail
   end += 10 * C / G;
   Pulse p;
   p.step = grid_;
@@ -144,7 +138,7 @@ Pulse PulseSource::taps_sum(const TapCodes& codes) const {
       x[offset + i] += through * c.v[i];
     }
   }
-  // y[n] = hold y[n-1] + gain (x[n] + x[n-1])
+  // trapezoid low pass
   const double hold = (2 * C - G * grid_) / (2 * C + G * grid_);
   const double gain = grid_ / (2 * C + G * grid_);
   double y = 0, x_last = 0;
@@ -179,14 +173,14 @@ Pulse PulseSource::pulse(const TapCodes& codes) const {
   Pulse p;
   const auto [below, above] = bracket(codes);
   if (codes.tap0 == 0 && codes.tap1 == 0 && codes.tap2 == 0) {
-    // every slice off: nothing reaches the summer, whatever the folder holds
+    // every slice off
     p.step = grid_;
     p.v.assign(3, 0.0);
     return p;
   } else if (below < 0) {
     p = taps_sum(codes);
   } else {
-    // p = (1 - x) p_below + x p_above, x tap 1's place between their codes
+    // linear in tap 1
     const FilterComponent& a = filters_[static_cast<std::size_t>(below)];
     const FilterComponent& b = filters_[static_cast<std::size_t>(above)];
     const double x = a.tap1 == b.tap1 ? 0.0
@@ -203,7 +197,7 @@ Pulse PulseSource::pulse(const TapCodes& codes) const {
       for (std::size_t i = 0; i < c->v.size(); ++i) p.v[offset + i] += w * c->v[i];
     }
   }
-  // trim the silent ends (bulk delay and settled tail)
+  // silent ends trimmed
   const double floor_v = 1e-7 * std::max(1e-6, std::fabs(p.peak()));
   std::size_t a = 0, b = p.v.size();
   while (a + 2 < b && std::fabs(p.v[a]) < floor_v) ++a;

@@ -8,6 +8,7 @@
 
 namespace link_model {
 
+// -------------------------------------------------------------- PRBS7
 const std::array<std::uint8_t, 127>& prbs7_period() {
   static const std::array<std::uint8_t, 127> bits = [] {
     std::array<std::uint8_t, 127> out{};
@@ -22,6 +23,7 @@ const std::array<std::uint8_t, 127>& prbs7_period() {
   return bits;
 }
 
+// ------------------------------------------------------------- PRBS31
 const std::vector<std::uint8_t>& prbs31_bits() {
   static const std::vector<std::uint8_t> bits = [] {
     std::vector<std::uint8_t> out(std::size_t{1} << 24);
@@ -36,6 +38,7 @@ const std::vector<std::uint8_t>& prbs31_bits() {
   return bits;
 }
 
+// ------------------------------------------------------------ far end
 int FarEnd::symbol(long n) const {
   if (silent || n < first_bit || n >= last_bit) return 0;
   if (long_sequence) {
@@ -50,6 +53,7 @@ int FarEnd::symbol(long n) const {
   return prbs7_period()[static_cast<std::size_t>(i)] ? 1 : -1;
 }
 
+// slicer input
 double slicer_input(const Pulse& pulse, const FarEnd& far_end, double t) {
   if (far_end.silent) return 0.0;
   const double x = t - far_end.start;
@@ -65,7 +69,8 @@ double slicer_input(const Pulse& pulse, const FarEnd& far_end, double t) {
 
 namespace {
 
-// Box-Muller on mt19937_64: the same draws on any standard library.
+// ------------------------------------------------------ offsets and edges
+// Box-Muller on mt19937_64
 class Gauss {
  public:
   explicit Gauss(std::uint64_t seed) : engine_(seed) {}
@@ -75,7 +80,7 @@ class Gauss {
   }
 
  private:
-  double uniform() {  // (0, 1]
+  double uniform() {  // open at 0
     return (static_cast<double>(engine_() >> 11) + 1.0) * (1.0 / 9007199254740992.0);
   }
   std::mt19937_64 engine_;
@@ -91,6 +96,7 @@ std::array<double, 8> draw_offsets(const Params& params) {
   return out;
 }
 
+// edges less their mean
 std::array<double, 8> draw_edges(const Params& params) {
   Gauss gauss(params.edge_seed);
   std::array<double, 8> draw{};
@@ -129,7 +135,7 @@ double RingPhase::frequency_at(double time) const {
 }
 
 double RingPhase::time_of(double phase) const {
-  // Newton from the straight line: the phase is monotonic and nearly so.
+  // Newton from the straight line
   double t = anchor_time_ + (phase - anchor_phase_) / target_;
   if (t < anchor_time_) t = anchor_time_;
   for (int i = 0; i < 20; ++i) {

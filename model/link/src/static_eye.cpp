@@ -35,6 +35,7 @@ PatternWave pattern_wave(const Pulse& pulse, double period) {
   return out;
 }
 
+// pattern eye
 measure::EyeResult pattern_eye(const PatternWave& pattern, double threshold) {
   measure::Waveform shifted = pattern.wave;
   if (threshold != 0.0)
@@ -76,6 +77,7 @@ EyeEdges eye_edges(const measure::EyeResult& eye, double period) {
   return out;
 }
 
+// inner levels at a time
 void eye_at(const measure::EyeResult& eye, double period, double time,
             double& min1, double& max0) {
   const auto& p = eye.profile;
@@ -90,6 +92,7 @@ void eye_at(const measure::EyeResult& eye, double period, double time,
   max0 = p[i].max0 + (p[j].max0 - p[i].max0) * f;
 }
 
+// median zero crossing
 double median_crossing(const PatternWave& pattern, const measure::EyeResult& eye) {
   const auto& w = pattern.wave;
   const double grid = w.t[1] - w.t[0];

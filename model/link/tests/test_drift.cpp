@@ -10,12 +10,13 @@ using namespace link_model;
 
 namespace {
 
+// synthetic folder
 const Params& synthetic() {
   static const Params p = read_params(std::string(LINK_CASES) + "/synthetic");
   return p;
 }
 
-// The synthetic table with every frequency times `scale`.
+// synthetic table scaled
 Params scaled(double scale) {
   Params p = read_model_text(std::string(LINK_CASES) + "/synthetic/model.txt");
   for (auto& band : p.ring)
@@ -25,10 +26,8 @@ Params scaled(double scale) {
 
 }  // namespace
 
-// Band 2 of the far table keeps its end codes alone, at 0.9 times the
-// synthetic ends: at code 64 it reads 0.9 (423.5 + 114.345 * 64 / 511) =
-// 394.0390 MHz against the synthetic 439.2130 MHz, so a quarter of the way
-// gives 427.9195 MHz. The blend keeps the nine codes of either table.
+// ------------------------------------------------------------------ cases
+// a quarter of the way
 TEST_CASE(blend_tables) {
   Params to = scaled(0.9);
   auto& b2 = to.ring[2];
@@ -45,17 +44,14 @@ TEST_CASE(blend_tables) {
   CHECK_NEAR(blend.ring_frequency(5, 0), 0.975 * 563.6785e6, 1e3);
 }
 
-// 500 MHz in band 2 falls at 320 + 64 (500 - 498.0793) / (511.7994 -
-// 498.0793) = 328.96; beyond the band's ends there is no code.
+// 500 MHz in band 2
 TEST_CASE(code_for_frequency) {
   CHECK_NEAR(fine_for(synthetic(), 2, 500e6), 328.959, 1e-3);
   CHECK(std::isnan(fine_for(synthetic(), 2, 540e6)));
   CHECK(std::isnan(fine_for(synthetic(), 2, 420e6)));
 }
 
-// A ring 1 % slower at every code with the far end at +300 ppm: 500.15 MHz
-// is reached where the synthetic table reads 505.2020 MHz, at 353.2 in
-// band 2. The loop follows without losing lock or a bit.
+// ring 1 % slower
 TEST_CASE(drift_within_range) {
   DriftOptions o;
   o.ppm = 300;
@@ -77,10 +73,7 @@ TEST_CASE(drift_within_range) {
   CHECK(r.held);
 }
 
-// A ring 8 % slower with the far end at -300 ppm needs 543.32 MHz from
-// band 2, whose top code gives 537.845 MHz: the code pins at 511 and the
-// run is a failure whatever the lock flag says. Steps of one LSB, within
-// the proportional path's reach, keep the test short.
+// ring 8 % slower, code pinned
 TEST_CASE(drift_beyond_range) {
   DriftOptions o;
   o.ppm = -300;

@@ -10,6 +10,7 @@ using namespace link_model;
 
 namespace {
 
+// synthetic folder
 const Params& synthetic() {
   static const Params p = read_params(std::string(LINK_CASES) + "/synthetic");
   return p;
@@ -17,9 +18,8 @@ const Params& synthetic() {
 
 }  // namespace
 
-// The synthetic comparator reads 1 (code should rise) below code 14 and 0
-// from 14 up. The search ends on the sign change between 13 and 14 and
-// keeps the code that reads 0: term = 14.
+// ------------------------------------------------------------- codes found
+// sign change at 14
 TEST_CASE(termination_code) {
   RunOptions o;
   o.bits = 0;
@@ -33,12 +33,7 @@ TEST_CASE(termination_code) {
   CHECK_EQ(r.term, 14);
 }
 
-// Ring of the synthetic table at fine 256: band 2 483.8 MHz, band 3
-// 532.3 MHz. The search steps up to band 3, the first at or above 500 MHz,
-// then takes band 2, whose 16.2 MHz short of 500 is nearer than band 3's
-// 32.3 over. In band 2 the table gives 498.08 MHz at 320 and 511.80 at
-// 384, so 500 MHz falls at 328.96 and the largest code below it is 328;
-// a 1024-cycle count resolves 977 ppm, 1.7 codes, so 326 to 330 pass.
+// band 2, fine near 328
 TEST_CASE(frequency_codes) {
   const Params& p = synthetic();
   int hand_band = -1;
@@ -65,8 +60,7 @@ TEST_CASE(frequency_codes) {
   CHECK(std::abs(r.fine - hand_fine) <= 2);
 }
 
-// A reference resistor below the trim range: the comparator reads 1 at
-// every code, the search walks to 31 and the bracket check times out.
+// reference below trim range
 TEST_CASE(calibration_timeout) {
   RunOptions o;
   o.bits = 0;
@@ -82,10 +76,7 @@ TEST_CASE(calibration_timeout) {
 }
 
 // ------------------------------------------------------------- run length
-// The limit follows the bits asked: 10^7 bits at 500 ps need 5 ms, past
-// the fixed 2 ms that the command once gave every run, and the limit
-// holds them at a far end 2000 ppm slow after the whole training
-// allowance.
+// limit follows the bits
 TEST_CASE(time_limit_follows_bits) {
   const double ui = 500e-12;
   const long bits = 10000000;
@@ -97,10 +88,7 @@ TEST_CASE(time_limit_follows_bits) {
   CHECK_NEAR(time_limit_for(0, ui), training_allowance, 1e-15);
 }
 
-// A run that fails on purpose: cut 5 us after ready it compares fewer
-// bits than the 20000 asked, and require_bits refuses it with a message
-// that gives both counts. The same run with the limit for its bits
-// compares them all and passes.
+// run cut short, refused
 TEST_CASE(bits_short_of_asked) {
   RunOptions o;
   o.channel = Channel::long_channel;

@@ -25,7 +25,7 @@ namespace {
 const std::string synthetic = std::string(LINK_CASES) + "/synthetic";
 
 // ------------------------------------------------------- damaged copies
-// A copy of the synthetic folder in scratch with one file rewritten.
+// synthetic copy, one file rewritten
 std::string damaged(const std::string& name,
                     const std::function<void(const std::string&)>& damage) {
   const std::string folder = std::string(LINK_SCRATCH) + "/" + name;
@@ -37,6 +37,7 @@ std::string damaged(const std::string& name,
   return folder;
 }
 
+// whole file
 std::string slurp(const std::string& path) {
   std::ifstream in(path);
   std::stringstream s;
@@ -49,7 +50,7 @@ void spit(const std::string& path, const std::string& text) {
   out << text;
 }
 
-// Replaces the first line that starts with `start` by `line`.
+// first matching line replaced
 void replace_line(const std::string& path, const std::string& start, const std::string& line) {
   std::istringstream in(slurp(path));
   std::string out, l;
@@ -64,7 +65,7 @@ void replace_line(const std::string& path, const std::string& start, const std::
   spit(path, out);
 }
 
-// The read must fail, and its message name each of `parts`.
+// refusal naming each part
 void expect_refusal(const std::string& folder, const std::vector<std::string>& parts) {
   bool threw = false;
   try {
@@ -95,12 +96,12 @@ TEST_CASE(synthetic_folder) {
   CHECK_EQ(p.cal_q[14], 0);
   CHECK_EQ(p.ring[2].fine.size(), 9u);
   CHECK_EQ(p.ring[5].fine.size(), 2u);
-  // band 2, fine 256: 350 MHz * 1.1^2 * (1 + 0.3 x - 0.03 x^2), x = 256/511
+  // band 2, fine 256
   const double x = 256.0 / 511.0;
-  // (written to seven digits)
+  // written to seven digits
   CHECK_NEAR(p.ring_frequency(2, 256), 350e6 * 1.21 * (1 + 0.3 * x - 0.03 * x * x), 500.0);
   CHECK(p.pulse_long.t.size() > 1000);
-  CHECK(p.step[1][0].v.back() < 0);   // tap 1's step is negative
+  CHECK(p.step[1][0].v.back() < 0);   // tap 1 negative
 }
 
 TEST_CASE(missing_folder) {
@@ -114,7 +115,7 @@ TEST_CASE(missing_pulse) {
   expect_refusal(f, {"pulse_fe_long.txt", "cannot open"});
 }
 
-// A folder with the short channel's pulse must hold its steps too.
+// short pulse without its steps
 TEST_CASE(missing_short_step) {
   const auto f = damaged("missing_short_step", [](const std::string& d) {
     fs::remove(d + "/step_tap1_g1.txt");
@@ -122,8 +123,7 @@ TEST_CASE(missing_short_step) {
   expect_refusal(f, {"step_tap1_g1.txt", "cannot open"});
 }
 
-// A filter_step line reads its file, and is refused when the file is
-// missing or its codes are out of range.
+// filter_step files
 TEST_CASE(filter_step_files) {
   const auto good = damaged("filter_step_good", [](const std::string& d) {
     spit(d + "/model.txt", slurp(d + "/model.txt") + "filter_step 0 15 11 4\n");
@@ -143,7 +143,7 @@ TEST_CASE(filter_step_files) {
   expect_refusal(range, {"model.txt:", "filter_step tap 1", "out of range"});
 }
 
-// A long-only folder reads, and refuses the short channel when asked.
+// long-only folder
 TEST_CASE(long_only_folder) {
   const auto f = damaged("long_only_folder", [](const std::string& d) {
     fs::remove(d + "/pulse_fe_short.txt");
@@ -235,8 +235,7 @@ TEST_CASE(pulse_cut_short) {
 }
 
 // ------------------------------------------------------------ clock edges
-// The edges' mismatch sigma and seed are read, and refused out of range
-// (above an eighth of the UI) or missing.
+// edge sigma and seed
 TEST_CASE(edge_keys) {
   const auto p = read_params(synthetic);
   CHECK_NEAR(p.edge_sigma, 0.0, 1e-30);
@@ -266,9 +265,7 @@ TEST_CASE(edge_keys) {
   expect_refusal(fraction, {"model.txt:", "not a whole number"});
 }
 
-// The draw: nominal where the sigma is 0; otherwise the same for a seed,
-// another for another seed, its deviations summing to nothing, and over
-// many seeds their rms sigma sqrt(7/8) (eight draws less their mean).
+// edge draw, rms over seeds
 TEST_CASE(edge_draw) {
   auto p = read_params(synthetic);
   const auto nominal = draw_edges(p);
@@ -302,10 +299,7 @@ TEST_CASE(edge_draw) {
 }
 
 // ---------------------------------------------------------- front end
-// A folder with only what the pulse needs: the whole filter's steps, no
-// ring, comparator, settling or summer lines. It reads as a front-end
-// folder, and a training read refuses it; with a tap_steps line the
-// summer's load is needed again.
+// only what the pulse needs
 std::string front_end_only(const std::string& name, bool keep_tap_steps) {
   return damaged(name, [keep_tap_steps](const std::string& d) {
     std::istringstream in(slurp(d + "/model.txt"));
@@ -334,7 +328,7 @@ TEST_CASE(front_end_folder) {
   CHECK(source.pulse({15, 20, 4, 0}).peak() > 0);
   expect_refusal(f, {"model.txt", "ring_fine_tau_s"});
 
-  // a training run refuses a front-end folder
+  // training run refuses it
   bool refused = false;
   try {
     link_model::RunOptions o;
@@ -346,7 +340,7 @@ TEST_CASE(front_end_folder) {
   }
   CHECK(refused);
 
-  // with the taps' steps the summer's load is needed
+  // taps' steps need summer load
   const auto taps = front_end_only("front_end_taps", true);
   bool summer = false;
   try {
@@ -357,7 +351,7 @@ TEST_CASE(front_end_folder) {
   }
   CHECK(summer);
 
-  // a ring table given in part is still refused
+  // partial ring table refused
   const auto part = damaged("front_end_part_ring", [](const std::string& d) {
     std::istringstream in(slurp(d + "/model.txt"));
     std::string out, l;

@@ -14,17 +14,7 @@ using namespace link_model;
 namespace {
 
 // ------------------------------------------------------------- hand case
-// p_fe a triangle of peak P at t_c, zero beyond one UI either side; tap k an
-// ideal step k UIs late (tap 1 negative). Then
-//   p(t) = w0 tri(t) - w1 tri(t - T) + w2 tri(t - 2T),  w_k = c_k / full_k,
-// so the cursors at t_c + nT are P w0, -P w1, P w2 and nothing else. With
-// v = sum a_n / 2 p and PRBS7 (every 4-bit pattern), sampled x UI before
-// t_c (0 <= x <= 1) the cursors are w0 (1 - x), w0 x - w1 (1 - x),
-// w2 (1 - x) - w1 x and w2 x times P, and the inner height is
-//   H(x) = P [w0 (1 - x) - |w0 x - w1 (1 - x)| - |w2 (1 - x) - w1 x| - w2 x].
-// At 15, 10, 2 of 15, 31, 7 and P = 0.2 V: H(0) = 78.34 mV, and the best
-// phase is the kink x1 = w1 / (w0 + w1) = 0.24390 (121.95 ps early), where
-// H = 0.2 (0.75610 - 0.13734 - 0.06969) = 109.81 mV.
+// triangle front end, ideal taps
 constexpr double T = 500e-12;
 constexpr double P = 0.2;
 constexpr double centre = 3e-9;
@@ -39,11 +29,12 @@ measure::Waveform triangle() {
   return w;
 }
 
+// step k UIs late
 measure::Waveform ideal_step(double delay, double amplitude) {
   measure::Waveform w;
   w.t = {-1e-12, delay, delay + 2e-9};
   w.v = {0.0, amplitude, amplitude};
-  // the rise sits between grid points delay - 1 ps and delay
+  // rise within one grid step
   w.t.insert(w.t.begin() + 1, delay - 1e-12);
   w.v.insert(w.v.begin() + 1, 0.0);
   return w;
@@ -57,7 +48,7 @@ Params hand_params() {
   p.pulse_long = triangle();
   p.pulse_short = triangle();
   p.has_tap_steps = {true, true};
-  // an ideal summer: no tap's slices change its load
+  // ideal summer load
   p.summer_g_none = 1.8e-3;
   p.summer_c_none = 290e-15;
   p.summer_g_tap = {1.8e-3, 1.8e-3, 1.8e-3};
@@ -72,6 +63,8 @@ Params hand_params() {
 
 }  // namespace
 
+// ---------------------------------------------------------------- the pulse
+// cursors at 15, 10, 2
 TEST_CASE(known_pulse_codes) {
   const Params params = hand_params();
   const PulseSource source(params, Channel::long_channel);
@@ -82,17 +75,12 @@ TEST_CASE(known_pulse_codes) {
   CHECK_NEAR(p.at(centre + 3 * T), 0.0, 1e-9);
   CHECK_NEAR(p.at(centre - T), 0.0, 1e-9);
   CHECK_NEAR(p.peak_time(), centre, 1e-13);
-  // half way between cursors the triangles meet at half their peaks
+  // half way between cursors
   CHECK_NEAR(p.at(centre + T / 2), 0.5 * P * (1.0 - 10.0 / 31.0), 1e-9);
 }
 
 // ----------------------------------------------------- the summer's load
-// With tap k's step taken into G_k + s C_k and the filter's node at
-// G + s C, tap k's part is scaled by G_k / G at DC, so the pulse's area is
-//   P T (w0 G_0 - w1 G_1 + w2 G_2) / G,  G = G_n + sum w_k (G_k - G_n),
-// and long after the last cursor the low pass has settled to nothing.
-// At 15, 10, 2 with the loads below: G = 1.88442e-3 S and the area is
-// 1e-10 V s times 0.97643 - 0.32867 + 0.27595 = 0.92370.
+// pulse area under load
 TEST_CASE(summer_load_pulse) {
   Params params = hand_params();
   params.summer_g_tap = {1.84e-3, 1.92e-3, 1.82e-3};
@@ -110,16 +98,12 @@ TEST_CASE(summer_load_pulse) {
   CHECK_NEAR(area_hand, 0.92370e-10, 1e-15);
   CHECK_NEAR(area, area_hand, 1e-4 * area_hand);
   CHECK_NEAR(p.at(centre + 5 * T), 0.0, 1e-6);
-  // the plain sum's cursor, lowered by the load, is within 7 % of P here
+  // cursor within 7 % of P
   CHECK(std::fabs(p.at(centre) / P - 1.0) < 0.07);
 }
 
 // ------------------------------------------------ whole filter's steps
-// Whole-filter steps at 15, 0, 2 and 15, 31, 2 made of the ideal taps and
-// scaled by 0.9, so that a pulse taken from them is told from the taps'
-// sum: at 15, 10, 2 the cursors are 0.9 P times w0, -w1 and w2, tap 1's
-// being linear in its code; at 15, 10, 3 (no steps at tap 2 = 3) and at
-// gain select 1 the taps' sum gives them unscaled.
+// ideal taps scaled by 0.9
 measure::Waveform filter_step(int tap1, double scale) {
   measure::Waveform w;
   for (int i = -1; i <= 3000; ++i) {
@@ -131,6 +115,7 @@ measure::Waveform filter_step(int tap1, double scale) {
   return w;
 }
 
+// steps used where they bracket
 TEST_CASE(filter_steps_used) {
   Params params = hand_params();
   for (int tap1 : {0, 31}) {
@@ -154,7 +139,7 @@ TEST_CASE(filter_steps_used) {
   CHECK_NEAR(q.at(centre + T), -P * 10.0 / 31.0, 1e-9);
   CHECK_NEAR(q.at(centre + 2 * T), P * 3.0 / 7.0, 1e-9);
 
-  // without the taps' steps, codes off the whole filter's steps are refused
+  // codes off the steps refused
   params.has_tap_steps = {false, false};
   const PulseSource tables_only(params, Channel::long_channel);
   CHECK_NEAR(tables_only.pulse({15, 10, 2, 0}).at(centre), 0.9 * P, 1e-9);
@@ -165,19 +150,21 @@ TEST_CASE(filter_steps_used) {
     refused = std::string(e.what()).find("no taps' steps") != std::string::npos;
   }
   CHECK(refused);
-  // with every tap at 0 the pulse is nil, steps or none
+  // every tap at 0
   const Pulse nil = tables_only.pulse({0, 0, 0, 0});
   CHECK_NEAR(nil.peak(), 0.0, 1e-15);
   CHECK_NEAR(nil.at(centre), 0.0, 1e-15);
 }
 
+// ------------------------------------------------------------ PRBS7 eye
+// hand eye height and centre
 TEST_CASE(known_pulse_eye) {
   const Params params = hand_params();
   const PulseSource source(params, Channel::long_channel);
   const Pulse p = source.pulse({15, 10, 2, 0});
   const double w0 = 1.0, w1 = 10.0 / 31.0, w2 = 2.0 / 7.0;
 
-  // sampled values: v at bit n's cursor instant from the bits themselves
+  // cursor instants from the bits
   FarEnd far_end;
   far_end.period = T;
   far_end.first_bit = 0;
@@ -201,13 +188,13 @@ TEST_CASE(known_pulse_eye) {
   CHECK_NEAR(eye.height_v, hand(x1), 0.1e-3);       // 1 ps phase grid
   CHECK_NEAR(eye.t_bit0, centre - x1 * T, 1.5e-12);
 
-  // at t_c itself the sampled eye is the cursors' sum
+  // at t_c, the cursors' sum
   double at_min1, at_max0;
   eye_at(eye, T, centre, at_min1, at_max0);
   CHECK_NEAR(at_min1, 0.5 * hand(0), 1e-6);
   CHECK_NEAR(at_max0, -0.5 * hand(0), 1e-6);
 
-  // a threshold of 10 mV lowers min(v|1) - thr by 10 mV and max(v|0) - thr too
+  // 10 mV threshold
   const auto shifted = pattern_eye(wave, 0.010);
   double min1, max0;
   eye_at(shifted, T, centre, min1, max0);
@@ -215,8 +202,7 @@ TEST_CASE(known_pulse_eye) {
   CHECK_NEAR(max0, -0.5 * hand(0) - 0.010, 1e-6);
 }
 
-// A step with a 100 ps ramp: the pulse keeps the front end's area times
-// the path's gain.
+// 100 ps ramp keeps area
 TEST_CASE(step_derivative_area) {
   Params params = hand_params();
   measure::Waveform ramp;
@@ -227,13 +213,13 @@ TEST_CASE(step_derivative_area) {
   const Pulse p = source.pulse({15, 0, 0, 0});
   double area = 0;
   for (double v : p.v) area += v * p.step;
-  const double front_area = P * T;        // the triangle's area
+  const double front_area = P * T;        // triangle's area
   CHECK_NEAR(area, 2.0 * front_area, 1e-3 * front_area);
   CHECK_NEAR(p.peak(), 2.0 * P * (1.0 - 0.05), 2e-3);  // ramp averages 50 ps
 }
 
-// Edges 100 ps either side of 0, 2 ps rms: the rate reaches 1e-12 where
-// Q(x / sigma) = 1e-12, x = 7.0345 sigma, 14.07 ps inside each edge.
+// ------------------------------------------------------------- bathtub
+// 7.0345 sigma inside each edge
 TEST_CASE(bathtub_known) {
   EyeEdges e;
   e.open = true;
@@ -243,26 +229,12 @@ TEST_CASE(bathtub_known) {
   CHECK(tub.open);
   CHECK_NEAR(tub.low, -100e-12 + 7.0345 * 2e-12, 0.01e-12);
   CHECK_NEAR(tub.high, 100e-12 - 7.0345 * 2e-12, 0.01e-12);
-  e.right = -100e-12 + 20e-12;            // 20 ps: under two 14 ps tails
+  e.right = -100e-12 + 20e-12;            // under two 14 ps tails
   CHECK(!bathtub(e, 2e-12, 1e-12).open);
 }
 
 // ------------------------------------------------- random data's eye
-// A triangle of peak P and half-width T at t_c: sampled x from t_c, with
-// |x| < T, bit n's pulse gives c0 = P (1 - |x| / T) and one neighbour's
-// gives c1 = P |x| / T; no other cursor. Random data then has two levels
-// a side, c0 + c1 and c0 - c1, each at one half, so at any error rate
-// above zero and below one half the inner height is
-//   H(x) = 2 (c0 - c1) = 2 P (1 - 2 |x| / T),
-// open for |x| < T / 2 (1 UI wide) and 2P at x = 0. At a threshold u,
-// 0 < u < P, a 1 read below u (c0 - c1 < u) and a 0 read above it
-// (c1 - c0 > u) each take a quarter of the bits, from
-//   x_a = T (1 - u / P) / 2  and  x_b = T (1 + u / P) / 2
-// outwards. With Gaussian jitter of sigma s on the sampling instant,
-//   BER(x) = [Q((x_a - x) / s) + Q((x_b - x) / s)
-//             + Q((x_a + x) / s) + Q((x_b + x) / s)] / 4.
-// P = 0.2 V, u = 39.6 mV put x_a and x_b at 200.5 and 299.5 ps, half way
-// between the 1 ps phases, where the grid's jitter sum is the integral.
+// triangle of half-width T
 Pulse triangle_pulse(double peak) {
   Pulse p;
   p.start = centre - T;
@@ -274,6 +246,7 @@ Pulse triangle_pulse(double peak) {
 
 double q_function(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
 
+// two cursors, closed form
 TEST_CASE(random_eye_two_cursors) {
   const Pulse p = triangle_pulse(P);
   const double u = 0.0396, sigma = 2e-12;
@@ -287,18 +260,17 @@ TEST_CASE(random_eye_two_cursors) {
   o.thresholds = {u};
   const StatisticalEye eye = statistical_eye(p, T, o);
 
-  // inner height, no jitter or threshold
+  // height, no jitter or threshold
   for (double x : {-200e-12, -50e-12, 0.0, 120e-12, 240e-12}) {
     const std::size_t i = static_cast<std::size_t>(std::lround((centre + x - o.from) / o.grid));
-    // the inner level within one 50 uV voltage step (a split cursor's sliver
-    // of mass), so the height within two
+    // within two voltage steps
     CHECK_NEAR(eye.height[i], 2 * P * (1 - 2 * std::fabs(x) / T), 1.05e-4);
   }
   CHECK_NEAR(eye.best_height, 2 * P, 1e-4);
   CHECK_NEAR(eye.best_time, centre, 0.5e-12);
   CHECK_NEAR(eye.width, T, 1e-12);
 
-  // the error rate with jitter against its closed form
+  // error rate against closed form
   auto ber = [&](double x) {
     return 0.25 * (q_function((xa - x) / sigma) + q_function((xb - x) / sigma) +
                    q_function((xa + x) / sigma) + q_function((xb + x) / sigma));
@@ -311,8 +283,7 @@ TEST_CASE(random_eye_two_cursors) {
     else CHECK(got < 1e-20);
   }
 
-  // the bathtub's ends at 1e-12: where ber(x) = 1e-12, about 7 sigma in
-  // from x_a, by bisection on the closed form
+  // bathtub ends by bisection
   double a = 0, b = xa;
   for (int i = 0; i < 200; ++i) {
     const double m = 0.5 * (a + b);
@@ -322,11 +293,11 @@ TEST_CASE(random_eye_two_cursors) {
   std::printf("  bathtub %.3f to %.3f ps from the centre (hand +-%.3f)\n",
               1e12 * (tub.low - centre), 1e12 * (tub.high - centre), 1e12 * a);
   CHECK(tub.open);
-  // between phases the rate's logarithm is taken as a straight line
+  // log rate linear between phases
   CHECK_NEAR(tub.high - centre, a, 0.05e-12);
   CHECK_NEAR(centre - tub.low, a, 0.05e-12);
 
-  // a threshold past the pulse's level closes it: the least rate is a half
+  // threshold past the level
   o.thresholds = {1.5 * P};
   const StatisticalEye shut = statistical_eye(p, T, o);
   const Bathtub closed = statistical_bathtub(shut, 0, centre, 1e-12);
@@ -334,13 +305,7 @@ TEST_CASE(random_eye_two_cursors) {
   CHECK_NEAR(closed.low, closed.high, 1e-18);
 }
 
-// Forty equal cursors c after a main cursor A: the others' sum is
-// c (2K - 40), K binomial over 40 at one half. Its top value, 40 c, has
-// probability 2^-40 = 9.09e-13, and 38 c and above 41 x 2^-40 = 3.73e-11,
-// so the inner level at 1e-12 is A - 38 c (the worst case would be
-// A - 40 c); at 1e-10, 36 c and above reach 821 x 2^-40 = 7.47e-10, so it
-// is A - 36 c. A = 0.4 V and c = 4 mV make c a whole 40 of the 0.1 mV
-// voltage steps, so no mass is split.
+// forty equal cursors, binomial
 TEST_CASE(random_eye_binomial) {
   const double A = 0.4, c = 0.004;
   Pulse p;
@@ -367,9 +332,7 @@ TEST_CASE(random_eye_binomial) {
   CHECK_NEAR(d.upper(1e-12), 38 * c, 1e-12);
 }
 
-// A cursor of 1.5 voltage steps: each sign's mass is split half and half
-// between 1 and 2 steps, so the four points carry a quarter each and the
-// mean stays 0.
+// cursor of 1.5 voltage steps
 TEST_CASE(isi_split_mass) {
   const IsiDistribution d = isi_distribution({1.5e-3}, 1e-3);
   double total = 0, mean = 0;

@@ -9,9 +9,8 @@
 
 using namespace link_model;
 
-// A ring held at exactly 500 MHz and a far end at +300 ppm: data slicer 0
-// (phase 0 of each cycle, four bits a cycle) falls behind the bits by
-// T / T_far - 1 = 3e-4 UI a bit, 1.2 UI over 4000 bits.
+// ------------------------------------------------------------------ cases
+// far end at +300 ppm
 TEST_CASE(phase_slope_300ppm) {
   const double ui = 500e-12;
   RingPhase ring(2e-9, 500e6, 0.0);
@@ -31,8 +30,7 @@ TEST_CASE(phase_slope_300ppm) {
   CHECK_NEAR(last - first, 1.2, 1e-6);
 }
 
-// A fine step at 10 ns from 500 to 500.3 MHz with tau 2 ns: the phase
-// from then on is f1 dt + (f0 - f1) tau (1 - exp(-dt / tau)).
+// fine step at 10 ns
 TEST_CASE(fine_step_settling) {
   const double tau = 2e-9, f0 = 500e6, f1 = 500.3e6;
   RingPhase ring(tau, f0, 0.25);
@@ -44,21 +42,22 @@ TEST_CASE(fine_step_settling) {
     CHECK_NEAR(ring.time_of(expected), 10e-9 + dt, 1e-17);
   }
   CHECK_NEAR(ring.frequency_at(10e-9 + tau), f1 + (f0 - f1) / std::exp(1.0), 1e-3);
-  // a later change starts from the frequency reached, not the old target
+  // later change from frequency reached
   ring.set_target(12e-9, f0);
   CHECK_NEAR(ring.frequency_at(12e-9), f1 + (f0 - f1) * std::exp(-1.0), 1e-3);
 }
 
+// synthetic ring table
 TEST_CASE(ring_table_interpolation) {
   const auto p = read_params(std::string(LINK_CASES) + "/synthetic");
   const auto& b2 = p.ring[2];
-  // between the measured codes 256 and 320
+  // between codes 256 and 320
   const double f256 = b2.frequency[4], f320 = b2.frequency[5];
   CHECK_NEAR(p.ring_frequency(2, 300), f256 + (f320 - f256) * 44.0 / 64.0, 1e-3);
   // a band with its ends only
   const auto& b5 = p.ring[5];
   CHECK_NEAR(p.ring_frequency(5, 100), b5.frequency[0] + (b5.frequency[1] - b5.frequency[0]) * 100.0 / 511.0, 1e-3);
-  // codes outside the DAC hold the end values
+  // outside the DAC, ends held
   CHECK_NEAR(p.ring_frequency(5, 600), b5.frequency[1], 1e-3);
 }
 

@@ -15,6 +15,7 @@
 
 namespace arguments {
 
+// ------------------------------------------------------------- parsed values
 struct Parsed {
   std::map<std::string, std::string> values;
   std::set<std::string> flags;
@@ -65,7 +66,8 @@ struct Parsed {
   }
 };
 
-// `--name value`, `--name=value`, or `--flag` for a name in `flags`.
+// ------------------------------------------------------------------- parser
+// --name value, or a flag
 inline Parsed parse(int argc, char** argv, int first,
                     const std::set<std::string>& options,
                     const std::set<std::string>& flags, const char* usage) {

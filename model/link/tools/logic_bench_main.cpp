@@ -29,17 +29,19 @@ constexpr long bench_bits = 100000;          // compared after ready
 constexpr long lock_word_limit = 9;          // PRBS7 at any word offset
 constexpr double common_mode_hold = 32e-6;   // s of cm_fast before calibration
 constexpr double silent_watch = 20e-6;       // s after no_signal
-constexpr double ring_miss = 0.16;           // ring's reach short of (or past) 500 MHz
+constexpr double ring_miss = 0.16;           // ring's miss of 500 MHz
 constexpr double far_end_miss_ppm = 10000;   // far end outside its 300 ppm
-constexpr long hold_bits = 1000000;          // clean run after ready, lock held
+constexpr long hold_bits = 1000000;          // clean run, lock held
 constexpr double silence_after = 2e-6;       // s after ready, line silent
 constexpr double lost_watch = 5e-6;          // s after the line falls silent
 
+// one case and its line
 struct Case {
   std::string name;
   std::function<std::string(bool&)> run;     // returns the line's details
 };
 
+// printf to a string
 std::string format(const char* f, ...) __attribute__((format(printf, 1, 2)));
 std::string format(const char* f, ...) {
   char buffer[512];
@@ -115,8 +117,7 @@ int main(int argc, char** argv) {
     }
 
     // ----------------------------------------------------- silent line
-    // Every sign pattern of the eight slicers' offsets at the budget's
-    // sigma; with no signal the decisions are the signs alone.
+    // every offset sign pattern
     for (int pattern = 0; pattern < 256; ++pattern) {
       cases.push_back({format("silent_signs_%03d", pattern), [&, pattern](bool& pass) {
         RunOptions run;
@@ -140,8 +141,7 @@ int main(int argc, char** argv) {
     }
 
     // -------------------------------------------- PRBS7 at each word offset
-    // The line idles until the frequency search ends, then PRBS7 starts
-    // with its eye centre on the data slicers, as in the transistor lane.
+    // idle until the phase loop
     for (int offset = 0; offset < 16; ++offset) {
       cases.push_back({format("prbs7_word_offset_%02d", offset), [&, offset](bool& pass) {
         RunOptions run;
@@ -161,9 +161,7 @@ int main(int argc, char** argv) {
     }
 
     // ------------------------------------------------- ring off frequency
-    // The ring's table scaled so its top code sits 16 % short of 500 MHz, or
-    // its bottom code 16 % past it: no code reaches the data rate, so the
-    // frequency search ends at an end code and lock must never rise.
+    // table scaled past reach
     double top = 0, bottom = 1e300;
     for (const auto& band : params.ring)
       for (const double f : band.frequency) {
@@ -194,9 +192,7 @@ int main(int argc, char** argv) {
     }
 
     // ------------------------------------------- far end off its 300 ppm
-    // The search puts the ring on the reference, and the far end runs 1 %
-    // off it, outside its 300 ppm: lock must not stand at the end, and a
-    // monitor window must have been flagged.
+    // far end 1 % fast
     cases.push_back({"far_end_1_percent_fast", [&](bool& pass) {
       RunOptions run;
       run.ppm = far_end_miss_ppm;
@@ -212,9 +208,7 @@ int main(int argc, char** argv) {
     }});
 
     // ----------------------------------------------------- lock held
-    // A clean run long enough for every word offset of PRBS7 (each period
-    // of 127 bits moves it by one bit) and many of PRBS31's: lock must not
-    // fall once after the phase step, and lock_lost must stay clear.
+    // every PRBS7 word offset
     for (const Channel channel : {Channel::long_channel, Channel::short_channel})
       for (const bool long_sequence : {false, true})
         for (const double ppm : {300.0, -300.0}) {
@@ -266,11 +260,13 @@ int main(int argc, char** argv) {
     }
 
     // ---------------------------------------------------------- run them
+    // cases selected
     std::vector<std::size_t> selected;
     for (std::size_t i = 0; i < cases.size(); ++i)
       if (only.empty() || cases[i].name.rfind(only, 0) == 0) selected.push_back(i);
     if (selected.empty()) throw Error("no case starts with '" + only + "'");
 
+    // one or two workers
     std::vector<std::string> lines(cases.size());
     std::vector<int> passed(cases.size(), 0);
     std::vector<std::string> crashes(cases.size());
@@ -295,6 +291,7 @@ int main(int argc, char** argv) {
     for (std::size_t c : selected)
       if (!crashes[c].empty()) throw Error("case " + cases[c].name + " could not run: " + crashes[c]);
 
+    // case lines and counts
     int failures = 0;
     for (std::size_t c : selected) {
       std::printf("case %-28s %s  %s\n", cases[c].name.c_str(), passed[c] ? "pass" : "FAIL",

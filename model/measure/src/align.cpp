@@ -1,3 +1,6 @@
+// =============================================================================
+// align.cpp    best offset and error count
+// =============================================================================
 #include "measure/align.hpp"
 
 #include <algorithm>
@@ -8,6 +11,7 @@
 namespace measure {
 namespace {
 
+// ------------------------------------------------------------- packed words
 using Words = std::vector<std::uint64_t>;
 
 Words pack(const std::vector<std::uint8_t>& b) {
@@ -17,7 +21,7 @@ Words pack(const std::vector<std::uint8_t>& b) {
   return w;
 }
 
-// 64 bits starting at bit position pos (bits past the end read as 0).
+// 64 bits from pos, zero past end
 std::uint64_t window64(const Words& w, std::size_t pos) {
   const std::size_t q = pos / 64, r = pos % 64;
   std::uint64_t x = q < w.size() ? w[q] >> r : 0;
@@ -29,6 +33,7 @@ int popcount64(std::uint64_t x) { return __builtin_popcountll(x); }
 
 }  // namespace
 
+// ---------------------------------------------------------------- alignment
 AlignResult align_bits(const std::vector<std::uint8_t>& rx,
                        const std::vector<std::uint8_t>& tx,
                        const AlignOptions& o) {
@@ -47,8 +52,7 @@ AlignResult align_bits(const std::vector<std::uint8_t>& rx,
     throw Error("errors: " + std::to_string(need) + " bits asked for, " +
                 std::to_string(M) + " received after the skip");
 
-  // Offsets whose overlap is at least `need`: sent index skip + o >= 0 and
-  // sent index of the last compared bit < S.
+  // offsets with enough overlap
   long omin = -skip, omax = S - 1 - skip;
   if (!o.whole) {
     if (o.offset_min > o.offset_max) throw Error("errors: empty offset range");
@@ -69,7 +73,7 @@ AlignResult align_bits(const std::vector<std::uint8_t>& rx,
     throw Error("errors: no offset in the range compares " +
                 std::to_string(need) + " bits (received " + std::to_string(R) +
                 ", sent " + std::to_string(S) + ")");
-  // Nearest to `expect` first, so that the first of equal candidates wins.
+  // nearest to expect first
   std::stable_sort(cand.begin(), cand.end(), [&](long a, long b) {
     const long da = std::labs(a - o.expect), db = std::labs(b - o.expect);
     return da != db ? da < db : a < b;
@@ -89,7 +93,7 @@ AlignResult align_bits(const std::vector<std::uint8_t>& rx,
                         window64(pt, static_cast<std::size_t>(i + off));
       if (len < 64) d &= (std::uint64_t{1} << len) - 1;
       err += popcount64(d);
-      // Already worse than the best rate, whatever the rest holds.
+      // already worse, pruned
       if (have && static_cast<unsigned long long>(err) * best.bits >
                       static_cast<unsigned long long>(best.errors) * n) {
         pruned = true;

@@ -1,3 +1,6 @@
+// =============================================================================
+// eye.cpp    eye height and width on a phase grid
+// =============================================================================
 #include "measure/eye.hpp"
 
 #include <algorithm>
@@ -7,6 +10,7 @@
 namespace measure {
 namespace {
 
+// ---------------------------------------------------------------- helpers
 long floordiv(long a, long b) {  // b > 0
   long q = a / b;
   if ((a % b != 0) && (a < 0)) --q;
@@ -14,9 +18,7 @@ long floordiv(long a, long b) {  // b > 0
 }
 long ceildiv(long a, long b) { return -floordiv(-a, b); }
 
-// Where a margin that is open at `mo` and `mn` one step further crosses zero,
-// in steps from the open point; half a step when the neighbour is open too
-// (the run stops at the edge of the window).
+// margin's zero past an open point
 double edge_extension(double mo, double mn) {
   if (mn > 0) return 0.5;
   return mo / (mo - mn);
@@ -24,6 +26,7 @@ double edge_extension(double mo, double mn) {
 
 }  // namespace
 
+// -------------------------------------------------------------- measurement
 EyeResult measure_eye(const Waveform& w, const std::vector<std::uint8_t>& bits,
                       const EyeOptions& o) {
   if (!(o.ui > 0) || !std::isfinite(o.ui)) throw Error("eye: UI must be > 0");
@@ -45,17 +48,18 @@ EyeResult measure_eye(const Waveform& w, const std::vector<std::uint8_t>& bits,
                 to_text(w.t.back()) + " s)");
   if (!(tl > tf)) throw Error("eye: empty time window");
 
+  // phase grid
   const long P = o.phases;
   const long half = P / 2;
   const double dt = o.ui / static_cast<double>(P);
   const long kmin = static_cast<long>(std::ceil((tf - o.t0) / dt - 1e-9));
   const long kmax = static_cast<long>(std::floor((tl - o.t0) / dt + 1e-9));
-  // The grid holds one double a phase: 5e7 points is 400 MB.
+  // 5e7 points, 400 MB
   if (kmax - kmin + 1 > 50000000L)
     throw Error("eye: window too long for the grid (over 5e7 points)");
   if (kmax < kmin) throw Error("eye: window shorter than one grid step");
 
-  // Fine grid anchored at t0: g[k - kmin] = v(t0 + k dt).
+  // fine grid anchored at t0
   std::vector<double> g(static_cast<std::size_t>(kmax - kmin + 1));
   for (long k = kmin; k <= kmax; ++k) {
     double t = o.t0 + static_cast<double>(k) * dt;
@@ -66,13 +70,13 @@ EyeResult measure_eye(const Waveform& w, const std::vector<std::uint8_t>& bits,
   auto sample = [&](long n, long s) {
     return g[static_cast<std::size_t>(n * P + s - kmin)];
   };
-  // Bits n whose grid points n*P + lo .. n*P + hi all lie in the window.
+  // bits inside the window
   auto bit_range = [&](long lo, long hi, long& n0, long& n1) {
     n0 = std::max(0L, ceildiv(kmin - lo, P));
     n1 = std::min(N - 1, floordiv(kmax - hi, P));
   };
 
-  // 1. Latency and coarse phase: the main cursor, mean(v|1) - mean(v|0).
+  // latency and coarse phase
   const long smin = o.lat_min * P - half;
   const long smax = o.lat_max * P + half - 1;
   bool found = false;
@@ -102,7 +106,7 @@ EyeResult measure_eye(const Waveform& w, const std::vector<std::uint8_t>& bits,
     throw Error("eye: no latency in the range puts bits of both values "
                 "inside the time window");
 
-  // One set of bits for every shift within two UIs of s_c.
+  // one bit set within two UIs
   const long lo = s_c - 2 * P, hi = s_c + 2 * P;
   long n0, n1;
   bit_range(lo, hi, n0, n1);
@@ -135,8 +139,7 @@ EyeResult measure_eye(const Waveform& w, const std::vector<std::uint8_t>& bits,
     return std::min(min1[i], -max0[i]);
   };
 
-  // 2. Height: the best shift within one UI centred on s_c; on a flat top,
-  // the middle of the longest run of shifts at the maximum.
+  // height, middle of a flat top
   double hmax = -std::numeric_limits<double>::infinity();
   for (long s = s_c - half; s <= s_c + half - 1; ++s) hmax = std::max(hmax, height(s));
   const double htol = 1e-9 + 1e-9 * std::fabs(hmax);
@@ -150,13 +153,8 @@ EyeResult measure_eye(const Waveform& w, const std::vector<std::uint8_t>& bits,
   const long s_h = best_a + (best_len - 1) / 2;
   r.height_v = height(s_h);
 
-  // 3. Width: the phases of one UI taken as a circle, cut at a closed
-  // phase c: the last one at or before the best phase (an eye seldom sits
-  // symmetrically about its best height, so a UI centred there could cut the
-  // opening). The longest run of open phases that starts in c+1 .. c+P-1; a
-  // run is followed to its end in time even past the UI (an eye open from
-  // boundary to boundary is 1 UI wide, not one step less), its ends
-  // interpolated to the zero of the margin. No closed phase in a UI: 1 UI.
+  // Cut the UI's circle of phases at a closed phase before the best one,
+  // since an eye seldom sits symmetrically about its best height.
   long c = s_h;
   while (c > s_h - P && margin(c) > 0) --c;
   double width_steps = 0;
@@ -176,10 +174,11 @@ EyeResult measure_eye(const Waveform& w, const std::vector<std::uint8_t>& bits,
   }
   r.width_ui = std::min(1.0, width_steps / static_cast<double>(P));
 
+  // latency, phase and centre
   r.latency_ui = floordiv(s_h + half, P);
   r.phase_ui = static_cast<double>(s_h - r.latency_ui * P) / static_cast<double>(P);
   r.t_bit0 = o.t0 + static_cast<double>(s_h) * dt;
-  // Profile: one UI either side of the best phase.
+  // profile, one UI either side
   r.profile.reserve(static_cast<std::size_t>(2 * P + 1));
   for (long i = -P; i <= P; ++i) {
     const std::size_t k = static_cast<std::size_t>(s_h + i - lo);

@@ -1,3 +1,6 @@
+// =============================================================================
+// io.cpp    strict readers for tables and bit streams
+// =============================================================================
 #include "measure/io.hpp"
 
 #include <algorithm>
@@ -12,6 +15,7 @@
 namespace measure {
 namespace {
 
+// ------------------------------------------------------------ text helpers
 std::string slurp(const std::string& path) {
   std::ifstream in(path, std::ios::binary);
   if (!in) throw Error(path + ": cannot open");
@@ -28,7 +32,7 @@ std::vector<std::string> split(const std::string& line) {
   return tok;
 }
 
-// A whole token that is a finite number, else false.
+// whole token, finite number
 bool parse_number(const std::string& tok, double& out) {
   if (tok.empty()) return false;
   errno = 0;
@@ -42,6 +46,7 @@ bool parse_number(const std::string& tok, double& out) {
 
 }  // namespace
 
+// ------------------------------------------------------------------- tables
 std::string to_text(double x) {
   char b[32];
   std::snprintf(b, sizeof b, "%.6g", x);
@@ -100,6 +105,7 @@ Table read_table(const std::string& path) {
   return tab;
 }
 
+// --------------------------------------------------------------------- bits
 std::vector<std::uint8_t> read_bits(const std::string& path) {
   const std::string text = slurp(path);
   std::vector<std::uint8_t> bits;
@@ -122,10 +128,11 @@ std::vector<std::uint8_t> read_bits(const std::string& path) {
   return bits;
 }
 
+// ---------------------------------------------------------------- waveforms
 double Waveform::at(double time) const {
   if (t.size() < 2 || time < t.front() || time > t.back())
     throw Error("waveform: time " + to_text(time) + " outside the data");
-  // First sample strictly after `time`; the segment before it holds `time`.
+  // first sample after time
   auto it = std::upper_bound(t.begin(), t.end(), time);
   if (it == t.end()) return v.back();
   const std::size_t j = static_cast<std::size_t>(it - t.begin());

@@ -1,3 +1,6 @@
+// =============================================================================
+// return_loss.cpp    impedance sweep to least return loss
+// =============================================================================
 #include "measure/return_loss.hpp"
 
 #include <cmath>
@@ -5,6 +8,7 @@
 
 namespace measure {
 
+// ---------------------------------------------------------------- impedance
 std::vector<ZPoint> impedance_from_table(const Table& tab) {
   const std::size_t nc = tab.ncols();
   if (nc != 3 && nc != 4)
@@ -26,13 +30,15 @@ std::vector<ZPoint> impedance_from_table(const Table& tab) {
   return pts;
 }
 
+// -------------------------------------------------------------- return loss
 double return_loss_db(std::complex<double> z, double z0) {
   const std::complex<double> den = z + z0;
   if (std::abs(den) == 0) throw Error("return loss: Z + Z0 is zero");
   const double g = std::abs((z - z0) / den);
-  return -20.0 * std::log10(std::max(g, 1e-15));  // a perfect match: 300 dB
+  return -20.0 * std::log10(std::max(g, 1e-15));  // perfect match, 300 dB
 }
 
+// least over the band
 RlResult min_return_loss(const std::vector<ZPoint>& pts, double z0,
                          double fmin, double fmax) {
   if (!(z0 > 0) || !std::isfinite(z0))

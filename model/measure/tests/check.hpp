@@ -1,6 +1,6 @@
-// A small self-contained test runner: TEST_CASE(name) registers a case;
-// `test_x NAME` runs one case (as CTest does), `test_x` runs them all.
-// Exit status 0 only when every check of the cases run passed.
+// =============================================================================
+// check.hpp    small self-contained test runner
+// =============================================================================
 #pragma once
 
 #include <cmath>
@@ -14,6 +14,7 @@
 
 namespace check {
 
+// ------------------------------------------------------------ registry
 inline std::map<std::string, std::function<void()>>& registry() {
   static std::map<std::string, std::function<void()>> r;
   return r;
@@ -30,6 +31,7 @@ struct Reg {
   Reg(const char* n, std::function<void()> f) { registry()[n] = std::move(f); }
 };
 
+// ---------------------------------------------------------------- runner
 inline int main(int argc, char** argv) {
   auto& reg = registry();
   int bad = 0, run = 0;
@@ -64,6 +66,7 @@ inline int main(int argc, char** argv) {
 
 }  // namespace check
 
+// ---------------------------------------------------------------- checks
 #define TEST_CASE(name)                                   \
   static void test_##name();                              \
   static const check::Reg reg_##name(#name, test_##name); \
@@ -102,7 +105,7 @@ inline std::string show(double x) {
                       check::show(vb_) + " (tol " + check::show(tol) + ")"); \
   } while (0)
 
-// The expression must throw measure::Error (a clear refusal, not a crash).
+// clear refusal, not a crash
 #define CHECK_THROWS(expr)                                                   \
   do {                                                                       \
     bool threw_ = false;                                                     \

@@ -1,25 +1,6 @@
-// Test inputs written from a formula: PRBS7 and an NRZ waveform with
-// raised-cosine edges and one known post-cursor.
-//
-//   a_n = 2 b_n - 1 (a_n = -1 outside the stream), bit n centred at c_n =
-//   tc0 + n T. The edge between bits m and m+1, centred at c_m + T/2, spans
-//   Tr; within it, tau = t - (c_m + T/2) in [-Tr/2, Tr/2]:
-//     s(t) = (a_m + a_{m+1})/2 - (a_m - a_{m+1})/2 * sin(pi tau / Tr),
-//   and s(t) = a_n elsewhere in bit n. The node carries
-//     v(t) = A [ s(t) - beta s(t - T) ].
-//   For a 1 (0s mirror it; PRBS7 holds every 4-bit pattern):
-//   - the pattern 1 1 1 sits at A (1 - beta) at every phase, and no pattern
-//     is lower near the centre, so the inner height is H = 2 A (1 - beta);
-//   - the trailing edge of 1 1 0 is A (u - beta), u = -sin(pi tau / Tr),
-//     which crosses 0 V (Tr / pi) asin(beta) before the bit boundary;
-//   - the leading edge of 1 0 1 is A (1 + beta) sin(pi tau / Tr): 0 V on
-//     the boundary itself, and no pattern crosses later.
-//   So the opening at 0 V is W = 1 - (Tr / (pi T)) asin(beta) UI, from the
-//   leading boundary. The height holds its maximum from
-//   -T/2 + (Tr / pi) asin((1 - beta) / (1 + beta)) (where 1 0 1 reaches
-//   A (1 - beta)) to (T - Tr) / 2 (where 1 1 0 leaves it), the best phase
-//   being the middle of that run.
-//   Samples are taken at uneven steps (2 to 8 ps) as ngspice's would be.
+// =============================================================================
+// synth.hpp    test inputs written from a formula
+// =============================================================================
 #pragma once
 
 #include <cmath>
@@ -32,7 +13,8 @@
 
 namespace synth {
 
-// PRBS7, x^7 + x^6 + 1, from the all-ones state.
+// --------------------------------------------------------------------- PRBS7
+// x^7 + x^6 + 1, all ones first
 inline std::vector<std::uint8_t> prbs7(std::size_t n) {
   std::vector<std::uint8_t> out;
   unsigned s = 0x7f;
@@ -44,6 +26,8 @@ inline std::vector<std::uint8_t> prbs7(std::size_t n) {
   return out;
 }
 
+// ---------------------------------------------------------------------- NRZ
+// raised-cosine edges, one post-cursor
 struct Nrz {
   double T = 500e-12, Tr = 300e-12, A = 0.15, beta = 0.5, tc0 = 2.1e-9;
   const std::vector<std::uint8_t>* bits = nullptr;
@@ -55,7 +39,7 @@ struct Nrz {
   double s(double t) const {
     const double pi = std::acos(-1.0);
     const long n = static_cast<long>(std::floor((t - tc0) / T + 0.5));
-    const double x = t - (tc0 + static_cast<double>(n) * T);  // [-T/2, T/2)
+    const double x = t - (tc0 + static_cast<double>(n) * T);  // within the bit
     if (x > (T - Tr) / 2) {
       const double tau = x - T / 2;
       return (a(n) + a(n + 1)) / 2 - (a(n) - a(n + 1)) / 2 * std::sin(pi * tau / Tr);
@@ -71,13 +55,13 @@ struct Nrz {
   double width_ui() const {
     return 1 - Tr / (std::acos(-1.0) * T) * std::asin(beta);
   }
-  // Centre of the flat top of the height, from the bit centre, s.
+  // flat top's centre, s
   double best_phase() const {
     const double pi = std::acos(-1.0);
     return (-T / 2 + Tr / pi * std::asin((1 - beta) / (1 + beta)) + (T - Tr) / 2) / 2;
   }
 
-  // Samples from t = 0 to tc0 + (N + 4) T at steps of 2 to 8 ps.
+  // uneven steps, 2 to 8 ps
   measure::Waveform sample() const {
     measure::Waveform w;
     const double tend = tc0 + (static_cast<double>(bits->size()) + 4) * T;
@@ -92,7 +76,8 @@ struct Nrz {
   }
 };
 
-// In ngspice's wrdata layout (one time-value pair).
+// ------------------------------------------------------------------- writers
+// ngspice wrdata layout
 inline void write_wrdata(const std::string& path, const measure::Waveform& w) {
   std::FILE* f = std::fopen(path.c_str(), "w");
   if (!f) throw measure::Error(path + ": cannot write");
@@ -101,6 +86,7 @@ inline void write_wrdata(const std::string& path, const measure::Waveform& w) {
   std::fclose(f);
 }
 
+// bits, 64 a line
 inline void write_bits(const std::string& path,
                        const std::vector<std::uint8_t>& b) {
   std::FILE* f = std::fopen(path.c_str(), "w");

@@ -1,8 +1,6 @@
-// Alignment and error count. rx_planted.txt holds 200 received bits:
-// rx[i] = tx[i + 37] for the sent PRBS7 in prbs7_508.txt, with the first
-// 4 bits inverted (a start-up that `skip` leaves out) and planted errors at
-// received indices 20, 57, 100, 150 and 199. Expected: offset 37, and
-// exactly 5 errors in 196 bits with skip 4 (9 in 200 without).
+// =============================================================================
+// test_align.cpp    alignment and error count on planted errors
+// =============================================================================
 #include <set>
 
 #include "check.hpp"
@@ -15,6 +13,8 @@ using measure::align_bits;
 static std::string cases(const char* f) { return std::string(MEASURE_CASES) + "/" + f; }
 static const std::set<std::size_t> kPlanted{20, 57, 100, 150, 199};
 
+// ------------------------------------------------------------ planted errors
+// files as planted
 TEST_CASE(prbs7_file) {
   const auto tx = measure::read_bits(cases("prbs7_508.txt"));
   CHECK(tx == synth::prbs7(508));
@@ -27,6 +27,7 @@ TEST_CASE(prbs7_file) {
   }
 }
 
+// offset 37, five errors
 TEST_CASE(planted_errors) {
   const auto tx = measure::read_bits(cases("prbs7_508.txt"));
   const auto rx = measure::read_bits(cases("rx_planted.txt"));
@@ -48,8 +49,9 @@ TEST_CASE(planted_no_skip) {
   CHECK_EQ(r.errors, 9u);
 }
 
+// ---------------------------------------------------------------- offsets
 TEST_CASE(prbs_period_ties) {
-  // Offsets 37, 164 and 291 compare the same bits: `expect` picks.
+  // expect picks among aliases
   const auto tx = measure::read_bits(cases("prbs7_508.txt"));
   const auto rx = measure::read_bits(cases("rx_planted.txt"));
   AlignOptions o;
@@ -76,18 +78,19 @@ TEST_CASE(offset_window) {
   CHECK_EQ(r.offset, 164L);
   CHECK_EQ(r.errors, 5u);
   CHECK_EQ(r.offsets_tried, 101u);
-  o.offset_min = 40;  // no right alignment in 40..100
+  o.offset_min = 40;  // no right alignment here
   o.offset_max = 100;
   r = align_bits(rx, tx, o);
   std::printf("  best wrong alignment: %zu errors of %zu\n", r.errors, r.bits);
   CHECK(!r.aligned);
-  o.offset_min = 400;  // nothing fits 196 bits past 400 of 508
+  o.offset_min = 400;  // no room for 196 bits
   o.offset_max = 500;
   CHECK_THROWS(align_bits(rx, tx, o));
 }
 
+// ------------------------------------------------------------ refusals
 TEST_CASE(threshold_25_percent) {
-  // 200 bits at offset 0 with exactly 50 errors: not better than 25 %.
+  // exactly 25 % not aligned
   const auto tx = synth::prbs7(400);
   std::vector<std::uint8_t> rx(tx.begin(), tx.begin() + 200);
   for (std::size_t i = 0; i < 200; i += 4) rx[i] ^= 1;
@@ -98,7 +101,7 @@ TEST_CASE(threshold_25_percent) {
   auto r = align_bits(rx, tx, o);
   CHECK_EQ(r.errors, 50u);
   CHECK(!r.aligned);
-  rx[0] ^= 1;  // 49 errors: aligned
+  rx[0] ^= 1;  // 49 errors aligned
   r = align_bits(rx, tx, o);
   CHECK_EQ(r.errors, 49u);
   CHECK(r.aligned);
@@ -118,7 +121,7 @@ TEST_CASE(random_stream_fails) {
 }
 
 TEST_CASE(inverted_stream_fails) {
-  // A polarity swap is a fault, not an alignment.
+  // polarity swap is a fault
   const auto tx = measure::read_bits(cases("prbs7_508.txt"));
   auto rx = measure::read_bits(cases("rx_planted.txt"));
   for (auto& b : rx) b ^= 1;
@@ -129,9 +132,9 @@ TEST_CASE(inverted_stream_fails) {
   CHECK(!r.aligned);
 }
 
+// ------------------------------------------------------------- long streams
 TEST_CASE(long_stream) {
-  // 150000 received bits at offset 12345 into 200000 sent, 17 planted
-  // errors; every offset that fits is searched.
+  // every offset that fits
   const auto tx = synth::prbs7(200000);
   std::vector<std::uint8_t> rx(tx.begin() + 12345, tx.begin() + 12345 + 150000);
   for (int k = 0; k < 17; ++k) rx[static_cast<std::size_t>(k) * 8821 + 5] ^= 1;
@@ -142,7 +145,7 @@ TEST_CASE(long_stream) {
   CHECK_EQ(r.bits, 150000u);
   CHECK_EQ(r.errors, 17u);
   CHECK_EQ(r.offsets_tried, 50001u);
-  o.expect = 0;  // the period alias nearest 0
+  o.expect = 0;  // period alias nearest 0
   r = align_bits(rx, tx, o);
   CHECK_EQ(r.offset, 12345L % 127);
   CHECK_EQ(r.errors, 17u);
@@ -158,9 +161,7 @@ TEST_CASE(received_longer_than_sent) {
 }
 
 TEST_CASE(partial_overlap) {
-  // 200 received bits from sent index 150 of a 300-bit stream: at offset 150
-  // only 150 bits overlap; the alias at 23 compares all 200, error-free, and
-  // the longer overlap wins.
+  // longer overlap wins
   const auto all = synth::prbs7(400);
   const std::vector<std::uint8_t> tx(all.begin(), all.begin() + 300);
   const std::vector<std::uint8_t> rx(all.begin() + 150, all.begin() + 350);

@@ -1,5 +1,6 @@
-// The three tools end to end: figures on good inputs, exit 1 with a message
-// on every input they cannot read, exit 2 from errors when nothing aligns.
+// =============================================================================
+// test_cli.cpp    eye, errors and rl tools end to end
+// =============================================================================
 #include <sys/wait.h>
 
 #include <cstdlib>
@@ -12,6 +13,7 @@
 
 namespace {
 
+// ------------------------------------------------------------------- helpers
 std::string cases(const char* f) { return std::string(MEASURE_CASES) + "/" + f; }
 std::string scratch(const char* f) { return std::string(MEASURE_SCRATCH) + "/" + f; }
 
@@ -22,6 +24,7 @@ std::string slurp(const std::string& p) {
   return ss.str();
 }
 
+// one tool run and its figures
 struct Run {
   int code = -1;
   std::string out, err;
@@ -52,7 +55,7 @@ Run run(const std::string& tool, const std::string& args) {
   return r;
 }
 
-// A refusal: exit 1, a message, no figure.
+// exit 1, message, no figure
 void expect_refusal(const Run& r) {
   CHECK_EQ(r.code, 1);
   CHECK(!r.err.empty());
@@ -61,6 +64,7 @@ void expect_refusal(const Run& r) {
 
 }  // namespace
 
+// --------------------------------------------------------------------- tools
 TEST_CASE(eye_tool) {
   const auto bits = synth::prbs7(254);
   synth::Nrz nrz;
@@ -87,7 +91,8 @@ TEST_CASE(eye_tool) {
   for (std::string l; std::getline(prof, l);) ++lines;
   CHECK_EQ(lines, 258);  // header and 257 phases
 
-  // The two sides of the node as two pairs, 1 V common mode: --minus-pair.
+
+  // two sides, minus pair
   {
     std::FILE* f = std::fopen(scratch("eye_sides.txt").c_str(), "w");
     for (std::size_t i = 0; i < w.t.size(); ++i)
@@ -132,16 +137,17 @@ TEST_CASE(errors_tool_misaligned) {
 TEST_CASE(rl_tool) {
   Run r = run(RL_TOOL, "--z " + cases("rc_100r_0p4pf_reim.txt"));
   CHECK_EQ(r.code, 0);
-  CHECK_NEAR(r.num("rl_min_db"), 18.0834, 0.001);  // test_rl.cpp: the formula
+  CHECK_NEAR(r.num("rl_min_db"), 18.0834, 0.001);  // the formula's value
   CHECK_NEAR(r.num("rl_min_freq_hz"), 1e9, 1.0);
   r = run(RL_TOOL, "--z " + cases("rc_100r_0p4pf_complex.txt") + " --z0 100 --fmax 1e8");
   CHECK_EQ(r.code, 0);
   CHECK_NEAR(r.num("rl_min_freq_hz"), 1e8, 1.0);
-  r = run(RL_TOOL, cases("rc_100r_0p4pf_reim.txt"));  // the file alone
+  r = run(RL_TOOL, cases("rc_100r_0p4pf_reim.txt"));  // file alone
   CHECK_EQ(r.code, 0);
   CHECK_NEAR(r.num("rl_min_db"), 18.0834, 0.001);
 }
 
+// ------------------------------------------------------------------ refusals
 TEST_CASE(bad_inputs_fail) {
   const std::string bits = " --bits " + cases("prbs7_508.txt") + " --t0 0";
   for (const char* f : {"truncated_row.txt", "cut_mid_number.txt", "garbled.txt",
@@ -150,7 +156,7 @@ TEST_CASE(bad_inputs_fail) {
     expect_refusal(run(EYE_TOOL, "--wave " + cases(f) + bits));
   expect_refusal(run(EYE_TOOL, "--wave " + cases("tran_two_vectors.txt") +
                                    " --bits " + cases("bits_garbled.txt") + " --t0 0"));
-  // A window past the end of the waveform.
+  // window past the end
   expect_refusal(run(EYE_TOOL, "--wave " + cases("tran_two_vectors.txt") + bits +
                                    " --to 2e-9"));
   for (const char* f : {"bits_garbled.txt", "bits_empty.txt", "no_such_file.txt"}) {
@@ -165,7 +171,7 @@ TEST_CASE(bad_inputs_fail) {
 }
 
 TEST_CASE(usage_errors) {
-  expect_refusal(run(EYE_TOOL, "--wave " + cases("tran_two_vectors.txt")));  // no --bits, --t0
+  expect_refusal(run(EYE_TOOL, "--wave " + cases("tran_two_vectors.txt")));  // no bits or t0
   expect_refusal(run(EYE_TOOL, "--wave " + cases("tran_two_vectors.txt") + " --bits " +
                                    cases("prbs7_508.txt") + " --t0 0 --ui 5e-10x"));
   expect_refusal(run(ERRORS_TOOL, "--rx " + cases("rx_planted.txt") + " --tx " +

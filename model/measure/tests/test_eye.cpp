@@ -1,24 +1,20 @@
-// Eye on a waveform whose eye is known by hand (synth.hpp derives it):
-// A = 150 mV, beta = 0.5, Tr = 0.6 UI give H = 2 A (1 - beta) = 150 mV and
-// W = 1 - (0.6 / pi) asin(0.5) = 0.9 UI; the height's flat top runs from
-// -250 + (300 / pi) asin(1/3) = -217.6 ps to +100 ps about the bit centre,
-// so the best phase is -58.8 ps from it.
-// Tolerances: 0.5 mV on height (interpolation on 2-8 ps steps), 0.005 UI on
-// width with 128 phases (0.01 UI with 64), two grid steps on the best phase
-// (where the top's ends fall between grid points).
+// =============================================================================
+// test_eye.cpp    eye on a waveform known by hand
+// =============================================================================
 #include "check.hpp"
 #include "measure/eye.hpp"
 #include "synth.hpp"
 
 namespace {
 
+// known NRZ waveform
 struct Case {
   std::vector<std::uint8_t> bits = synth::prbs7(254);
   synth::Nrz nrz;
   measure::EyeOptions opt;
   Case() {
     nrz.bits = &bits;
-    // The guess is 2.7 UI early: latency 3, phase -0.3 UI.
+    // guess 2.7 UI early
     opt.t0 = nrz.tc0 - 2.7 * nrz.T;
     opt.lat_min = -2;
     opt.lat_max = 6;
@@ -28,6 +24,7 @@ struct Case {
 
 }  // namespace
 
+// ---------------------------------------------------------------- open eyes
 TEST_CASE(raised_cosine_isi) {
   Case c;
   CHECK_NEAR(c.nrz.height(), 0.150, 1e-12);
@@ -43,9 +40,7 @@ TEST_CASE(raised_cosine_isi) {
   CHECK_NEAR(r.t_bit0, c.nrz.tc0 + c.nrz.best_phase(), 2 * c.opt.ui / 128);
   CHECK_EQ(r.bits, 254u);
   CHECK_EQ(r.ones + r.zeros, r.bits);
-  // The profile spans a UI either side of the best phase: flat top at
-  // +-75 mV there, and 1 0 1 at 0 V on the leading boundary, 191.2 ps
-  // (49 grid steps) before it.
+  // profile's top and leading edge
   CHECK_EQ(r.profile.size(), 257u);
   CHECK_NEAR(r.profile[128].phase_ui, 0.0, 1e-12);
   CHECK_NEAR(r.profile[128].min1, 0.075, 0.5e-3);
@@ -55,7 +50,7 @@ TEST_CASE(raised_cosine_isi) {
 
 TEST_CASE(closed_eye) {
   Case c;
-  c.nrz.beta = 1.2;  // post-cursor larger than the main cursor's share: closed
+  c.nrz.beta = 1.2;  // post-cursor closes it
   const auto r = c.run();
   std::printf("  height %.4f mV, width %.5f UI\n", 1e3 * r.height_v, r.width_ui);
   CHECK_NEAR(r.height_v, 2 * 0.15 * (1 - 1.2), 0.5e-3);  // -60 mV
@@ -65,7 +60,7 @@ TEST_CASE(closed_eye) {
 
 TEST_CASE(clean_full_width) {
   Case c;
-  c.nrz.beta = 0.0;  // every crossing on the bit boundary: open over the UI
+  c.nrz.beta = 0.0;  // open over the UI
   const auto r = c.run();
   std::printf("  height %.4f mV, width %.5f UI\n", 1e3 * r.height_v, r.width_ui);
   CHECK_NEAR(r.height_v, 0.300, 0.5e-3);
@@ -82,6 +77,7 @@ TEST_CASE(phase_grid_64) {
   CHECK_NEAR(r.t_bit0, c.nrz.tc0 + c.nrz.best_phase(), 2 * c.opt.ui / 64);
 }
 
+// ----------------------------------------------------------------- refusals
 TEST_CASE(window_outside_waveform) {
   Case c;
   const auto w = c.nrz.sample();
@@ -93,10 +89,10 @@ TEST_CASE(window_outside_waveform) {
   o.t_last = 4e-9;
   CHECK_THROWS(measure::measure_eye(w, c.bits, o));
   o = c.opt;
-  o.phases = 32;  // coarser than the definition allows
+  o.phases = 32;  // too coarse
   CHECK_THROWS(measure::measure_eye(w, c.bits, o));
   o = c.opt;
-  o.t0 = 1e-6;  // no bit inside the waveform at any latency
+  o.t0 = 1e-6;  // no bit inside
   CHECK_THROWS(measure::measure_eye(w, c.bits, o));
 }
 

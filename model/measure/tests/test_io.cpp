@@ -1,4 +1,6 @@
-// Readers: ngspice's layouts are read; every damaged file is refused.
+// =============================================================================
+// test_io.cpp    readers on ngspice layouts and damaged files
+// =============================================================================
 #include "check.hpp"
 #include "measure/io.hpp"
 
@@ -7,6 +9,7 @@ using measure::read_table;
 
 static std::string cases(const char* f) { return std::string(MEASURE_CASES) + "/" + f; }
 
+// ------------------------------------------------------------------- tables
 TEST_CASE(table_ngspice_tran) {
   const auto t = read_table(cases("tran_two_vectors.txt"));
   CHECK_EQ(t.ncols(), 4u);
@@ -26,6 +29,7 @@ TEST_CASE(table_ngspice_header) {
   CHECK(t.names[1] == "v(a)");
 }
 
+// damaged files refused
 TEST_CASE(table_truncated_row) { CHECK_THROWS(read_table(cases("truncated_row.txt"))); }
 TEST_CASE(table_cut_mid_number) { CHECK_THROWS(read_table(cases("cut_mid_number.txt"))); }
 TEST_CASE(table_garbled) { CHECK_THROWS(read_table(cases("garbled.txt"))); }
@@ -37,6 +41,7 @@ TEST_CASE(table_blank_between_rows) {
 TEST_CASE(bits_garbled) { CHECK_THROWS(read_bits(cases("bits_garbled.txt"))); }
 TEST_CASE(bits_empty) { CHECK_THROWS(read_bits(cases("bits_empty.txt"))); }
 
+// ---------------------------------------------------------------- waveforms
 TEST_CASE(waveform_backwards) {
   const auto t = read_table(cases("time_backwards.txt"));
   CHECK_THROWS(measure::waveform_from_table(t, 0, 1));
@@ -44,10 +49,10 @@ TEST_CASE(waveform_backwards) {
 }
 
 TEST_CASE(waveform_interpolation) {
-  // Uneven steps and a repeated time point (ngspice can print one).
+  // uneven steps, repeated point
   measure::Waveform w{{0.0, 1.0, 1.0, 4.0}, {0.0, 2.0, 3.0, 0.0}};
   CHECK_NEAR(w.at(0.5), 1.0, 1e-15);
-  CHECK_NEAR(w.at(1.0), 3.0, 1e-15);   // the later of the two samples
+  CHECK_NEAR(w.at(1.0), 3.0, 1e-15);   // later of the two
   CHECK_NEAR(w.at(2.5), 1.5, 1e-15);
   CHECK_NEAR(w.at(4.0), 0.0, 1e-15);
   CHECK_THROWS(w.at(4.5));

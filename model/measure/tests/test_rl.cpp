@@ -1,8 +1,6 @@
-// Return loss of 100 ohm || 0.4 pF against 100 ohm (rc_impedance.sp writes
-// the ngspice sweeps). Z = R / (1 + j x), x = 2 pi f R C, so
-//   Gamma = -j x / (2 + j x),   RL = -20 log10( x / sqrt(4 + x^2) ),
-// falling with f: the least RL in 10 MHz to 1 GHz is at 1 GHz, x = 0.25133,
-// RL = 18.083 dB. Tolerance 1e-3 dB (wrdata keeps nine digits).
+// =============================================================================
+// test_rl.cpp    return loss of 100 ohm and 0.4 pF
+// =============================================================================
 #include <cmath>
 
 #include "check.hpp"
@@ -10,6 +8,7 @@
 
 static std::string cases(const char* f) { return std::string(MEASURE_CASES) + "/" + f; }
 
+// closed form
 static double rl_formula(double f) {
   const double x = 2 * std::acos(-1.0) * f * 100.0 * 0.4e-12;
   return -20 * std::log10(x / std::sqrt(4 + x * x));
@@ -20,6 +19,7 @@ static measure::RlResult rl_of(const char* file, double fmin = 10e6, double fmax
   return measure::min_return_loss(pts, 100.0, fmin, fmax);
 }
 
+// ---------------------------------------------------------------- RC sweeps
 TEST_CASE(rc_ngspice_four_columns) {
   CHECK_NEAR(rl_formula(1e9), 18.083, 0.001);
   const auto r = rl_of("rc_100r_0p4pf_reim.txt");
@@ -27,7 +27,7 @@ TEST_CASE(rc_ngspice_four_columns) {
   CHECK_NEAR(r.f_min_hz, 1e9, 1.0);
   CHECK_NEAR(r.rl_min_db, rl_formula(1e9), 1e-3);
   CHECK_EQ(r.points, 21u);
-  // Every point against the formula, not only the least.
+  // every point against formula
   const auto pts = measure::impedance_from_table(
       measure::read_table(cases("rc_100r_0p4pf_reim.txt")));
   for (const auto& p : pts)
@@ -38,25 +38,25 @@ TEST_CASE(rc_ngspice_three_columns) {
   const auto r = rl_of("rc_100r_0p4pf_complex.txt");
   CHECK_NEAR(r.f_min_hz, 1e9, 1.0);
   CHECK_NEAR(r.rl_min_db, rl_formula(1e9), 1e-3);
-  // A narrower band moves the least point to its top edge.
+  // narrower band, top edge
   const auto r2 = rl_of("rc_100r_0p4pf_complex.txt", 10e6, 100e6);
   CHECK_NEAR(r2.f_min_hz, 1e8, 1e-1);
   CHECK_NEAR(r2.rl_min_db, rl_formula(1e8), 1e-3);
 }
 
 TEST_CASE(flat_110_ohm) {
-  // 110 ohm: |Gamma| = 10/210 at every f, RL = 20 log10(21) = 26.444 dB; the
-  // first point wins the tie.
+  // flat 110 ohm, first wins
   std::vector<measure::ZPoint> pts;
   for (double f = 1e7; f <= 1.0001e9; f *= 10) pts.push_back({f, {110.0, 0.0}});
   const auto r = measure::min_return_loss(pts, 100.0, 10e6, 1e9);
   CHECK_NEAR(r.rl_min_db, 20 * std::log10(21.0), 1e-9);
   CHECK_EQ(r.f_min_hz, 1e7);
   CHECK_EQ(r.points, 3u);
-  // Against a 50 ohm reference (one side): 60 ohm gives the same 10/110.
+  // 50 ohm reference, one side
   CHECK_NEAR(measure::return_loss_db({60.0, 0.0}, 50.0), 20 * std::log10(11.0), 1e-9);
 }
 
+// ----------------------------------------------------------------- refusals
 TEST_CASE(band_not_covered) {
   CHECK_THROWS(rl_of("rc_100r_0p4pf_reim.txt", 10e6, 2e9));
   CHECK_THROWS(rl_of("rc_100r_0p4pf_reim.txt", 1e6, 1e9));
@@ -64,7 +64,7 @@ TEST_CASE(band_not_covered) {
 }
 
 TEST_CASE(band_between_points) {
-  // Inside the sweep but between two of its points: an empty band.
+  // band between two points
   CHECK_THROWS(rl_of("rc_100r_0p4pf_reim.txt", 1.05e7, 1.2e7));
 }
 

@@ -1,7 +1,6 @@
-// Command-line plumbing shared by the measurement tools: `--name value` (or
-// `--name=value`) options, strict numbers, and the exit convention
-//   0  measured;  1  the check could not run (usage, file, data);
-//   2  measured, and the result is not a measurement (errors: no alignment).
+// =============================================================================
+// cli.hpp    options and exit codes of the measurement tools
+// =============================================================================
 #pragma once
 
 #include <cerrno>
@@ -17,11 +16,12 @@
 
 namespace cli {
 
+// ------------------------------------------------------------------ options
 struct Args {
   std::map<std::string, std::string> opt;
   std::vector<std::string> positional;
 
-  // Up to max_positional bare arguments are kept in `positional`.
+  // bare arguments up to a count
   Args(int argc, char** argv, const std::set<std::string>& known,
        const char* usage, std::size_t max_positional = 0) {
     for (int i = 1; i < argc; ++i) {
@@ -51,6 +51,7 @@ struct Args {
     }
   }
 
+  // strict values
   bool has(const std::string& n) const { return opt.count(n) != 0; }
 
   std::string str(const std::string& n) const {
@@ -86,8 +87,8 @@ struct Args {
   }
 };
 
-// Runs body(); a measure::Error (or any exception) becomes exit code 1 with
-// the tool's name and the message on stderr.
+// ------------------------------------------------------------------- runner
+// any error exits 1
 template <class F>
 int run(const char* tool, F body) {
   try {

@@ -1,5 +1,6 @@
-// errors: received bits against sent bits, at the best alignment.
-// Definitions: measure/align.hpp.
+// =============================================================================
+// errors_main.cpp    received bits against sent, best alignment
+// =============================================================================
 #include <cstdio>
 
 #include "cli.hpp"
@@ -17,6 +18,7 @@ static const char* kUsage =
     "prints: bits, errors, offset, aligned (1/0). Exit 2, with a message,\n"
     "when no alignment has fewer than 25 % errors.\n";
 
+// ------------------------------------------------------------------ command
 int main(int argc, char** argv) {
   return cli::run("errors", [&] {
     const cli::Args a(argc, argv,
@@ -40,6 +42,7 @@ int main(int argc, char** argv) {
       o.offset_max = a.integer("offset-max", 0);
     }
     o.expect = a.integer("expect", 0);
+    // figures, exit 2 unaligned
     const auto r = measure::align_bits(rx, tx, o);
     std::printf("bits = %zu\n", r.bits);
     std::printf("errors = %zu\n", r.errors);

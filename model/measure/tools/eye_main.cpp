@@ -1,5 +1,6 @@
-// eye: inner eye height and width at a node, from an ngspice wrdata waveform
-// and the bits that were sent. Definitions: measure/eye.hpp.
+// =============================================================================
+// eye_main.cpp    eye height and width at a node
+// =============================================================================
 #include <cstdio>
 
 #include "cli.hpp"
@@ -22,6 +23,7 @@ static const char* kUsage =
     "prints: bits, ones, zeros, latency_ui, phase_ui, t_bit0_s,\n"
     "        eye_height_mv, eye_width_ui\n";
 
+// ------------------------------------------------------------------ command
 int main(int argc, char** argv) {
   return cli::run("eye", [&] {
     const cli::Args a(argc, argv,
@@ -29,6 +31,7 @@ int main(int argc, char** argv) {
                        "to", "lat-min", "lat-max", "phases", "profile"},
                       kUsage);
     const auto tab = measure::read_table(a.str("wave"));
+    // pair, less another
     const long pair = a.integer("pair", 0);
     if (pair < 0) throw measure::Error("--pair must be 0 or more");
     auto w = measure::waveform_from_table(tab, 2 * pair, 2 * pair + 1);
@@ -41,6 +44,7 @@ int main(int argc, char** argv) {
     }
     const auto bits = measure::read_bits(a.str("bits"));
 
+    // options and measurement
     measure::EyeOptions o;
     o.ui = a.num("ui", o.ui);
     o.t0 = a.num("t0");
@@ -51,6 +55,7 @@ int main(int argc, char** argv) {
     o.phases = static_cast<int>(a.integer("phases", o.phases));
     const auto r = measure::measure_eye(w, bits, o);
 
+    // profile and figures
     if (a.has("profile")) {
       std::FILE* f = std::fopen(a.str("profile").c_str(), "w");
       if (!f) throw measure::Error(a.str("profile") + ": cannot write");

@@ -1,5 +1,6 @@
-// rl: least differential return loss over a band, from an ngspice AC sweep of
-// the input impedance. Definitions: measure/return_loss.hpp.
+// =============================================================================
+// rl_main.cpp    least return loss over a band
+// =============================================================================
 #include <cstdio>
 
 #include "cli.hpp"
@@ -14,6 +15,7 @@ static const char* kUsage =
     "  --fmax HZ    ... 1e9]\n"
     "prints: rl_min_db, rl_min_freq_hz, points\n";
 
+// ------------------------------------------------------------------ command
 int main(int argc, char** argv) {
   return cli::run("rl", [&] {
     const cli::Args a(argc, argv, {"z", "z0", "fmin", "fmax"}, kUsage, 1);

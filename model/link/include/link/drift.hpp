@@ -19,9 +19,9 @@ struct DriftOptions {
   double ppm = 0;                  // far end against the reference
   std::uint64_t seed = 1;
   int min_steps = 40;
-  double step_lsb = 0.5;           // largest step, fine LSB at the trained code
+  double step_lsb = 0.5;           // largest step, fine LSB
   long step_bits = 4096;           // held at each step
-  long hold_bits = 65536;          // before the first step and after the last
+  long hold_bits = 65536;          // before and after the steps
   std::string trace_path;          // else a temporary file
   std::string trace_title;
 };
@@ -34,11 +34,11 @@ struct DriftResult {
   int fine_start = -1, fine_end = -1, fine_min = -1, fine_max = -1;
 
   int steps = 0;
-  double step_ppm = 0;             // ring change a step at the trained code
-  double drift_pct = 0;            // start to end table at the trained code
-  double lsb_ppm = 0;              // fine LSB at the trained code
+  double step_ppm = 0;             // ring change a step
+  double drift_pct = 0;            // start to end table
+  double lsb_ppm = 0;              // fine LSB, trained code
 
-  // fine code where the table meets the far end's rate; NaN outside the band
+  // fine at far end's rate
   double needed_start = std::numeric_limits<double>::quiet_NaN();
   double needed_end = std::numeric_limits<double>::quiet_NaN();
   bool in_range = false;           // at every step
@@ -56,15 +56,13 @@ struct DriftResult {
   bool held = false;               // every condition above met
 };
 
-// Each band's table at x of the way from `from` to `to` (0 to 1), linear in
-// frequency at every code either table lists.
+// tables blended at x
 std::array<RingBand, 8> blend_ring(const Params& from, const Params& to, double x);
 
-// Fine code (fractional) where a band reaches `frequency`; NaN outside it.
+// fractional fine at a frequency
 double fine_for(const Params& params, int band, double frequency);
 
-// Trains on `start` (every parameter), then moves the ring table to `end`'s
-// in steps while the far end keeps sending. Only `end`'s ring table is used.
+// train, then move the table
 DriftResult run_drift(const Params& start, const Params& end, const DriftOptions& options);
 
 }  // namespace link_model

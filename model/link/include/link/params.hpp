@@ -16,26 +16,21 @@ namespace link_model {
 using measure::Error;
 
 // ------------------------------------------------------------- ring table
-// Codes measured in one band, fine code ascending.
+// one band, fine ascending
 struct RingBand {
   std::vector<int> fine;
   std::vector<double> frequency;
 };
 
 // ------------------------------------------------- whole filter's steps
-// The whole filter's step at codes tap0, tap1, tap2 and gain select gsel,
-// from step_filter_g{gsel}_{tap0}_{tap1}_{tap2}.txt.
+// one step_filter file
 struct FilterStep {
   int gsel = 0, tap0 = 0, tap1 = 0, tap2 = 0;
   measure::Waveform step;
 };
 
 // ------------------------------------------------------------ the scope
-// What a folder must hold: all that a training run reads, or only what the
-// pulse and its eyes read (link eye, tapscan, pulse). A front-end folder
-// may leave out the ring table, the comparator's table, the ring's
-// settling and, with no tap_steps line, the summer's load; whatever it
-// gives is checked as in a whole folder.
+// training or front end
 enum class Scope { training, front_end };
 
 // ------------------------------------------------------------ the folder
@@ -54,9 +49,7 @@ struct Params {
   double path_sigma = 0;              // V
   std::uint64_t offset_seed = 0;
   double ring_fine_tau = 0;           // s
-  // The summer's node, one side, as G + sC: with no tap on, and with each
-  // tap alone at full code (the settings of its step below). A slice that
-  // is on adds its pair's output admittance; one that is off adds none.
+  // summer node, one side
   double summer_g_none = 0;           // S
   double summer_c_none = 0;           // F
   std::array<double, 3> summer_g_tap{};  // S
@@ -64,25 +57,23 @@ struct Params {
   std::array<int, 32> cal_q{};        // comparator output at each term code
   std::array<RingBand, 8> ring;
 
-  // pulse_fe_long.txt, pulse_fe_short.txt
+  // front-end pulses
   measure::Waveform pulse_long, pulse_short;
   bool has_short = true;              // false: a long-only folder
-  // step_tap{k}_g{g}.txt, index [k][g], for each gain select g of a line
-  // 'tap_steps G' in model.txt (has_tap_steps[g])
+  // tap steps, index [k][g]
   std::array<std::array<measure::Waveform, 2>, 3> step;
   std::array<bool, 2> has_tap_steps{};
-  // the lines 'filter_step GSEL TAP0 TAP1 TAP2' of model.txt, each with its file
+  // whole filter's steps
   std::vector<FilterStep> filter_steps;
 
-  // Ring frequency at a code, linear in fine between measured codes.
+  // linear in fine between codes
   double ring_frequency(int band, double fine) const;
 };
 
-// Reads model.txt and the data files of a folder. Every failure throws
-// measure::Error naming the file and, where it has one, the line.
+// folder reader, file and line errors
 Params read_params(const std::string& folder, Scope scope = Scope::training);
 
-// model.txt alone (the data files left empty), for the tests.
+// model.txt alone, for the tests
 Params read_model_text(const std::string& path, Scope scope = Scope::training);
 
 }  // namespace link_model

@@ -12,6 +12,7 @@ namespace link_model {
 
 enum class Channel { long_channel, short_channel };
 
+// filter codes
 struct TapCodes {
   int tap0 = 15;
   int tap1 = 16;
@@ -24,7 +25,7 @@ struct TapCodes {
 };
 
 // ----------------------------------------------------------- sampled pulse
-// Uniform grid from `start`; zero outside it.
+// uniform grid, zero outside
 struct Pulse {
   double start = 0;        // s
   double step = 1e-12;     // s
@@ -43,21 +44,13 @@ struct Pulse {
 };
 
 // ------------------------------------------------------------ pulse source
-// Each filter step in the folder is made once into a pulse component,
-// p_fe * h (h the step's derivative over its amplitude). Where the folder
-// holds the whole filter's steps at a code's taps 0 and 2 and gain select,
-// with its tap 1 inside their tap-1 codes, the pulse is those components
-// interpolated linearly in tap 1. Elsewhere it is the taps' components, each
-// weighted by c_k / c_k,full and passed through the summer's load at those
-// codes against the load it was taken into (pulse.cpp): the taps' steps
-// alone do not add (design notes, link model 3). With every tap at 0 the
-// pulse is nil. Read-only after construction, so runs may share one.
+// Read-only after construction, so runs may share one.
 class PulseSource {
  public:
   PulseSource(const Params& params, Channel channel, double grid_step = 1e-12);
   Pulse pulse(const TapCodes& codes) const;
   Channel channel() const { return channel_; }
-  // true where pulse(codes) comes from the whole filter's steps
+  // from whole filter's steps
   bool measured(const TapCodes& codes) const;
 
  private:
@@ -67,14 +60,13 @@ class PulseSource {
   Channel channel_;
   double grid_;
   std::array<std::array<Pulse, 2>, 3> components_;
-  // whole filter's components, one a filter_step line, ordered by gain
-  // select, tap 0, tap 2 and tap 1
+  // one a filter_step line
   struct FilterComponent {
     int gsel, tap0, tap1, tap2;
     Pulse pulse;
   };
   std::vector<FilterComponent> filters_;
-  // the two filter components around codes' tap 1, or -1, -1
+  // components around tap 1
   std::pair<long, long> bracket(const TapCodes& codes) const;
 };
 

@@ -14,19 +14,14 @@
 namespace link_model {
 
 // ---------------------------------------------------------------- PRBS7
-// x^7 + x^6 + 1 from the all-ones state, one period.
+// x^7 + x^6 + 1, one period
 const std::array<std::uint8_t, 127>& prbs7_period();
 
 // --------------------------------------------------------------- PRBS31
-// x^31 + x^28 + 1 from the all-ones state: the first 2^24 bits, used as a
-// loop. A run from bit 0 meets its seam only after 16 777 216 bits.
+// x^31 + x^28 + 1, first 2^24 bits
 const std::vector<std::uint8_t>& prbs31_bits();
 
 // ------------------------------------------------------------- far end
-// Bit n starts at start + n * period. Before `first_bit`, from `last_bit`
-// on (and always when silent) the line idles at 0 V differential; between
-// them bit n is PRBS7 bit (n - first_bit + pattern_offset) mod 127, or the
-// PRBS31 loop's, sent as +-1/2 of the pulse's 800 mVppd step.
 struct FarEnd {
   double start = 0;          // s
   double period = 500e-12;   // s
@@ -40,34 +35,28 @@ struct FarEnd {
   std::uint8_t bit(long n) const { return symbol(n) > 0 ? 1 : 0; }
 };
 
-// v(t) = sum_n symbol(n) * p(t - start - n period): the pulse files hold the
-// response to one UI at the "1" level from idle, and a symbol is +1 or -1.
+// sum of symbols times pulses
 double slicer_input(const Pulse& pulse, const FarEnd& far_end, double t);
 
 // ------------------------------------------------------- slicer offsets
-// One path offset shared by all eight slicers plus each slicer's own, from
-// a fixed seed. Box-Muller on mt19937_64 keeps the draw the same on any
+// Draw by Box-Muller on mt19937_64, which keeps the draw the same on any
 // standard library.
 std::array<double, 8> draw_offsets(const Params& params);
 
 // ---------------------------------------------------------- clock edges
-// Each crossing's nominal offset plus a fixed-seed draw of its mismatch at
-// edge_sigma, less the draws' mean: the mismatch run that sets the sigma
-// measures each edge from the mean of its eight, and the phase loop takes
-// out a shift they share.
+// Subtract the draws' mean, since the phase loop takes out a shift the eight
+// edges share.
 std::array<double, 8> draw_edges(const Params& params);
 
 // ----------------------------------------------------------- ring phase
-// The frequency relaxes to its target with time constant tau after a code
-// change, so the phase in cycles is, from the last change at t_a,
-//   phase(t) = phase_a + f_t (t - t_a) + (f_a - f_t) tau (1 - exp(-(t - t_a) / tau)).
+// first-order frequency settling
 class RingPhase {
  public:
   RingPhase(double tau, double frequency, double phase0);
   void set_target(double time, double frequency);
   double phase_at(double time) const;
   double frequency_at(double time) const;
-  // Earliest time at or after the last change where the phase reaches `phase`.
+  // earliest time at a phase
   double time_of(double phase) const;
   double target() const { return target_; }
 

@@ -1,7 +1,6 @@
-// Readers for the text files the benches write: ngspice `wrdata` tables and
-// bit streams of '0'/'1'. Every reader is strict: a file that is missing,
-// empty, cut short or holds a line it cannot read throws measure::Error, so a
-// check that cannot run never reads as a pass.
+// =============================================================================
+// io.hpp    strict readers for tables and bit streams
+// =============================================================================
 #pragma once
 
 #include <cstdint>
@@ -11,16 +10,18 @@
 
 namespace measure {
 
-// The one error type of the library; its message names the file and line.
+// ------------------------------------------------------------------- errors
+// Throw on any file that cannot be read in full, so a check that cannot run
+// never reads as a pass.
 struct Error : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-// A number for a message, to six significant digits (1e-10, not 0.000000).
+// six significant digits
 std::string to_text(double x);
 
-// A numeric table, column-major: cols[c][r]. `names` holds the header of
-// `set wr_vecnames` when the file has one, else it is empty.
+// ------------------------------------------------------------------- tables
+// column-major, optional names
 struct Table {
   std::string path;
   std::vector<std::string> names;
@@ -29,34 +30,27 @@ struct Table {
   std::size_t ncols() const { return cols.size(); }
 };
 
-// Reads a whitespace-separated table. Accepted: an optional first line of
-// names (no token of it a number), then rows of finite numbers, all with the
-// column count of the first row; trailing blank lines. Refused: a missing or
-// empty file, a row with another column count, a token that is not a whole
-// number, a blank line between rows, and a last line without its line end
-// (a file cut in the middle of a number).
+// whitespace-separated table
 Table read_table(const std::string& path);
 
-// Reads a bit stream: the characters '0' and '1', with any whitespace between
-// them. Refused: a missing file, no bits, or any other character.
+// ------------------------------------------------------------------ bits
+// '0' and '1', any whitespace
 std::vector<std::uint8_t> read_bits(const std::string& path);
 
-// A sampled signal on a time axis that need not be uniform (ngspice's step).
+// ---------------------------------------------------------------- waveforms
+// uneven time axis
 struct Waveform {
   std::vector<double> t;
   std::vector<double> v;
-  // Linear interpolation; t must lie inside [t.front(), t.back()].
+  // linear, inside the axis
   double at(double time) const;
 };
 
-// Builds a waveform from table columns tcol (time) and vcol (value), both
-// counted from 0. Needs two rows or more and a time axis that never goes
-// backwards (ngspice may repeat a time point; the later sample is used).
+// time and value columns
 Waveform waveform_from_table(const Table& tab, std::size_t tcol,
                              std::size_t vcol);
 
-// a - b, sample by sample; the two must share their time axis (two pairs of
-// one wrdata file, e.g. the two sides of a differential node).
+// a - b on a shared axis
 Waveform difference(const Waveform& a, const Waveform& b);
 
 }  // namespace measure
