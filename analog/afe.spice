@@ -1,17 +1,6 @@
-* hemmer_tap_afe: the analog top of the hemmer-tap receiver slice.
-* A level above the leaf cells: decks .include it, and the sign-off tool
-* supplies the leaves (rx_pad term inbuf ctf cml_stage clkbuf slicer div4 deser
-* bias calcmp); the ring, a level above cml_stage, is included by the decks too.
-*
-* Signal path: pad -> rx_pad -> term (50 ohm/side to ct, MIM coupling) -> inbuf
-* -> ctf (3 taps +,-,+ on sections that copy the ring's stage) -> 8 slicers ->
-* deser -> d8/e8 at 250 MHz. Clocks: ring (4 stages, 8 crossings 250 ps apart
-* at 500 MHz) -> 8 clkbufs, one per crossing, rising edges only (design review
-* R7) -> slicer k on crossing k: even k data d(k/2), odd k edge e((k-1)/2).
-* Buses are MSB first. Bit order: d8_0 is the earliest bit.
-*
-* Cw* are estimated wire loads between blocks; they are estimates that go when
-* the blocks are drawn.
+*==============================================================================
+* afe.spice    analog top of the receiver slice
+*==============================================================================
 .subckt hemmer_tap_afe pad_p pad_n rext cal_clk cal_q cm_fast gsel
 + term4 term3 term2 term1 term0 band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
@@ -19,10 +8,10 @@
 + d8_7 d8_6 d8_5 d8_4 d8_3 d8_2 d8_1 d8_0 e8_7 e8_6 e8_5 e8_4 e8_3 e8_2 e8_1 e8_0
 + ck2 ck4 vdd vss
 
-* --- bias: one V/R reference, a 20 uA output per block (160 uA to the clkbufs)
+*------ bias ------------------------------------------------------------------
 Xbias ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd vss bias
 
-* --- data path
+*------ data path -------------------------------------------------------------
 Xpad  pad_p pad_n pin_p pin_n vdd vss rx_pad
 Xterm pin_p pin_n tin_p tin_n rext term4 term3 term2 term1 term0 cal_clk cal_q
 + cm_fast ib_term vdd vss term
@@ -30,13 +19,14 @@ Xinbuf tin_p tin_n bin_p bin_n gsel ib_inbuf vdd vss inbuf
 Xctf  bin_p bin_n sl_p sl_n vbn vbp band2 band1 band0
 + tap0_3 tap0_2 tap0_1 tap0_0 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_2 tap2_1 tap2_0
 + ib_ctf vdd vss ctf
-* summer to the eight slicers: about 150 um of paired route (estimate)
+* summer route, estimate
 Cwslp sl_p vss 20f
 Cwsln sl_n vss 20f
 
-* --- clock: ring, eight single-edge buffers, divider
+*------ clock -----------------------------------------------------------------
 Xring ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd vss ring
+* one buffer a crossing
 Xcb0 ckp0 ckn0 ph0 ib_clk vdd vss clkbuf
 Xcb1 ckp1 ckn1 ph1 ib_clk vdd vss clkbuf
 Xcb2 ckp2 ckn2 ph2 ib_clk vdd vss clkbuf
@@ -45,8 +35,7 @@ Xcb4 ckn0 ckp0 ph4 ib_clk vdd vss clkbuf
 Xcb5 ckn1 ckp1 ph5 ib_clk vdd vss clkbuf
 Xcb6 ckn2 ckp2 ph6 ib_clk vdd vss clkbuf
 Xcb7 ckn3 ckp3 ph7 ib_clk vdd vss clkbuf
-* ring to clkbuf routes: estimated inside the ring (analog/ring.spice)
-* clkbuf to slicer and deser, about 80 um each (estimate)
+* clkbuf routes, estimate
 Cwph0 ph0 vss 8f
 Cwph1 ph1 vss 8f
 Cwph2 ph2 vss 8f
@@ -56,7 +45,8 @@ Cwph5 ph5 vss 8f
 Cwph6 ph6 vss 8f
 Cwph7 ph7 vss 8f
 
-* --- slicers: crossing k samples; even k data, odd k edge
+*------ slicers ---------------------------------------------------------------
+* even crossings data, odd edge
 Xs0 sl_p sl_n ph0 d0 d0b vdd vss slicer
 Xs1 sl_p sl_n ph1 e0 e0b vdd vss slicer
 Xs2 sl_p sl_n ph2 d1 d1b vdd vss slicer
@@ -66,7 +56,7 @@ Xs5 sl_p sl_n ph5 e2 e2b vdd vss slicer
 Xs6 sl_p sl_n ph6 d3 d3b vdd vss slicer
 Xs7 sl_p sl_n ph7 e3 e3b vdd vss slicer
 
-* --- divider on crossing 0, and the deserialiser
+*------ divider and deserialiser ----------------------------------------------
 Xdiv ph0 ck2 ck4 vdd vss div4
 Xdes d3 d2 d1 d0 e3 e2 e1 e0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 ck2
 + d8_7 d8_6 d8_5 d8_4 d8_3 d8_2 d8_1 d8_0 e8_7 e8_6 e8_5 e8_4 e8_3 e8_2 e8_1 e8_0

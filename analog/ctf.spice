@@ -38,10 +38,8 @@ XM1n        s1p in_n x1n vss             sky130_fd_pr__nfet_01v8      w=5 l=0.2 
 XR1p        x1p x1m vss                  sky130_fd_pr__res_high_po    w=2 l=12.15
 XR1n        x1n x1m vss                  sky130_fd_pr__res_high_po    w=2 l=12.15
 * band legs
-* a leg is in when its band bit is 1, where the ring's band decode adds
-* tail current and lowers the load, so that the section gain holds at
-* every band. Each switch sits at its leg's midpoint, where the
-* differential signal is nil.
+* A leg is in when its band bit is 1, so that the section gain holds as the
+* band decode raises the tail current. Its switch sits at the midpoint.
 XR1b0p      x1p x1g0p vss                sky130_fd_pr__res_high_po    w=0.35 l=22.44
 XR1b0n      x1n x1g0n vss                sky130_fd_pr__res_high_po    w=0.35 l=22.44
 XS1b0       x1g0p band0 x1g0n vss        sky130_fd_pr__nfet_01v8      w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -55,15 +53,9 @@ XS1b2       x1g2p band2 x1g2n vss        sky130_fd_pr__nfet_01v8      w=6 l=0.15
 XT1p        x1p vbn vss vss              sky130_fd_pr__nfet_01v8      w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XT1n        x1n vbn vss vss              sky130_fd_pr__nfet_01v8      w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XT1m        x1m vbn vss vss              sky130_fd_pr__nfet_01v8      w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* capacitors
-* the ring cell's MIM areas times 0.246, plus a fixed 46 fF for
-* the device load that the ring has and a section lacks, so that two
-* sections track the ring at every band. Section 1 carries 1.68 times the
-* others' MIM because its input edge is sharper, which evens pairs 1-2
-* and 3-4. The fixed one (Cx) is cut by a share of each node's drawn
-* wiring over the estimate it was set with (5 fF on s1 and s3, 8 fF on s2
-* and s4): a quarter on sections 1 and 2, 0.7 on 3 and 4, which holds the
-* spacing inside 465 to 535 ps at tt, slow and fast (layout/node_caps.py).
+* capacitors, the ring cell's MIM times 0.246
+* Cx stands in for the ring's device load, less a share of the drawn
+* wiring, so that two sections track the ring at every band.
 XC1fp       s1p vss                      sky130_fd_pr__cap_mim_m3_1   w=6.68 l=6.68
 XC1fn       s1n vss                      sky130_fd_pr__cap_mim_m3_1   w=6.68 l=6.68
 XC1xp       s1p vss                      sky130_fd_pr__cap_mim_m3_1   w=4.35 l=4.35
@@ -220,16 +212,15 @@ Xtap0M0p    out_n in_p tap0x0p vss       sky130_fd_pr__nfet_01v8      w=1.6 l=0.
 Xtap0M0n    out_p in_n tap0x0n vss       sky130_fd_pr__nfet_01v8      w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * degeneration 6.30 kohm a slice
 Xtap0R0     tap0x0p tap0x0n vss          sky130_fd_pr__res_high_po    w=0.5 l=8.634
-* two 10 fF MIMs across each slice's degeneration, crossed so that
-* each source carries one bottom plate, make a zero near 1.3 GHz that
-* offsets the summer's output pole
+* Crossed 10 fF MIMs across the degeneration make a zero near 1.3 GHz,
+* which offsets the summer's output pole.
 Xtap0C0a    tap0x0p tap0x0n              sky130_fd_pr__cap_mim_m3_1   w=2.2 l=2.2
 Xtap0C0b    tap0x0n tap0x0p              sky130_fd_pr__cap_mim_m3_1   w=2.2 l=2.2
 * split tails, 6 units a side a slice
 Xtap0T0p    tap0t0p ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtap0T0n    tap0t0n ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* steering into the pair when the bit is 1, into the summer's own
-* side when 0, so that the output common mode holds at every code
+* Steering into the pair at bit 1 and into the summer's own side at 0, so
+* that the output common mode holds at every code.
 Xtap0S0p    tap0x0p tap0_0 tap0t0p vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtap0S0n    tap0x0n tap0_0 tap0t0n vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtap0D0p    out_n tap0b0 tap0t0p vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -289,8 +280,7 @@ Xtap1R0     tap1x0p tap1x0n vss          sky130_fd_pr__res_high_po    w=0.5 l=3.
 * split tails, 3 units a side a slice
 Xtap1T0p    tap1t0p ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtap1T0n    tap1t0n ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* steering into the pair when the bit is 1, into the summer's own
-* side when 0, so that the output common mode holds at every code
+* steering as tap 0
 Xtap1S0p    tap1x0p tap1_0 tap1t0p vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtap1S0n    tap1x0n tap1_0 tap1t0n vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtap1D0p    out_n tap1b0 tap1t0p vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -356,8 +346,7 @@ Xtap2R0     tap2x0p tap2x0n vss          sky130_fd_pr__res_high_po    w=0.5 l=5.
 * split tails, 4 units a side a slice
 Xtap2T0p    tap2t0p ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtap2T0n    tap2t0n ibias vss vss        sky130_fd_pr__nfet_01v8      w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* steering into the pair when the bit is 1, into the summer's own
-* side when 0, so that the output common mode holds at every code
+* steering as tap 0
 Xtap2S0p    tap2x0p tap2_0 tap2t0p vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtap2S0n    tap2x0n tap2_0 tap2t0n vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtap2D0p    out_n tap2b0 tap2t0p vss     sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -406,8 +395,7 @@ XDSRn       dsxn dsxm vss                sky130_fd_pr__res_high_po    w=2 l=5.41
 XRLp        vdd out_p vss                sky130_fd_pr__res_high_po    w=5.73 l=9.3
 XRLn        vdd out_n vss                sky130_fd_pr__res_high_po    w=5.73 l=9.3
 * bleeds, 10 units of 100 uA a side
-* W 16 / L 0.5 for a low Vdsat, which keeps the top of the swing linear at
-* the slow corner, and L 0.5 holds their mismatch down
+* W 16 / L 0.5, low Vdsat and mismatch
 XBp         out_p pb vdd vdd             sky130_fd_pr__pfet_01v8      w=16 l=0.5 m=10 mult=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XBn         out_n pb vdd vdd             sky130_fd_pr__pfet_01v8      w=16 l=0.5 m=10 mult=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends ctf

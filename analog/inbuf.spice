@@ -8,8 +8,7 @@
 XMref    ibias ibias vss vss   sky130_fd_pr__nfet_01v8      w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *------ split tails -----------------------------------------------------------
-* 40 reference copies a side, 0.8 mA
-* Vdsat near 0.15 V against 0.41 V of source voltage
+* 40 copies a side, 0.8 mA
 XMtp     sp ibias vss vss      sky130_fd_pr__nfet_01v8      w=2 l=0.5 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtn     sn ibias vss vss      sky130_fd_pr__nfet_01v8      w=2 l=0.5 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -39,10 +38,9 @@ XMin     gselb gsel vss vss    sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.14
 * 556 ohm a side, one wide res_high_po
 XRlp     vdd out_p vss         sky130_fd_pr__res_high_po    w=5.73 l=8.5
 XRln     vdd out_n vss         sky130_fd_pr__res_high_po    w=5.73 l=8.5
-* bleeds carry about 0.4 mA of each side's 0.8 mA, so that the output
-* common mode sits at 1.54 V as the filter's sections hand on, while the
-* pair steers fully only at 0.85 V of input
-* bleed diode W 8 / L 0.5, a low Vdsat for the 0.26 V of headroom
+* Bleeds carry about 0.4 mA of each side's 0.8 mA, which sets the output
+* common mode for the filter at 1.54 V.
+* bleed diode W 8 / L 0.5, low Vdsat
 XMbr     pbl ibias vss vss     sky130_fd_pr__nfet_01v8      w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbd     pbl pbl vdd vdd       sky130_fd_pr__pfet_01v8      w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbp     out_p pbl vdd vdd     sky130_fd_pr__pfet_01v8      w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -54,8 +52,7 @@ XMbn     out_n pbl vdd vdd     sky130_fd_pr__pfet_01v8      w=8 l=0.5 m=4 mult=4
 XCop     out_p vss             sky130_fd_pr__cap_mim_m3_1   w=2.8 l=2.8
 XCon     out_n vss             sky130_fd_pr__cap_mim_m3_1   w=2.8 l=2.8
 
-*------ wire loads ------------------------------------------------------------
-* estimates, which go when the block is drawn
+*------ wire loads (estimates) ------------------------------------------------
 Cwop     out_p vss             10f
 Cwon     out_n vss             10f
 Cwsp     sp vss                5f

@@ -3,7 +3,7 @@
 *==============================================================================
 .subckt ring ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ibias vdd vss
-* nu is one nfet W 1 / L 4 and pu one pfet W 1 / L 4
+* unit devices nu and pu, W 1 / L 4
 
 *------ stages ----------------------------------------------------------------
 * stage 0 takes the wrap inversion
@@ -29,7 +29,7 @@ Xsb0  pc band0 nb0 vss           sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.121
 Xppc  pc pc vdd vdd              sky130_fd_pr__pfet_01v8  w=1 l=4 m=19 mult=19 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *------ main current ----------------------------------------------------------
-* 128 pu less the DAC's 639 LSB at fine 0 leaves 4.15 x I(pc) for vbn
+* 128 pu less the DAC's standing 639 LSB
 Xpm   vbn pc vdd vdd             sky130_fd_pr__pfet_01v8  w=1 l=4 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *------ fine DAC --------------------------------------------------------------
@@ -40,11 +40,8 @@ Xnfr  nh nh vss vss              sky130_fd_pr__nfet_01v8  w=1 l=4 m=13 mult=13 a
 Xplr  nl pc vdd vdd              sky130_fd_pr__pfet_01v8  w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnlr  nl nl vss vss              sky130_fd_pr__nfet_01v8  w=1 l=4 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* A low bit sinks its current from vbn through the cascode on pull. A high
-* bit sends it to vdd through the cascode on dump. Each cascode's gate is
-* driven by a one-transistor amplifier that holds its source at the same
-* Vgs, so pull and dump stay within a few mV of each other at any code and
-* a switched node moves little charge into vbn.
+* Each bit steers between pull (from vbn) and dump (to vdd), whose
+* cascodes hold both nodes alike, so a switched bit moves little charge.
 Xcpl  vbn gpull pull vss         sky130_fd_pr__nfet_01v8  w=10 l=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xcdm  vdd gdump dump vss         sky130_fd_pr__nfet_01v8  w=10 l=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 128 LSB standing on each side
@@ -88,9 +85,8 @@ Xdf1  dump fine1_pos l1 vss      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.121
 Xsf0  pull fine0_bar l0 vss      sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdf0  dump fine0_pos l0 vss      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Charge dummies on pull are driven the other way. Most of a pull switch's
-* channel charge goes to pull, and W 0.58 against its 0.84 takes most of it
-* back (a full-size dummy overshoots at every corner).
+* Charge dummies on pull, driven the other way. W 0.58 against the
+* switch's 0.84, since a full-size dummy overshoots.
 Xqf8  pull fine8_pos pull vss    sky130_fd_pr__nfet_01v8  w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34
 Xqf7  pull fine7_pos pull vss    sky130_fd_pr__nfet_01v8  w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
 Xqf6  pull fine6_pos pull vss    sky130_fd_pr__nfet_01v8  w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
@@ -158,9 +154,8 @@ Xrd3  rd2 rd3 vss                sky130_fd_pr__res_high_po  w=0.35 l=25
 Xrd4  rd3 vss vss                sky130_fd_pr__res_high_po  w=0.35 l=25
 
 *------ replica amplifier -----------------------------------------------------
-* Symmetrical OTA, output vbp. Eight units of tail (about 60 uA) and short
-* mirrors let the swing loop follow a fine step within a word at every
-* corner without ringing.
+* Symmetrical OTA on vbp, with eight tail units and short mirrors so that
+* the swing loop follows a fine step within a word without ringing.
 Xot   otail ibias vss vss        sky130_fd_pr__nfet_01v8  w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xoa   da vswr otail vss          sky130_fd_pr__nfet_01v8  w=2 l=0.5 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xob   db vrep otail vss          sky130_fd_pr__nfet_01v8  w=2 l=0.5 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -5,11 +5,9 @@
 .subckt term in_p in_n out_p out_n rext code4 code3 code2 code1 code0 cal_clk cal_q cm_fast ibias vdd vss
 
 *------ termination, side p ---------------------------------------------------
-* R = 1 / (G0 + code x Gu): a higher code gives a lower resistance.
-* The switches sit at the ct end, so their drains reach the pad only through
-* the leg resistors, and each carries 15 % of its leg to keep its corner
-* spread out of the total.
-* fixed leg, heads 59 ohm each: kept few and wide
+* The switches sit at the ct end, so that their drains reach the pad only
+* through the leg resistors.
+* fixed leg, few and wide
 XRfp1    in_p ct vss              sky130_fd_pr__res_high_po    w=5.73 l=0.89
 XRfp2    in_p ct vss              sky130_fd_pr__res_high_po    w=5.73 l=0.89
 * trim leg 0, 1 unit
@@ -55,7 +53,7 @@ XRtp4_15 in_p t4_p vss            sky130_fd_pr__res_high_po    w=0.69 l=5.3
 XMtp4    t4_p code4 ct vss        sky130_fd_pr__nfet_01v8      w=35.2 l=0.15 nf=16 ad=5.104 as=5.742 pd=39.84 ps=44.82
 
 *------ termination, side n ---------------------------------------------------
-* fixed leg, heads 59 ohm each: kept few and wide
+* fixed leg, few and wide
 XRfn1    in_n ct vss              sky130_fd_pr__res_high_po    w=5.73 l=0.89
 XRfn2    in_n ct vss              sky130_fd_pr__res_high_po    w=5.73 l=0.89
 * trim leg 0, 1 unit
@@ -106,17 +104,17 @@ XRct1    vdd ct_a vss             sky130_fd_pr__res_high_po    w=0.69 l=47
 XRct2    ct_a ct_b vss            sky130_fd_pr__res_high_po    w=0.69 l=47
 XRct3    ct_b ct vss              sky130_fd_pr__res_high_po    w=0.69 l=47
 XRct4    ct vss vss               sky130_fd_pr__res_high_po    w=0.69 l=47
-* 10 pF: common-mode return and cm_fast reservoir
+* 10 pF, common-mode return and reservoir
 XCct     ct vss                   sky130_fd_pr__cap_mim_m3_1   w=70.7 l=70.7
 
 *------ coupling to the input buffer ------------------------------------------
-* 5.8 pF per side: 69 kHz corner with 400 kohm
+* 5.8 pF a side, 69 kHz corner with 400 kohm
 XCcp     in_p out_p               sky130_fd_pr__cap_mim_m3_1   w=54 l=54
 XCcn     in_n out_n               sky130_fd_pr__cap_mim_m3_1   w=54 l=54
 * bottom plate to substrate
 Cwmp     out_p vss                40f
 Cwmn     out_n vss                40f
-* 400 kohm bias, 0.35 um wide: about 1 fF to substrate
+* 400 kohm bias, 0.35 um wide for about 1 fF
 XRbp     out_p vb12 vss           sky130_fd_pr__res_xhigh_po   w=0.35 l=54
 XRbn     out_n vb12 vss           sky130_fd_pr__res_xhigh_po   w=0.35 l=54
 * vb12 at 2/3 vdd, 6 uA
@@ -127,14 +125,13 @@ XCvb     vb12 vss                 sky130_fd_pr__cap_mim_m3_1   w=31.6 l=31.6
 
 *------ calibration feed and replica ------------------------------------------
 * The feed is on only while cal_clk is high and a few ns after it falls.
-* 2.3 mA through 40 um: 60 mV, common to both feeds
+* 40 um shared switch, 60 mV at 2.3 mA
 XMpen    vs en_b vdd vdd          sky130_fd_pr__pfet_01v8      w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * 1.2 kohm feeds put both nodes near vdd/4. The replica's is 1 % shorter, so
 * the search's last code with cal_q high lies within 1 % of the target.
 XRfa     vs vt vss                sky130_fd_pr__res_high_po    w=5.73 l=19.69
 XRfb     vs rext vss              sky130_fd_pr__res_high_po    w=5.73 l=19.9
-* replica at 8 x the termination, switches on top at 0.45 V
-* replica fixed leg
+* replica fixed leg, 8 x the termination
 XRrf1    vt rf_1 vss              sky130_fd_pr__res_high_po    w=5.73 l=0.89
 XRrf2    rf_1 rf_2 vss            sky130_fd_pr__res_high_po    w=5.73 l=0.89
 XRrf3    rf_2 rf_3 vss            sky130_fd_pr__res_high_po    w=5.73 l=0.89
@@ -184,7 +181,7 @@ XMck1n   ckb cal_clk vss vss      sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=
 XMck1p   ckb cal_clk vdd vdd      sky130_fd_pr__pfet_01v8      w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMck2n   ck ckb vss vss           sky130_fd_pr__nfet_01v8      w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMck2p   ck ckb vdd vdd           sky130_fd_pr__pfet_01v8      w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-* L 0.5 into 0.2 pF: feed held 3 to 9 ns past the falling edge
+* L 0.5 into 0.2 pF holds the feed 3 to 9 ns
 XMdl1n   dl1 ck vss vss           sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdl1p   dl1 ck vdd vdd           sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCdl     dl1 vss                  sky130_fd_pr__cap_mim_m3_1   w=10 l=10
@@ -199,7 +196,7 @@ XMen4    en_b ckd vss vss         sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=
 *------ comparator ------------------------------------------------------------
 * A PMOS-input StrongARM, because an NMOS pair has almost no overdrive at
 * 0.45 V at slow. It decides on the falling edge of cal_clk.
-* 5 pF on each input: kickback 2.5 mV and equal on both
+* 5 pF a side, 2.5 mV of equal kickback
 XCkv     vt vss                   sky130_fd_pr__cap_mim_m3_1   w=50 l=50
 XCkx     rext vss                 sky130_fd_pr__cap_mim_m3_1   w=50 l=50
 XMct     sx ck vdd vdd            sky130_fd_pr__pfet_01v8      w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -216,8 +213,6 @@ XMcr_so1 so1 ck vss vss           sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=
 XMcr_so2 so2 ck vss vss           sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 *------ output latch ----------------------------------------------------------
-* cal_q is high when the termination is above its target and the code
-* should rise. It is valid from 2 ns after a falling edge of cal_clk.
 * NOR latch
 XMl1a    lq_x so1 vdd vdd         sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMl1b    lq lqb lq_x vdd          sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -227,7 +222,7 @@ XMl2a    lqb_x so2 vdd vdd        sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=
 XMl2b    lqb lq lqb_x vdd         sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMl2c    lqb so2 vss vss          sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMl2d    lqb lq vss vss           sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output
+* cal_q, high to raise the code
 XMqn     cal_q lqb vss vss        sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMqp     cal_q lqb vdd vdd        sky130_fd_pr__pfet_01v8      w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
@@ -254,14 +249,13 @@ XMoa     oda cf tl vdd            sky130_fd_pr__pfet_01v8      w=4 l=0.5 ad=1.16
 XMob     pg ctr tl vdd            sky130_fd_pr__pfet_01v8      w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMola    oda oda vss vss          sky130_fd_pr__nfet_01v8      w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMolb    pg oda vss vss           sky130_fd_pr__nfet_01v8      w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pass device: 15 mA at the start of the charge
+* pass device, 15 mA at the start
 XMpass   cf pg vdd vdd            sky130_fd_pr__pfet_01v8      w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 XMpgo    pg cm_fast vdd vdd       sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 40 uA bleed keeps the pass device in its loop
 XMbl1    cf cm_fast bl vss        sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbl2    bl ibias vss vss         sky130_fd_pr__nfet_01v8      w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* pad switches, drains on the pad: 40 um adds 25 fF there when off and
-* still charges the board's caps within 21 us at slow
+* pad switches 40 um, 25 fF on the pad when off
 XMcfp    in_p cm_fast cf vss      sky130_fd_pr__nfet_01v8      w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMcfn    in_n cm_fast cf vss      sky130_fd_pr__nfet_01v8      w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * ct switch, 8 ohm. A wider one dumps enough channel charge on ct as it

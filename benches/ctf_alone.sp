@@ -4,8 +4,7 @@ ctf_alone
 *==============================================================================
 
 *------ codes and bias --------------------------------------------------------
-* band, ivbn: the band code and tail-unit current at the ring's lock for the
-* corner, set by the configuration
+* band and ivbn from the configuration
 .param c0=15 c1=31
 .param b2={floor(band/4)-2*floor(band/8)} b1={floor(band/2)-2*floor(band/4)}
 + b0={band-2*floor(band/2)}
@@ -31,37 +30,36 @@ Vt10 tap1_0 0 {t10*vdd}
 Vt22 tap2_2 0 0
 Vt21 tap2_1 0 0
 Vt20 tap2_0 0 0
-* 20 uA into the filter's reference, as from the bias block
+* 20 uA reference
 Iref vdd ibias 20u
 
 *------ section bias ----------------------------------------------------------
-* one unit of the ring's vbn diode at its lock current
+* ring's vbn diode at lock
 Ivbn vdd vbn {ivbn}
 Xnd vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* the ring's swing replica, its load's gate held by a bench amplifier so
-* that the replica drops a quarter of the supply
+* swing replica, vdd/4 drop
 Xrt rtail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xri vrep vdd rtail 0 sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
 Xrl vrep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
-* clamped to the supply, so that the loop cannot settle with the gate
-* far outside it
+* Clamped to the supply, so that the loop cannot settle with the gate far
+* outside it.
 Bbp vbp 0 v = max(0, min({vdd}, 0.6 + 200*(v(vrep) - {0.75*vdd})))
 .nodeset v(vbp)=0.6 v(vrep)={0.75*vdd}
 
 *------ input, filter and load ------------------------------------------------
-* the input buffer's output: 1.54 V common mode through its 556 ohm loads
+* inbuf output, 556 ohm loads
 Vip sp 0 dc 1.54 ac 0.5
 Vin sn 0 dc 1.54 ac 0.5 180
 Rsp sp in_p 556
 Rsn sn in_n 556
 Xf in_p in_n o_p o_n vbn vbp band2 band1 band0 tap0_3 tap0_2 tap0_1 tap0_0
 + tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_2 tap2_1 tap2_0 ibias vdd 0 ctf
-* eight slicers' inputs and their route
+* slicer inputs and route
 Cop o_p 0 60f
 Con o_n 0 60f
 
 *------ analysis --------------------------------------------------------------
-* tap 2 code from 7 down; the highest boost whose DC gain holds 0.1 V/V
+* tap 2 from 7 down, best boost at 0.1 V/V
 .control
 set num_threads=1
 op

@@ -1,44 +1,44 @@
-* offset: input-referred offset of one slicer sample (mismatch row, 40 seeds)
-* The sign-off tool supplies the models, temperature, seed and the slicer cell.
-* Two bisections run side by side in each transient, one after a preset
-* decision of each sign, so that the latch's memory of its last decision
-* cancels in their mean:
-*   cycle 1: -64 mV (q preset to 0)   cycle 2: test value va (search A)
-*   cycle 3: +64 mV (q preset to 1)   cycle 4: test value vb (search B)
-* Each search halves a +-64 mV bracket 10 times (0.125 mV). offset_mv is the
-* differential input (in_p - in_n) at which q flips, mean of A and B.
+* offset bench
+*==============================================================================
+* offset.sp    untrimmed offset of one slicer sample
+*==============================================================================
 .param vcm=1.2
 
+*------ supplies and input ----------------------------------------------------
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* test values of the two searches (set by alter)
+* test values, set by alter
 Va va 0 0
 Vb vb 0 0
-* bench differential: presets and test values, steps mid-cycle (clk low)
+* presets and test values
 Bd vd 0 V = time < 2.1n ? -0.064 : (time < 4.1n ? v(va) : (time < 6.1n ? 0.064 : v(vb)))
 Bp sp 0 V = {vcm} + v(vd)/2
 Bn sn 0 V = {vcm} - v(vd)/2
-* 300 ohm source per side (the filter summer) and its node capacitance
+* summer source and node
 Rsp sp in_p 300
 Rsn sn in_n 300
 Csp in_p 0 40f
 Csn in_n 0 40f
-* 500 MHz clock, 0/vdd, 50 ps 10-90 % edges, behind 100 ohm; rises at 0.5 + 2k ns
+
+*------ clock and slicer ------------------------------------------------------
+* 500 MHz, 50 ps edges
 Vck ck0 0 pulse(0 {vdd} 0.5n 62p 62p 938p 2n)
 Rck ck0 clk 100
 X1 in_p in_n clk q qb vdd vss slicer
 Cq q 0 5f
 Cqb qb 0 5f
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
-* each tran makes a new plot, so the search state is kept in shell variables
+* Each tran makes a new plot, so the search state is kept in shell
+* variables.
 set loa = -0.064
 set hia = 0.064
 set lob = -0.064
 set hib = 0.064
 set ok = 1
-* end checks: with -64 / +64 mV in both test cycles q must read 0 / 1
+* end checks at -64 and +64 mV
 alter Va dc = -0.064
 alter Vb dc = -0.064
 tran 5p 8.45n
@@ -57,6 +57,8 @@ let vhalf = v(vdd)[0]/2
 if (qa lt vhalf) | (qb lt vhalf)
   set ok = 0
 end
+* Two searches run side by side, one after a preset decision of each sign,
+* so that the latch's memory of its last decision cancels in their mean.
 set n = 0
 repeat 10
   let ma = ($loa + $hia)/2

@@ -1,9 +1,6 @@
 # =============================================================================
 # corner_report.tcl    slack at each corner and unclocked register pins
 # =============================================================================
-# The flow sources this after its final report, with the routed design, its
-# extracted parasitics and propagated clocks loaded. Figures go to
-# 6_corners.rpt as "name = value" lines, paths to 6_corners_paths.rpt.
 set figures_path $::env(REPORTS_DIR)/6_corners.rpt
 set paths_path   $::env(REPORTS_DIR)/6_corners_paths.rpt
 set corners      {slow fast}
@@ -18,7 +15,7 @@ proc path_name {path_end} {
   return "$start -> $end"
 }
 
-# ---------------------------------------------------------------- worst slack
+# ----------------------------------------------------------------- worst slack
 foreach corner $corners {
   foreach {check delay} {setup max hold min} {
     set slack [worst_slack -corner $corner -$delay]
@@ -34,10 +31,9 @@ foreach corner $corners {
   }
 }
 
-# ------------------------------------------------------ slack by clock pair
-# One line for each launch and capture clock that has timed paths, with the
-# count of endpoints timed, so that the reference domain's paths can be seen
-# among them.
+# --------------------------------------------------------- slack by clock pair
+# One line for each clock pair with timed paths, so that the reference
+# domain's paths show among them.
 foreach corner $corners {
   foreach {check delay} {setup max hold min} {
     foreach launch $clock_names {
@@ -54,7 +50,7 @@ foreach corner $corners {
   }
 }
 
-# ------------------------------------------------------- unclocked registers
+# --------------------------------------------------------- unclocked registers
 sta::redirect_string_begin
 check_setup -verbose -no_clock
 set unclocked_text [sta::redirect_string_end]
@@ -65,7 +61,7 @@ if {[regexp {There (?:are|is) ([0-9]+) unclocked register/latch pins?} $unclocke
 }
 puts $figures "unclocked_pins = $unclocked"
 
-# the same count from each register's clock pin, as a check on the parse
+# the count again, from clock pins
 set counted 0
 foreach pin [all_registers -clock_pins] {
   if {[llength [get_property $pin clocks]] == 0} { incr counted }
@@ -74,7 +70,7 @@ puts $figures "unclocked_pins_counted = $counted"
 puts $figures "register_clock_pins = [llength [all_registers -clock_pins]]"
 close $figures
 
-# --------------------------------------------------------------------- paths
+# ----------------------------------------------------------------------- paths
 proc append_line {path text} {
   set stream [open $path a]
   puts $stream $text

@@ -1,10 +1,10 @@
 # =============================================================================
 # fastroute.tcl    global routing's layers for the logic
 # =============================================================================
-# met1 is left to the cells' pins: shorts on met1 were most of the detailed
-# router's faults at its first iteration. The other layers keep the
-# platform's 20 % adjustment.
+# met1 is left to the cells' pins, since shorts on met1 were most of the
+# detailed router's faults.
 set_global_routing_layer_adjustment met1 0.99
+# other layers as the platform
 set_global_routing_layer_adjustment met2-met5 0.2
 set_routing_layers -clock $::env(MIN_CLK_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -27,7 +27,7 @@ def log(text):
     print(f"flow.py: {text}", file=sys.stderr, flush=True)
 
 
-# ------------------------------------------------------------------ tools
+# ----------------------------------------------------------------------- tools
 def check_tools():
     missing = [t for t in ("openroad", "yosys", "make") if shutil.which(t) is None]
     if missing:
@@ -43,7 +43,7 @@ def check_tools():
     return Path(flow_home)
 
 
-# ------------------------------------------------------------------- run
+# ------------------------------------------------------------------------- run
 def run_flow(flow_home):
     # A fresh work folder each run, so that no figure comes from an old one.
     if WORK.exists():
@@ -65,7 +65,7 @@ def run_flow(flow_home):
         raise FlowError(f"the flow stopped with exit {status} (build/flow/make.log)")
 
 
-# ---------------------------------------------------------------- reports
+# --------------------------------------------------------------------- reports
 def read(path):
     if not path.is_file():
         raise FlowError(f"missing report {path.relative_to(ROOT)}")
@@ -91,7 +91,7 @@ def corner_figures():
             name = f"{check}_slack_{corner}_ns"
             figs[name] = figure(text, name, path)
 
-    # the count from check_setup, held against each register's clock pin
+    # check_setup's count, cross-checked
     unclocked = int(figure(text, "unclocked_pins", path))
     counted = int(figure(text, "unclocked_pins_counted", path))
     if unclocked != counted:
@@ -100,7 +100,7 @@ def corner_figures():
     figs["unclocked_pins"] = unclocked
     figs["register_clock_pins"] = int(figure(text, "register_clock_pins", path))
 
-    # the reference domain must be among the timed paths
+    # reference domain timed
     for corner in ("slow", "fast"):
         for check in ("setup", "hold"):
             name = f"pair_{check}_{corner}_refclk_to_refclk"
@@ -113,7 +113,7 @@ def corner_figures():
 
 
 def last_count(log, pattern, what):
-    # the last count that a pattern finds in one of the flow's logs
+    # last count in a log
     counts = re.findall(pattern, read(WORK / "logs" / DESIGN / log))
     if not counts:
         raise FlowError(f"no {what} in logs/.../{log}")
@@ -134,8 +134,7 @@ def route_violations():
 
 
 def antenna_nets():
-    # The flow's check of antennas after detailed routing; the repair after
-    # routing is skipped (config.mk).
+    # antennas after detailed routing
     return last_count("5_2_route.log", r"Found ([0-9]+) net violations", "antenna count")
 
 
@@ -147,7 +146,7 @@ def area_figures():
         raise FlowError(f"no design area in {path.relative_to(ROOT)}")
     figs = {"area_um2": float(match.group(1)), "utilization_pct": float(match.group(2))}
 
-    # cells less the fill and tap cells, from the last cell type report
+    # cells less fill and tap
     usage = text[text.rfind("Cell type report"):]
     total = re.search(rf"^\s*Total\s+([0-9]+)\s+{NUMBER}", usage, re.M)
     if not total:
@@ -161,7 +160,7 @@ def area_figures():
     return figs
 
 
-# ---------------------------------------------------------------- picture
+# --------------------------------------------------------------------- picture
 def picture(path):
     gds = WORK / "results" / DESIGN / "6_final.gds"
     if not gds.is_file():
@@ -174,9 +173,9 @@ def picture(path):
         raise FlowError("klayout could not draw the picture")
 
 
-# ------------------------------------------------------------------- main
+# ------------------------------------------------------------------------ main
 def main():
-    # --picture PATH draws the last run's layout and runs nothing else
+    # --picture PATH only draws
     if len(sys.argv) == 3 and sys.argv[1] == "--picture":
         try:
             picture(sys.argv[2])

@@ -3,14 +3,14 @@
 # =============================================================================
 current_design hemmer_tap_logic
 
-# ------------------------------------------------------------------- clocks
+# ---------------------------------------------------------------------- clocks
 # ck2 and ck4 come from the divider and stay one group, so that the
 # deserialiser's 2 ns and 4 ns paths between them are timed.
 create_clock -name ck2    -period 4.0 [get_ports ck2]
 create_clock -name ck4    -period 8.0 [get_ports ck4]
 create_clock -name refclk -period 8.0 [get_ports refclk]
 
-# ck4 rises 174 to 285 ps after ck2 (the divider at fast and slow)
+# ck4 behind ck2, divider delay
 set_clock_latency -source -min 0.17 [get_clocks ck4]
 set_clock_latency -source -max 0.29 [get_clocks ck4]
 
@@ -25,27 +25,27 @@ set_clock_groups -asynchronous \
 set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
 
-# ------------------------------------------------------------------- derate
+# ---------------------------------------------------------------------- derate
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
-# --------------------------------------------------------- drive and load
+# -------------------------------------------------------------- drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # ---------------------------------------------------------------- deserialiser
-# The analog deserialiser changes d8 and e8 0.27 to 0.44 ns after ck2's
-# falling edge at fast and slow. The budget allows 0.8 ns.
+# The deserialiser's words change after ck2's falling edge, budgeted at
+# 0.8 ns.
 set word_inputs [get_ports {d8[*] e8[*]}]
 set_input_delay -clock ck2 -clock_fall -max 0.8 $word_inputs
 set_input_delay -clock ck2 -clock_fall -min 0.0 $word_inputs
 
-# --------------------------------------------------------------------- host
+# ------------------------------------------------------------------------ host
 set host_inputs [get_ports {host_addr[*] host_wdata[*] host_we}]
 set_input_delay -clock ck4 -max 2.0 $host_inputs
 set_input_delay -clock ck4 -min 0.3 $host_inputs
 
-# ------------------------------------------------------- asynchronous inputs
+# --------------------------------------------------------- asynchronous inputs
 # cal_q and mode are levels taken by two-flop synchronisers on ck4. They keep
 # a bound of one word clock to the first stage and no hold check.
 set level_inputs [get_ports {cal_q mode}]
@@ -58,7 +58,7 @@ set_false_path -hold -from $level_inputs
 set_input_delay -clock ck4 0.0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
-# ------------------------------------------------------------------ outputs
+# --------------------------------------------------------------------- outputs
 # Codes, status and words go to the analog lane and the host on ck4. cm_fast
 # is a register on the reference.
 set reference_outputs [get_ports cm_fast]

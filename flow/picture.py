@@ -9,7 +9,7 @@ import pya
 WIDTH = 800
 NOTE = "made by flow/picture.py (python3 flow/flow.py --picture) from the last flow run's 6_final.gds"
 
-# ------------------------------------------------------------------ render
+# ---------------------------------------------------------------------- render
 # Metal layers alone, each in its own colour, with no text.
 LAYERS = [
     ("met1", 68, 20, 0x3060ff),
@@ -37,7 +37,7 @@ view.max_hier()
 view.zoom_fit()
 view.save_image(png, WIDTH, WIDTH)   # noqa: F821
 
-# ------------------------------------------------------------- generator note
+# -------------------------------------------------------------- generator note
 # A tEXt chunk after the header names the generator.
 with open(png, "rb") as stream:      # noqa: F821
     data = stream.read()

@@ -26,7 +26,7 @@ LAYERS = {
 }
 WIRES = ("poly", "li", "m1", "m2", "m3", "m4")
 
-# metal widths: m1 and m2 land a via1, m3 and m4 a via2 or via3
+# metal widths, each landing its vias
 WM1, WM2, WM3, WM4 = 260, 300, 400, 400
 TRK = 440
 
@@ -88,7 +88,7 @@ class Draw:
         self.cbox(pin, x, y, 200, 200)
         self.cell.shapes(self.idx[pin]).insert(db.Text(text, db.Trans(x, y)))
 
-    # contact and via stacks: lower layer to upper layer at (x, y)
+    # via stack from lo up to hi
     def via(self, x, y, lo, hi, net):
         order = ["li", "m1", "m2", "m3", "m4"]
         for a in order[order.index(lo):order.index(hi)]:
@@ -158,7 +158,7 @@ class Row:
         self.d, self.kind, self.w, self.l = d, kind, u(w), u(l)
         self.below, self.above = below, above
         if flip:
-            # drawn mirrored about the strip's centre: tracks above, gates below
+            # mirrored, tracks above, gates below
             my = y0 + half(self.w)
             mir = lambda spec: (spec[0], 2 * my - spec[1]) if isinstance(spec, tuple) else 2 * my - spec
             below = {n: mir(v) for n, v in below.items()}
@@ -172,7 +172,7 @@ class Row:
             cw = max(cw, 460 - l)
         self.cw, self.pitch = cw, cw + l
 
-        # x of every column centre and of every gate's left edge
+        # column centres and gate edges
         x, colx = x0, []
         for i, net in enumerate(cols):
             if net is None:
@@ -209,9 +209,8 @@ class Row:
         nmc = max(1, (span + 160 - 170) // 360 + 1)
         mspan = (nmc - 1) * 360 + 170
         my0 = y0 + (w - mspan) // 2
-        # up to 2 um a column's local interconnect carries its current alone
-        # and meets metal 1 under the strip, which keeps the drain's metal
-        # away from the source's beside it
+        # Up to 2 um a column's local interconnect carries its current alone
+        # and meets metal 1 under the strip, away from the other column's.
         if li_cols is None:
             li_cols = w <= 2000
         self.sd = []
@@ -243,7 +242,7 @@ class Row:
                     d.cbox("via1", xc, spec, 150, 150)
             self.sd.append((xc, net))
 
-        # gates: poly over the strip, a contact pad above it, metal 1 up
+        # gates, pads and metal 1
         self.top = y0 + w
         levels = set()
         for k, (gx, net) in enumerate(self.gates):
@@ -260,7 +259,7 @@ class Row:
             if not (spec is None and net == "vss" and li_cols):
                 d.cbox("mcon", px, cy, 170, 170)
             if spec is None and net == "vss":
-                # shorted dummy: pad tied to the vss column beside it
+                # shorted dummy, tied to vss
                 cxs = [x for x, n in zip(colx, cols) if n == "vss" and abs(x - px) <= l // 2 + cw]
                 xa = min(cxs + [px]) - 130
                 xb = max(cxs + [px]) + 130
@@ -280,7 +279,7 @@ class Row:
             cy = y0 + w + 335 + lvl * 710
             d.box("npc", self.gates[0][0] + l // 2 - 185, cy - 185, self.gates[-1][0] + l // 2 + 185, cy + 185)
 
-        # metal 2 tracks over the whole row, for the nets it uses
+        # metal 2 tracks of the row
         used = set(c for c in cols if c) | set(g for _, g in self.gates)
         for net, spec in list(below.items()) + list(above.items()):
             if net in used and not isinstance(spec, tuple):
@@ -490,7 +489,7 @@ def section(d, devs, k, xs, L):
            "vbp": "vbp", "vbn": "vbn", "i_p": ip, "i_n": inn}
     out = {}
 
-    # capacitor band and band-capacitor switches, p half then its mirror
+    # capacitor band, p half then mirror
     for side in "pn":
         d.mx = None if side == "p" else xc
         snet = sp if side == "p" else sn
@@ -556,7 +555,7 @@ def section(d, devs, k, xs, L):
             d.hwire("m2", xs + 700, xs + SW - 700, yy, WM2, net[n])
     out["pairs"] = (pairs.x0, pairs.x1)
 
-    # degeneration and band legs, symmetric about the channel
+    # degeneration and band legs
     rb, rt = L["r_b"], L["r_t"]
     order = [("b2", "g2"), ("b1", "g1"), ("b0", "g0"), ("", "x_m")]
     cols = {}
@@ -587,7 +586,7 @@ def section(d, devs, k, xs, L):
     d.hwire("m2", cols[("", "p")] - 300, cols[("", "n")] + 300, rt["x_m"], WM2, xm)
     out["res"] = (lo, hi, cols)
 
-    # band-leg switches, clear of the resistors' metal 1
+    # band-leg switches
     units = [(f"band{j}", f"x{k}g{j}n", f"x{k}g{j}p") for j in range(3)]
     below = {f"x{k}g{j}{s}": rt[f"g{j}{s}"] for j in range(3) for s in "pn"}
     above = {f"band{j}": L["a_g"][j] for j in range(3)}
@@ -599,7 +598,7 @@ def section(d, devs, k, xs, L):
             xr = cols[(f"b{j}", s)]
             d.hwire("m2", min(xsw, xr) - 300, max(xsw, xr) + 300, rt[f"g{j}{s}"], WM2, n)
 
-    # x-node verticals down to the tails' tracks
+    # x-node verticals to the tails
     for n, x, y1, y2 in ((xp, cols[("b2", "p")], rb, L["c_b"]["x_p"]),
                          (xn, cols[("b2", "n")], rb, L["c_b"]["x_n"]),
                          (xm, xc - 2000, rt["x_m"], L["c_b"]["x_m"])):
@@ -608,7 +607,7 @@ def section(d, devs, k, xs, L):
         d.via(x, y2, "m2", "m3", n)
     d.hwire("m2", xc - 2300, cols[("", "n")] + 300, rt["x_m"], WM2, xm)
 
-    # channel: s-node lines and their shield, from the arrays up to the pair gates
+    # s-node lines and their shield
     out["xc"] = xc
     return out
 
@@ -883,14 +882,14 @@ def summer(d, devs, x0, x1, y, xc):
     st = Stack(d, xb - 1500, xb + wb + 1500, y)
     r = st.row("p", bp[2], bp[3], seq, xb, [pb], [up[1], None, un[1], None, pb], rail="vdd", gap=300)
     tracks = row_tracks(r) + [(pb, r.tg[pb], r.x0 - 200, r.x1 + 200)]
-    # the well's rail reaches the supply through a track piece at its end
+    # well rail to the supply
     xv = xb + wb + 700
     d.cbox("m1", xv, r.yr, 320, 290, "vdd")
     d.cbox("via1", xv, r.yr, 150, 150)
     d.cbox("m2", xv, r.yr, 320, 300, "vdd")
     tracks.append(("vdd", r.yr, xv - 300, xv + 300))
 
-    # loads beside the bleeds, their output ends on the bleeds' output tracks
+    # loads beside the bleeds
     bot = {n: yy for n, yy in r.below.items() if n in ("out_p", "out_n")}
     ry = max(bot.values()) + 2780
     ltop = max(u(it[1]) for it in items)
@@ -939,15 +938,14 @@ def build(netlist, gds):
         xs = cols[k]
         return [x for x in range(xs + lo, xs + SW - hi, 700) if all(abs(x - a) > 1700 for a in avoid)]
 
-    # lines shared by the sections, out to the band inverters at the right
+    # lines shared by the sections
     for n, yy in (("vbp", L["c_t"]["vbp"]), ("vbn", L["c_t"]["vbn"]), ("vdd", L["c_b"]["vdd"])):
         d.hwire("m2", xch + 2000, c5, yy, WM2, n)
     for j in range(3):
         d.hwire("m2", xch + 2000, c5, L["d_g"][j], WM2, f"bb{j}")
         d.hwire("m2", xch + 2000, c5, L["a_g"][j], WM2, f"band{j}")
 
-    # channels: each section's s-node lines from below its capacitors to the
-    # next section's pair gates, p and n 1.4 um apart
+    # s-node channels to the next section
     for k, s in enumerate(secs, 1):
         xc = s["xc"]
         nxt = secs[k]["pairs"][0] if k < 4 else None
@@ -967,9 +965,7 @@ def build(netlist, gds):
     d.label("m3", xch - CH, L["c_t"]["i_p"] - 2000, "in_p")
     d.label("m3", xch + CH, L["c_t"]["i_n"] - 2000, "in_n")
 
-    # band C: tap 1's pair rows under section 2, the same drawn as the
-    # dummy loads under sections 1 and 3 with their resistors under them,
-    # and the section-pair dummy under section 4
+    # band C, tap 1 and the dummies
     ytop = yb - 2500
     tracks = {k: [] for k in cols}
     gtr = {k: [] for k in cols}
@@ -1009,7 +1005,7 @@ def build(netlist, gds):
     rt, st[4].y = res_tracks(d, xcol[4] - 2800, st[4].y, items)
     tracks[4] += [t_ for t_ in rt if t_[0] != "dsxm"]
 
-    # channels on down to the pair rows' gate tracks
+    # channels down to the gate tracks
     for k in (1, 2, 3, 4):
         for x, n in ((xcol[k] - CH, f"s{k}p"), (xcol[k] + CH, f"s{k}n")):
             gs = [g for g in gtr[k] if g[0] == n]
@@ -1018,14 +1014,12 @@ def build(netlist, gds):
                 d.via(x, g[1], "m2", "m3", n)
                 d.hwire("m2", min(x, g[2]) - 300, max(x, g[3]) + 300, g[1], WM2, n)
 
-    # the dummies' and the section-pair dummy's nets, each a line in its column
+    # dummy nets, a line each
     vxd = {}
     for k in (1, 3, 4):
         vxd[k] = verticals(d, tracks[k], slots(k, avoid=(xcol[k],)), st[k].y)
 
-    # the cluster under sections 2 and 3, every device on the summer's
-    # output: taps 0 and 2's pairs side by side, the three taps' steering
-    # switches, then the summer's loads, bleeds and their reference
+    # output cluster under sections 2 and 3
     xk0, xk1 = cols[2], cols[3] + SW
     yk = min(st[2].y, st[3].y)
     w0, l0 = devs["Xtap0M0p"][2], devs["Xtap0M0p"][3]
@@ -1036,7 +1030,7 @@ def build(netlist, gds):
     u2 = pair_units([(1 << b, up2[b], un2[b]) for b in (2, 1, 0)])
     s0 = ["out_p", None, "out_n", None] + [n for b in (3, 2, 1, 0) for n in (up0[b][2], un0[b][2])]
     s2 = ["out_p", None, "out_n", None] + [n for b in (2, 1, 0) for n in (up2[b][2], un2[b][2])]
-    # taps 0 and 2 meet at the output lines so that their output tracks stay short
+    # Taps 0 and 2 meet at the output lines, so that their tracks stay short.
     fr2 = slots(2, avoid=(xcol[2],))
     xm = (fr2[-7] + fr2[-4]) // 2
     k1, yk = band(d, xk0, xk1, yk, [
@@ -1068,27 +1062,25 @@ def build(netlist, gds):
     rt2, yb2 = res_tracks(d, xk1 - 2500 - (len(t2) * 900 - 400), yk, t2)
     yk = min(ya, yb2)
 
-    # tap 0's degeneration and crossed capacitors in the input column
+    # tap 0's degeneration and capacitors
     t0 = [(w, l, nt[0], nt[1]) for b in (3, 2, 1, 0) for nt, _, w, l, m in [devs[f"Xtap0R{b}"]] for i in range(m)]
     rt0, y0 = res_tracks(d, c0 + 8600, ytop, t0)
 
-    # the inputs down to tap 0's pair gates in the cluster
+    # inputs down to tap 0
     for x, n in ((xch - CH, "in_p"), (xch + CH, "in_n")):
         g = [t_ for t_ in k1[0].tracks if t_[0] == n][0]
         d.vwire("m3", x, g[1] - 200, L["c_t"]["i_p" if n == "in_p" else "i_n"] + 200, WM3, n)
         d.via(x, g[1], "m2", "m3", n)
         d.hwire("m2", x - 300, g[3], g[1], WM2, n)
 
-    # section 4's lines on down to tap 2's pair gates in the cluster
+    # section 4 down to tap 2
     for x, n in ((xcol[4] - CH, "s4p"), (xcol[4] + CH, "s4n")):
         g = [t_ for t_ in k1[1].tracks if t_[0] == n][0]
         d.vwire("m3", x, g[1] - 200, ytop, WM3, n)
         d.via(x, g[1], "m2", "m3", n)
         d.hwire("m2", g[2], x + 300, g[1], WM2, n)
 
-    # verticals: the outputs in column 2, tap 1's nets in columns 2 and 3,
-    # tap 0's sources in column 0 and its other nets in column 1, tap 2's in
-    # columns 3 and 4
+    # cluster verticals by column
     outs = [t_ for r in k1 + k2a + k2b for t_ in r.tracks if t_[0] in ("out_p", "out_n")]
     outs += [t_ for t_ in tracks[2] + k3 if t_[0] in ("out_p", "out_n")]
     vout = verticals(d, outs, [], yk, {"out_p": fr2[-7], "out_n": fr2[-4]})
@@ -1121,7 +1113,7 @@ def finish(d, devs, L, cols, xch, xe, c5, yk, vxt, vxd, ly, top, gds):
     def slots(k, lo=1300, hi=2100):
         return list(range(cols[k] + lo, cols[k] + SW - hi, 700))
 
-    # tails over two columns for taps 0 and 1, bit inverters under them
+    # tails and bit inverters
     spans = {0: (0, 1), 1: (2, 3), 2: (4, 4)}
     ybot = {}
     for t, (ka, kb) in spans.items():
@@ -1134,7 +1126,7 @@ def finish(d, devs, L, cols, xch, xe, c5, yk, vxt, vxd, ly, top, gds):
         vxt[t], ybot[t] = inverters(d, devs, names, cols[ka], cols[kb] + SW, y - 600, vxt[t], free, y)
     ylow = min(ybot.values()) - 1500
 
-    # bit inputs out at the bottom edge, the bias line under everything
+    # bit inputs and the bias line
     yib = ylow - 1000
     d.hwire("m4", c0 + 400, xe - 400, yib, 600, "ibias")
     d.label("m4", c0 + 1000, yib, "ibias")
@@ -1150,16 +1142,14 @@ def finish(d, devs, L, cols, xch, xe, c5, yk, vxt, vxd, ly, top, gds):
                 d.vwire("m3", x, ybottom, d.vext[(n, x)][1], WM3, n)
                 d.label("m3", x, ybottom + 300, n)
 
-    # band-bit inverters right of section 4, under its band tracks
+    # band-bit inverters
     names = ["XIb0", "XIb1", "XIb2"]
     gl = [(f"band{j}", L["a_g"][j], xe + 500, c5) for j in range(3)]
     gl += [(f"bb{j}", L["d_g"][j], xe + 500, c5) for j in range(3)]
     vxb, _ = inverters(d, devs, names, xe, c5, L["d_rail"] - 1200, {}, list(range(xe + 1900, xe + 6300, 700)), yb)
     verticals(d, gl, [], yb, vxb)
 
-    # vdd: a riser at each column's right edge from the bottom line up to
-    # the arrays, one beyond section 4 up to the sections' vdd track; every
-    # other vdd line joins its column's riser in metal 4 at its foot
+    # vdd risers at the column edges
     risers = [xe + 7000] + [cols[k] + SW - 1400 for k in cols if k]
     d.hwire("m4", c0, xe + 7400, ybottom + 1200, 800, "vdd")
     for x in risers:
@@ -1175,7 +1165,7 @@ def finish(d, devs, L, cols, xch, xe, c5, yk, vxt, vxd, ly, top, gds):
     d.via(xe + 7000, L["c_b"]["vdd"], "m2", "m3", "vdd")
     d.label("m2", xch + 2600, L["c_b"]["vdd"], "vdd")
 
-    # vss spines at the column edges, joined to every rail they cross
+    # vss spines at the column edges
     spines = [c0 + k * SW for k in range(6)]
     for x in spines:
         d.vwire("m3", x, ybottom, L["a_rail"] + 300, 600, "vss")

@@ -1,21 +1,16 @@
 #==============================================================================
 # node_caps.py    section and output node wiring against their estimates
 #==============================================================================
-# python3 layout/node_caps.py build/layout/magic/ctf.spice analog/ctf.spice
 import math
 import re
 import sys
 from collections import defaultdict
 
-# the schematic's estimated wire loads before the filter was drawn, and the
-# fixed MIMs' sides they were set with
+# wire estimates and MIM sides before drawing
 ESTIMATE = {"s1": 5, "s2": 8, "s3": 5, "s4": 8, "out": 10}
 FIXED = {1: 4.73, 2: 4.07, 3: 4.07, 4: 4.07}
-# the share of each node's excess taken off its fixed MIM: a whole cut left
-# tt 36 to 71 ps short of 500 and slow on it, since the wiring does not
-# follow the kit's capacitor corner as the MIM does; these shares put pairs
-# 1-2 and 3-4 inside 465 to 535 ps at tt, slow and fast (design notes,
-# filter layout)
+# Only a share of each node's excess comes off its fixed MIM, because the
+# wiring does not follow the kit's capacitor corner as the MIM does.
 SHARE = {1: 0.25, 2: 0.25, 3: 0.7, 4: 0.7}
 CA, DW = 2.0, 0.15      # MIM fF/um2 and its edge growth in um, nominal corner
 

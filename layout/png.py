@@ -1,7 +1,6 @@
 #==============================================================================
 # png.py    picture of the drawn filter, for klayout -zz
 #==============================================================================
-# klayout -zz -r layout/png.py -rd gds=build/layout/ctf.gds -rd png=doc/ctf_layout.png
 import os
 import tempfile
 import pya
@@ -30,6 +29,6 @@ ax.axis("off")
 fig.suptitle(f"ctf, drawn by layout/ctf.py: {w:.1f} x {h:.1f} um, {w * h:,.0f} um\u00b2", fontsize=10)
 fig.savefig(png, dpi=90)
 
-# a palette of 64 colours keeps the committed file small
+# 64 colours, a small file
 from PIL import Image
 Image.open(png).convert("RGB").quantize(64).save(png, optimize=True)

@@ -5,6 +5,8 @@ bias operating point
 .include header.spice
 .include cells.spice
 .include params.spice
+
+*------ supply and bias -------------------------------------------------------
 Vdd vdd 0 {vdd}
 Xb ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd 0 bias
 
@@ -21,6 +23,7 @@ Xdf df df 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdr dr dr 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdk dk dk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 set live = 0
@@ -45,7 +48,7 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65
   let ik = i(Vk)*1e6
   let idd = -i(Vdd)*1e6
 
-  * live when every output is within 25 % of nominal, as in bias.sp
+  * live, outputs within 25 %
   let ok = (it gt 15) and (it lt 25) and (ii gt 15) and (ii lt 25) and (if gt 15) and (if lt 25) and (ir gt 15) and (ir lt 25) and (ik gt 120) and (ik lt 200)
   echo "bias_op: $t C term $&it inbuf $&ii ctf $&if ring $&ir clk $&ik supply $&idd live $&ok"
 

@@ -1,14 +1,12 @@
-* channel_loss: insertion loss of the long and short board channels at 1 GHz,
-* between 50 ohm ports (100 ohm differential), pads excluded. The source is 1 V
-* differential open circuit behind 50 ohm a side, so S21 = 2 * v(rx_p, rx_n).
-* Prints fig: long_loss_db and fig: short_loss_db; writes channel_loss.dat
-* (f, long dB, short dB, from 10 MHz to 5 GHz) for doc/channel_loss.png.
-* The channels are plain R, L, C and T: no kit model, no corner dependence.
+* channel_loss bench
+*==============================================================================
+* channel_loss.sp    insertion loss of both board channels
+*==============================================================================
 .include params.spice
 .include root/channel/long.spice
 .include root/channel/short.spice
 
-* long channel between 50 ohm ports
+*------ long channel between 50 ohm ports -------------------------------------
 vlp slp 0 dc 0 ac 0.5
 vln sln 0 dc 0 ac 0.5 180
 rslp slp ltx_p 50
@@ -17,7 +15,7 @@ xlong ltx_p ltx_n lrx_p lrx_n channel_long
 rlp lrx_p 0 50
 rln lrx_n 0 50
 
-* short channel between 50 ohm ports
+*------ short channel between 50 ohm ports ------------------------------------
 vsp ssp 0 dc 0 ac 0.5
 vsn ssn 0 dc 0 ac 0.5 180
 rssp ssp stx_p 50
@@ -26,9 +24,12 @@ xshort stx_p stx_n srx_p srx_n channel_short
 rsp srx_p 0 50
 rsn srx_n 0 50
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
-* the figure: one exact point at 1 GHz
+* The source is 1 V open circuit behind 50 ohm a side, so S21 is twice the
+* received voltage.
+* one exact point at 1 GHz
 ac lin 1 1g 1g
 let long_loss_db = -db(2*(v(lrx_p)-v(lrx_n)))
 let short_loss_db = -db(2*(v(srx_p)-v(srx_n)))

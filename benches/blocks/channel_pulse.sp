@@ -1,15 +1,12 @@
-* channel_pulse: one-UI pulse response at the receiver's pads, long and short channel.
-* Bench transmitter: 0.8 V differential open circuit (400 mV into a matched load),
-* 500 ps at 50 %, 80 ps 10-90 % edges (100 ps linear ramps), 50 ohm a side,
-* 200 fF pad at each transmitter pin. Receiver: 200 fF pad and the termination's
-* 50 ohm a side to its centre tap (an AC ground here). Prints the peak at the pads,
-* its time after the pulse's centre, and the cursors one UI before and one and
-* two UIs after the peak as % of the peak; writes channel_pulse.dat.
-* The channels are plain R, L, C and T: no kit model, no corner dependence.
+* channel_pulse bench
+*==============================================================================
+* channel_pulse.sp    one-UI pulse response of both channels at the pads
+*==============================================================================
 .include params.spice
 .include root/channel/long.spice
 .include root/channel/short.spice
 
+*------ long channel ----------------------------------------------------------
 .param ui=500p tr=100p t0=1n
 vlp slp 0 dc 0 pulse(0 0.4 {t0} {tr} {tr} {ui-tr} 1)
 vln sln 0 dc 0 pulse(0 -0.4 {t0} {tr} {tr} {ui-tr} 1)
@@ -23,6 +20,7 @@ crln lrx_n 0 200f
 rlp lrx_p 0 50
 rln lrx_n 0 50
 
+*------ short channel ---------------------------------------------------------
 vsp ssp 0 dc 0 pulse(0 0.4 {t0} {tr} {tr} {ui-tr} 1)
 vsn ssn 0 dc 0 pulse(0 -0.4 {t0} {tr} {tr} {ui-tr} 1)
 rssp ssp stx_p 50
@@ -35,13 +33,14 @@ crsn srx_n 0 200f
 rsp srx_p 0 50
 rsn srx_n 0 50
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 tran 1p 25n 0 2p
 let vd_long = v(lrx_p)-v(lrx_n)
 let vd_short = v(srx_p)-v(srx_n)
+* pulse centre, t0 + tr + (ui - tr)/2
 let tc = 1.3n
-* tc: the pulse's centre, t0 + tr + (ui - tr)/2
 let ui = 500p
 * long channel
 let pk = -1

@@ -12,12 +12,13 @@ clkbuf bench
 .csparam t1={0.2n+12*tper}
 
 *------ supplies --------------------------------------------------------------
-* the clkbuf has its own
+* clkbuf on its own supply
 Vdd vdd 0 {vdd}
 Vdc vddc 0 {vdd}
 Vss vss 0 0
+
 *------ ring crossing ---------------------------------------------------------
-* per side vid/2 peak to peak around vdd - 0.2 V, behind a stage's load
+* vid/2 a side around vdd - 0.2 V
 Vsp sp 0 pulse({vdd-0.2-vid_mv*0.25e-3} {vdd-0.2+vid_mv*0.25e-3} 0.2n {tedge} {tedge} {tper/2-tedge} {tper})
 Vsn sn 0 pulse({vdd-0.2+vid_mv*0.25e-3} {vdd-0.2-vid_mv*0.25e-3} 0.2n {tedge} {tedge} {tper/2-tedge} {tper})
 Rsp sp in_p 1k
@@ -26,7 +27,7 @@ Cwrp in_p 0 6f
 Cwrn in_n 0 6f
 
 *------ bias ------------------------------------------------------------------
-* ib_clk feeds this clkbuf and seven diodes like its input diode
+* seven diodes share ib_clk
 Xb ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd vss bias
 Xdt ib_term ib_term 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdi ib_inbuf ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -37,13 +38,14 @@ Vibp ib_clk ib 0
 
 *------ buffer and its loads --------------------------------------------------
 Xcb in_p in_n ck ib vddc vss clkbuf
-* loads, a real slicer clk pin, a deser ph pin and route (estimates)
+* slicer, deser pin and route
 Xs sl_p sl_n ck q qb vdd vss slicer
 Vslp sl_p 0 1.21
 Vsln sl_n 0 1.19
 Cdes ck 0 5f
 Cwck ck 0 8f
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 tran 1p $&tstop
@@ -51,7 +53,7 @@ let half = v(vdd)[0]/2
 let v20 = 0.2*v(vdd)[0]
 let v80 = 0.8*v(vdd)[0]
 let vid = v(in_p)-v(in_n)
-* measured over cycles 8..11 (settled)
+* settled cycles 8 to 11
 meas tran tx1 when vid=0 rise=9
 meas tran tc1 when v(ck)=half rise=9
 meas tran tf1 when v(ck)=half fall=9

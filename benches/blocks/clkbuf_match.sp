@@ -13,13 +13,13 @@ Vdd vdd 0 {vdd}
 Vdc vddc 0 {vdd}
 
 *------ drive -----------------------------------------------------------------
-* sine of vid peak to peak differential around vdd - 0.2 V, which crosses at
-* about 0.94 V/ns, near the ring's slope at 500 MHz
+* A sine around vdd - 0.2 V crosses at about 0.94 V/ns, near the ring's
+* slope at 500 MHz.
 Vsp in_p 0 sin({vdd-0.2} {vid/4} {fck})
 Vsn in_n 0 sin({vdd-0.2} {-vid/4} {fck})
 
 *------ buffers ---------------------------------------------------------------
-* one shared ib_clk of 8 x 20 uA, as in the lane
+* shared ib_clk, 8 x 20 uA
 Ib vdd ib 160u
 X0 in_p in_n ck0 ib vddc 0 clkbuf
 X1 in_p in_n ck1 ib vddc 0 clkbuf
@@ -41,12 +41,13 @@ C5 ck5 0 30f
 C6 ck6 0 30f
 C7 ck7 0 30f
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 tran 2p 9n 0 2p
 let half = v(vdd)[0]/2
 
-* delay of each buffer, mean of cycles 2 to 4
+* delay, mean of cycles 2 to 4
 let dly = vector(8)*0
 foreach k 0 1 2 3 4 5 6 7
   foreach n 2 3 4

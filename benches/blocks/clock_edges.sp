@@ -17,20 +17,20 @@ clock edges
 + f1={floor(fine/2)-2*floor(fine/4)} f0={fine-2*floor(fine/2)}
 
 *------ supplies --------------------------------------------------------------
-* one each for the clkbufs and the divider
+* own supplies, clkbufs and divider
 Vdd vdd 0 {vdd}
 Vddk vddk 0 {vdd}
 Vddd vddd 0 {vdd}
 
 *------ bias ------------------------------------------------------------------
-* term, inbuf and ctf outputs into one diode each
+* unused outputs into diodes
 Xb ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd 0 bias
 Xdt ib_term ib_term 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdi ib_inbuf ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdf ib_ctf ib_ctf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *------ control bits ----------------------------------------------------------
-* each through 1 kohm, as from a logic buffer
+* 1 kohm, as a logic buffer
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k
@@ -62,7 +62,7 @@ Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 * filter's four delay sections (estimate)
 Cfbn vbn 0 320f
 Cfbp vbp vdd 160f
-* ring to clkbuf routes are in the ring netlist
+* clkbuf routes inside the ring
 
 *------ clock buffers ---------------------------------------------------------
 * one a crossing
@@ -76,7 +76,7 @@ Xk6 ckn2 ckp2 ck6 ib_clk vddk 0 clkbuf
 Xk7 ckn3 ckp3 ck7 ib_clk vddk 0 clkbuf
 
 *------ clock loads -----------------------------------------------------------
-* each ck drives one slicer, one deser ph pin and route (estimates)
+* slicer, deser pin and route
 Vsp sp 0 1.26
 Vsn sn 0 1.24
 Xs0 sp sn ck0 q0 qb0 vdd 0 slicer
@@ -97,7 +97,7 @@ Cl6 ck6 0 13f
 Cl7 ck7 0 13f
 
 *------ divider ---------------------------------------------------------------
-* on crossing 0, with the deser clock pins and route to the logic (estimates)
+* on crossing 0, estimated loads
 Xd ck0 dck2 dck4 vddd 0 div4
 Cd2 dck2 0 40f
 Cd4 dck4 0 20f
@@ -105,6 +105,7 @@ Cd4 dck4 0 20f
 * kick, stage 0's outputs 0.4 V apart
 .ic v(ckp0)={vdd} v(ckn0)={vdd-0.4}
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 tran 5p 22n 0 5p
@@ -120,7 +121,7 @@ let vr4 = -vr0
 let vr5 = -vr1
 let vr6 = -vr2
 let vr7 = -vr3
-* period over 4 periods after 12 ns
+* period, 4 periods after 12 ns
 let ta = -1
 let tb = -1
 meas tran ta when vr0=0 rise=1 td=12n

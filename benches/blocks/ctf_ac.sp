@@ -29,7 +29,7 @@ Xdt ib_term ib_term 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 Xdk ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *------ control bits ----------------------------------------------------------
-* static levels through 1 kohm, as a buf_2 in the lane
+* 1 kohm, as a buf_2
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k
@@ -64,7 +64,7 @@ Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
 
 *------ input, buffer and filter ----------------------------------------------
-* 1.2 V common mode, 0.5 V of AC and 50 ohm a side
+* 1.2 V, 0.5 V AC, 50 ohm
 Vip sp 0 dc 1.2 ac 0.5
 Vin sn 0 dc 1.2 ac 0.5 180
 Rsp sp bi_p 50
@@ -74,8 +74,7 @@ Xf fi_p fi_n o_p o_n vbn vbp band2 band1 band0 tap0_3 tap0_2 tap0_1 tap0_0
 + tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_2 tap2_1 tap2_0 ib_ctf vdd 0 ctf
 
 *------ load ------------------------------------------------------------------
-* eight slicers as one instance of m=8, clocks low
-* and their route
+* eight slicers, clocks low, route
 Vck ck 0 0
 Xs o_p o_n ck q qb vdd 0 slicer m=8
 Cwop o_p 0 20f

@@ -2,13 +2,6 @@ ctf_load
 *==============================================================================
 * ctf_load.sp    the summer's output admittance at four tap settings
 *==============================================================================
-* A tap slice that is on loads the summer with its pair's output
-* conductance and its source network; one that is off hangs on a cascoded
-* tail and does not. The summer's load therefore grows with the codes, and
-* the taps' steps, each taken alone, do not add (design notes, link model
-* 3). This deck gives the model the summer's node as G + sC at no tap on
-* and at each tap alone at full code: G from the differential impedance at
-* 1 MHz, C from its -3 dB frequency, inputs held at their common mode.
 
 *------ models, cells and codes -----------------------------------------------
 .include header.spice
@@ -26,7 +19,7 @@ ctf_load
 
 *------ supply and control bits -----------------------------------------------
 Vdd vdd 0 {vdd}
-* static levels through 1 kohm, as a buf_2 in the lane
+* 1 kohm, as a buf_2
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k
@@ -44,7 +37,7 @@ Vf1 fine1 0 {f1*vdd}
 Vf0 fine0 0 {f0*vdd}
 
 *------ ring bias -------------------------------------------------------------
-* the ring only sets the sections' vbn and vbp, as in the lane
+* ring for vbn and vbp only
 Xbr rb_t rb_i rb_f ib_ring ib_clk vdd 0 bias
 Xdrt rb_t rb_t 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdri rb_i rb_i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -54,16 +47,14 @@ Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
 
 *------ tap codes -------------------------------------------------------------
-* every tap bit from one source per tap, which the analysis sets in turn
+* one source a tap, set in turn
 Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
 .csparam vsup={vdd}
 
-*------ the filter --------------------------------------------------------------
-* inputs at 1.2 V behind 50 ohm a side, the inbuf and filter with their
-* own bias, eight slicers and their route; a differential AC current of
-* 1 A into the filter's outputs makes v(o_p) - v(o_n) the impedance
+*------ the filter ------------------------------------------------------------
+* inputs at 1.2 V, 50 ohm a side
 Vcm cm 0 1.2
 Rp cm i_p 50
 Rn cm i_n 50
@@ -79,15 +70,16 @@ Xf f_p f_n o_p o_n vbn vbp band2 band1 band0 t0 t0 t0 t0
 Xs o_p o_n ck q qb vdd 0 slicer m=8
 Cwp o_p 0 20f
 Cwn o_n 0 20f
+* A 1 A differential AC current into the outputs makes v(o_p) - v(o_n) the
+* impedance.
 Izp 0 o_p dc 0 ac 0.5
 Izn 0 o_n dc 0 ac 0.5 180
 
 *------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
-* no tap on, then taps 0, 1 and 2 alone at full code (15, 31, 7), the
-* settings of the model's tap steps; the deck's impedance is one side's,
-* as each side takes half the differential ampere
+* No tap on, then each tap alone at full code, as in the model's tap steps.
+* The impedance read is one side's, since each side takes half the ampere.
 ac dec 10 1e6 1e10
 let z = mag(v(o_p)-v(o_n))
 meas ac r find z at=1e6

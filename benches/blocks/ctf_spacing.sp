@@ -25,7 +25,7 @@ ctf_spacing
 
 *------ supply and control bits -----------------------------------------------
 Vdd vdd 0 {vdd}
-* static levels through 1 kohm, as a buf_2 in the lane
+* 1 kohm, as a buf_2
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k
@@ -56,8 +56,7 @@ Vt20 tap2_0 0 {t20*vdd}
 Vgs gsel 0 0
 
 *------ ring and clock buffers ------------------------------------------------
-* ring with its bias and its eight clkbufs, each ck into 25 fF (estimate of
-* one slicer clk pin, one deser ph pin and route)
+* each ck into 25 fF, estimate
 Xbr rb_t rb_i rb_f ib_ring ib_clk vdd 0 bias
 Xdrt rb_t rb_t 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdri rb_i rb_i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -83,7 +82,7 @@ Cl7 ck7 0 25f
 .ic v(ckp0)={vdd} v(ckn0)={vdd-0.4}
 
 *------ steps -----------------------------------------------------------------
-* small step (a) and full step (b), 1.2 V common mode, 50 ohm a side
+* small step a, full step b
 Vap sap 0 pwl(0 {1.2-asm/4} {ts} {1.2-asm/4} {ts+100p} {1.2+asm/4})
 Van san 0 pwl(0 {1.2+asm/4} {ts} {1.2+asm/4} {ts+100p} {1.2-asm/4})
 Vbp sbp 0 pwl(0 {1.2-afu/4} {ts} {1.2-afu/4} {ts+100p} {1.2+afu/4})
@@ -116,15 +115,16 @@ Cwoan oa_n 0 20f
 Cwobp ob_p 0 20f
 Cwobn ob_n 0 20f
 
-* KLU, the faster solver with the filter's extracted wiring
+* KLU, faster on extracted wiring
 .option klu
 
 *------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
-* 5 ps steps: the crossings within 0.01 ps of 2 ps steps, in half the time
+* Steps of 5 ps, which place the crossings as 2 ps steps do in half the
+* time.
 tran 5p 18n 0 5p
-* ring frequency over five periods before the step
+* ring frequency before the step
 let vr = v(ckp0) - v(ckn0)
 meas tran ra when vr=0 rise=1 td=6n
 meas tran rb when vr=0 rise=6 td=6n
@@ -136,7 +136,7 @@ let da4 = v(xfa.s4p) - v(xfa.s4n)
 let db0 = v(fb_p) - v(fb_n)
 let db2 = v(xfb.s2p) - v(xfb.s2n)
 let db4 = v(xfb.s4p) - v(xfb.s4n)
-* levels before the step and after settling, then the 50 % crossings
+* levels, then 50 % crossings
 meas tran a0i avg da0 from=10.5n to=11.9n
 meas tran a0f avg da0 from=16.5n to=18n
 meas tran a2i avg da2 from=10.5n to=11.9n

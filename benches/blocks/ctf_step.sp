@@ -1,11 +1,10 @@
 ctf_step
 *==============================================================================
-* ctf_step.sp    filter steps for the link model and review R1
+* ctf_step.sp    filter steps for the link model
 *==============================================================================
 
 *------ models, cells and codes -----------------------------------------------
-* taps = 1: each tap alone at half amplitude as well; full = 1 with it:
-* each tap alone at full amplitude too, for review R1
+* taps = 1 adds each tap alone, and full = 1 those at full amplitude
 .include header.spice
 .include cells.spice
 .param band=4 fine=287 c0=15 c2=4 gsel=0 taps=0 full=0
@@ -17,26 +16,22 @@ ctf_step
 .csparam ptaps={taps}
 .csparam pfull={full}
 
-*------ the filter --------------------------------------------------------------
-* one filter, its step from the full step through a VCVS a side whose gain
-* the analysis sets: 0.5 for the half step, 1 for the full
+*------ the filter ------------------------------------------------------------
+* A VCVS a side scales the full step, 0.5 for the half step and 1 for the
+* full, so that one filter serves every case.
 Vcmr cmr 0 1.2
 Esp dsp cmr sfp cmr 0.5
 Esn dsn cmr sfn cmr 0.5
 Xf dsp dsn of_p of_n vbn vbp band2 band1 band0 b_c0_3 b_c0_2 b_c0_1 b_c0_0
 + b_c1_4 b_c1_3 b_c1_2 b_c1_1 b_c1_0 b_c2_2 b_c2_1 b_c2_0 gsel sck vdd tap_case
 
-* KLU, the faster solver with the filter's extracted wiring
+* KLU, faster on extracted wiring
 .option klu
 
 *------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
-* case k: 0, 1 and 2 each tap alone at full code, 3 to 6 the whole filter at
-* the preset's taps 0 and 2 with tap 1 at 0, 11, 21 and 31. The model takes
-* the half-amplitude steps; with taps = 1 and full = 1 the taps alone also
-* run at full amplitude, for review R1. One after another on the same
-* filter, so that the deck is set up once.
+* cases 0 to 2 taps alone, 3 to 6 presets
 compose c0s values 15 0 0 15 15 15 15
 compose c1s values 0 31 0 0 11 21 31
 compose c2s values 0 0 7 0 0 0 0
@@ -58,6 +53,8 @@ if ptaps > 0.5
     compose gains values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 1 1 1
   end
 end
+* The cases run one after another on the same filter, so that the deck is
+* set up once.
 let j = 0
 let runs = length(ks)
 while j < runs
@@ -95,8 +92,7 @@ while j < runs
   alter esp gain = $&a
   alter esn gain = $&a
   tran 5p 11n 0 5p
-  * the step as it reaches the inbuf input, behind its 50 ohm source: the
-  * model times the steps from this crossing
+  * inbuf input, the model's time zero
   let din = v(xf.i_p) - v(xf.i_n)
   meas tran tin when din=0 cross=1 td=5n
   let df = v(of_p) - v(of_n)

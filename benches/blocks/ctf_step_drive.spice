@@ -12,7 +12,7 @@
 
 *------ supply and control bits -----------------------------------------------
 Vdd vdd 0 {vdd}
-* static levels through 1 kohm, as a buf_2 in the lane
+* 1 kohm, as a buf_2
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k
@@ -30,13 +30,9 @@ Vf1 fine1 0 {f1*vdd}
 Vf0 fine0 0 {f0*vdd}
 Vgs gsel 0 {gsel*vdd}
 
-*------ ring -------------------------------------------------------------------
-* the ring with its bias, held still: the filter takes only its vbn and
-* vbp. The eight clock buffers are left out, their bias output into a
-* diode, and 1 ohm across stage 0's outputs keeps the ring from running:
-* at tt the steps agree within 0.05 mV without the buffers and within
-* 0.4 mV with the ring held, for 22 % less CPU time again (design notes,
-* the check's time 7 and 9)
+*------ ring ------------------------------------------------------------------
+* The ring is held still by 1 ohm across stage 0's outputs, and its clock
+* buffers are left out, since the filter takes only vbn and vbp.
 Xbr rb_t rb_i rb_f ib_ring ib_clk vdd 0 bias
 Xdrt rb_t rb_t 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdri rb_i rb_i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -47,12 +43,11 @@ Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 Rhold ckp0 ckn0 1
 
 *------ steps and tap codes ---------------------------------------------------
-* the full step (0.7 Vppd), 1.2 V common mode, 100 ps ramp; the deck
-* scales it for the half step
+* full step, 0.7 Vppd at 1.2 V
 Vfp sfp 0 pwl(0 {1.2-afu/4} {ts} {1.2-afu/4} {ts+100p} {1.2+afu/4})
 Vfn sfn 0 pwl(0 {1.2+afu/4} {ts} {1.2+afu/4} {ts+100p} {1.2-afu/4})
 Vck sck 0 0
-* tap code bits, one source a bit, which the analysis sets case by case
+* tap bits, set case by case
 Vb_c0_0 b_c0_0 0 0
 Vb_c0_1 b_c0_1 0 0
 Vb_c0_2 b_c0_2 0 0
@@ -68,8 +63,7 @@ Vb_c2_2 b_c2_2 0 0
 .csparam vsup={vdd}
 
 *------ one case --------------------------------------------------------------
-* a step source behind 50 ohm per side into the inbuf and filter at the
-* given tap bits, with its own bias, into eight slicer inputs and route
+* inbuf, filter and slicer load
 .subckt tap_case s_p s_n o_p o_n vbn vbp band2 band1 band0 t0_3 t0_2 t0_1 t0_0
 + t1_4 t1_3 t1_2 t1_1 t1_0 t2_2 t2_1 t2_0 gsel sck vdd
 Rp s_p i_p 50

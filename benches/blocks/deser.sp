@@ -1,36 +1,21 @@
-* deser bench (design review R4): eight real slicers into the deser, setup and hold margins, bit errors
-* Slicer k (k = 0..7, even: data d(k/2), odd: edge e((k-1)/2)) samples its own
-* input pair, driven through 300 ohm per side (the filter summer) from sources
-* at vcm +- vin/2 that hold bit 8n+k of a PRBS7 pattern (x^7+x^6+1, all-ones
-* seed) from 1 ns before to 1 ns after its n-th clock edge; vin_mv is 1 or 300.
-* Clocks: phase k rises at t0 + 2n + 0.25k ns (t0 = 1 ns), 0/vdd, 50 ps 10-90 %
-* edges behind 100 ohm; each source drives slicer k's clk and the deser's ph_k,
-* as clkbuf k does in the lane. ck2 comes from the project's div4 on ph0.
-* Loads: d8/e8 5 fF each and ck4 20 fF (routes to the logic, estimates).
-* Errors: each output word is read 2 ns after ck2's falling edge and compared
-* bit by bit with the pattern (d8_i = d_i of cycle n, d8_(4+i) = d_i of cycle
-* n+1, e8 alike), n found from ck2's phase.
-* Capture margins, for each of the eight capture flops over every cycle where
-* its slicer's bit changes: setup = the flop's local clock rising (50 %) less
-* the new bit reaching 50 % on the master latch's second node (mb: the master
-* loop has flipped); hold = the next bit reaching 50 % behind the flop's input
-* inverter less the local clock rising.
-* Prints deser_errors, deser_bits, deser_setup_X_ps and deser_hold_X_ps per
-* flop (X = d0 e0 d1 e1 d2 e2 d3 e3), their least as deser_setup_ps and
-* deser_hold_ps, deser_latency_ps (data slicer 0's clock edge to d8_0, 50 %),
-* deser_out_after_ck4_ps (ck4's edge to that d8_0 change) and
-* deser_current_ua (the deser's own supply).
+* deser bench
+*==============================================================================
+* deser.sp    slicers into the deserialiser, errors and capture margins
+*==============================================================================
 .include header.spice
 .param vin_mv=1 vcm=1.2
 .include params.spice
 .include cells.spice
 .param h={vin_mv*0.5e-3}
 
+*------ supplies --------------------------------------------------------------
 Vdd vdd 0 {vdd}
-* the deser's own supply, for its current
+* deser supply, for its current
 Vdds vdds 0 {vdd}
 Vss vss 0 0
-* --- clocks: one source per phase (a clkbuf output) drives slicer k and deser ph_k
+
+*------ clocks ----------------------------------------------------------------
+* one source a phase, as a clkbuf
 Vph0 cph0 0 pulse(0 {vdd} 1n 62p 62p 938p 2n)
 Rph0 cph0 ph0 100
 Vph1 cph1 0 pulse(0 {vdd} 1.25n 62p 62p 938p 2n)
@@ -47,11 +32,13 @@ Vph6 cph6 0 pulse(0 {vdd} 2.5n 62p 62p 938p 2n)
 Rph6 cph6 ph6 100
 Vph7 cph7 0 pulse(0 {vdd} 2.75n 62p 62p 938p 2n)
 Rph7 cph7 ph7 100
-* ck2: the project's div4 on the ph0 copy (in the lane clkbuf 0 drives div4's ck)
+* ck2 from div4 on ph0
 Xdv ph0 ck2 ck4 vdd vss div4
 * ck4's route to the logic (estimate)
 Cck4 ck4 0 20f
-* --- slicer inputs: bit 8n+k held from 1 ns before to 1 ns after edge n of phase k
+
+*------ slicer inputs ---------------------------------------------------------
+* bit 8n+k around edge n of phase k
 Vip0 ip0 0 pwl(0.000n {vcm+h} 2.000n {vcm+h} 2.050n {vcm-h} 4.000n {vcm-h} 4.050n {vcm-h} 6.000n {vcm-h} 6.050n {vcm-h} 8.000n {vcm-h} 8.050n {vcm+h} 10.000n {vcm+h} 10.050n {vcm-h} 12.000n {vcm-h} 12.050n {vcm+h} 14.000n {vcm+h} 14.050n {vcm+h} 16.000n {vcm+h} 16.050n {vcm-h} 18.000n {vcm-h} 18.050n {vcm-h} 20.000n {vcm-h} 20.050n {vcm+h} 22.000n {vcm+h})
 Vin0 in0 0 pwl(0.000n {vcm-h} 2.000n {vcm-h} 2.050n {vcm+h} 4.000n {vcm+h} 4.050n {vcm+h} 6.000n {vcm+h} 6.050n {vcm+h} 8.000n {vcm+h} 8.050n {vcm-h} 10.000n {vcm-h} 10.050n {vcm+h} 12.000n {vcm+h} 12.050n {vcm-h} 14.000n {vcm-h} 14.050n {vcm-h} 16.000n {vcm-h} 16.050n {vcm+h} 18.000n {vcm+h} 18.050n {vcm+h} 20.000n {vcm+h} 20.050n {vcm-h} 22.000n {vcm-h})
 Rip0 ip0 sp0 300
@@ -100,7 +87,8 @@ Rip7 ip7 sp7 300
 Rin7 in7 sn7 300
 Cip7 sp7 0 40f
 Cin7 sn7 0 40f
-* --- the eight slicers
+
+*------ slicers ---------------------------------------------------------------
 Xs0 sp0 sn0 ph0 d0 d0b vdd vss slicer
 Cqb0 d0b 0 2f
 Xs1 sp1 sn1 ph1 e0 e0b vdd vss slicer
@@ -117,7 +105,8 @@ Xs6 sp6 sn6 ph6 d3 d3b vdd vss slicer
 Cqb6 d3b 0 2f
 Xs7 sp7 sn7 ph7 e3 e3b vdd vss slicer
 Cqb7 e3b 0 2f
-* --- the deser
+
+*------ deserialiser ----------------------------------------------------------
 Xd d3 d2 d1 d0 e3 e2 e1 e0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 ck2
 + d8_7 d8_6 d8_5 d8_4 d8_3 d8_2 d8_1 d8_0 e8_7 e8_6 e8_5 e8_4 e8_3 e8_2 e8_1 e8_0 vdds vss deser
 Cod0 d8_0 0 5f
@@ -137,18 +126,20 @@ Coe5 e8_5 0 5f
 Coe6 e8_6 0 5f
 Coe7 e8_7 0 5f
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 set t0 = 1.0e-9
 set tstop = 29.5e-9
 set nc = 11
 tran 10p $tstop
-* pattern: bit 8n+k is slicer k's in ring cycle n
+* bit 8n+k, slicer k in cycle n
 compose pat values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1
 let half = v(vdd)[0]/2
-* ---- errors: each output word read 2 ns after ck2's falling edge. The first
-* falling edge past t0 + 5.5 ns: w then holds ring cycle mlast (captured on the
-* last ph3 edge at least 150 ps before), h holds mlast-1
+
+*------ errors ----------------------------------------------------------------
+* Each word is read 2 ns after ck2 falls, from the first fall past
+* t0 + 5.5 ns, where w holds ring cycle mlast and h holds mlast - 1.
 let tfrom = $t0 + 5.5e-9
 meas tran tf1 when v(ck2)=half fall=1 from=$&tfrom
 let mlast = floor((tf1 - $t0 - 0.9e-9)/2e-9) - 1
@@ -196,8 +187,9 @@ while ((nw + 1) lt $nc) & ((tf + 2.2e-9) lt $tstop)
 end
 echo "fig: deser_errors = $&nerr"
 echo "fig: deser_bits = $&nbits"
-* ---- latency: data slicer 0's clock edge of cycle n to d8_0's 50 % change, at
-* the first output word after the first whose d8_0 differs from the word before
+
+*------ latency ---------------------------------------------------------------
+* slicer 0's edge to d8_0's change
 let nwl = mlast + 1
 let tfl = tf1 + 4e-9
 let nsk = 0
@@ -210,7 +202,7 @@ let tfl0 = tfl - 0.2e-9
 meas tran tdl when v(d8_0)=half cross=1 from=$&tfl0
 let tlat = (tdl - ($t0 + 2e-9*nwl))*1e12
 echo "fig: deser_latency_ps = $&tlat"
-* d8/e8 against the word clock: ck4 steps on ck2's rising edge 2 ns before
+* d8 and e8 against ck4
 let tk0 = tfl - 2.6e-9
 meas tran tk4 when v(ck4)=half cross=1 from=$&tk0
 let tck4 = (tdl - tk4)*1e12
@@ -219,21 +211,20 @@ let tto = tf1 + 8e-9
 meas tran idd avg i(Vdds) from=$&tf1 to=$&tto
 let iua = -idd*1e6
 echo "fig: deser_current_ua = $&iua"
-* ---- capture margins, cycles 1 .. nc-2, wherever the slicer's bit changes:
-* setup = local clock rising (50 %) - the master latch's second node (mb, behind
-* the master inverter) reaching 50 % of the new bit; hold = the input node
-* (behind the flop's input inverter) leaving for the next bit (50 %) - local
-* clock rising (50 %)
+
+*------ capture margins -------------------------------------------------------
+* Setup runs from the new bit at the master's second node to the local
+* clock, and hold from the clock to the next bit at the flop's input.
 let suall = 1e6
 let hoall = 1e6
-* flop d0: slicer 0's output, captured on ca's rising edge 1.75 ns after the slicer's clock
+* flop d0 on ca
 let msu = 1
 let mho = 1
 let n = 1
 while n lt ($nc - 1)
   let tw = $t0 + 2e-9*n + 1.75e-9 - 0.2e-9
   meas tran tc when v(xd.ca)=half rise=1 from=$&tw
-  * the new bit cannot move before slicer 0's edge of this cycle, nor the next before the next
+  * from slicer 0's edge
   let tsk = $t0 + 2e-9*n + 0.0e-9
   let tsk1 = tsk + 2e-9
   if pat[8*n+0] ne pat[8*(n-1)+0]
@@ -252,14 +243,14 @@ echo "fig: deser_setup_d0_ps = $&sud0"
 echo "fig: deser_hold_d0_ps = $&hod0"
 let suall = min(suall, sud0)
 let hoall = min(hoall, hod0)
-* flop e0: slicer 1's output, captured on ca's rising edge 1.75 ns after the slicer's clock
+* flop e0 on ca
 let msu = 1
 let mho = 1
 let n = 1
 while n lt ($nc - 1)
   let tw = $t0 + 2e-9*n + 1.75e-9 - 0.2e-9
   meas tran tc when v(xd.ca)=half rise=1 from=$&tw
-  * the new bit cannot move before slicer 1's edge of this cycle, nor the next before the next
+  * from slicer 1's edge
   let tsk = $t0 + 2e-9*n + 0.25e-9
   let tsk1 = tsk + 2e-9
   if pat[8*n+1] ne pat[8*(n-1)+1]
@@ -278,14 +269,14 @@ echo "fig: deser_setup_e0_ps = $&sue0"
 echo "fig: deser_hold_e0_ps = $&hoe0"
 let suall = min(suall, sue0)
 let hoall = min(hoall, hoe0)
-* flop d1: slicer 2's output, captured on ca's rising edge 1.75 ns after the slicer's clock
+* flop d1 on ca
 let msu = 1
 let mho = 1
 let n = 1
 while n lt ($nc - 1)
   let tw = $t0 + 2e-9*n + 1.75e-9 - 0.2e-9
   meas tran tc when v(xd.ca)=half rise=1 from=$&tw
-  * the new bit cannot move before slicer 2's edge of this cycle, nor the next before the next
+  * from slicer 2's edge
   let tsk = $t0 + 2e-9*n + 0.5e-9
   let tsk1 = tsk + 2e-9
   if pat[8*n+2] ne pat[8*(n-1)+2]
@@ -304,14 +295,14 @@ echo "fig: deser_setup_d1_ps = $&sud1"
 echo "fig: deser_hold_d1_ps = $&hod1"
 let suall = min(suall, sud1)
 let hoall = min(hoall, hod1)
-* flop e1: slicer 3's output, captured on ca's rising edge 1.75 ns after the slicer's clock
+* flop e1 on ca
 let msu = 1
 let mho = 1
 let n = 1
 while n lt ($nc - 1)
   let tw = $t0 + 2e-9*n + 1.75e-9 - 0.2e-9
   meas tran tc when v(xd.ca)=half rise=1 from=$&tw
-  * the new bit cannot move before slicer 3's edge of this cycle, nor the next before the next
+  * from slicer 3's edge
   let tsk = $t0 + 2e-9*n + 0.75e-9
   let tsk1 = tsk + 2e-9
   if pat[8*n+3] ne pat[8*(n-1)+3]
@@ -330,14 +321,14 @@ echo "fig: deser_setup_e1_ps = $&sue1"
 echo "fig: deser_hold_e1_ps = $&hoe1"
 let suall = min(suall, sue1)
 let hoall = min(hoall, hoe1)
-* flop d2: slicer 4's output, captured on cb's rising edge 2.75 ns after the slicer's clock
+* flop d2 on cb
 let msu = 1
 let mho = 1
 let n = 1
 while n lt ($nc - 1)
   let tw = $t0 + 2e-9*n + 2.75e-9 - 0.2e-9
   meas tran tc when v(xd.cb)=half rise=1 from=$&tw
-  * the new bit cannot move before slicer 4's edge of this cycle, nor the next before the next
+  * from slicer 4's edge
   let tsk = $t0 + 2e-9*n + 1.0e-9
   let tsk1 = tsk + 2e-9
   if pat[8*n+4] ne pat[8*(n-1)+4]
@@ -356,14 +347,14 @@ echo "fig: deser_setup_d2_ps = $&sud2"
 echo "fig: deser_hold_d2_ps = $&hod2"
 let suall = min(suall, sud2)
 let hoall = min(hoall, hod2)
-* flop e2: slicer 5's output, captured on cb's rising edge 2.75 ns after the slicer's clock
+* flop e2 on cb
 let msu = 1
 let mho = 1
 let n = 1
 while n lt ($nc - 1)
   let tw = $t0 + 2e-9*n + 2.75e-9 - 0.2e-9
   meas tran tc when v(xd.cb)=half rise=1 from=$&tw
-  * the new bit cannot move before slicer 5's edge of this cycle, nor the next before the next
+  * from slicer 5's edge
   let tsk = $t0 + 2e-9*n + 1.25e-9
   let tsk1 = tsk + 2e-9
   if pat[8*n+5] ne pat[8*(n-1)+5]
@@ -382,14 +373,14 @@ echo "fig: deser_setup_e2_ps = $&sue2"
 echo "fig: deser_hold_e2_ps = $&hoe2"
 let suall = min(suall, sue2)
 let hoall = min(hoall, hoe2)
-* flop d3: slicer 6's output, captured on cb's rising edge 2.75 ns after the slicer's clock
+* flop d3 on cb
 let msu = 1
 let mho = 1
 let n = 1
 while n lt ($nc - 1)
   let tw = $t0 + 2e-9*n + 2.75e-9 - 0.2e-9
   meas tran tc when v(xd.cb)=half rise=1 from=$&tw
-  * the new bit cannot move before slicer 6's edge of this cycle, nor the next before the next
+  * from slicer 6's edge
   let tsk = $t0 + 2e-9*n + 1.5e-9
   let tsk1 = tsk + 2e-9
   if pat[8*n+6] ne pat[8*(n-1)+6]
@@ -408,14 +399,14 @@ echo "fig: deser_setup_d3_ps = $&sud3"
 echo "fig: deser_hold_d3_ps = $&hod3"
 let suall = min(suall, sud3)
 let hoall = min(hoall, hod3)
-* flop e3: slicer 7's output, captured on cb's rising edge 2.75 ns after the slicer's clock
+* flop e3 on cb
 let msu = 1
 let mho = 1
 let n = 1
 while n lt ($nc - 1)
   let tw = $t0 + 2e-9*n + 2.75e-9 - 0.2e-9
   meas tran tc when v(xd.cb)=half rise=1 from=$&tw
-  * the new bit cannot move before slicer 7's edge of this cycle, nor the next before the next
+  * from slicer 7's edge
   let tsk = $t0 + 2e-9*n + 1.75e-9
   let tsk1 = tsk + 2e-9
   if pat[8*n+7] ne pat[8*(n-1)+7]

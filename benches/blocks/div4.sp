@@ -12,6 +12,7 @@ div4 bench
 .csparam tedge={60p/0.8}
 .csparam tstop={0.3n+30/fin}
 
+*------ supplies and clock ----------------------------------------------------
 Vdd vdd 0 {vdd}
 Vd0 vdd0 0 {vdd}
 Vss vss 0 0
@@ -20,6 +21,8 @@ Rc0 cks ck_0 300
 Rc1 cks ck_1 300
 Rc2 cks ck_2 300
 Rc3 cks ck_3 300
+
+*------ four dividers ---------------------------------------------------------
 X0 ck_0 ck2_0 ck4_0 vdd0 vss div4
 X1 ck_1 ck2_1 ck4_1 vdd vss div4
 X2 ck_2 ck2_2 ck4_2 vdd vss div4
@@ -38,6 +41,7 @@ C43 ck4_3 0 20f
 .ic v(x2.q1)=0 v(x2.q2)={vdd} v(x2.a1)=0 v(x2.b1)={vdd} v(x2.a2)={vdd} v(x2.s1)={vdd/2}
 .ic v(x3.q1)={vdd} v(x3.q2)={vdd} v(x3.a1)={vdd} v(x3.b1)={vdd} v(x3.a2)=0 v(x3.b2)=0 v(ck4_3)={vdd/2}
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 tran 2p $&tstop uic
@@ -47,7 +51,7 @@ let p4 = 4*tin
 let ok = 1
 let nmeas = 0
 foreach n 0 1 2 3
-  * ck4 rises 6 times after settling: take its edges 3..5 and ck2's 7..11
+  * ck4 edges 3 to 5, ck2's 7 to 11
   let a2 = -1
   let b2 = -1
   let a4 = -1
@@ -66,7 +70,7 @@ foreach n 0 1 2 3
     let ok = 0
     echo "div4 copy $n: period error ck2 $&e2 ck4 $&e4"
   end
-  * delay from the last rising edge of ck before ck2's edge 7
+  * ck to ck2 delay
   let t2 = a2 - 0.3n - tedge/2
   let kin = floor(t2/tin)
   let d2 = t2 - kin*tin
@@ -74,7 +78,7 @@ foreach n 0 1 2 3
     let ok = 0
     echo "div4 copy $n: ck2 is $&d2 s after ck's rising edge"
   end
-  * ck4's edge 3 against the last rising edge of ck2 before it
+  * ck2 to ck4 delay
   let tc = a4 - p2/2
   meas tran c2 when v(ck2_$n)=half rise=1 td=tc
   let d4 = a4 - c2

@@ -1,13 +1,7 @@
-* fe_step: front-end step over the long and the short channel
+* fe_step bench
 *==============================================================================
 * fe_step.sp    front-end steps for the link model
 *==============================================================================
-* Two receivers share one ring: the long channel into one at its preset, the
-* short channel into the other at its preset. The bench transmitter steps from
-* its idle level (0 V differential) to a one at 10 ns, as benches/tx.py does
-* (0.45 V +- 0.4 V open circuit a side behind 50 ohm, 100 ps linear edges).
-* Writes fe_step.txt: time, then the step at the inbuf input and at the slicer
-* inputs, long then short. The model differences each step over one UI.
 .include header.spice
 .include cells.spice
 .param band=4 fine=116 tcode=14 lc0=15 lc1=23 lc2=4 sc0=15 sc1=16 sc2=0
@@ -16,7 +10,7 @@
 .include root/channel/long.spice
 .include root/channel/short.spice
 
-*------ code decode ------------------------------------------------------------
+*------ code decode -----------------------------------------------------------
 .param b2={floor(band/4)-2*floor(band/8)} b1={floor(band/2)-2*floor(band/4)}
 + b0={band-2*floor(band/2)}
 .param f8={floor(fine/256)-2*floor(fine/512)}
@@ -38,10 +32,9 @@
 + s12={floor(sc1/4)-2*floor(sc1/8)} s11={floor(sc1/2)-2*floor(sc1/4)} s10={sc1-2*floor(sc1/2)}
 .param s22={floor(sc2/4)-2*floor(sc2/8)} s21={floor(sc2/2)-2*floor(sc2/4)} s20={sc2-2*floor(sc2/2)}
 
+*------ supply and control levels ---------------------------------------------
 Vdd vdd 0 {vdd}
-
-*------ control levels -----------------------------------------------------------
-* static levels through 1 kohm, where the lane has a kit buf_2
+* 1 kohm, as a buf_2
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k
@@ -89,7 +82,7 @@ Vs22 s2_2 0 {s22*vdd}
 Vs21 s2_1 0 {s21*vdd}
 Vs20 s2_0 0 {s20*vdd}
 
-*------ ring and bias -------------------------------------------------------------
+*------ ring and bias ---------------------------------------------------------
 Xbl lib_term lib_inbuf lib_ctf ib_ring lib_clk vdd 0 bias
 Xbs sib_term sib_inbuf sib_ctf sib_ring sib_clk vdd 0 bias
 Xds sib_ring sib_ring 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -99,8 +92,8 @@ Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
 Rext rext 0 400
 
-*------ transmitters ----------------------------------------------------------------
-* a step from the idle level to a one at 10 ns, 100 ps linear edges
+*------ transmitters ----------------------------------------------------------
+* idle to one at 10 ns
 Vtlp tls_p 0 pwl(0 0.45 9.95n 0.45 10.05n 0.85)
 Vtln tls_n 0 pwl(0 0.45 9.95n 0.45 10.05n 0.05)
 Rtlp tls_p tl_p 50
@@ -114,7 +107,7 @@ Rtsn tss_n ts_n 50
 Ctsp ts_p 0 200f
 Ctsn ts_n 0 200f
 
-*------ long channel receiver ---------------------------------------------------------
+*------ long channel receiver -------------------------------------------------
 Xchl tl_p tl_n lpad_p lpad_n channel_long
 Xpadl lpad_p lpad_n lpin_p lpin_n vdd 0 rx_pad
 Xterml lpin_p lpin_n ltin_p ltin_n rext term4 term3 term2 term1 term0 lo lcal_q lo
@@ -126,7 +119,7 @@ Xsl lsl_p lsl_n lo lq lqb vdd 0 slicer m=8
 Cwlp lsl_p 0 20f
 Cwln lsl_n 0 20f
 
-*------ short channel receiver ----------------------------------------------------------
+*------ short channel receiver ------------------------------------------------
 Xchs ts_p ts_n spad_p spad_n channel_short
 Xpads spad_p spad_n spin_p spin_n vdd 0 rx_pad
 Xterms spin_p spin_n stin_p stin_n rext term4 term3 term2 term1 term0 lo scal_q lo
@@ -138,13 +131,14 @@ Xss ssl_p ssl_n lo sq sqb vdd 0 slicer m=8
 Cwsp ssl_p 0 20f
 Cwsn ssl_n 0 20f
 
+*------ analysis --------------------------------------------------------------
 .ic v(ckp0)={vdd} v(ckn0)={vdd-0.4} v(ckp1)={vdd-0.4} v(ckn1)={vdd} v(ckp2)={vdd-0.4} v(ckn2)={vdd}
 + v(ckp3)={vdd-0.4} v(ckn3)={vdd}
 .save v(ltin_p) v(ltin_n) v(lsl_p) v(lsl_n) v(stin_p) v(stin_n) v(ssl_p) v(ssl_n)
-* KLU, the faster solver with the filter's extracted wiring
+* KLU, faster on extracted wiring
 .option klu
-* steps of 20 ps at most: the bench takes the pulse's peak time from a
-* parabola through its samples, within 1 ps of 5 ps steps in half the time
+* Steps of 20 ps at most are enough, since the bench takes the pulse's
+* peak time from a parabola through its samples.
 .tran 5p 34n 0 20p
 .control
 set num_threads=1

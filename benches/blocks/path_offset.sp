@@ -63,7 +63,7 @@ Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
 
 *------ input, buffer and filter ----------------------------------------------
-* 1.2 V common mode and 50 ohm a side, the p side swept
+* 1.2 V, 50 ohm, p side swept
 Vip sp 0 1.2
 Vin sn 0 1.2
 Rsp sp bi_p 50
@@ -82,8 +82,9 @@ Cwon o_n 0 20f
 .control
 set num_threads=1
 
-* each op is a plot of its own, so results carry over as variables
-* balanced input, then 10 mV either side
+* Each op is a plot of its own, so results carry over as variables.
+
+* balanced, then 10 mV either side
 op
 let t = v(o_p) - v(o_n)
 set vz = $&t

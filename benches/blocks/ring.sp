@@ -4,7 +4,7 @@ ring bench
 *==============================================================================
 .include header.spice
 .include cells.spice
-* code, and the start (kick 1 from the .ic kick, 0 from a 100 ns ramp)
+* code and start, kick 1 or ramp 0
 .param band=0 fine=0 kick=1
 .include params.spice
 .include root/analog/ring.spice
@@ -23,20 +23,20 @@ ring bench
 .csparam tmax={kick*2p+(1-kick)*20p}
 
 *------ supplies --------------------------------------------------------------
-* one each for the ring, the bias and the clkbufs
+* ring, bias and clkbufs apart
 Vdd vdd 0 pwl(0 {kick*vdd} {tramp} {vdd})
 Vddr vddr 0 pwl(0 {kick*vdd} {tramp} {vdd})
 Vddk vddk 0 pwl(0 {kick*vdd} {tramp} {vdd})
 
 *------ bias ------------------------------------------------------------------
-* term, inbuf and ctf outputs into one diode each
+* unused outputs into diodes
 Xb ib_term ib_inbuf ib_ctf ib_ring ib_clk vdd 0 bias
 Xdt ib_term ib_term 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdi ib_inbuf ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdf ib_ctf ib_ctf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *------ control bits ----------------------------------------------------------
-* each through 1 kohm, as from a logic buffer
+* 1 kohm, as a logic buffer
 Rb2 band2 cb2 1k
 Rb1 band1 cb1 1k
 Rb0 band0 cb0 1k
@@ -71,7 +71,7 @@ Cfbn vbn 0 320f
 Cfbp vbp vddr 160f
 
 *------ clock buffers ---------------------------------------------------------
-* eight on one ib_clk net, each ck into 25 fF (estimate)
+* one ib_clk net, 25 fF loads
 Xk0 ckp0 ckn0 ck0 ib_clk vddk 0 clkbuf
 Xk1 ckp1 ckn1 ck1 ib_clk vddk 0 clkbuf
 Xk2 ckp2 ckn2 ck2 ib_clk vddk 0 clkbuf
@@ -92,6 +92,7 @@ Cl7 ck7 0 25f
 * kick, stage 0's outputs 0.4 V apart
 .ic v(ckp0)={kick*vdd} v(ckn0)={kick*(vdd-0.4)}
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 tran $&tmax $&tstop 0 $&tmax

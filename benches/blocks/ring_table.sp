@@ -4,16 +4,16 @@ ring table
 *==============================================================================
 .include header.spice
 .include cells.spice
-* lock target (Hz), bands next to it that get nine codes
+* lock target, bands near it
 .param target=500e6 near=2
-* reading of a code, its start after the kick, periods and largest step
+* settle, periods and time step
 .param settle=6n periods=2 tstep=20p
-* codes the model locks on (the bands next to target, or a code list) read
-* after 12 ns: at 6 ns the ring is still 230 ppm from its settled rate at slow
+* Codes the model locks on are read after 12 ns, since at 6 ns the ring is
+* still 230 ppm from its settled rate at slow.
 .param settle_near=12n
-* one-LSB step at the lock code, largest step there
+* one-LSB step and its time step
 .param step=1 steptstep=10p
-* codes that replace the table when code1 is set, 1000*band + fine
+* code list, 1000*band + fine
 .param code1=-1 code2=-1 code3=-1 code4=-1 code5=-1 code6=-1 code7=-1 code8=-1
 .include params.spice
 .include root/analog/ring.spice
@@ -24,7 +24,7 @@ ring table
 .csparam code5={code5} code6={code6} code7={code7} code8={code8}
 
 *------ supplies --------------------------------------------------------------
-* the ring has its own, so that its current reads alone
+* ring supply apart
 Vdd   vdd  0 {vdd}
 Vddr  vddr 0 {vdd}
 Vddk  vddk 0 {vdd}
@@ -36,7 +36,7 @@ Xdi   ib_inbuf ib_inbuf 0 0  sky130_fd_pr__nfet_01v8  w=4 l=1 ad=1.16 as=1.16 pd
 Xdf   ib_ctf ib_ctf 0 0      sky130_fd_pr__nfet_01v8  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *------ control bits ----------------------------------------------------------
-* levels set by the control block, each through 1 kohm as from a buffer
+* 1 kohm, as a buffer
 Rb2   band2 cb2 1k
 Rb1   band1 cb1 1k
 Rb0   band0 cb0 1k
@@ -66,12 +66,12 @@ Vf0   cf0 0 pwl(0 0 1 0)
 Xr    ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 +     fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vddr 0 ring
 
-* filter's four delay sections on vbn and vbp (estimate)
+* filter's four delay sections (estimate)
 Cfbn  vbn 0    320f
 Cfbp  vbp vddr 160f
 
 *------ clock buffers ---------------------------------------------------------
-* eight on one ib_clk net, each ck into 25 fF (estimate)
+* one ib_clk net, 25 fF loads
 Xk0   ckp0 ckn0 ck0 ib_clk vddk 0  clkbuf
 Xk1   ckp1 ckn1 ck1 ib_clk vddk 0  clkbuf
 Xk2   ckp2 ckn2 ck2 ib_clk vddk 0  clkbuf
@@ -93,6 +93,7 @@ Cl7   ck7 0 25f
 .ic v(ckp0)={vdd} v(ckn0)={vdd-0.4}
 .save v(ckp0) v(ckn0)
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 
@@ -297,7 +298,7 @@ if nlist eq 0
   echo "fig: ring_lsb_min_ppm = $&lsbmin"
   echo "fig: ring_lsb_max_ppm = $&lsbmax"
 
-  *------ lock code ------------------------------------------------------------
+  *------ lock code -----------------------------------------------------------
   * log interpolation in the lock band
   let lfine = -1
   let i = 0
@@ -341,7 +342,7 @@ if nlist eq 0
   echo "fig: ring_spare_down_pct = $&down"
   echo "fig: ring_spare_up_pct = $&up"
 
-  *------ one-LSB step at the lock code -----------------------------------------
+  *------ one-LSB step at the lock code ---------------------------------------
   * Settling is the time from the step after which every period lies within
   * 10 % of the step of the new period. The time constant is that of the
   * first-order response that loses the same phase.

@@ -1,19 +1,7 @@
-* term_cal: termination calibration on transistors
+* term_cal bench
 *==============================================================================
 * term_cal.sp    calibrated code and resistance per code
 *==============================================================================
-* Figures cal_dv_mv_CODE, cal_q_CODE, cal_first, cal_count, term_code,
-* cal_q_undecided, rterm_CODE (ohm) and rterm_cal_err_pct. term_code is the
-* highest code with cal_q high, where the logic's binary search ends. It is
-* -1 when no code has cal_q high and 31 when all do, both outside the trim
-* range.
-*
-* The comparator runs at its real clock only on the eight codes around the
-* balance that a DC run per code finds (replica less rext with the feed on).
-* Further out the DC difference is many times the comparator's offset and
-* kickback, so cal_q there is the DC sign. A code where the comparator and a
-* DC difference over 10 mV disagree stops the run.
-
 .include header.spice
 .param rext=400
 .include params.spice
@@ -22,29 +10,31 @@
 .param c=0
 .param tcode=128n
 .csparam tcode={tcode}
+
+*------ termination and its surroundings --------------------------------------
 Vdd vdd 0 {vdd}
-* rext: external reference resistor with its pin and board capacitance
+* rext, pin and board capacitance
 Rext rextp 0 {rext}
 Cext rextp 0 2p
-* pads: open (the 100 nF board caps hold them at ct); 10 mV between them for
-* the DC resistance run only
+* 10 mV across the pads, DC runs only
 Vd in_p in_n dc 0.01
-* the inbuf's input, estimated, until it exists
+* inbuf input, estimate
 Cip out_p 0 40f
 Cin out_n 0 40f
 Xt in_p in_n out_p out_n rextp c4 c3 c2 c1 c0 calck calq cmf ib vdd 0 term
-* bias stand-in: 20 uA with a 100 kohm shunt
+* bias, 20 uA with a shunt
 Ib vdd ib 20u
 Rib ib 0 100k
 Vcm cmfs 0 0
 Rcm cmfs cmf 1k
-* cal_clk: rises at 8 ns, high 32 ns, 64 ns period
+
+*------ calibration clock and code --------------------------------------------
+* cal_clk, 64 ns period
 .param ckdc=0
 Vck cks 0 dc {ckdc*vdd} pulse(0 {vdd} 8n 200p 200p 31.8n 64n)
 Rck cks calck 100
-* code bits: binary count from code `first`, one code per tcode; dc
-* values for the DC runs. Bit i starts at bit i of `first` and next toggles
-* where the count reaches the next multiple of 2^i.
+* The code counts up from first, one code per tcode, so that bit i next
+* toggles where the count reaches a multiple of 2^i.
 .param first=0
 .param s4={first-32*floor(first/32)} h4={floor(s4/16)} d4={(h4*(32-s4)+(1-h4)*(16-s4))*tcode}
 .param s3={first-16*floor(first/16)} h3={floor(s3/8)}  d3={(h3*(16-s3)+(1-h3)*(8-s3))*tcode}
@@ -64,12 +54,13 @@ R0 c0s c0 1k
 * the logic's input pin
 Cq calq 0 5f
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 let dvs = vector(32)*0
 let qs = vector(32)*0
 
-* DC, cal_clk held high: replica less rext at each code
+* DC runs, replica less rext
 alterparam ckdc = 1
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam c = $k
@@ -141,7 +132,7 @@ end
 if nclash > 0
   echo "error: the comparator and the DC difference disagree at $&nclash codes over 10 mV"
 end
-* the search's end code: highest code with cal_q = 1
+* end code, highest with cal_q high
 let tcod = -1
 let k = 0
 while k < 32
@@ -152,7 +143,7 @@ while k < 32
 end
 echo "fig: term_code = $&tcod"
 echo "fig: cal_q_undecided = $&nmiss"
-* DC: resistance per side at each code
+* resistance per side, each code
 set tcs = "$&tcod"
 set rcal = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31

@@ -1,15 +1,12 @@
-* term_cm: power-up charge of the board's coupling caps
+* term_cm bench
 *==============================================================================
 * term_cm.sp    centre tap settling under cm_fast from power-up
 *==============================================================================
-* Figures ct_settle_us, ct_final_v and cm_fast_ma_peak. ct_settle_us is the
-* last time the pads' common mode is more than 10 mV from its final value
-* (the operating point with cm_fast low), or the run's end while it is out.
-
 .include header.spice
 .include params.spice
 .include cells.spice
 
+*------ supplies, code and bias -----------------------------------------------
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 V4 c4 0 dc {vdd} pwl(0 0 1u {vdd})
 V3 c3 0 0
@@ -23,7 +20,9 @@ Ib vdd ib dc 20u pwl(0 0 1u 20u)
 Rib ib 0 100k
 Rext rextp 0 400
 
-* board: 100 nF coupling caps, idle transmitter 50 ohm per side at 0 V
+
+*------ board and receiver ----------------------------------------------------
+* coupling caps, idle transmitter
 Rtp tx_p 0 50
 Rtn tx_n 0 50
 Cbp tx_p pad_p 100n
@@ -34,6 +33,7 @@ Xt in_p in_n out_p out_n rextp c4 c3 c2 c1 c0 calck calq cmf ib vdd 0 term
 Cip out_p 0 40f
 Cin out_n 0 40f
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 op

@@ -1,18 +1,15 @@
-* term_rl: differential input impedance at the pads
+* term_rl bench
 *==============================================================================
 * term_rl.sp    pad impedance, return loss and added capacitance
 *==============================================================================
-* Figures rl_min_db, term_pad_cap_ff and zdiff_dc_ohm, and zin.txt for the
-* return-loss tool. term_pad_cap_ff is the capacitance that term adds at each
-* pad at 1 GHz, against a copy with rx_pad and the 40 fF load alone.
-
 .include header.spice
 .param code=16
 .include params.spice
 .include cells.spice
 
+*------ supply, code and bias -------------------------------------------------
 Vdd vdd 0 {vdd}
-* code bits: static levels as from the lane's buffers
+* code bits, static levels
 V4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 V3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 V2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -24,14 +21,15 @@ Ib vdd ib 20u
 Rib ib 0 100k
 Rext rextp 0 400
 
-* the receiver: AC current into pad_p, out of pad_n
+
+*------ receiver and reference ------------------------------------------------
+* AC current into the pads
 Iac pad_n pad_p dc 0 ac 1
 Xpad pad_p pad_n in_p in_n vdd 0 rx_pad
 Xt in_p in_n out_p out_n rextp c4 c3 c2 c1 c0 calck calq cmf ib vdd 0 term
 Cip out_p 0 40f
 Cin out_n 0 40f
-
-* reference copy: rx_pad and the 40 fF load alone (a 1 Gohm bleed fixes its DC)
+* reference, rx_pad and load alone
 Iacr rpad_n rpad_p dc 0 ac 1
 Xpadr rpad_p rpad_n rin_p rin_n vdd 0 rx_pad
 Crp rin_p 0 40f
@@ -39,6 +37,7 @@ Crn rin_n 0 40f
 Rrp rin_p 0 1g
 Rrn rin_n 0 1g
 
+*------ analysis --------------------------------------------------------------
 .control
 set num_threads=1
 ac dec 50 10meg 1g

@@ -1,11 +1,7 @@
 #!/usr/bin/env bash
-# ==============================================================================
+# =============================================================================
 # build.sh    the lane's logic as an ngspice d_cosim library
-# ==============================================================================
-#   bash benches/cosim/build.sh OUTDIR [PARAMETER=VALUE ...]
-# Writes OUTDIR/lane_cosim.so and OUTDIR/ports.txt (each port vector's name,
-# direction and width in the order the library numbers its pins).
-# LOGIC_DIR names the folder that holds hemmer_tap_logic.sv [logic].
+# =============================================================================
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$1; shift
@@ -13,7 +9,7 @@ logic_dir=$(readlink -f "${LOGIC_DIR:-$root/logic}")
 params=()
 for kv in "$@"; do params+=("-G$kv"); done
 
-# a fresh folder: vlnggen refuses one that holds a header from a failed build
+# A fresh folder, since vlnggen refuses one with a header from a failed build.
 rm -rf "$out"
 mkdir -p "$out"
 cd "$out"
@@ -22,8 +18,8 @@ cd "$out"
 mkdir -p logic
 cp "$logic_dir"/*.sv logic/
 
-# vlnggen names the library and its build folder after a source ending in .v.
-# Initial edges on: a reset low from time zero must reset the registers then.
+# vlnggen names the library after a source ending in .v. Initial edges are
+# on, so that a reset held low from time zero resets the registers.
 cp "$root/benches/cosim/lane_cosim.sv" lane_cosim.v
 ngspice vlnggen -- --top-module lane_cosim -Wno-fatal --x-initial-edge --build-jobs 2 \
   -y logic "${params[@]}" lane_cosim.v > build.log 2>&1 || true

@@ -1,9 +1,6 @@
-// =============================================================================
+// ============================================================================
 // lane_cosim.sv    receiver logic on the lane deck's pins
-// =============================================================================
-// The ports go in vectors of 31 bits or fewer, since ngspice's bridge shifts
-// an int. The compiler orders a top's ports as it likes, so the deck writer
-// reads their order from the generated headers.
+// ============================================================================
 `timescale 1ps/1ps
 module lane_cosim #(
   parameter int TERM_INIT  = 16,
@@ -15,19 +12,20 @@ module lane_cosim #(
   parameter int GSEL_INIT  = 0,
   parameter int MODE       = 0            // long channel
 ) (
+  // Vectors of 31 bits or fewer, since ngspice's bridge shifts an int.
   input  logic [20:0] pins,        // rst_n refclk ck4 ck2 d8[7:0] e8[7:0] cal_q
   output logic [19:0] front_end,   // term[4:0] cal_clk cm_fast gsel tap0[3:0] tap1[4:0] tap2[2:0]
   output logic [11:0] clock,       // band[2:0] fine[8:0]
   output logic [23:0] status       // lock no_signal ready tap_done tap_fail tap_edge cal_done fll_done prbs_errors[15:0]
 );
 
-  // ---------------------------------------------------------------- inputs
+  // ------------------------------------------------------------------- inputs
   logic       rst_n, refclk, ck4, ck2, cal_q;
   logic [7:0] d8, e8;
 
   assign {rst_n, refclk, ck4, ck2, d8, e8, cal_q} = pins;
 
-  // ---------------------------------------------------------------- logic
+  // -------------------------------------------------------------------- logic
   logic [4:0]  term, tap1;
   logic [2:0]  band, tap2;
   logic [8:0]  fine;
@@ -87,7 +85,7 @@ module lane_cosim #(
     .prbs_errors (prbs_errors)
   );
 
-  // ---------------------------------------------------------------- outputs
+  // ------------------------------------------------------------------ outputs
   assign front_end = {term, cal_clk, cm_fast, gsel, tap0, tap1, tap2};
   assign clock     = {band, fine};
   assign status    = {lock, no_signal, ready, tap_done, tap_fail, tap_edge, cal_done, fll_done, prbs_errors};
