@@ -1,15 +1,11 @@
-# hemmer-tap: build, tests and runs.
-#   make lane    the typical-corner lane: block runs, then PRBS7 over the long
-#                channel through the whole analog top on transistors
-#   make lane-short  the same over the short channel
-#   make test    unit tests, the channel test, then `signoff run` on every
-#                configuration in signoff/, and the pending list (CI runs this)
-#   make flow    the logic through the stock OpenROAD flow, figures printed
+# =============================================================================
+# Makefile    build, tests, runs and plots of hemmer-tap
+# =============================================================================
 SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup build measure unit channel-test signoff test lane lane-short blocks plots review-runs clean layout layout-png
+.PHONY: all setup build measure unit touchstone channel-test signoff test lane lane-short blocks plots review-runs clean layout layout-png
 
 all: build
 
@@ -29,7 +25,6 @@ channel-test: touchstone
 	python3 tests/test_channel.py --touchstone $(BUILD)/channel
 
 # the channels' 4-port S-parameters, build/channel/long.s4p and short.s4p
-.PHONY: touchstone
 touchstone: setup
 	python3 channel/touchstone.py --out $(BUILD)/channel
 

@@ -2,21 +2,6 @@
 # =============================================================================
 # lane.py    the lane's block runs, model training and transistor lane
 # =============================================================================
-"""The two command benches `blocks` and `lane` of signoff/hemmer_tap.toml.
-
-    python3 benches/lane.py blocks     block runs at the corner, the model fed
-                                       by them, and their figures
-    python3 benches/lane.py lane       the block runs one long-channel training
-                                       needs, the training on the model, then
-                                       the transistor lane with the logic's
-                                       phase loop in d_cosim
-
-Run by benches/lane.sh from the project root, with the sign-off tool's
-SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set (or, while
-designing, HEADER, CELLS and CORNER). Figures go to standard output as
-'name = number'; words go to standard error. A run that fails, or a figure
-that is missing, makes the bench exit non-zero: never a pass or a zero.
-"""
 import concurrent.futures as cf
 import math
 import os
@@ -536,7 +521,10 @@ def lane(st):
     ch = st["channel"]
     r = together(st, term=lambda: term_runs(st), ring=lambda: ring_lock(st, near=1))
     (code, cal_q), ring = r["term"], r["ring"]
-    r = together(st, steps=lambda: tap_steps(st, ring, (PRESET[ch]["gsel"],), None),
+    # the model's logic starts from the long preset's codes before the short
+    # mode's preset loads, so the short channel's folder needs both presets' steps
+    gsels = (0,) if ch == "long" else (0, 1)
+    r = together(st, steps=lambda: tap_steps(st, ring, gsels, None),
                  fe=lambda: fe_step(st, ring, code),
                  load=lambda: summer_load(st, ring))
     steps, fe, load = r["steps"], r["fe"], r["load"]
@@ -592,9 +580,12 @@ def lane(st):
 
 
 def main():
+    # run by benches/lane.sh from the project root under the sign-off tool
+    # (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER), or with
+    # HEADER, CELLS and CORNER while designing; figures to standard output
     modes = {"blocks": blocks, "lane": lane}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        log("usage: lane.py blocks|lane")
+        log("usage: lane.py blocks|lane  (LANE_CHANNEL=short for the short channel's lane)")
         return 2
     try:
         st = setting()

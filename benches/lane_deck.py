@@ -1,10 +1,6 @@
 # ==============================================================================
 # lane_deck.py    decks of the whole lane and the front end
 # ==============================================================================
-# Each deck goes into its run folder next to the links that run_deck.sh also
-# makes (header.spice, cells.spice, root). The analog top's control inputs
-# come through one kit buf_2 each, on a supply that the energy figure leaves
-# out.
 import os
 import subprocess
 from pathlib import Path
