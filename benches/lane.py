@@ -33,7 +33,7 @@ STEP_AMP_V = 0.7                 # ctf_step.sp's full step at the inbuf input (t
 FE_T50 = 10.0e-9                 # fe_step.sp's transmitter step, 50 % point
 
 # The filter's lowest-boost codes, and the highest-boost codes' taps 0 and 1
-# (tap 2 searched over codes whose DC gain is at least 0.1 V/V, review R11).
+# (tap 2 searched over codes whose DC gain is at least 0.1 V/V).
 BOOST_LOW = {"c0": 15, "c1": 0, "c2": 7, "gsel": 0}
 BOOST_HIGH = {"c0": 15, "c1": 31, "gsel": 0}
 DC_GAIN_MIN = 0.1
@@ -46,8 +46,7 @@ OFFSET_SEED = 1
 
 # The clock edges' mismatch the model draws from: the sigma of the eight
 # edges' errors over seeds 1 to 8 of clock_edges.sp at tt with the kit's
-# mismatch on, each seed's eight less their mean (run E1, design notes,
-# link model 10).
+# mismatch on, each seed's eight less their mean (run E1).
 EDGE_SIGMA_S = 14.23e-12
 EDGE_SEED = 1
 
@@ -128,7 +127,7 @@ tool = lane_deck.measure
 # ---------------------------------------------------------------- block runs
 def term_runs(st):
     """Calibration comparator's answer at each code, from the transistor
-    replica and comparator at the real cal_clk rate (second review, case 4)."""
+    replica and comparator at the real cal_clk rate."""
     f = run_deck(st, "term_cal.sp", "term_cal")
     cal_q = [int(need(f, f"cal_q_{k}", "term_cal")) for k in range(32)]
     if any(q not in (0, 1) for q in cal_q):
@@ -156,9 +155,9 @@ RING_CODE = re.compile(r"^ring_b\{?(\d+)\}?_f\{?(\d+)\}?_hz$")
 def ring_lock(st, near=2):
     """The ring table in one ngspice run (benches/blocks/ring_table.sp): both
     end codes of every band, nine codes in the NEAR bands next to 500 MHz
-    (review R20; the lane's training needs its lock band alone), the code
+    (the lane's training needs its lock band alone), the code
     nearest 500 MHz with the spare on each side, and a one-LSB fine step's
-    settling (R21)."""
+    settling."""
     f = run_deck(st, "ring_table.sp", "ring_table", target=500e6, near=near, step=1)
     table = {}
     for k, v in f.items():
@@ -215,7 +214,7 @@ def tap_steps(st, ring, gsels, taps_gsel):
     """The whole filter's steps at each gain select's preset over tap 1 at
     half amplitude, the model's; at gain select taps_gsel (None: none) each
     tap alone at half and at full amplitude as well, for the model's codes
-    off the presets and for review R1."""
+    off the presets and for the two-amplitude comparison."""
     runs = {}
     # one after the other: the bench's runs stay within two at a time
     for g in gsels:
@@ -266,7 +265,7 @@ def pulse_of_step(t, s):
 def summer_load(st, ring):
     """The summer's node as G + sC with no tap on and each tap alone at full
     code (benches/blocks/ctf_load.sp), which the model needs because the
-    taps' steps, each taken alone, do not add (design notes, link model 3)."""
+    taps' steps, each taken alone, do not add."""
     return run_deck(st, "ctf_load.sp", "ctf_load", band=ring["band"], fine=ring["fine"])
 
 
@@ -307,8 +306,8 @@ def write_params(st, name, cal_q, ring, steps, fe, edges, load):
     # capacitance put after the source's own (6.05 ns). The model takes
     # twice the step at half amplitude: the front end's one-UI pulse, which
     # it convolves, stays in the filter's small-signal range, where the full
-    # step's compression (review R1, up to 5 %) put the pulse's peak 5.5 %
-    # low at slow (design notes, link model 8).
+    # step's compression (up to 5 %) put the pulse's peak 5.5 % low at
+    # slow.
     filters = []
     for g, f in steps.items():
         for k, (c0, c1, c2) in enumerate(step_cases(g)):
@@ -437,7 +436,7 @@ def model_runs(st, params, fe):
                         ("eye_best_mv", "best_eye_mv"), ("tap_edge", "edge"), ("tap_fail", "fail")):
             figs[f"model_tap1_{ch}_{name}"] = need(s, k, "link tapscan")
         figs[f"model_tap1_{ch}_chosen_share_pct"] = 100 * need(s, "chosen_over_best", "link tapscan")
-    # the model's pulse against the transistors' at the same codes (R19)
+    # the model's pulse against the transistors' at the same codes
     p = PRESET["long"]
     m = tool("link", "pulse", "--params", params, "--channel", "long", "--tap0", p["tap0"],
              "--tap1", TAP1_MID, "--tap2", p["tap2"], "--gsel", p["gsel"],
@@ -465,7 +464,7 @@ def blocks(st):
     figs["ring_fine_settle_ns"] = ring["settle"]
     figs["ring_band_step_max_pct"] = ring["band_step_pct"]
 
-    # The deserialiser's setup and hold (review R4) read no row: they are the
+    # The deserialiser's setup and hold read no row. They are in the
     # recorded `make review-runs`, outside the check.
     r = together(st, rl=lambda: return_loss(st, code), fl=lambda: filter_figures(st, ring),
                  steps=lambda: tap_steps(st, ring, (0, 1), 0),
@@ -530,7 +529,7 @@ def lane(st):
     steps, fe, load = r["steps"], r["fe"], r["load"]
     # The lane's training takes the eight clock edges at their nominal
     # crossings: the blocks bench measures them within about 1 ps of it
-    # (clock_edges.sp, review R7), and the run would cost a fifth of the lane.
+    # (clock_edges.sp), and the run would cost a fifth of the lane.
     params = write_params(st, "model_params", cal_q, ring, steps, fe, None, load)
     ppm = 300
     first = train_lane(params, ppm, ch)
@@ -559,8 +558,8 @@ def lane(st):
 
     # The data starts at the transistor pulse's eye centre at the trained
     # codes plus the model's own offset of its lock phase from its eye
-    # centre; the model's absolute timing against the transistors (review
-    # R19) is printed as model_start_error_ui.
+    # centre. The model's absolute timing against the transistors is
+    # printed as model_start_error_ui.
     eye = tool("link", "eye", "--params", params, "--channel", ch, "--tap0", int(trained["tap0"]),
                "--tap1", int(trained["tap1"]), "--tap2", int(trained["tap2"]), "--gsel", int(trained["gsel"]))
     codes = {k: int(trained[k]) for k in ("term", "band", "fine", "tap0", "tap1", "tap2", "gsel")}
