@@ -89,24 +89,92 @@ int host_read(Vhemmer_tap_logic& top, int address) {
   return value;
 }
 
-// ------------------------------------------------------- data slicer eye
-// Per data slicer at its own threshold: the bathtubs of random data and of
-// the PRBS7 pattern eye, and the phases it sampled at.
-struct SlicerEye {
-  double centre = 0;      // s, bit 0's eye centre in its own frame
-  EyeEdges edges;         // PRBS7
-  Bathtub tub_prbs7;
-  Bathtub tub;            // random data
-  double low_time = infinite_time, high_time = -infinite_time;  // samples
-};
-
 // The least distance of the sampled phases from a bathtub's ends; from a
 // closed bathtub's single phase it is not positive.
-double tub_margin(const SlicerEye& e, const Bathtub& tub) {
-  return std::min(e.low_time - tub.low, tub.high - e.high_time);
+double tub_margin(double low_time, double high_time, const Bathtub& tub) {
+  return std::min(low_time - tub.low, tub.high - high_time);
+}
+
+// PRBS7's rate at a time as bathtub() takes it: both edges' tails
+double prbs7_rate(const EyeEdges& edges, double sigma, double time) {
+  auto q = [](double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); };
+  return q((time - edges.left) / sigma) + q((edges.right - time) / sigma);
 }
 
 }  // namespace
+
+// ------------------------------------------------------ data slicer eyes
+SlicerEyes slicer_eyes(const Pulse& pulse, double period, const std::array<double, 8>& offsets,
+                       bool with_random) {
+  SlicerEyes out;
+  const PatternWave wave = pattern_wave(pulse, period);
+  out.prbs7_height = pattern_eye(wave).height_v;
+  StatisticalEyeOptions random;
+  random.error_rate = margin_error_rate;
+  random.jitter = margin_jitter;
+  random.from = infinite_time;
+  random.to = -infinite_time;
+  for (int j = 0; j < 4; ++j) {
+    const double threshold = offsets[static_cast<std::size_t>(2 * j)];
+    const auto eye = pattern_eye(wave, threshold);
+    auto& e = out.slicer[static_cast<std::size_t>(j)];
+    e.threshold = threshold;
+    e.centre = eye.t_bit0;
+    e.edges = eye_edges(eye, period);
+    e.tub_prbs7 = bathtub(e.edges, margin_jitter, margin_error_rate);
+    random.thresholds.push_back(threshold);
+    random.from = std::min(random.from, e.centre - period / 2 - 10 * margin_jitter);
+    random.to = std::max(random.to, e.centre + period / 2 + 10 * margin_jitter);
+  }
+  if (with_random) {
+    out.random = statistical_eye(pulse, period, random);
+    for (std::size_t j = 0; j < 4; ++j)
+      out.slicer[j].tub = statistical_bathtub(out.random, j, out.slicer[j].centre, margin_error_rate);
+  }
+  return out;
+}
+
+// ---------------------------------------------------------------- margins
+void set_margins(RunResult& result) {
+  const double period = result.period;
+  auto& slicer = result.eyes.slicer;
+
+  // random data's, from the statistical eye
+  double margin = infinite_time, tub_width = infinite_time;
+  for (std::size_t j = 0; j < 4; ++j) {
+    const auto& e = slicer[j];
+    result.slicer_margin[j] = tub_margin(result.sampled_low[j], result.sampled_high[j], e.tub);
+    margin = std::min(margin, result.slicer_margin[j]);
+    tub_width = std::min(tub_width, e.tub.open ? e.tub.high - e.tub.low : 0.0);
+  }
+  result.margin_ui = margin / period;
+  result.bathtub_ui = tub_width / period;
+
+  // and PRBS7's, from its pattern eye's edges and the jitter's tails
+  const double q = 7.034484;   // Q(q) = 1e-12
+  margin = infinite_time;
+  tub_width = infinite_time;
+  for (std::size_t j = 0; j < 4; ++j) {
+    const auto& e = slicer[j];
+    const double low_time = result.sampled_low[j], high_time = result.sampled_high[j];
+    double m;
+    if (!e.edges.open) {
+      m = std::numeric_limits<double>::quiet_NaN();
+    } else if (e.tub_prbs7.open) {
+      m = tub_margin(low_time, high_time, e.tub_prbs7);
+      tub_width = std::min(tub_width, e.tub_prbs7.high - e.tub_prbs7.low);
+    } else {
+      m = std::min(low_time - (e.edges.left + q * margin_jitter),
+                   (e.edges.right - q * margin_jitter) - high_time);
+      tub_width = 0;
+    }
+    result.slicer_margin_prbs7[j] = m;
+    margin = std::isnan(m) || std::isnan(margin) ? std::numeric_limits<double>::quiet_NaN()
+                                                 : std::min(margin, m);
+  }
+  result.margin_prbs7_ui = margin / period;
+  result.bathtub_prbs7_ui = tub_width / period;
+}
 
 // ------------------------------------------------------------ run length
 double time_limit_for(long bits, double ui) {
@@ -122,6 +190,80 @@ void require_bits(const RunResult& result, long asked) {
                 result.bits, asked, result.state.ready ? "ready" : "never ready",
                 result.state.counted_bits, 1e6 * result.state.time);
   throw Error(text);
+}
+
+// ----------------------------------------------------------- bathtub file
+void write_bathtub(std::FILE* out, const std::string& title, const std::string& edges,
+                   const RunResult& result) {
+  const auto& slicer = result.eyes.slicer;
+  const StatisticalEye& random = result.eyes.random;
+  if (random.error_rate.size() != 4 || random.error_rate[0].empty() || !(result.period > 0))
+    throw Error("write_bathtub: the result holds no random data's eye");
+  const double period = result.period;
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+  const double first_time = random.time(0);
+  const double last_time = random.time(random.error_rate[0].size() - 1);
+  std::size_t worst = 0, worst_prbs7 = 0;
+  for (std::size_t j = 1; j < 4; ++j) {
+    if (result.slicer_margin[j] < result.slicer_margin[worst]) worst = j;
+    if (result.slicer_margin_prbs7[j] < result.slicer_margin_prbs7[worst_prbs7]) worst_prbs7 = j;
+  }
+
+  // rows: the random eye's phases common to the four slicers
+  double low = -infinite_time, high = infinite_time;
+  for (const auto& e : slicer) {
+    low = std::max(low, (first_time - e.centre) / period);
+    high = std::min(high, (last_time - e.centre) / period);
+  }
+  const int first_row = static_cast<int>(std::ceil(low * bathtub_steps));
+  const int last_row = static_cast<int>(std::floor(high * bathtub_steps));
+  if (first_row > -bathtub_steps / 2 || last_row < bathtub_steps / 2)
+    throw Error("write_bathtub: random data's eye does not span a UI round every slicer's centre");
+
+  // header
+  std::fprintf(out, "# bathtub curves of the link model: %s\n", title.c_str());
+  std::fprintf(out, "# clock edges %s\n", edges.c_str());
+  std::fprintf(out, "# error rates at each data slicer's offset with %g ps rms jitter\n", 1e12 * margin_jitter);
+  std::fprintf(out, "# random data's rates from the statistical eye, PRBS7's from the pattern eye's "
+               "edges as Q((t - left) / sigma) + Q((right - t) / sigma)\n");
+  std::fprintf(out, "# phases in UI of the far end's bit (%.4f ps) from each data slicer's PRBS7 eye "
+               "centre\n", 1e12 * period);
+  std::fprintf(out, "# data slicer j samples on clock edge 2j\n");
+  std::fprintf(out, "# margin_ui = %.4f is the least of the four slicers' margins, slicer %zu's\n",
+               result.margin_ui, worst);
+  std::fprintf(out, "# margin_prbs7_ui = %.4f is slicer %zu's\n", result.margin_prbs7_ui, worst_prbs7);
+  std::fprintf(out, "# eye_low_ui and eye_high_ui bound the slicer's random eye, and a random end "
+               "on either is that bound rather than a crossing\n");
+  std::fprintf(out, "# slicer threshold_mv eye_low_ui eye_high_ui random_low_ui random_high_ui "
+               "prbs7_low_ui prbs7_high_ui sampled_low_ui sampled_high_ui margin_ui margin_prbs7_ui\n");
+  for (std::size_t j = 0; j < 4; ++j) {
+    const auto& e = slicer[j];
+    // ends at margin_error_rate, nan where the bathtub is closed
+    auto end = [&](const Bathtub& tub, double time) { return tub.open ? (time - e.centre) / period : nan; };
+    std::fprintf(out, "# slicer %zu %.3f %.4f %.4f %.4f %.4f %.4f %.4f %.4f %.4f %.4f %.4f\n", j,
+                 1e3 * e.threshold, (first_time - e.centre) / period, (last_time - e.centre) / period,
+                 end(e.tub, e.tub.low), end(e.tub, e.tub.high),
+                 end(e.tub_prbs7, e.tub_prbs7.low), end(e.tub_prbs7, e.tub_prbs7.high),
+                 (result.sampled_low[j] - e.centre) / period,
+                 (result.sampled_high[j] - e.centre) / period,
+                 result.slicer_margin[j] / period, result.slicer_margin_prbs7[j] / period);
+  }
+  std::fprintf(out, "# phase_ui random_0 random_1 random_2 random_3 prbs7_0 prbs7_1 prbs7_2 prbs7_3, "
+               "one row every 1/%d UI, nan where the pattern eye is shut\n", bathtub_steps);
+
+  // curves
+  for (int i = first_row; i <= last_row; ++i) {
+    const double phase = static_cast<double>(i) / bathtub_steps;
+    std::fprintf(out, "%.7f", phase);
+    for (std::size_t j = 0; j < 4; ++j)
+      std::fprintf(out, " %.4e", statistical_rate(random, j, slicer[j].centre + phase * period));
+    for (std::size_t j = 0; j < 4; ++j) {
+      const auto& e = slicer[j];
+      std::fprintf(out, " %.4e", e.edges.open ? prbs7_rate(e.edges, margin_jitter, e.centre + phase * period)
+                                              : nan);
+    }
+    std::fprintf(out, "\n");
+  }
 }
 
 // ================================================================ the run
@@ -156,6 +298,7 @@ RunResult run_link(const Params& params, const RunOptions& options) {
     if (options.long_sequence) far_end.pattern_offset += far_end.first_bit;
   }
   const double period = far_end.period;
+  result.period = period;
 
   // ------------------------------------------------------------------ logic
   auto context = std::make_unique<VerilatedContext>();
@@ -219,7 +362,9 @@ RunResult run_link(const Params& params, const RunOptions& options) {
   long first_bit_seen = 0, last_bit_seen = 0;
   bool any_bit_seen = false;
   int prbs_at_start = 0;
-  std::array<SlicerEye, 4> eyes;
+  std::array<double, 4> low_time, high_time;   // data slicers' sampled phases
+  low_time.fill(infinite_time);
+  high_time.fill(-infinite_time);
   double latency_sum = 0;
   long latency_count = 0;
   double count_from = infinite_time;
@@ -349,29 +494,9 @@ RunResult run_link(const Params& params, const RunOptions& options) {
 
       // each data slicer's eye at the trained codes: PRBS7's pattern eye,
       // then random data's over a UI round its centre
-      const PatternWave wave = pattern_wave(pulse, period);
-      result.eye_prbs7_mv = 1e3 * pattern_eye(wave).height_v;
-      StatisticalEyeOptions random;
-      random.error_rate = margin_error_rate;
-      random.jitter = margin_jitter;
-      random.from = infinite_time;
-      random.to = -infinite_time;
-      for (int j = 0; j < 4; ++j) {
-        const auto eye = pattern_eye(wave, offsets[static_cast<std::size_t>(2 * j)]);
-        auto& e = eyes[static_cast<std::size_t>(j)];
-        e.centre = eye.t_bit0;
-        e.edges = eye_edges(eye, period);
-        e.tub_prbs7 = bathtub(e.edges, margin_jitter, margin_error_rate);
-        random.thresholds.push_back(offsets[static_cast<std::size_t>(2 * j)]);
-        random.from = std::min(random.from, e.centre - period / 2 - 10 * margin_jitter);
-        random.to = std::max(random.to, e.centre + period / 2 + 10 * margin_jitter);
-      }
-      if (options.bits > 0) {
-        const StatisticalEye stat = statistical_eye(pulse, period, random);
-        result.eye_random_mv = 1e3 * stat.best_height;
-        for (std::size_t j = 0; j < 4; ++j)
-          eyes[j].tub = statistical_bathtub(stat, j, eyes[j].centre, margin_error_rate);
-      }
+      result.eyes = slicer_eyes(pulse, period, offsets, options.bits > 0);
+      result.eye_prbs7_mv = 1e3 * result.eyes.prbs7_height;
+      if (options.bits > 0) result.eye_random_mv = 1e3 * result.eyes.random.best_height;
       counting = options.bits > 0;
       count_from = t;
       if (options.silence_after_ready >= 0) silence_time = t + options.silence_after_ready;
@@ -408,12 +533,12 @@ RunResult run_link(const Params& params, const RunOptions& options) {
 
     // data slicers' phase in the bit they take
     if ((k & 1) == 0 && t >= count_from && !finished && state.ready) {
-      auto& e = eyes[static_cast<std::size_t>(k / 2)];
+      const std::size_t j = static_cast<std::size_t>(k / 2);
       const double x = sample_time - far_end.start;
-      const long n = std::lround((x - e.centre) / period);
+      const long n = std::lround((x - result.eyes.slicer[j].centre) / period);
       const double u = x - static_cast<double>(n) * period;
-      e.low_time = std::min(e.low_time, u);
-      e.high_time = std::max(e.high_time, u);
+      low_time[j] = std::min(low_time[j], u);
+      high_time[j] = std::max(high_time[j], u);
       if (!any_bit_seen) { first_bit_seen = n; any_bit_seen = true; }
       last_bit_seen = std::max(last_bit_seen, n);
       if (k == 0) {
@@ -526,37 +651,11 @@ RunResult run_link(const Params& params, const RunOptions& options) {
     result.aligned = a.aligned;
     result.alignment_offset = a.offset + from;
 
-    // margin: each data slicer's samples against its bathtub, random data's
-    double margin = infinite_time, tub_width = infinite_time;
-    for (const auto& e : eyes) {
-      margin = std::min(margin, tub_margin(e, e.tub));
-      tub_width = std::min(tub_width, e.tub.open ? e.tub.high - e.tub.low : 0.0);
-    }
-    result.margin_ui = margin / period;
-    result.bathtub_ui = tub_width / period;
-
-    // and PRBS7's, from its pattern eye's edges and the jitter's tails
-    const double q = 7.034484;   // Q(q) = 1e-12
-    margin = infinite_time;
-    tub_width = infinite_time;
-    for (const auto& e : eyes) {
-      double m;
-      if (!e.edges.open) {
-        m = std::numeric_limits<double>::quiet_NaN();
-      } else if (e.tub_prbs7.open) {
-        m = tub_margin(e, e.tub_prbs7);
-        tub_width = std::min(tub_width, e.tub_prbs7.high - e.tub_prbs7.low);
-      } else {
-        m = std::min(e.low_time - (e.edges.left + q * margin_jitter),
-                     (e.edges.right - q * margin_jitter) - e.high_time);
-        tub_width = 0;
-      }
-      margin = std::isnan(m) || std::isnan(margin) ? std::numeric_limits<double>::quiet_NaN()
-                                                   : std::min(margin, m);
-    }
-    result.margin_prbs7_ui = margin / period;
-    result.bathtub_prbs7_ui = tub_width / period;
-    const double spread = eyes[0].high_time - eyes[0].low_time;
+    // margins: each data slicer's samples against its bathtubs
+    result.sampled_low = low_time;
+    result.sampled_high = high_time;
+    set_margins(result);
+    const double spread = high_time[0] - low_time[0];
     result.dither_uipp = spread / period;
     if (latency_count) result.start_latency = latency_sum / static_cast<double>(latency_count);
   }

@@ -189,4 +189,20 @@ Bathtub statistical_bathtub(const StatisticalEye& eye, std::size_t k, double cen
   return out;
 }
 
+// ----------------------------------------------------------- rate at a time
+double statistical_rate(const StatisticalEye& eye, std::size_t k, double time) {
+  if (k >= eye.error_rate.size()) throw measure::Error("statistical_rate: no such threshold");
+  const std::vector<double>& r = eye.error_rate[k];
+  const double x = (time - eye.from) / eye.grid;
+  if (!(x > 0)) return r.front();
+  if (x >= static_cast<double>(r.size() - 1)) return r.back();
+  const std::size_t a = static_cast<std::size_t>(x);
+  if (r[a] == 0.0 && r[a + 1] == 0.0) return 0.0;
+  // the floor statistical_bathtub takes the logarithm from
+  const double floor_rate = 1e-300;
+  const double la = std::log(std::max(r[a], floor_rate));
+  const double lb = std::log(std::max(r[a + 1], floor_rate));
+  return std::exp(la + (lb - la) * (x - static_cast<double>(a)));
+}
+
 }  // namespace link_model

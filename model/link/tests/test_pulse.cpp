@@ -2,8 +2,14 @@
 // test_pulse.cpp    pulse, sampled eye and bathtub on hand cases
 // =============================================================================
 #include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
 
 #include "check.hpp"
+#include "link/link.hpp"
 #include "link/pulse.hpp"
 #include "link/signal.hpp"
 #include "link/static_eye.hpp"
@@ -332,6 +338,139 @@ TEST_CASE(random_eye_two_cursors) {
   const Bathtub closed = statistical_bathtub(shut, 0, centre, 1e-12);
   CHECK(!closed.open);
   CHECK_NEAR(closed.low, closed.high, 1e-18);
+}
+
+// ------------------------------------------------------- bathtub file
+// The triangle above through train's own slicer eyes and writer, data
+// slicers at u, 0, -u and u: the file's 1e-12 crossings, read from its
+// rows as a straight line in the rate's logarithm, against
+// statistical_bathtub's ends and bathtub()'s. Slicers 0 and 3 also meet
+// the closed form of random_eye_two_cursors, 7.0 sigma in from x_a, and
+// PRBS7's edges at x_a give ends at x_a - 7.0345 sigma.
+struct Crossings {
+  double low = NAN, high = NAN;   // UI from the eye centre
+};
+
+// From the row nearest phase 0 outwards to the first row above the rate
+Crossings crossings(const std::vector<std::vector<double>>& rows, std::size_t column, double rate) {
+  auto log_of = [](double r) { return std::log(std::max(r, 1e-300)); };
+  auto between = [&](std::size_t a, std::size_t b) {
+    const double la = log_of(rows[a][column]), lb = log_of(rows[b][column]);
+    return rows[a][0] + (rows[b][0] - rows[a][0]) * (std::log(rate) - la) / (lb - la);
+  };
+  Crossings out;
+  std::size_t middle = 0;
+  for (std::size_t i = 1; i < rows.size(); ++i)
+    if (std::fabs(rows[i][0]) < std::fabs(rows[middle][0])) middle = i;
+  for (std::size_t i = middle; i + 1 < rows.size(); ++i)
+    if (rows[i + 1][column] > rate) { out.high = between(i, i + 1); break; }
+  for (std::size_t i = middle; i > 0; --i)
+    if (rows[i - 1][column] > rate) { out.low = between(i, i - 1); break; }
+  return out;
+}
+
+TEST_CASE(bathtub_file) {
+  const Pulse p = triangle_pulse(P);
+  const double u = 0.0396, sigma = margin_jitter;
+  const double xa = T * (1 - u / P) / 2, xb = T * (1 + u / P) / 2;
+  const std::array<double, 8> offsets = {u, 0.01, 0.0, 0.01, -u, 0.01, u, 0.01};
+  RunResult r;
+  r.period = T;
+  r.eyes = slicer_eyes(p, T, offsets, true);
+  for (std::size_t j = 0; j < 4; ++j) {
+    r.sampled_low[j] = r.eyes.slicer[j].centre - 30e-12;
+    r.sampled_high[j] = r.eyes.slicer[j].centre + 10e-12;
+  }
+  set_margins(r);
+
+  // written and read back
+  const std::string path = std::string(LINK_SCRATCH) + "/bathtub_file.txt";
+  std::FILE* f = std::fopen(path.c_str(), "w");
+  CHECK(f != nullptr);
+  if (!f) return;
+  write_bathtub(f, "test_pulse bathtub_file", "at their nominal crossings", r);
+  CHECK(std::fclose(f) == 0);
+  std::ifstream in(path);
+  std::string line;
+  std::vector<std::string> head;
+  std::vector<std::vector<double>> rows;
+  while (std::getline(in, line)) {
+    if (line.rfind("#", 0) == 0) { head.push_back(line); continue; }
+    std::istringstream fields(line);
+    std::vector<double> row;
+    for (double v; fields >> v;) row.push_back(v);
+    rows.push_back(row);
+  }
+  CHECK(!head.empty() && head[0] == "# bathtub curves of the link model: test_pulse bathtub_file");
+  // every 1/128 UI over the random eye, half a UI and ten sigma either side
+  CHECK(rows.size() == 139);
+  if (rows.size() != 139) return;
+  for (std::size_t i = 0; i < rows.size(); ++i) {
+    CHECK(rows[i].size() == 9);
+    CHECK_NEAR(rows[i][0], (static_cast<double>(i) - 69) / 128, 1e-12);
+  }
+
+  // the closed form's random end, as in random_eye_two_cursors
+  auto ber = [&](double x) {
+    return 0.25 * (q_function((xa - x) / sigma) + q_function((xb - x) / sigma) +
+                   q_function((xa + x) / sigma) + q_function((xb + x) / sigma));
+  };
+  double a = 0, b = xa;
+  for (int i = 0; i < 200; ++i) {
+    const double m = 0.5 * (a + b);
+    (ber(m) > 1e-12 ? b : a) = m;
+  }
+  const double prbs7_end = xa - 7.034484 * sigma;
+
+  // A chord of the tail's logarithm over the file's 3.9 ps steps falls
+  // below it by up to h^2 / (8 sigma^2) = 0.48, where the logarithm climbs
+  // 3.5 a ps, so a row crossing may lie 0.14 ps outward of the 1 ps phases'.
+  const double tolerance = 0.2e-12 / T;
+  for (std::size_t j = 0; j < 4; ++j) {
+    const auto& e = r.eyes.slicer[j];
+    const Bathtub tub = statistical_bathtub(r.eyes.random, j, e.centre, 1e-12);
+    const Bathtub tub_prbs7 = bathtub(e.edges, sigma, 1e-12);
+    const Crossings random = crossings(rows, 1 + j, 1e-12);
+    const Crossings prbs7 = crossings(rows, 5 + j, 1e-12);
+    std::printf("  slicer %zu random %.5f to %.5f UI (ends %.5f to %.5f), "
+                "prbs7 %.5f to %.5f UI (ends %.5f to %.5f)\n", j,
+                random.low, random.high, (tub.low - e.centre) / T, (tub.high - e.centre) / T,
+                prbs7.low, prbs7.high, (tub_prbs7.low - e.centre) / T, (tub_prbs7.high - e.centre) / T);
+    CHECK(tub.open && tub_prbs7.open);
+    CHECK_NEAR(random.low, (tub.low - e.centre) / T, tolerance);
+    CHECK_NEAR(random.high, (tub.high - e.centre) / T, tolerance);
+    CHECK_NEAR(prbs7.low, (tub_prbs7.low - e.centre) / T, tolerance);
+    CHECK_NEAR(prbs7.high, (tub_prbs7.high - e.centre) / T, tolerance);
+    if (j == 0 || j == 3) {
+      CHECK_NEAR(e.centre, centre, 0.5e-12);
+      CHECK_NEAR(random.high, a / T, tolerance);
+      CHECK_NEAR(random.low, -a / T, tolerance);
+      CHECK_NEAR(prbs7.high, prbs7_end / T, tolerance);
+      CHECK_NEAR(prbs7.low, -prbs7_end / T, tolerance);
+    }
+
+    // the slicer's header line: ends, samples and margins at 4 decimals
+    const std::string name = "# slicer " + std::to_string(j) + " ";
+    std::string slicer_line;
+    for (const auto& h : head)
+      if (h.rfind(name, 0) == 0) slicer_line = h;
+    double v[11] = {};
+    std::size_t k = 9;
+    CHECK(std::sscanf(slicer_line.c_str(), "# slicer %zu %lf %lf %lf %lf %lf %lf %lf %lf %lf %lf %lf",
+                      &k, &v[0], &v[1], &v[2], &v[3], &v[4], &v[5], &v[6], &v[7], &v[8], &v[9],
+                      &v[10]) == 12);
+    CHECK(k == j);
+    CHECK_NEAR(v[0], 1e3 * offsets[2 * j], 1e-3);
+    CHECK(v[1] < -0.5 && v[2] > 0.5);
+    CHECK_NEAR(v[3], (tub.low - e.centre) / T, 0.6e-4);
+    CHECK_NEAR(v[4], (tub.high - e.centre) / T, 0.6e-4);
+    CHECK_NEAR(v[5], (tub_prbs7.low - e.centre) / T, 0.6e-4);
+    CHECK_NEAR(v[6], (tub_prbs7.high - e.centre) / T, 0.6e-4);
+    CHECK_NEAR(v[7], -30e-12 / T, 0.6e-4);
+    CHECK_NEAR(v[8], 10e-12 / T, 0.6e-4);
+    CHECK_NEAR(v[9], std::min(-30e-12 - (tub.low - e.centre), tub.high - e.centre - 10e-12) / T, 0.6e-4);
+    CHECK_NEAR(v[10], r.slicer_margin_prbs7[j] / T, 0.6e-4);
+  }
 }
 
 // Forty equal cursors c after a main cursor A: the others' sum is

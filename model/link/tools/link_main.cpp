@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <ctime>
+#include <memory>
 #include <string>
 
 #include "arguments.hpp"
@@ -19,8 +20,8 @@ using namespace link_model;
 
 static const char* usage_text =
     "usage: link train   --params DIR --channel long|short --ppm PPM --bits N --seed N\n"
-    "                    [--trace FILE] [--rext-out-of-range] [--nominal-edges]\n"
-    "                    [--time-limit-us T]\n"
+    "                    [--trace FILE] [--bathtub FILE] [--rext-out-of-range]\n"
+    "                    [--nominal-edges] [--time-limit-us T]\n"
     "       link eye     --params DIR --channel long|short --tap0 A --tap1 B --tap2 C --gsel G\n"
     "       link tapscan --params DIR --channel long|short --tap0 A --tap2 C --gsel G\n"
     "                    [--low L --high H]\n"
@@ -33,7 +34,8 @@ static const char* usage_text =
     "compared fewer bits than asked), 2 train ran but the logic never reached\n"
     "ready (train, drift). Eyes and margins at 1e-12 named 'random' or with no\n"
     "pattern come from random data's statistical eye; those named prbs7, and\n"
-    "eye's eye_height_mv and eye_width_ui, from the PRBS7 pattern eye.\n";
+    "eye's eye_height_mv and eye_width_ui, from the PRBS7 pattern eye. train's\n"
+    "--bathtub writes the bathtub curves that its margins are read from.\n";
 
 namespace {
 
@@ -74,7 +76,7 @@ StatisticalEye random_eye(const Pulse& pulse, double period, double centre) {
 // ------------------------------------------------------------------ train
 int train(int argc, char** argv) {
   const auto given = arguments::parse(argc, argv, 2,
-      {"params", "channel", "ppm", "bits", "seed", "trace", "time-limit-us"},
+      {"params", "channel", "ppm", "bits", "seed", "trace", "bathtub", "time-limit-us"},
       {"rext-out-of-range", "nominal-edges"}, usage_text);
   const Params params = read_params(given.text("params"));
   RunOptions run;
@@ -96,10 +98,37 @@ int train(int argc, char** argv) {
   run.time_limit = given.has("time-limit-us") ? 1e-6 * given.number("time-limit-us")
                                               : time_limit_for(run.bits, params.ui);
 
+  // bathtub file, opened before the run so that a bad path fails early
+  const std::string bathtub_path = given.text("bathtub", "");
+  std::unique_ptr<std::FILE, int (*)(std::FILE*)> bathtub_file(nullptr, &std::fclose);
+  if (!bathtub_path.empty()) {
+    bathtub_file.reset(std::fopen(bathtub_path.c_str(), "w"));
+    if (!bathtub_file) throw Error(bathtub_path + ": cannot write");
+  }
+
   const std::clock_t cpu0 = std::clock();
   const RunResult outcome = run_link(params, run);
   const double cpu = static_cast<double>(std::clock() - cpu0) / CLOCKS_PER_SEC;
   if (outcome.state.ready) require_bits(outcome, run.bits);
+
+  if (bathtub_file) {
+    // without a trained state and its samples the file is left empty
+    if (outcome.train_time < 0) {
+      std::fprintf(stderr, "link: %s: left empty, the logic never reached ready\n", bathtub_path.c_str());
+    } else if (outcome.bits == 0) {
+      std::fprintf(stderr, "link: %s: left empty, no bits compared after ready\n", bathtub_path.c_str());
+    } else {
+      char edges[128];
+      if (given.flag("nominal-edges"))
+        std::snprintf(edges, sizeof edges, "at their nominal crossings");
+      else
+        std::snprintf(edges, sizeof edges, "drawn at %g ps sigma, seed %ld",
+                      1e12 * params.edge_sigma, static_cast<long>(params.edge_seed));
+      write_bathtub(bathtub_file.get(), title, edges, outcome);
+    }
+    if (std::ferror(bathtub_file.get()) || std::fclose(bathtub_file.release()) != 0)
+      throw Error(bathtub_path + ": write failed");
+  }
 
   print("ready", outcome.state.ready ? 1 : 0);
   print("train_us", outcome.train_time >= 0 ? 1e6 * outcome.train_time : NAN, "%.3f");

@@ -5,6 +5,7 @@
 
 #include <array>
 #include <cstdint>
+#include <cstdio>
 #include <functional>
 #include <limits>
 #include <optional>
@@ -13,6 +14,8 @@
 
 #include "link/params.hpp"
 #include "link/pulse.hpp"
+#include "link/static_eye.hpp"
+#include "link/statistical_eye.hpp"
 
 namespace link_model {
 
@@ -53,6 +56,29 @@ struct RunOptions {
   std::string trace_title;
   const PulseSource* source = nullptr;            // else made for the run
 };
+
+// ------------------------------------------------------ data slicer eyes
+// Each data slicer's eye at its own threshold, times in bit 0's frame: the
+// PRBS7 pattern eye's edges and bathtub, and random data's bathtub from the
+// statistical eye over a UI round the four centres, both with
+// margin_jitter at margin_error_rate.
+struct SlicerEye {
+  double threshold = 0;   // V, the slicer's offset
+  double centre = 0;      // s, bit 0's eye centre at that threshold
+  EyeEdges edges;         // PRBS7
+  Bathtub tub_prbs7;
+  Bathtub tub;            // random data
+};
+
+struct SlicerEyes {
+  std::array<SlicerEye, 4> slicer;
+  StatisticalEye random;          // thresholds the four offsets; empty when not asked for
+  double prbs7_height = 0;        // V, threshold 0
+};
+
+// offsets holds the eight slicers', the data slicers' at even places
+SlicerEyes slicer_eyes(const Pulse& pulse, double period, const std::array<double, 8>& offsets,
+                       bool with_random);
 
 // ---------------------------------------------------------------- results
 struct RunResult {
@@ -96,11 +122,32 @@ struct RunResult {
   int fine_min = -1, fine_max = -1;
   std::array<double, 8> offsets{};
   std::array<double, 8> edges{};   // s, clock edge k from k/8 of a cycle
+
+  // behind the margins: the data slicers' eyes at ready, the phases each
+  // sampled at after ready (bit 0's frame) and its margins from them
+  double period = 0;               // s, the far end's bit
+  SlicerEyes eyes;
+  std::array<double, 4> sampled_low{}, sampled_high{};   // s
+  std::array<double, 4> slicer_margin{}, slicer_margin_prbs7{};   // s
 };
 
 // Margin assumptions, printed beside the figure.
 constexpr double margin_jitter = 2e-12;   // s rms random jitter
 constexpr double margin_error_rate = 1e-12;
+
+// Each data slicer's margins from its sampled phases and the four's least:
+// the margin and bathtub figures of a result whose period, eyes and
+// sampled phases are set.
+void set_margins(RunResult& result);
+
+// ----------------------------------------------------------- bathtub file
+// The error rate against each data slicer's phase from its eye centre, in
+// steps of 1/128 UI over random data's eye (at least a UI), for random
+// data and for PRBS7, below a header with the title, the clock edges'
+// note, each slicer's figures and the columns.
+constexpr int bathtub_steps = 128;   // a UI
+void write_bathtub(std::FILE* out, const std::string& title, const std::string& edges,
+                   const RunResult& result);
 
 // ------------------------------------------------------------ run length
 // Simulated time from reset release that a run asking for `bits` after

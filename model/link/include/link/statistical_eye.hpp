@@ -61,4 +61,9 @@ StatisticalEye statistical_eye(const Pulse& pulse, double period,
 // it the bathtub is closed, both ends at the phase of least rate.
 Bathtub statistical_bathtub(const StatisticalEye& eye, std::size_t k, double centre, double rate);
 
+// Threshold k's error rate at a time, interpolated between phases in the
+// rate's logarithm as statistical_bathtub's ends are; past the grid's ends
+// the end values hold.
+double statistical_rate(const StatisticalEye& eye, std::size_t k, double time);
+
 }  // namespace link_model
