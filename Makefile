@@ -67,20 +67,48 @@ $(LAYOUT)/ctf_folded.spice: $(LAYOUT)/ctf.gds layout/fold.py signoff/ctf.toml
 layout-png: $(LAYOUT)/ctf.gds
 	klayout -zz -r layout/png.py -rd gds=$(LAYOUT)/ctf.gds -rd png=doc/ctf_layout.png
 
-# every committed PNG from the runs that made them: the channel loss deck, and
-# the tt runs of `make blocks` and `make lane`
-SIM := $(BUILD)/signoff/hemmer_tap.sim
-plots: build
-	@test -d $(SIM).lane/spec/lane/tt/lane_data || { echo "plots: run make lane first"; exit 1; }
-	@test -f $(SIM).blocks/spec/blocks/tt/trace_long_+300.txt || { echo "plots: run make blocks first"; exit 1; }
-	bash tools/corner_header.sh $(BUILD)/plots/header_tt.spice tt 1.8 27 nom nom
-	HEADER=$(BUILD)/plots/header_tt.spice CELLS=/dev/null \
-	  bash benches/run_deck.sh benches/blocks/channel_loss.sp $(BUILD)/plots/channel_loss >/dev/null
-	python3 channel/plot_loss.py $(BUILD)/plots/channel_loss doc/channel_loss.png
-	python3 benches/plot_eye.py $(SIM).lane/spec/lane/tt/lane_data \
-	  "Slicer inputs, long channel, tt, extracted filter, logic's phase loop (make lane)" doc/eye_tt.png
-	python3 benches/plot_training.py $(SIM).blocks/spec/blocks/tt/trace_long_+300.txt doc/training_tt.png \
-	  --title "Training on the link model, long channel, +300 ppm, tt block folder (make blocks)"
+# every committed PNG from the runs that made them, on a fresh machine too:
+# a run that is missing is made first (the tt lanes and blocks bench about
+# 20 CPU-minutes each, the flow about 24)
+SIM       := $(BUILD)/signoff/hemmer_tap.sim
+LANE_TT   := $(SIM).lane/spec/lane/tt/lane_data/lane.txt
+SHORT_TT  := $(SIM).lane_short_tt/spec/lane/tt/lane_data/lane.txt
+BLOCKS_TT := $(SIM).blocks/spec/blocks/tt/trace_long_+300.txt
+PARAMS_TT := $(SIM).blocks/spec/blocks/tt/model_params
+PLOTS     := $(BUILD)/plots
+# the runs' names in the plots' titles
+LANE_RUN   ?= make lane
+SHORT_RUN  ?= make lane-short
+BLOCKS_RUN ?= make blocks
+
+$(LANE_TT):
+	$(MAKE) lane
+$(SHORT_TT):
+	$(MAKE) lane-short CORNER=tt
+$(BLOCKS_TT):
+	$(MAKE) blocks
+
+plots: build layout $(LANE_TT) $(SHORT_TT) $(BLOCKS_TT)
+	@mkdir -p $(PLOTS)
+	bash tools/corner_header.sh $(PLOTS)/header_tt.spice tt 1.8 27 nom nom
+	HEADER=$(PLOTS)/header_tt.spice CELLS=/dev/null \
+	  bash benches/run_deck.sh benches/blocks/channel_loss.sp $(PLOTS)/channel_loss >/dev/null
+	python3 channel/plot_loss.py $(PLOTS)/channel_loss doc/channel_loss.png
+	python3 benches/plot_eye.py $(dir $(LANE_TT)) \
+	  "Slicer inputs, long channel, tt, extracted filter, logic's phase loop, run $(LANE_RUN)" doc/eye_tt.png
+	python3 benches/plot_eye.py $(dir $(SHORT_TT)) \
+	  "Slicer inputs, short channel, tt, extracted filter, logic's phase loop, run $(SHORT_RUN)" doc/eye_short_tt.png
+	python3 benches/plot_training.py $(BLOCKS_TT) doc/training_tt.png \
+	  --title "Training on the link model, long channel, +300 ppm, tt block folder of run $(BLOCKS_RUN)"
+	for ch in long short; do \
+	  build/model/bin/link train --params $(PARAMS_TT) --channel $$ch --ppm +300 --bits 1000000 --seed 1 \
+	    --bathtub $(PLOTS)/bathtub_$$ch.txt > $(PLOTS)/bathtub_$$ch.log || exit 1; \
+	done
+	python3 benches/plot_bathtub.py $(PLOTS)/bathtub_long.txt $(PLOTS)/bathtub_short.txt --out doc/bathtub_tt.png \
+	  --title "Bathtubs on the link model, tt block folder of run $(BLOCKS_RUN), +300 ppm, 2 ps rms jitter"
+	$(MAKE) layout-png
+	test -f $(BUILD)/flow/results/sky130hd/hemmer_tap_logic/base/6_final.gds || $(MAKE) flow
+	python3 flow/flow.py --picture doc/logic_routed.png
 
 # the review's runs that no row reads (deserialiser setup and hold, R4),
 # recorded with their failures

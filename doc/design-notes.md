@@ -1510,3 +1510,19 @@ cannot read a resistor of the cells' CDL (the machine's notes).
     On a copy with it the logic bench gave 12 failures of 291 cases (the
     four trainings and the eight lock holds) besides its listed miss, as
     the patch's header says.
+
+## Short-channel lane
+
+The lane bench runs over the short channel at the short preset when
+`LANE_CHANNEL=short` is set (`make lane-short`). Run C1 ran it on commit
+52f89bb and run C2 on commit 6e05f1b, at tt, slow and fast.
+
+1. **The short lane's training refused its parameter folder** (C1, every
+   corner: `link train` exited 1, "no whole filter's steps at codes 15, 16,
+   4, gain select 0, and no taps' steps"). Cause: the folder held the
+   filter's steps at the short preset alone, but the model's logic starts
+   from the long preset's codes at reset and loads the short preset only
+   when the synchronised mode pin reaches it, so the model needs the long
+   preset's steps for those first words. Fix: the short lane runs the
+   filter's steps at both presets (one more ngspice run a corner, commit
+   6e05f1b).
