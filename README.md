@@ -27,31 +27,37 @@ d_cosim.
 
 ## Results
 
-The table gives every row of the specification and the project's own rows
-at the typical, slow and fast corners, from the clean-clone CI run of commit
-1378a84 (review table, section 3) unless a row names another run. Each row
-says where its figure comes from: **extracted** (transistors, with the filter
-simulated from its drawn layout's extraction and every other block from its
-schematic with estimated wire loads), **schematic** (blocks that do not hold
-the filter), **model** (the C++ link simulator around the Verilated logic,
-fed by transistor runs of the blocks, the filter extracted, at the same
-corner) or **flow** (the logic's routed layout with its extracted
-parasitics). Bits are counted through the deserialiser; a transistor run of a
-few hundred bits proves no low error rate, and ngspice's devices are silent
-in transient (no noise). Error counts from the model are estimates with no
-noise in the decisions; its margins and eyes at 1e-12 are estimates from the
-statistical eye of random data with 2 ps rms random jitter, the slicers'
-drawn offsets and, where said, the clock edges drawn at run E1's 14.23 ps
-sigma. The sign-off command's own tables (`spec/values.csv`) call a run
-"schematic" while any block in it is simulated from its schematic; in the
-runs marked extracted here it takes the filter from its folded extraction,
-as its notes say.
+The datasheet, `doc/datasheet.md`, characterises both channel modes with
+every figure's run, and gives the pins, registers, blocks and open items.
+The table below gives every row of the specification and the project's own
+rows at the typical, slow and fast corners. The figures of the lanes, the
+blocks and the model are from runs C1 (the blocks bench and the long lane,
+commit 52f89bb) and C2 (the short lane, commit 6e05f1b), and the others from
+the clean-clone CI run of commit 1378a84 (review table, section 3), which
+holds the same circuits and gave C1's figures to the last printed digit.
+Each row says where its figure comes from. **Extracted** means transistors,
+with the filter simulated from its drawn layout's extraction and every other
+block from its schematic with estimated wire loads. **Schematic** means
+blocks that do not hold the filter. **Model** means the C++ link simulator
+around the Verilated logic, fed by transistor runs of the blocks at the same
+corner with the filter extracted. **Flow** means the logic's routed layout
+with its extracted parasitics. Bits are counted through the deserialiser.
+A transistor run of a few hundred bits proves no low error rate, and
+ngspice's devices are silent in transient. Error counts from the model are
+estimates with no noise in the decisions. Its margins and eyes at 1e-12 are
+estimates from the statistical eye of random data with 2 ps rms random
+jitter, the slicers' drawn offsets and, where said, the clock edges drawn at
+run E1's 14.23 ps sigma. The sign-off command's own tables call a run
+"schematic" while any block in it is simulated from its schematic. In the
+runs marked extracted here it takes the filter from its folded extraction.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
 | PRBS7 errors over the long channel, transistor lane with the logic's loop | 0 in ≥ 127 bits | 0 in 144 (lock flag 147 bits after the data's start) | 0 in 144 (147) | 0 in 144 (146) | extracted |
 | eye at the slicer inputs, long channel | ≥ 100 mVppd and ≥ 0.45 UI at slow | 140.3 mVppd, 0.876 UI | 110.8 mVppd, 0.812 UI | 161.6 mVppd, 0.835 UI | extracted |
 | eye width (stretch) | ≥ 0.55 UI at slow | – | 0.812 | – | extracted |
+| PRBS7 errors over the short channel, transistor lane with the logic's loop (a make target) | – | 0 in 160 | 0 in 144 | 0 in 144 | extracted |
+| eye at the slicer inputs, short channel (a make target) | – | 273.7 mVppd, 0.900 UI | 270.7 mVppd, 0.915 UI | 249.5 mVppd, 0.873 UI | extracted |
 | energy of the analog lane | ≤ 45 pJ/bit at tt | 13.3 | 10.8 | 16.2 | extracted |
 | return loss at the logic's calibrated code | ≥ 20 dB | 25.5 (code 14) | 25.4 (code 27) | 25.7 (code 3) | schematic |
 | filter boost at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.05 | −4.85 | −4.13 | extracted |
@@ -64,6 +70,7 @@ as its notes say.
 | bits after training, fewest of four runs | ≥ 10^6 | 10^6 | 10^6 | 10^6 | model |
 | margin at 1e-12 (stretch), random data, clock edges drawn | ≥ 0.2 UI | **0.191** | **0.093** | 0.215 | model estimate |
 | the same without the edges; on PRBS7 with them | – | 0.209; 0.247 | 0.118; 0.167 | 0.217; 0.235 | model estimate |
+| the same over the short channel, clock edges drawn | – | 0.307 | 0.296 | 0.283 | model estimate |
 | model against transistors, eye height | ≤ 20 % | 10.9 % | 8.0 % | 8.7 % | model and extracted |
 | long / short channel loss at 1 GHz | 16–16.5 / 4–4.5 dB | 16.25 / 4.25 | same | same | channel models |
 | logic bench failures, cases; reset test | 0; ≥ 5; 0 unknown | 0 of 291 cases, 1 listed miss; 0 | – | – | model (synthetic folder), Icarus |
@@ -78,14 +85,17 @@ as its notes say.
 | project: the logic routed: area | – | 305.6 µm square, 5,825 cells (53,650 µm², 61 %) | | | flow |
 
 Bold figures miss their limit and stand in `signoff/pending` with their
-reasons and attempts, as does everything not yet built. The review table is
-`doc/design_review.rst`; design failures met are in `doc/design-notes.md`;
-block notes in `doc/blocks/`; the drift run in `doc/drift.md`, the crossed
-corners in `doc/cross_corners.md`.
+reasons and attempts. The review table is `doc/design_review.rst`, and the
+design failures met are in `doc/design-notes.md`. The blocks are described
+in the datasheet's section 6. The drift run is in `doc/drift.md` and the
+crossed corners in `doc/cross_corners.md`. The design notes of the blocks
+before the filter's rework stay in `doc/blocks/`.
 
 ![Long and short channel loss](doc/channel_loss.png)
-![Eye at the slicer inputs, tt, extracted filter, run L4](doc/eye_tt.png)
-![Training trace on the link model, long channel, +300 ppm, tt block folder of run B2](doc/training_tt.png)
+![Eye at the slicer inputs, long channel, tt, extracted filter, run C1](doc/eye_tt.png)
+![Eye at the slicer inputs, short channel, tt, extracted filter, run C2](doc/eye_short_tt.png)
+![Bathtubs on the link model, tt block folder of run C1](doc/bathtub_tt.png)
+![Training trace on the link model, long channel, +300 ppm, tt block folder of run C1](doc/training_tt.png)
 ![The filter's layout, 169.3 x 245.8 um](doc/ctf_layout.png)
 ![The logic's routed layout, 305.6 um square, run F18](doc/logic_routed.png)
 
@@ -101,7 +111,8 @@ The project needs these tools of the machine: ngspice (with XSPICE and
 d_cosim), Verilator, Icarus Verilog, Yosys and OpenROAD with its stock flow
 under `$FLOW_HOME`, Magic, Netgen, KLayout and a Python with its `klayout`
 module (`$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, cmake and g++,
-python3 with numpy and matplotlib, and the sign-off command `signoff`.
+python3 with numpy, matplotlib and scikit-rf (`tools/setup.sh` installs
+the last three where they are missing), and the sign-off command `signoff`.
 `signoff` is the project's sign-off: it runs the benches at the typical,
 slow and fast corners and holds every figure to the specification's locked
 limits (`signoff/hemmer_tap.limits.toml`), and signs the drawn filter off
@@ -109,13 +120,18 @@ on its own configuration (`signoff/ctf.toml`). Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every check that
 failed stands in `signoff/pending` with its reason, which CI prints.
 
-Recorded make targets outside the check, failures kept: `make drift` (train
+Recorded make targets outside the check, failures kept: `make lane-short`
+(the transistor lane over the short channel, `CORNER=tt`, `slow` or `fast`),
+`make touchstone` (each channel's 4-port S-parameters from the project's
+ngspice AC runs, written through scikit-rf to `build/channel/long.s4p` and
+`short.s4p`, for other link tools), `make drift` (train
 at one temperature end, hold to the other, through the model),
 `make cross-corners`, `make review-runs` (the deserialiser's margins and
 review R1's full-amplitude steps), `make logic-training` (whole training on
 a behavioural ring in Icarus), `make flow` (the logic's flow alone),
 `make layout` and `make layout-png` (the filter's GDS, extraction and
-picture), `make plots` (every committed PNG from the runs that made them).
+picture), `make plots` (every committed PNG from the runs that made them,
+which it makes first where they are missing).
 
 ## Layout of the repository
 
@@ -126,12 +142,12 @@ picture), `make plots` (every committed PNG from the runs that made them).
 | `logic/` | `hemmer_tap_logic` and its modules in SystemVerilog, one a file; Icarus tests in `logic/tests/` |
 | `flow/` | the logic's stock OpenROAD flow: `config.mk`, the constraints, the routing hooks, the per-corner report, `flow.py` (the `flow` bench) and `picture.py` |
 | `model/` | `measure/` (eye, error count, return loss) and `link/` (the link model around the Verilated logic, its statistical eye, the logic bench, the drift run), with unit tests |
-| `channel/` | `make_channel.py` and the long and short channel models it writes |
+| `channel/` | `make_channel.py` and the long and short channel models it writes, `touchstone.py` (their Touchstone files), `plot_loss.py` |
 | `benches/` | `lane.py` (the `blocks` and `lane` command benches), `lane_deck.py` (the lane and front-end decks), `model_frontend.py`, `deck_run.py` (one block deck run and its figures), `cosim/` (the logic's d_cosim top), `logic.sh`, `offset.sp`, `path_offset.sh`, `ctf_alone.sp`, `blocks/*.sp` (block decks), plot scripts |
 | `signoff/` | the two configurations, the locked limits' copy, the pending list |
 | `tests/` | the channel test; inputs the project writes in `tests/cases/`; planted faults in `tests/faults/` |
 | `tools/` | set-up, corner headers for design runs, the drift, cross-corner and review sweeps, the CI time table |
-| `doc/` | review table, design notes, drift and cross-corner results, block notes, plots |
+| `doc/` | the datasheet, the review table, the design notes, the drift and cross-corner results, the older block notes, plots |
 
 ## Check time
 
