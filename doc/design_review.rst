@@ -71,7 +71,7 @@ The plan's review found eight cases, listed below with the runs that answer them
      - The coupling capacitors' common mode settles slower than training.
      - moderate
      - ``cm_fast`` held by the sequencer for 32 µs after reset.
-     - ``term_cm.sp`` in the blocks bench (``r8_ct_settle_us``, at most 32 µs); the logic bench checks that calibration starts after ``cm_fast``: 13.8 / 16.2 / 10.3 µs at tt / slow / fast (blocks bench, CI run); the logic bench's trainings start calibration at 32.05 µs after 32.01 µs of ``cm_fast`` (synthetic folder)
+     - ``term_cm.sp`` in the blocks bench (``r8_ct_settle_us``, at most 32 µs); the logic bench checks that calibration starts after ``cm_fast``: the centre tap settles in 17.3 / 20.4 / 13.2 µs at tt / slow / fast (C1, schematic; 13.8 / 16.2 / 10.3 µs in the CI run behind commit 661043b, before commit eaed5db made the ``cm_fast`` switches smaller); the logic bench's trainings start calibration at 32.05 µs after 32.01 µs of ``cm_fast`` (synthetic folder); the datasheet states the delay from power-up to the release of reset (section 3.7: none, with ``rst_n`` low from power-up, since ``cm_fast`` rises with reset and holds 32 µs after its release)
 
 2.2 Second review
 -----------------
@@ -257,13 +257,27 @@ ten cases, R23 to R32.
      - The margin at 1e-12 was taken on PRBS7's 127 patterns.
      - moderate
      - The model's margin and eye at 1e-12 come from the statistical eye of random data (every cursor's distribution, the drawn offsets and edges, 2 ps rms jitter), printed beside the PRBS7 figures; the stretch row takes the statistical one.
-     - Unit test, a two-cursor triangle pulse against its closed form: the rate within 10^-6 and the bathtub within 0.005 ps; the long channel's eye at 1e-12, random / PRBS7: 119.2 / 155.5, 81.6 / 116.0, 132.9 / 178.9 mVppd at tt / slow / fast (P4, model on the extracted filter's steps); 95.2 against the review's 95.6 mVppd at slow on the schematic (B1)
+     - Unit test, a two-cursor triangle pulse against its closed form: the rate within 10^-6 and the bathtub within 0.005 ps; the long channel's eye at 1e-12, random / PRBS7: 119.2 / 155.5, 81.6 / 116.0, 132.9 / 178.9 mVppd at tt / slow / fast (P4, model on the extracted filter's steps); 95.2 against the review's 95.6 mVppd at slow on the schematic (B1); the datasheet gives every eye with its pattern, random data at 1e-12 or PRBS7, on both channels (sections 5.2, 5.3 and 5.6, run C1: short channel 263.6 / 270.9 / 242.0 against 277.5 / 285.4 / 255.4 mVppd)
 
 3. Runs
 =======
 
 The runs named in the table are these. A design run ran outside the check;
 each is told in full in ``doc/design-notes.md`` where the table points.
+
+Characterisation runs
+---------------------
+
+C1 is ``signoff sim signoff/hemmer_tap.toml blocks`` and ``lane`` at tt,
+slow and fast on commit 52f89bb, each with its own output folder, nine
+runs side by side on 8 cores; its blocks and long lanes gave the figures
+of the clean-clone CI run of commit 1378a84 to the last printed digit, and
+its three short lanes failed in their training (design notes, short-channel
+lane 1). C2 is the short lane (``make lane-short``) at tt, slow and fast on
+commit 6e05f1b, the fix: 0 errors in 160 / 144 / 144 bits, eye 273.7 /
+270.7 / 249.5 mVppd (extracted). X1 is ``make cross-corners`` and T1
+``make drift``, both on commit cd6c9fe. The datasheet's section 5 gives
+their figures.
 
 Clean-clone CI runs
 -------------------
