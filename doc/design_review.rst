@@ -271,7 +271,7 @@ Characterisation runs
 C1 is ``signoff sim signoff/hemmer_tap.toml blocks`` and ``lane`` at tt,
 slow and fast on commit 52f89bb, each with its own output folder, nine
 runs side by side on 8 cores; its blocks and long lanes gave the figures
-of the clean-clone CI run of commit 1378a84 to the last printed digit, and
+of the clean-clone CI run of commit 1378a84 wherever the README recorded them, and
 its three short lanes failed in their training (design notes, short-channel
 lane 1). C2 is the short lane (``make lane-short``) at tt, slow and fast on
 commit 6e05f1b, the fix: 0 errors in 160 / 144 / 144 bits, eye 273.7 /

@@ -34,7 +34,7 @@ rows at the typical, slow and fast corners. The figures of the lanes, the
 blocks and the model are from runs C1 (the blocks bench and the long lane,
 commit 52f89bb) and C2 (the short lane, commit 6e05f1b), and the others from
 the clean-clone CI run of commit 1378a84 (review table, section 3), which
-holds the same circuits and gave C1's figures to the last printed digit.
+holds the same circuits and gave the same figures wherever both were read.
 Each row says where its figure comes from. **Extracted** means transistors,
 with the filter simulated from its drawn layout's extraction and every other
 block from its schematic with estimated wire loads. **Schematic** means
@@ -193,6 +193,11 @@ inside CI's 120. The flow stays over its own 20 CPU-minutes (pending,
   closing the phase loop. Bits are compared from the deserialiser's first
   full word of data (at least 127), and the lock flag must rise before the
   run ends.
+- `make lane-short` (outside the check, run C2): the same lane over the
+  short channel at the short preset, with the filter's steps at both
+  presets (the model's logic starts from the long preset's codes), the
+  logic in d_cosim in the short mode, and the model's eye at the lane's
+  codes beside the transistors'.
 - `model_frontend` (tt): the front end's and the whole filter's steps at
   the long preset on transistors feed the model, which prints random
   data's eye at 1e-12 at the tap-1 code the logic's rule chooses (the row

@@ -427,9 +427,10 @@ The runs behind this section are these.
 | X1 | `make cross-corners` | ⟨X1⟩ |
 | T1 | `make drift` | ⟨T1⟩ |
 
-Commits 52f89bb and 6e05f1b hold the same circuits and layout as 1378a84.
-The blocks and the long lane of C1 gave the same figures as the CI run of
-1378a84 to the last printed digit.
+Commits 52f89bb and 6e05f1b hold the circuits and layout of 1378a84, with
+only comments changed in 6e05f1b. The blocks and the long lane of C1 gave
+the same figures as the CI run of 1378a84 wherever the README recorded that
+run's figure.
 
 ### 5.2 Long channel
 
