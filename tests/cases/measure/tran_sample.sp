@@ -1,7 +1,7 @@
-* A short transient in ngspice's wrdata layouts, for the reader's unit tests:
-* a 0-1 V pulse train into 1 kohm and 0.1 pF (tau = 100 ps).
-* Writes tran_two_vectors.txt (t v(a) t v(b)) and tran_names.txt (the same
-* with the `wr_vecnames` header). Run: ngspice -b tran_sample.sp
+* tran_sample bench
+*==============================================================================
+* tran_sample.sp    pulse train into 1 kohm and 0.1 pF
+*==============================================================================
 V1 a 0 pulse(0 1 0 50p 50p 200p 500p)
 R1 a b 1k
 C1 b 0 0.1p
