@@ -1802,7 +1802,19 @@ routed the logic with no violation and no unclocked register pin, and five
 nets break the antenna rules. The block is 305.6 um square with 53,650 um2 of
 cells, 5,825 cells without fill and tap cells, 61 % of the core. The run took
 10.8 minutes and 22.1 CPU-minutes on three threads (the design notes, section
-Logic flow). Its slack at each corner is in section 5.
+Logic flow). Run F19, `make flow` as `make plots` ran it on commit 3540faf on
+two threads, gave the same figures and the same picture in 24.8
+CPU-minutes. The following table gives them, from the routed layout with
+its extracted parasitics, with a 5 % derate.
+
+| figure | slow (ss, 1.60 V, 100 °C) | fast (ff, 1.95 V, −40 °C) |
+|---|---|---|
+| worst setup slack | −0.32 ns | +0.90 ns |
+| worst hold slack | +0.27 ns | +0.10 ns |
+| the reference clock's domain, setup and hold | +3.06 ns, +0.27 ns | +4.94 ns, +0.10 ns |
+| violations after detailed routing | 0 | |
+| nets that break the antenna rules | 5 | |
+| register clock pins without a clock | 0 of 741 | |
 
 Yosys's own abc pass maps adders to slow ripple chains on sky130hd, so generic
 synthesis skips it and no adder cell map is used. The logic's counts are
@@ -1881,7 +1893,7 @@ fill and tap cells, from the last cell type report. With `--picture PATH` it
 draws the last run's layout and runs nothing else. The flow's `make lvs` is
 not run, since as installed its deck cannot read a resistor of the cells' CDL.
 
-![The logic's routed layout, run F18](logic_routed.png)
+![The logic's routed layout, runs F18 and F19](logic_routed.png)
 
 ## 8. Board channels
 
