@@ -2142,6 +2142,9 @@ The following were not run, and nothing in this datasheet claims them.
 - The logic's routed layout is timed by OpenSTA with its extracted
   parasitics, and its LVS is not run (the flow's own LVS cannot read a
   resistor of the cells' CDL as installed).
+- The filter's DRC runs the kit's rules without the antenna and density
+  rules, which the sign-off command leaves out for this block, and its
+  extraction is of capacitance only.
 - No supply noise, substrate coupling, crosstalk between the pair's sides
   or from other lanes, electrostatic discharge, electromigration or ageing
   is simulated.
