@@ -146,7 +146,7 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - The trained code cannot hold over temperature.
      - serious
      - See R17.
-     - ``make drift``: 12 of 12 drift runs hold (tt, ss and ff, trained at −40 °C and held to 125 °C and the other way, ±300 ppm; ring tables from the schematic at three temperatures, other parameters synthetic; model, 3.8 million bits after training, ``doc/drift.md``)
+     - ``make drift``: 12 of 12 drift runs hold (tt, ss and ff, trained at −40 °C and held to 125 °C and the other way, ±300 ppm; ring tables from the schematic at three temperatures, the other parameters from C1's blocks-bench folders of each corner; model, 3.83 million bits after training, least spare 12.1 % of the fine range; run H1, ``doc/drift.md``; the run before it took synthetic parameters at ss and ff)
    * - R14
      - CI time before the larger half of the check exists.
      - moderate
@@ -275,8 +275,9 @@ of the clean-clone CI run of commit 1378a84 wherever the README recorded them, a
 its three short lanes failed in their training (design notes, short-channel
 lane 1). C2 is the short lane (``make lane-short``) at tt, slow and fast on
 commit 6e05f1b, the fix: 0 errors in 160 / 144 / 144 bits, eye 273.7 /
-270.7 / 249.5 mVppd (extracted). X1 is ``make cross-corners`` and T1
-``make drift``, both on commit cd6c9fe. The datasheet's section 5 gives
+270.7 / 249.5 mVppd (extracted). K1 is ``make cross-corners`` and H1
+``make drift``, both on commit cd6c9fe, H1 with C1's blocks-bench folders at
+every corner. The datasheet's section 5 gives
 their figures.
 
 Clean-clone CI runs

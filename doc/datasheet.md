@@ -424,8 +424,8 @@ The runs behind this section are these.
 | C1 | `signoff sim signoff/hemmer_tap.toml blocks` and `lane` at tt, slow and fast, one run a corner, each with its own folder | 52f89bb |
 | C2 | the lane over the short channel (`make lane-short`) at tt, slow and fast | 6e05f1b |
 | CI 1378a84 | the clean-clone CI run of commit 1378a84 (the filter's own configuration, the mismatch rows, the logic bench and the flow) | 1378a84 |
-| X1 | `make cross-corners` | ⟨X1⟩ |
-| T1 | `make drift` | ⟨T1⟩ |
+| K1 | `make cross-corners` | cd6c9fe |
+| H1 | `make drift`, with the model's folders of C1's blocks bench at each corner | cd6c9fe |
 
 Commits 52f89bb and 6e05f1b hold the circuits and layout of 1378a84, with
 only comments changed in 6e05f1b. The blocks and the long lane of C1 gave
@@ -630,7 +630,25 @@ bring-up sequence (section 3.5) with the codes as they settle.
 
 ### 5.9 Drift over temperature
 
-⟨drift⟩
+The link model trains at one end of the temperature range and then keeps
+receiving while its ring table moves in equal steps to the table of the
+other end, with the lock flag, the errors, cycle slips and the fine code's
+spare watched throughout. Run H1 made twelve such runs, from −40 to 125 °C
+and back at tt, ss at 1.71 V and ff at 1.89 V, with the far end at +300 and
+−300 ppm, over the long channel. The ring tables come from the ring table
+deck on the transistor schematic at each temperature, and the model's other
+parameters from run C1's blocks-bench folders of the same corner. The
+following table sums the runs, which `doc/drift.md` gives one a row.
+
+| figure (model estimate) | result |
+|---|---|
+| runs that held lock with no error and no slip | 12 of 12 |
+| bits received after training, all runs together | 3,829,760 |
+| the ring's drift at the trained code from one end to the other | 0.5 % to 1.6 % |
+| least spare of the fine range to its nearer end | 12.1 %, against the budget of 1 % |
+
+The bits of each run are compared with no noise in the decisions, so the
+figures are a count over the bits simulated.
 
 ## 6. Blocks
 
@@ -2123,7 +2141,7 @@ apart from the check with the same benches.
 The following were run for this datasheet and are recorded with their
 failures, but are outside the check. The short channel's transistor lane
 (run C2) is a make target, `make lane-short`, of about 20 CPU-minutes a
-corner. The crossed corners (run X1) and the drift over temperature (run T1)
+corner. The crossed corners (run K1) and the drift over temperature (run H1)
 are the make targets `make cross-corners` and `make drift`.
 
 The following were not run, and nothing in this datasheet claims them.

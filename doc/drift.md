@@ -23,25 +23,25 @@ Verilated logic bit by bit.
 
 ## 2. Conditions
 
-The runs of 2026-12-20 used the settings in the following table.
+The runs of 2026-12-21 used the settings in the following table.
 
 | setting | value |
 |---|---|
-| command | `make drift`, written out by `python3 tools/drift.py --report` |
+| command | `make drift` |
 | ring tables | the ring table deck on the transistor schematic |
 | channel | long |
 | far end | +300 and −300 ppm |
 | seed | 1 |
-| runs | 12 drift runs and 17 ngspice runs in 19 minutes |
+| runs | 12 drift runs and 17 ngspice runs in 25 minutes |
 
 The model's other parameters (front-end pulses, tap steps, calibration table)
 came from the folders in the following table.
 
 | process | supply (V) | resistors and capacitors | other parameters |
 |---|---|---|---|
-| tt | 1.80 | nom | blocks bench, `build/signoff/hemmer_tap.sim.lane/spec/lane/tt/model_params` |
-| ss | 1.71 | high | synthetic, `tests/cases/model/synthetic` |
-| ff | 1.89 | low | synthetic, `tests/cases/model/synthetic` |
+| tt | 1.80 | nom | blocks bench, `build/signoff/c1_blocks_tt/model_params` |
+| ss | 1.71 | high | blocks bench, `build/signoff/c1_blocks_slow/model_params` |
+| ff | 1.89 | low | blocks bench, `build/signoff/c1_blocks_fast/model_params` |
 
 ## 3. Ring tables
 
@@ -51,15 +51,15 @@ from the ring table deck on the transistor schematic.
 
 | process | temperature (°C) | band | code for 500 MHz | band low (MHz) | band high (MHz) | fine step time constant (ns) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 4 | 267 | 416.2 | 572.0 | 2.38 |
-| tt | 27 | 4 | 287 | 411.5 | 565.1 | 5.94 |
-| tt | 125 | 4 | 290 | 410.6 | 563.6 | 2.12 |
-| ss | -40 | 7 | 189 | 439.0 | 596.4 | 0.93 |
-| ss | 27 | 7 | 203 | 435.5 | 590.5 | 2.53 |
-| ss | 125 | 7 | 214 | 433.3 | 580.4 | 2.49 |
-| ff | -40 | 1 | 264 | 414.3 | 575.8 | 0.07 |
-| ff | 27 | 1 | 270 | 412.8 | 574.4 | 0.85 |
-| ff | 125 | 1 | 272 | 411.0 | 575.7 | 2.15 |
+| tt | -40 | 4 | 267 | 416.2 | 571.9 | 2.43 |
+| tt | 27 | 4 | 287 | 411.5 | 565.2 | 5.96 |
+| tt | 125 | 4 | 290 | 410.5 | 563.4 | 2.13 |
+| ss | -40 | 7 | 189 | 438.9 | 596.3 | 0.96 |
+| ss | 27 | 7 | 203 | 435.5 | 590.4 | 2.60 |
+| ss | 125 | 7 | 214 | 433.1 | 580.2 | 2.46 |
+| ff | -40 | 1 | 264 | 414.4 | 575.8 | 0.15 |
+| ff | 27 | 1 | 269 | 412.8 | 574.5 | 0.86 |
+| ff | 125 | 1 | 272 | 410.9 | 575.5 | 2.12 |
 
 ## 4. Results
 
@@ -71,19 +71,19 @@ of the fine range.
 
 | process | trained at (°C) | held to (°C) | far end (ppm) | band | drift at the trained code (%) | fine at training | fine at the end | code the table needs | least spare (codes) | least spare (%) | budget | lock flag | slip | errors | bits | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 125 | +300 | 4 | -1.4 | 266 | 291 | 290.1 | 219 | 12.56 | met | held | no | 0 | 319488 | held |
-| tt | -40 | 125 | -300 | 4 | -1.4 | 265 | 288 | 289.1 | 220 | 12.62 | met | held | no | 0 | 319488 | held |
-| tt | 125 | -40 | +300 | 4 | +1.4 | 290 | 266 | 267.0 | 219 | 12.56 | met | held | no | 0 | 327680 | held |
-| tt | 125 | -40 | -300 | 4 | +1.4 | 288 | 267 | 266.0 | 220 | 12.62 | met | held | no | 0 | 323584 | held |
-| ss | -40 | 125 | +300 | 7 | -1.5 | 188 | 214 | 214.4 | 187 | 12.11 | met | held | no | 0 | 331776 | held |
-| ss | -40 | 125 | -300 | 7 | -1.5 | 189 | 214 | 213.4 | 187 | 12.10 | met | held | no | 0 | 331776 | held |
-| ss | 125 | -40 | +300 | 7 | +1.6 | 213 | 190 | 189.0 | 188 | 12.16 | met | held | no | 0 | 352256 | held |
-| ss | 125 | -40 | -300 | 7 | +1.6 | 215 | 187 | 188.0 | 187 | 12.11 | met | held | no | 0 | 352256 | held |
-| ff | -40 | 125 | +300 | 1 | -0.5 | 266 | 273 | 272.1 | 237 | 14.96 | met | held | no | 0 | 294912 | held |
-| ff | -40 | 125 | -300 | 1 | -0.5 | 264 | 272 | 271.2 | 238 | 15.04 | met | held | no | 0 | 294912 | held |
-| ff | 125 | -40 | +300 | 1 | +0.5 | 271 | 264 | 264.8 | 237 | 14.95 | met | held | no | 0 | 294912 | held |
-| ff | 125 | -40 | -300 | 1 | +0.5 | 270 | 262 | 263.8 | 238 | 15.02 | met | held | no | 0 | 294912 | held |
+| tt | -40 | 125 | +300 | 4 | -1.4 | 268 | 291 | 290.3 | 219 | 12.54 | met | held | no | 0 | 319488 | held |
+| tt | -40 | 125 | -300 | 4 | -1.4 | 267 | 289 | 289.3 | 220 | 12.60 | met | held | no | 0 | 319488 | held |
+| tt | 125 | -40 | +300 | 4 | +1.4 | 291 | 268 | 267.0 | 219 | 12.54 | met | held | no | 0 | 327680 | held |
+| tt | 125 | -40 | -300 | 4 | +1.4 | 289 | 265 | 266.0 | 220 | 12.60 | met | held | no | 0 | 327680 | held |
+| ss | -40 | 125 | +300 | 7 | -1.5 | 189 | 216 | 214.5 | 188 | 12.17 | met | held | no | 0 | 331776 | held |
+| ss | -40 | 125 | -300 | 7 | -1.5 | 188 | 212 | 213.5 | 187 | 12.11 | met | held | no | 0 | 327680 | held |
+| ss | 125 | -40 | +300 | 7 | +1.6 | 216 | 189 | 189.4 | 188 | 12.17 | met | held | no | 0 | 348160 | held |
+| ss | 125 | -40 | -300 | 7 | +1.6 | 215 | 189 | 188.5 | 187 | 12.12 | met | held | no | 0 | 348160 | held |
+| ff | -40 | 125 | +300 | 1 | -0.5 | 264 | 273 | 272.0 | 237 | 14.92 | met | held | no | 0 | 294912 | held |
+| ff | -40 | 125 | -300 | 1 | -0.5 | 262 | 273 | 271.1 | 238 | 14.99 | met | held | no | 0 | 294912 | held |
+| ff | 125 | -40 | +300 | 1 | +0.5 | 272 | 266 | 264.6 | 237 | 14.92 | met | held | no | 0 | 294912 | held |
+| ff | 125 | -40 | -300 | 1 | +0.5 | 272 | 265 | 263.7 | 238 | 14.98 | met | held | no | 0 | 294912 | held |
 
 Of 12 runs, 12 held and 0 failed. 0 left less than the 1 % budget.
-The runs received 3837952 bits after training in all.
+The runs received 3829760 bits after training in all.
 The ring moved by 0.5 % to 1.6 % at the trained code from one temperature end to the other.
