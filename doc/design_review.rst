@@ -280,6 +280,15 @@ commit 6e05f1b, the fix: 0 errors in 160 / 144 / 144 bits, eye 273.7 /
 every corner. The datasheet's section 5 gives
 their figures.
 
+The release checks are ``signoff run signoff/ctf.toml --release`` and
+``signoff run signoff/hemmer_tap.toml --release``, once each on a clean clone
+of commit 106b214 with the build and layout made first: ``SIGNOFF PASS ctf:
+5 passed; not applicable: lock, lef, rebuilt, goals`` and ``SIGNOFF FAIL
+hemmer_tap (not signed off): 1 passed; failed: spec; not applicable: lock,
+logic, liberty, arcs, reference, rebuilt, goals``, its spec failing on
+``setup_slow`` (-0.3234 ns) and ``path_offset`` (12.31 mV) alone, 31 of 33
+rows met, and its three faults caught.
+
 Clean-clone CI runs
 -------------------
 

@@ -2124,6 +2124,13 @@ made it. The sign-off command prints each of them as unmet, and the list
 | the taps alone at the full step against twice the half step | ≤ 5 % | 5.76 / 5.93 / 6.49 % | R1r, extracted | the model takes the half-amplitude step |
 | ⟨cross⟩ | | | | |
 
+The release check of the sign-off command (`signoff run --release`) ran
+once on each configuration of commit 106b214. The filter's own
+configuration passed. The lane's failed on the two unmet rows of the table
+above alone, the setup slack at slow and the offset of the input buffer and
+filter, which the release admits only with a new lock that records them as
+out of reach.
+
 The stretch eye width of 0.55 UI is met (0.812 UI at slow). The short
 channel's tap search sets `tap_edge` at every corner (section 5.3), which
 the datasheet counts as normal operation on that channel.
