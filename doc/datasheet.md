@@ -2128,8 +2128,7 @@ The release check of the sign-off command (`signoff run --release`) ran
 once on each configuration of commit 106b214. The filter's own
 configuration passed. The lane's failed on the two unmet rows of the table
 above alone, the setup slack at slow and the offset of the input buffer and
-filter, which the release admits only with a new lock that records them as
-out of reach.
+filter, each with three recorded attempts and its best figure.
 
 The stretch eye width of 0.55 UI is met (0.812 UI at slow). The short
 channel's tap search sets `tap_edge` at every corner (section 5.3), which
