@@ -56,7 +56,7 @@ The plan's review found eight cases, listed below with the runs that answer them
      - A constant-gm bias hides its spread from the three corners.
      - serious
      - V/R bias for the ring's tail and fine DAC, so the frequency goes as 1/(R·C).
-     - ``make cross-corners`` on the circuits of commit 58c227f (``doc/cross_corners.md``): a band and fine code within 600 ppm of 500 MHz at all six crossed corners (band 7 fine 188 at ss_cold to band 1 fine 297 at ff_hot), and the divider starts at the ring's lowest and highest codes everywhere; the ring's top code at ff_hot, 947.6 MHz, is above the divider's 900 MHz budget, though the divider starts there too (``cross_ff_hot_ring_top`` in the pending list)
+     - ``make cross-corners``, run K1 on commit cd6c9fe with the drawn filter (``doc/cross_corners.md``; the same ring and divider figures as on commit 58c227f): a band and fine code within 600 ppm of 500 MHz at all six crossed corners (band 7 fine 188 at ss_cold to band 1 fine 297 at ff_hot), and the divider starts at the ring's lowest and highest codes everywhere; the ring's top code at ff_hot, 947.6 MHz, is above the divider's 900 MHz budget, though the divider starts there too (``cross_ff_hot_ring_top`` in the pending list)
    * - R6
      - Tap spacing moves with step amplitude by more than its budget.
      - moderate
@@ -141,7 +141,7 @@ The review of the landed lane found fourteen cases, R9 to R22.
      - Tap spacing tracked the ring only to −9 % and +7.5 %.
      - serious
      - the sections' MIM at 0.246 times the ring cell's plus a fixed 31 fF for the device load a section lacks (section 1 plus 46 fF), and band-switched degeneration (design notes, input buffer and filter 12 and 16)
-     - ``tap_spacing_ps`` at the three corners: 482.6 / 513.9 / 518.9 ps at tt / slow / fast (D2), inside the 475 to 525 ps target; at the crossed corners (``make cross-corners`` on the circuits of commit 58c227f) 450.9 to 549.9 ps at five and 614.0 ps at ss_cold, where the sections lag the ring (design notes, input buffer and filter 21; ``cross_ss_cold_tap_spacing`` and ``cross_spacing_budget`` in the pending list)
+     - ``tap_spacing_ps`` at the three corners: 482.6 / 513.9 / 518.9 ps at tt / slow / fast (D2), inside the 475 to 525 ps target; at the crossed corners (``make cross-corners`` on the circuits of commit 58c227f) 450.9 to 549.9 ps at five and 614.0 ps at ss_cold, where the sections lag the ring (design notes, input buffer and filter 21); on the drawn filter's extraction (K1) 421.2 to 622.0 ps, outside 450 to 550 ps at ss_cold, ff_hot, ss_high and ff_low (design notes, characterisation 2; the ``cross_*_tap_spacing`` keys and ``cross_spacing_budget`` in the pending list)
    * - R13
      - The trained code cannot hold over temperature.
      - serious

@@ -626,7 +626,44 @@ bring-up sequence (section 3.5) with the codes as they settle.
 
 ### 5.8 Crossed corners
 
-⟨cross⟩
+Run K1 runs the blocks at six corners that cross the rated ranges, with
+the filter from its folded extraction and every other block from its
+schematic, and `doc/cross_corners.md` gives each of its checks. The
+following table gives the corners.
+
+| corner | process | supply (V) | temperature (°C) | resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 | −40 | high |
+| ff_hot | ff | 1.71 | 125 | low |
+| ss_high | ss | 1.89 | 27 | low |
+| ff_low | ff | 1.71 | 27 | high |
+| sf | sf | 1.80 | 27 | nominal |
+| fs | fs | 1.80 | 27 | nominal |
+
+The following table gives the main figures at each corner. The lane and the
+model are not run at these corners.
+
+| figure | ss_cold | ff_hot | ss_high | ff_low | sf | fs |
+|---|---|---|---|---|---|---|
+| return loss at the calibrated code (dB) | 25.37 | 25.55 | 24.82 | 26.23 | 25.91 | 25.07 |
+| lowest boost (dB) | −5.91 | −3.21 | −4.78 | −4.23 | −4.18 | −4.09 |
+| highest boost with DC gain ≥ 0.1 V/V (dB) | 22.89 | 15.03 | 17.31 | 19.43 | 18.36 | 18.91 |
+| tap spacing, worst of four (ps) | **622.0** | **421.2** | **446.1** | **564.4** | 474.1 | 456.3 |
+| slicer delay at 10 mV (ps) | 359.6 | 269.4 | 300.6 | 263.8 | 287.3 | 277.6 |
+| clock edges' largest error, no mismatch (ps) | 1.13 | 0.97 | 0.94 | 0.88 | 1.03 | 0.81 |
+
+K1 recorded 12 failing checks in 186 ngspice runs. The tap spacing falls
+outside 450 to 550 ps at four of the six corners (bold), and outside the
+design's 500 ± 25 ps at all six. The sections lag the ring at ss_cold and
+ff_low and lead it at ff_hot and ss_high. On the schematic filter (the run
+of commit 58c227f) only ss_cold missed 450 to 550 ps, at 614.0 ps. The
+drawn sections thus track the ring over the corners less closely than the
+schematic's did, as their gap of about 60 ps from tt to slow in section 5.4
+already shows (31 ps on the schematic). The cause is not traced, and the
+item stands open in section 9. At ff_hot the ring's top code runs at 947.6 MHz,
+above the divider's 900 MHz budget, though the divider still starts there,
+and the centre tap had not settled by the deck's 50 µs against the
+training's 32 µs. Every other block check passed at every crossed corner.
 
 ### 5.9 Drift over temperature
 
@@ -2122,7 +2159,9 @@ made it. The sign-off command prints each of them as unmet, and the list
 | the phase loop's dither on the model | ≤ 0.08 UIpp | 0.087 / 0.089 / 0.088 UIpp (long), 0.088 / 0.087 / 0.102 (short) | C1, model | not fixed |
 | a far end 1 % fast (outside the ±300 ppm rating) | no false lock | holds a false lock | the logic bench's listed miss | a rule that sees the phase turn is not built |
 | the taps alone at the full step against twice the half step | ≤ 5 % | 5.76 / 5.93 / 6.49 % | R1r, extracted | the model takes the half-amplitude step |
-| ⟨cross⟩ | | | | |
+| tap spacing at the crossed corners | 450 to 550 ps | 622.0 (ss_cold), 421.2 (ff_hot), 446.1 (ss_high), 564.4 ps (ff_low) | K1, extracted | not fixed |
+| the ring's top code at ff_hot | ≤ 900 MHz (the divider's budget) | 947.6 MHz | K1, schematic | the divider still starts there |
+| the centre tap's settling at ff_hot | ≤ 32 µs | not settled by 50 µs | K1, schematic | not fixed |
 
 The release check of the sign-off command (`signoff run --release`) ran
 once on each configuration of commit 106b214. The filter's own

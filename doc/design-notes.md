@@ -1511,11 +1511,14 @@ cannot read a resistor of the cells' CDL (the machine's notes).
     four trainings and the eight lock holds) besides its listed miss, as
     the patch's header says.
 
-## Short-channel lane
+## Characterisation
 
-The lane bench runs over the short channel at the short preset when
-`LANE_CHANNEL=short` is set (`make lane-short`). Run C1 ran it on commit
-52f89bb and run C2 on commit 6e05f1b, at tt, slow and fast.
+The datasheet's runs are C1 (the blocks bench and the lane at tt, slow and
+fast on commit 52f89bb, and the lane over the short channel, which failed),
+C2 (the short lane on commit 6e05f1b), K1 (`make cross-corners`) and H1
+(`make drift`), both on commit cd6c9fe. The lane bench runs over the short
+channel at the short preset when `LANE_CHANNEL=short` is set (`make
+lane-short`).
 
 1. **The short lane's training refused its parameter folder** (C1, every
    corner: `link train` exited 1, "no whole filter's steps at codes 15, 16,
@@ -1526,3 +1529,17 @@ The lane bench runs over the short channel at the short preset when
    preset's steps for those first words. Fix: the short lane runs the
    filter's steps at both presets (one more ngspice run a corner, commit
    6e05f1b).
+2. **The drawn filter's tap spacing misses the row at four crossed
+   corners** (K1, the filter's folded extraction: 622.0 ps at ss_cold,
+   421.2 at ff_hot, 446.1 at ss_high and 564.4 at ff_low, against 450 to
+   550; sf 474.1 and fs 456.3 ps inside it). On the schematic filter of
+   commit 58c227f only ss_cold missed, at 614.0 ps (entry 21 of the input
+   buffer and filter), with 450.9, 452.6 and 549.9 ps at the other three.
+   The sections lag the ring where the passives are high and lead it where
+   they are low, by 11 to 24 %, and the drawn sections' gap from tt to slow
+   was already about 60 ps against 31 on the schematic (filter layout 7).
+   Cause not traced; the likely part is the sections' drawn wiring, which
+   is fixed metal while the ring's delay rides on its band MIMs and device
+   load. Not fixed: the binding row holds at the check's three corners
+   (472.6 / 539.5 / 521.2 ps, C1), and each crossed corner stands in the
+   pending list.
