@@ -44,7 +44,7 @@ blocks: build layout
 
 # the same transistor lane over the short channel at the short preset, trained
 # on the model and closed by the logic in d_cosim; CORNER=slow or fast for
-# another corner (outside the check: about 20 CPU-minutes a corner)
+# another corner (outside the check: 27 to 32 CPU-minutes a corner in run C2)
 CORNER ?= tt
 lane-short: build layout
 	LANE_CHANNEL=short signoff sim signoff/hemmer_tap.toml lane --corner $(CORNER) \

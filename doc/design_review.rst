@@ -292,6 +292,15 @@ rows met, and its three faults caught.
 Clean-clone CI runs
 -------------------
 
+The clean-clone CI run of commit 9d5285f is ``.ci/run`` on a clean clone of
+that commit with an empty HOME, on an otherwise idle machine of 8 cores:
+``ci: 4 passed, 0 failed`` in 1,893 s and 184.8 CPU-minutes (blocks 63.3,
+lane 65.9, flow 23.9, model_frontend 3.3, the rest 28.4), over the 170
+(``ci_cpu`` in the pending list). Its last lines were those of the run of
+commit 1378a84 below, with the same two rows open and the same four faults
+caught by the same figures, and its blocks and lanes printed all 351
+figures of C1 unchanged.
+
 The clean-clone CI run of commit 1378a84 is ``.ci/run`` on a clean clone
 of that commit with an empty HOME, on an otherwise idle machine of 8 cores:
 ``ci: 4 passed, 0 failed`` in 1,807 s and 167.3 CPU-minutes (blocks 53.5,

@@ -909,6 +909,21 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
    mismatch benches, the logic bench and the four fault runs. The flow is
    over its own 20 CPU-minutes (logic flow 15), so the whole has 2.7
    CPU-minutes of room.
+14. **The same check took 184.8 CPU-minutes on this project's next
+    machine.** The clean-clone CI run of commit 9d5285f (empty HOME, 8
+    cores, an otherwise idle machine of the same kind, Xeon at 2.0 GHz)
+    took 1,893 s and 184.8 CPU-minutes, over the 170: the lane 65.9, the
+    blocks bench 63.3, the flow 23.9, model_frontend 3.3 and 28.4 for the
+    rest. Its blocks and lanes printed every one of the 351 figures of run
+    C1 unchanged, and the benches' work is that of commit 1378a84 but for
+    two model eye runs and the Touchstone files (about 1 CPU-second and
+    10 CPU-seconds). Cause: the ngspice runs took about 18 % more CPU on
+    this machine (the lane 3,954 CPU s against 3,540, the blocks bench
+    3,798 against 3,210), while the flow took the same 23.9 against 24.0.
+    Not fixed: the decks that gain from KLU already use it (entry 11), the
+    two benches may not share their runs, and every run left serves a row
+    or a review fix. On 2 cores the 184.8 CPU-minutes are about 92 minutes,
+    inside CI's 120. Pending as `ci_cpu`.
 
 ## Link model
 
