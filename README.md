@@ -85,7 +85,8 @@ runs marked extracted here it takes the filter from its folded extraction.
 | project: the logic routed: area | – | 305.6 µm square, 5,825 cells (53,650 µm², 61 %) | | | flow |
 
 Bold figures miss their limit and stand in `signoff/pending` with their
-reasons and attempts. The review table is `doc/design_review.rst`, and the
+reasons and attempts. The datasheet's section 10 says what was run and
+what was not. The review table is `doc/design_review.rst`, and the
 design failures met are in `doc/design-notes.md`. The blocks are described
 in the datasheet's section 6. The drift run is in `doc/drift.md` and the
 crossed corners in `doc/cross_corners.md`. The design notes of the blocks
