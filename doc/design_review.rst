@@ -292,6 +292,11 @@ rows met, and its three faults caught.
 Clean-clone CI runs
 -------------------
 
+The clean-clone CI run of commit 6c43626, the same but for documents, took
+1,877 s and 175.6 CPU-minutes (blocks 59.7, lane 63.0, flow 21.1,
+model_frontend 3.0, the rest 28.8), with the same last lines, faults and
+figures.
+
 The clean-clone CI run of commit 9d5285f is ``.ci/run`` on a clean clone of
 that commit with an empty HOME, on an otherwise idle machine of 8 cores:
 ``ci: 4 passed, 0 failed`` in 1,893 s and 184.8 CPU-minutes (blocks 63.3,

@@ -153,30 +153,32 @@ which it makes first where they are missing).
 ## Check time
 
 CI (`.ci/run`) runs `make test` and prints its wall time, its CPU time and
-each bench's share. The clean-clone run of commit 9d5285f, with an empty
+each bench's share. The clean-clone run of commit 6c43626, with an empty
 HOME on an otherwise idle machine of 8 cores, ended `ci: 4 passed, 0
-failed` in 1,893 s and 184.8 CPU-minutes, over the architecture's 170. The
-following table gives each part's share.
+failed` in 1,877 s and 175.6 CPU-minutes, over the architecture's 170. The
+following table gives each part's share, beside the run of commit 9d5285f
+on the same machine, whose benches were the same.
 
-| part | CPU-minutes |
-|---|---|
-| blocks, three corners (72 ngspice runs) | 63.3 |
-| lane, three corners (24 ngspice runs, 144 bits compared a corner) | 65.9 |
-| flow (the logic's stock OpenROAD flow, slow and fast in one run, 2 threads) | 23.9 |
-| model_frontend (tt) | 3.3 |
-| the rest, not printed by a bench: build and unit tests, channel test with the Touchstone files, the filter's layout, extraction and sign-off, offset and path_offset (40 samples each), the logic bench, the four fault runs | 28.4 |
-| total | 184.8 |
+| part | CPU-minutes, 6c43626 | CPU-minutes, 9d5285f |
+|---|---|---|
+| blocks, three corners (72 ngspice runs) | 59.7 | 63.3 |
+| lane, three corners (24 ngspice runs, 144 bits compared a corner) | 63.0 | 65.9 |
+| flow (the logic's stock OpenROAD flow, slow and fast in one run, 2 threads) | 21.1 | 23.9 |
+| model_frontend (tt) | 3.0 | 3.3 |
+| the rest, not printed by a bench: build and unit tests, channel test with the Touchstone files, the filter's layout, extraction and sign-off, offset and path_offset (40 samples each), the logic bench, the four fault runs | 28.8 | 28.4 |
+| total | 175.6 | 184.8 |
+| wall time | 1,877 s | 1,893 s |
 
 The same benches took 167.3 CPU-minutes in the clean-clone run of commit
-1378a84 on an earlier machine. On this one the ngspice runs take about 18 %
-more CPU, while the flow takes the same, and the overrun stands in the
+1378a84 on an earlier machine. On this one the ngspice runs take more CPU,
+and two runs of the same benches differed by 5 %. The overrun stands in the
 pending list as `ci_cpu` (design notes, the check's time 14). On a machine
-of 2 cores the 184.8 CPU-minutes are about 92 minutes of benches side by
-side, inside CI's 120. The flow stays over its own 20 CPU-minutes (pending,
+of 2 cores 175.6 CPU-minutes are about 88 minutes of benches side by side,
+inside CI's 120. The flow stays over its own 20 CPU-minutes (pending,
 `flow_cpu`).
 
-The run's blocks and lanes printed the 351 figures of run C1 unchanged,
-its last lines were `SIGNOFF PASS ctf: 5 passed; not applicable: lock,
+Both runs' blocks and lanes printed the 351 figures of run C1 unchanged.
+Their last lines were `SIGNOFF PASS ctf: 5 passed; not applicable: lock,
 lef, rebuilt, goals` and `SIGNOFF OPEN hemmer_tap (not signed off): 1
 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference,
 rebuilt, goals` (31 of 33 rows met, `setup_slow` and `path_offset` open),

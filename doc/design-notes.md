@@ -923,7 +923,11 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     Not fixed: the decks that gain from KLU already use it (entry 11), the
     two benches may not share their runs, and every run left serves a row
     or a review fix. On 2 cores the 184.8 CPU-minutes are about 92 minutes,
-    inside CI's 120. Pending as `ci_cpu`.
+    inside CI's 120. The clean-clone CI run of commit 6c43626, with only
+    documents changed, took 1,877 s and 175.6 CPU-minutes on the same
+    machine (the lane 63.0, the blocks bench 59.7, the flow 21.1,
+    model_frontend 3.0, the rest 28.8), again with the 351 figures of C1:
+    two runs of the same benches differ by 5 % here. Pending as `ci_cpu`.
 
 ## Link model
 
