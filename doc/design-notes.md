@@ -917,8 +917,8 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     rest. Its blocks and lanes printed every one of the 351 figures of run
     C1 unchanged, and the benches' work is that of commit 1378a84 but for
     two model eye runs and the Touchstone files (about 1 CPU-second and
-    10 CPU-seconds). Cause: the ngspice runs took about 18 % more CPU on
-    this machine (the lane 3,954 CPU s against 3,540, the blocks bench
+    10 CPU-seconds). Cause: the ngspice runs took about 18 % more CPU in
+    this run on this machine (the lane 3,954 CPU s against 3,540, the blocks bench
     3,798 against 3,210), while the flow took the same 23.9 against 24.0.
     Not fixed: the decks that gain from KLU already use it (entry 11), the
     two benches may not share their runs, and every run left serves a row
