@@ -8,9 +8,9 @@ are two cascaded sections, each a replica of a stage of the CDR's ring
 oscillator, so the 500 ps spacing tracks the recovered clock over corners.
 Every block of the analog lane is hand-written SPICE on the kit's devices, and
 the filter is drawn (`layout/ctf.py`) and simulated from its extracted
-netlist; the logic (calibration, frequency and phase loops, tap search, PRBS,
+netlist. The logic (calibration, frequency and phase loops, tap search, PRBS,
 registers) is synthesisable SystemVerilog, taken through the kit's stock
-OpenROAD flow; a C++ link model around the Verilated logic trains the lane,
+OpenROAD flow. A C++ link model around the Verilated logic trains the lane,
 and the transistor lane runs the logic's phase loop through ngspice's
 d_cosim.
 
