@@ -95,12 +95,6 @@ double tub_margin(double low_time, double high_time, const Bathtub& tub) {
   return std::min(low_time - tub.low, tub.high - high_time);
 }
 
-// PRBS7's rate at a time as bathtub() takes it: both edges' tails
-double prbs7_rate(const EyeEdges& edges, double sigma, double time) {
-  auto q = [](double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); };
-  return q((time - edges.left) / sigma) + q((edges.right - time) / sigma);
-}
-
 }  // namespace
 
 // ------------------------------------------------------ data slicer eyes
@@ -259,7 +253,7 @@ void write_bathtub(std::FILE* out, const std::string& title, const std::string& 
       std::fprintf(out, " %.4e", statistical_rate(random, j, slicer[j].centre + phase * period));
     for (std::size_t j = 0; j < 4; ++j) {
       const auto& e = slicer[j];
-      std::fprintf(out, " %.4e", e.edges.open ? prbs7_rate(e.edges, margin_jitter, e.centre + phase * period)
+      std::fprintf(out, " %.4e", e.edges.open ? pattern_rate(e.edges, margin_jitter, e.centre + phase * period)
                                               : nan);
     }
     std::fprintf(out, "\n");

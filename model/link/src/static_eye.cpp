@@ -125,14 +125,16 @@ double median_crossing(const PatternWave& pattern, const measure::EyeResult& eye
 }
 
 // ------------------------------------------------------------- bathtub
+double pattern_rate(const EyeEdges& edges, double sigma, double time) {
+  if (!(sigma > 0)) return (time > edges.left && time < edges.right) ? 0.0 : 1.0;
+  auto q = [](double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); };
+  return q((time - edges.left) / sigma) + q((edges.right - time) / sigma);
+}
+
 Bathtub bathtub(const EyeEdges& edges, double sigma, double ber) {
   Bathtub out;
   if (!edges.open || !(edges.right > edges.left)) return out;
-  auto q = [](double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); };
-  auto rate = [&](double t) {
-    if (!(sigma > 0)) return (t > edges.left && t < edges.right) ? 0.0 : 1.0;
-    return q((t - edges.left) / sigma) + q((edges.right - t) / sigma);
-  };
+  auto rate = [&](double t) { return pattern_rate(edges, sigma, t); };
   const double middle = 0.5 * (edges.left + edges.right);
   if (rate(middle) > ber) return out;
   double a = edges.left, b = middle;

@@ -48,4 +48,7 @@ struct Bathtub {
 };
 Bathtub bathtub(const EyeEdges& edges, double sigma, double ber);
 
+// error rate at a time: both edges' tails at sigma, a step at sigma 0
+double pattern_rate(const EyeEdges& edges, double sigma, double time);
+
 }  // namespace link_model
