@@ -101,7 +101,7 @@ plots: build layout $(LANE_TT) $(SHORT_TT) $(BLOCKS_TT)
 	python3 benches/plot_training.py $(BLOCKS_TT) doc/training_tt.png \
 	  --title "Training on the link model, long channel, +300 ppm, tt block folder of run $(BLOCKS_RUN)"
 	for ch in long short; do \
-	  build/model/bin/link train --params $(PARAMS_TT) --channel $$ch --ppm +300 --bits 1000000 --seed 1 \
+	  $(BUILD)/model/bin/link train --params $(PARAMS_TT) --channel $$ch --ppm +300 --bits 1000000 --seed 1 \
 	    --bathtub $(PLOTS)/bathtub_$$ch.txt > $(PLOTS)/bathtub_$$ch.log || exit 1; \
 	done
 	python3 benches/plot_bathtub.py $(PLOTS)/bathtub_long.txt $(PLOTS)/bathtub_short.txt --out doc/bathtub_tt.png \
@@ -110,7 +110,7 @@ plots: build layout $(LANE_TT) $(SHORT_TT) $(BLOCKS_TT)
 	test -f $(BUILD)/flow/results/sky130hd/hemmer_tap_logic/base/6_final.gds || $(MAKE) flow
 	python3 flow/flow.py --picture doc/logic_routed.png
 
-# the review's runs that no row reads (deserialiser setup and hold, R4),
+# the review's runs that no row reads (deserialiser setup and hold),
 # recorded with their failures
 review-runs: layout
 	bash tools/review_runs.sh
