@@ -292,6 +292,11 @@ rows met, and its three faults caught.
 Clean-clone CI runs
 -------------------
 
+The clean-clone CI run of commit aed7fa6, after a model change that left
+every printed figure as it was, took 1,761 s and 168.7 CPU-minutes (blocks
+56.8, lane 60.6, flow 21.8, model_frontend 3.1, the rest 26.4), within the
+170, with the same last lines, faults and figures.
+
 The clean-clone CI run of commit 6c43626, the same but for documents, took
 1,877 s and 175.6 CPU-minutes (blocks 59.7, lane 63.0, flow 21.1,
 model_frontend 3.0, the rest 28.8), with the same last lines, faults and

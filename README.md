@@ -153,38 +153,39 @@ which it makes first where they are missing).
 ## Check time
 
 CI (`.ci/run`) runs `make test` and prints its wall time, its CPU time and
-each bench's share. The clean-clone run of commit 6c43626, with an empty
+each bench's share. The clean-clone run of commit aed7fa6, with an empty
 HOME on an otherwise idle machine of 8 cores, ended `ci: 4 passed, 0
-failed` in 1,877 s and 175.6 CPU-minutes, over the architecture's 170. The
-following table gives each part's share, beside the run of commit 9d5285f
-on the same machine, whose benches were the same.
+failed` in 1,761 s and 168.7 CPU-minutes, within the architecture's 170.
+The two runs before it on the same machine, of commits 6c43626 and 9d5285f
+with the same benches, took 175.6 and 184.8 CPU-minutes. The following
+table gives each part's share in the three runs.
 
-| part | CPU-minutes, 6c43626 | CPU-minutes, 9d5285f |
-|---|---|---|
-| blocks, three corners (72 ngspice runs) | 59.7 | 63.3 |
-| lane, three corners (24 ngspice runs, 144 bits compared a corner) | 63.0 | 65.9 |
-| flow (the logic's stock OpenROAD flow, slow and fast in one run, 2 threads) | 21.1 | 23.9 |
-| model_frontend (tt) | 3.0 | 3.3 |
-| the rest, not printed by a bench: build and unit tests, channel test with the Touchstone files, the filter's layout, extraction and sign-off, offset and path_offset (40 samples each), the logic bench, the four fault runs | 28.8 | 28.4 |
-| total | 175.6 | 184.8 |
-| wall time | 1,877 s | 1,893 s |
+| part | aed7fa6 | 6c43626 | 9d5285f |
+|---|---|---|---|
+| blocks, three corners (72 ngspice runs) | 56.8 | 59.7 | 63.3 |
+| lane, three corners (24 ngspice runs, 144 bits compared a corner) | 60.6 | 63.0 | 65.9 |
+| flow (the logic's stock OpenROAD flow, slow and fast in one run, 2 threads) | 21.8 | 21.1 | 23.9 |
+| model_frontend (tt) | 3.1 | 3.0 | 3.3 |
+| the rest, not printed by a bench: build and unit tests, channel test with the Touchstone files, the filter's layout, extraction and sign-off, offset and path_offset (40 samples each), the logic bench, the four fault runs | 26.4 | 28.8 | 28.4 |
+| total CPU-minutes | 168.7 | 175.6 | 184.8 |
+| wall time | 1,761 s | 1,877 s | 1,893 s |
 
-The same benches took 167.3 CPU-minutes in the clean-clone run of commit
-1378a84 on an earlier machine. On this one the ngspice runs take more CPU,
-and two runs of the same benches differed by 5 %. The overrun stands in the
-pending list as `ci_cpu` (design notes, the check's time 14). On a machine
-of 2 cores 175.6 CPU-minutes are about 88 minutes of benches side by side,
+The same benches vary by about 9 % from run to run here, and the budget's
+170 holds in one run of three. The clean-clone run of commit 1378a84 on an
+earlier machine took 167.3. The check's time stands in the pending list as
+`ci_cpu` (design notes, the check's time 14). On a machine of 2 cores 168.7
+to 184.8 CPU-minutes are about 84 to 92 minutes of benches side by side,
 inside CI's 120. The flow stays over its own 20 CPU-minutes (pending,
 `flow_cpu`).
 
-Both runs' blocks and lanes printed the 351 figures of run C1 unchanged.
-Their last lines were `SIGNOFF PASS ctf: 5 passed; not applicable: lock,
-lef, rebuilt, goals` and `SIGNOFF OPEN hemmer_tap (not signed off): 1
-passed; open: spec; not applicable: lock, logic, liberty, arcs, reference,
-rebuilt, goals` (31 of 33 rows met, `setup_slow` and `path_offset` open),
-and the four planted faults were caught. The release checks (`signoff run
---release`, once each on commit 106b214) ended `SIGNOFF PASS ctf` and
-`SIGNOFF FAIL hemmer_tap`, on those two rows alone.
+All three runs' blocks and lanes printed the 351 figures of run C1
+unchanged. Their last lines were `SIGNOFF PASS ctf: 5 passed; not
+applicable: lock, lef, rebuilt, goals` and `SIGNOFF OPEN hemmer_tap (not
+signed off): 1 passed; open: spec; not applicable: lock, logic, liberty,
+arcs, reference, rebuilt, goals` (31 of 33 rows met, `setup_slow` and
+`path_offset` open), and the four planted faults were caught. The release
+checks (`signoff run --release`, once each on commit 106b214) ended
+`SIGNOFF PASS ctf` and `SIGNOFF FAIL hemmer_tap`, on those two rows alone.
 
 ## Runs behind the figures
 

@@ -430,8 +430,8 @@ The runs behind this section are these.
 Commits 52f89bb and 6e05f1b hold the circuits and layout of 1378a84, with
 only comments changed in 6e05f1b. The blocks and the long lane of C1 gave
 the same figures as the CI run of 1378a84 wherever the README recorded that
-run's figure, and the clean-clone CI runs of commits 9d5285f and 6c43626
-printed all 351 figures of C1's blocks and long lanes unchanged, CPU times
+run's figure, and the clean-clone CI runs of commits 9d5285f, 6c43626 and
+aed7fa6 printed all 351 figures of C1's blocks and long lanes unchanged, CPU times
 aside.
 
 ### 5.2 Long channel
@@ -2152,8 +2152,8 @@ made it. The sign-off command prints each of them as unmet, and the list
 | the logic's worst setup slack at the slow corner (ss, 1.60 V, 100 °C, 5 % derate) | ≥ 0 ns | −0.32 ns, on the phase loop's path from the registered votes to the fine code | F18 and CI 1378a84, flow | three attempts recorded, out of reach without a register on the loop's path, which would lengthen its latency and its dither |
 | offset of the input buffer and filter, sigma | ≤ 12 mV (the design's budget) | 12.31 mV | CI 1378a84, extracted | three attempts recorded; with the slicer's 8.24 mV the two make 14.8 mV, inside the 15 mV binding limit |
 | margin at 1e-12, random data, clock edges drawn (stretch) | ≥ 0.2 UI | 0.191 / 0.093 / 0.215 UI at tt / slow / fast, long channel | C1, model | not fixed |
-| the logic's flow time | ≤ 20 CPU-minutes | 21.1 (23.9 in the run before) | CI 6c43626, flow | not fixed |
-| the whole check's CPU time | ≤ 170 CPU-minutes | 175.6 (184.8 in the run before; 167.3 for the same benches on an earlier machine) | CI 6c43626 | this machine's ngspice runs take more CPU |
+| the logic's flow time | ≤ 20 CPU-minutes | 21.1 to 23.9 | CI aed7fa6, 6c43626, 9d5285f, flow | not fixed |
+| the whole check's CPU time | ≤ 170 CPU-minutes | 168.7, with 175.6 and 184.8 in the two runs before | CI aed7fa6, 6c43626, 9d5285f | met in one run of three, the same benches varying by about 9 % |
 | antenna rules after detailed routing | 0 nets | 5 nets | F18, flow | the repair after routing is left out (it stopped the router) |
 | the summer's output wiring | about 40 fF a side | 89.1 / 101.5 fF | P5, extracted | the rows it feeds are met |
 | the filter's gain at 1 GHz at the highest-boost codes | ≥ +5 dB (the design's target) | +2.01 / +0.04 / +2.93 dB | C1, extracted | the summer's output range caps the taps' gain |
@@ -2183,9 +2183,10 @@ on both configurations in `signoff/`. It runs the blocks bench and the long
 lane at tt, slow and fast, the model's front-end row at tt, the two mismatch
 rows (40 samples each at tt), the logic's bench and reset test, the logic's
 flow, the filter's DRC, LVS, extraction and its own row at the three
-corners, and four planted faults. Its clean-clone runs of commits 9d5285f
-and 6c43626 passed in 1,893 and 1,877 s and 184.8 and 175.6 CPU-minutes on
-8 cores, over the project's budget of 170 (section 9 and the README). Section 5's runs C1 and C2 were
+corners, and four planted faults. Its clean-clone runs of commits 9d5285f,
+6c43626 and aed7fa6 passed in 1,893, 1,877 and 1,761 s and 184.8, 175.6 and
+168.7 CPU-minutes on 8 cores, against the project's budget of 170 (section
+9 and the README). Section 5's runs C1 and C2 were
 made apart from the check with the same benches.
 
 The following were run for this datasheet and are recorded with their

@@ -927,7 +927,12 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     documents changed, took 1,877 s and 175.6 CPU-minutes on the same
     machine (the lane 63.0, the blocks bench 59.7, the flow 21.1,
     model_frontend 3.0, the rest 28.8), again with the 351 figures of C1:
-    two runs of the same benches differ by 5 % here. Pending as `ci_cpu`.
+    two runs of the same benches differ by 5 % here. The run of commit
+    aed7fa6, after a model change that left every printed figure as it was,
+    took 1,761 s and 168.7 CPU-minutes (the lane 60.6, the blocks bench
+    56.8, the flow 21.8, model_frontend 3.1, the rest 26.4), within the
+    170, with the same figures: about 9 % from run to run, and the budget
+    met in one run of three. Pending as `ci_cpu`.
 
 ## Link model
 
