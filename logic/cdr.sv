@@ -28,27 +28,25 @@ module cdr #(
 
   // ----------------------------------------------------------- phase detector
   // Register the vote bits beside the word, which keeps their gates off the
-  // path to fine.
+  // path to fine. The late bits are registered whole, since a gate after the
+  // register lands on that path.
   logic [16:0] data_line;
   logic [15:0] edge_line;
-  logic [15:0] transition, early_bits, late_bits;
+  logic [15:0] early_bits, late_bits;
   logic [4:0]  late_votes, early_votes;
-  logic        move_up, move_down;
 
   assign data_line = {next_d, word_d[15]};
   assign edge_line = {next_e, word_e_last};
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      transition <= '0;
+      late_bits  <= '0;
       early_bits <= '0;
     end else begin
-      transition <= data_line[15:0] ^ data_line[16:1];
+      late_bits  <= (data_line[15:0] ^ data_line[16:1]) &  (edge_line ^ data_line[15:0]);
       early_bits <= (data_line[15:0] ^ data_line[16:1]) & ~(edge_line ^ data_line[15:0]);
     end
   end
-
-  assign late_bits = transition & ~early_bits;
 
   // balanced vote count
   function automatic logic [4:0] count16(input logic [15:0] bits);
@@ -107,39 +105,30 @@ module cdr #(
   // silent line votes by its slicers' offsets alone.
   logic line_active;
 
-  assign move_up   = line_active && word_positive;
-  assign move_down = line_active && word_negative;
-
   // -------------------------------------------------------------- loop filter
-  // Work out all three outcomes from the registers and let the votes only
-  // choose. The integral takes each word's step one word late from a
-  // register, so the word's own sign reaches fine and the residue alone and
-  // the loop keeps one register from the word to fine. The late step moves
-  // the integral by 1/4096 of the proportional step a word.
+  // Every outcome of the word is worked out from the registers while the
+  // votes are summed, and the word's sign only chooses among three states.
+  // The integral register holds the integral that this word's fine code
+  // uses; its own outcomes are its sum with the integral gain either way,
+  // saturated, so no adder follows the sign.
   typedef struct packed {
+    logic [20:0] integral;
     logic [11:0] residue;
     logic [8:0]  fine;
-  } fine_state;
+  } loop_state;
 
   logic [11:0] residue;                     // sigma-delta fraction carry
-  logic [8:0]  integral_step;               // last word's step, signed
-  logic        integral_high, integral_low; // last word's step saturates
-  logic [8:0]  word_step;
-  logic [22:0] step_wide;
-  logic [20:0] integral_sum;
-  logic [20:0] integral_next, integral_written;
-  logic [22:0] reach_up, reach_down;
-  logic        over_up, under_down;
-  logic        unused_sums;
+  logic [21:0] integral_up;
+  logic [22:0] integral_down;
+  logic [20:0] integral_raised, integral_lowered, integral_written;
   logic [22:0] proportional_up, proportional_down;
   logic [22:0] part_up, part_down, part_hold;
   logic [8:0]  whole_by_carry [10];
   logic [8:0]  whole_up, whole_down, whole_hold;
-  logic [22:0] high_up, high_down, high_hold;
-  logic [22:0] low_up, low_down, low_hold;
   logic        loop_running;
-  logic        choose_up, choose_down, choose_hold, choose_other;
-  fine_state   step_up, step_down, step_hold, other_next, fine_next;
+  logic        unused_sums;
+  loop_state   state_up, state_down, state_hold, state_other;
+  loop_state   when_positive, when_negative, when_level, state_next;
 
   // carry-save sum of three
   function automatic logic [22:0] sum3(input logic [22:0] a, input logic [22:0] b,
@@ -150,37 +139,18 @@ module cdr #(
     return partial + carries;
   endfunction
 
-  // carry-save sum of four
-  function automatic logic [22:0] sum4(input logic [22:0] a, input logic [22:0] b,
-                                       input logic [22:0] c, input logic [22:0] d,
-                                       input logic carry_in);
-    logic [22:0] partial, carries;
-    partial = a ^ b ^ c;
-    carries = {(a[21:0] & b[21:0]) | (a[21:0] & c[21:0]) | (b[21:0] & c[21:0]), 1'b0};
-    return sum3(partial, carries, d, carry_in);
-  endfunction
-
   // whole part, DAC range
   function automatic logic [8:0] clip(input logic [10:0] whole);
     return whole[10] ? 9'd0 : whole[9] ? 9'd511 : whole[8:0];
   endfunction
 
-  assign step_wide = {{14{integral_step[8]}}, integral_step};
-
-  // integral, registers only
-  assign integral_sum     = integral + step_wide[20:0];
-  assign integral_next    = integral_high ? 21'h1fffff : integral_low ? 21'h000000 : integral_sum;
-  assign integral_written = {host_write_whole    ? host_data[8:0]  : integral_next[20:12],
-                             host_write_fraction ? host_data[11:0] : integral_next[11:0]};
-
-  // Find a word ahead whether this word's step saturates the integral, so
-  // that no outcome waits for the integral's own sum.
-  assign reach_up   = sum3({2'd0, integral}, step_wide,  {15'd0, integral_gain}, 1'b0);
-  assign reach_down = sum3({2'd0, integral}, step_wide, ~{15'd0, integral_gain}, 1'b1);
-  assign over_up    = integral_high ? (integral_gain != 8'd0) : !integral_low && reach_up[21];
-  assign under_down = integral_low  ? (integral_gain != 8'd0) : !integral_high && reach_down[22];
-  assign unused_sums = ^{reach_up[22], reach_up[20:0], reach_down[21:0],
-                          part_up[22:16], part_down[22:16], part_hold[22:16]};
+  // integral, saturated at its ends
+  assign integral_up      = {1'b0, integral} + {14'd0, integral_gain};
+  assign integral_down    = {2'd0, integral} - {15'd0, integral_gain};
+  assign integral_raised  = integral_up[21]   ? 21'h1fffff : integral_up[20:0];
+  assign integral_lowered = integral_down[22] ? 21'h000000 : integral_down[20:0];
+  assign integral_written = {host_write_whole    ? host_data[8:0]  : integral[20:12],
+                             host_write_fraction ? host_data[11:0] : integral[11:0]};
 
   // proportional steps
   assign proportional_up   =  {9'd0, proportional_gain, 10'd0};
@@ -189,9 +159,11 @@ module cdr #(
   // Add the fraction's parts alone and choose the whole part by their carry
   // among the integral's whole part plus -4 to +5, so the fine code does
   // not wait for a carry through the whole part.
-  assign part_up   = sum4({11'd0, integral[11:0]}, {11'd0, residue}, step_wide, proportional_up,   1'b0);
-  assign part_down = sum4({11'd0, integral[11:0]}, {11'd0, residue}, step_wide, proportional_down, 1'b1);
-  assign part_hold = sum3({11'd0, integral[11:0]}, {11'd0, residue}, step_wide, 1'b0);
+  assign part_up   = sum3({11'd0, integral[11:0]}, {11'd0, residue}, proportional_up,   1'b0);
+  assign part_down = sum3({11'd0, integral[11:0]}, {11'd0, residue}, proportional_down, 1'b1);
+  assign part_hold = {10'd0, {1'b0, integral[11:0]} + {1'b0, residue}};
+  assign unused_sums = ^{integral_up[21], integral_down[22:21],
+                          part_up[22:16], part_down[22:16], part_hold[22:16]};
 
   always_comb begin
     for (int k = 0; k < 10; k++)
@@ -223,58 +195,38 @@ module cdr #(
     whole_hold = whole_by_carry[carry_slot(part_hold[15:12])];
   end
 
-  // saturated totals
-  assign high_up   = {2'd0, 21'h1fffff} + {11'd0, residue} + proportional_up;
-  assign high_down = {2'd0, 21'h1fffff} + {11'd0, residue} - proportional_up;
-  assign high_hold = {2'd0, 21'h1fffff} + {11'd0, residue};
-  assign low_up    = {11'd0, residue} + proportional_up;
-  assign low_down  = {11'd0, residue} - proportional_up;
-  assign low_hold  = {11'd0, residue};
-
-  assign step_up   = integral_high ? {high_up[11:0],    clip(high_up[22:12])}
-                   : integral_low  ? {low_up[11:0],     clip(low_up[22:12])}
-                                   : {part_up[11:0],    whole_up};
-  assign step_down = integral_high ? {high_down[11:0],  clip(high_down[22:12])}
-                   : integral_low  ? {low_down[11:0],   clip(low_down[22:12])}
-                                   : {part_down[11:0],  whole_down};
-  assign step_hold = integral_high ? {high_hold[11:0],  clip(high_hold[22:12])}
-                   : integral_low  ? {low_hold[11:0],   clip(low_hold[22:12])}
-                                   : {part_hold[11:0],  whole_hold};
+  // outcomes
+  assign state_up    = {integral_raised,  part_up[11:0],   whole_up};
+  assign state_down  = {integral_lowered, part_down[11:0], whole_down};
+  assign state_hold  = {integral,         part_hold[11:0], whole_hold};
 
   // seed, host write, hold
   assign loop_running = enable && !hold && !seed_load && !host_write_fraction && !host_write_whole;
-  assign other_next   = seed_load        ? {residue, seed_fine}
-                      : host_write_whole ? {residue, host_data[8:0]}
-                                         : {residue, integral_next[20:12]};
+  assign state_other  = seed_load        ? {seed_fine, 12'd0, residue, seed_fine}
+                      : host_write_whole ? {integral_written, residue, host_data[8:0]}
+                                         : {integral_written, residue, integral[20:12]};
+
+  // outcome for each sign
+  assign when_positive = !loop_running ? state_other : line_active ? state_up   : state_hold;
+  assign when_negative = !loop_running ? state_other : line_active ? state_down : state_hold;
+  assign when_level    = !loop_running ? state_other : state_hold;
 
   // The sign is the last choice, since it arrives last.
-  assign choose_up    = loop_running &&  move_up;
-  assign choose_down  = loop_running &&  move_down;
-  assign choose_hold  = loop_running && !move_up && !move_down;
-  assign choose_other = !loop_running;
-  assign fine_next    = ({21{choose_up}}   & step_up)   | ({21{choose_down}}  & step_down)
-                      | ({21{choose_hold}} & step_hold) | ({21{choose_other}} & other_next);
-
-  // word's integral step
-  assign word_step = choose_up   ?  {1'b0, integral_gain}
-                   : choose_down ? -{1'b0, integral_gain}
-                                 : 9'd0;
+  sign_choice #(.WIDTH($bits(loop_state))) choice (
+    .positive(word_positive), .negative(word_negative),
+    .when_positive, .when_negative, .when_level,
+    .chosen(state_next)
+  );
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      integral      <= INTEGRAL_INIT;
-      integral_step <= '0;
-      integral_high <= 1'b0;
-      integral_low  <= 1'b0;
-      fine          <= INTEGRAL_INIT[20:12];
-      residue       <= '0;
+      integral <= INTEGRAL_INIT;
+      fine     <= INTEGRAL_INIT[20:12];
+      residue  <= '0;
     end else begin
-      integral_step <= word_step;
-      integral_high <= choose_up   && over_up;
-      integral_low  <= choose_down && under_down;
-      integral      <= seed_load ? {seed_fine, 12'd0} : integral_written;
-      fine          <= fine_next.fine;
-      residue       <= fine_next.residue;
+      integral <= state_next.integral;
+      fine     <= state_next.fine;
+      residue  <= state_next.residue;
     end
   end
 

@@ -145,10 +145,12 @@ int main(int argc, char** argv) {
   top->reset_n = 1;
   top->eval();
 
-  Difference fine, integral, lock, integral_late;
-  long seeds = 0, writes = 0, event_late = 0;
+  Difference fine, integral, lock, integral_late, integral_early;
+  long seeds = 0, writes = 0, event_late = 0, event_early = 0;
   long integral_low = 0, integral_high = 0, fine_low = 0, fine_high = 0;
   uint32_t integral_old_before = top->integral_old;
+  uint32_t integral_new_before = top->integral_new;
+  bool     event_before        = false;
 
   Segment segment = draw_segment(draw);
   int left = segment.words;
@@ -204,6 +206,13 @@ int main(int argc, char** argv) {
     if (late != 0 && (seed_load || write != 0)) event_late++;
     integral_old_before = top->integral_old;
 
+    // new integral a word ahead of the old
+    long early = long(integral_new_before) - long(top->integral_old);
+    integral_early.add(n, early);
+    if (early != 0 && (event_before || seed_load || write != 0)) event_early++;
+    integral_new_before = top->integral_new;
+    event_before        = seed_load || write != 0;
+
     integral_low  += top->integral_old == 0;
     integral_high += top->integral_old == 0x1fffff;
     fine_low      += top->fine_old == 0;
@@ -227,6 +236,8 @@ int main(int argc, char** argv) {
   std::printf("integral_longest_run_words = %ld\n", integral.longest_run);
   std::printf("integral_unlike_old_word_before = %ld\n", integral_late.words);
   std::printf("integral_unlike_old_word_before_at_events = %ld\n", event_late);
+  std::printf("integral_unlike_old_word_after = %ld\n", integral_early.words);
+  std::printf("integral_unlike_old_word_after_at_events = %ld\n", event_early);
   std::printf("lock_differ_words = %ld\n", lock.words);
   return 0;
 }
