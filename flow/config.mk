@@ -47,6 +47,11 @@ export CORE_UTILIZATION = 50
 export CORE_MARGIN      = 4
 export PLACE_DENSITY    = 0.65
 
+# ------------------------------------------------------------------ port buffers
+# A buf_4 on every port, since the resizer's own choice, a clock delay cell
+# of 0.5 ns at slow, sat on the deserialiser's 2 ns port paths.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+
 # ---------------------------------------------------------------------- repair
 # Repair aims 0.4 ns past every failing endpoint, since the routed wires
 # take part of it back.
