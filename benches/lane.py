@@ -314,11 +314,13 @@ def r1_gap_pct(f):
     for k in range(3):
         full = np.loadtxt(f["_dir"] / f"ctf_step_full_{k}.txt", ndmin=2)
         half = np.loadtxt(f["_dir"] / f"ctf_step_{k}.txt", ndmin=2)
-        t = full[:, 0]
-        m = (t >= 5.95e-9) & (t <= 11e-9)
+        # from the input step's 50 % point, the same at both amplitudes
+        t50 = need(f, f"step_in_t50_s_{k}", "ctf_step")
+        t = full[:, 0] - t50
+        m = (t >= -0.1e-9) & (t <= 4.95e-9)
         if m.sum() < 100:
             raise BenchError(f"{f['_dir']}/ctf_step_full_{k}.txt: {m.sum()} points after the step")
-        gap = 2 * np.interp(t[m], half[:, 0], half[:, 1]) - full[m, 1]
+        gap = 2 * np.interp(t[m], half[:, 0] - t50, half[:, 1]) - full[m, 1]
         worst = max(worst, 100 * np.max(np.abs(gap)) / abs(need(f, f"step_full_final_v_{k}", "ctf_step")))
     return worst
 
@@ -384,7 +386,7 @@ def write_params(st, name, cal_q, ring, steps, fe, edges, load):
     (d / "model.txt").write_text("\n".join(lines) + "\n")
     # steps, each in its own file: time from the input step's 50 % point at
     # the inbuf input itself, which its 50 ohm source and the input's
-    # capacitance put after the source's own (6.05 ns). The model takes
+    # capacitance put after the source's own (2.05 ns). The model takes
     # twice the step at half amplitude: the front end's one-UI pulse, which
     # it convolves, stays in the filter's small-signal range, where the full
     # step's compression (up to 5 %) put the pulse's peak 5.5 % low at

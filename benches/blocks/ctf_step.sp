@@ -15,6 +15,7 @@ ctf_step
 .csparam pc2={c2}
 .csparam ptaps={taps}
 .csparam pfull={full}
+.csparam pts={ts}
 
 *------ the filter ------------------------------------------------------------
 * A VCVS a side scales the full step, 0.5 for the half step and 1 for the
@@ -55,6 +56,11 @@ if ptaps > 0.5
 end
 * The cases run one after another on the same filter, so that the deck is
 * set up once.
+* windows from the step
+let tlead = pts - 1n
+let tbase = pts - 0.05n
+let tlate = pts + 4.5n
+let tend = pts + 5n
 let j = 0
 let runs = length(ks)
 while j < runs
@@ -91,14 +97,14 @@ while j < runs
   let a = gains[$j]
   alter esp gain = $&a
   alter esn gain = $&a
-  tran 5p 11n 0 5p
+  tran 5p $&tend 0 5p
   * inbuf input, the model's time zero
   let din = v(xf.i_p) - v(xf.i_n)
-  meas tran tin when din=0 cross=1 td=5n
+  meas tran tin when din=0 cross=1 td=$&tlead
   let df = v(of_p) - v(of_n)
-  meas tran idf avg df from=5n to=5.95n
+  meas tran idf avg df from=$&tlead to=$&tbase
   let rf = df - idf
-  meas tran ef avg rf from=10.5n to=11n
+  meas tran ef avg rf from=$&tlate to=$&tend
   if a < 0.75
     wrdata ctf_step_{$k}.txt rf
     echo "fig: step_in_t50_s_$k = $&tin"
