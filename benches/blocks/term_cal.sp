@@ -96,7 +96,9 @@ echo "fig: cal_count = $&nw"
 alterparam first = $&kf
 reset
 let tstop = nw * tcode
-tran 20p $&tstop 0 20p
+* Steps of 100 ps at most: the answers are read as logic levels, and the
+* clock's and the code's edges are breakpoints.
+tran 20p $&tstop 0 100p
 let vs = v(vdd)[0]
 let nmiss = 0
 let nclash = 0
