@@ -94,6 +94,8 @@ Cl7   ck7 0 25f
 .save v(ckp0) v(ckn0)
 
 *------ analysis --------------------------------------------------------------
+* KLU, the faster solver for this deck
+.option klu
 .control
 set num_threads=1
 
