@@ -32,7 +32,7 @@ TAP1_MID = 16                    # tap 1 of the front-end pulse runs
 FILTER_TAP1 = (0, 11, 21, 31)    # tap 1 of the whole filter's steps, 16 not among them
 TAP_FULL = (15, 31, 7)
 STEP_AMP_V = 0.7                 # ctf_step.sp's full step at the inbuf input (the model's: twice its half)
-FE_T50 = 10.0e-9                 # fe_step.sp's transmitter step, 50 % point
+FE_T50 = 4.0e-9                  # fe_step.sp's transmitter step, 50 % point
 
 # The filter's lowest-boost codes, and the highest-boost codes' taps 0 and 1
 # (tap 2 searched over codes whose DC gain is at least 0.1 V/V).

@@ -93,15 +93,17 @@ Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 Rext rext 0 400
 
 *------ transmitters ----------------------------------------------------------
-* idle to one at 10 ns
-Vtlp tls_p 0 pwl(0 0.45 9.95n 0.45 10.05n 0.85)
-Vtln tls_n 0 pwl(0 0.45 9.95n 0.45 10.05n 0.05)
+* Idle to one at 4 ns: the ring's start moves the filter's output by less
+* than 0.03 mV, so a longer lead-in only adds time points.
+.param tbit=4n
+Vtlp tls_p 0 pwl(0 0.45 {tbit-50p} 0.45 {tbit+50p} 0.85)
+Vtln tls_n 0 pwl(0 0.45 {tbit-50p} 0.45 {tbit+50p} 0.05)
 Rtlp tls_p tl_p 50
 Rtln tls_n tl_n 50
 Ctlp tl_p 0 200f
 Ctln tl_n 0 200f
-Vtsp tss_p 0 pwl(0 0.45 9.95n 0.45 10.05n 0.85)
-Vtsn tss_n 0 pwl(0 0.45 9.95n 0.45 10.05n 0.05)
+Vtsp tss_p 0 pwl(0 0.45 {tbit-50p} 0.45 {tbit+50p} 0.85)
+Vtsn tss_n 0 pwl(0 0.45 {tbit-50p} 0.45 {tbit+50p} 0.05)
 Rtsp tss_p ts_p 50
 Rtsn tss_n ts_n 50
 Ctsp ts_p 0 200f
@@ -139,7 +141,8 @@ Cwsn ssl_n 0 20f
 .option klu
 * Steps of 20 ps at most are enough, since the bench takes the pulse's
 * peak time from a parabola through its samples.
-.tran 5p 34n 0 20p
+.tran 5p {tbit+24n} 0 20p
+.csparam tfinal={tbit+23n}
 .control
 set num_threads=1
 run
@@ -150,8 +153,8 @@ let out_long = v(lsl_p)-v(lsl_n)
 let in_short = v(stin_p)-v(stin_n)
 let out_short = v(ssl_p)-v(ssl_n)
 wrdata fe_step.txt in_long out_long in_short out_short
-meas tran fin_long find in_long at=33n
-meas tran fin_short find in_short at=33n
+meas tran fin_long find in_long at=$&tfinal
+meas tran fin_short find in_short at=$&tfinal
 echo "fig: fe_in_long_final_v = $&fin_long"
 echo "fig: fe_in_short_final_v = $&fin_short"
 .endc
