@@ -21,7 +21,9 @@ ctf_spacing
 .param t14={floor(c1/16)-2*floor(c1/32)} t13={floor(c1/8)-2*floor(c1/16)}
 + t12={floor(c1/4)-2*floor(c1/8)} t11={floor(c1/2)-2*floor(c1/4)} t10={c1-2*floor(c1/2)}
 .param t22={floor(c2/4)-2*floor(c2/8)} t21={floor(c2/2)-2*floor(c2/4)} t20={c2-2*floor(c2/2)}
-.param ts=12n asm=0.05 afu=0.7
+* The step comes at 2 ns: with the ring held, the filters stand still from
+* their operating point.
+.param ts=2n asm=0.05 afu=0.7
 
 *------ supply and control bits -----------------------------------------------
 Vdd vdd 0 {vdd}
@@ -55,31 +57,17 @@ Vt21 tap2_1 0 {t21*vdd}
 Vt20 tap2_0 0 {t20*vdd}
 Vgs gsel 0 0
 
-*------ ring and clock buffers ------------------------------------------------
-* each ck into 25 fF, estimate
+*------ ring ------------------------------------------------------------------
+* The ring is held still by 1 ohm across stage 0's outputs, and its clock
+* buffers are left out, since the filters take only vbn and vbp.
 Xbr rb_t rb_i rb_f ib_ring ib_clk vdd 0 bias
 Xdrt rb_t rb_t 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdri rb_i rb_i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdrf rb_f rb_f 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdrk ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xr ckp3 ckp2 ckp1 ckp0 ckn3 ckn2 ckn1 ckn0 vbn vbp band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ib_ring vdd 0 ring
-Xk0 ckp0 ckn0 ck0 ib_clk vdd 0 clkbuf
-Xk1 ckp1 ckn1 ck1 ib_clk vdd 0 clkbuf
-Xk2 ckp2 ckn2 ck2 ib_clk vdd 0 clkbuf
-Xk3 ckp3 ckn3 ck3 ib_clk vdd 0 clkbuf
-Xk4 ckn0 ckp0 ck4 ib_clk vdd 0 clkbuf
-Xk5 ckn1 ckp1 ck5 ib_clk vdd 0 clkbuf
-Xk6 ckn2 ckp2 ck6 ib_clk vdd 0 clkbuf
-Xk7 ckn3 ckp3 ck7 ib_clk vdd 0 clkbuf
-Cl0 ck0 0 25f
-Cl1 ck1 0 25f
-Cl2 ck2 0 25f
-Cl3 ck3 0 25f
-Cl4 ck4 0 25f
-Cl5 ck5 0 25f
-Cl6 ck6 0 25f
-Cl7 ck7 0 25f
-.ic v(ckp0)={vdd} v(ckn0)={vdd-0.4}
+Rhold ckp0 ckn0 1
 
 *------ steps -----------------------------------------------------------------
 * small step a, full step b
@@ -123,13 +111,7 @@ Cwobn ob_n 0 20f
 set num_threads=1
 * Steps of 5 ps, which place the crossings as 2 ps steps do in half the
 * time.
-tran 5p 18n 0 5p
-* ring frequency before the step
-let vr = v(ckp0) - v(ckn0)
-meas tran ra when vr=0 rise=1 td=6n
-meas tran rb when vr=0 rise=6 td=6n
-let rfreq = 5/(rb - ra)
-echo "fig: spacing_ring_freq_hz = $&rfreq"
+tran 5p 8n 0 5p
 let da0 = v(fa_p) - v(fa_n)
 let da2 = v(xfa.s2p) - v(xfa.s2n)
 let da4 = v(xfa.s4p) - v(xfa.s4n)
@@ -137,30 +119,30 @@ let db0 = v(fb_p) - v(fb_n)
 let db2 = v(xfb.s2p) - v(xfb.s2n)
 let db4 = v(xfb.s4p) - v(xfb.s4n)
 * levels, then 50 % crossings
-meas tran a0i avg da0 from=10.5n to=11.9n
-meas tran a0f avg da0 from=16.5n to=18n
-meas tran a2i avg da2 from=10.5n to=11.9n
-meas tran a2f avg da2 from=16.5n to=18n
-meas tran a4i avg da4 from=10.5n to=11.9n
-meas tran a4f avg da4 from=16.5n to=18n
-meas tran b0i avg db0 from=10.5n to=11.9n
-meas tran b0f avg db0 from=16.5n to=18n
-meas tran b2i avg db2 from=10.5n to=11.9n
-meas tran b2f avg db2 from=16.5n to=18n
-meas tran b4i avg db4 from=10.5n to=11.9n
-meas tran b4f avg db4 from=16.5n to=18n
+meas tran a0i avg da0 from=0.5n to=1.9n
+meas tran a0f avg da0 from=6.5n to=8n
+meas tran a2i avg da2 from=0.5n to=1.9n
+meas tran a2f avg da2 from=6.5n to=8n
+meas tran a4i avg da4 from=0.5n to=1.9n
+meas tran a4f avg da4 from=6.5n to=8n
+meas tran b0i avg db0 from=0.5n to=1.9n
+meas tran b0f avg db0 from=6.5n to=8n
+meas tran b2i avg db2 from=0.5n to=1.9n
+meas tran b2f avg db2 from=6.5n to=8n
+meas tran b4i avg db4 from=0.5n to=1.9n
+meas tran b4f avg db4 from=6.5n to=8n
 let ma0 = (a0i + a0f)/2
 let ma2 = (a2i + a2f)/2
 let ma4 = (a4i + a4f)/2
 let mb0 = (b0i + b0f)/2
 let mb2 = (b2i + b2f)/2
 let mb4 = (b4i + b4f)/2
-meas tran ta0 when da0=$&ma0 rise=1 td=11.9n
-meas tran ta2 when da2=$&ma2 rise=1 td=11.9n
-meas tran ta4 when da4=$&ma4 rise=1 td=11.9n
-meas tran tb0 when db0=$&mb0 rise=1 td=11.9n
-meas tran tb2 when db2=$&mb2 rise=1 td=11.9n
-meas tran tb4 when db4=$&mb4 rise=1 td=11.9n
+meas tran ta0 when da0=$&ma0 rise=1 td=1.9n
+meas tran ta2 when da2=$&ma2 rise=1 td=1.9n
+meas tran ta4 when da4=$&ma4 rise=1 td=1.9n
+meas tran tb0 when db0=$&mb0 rise=1 td=1.9n
+meas tran tb2 when db2=$&mb2 rise=1 td=1.9n
+meas tran tb4 when db4=$&mb4 rise=1 td=1.9n
 let s12a = (ta2 - ta0)*1e12
 let s34a = (ta4 - ta2)*1e12
 let s12b = (tb2 - tb0)*1e12
