@@ -386,7 +386,7 @@ def write_params(st, name, cal_q, ring, steps, fe, edges, load):
     (d / "model.txt").write_text("\n".join(lines) + "\n")
     # steps, each in its own file: time from the input step's 50 % point at
     # the inbuf input itself, which its 50 ohm source and the input's
-    # capacitance put after the source's own (2.05 ns). The model takes
+    # capacitance put after the source's own (1.05 ns). The model takes
     # twice the step at half amplitude: the front end's one-UI pulse, which
     # it convolves, stays in the filter's small-signal range, where the full
     # step's compression (up to 5 %) put the pulse's peak 5.5 % low at

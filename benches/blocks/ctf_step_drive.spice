@@ -8,9 +8,9 @@
 + f5={floor(fine/32)-2*floor(fine/64)} f4={floor(fine/16)-2*floor(fine/32)}
 + f3={floor(fine/8)-2*floor(fine/16)} f2={floor(fine/4)-2*floor(fine/8)}
 + f1={floor(fine/2)-2*floor(fine/4)} f0={fine-2*floor(fine/2)}
-* The step comes at 2 ns: with the ring held, the filter stands still from
+* The step comes at 1 ns: with the ring held, the filter stands still from
 * its operating point, so a longer lead-in only adds time points.
-.param ts=2n afu=0.7
+.param ts=1n afu=0.7
 
 *------ supply and control bits -----------------------------------------------
 Vdd vdd 0 {vdd}
