@@ -1125,6 +1125,153 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     not measured, and `ci_cpu` stays pending. `.ci/run` now
     prints the processor and the cores beside the time, and
     `tools/bench_times.py` names the processor above the benches' shares.
+17. **The step decks spent half their time points before the step.** With
+    the ring held (entry 9) the filter stands still from its operating
+    point. In the clean-clone CI run of commit 353e34a (`ctf_step_g0` at tt)
+    the output moved by 3.1 uV at most over the 6 ns before the step, and
+    1,187 of each case's 2,214 time points lay there. Fix: the step at 1 ns
+    in place of 6 ns, with the input's 50 % point, the level before the step
+    and the end value taken in windows that move with the step, and the run
+    ending 5 ns after it as before. Review R1's window is taken from the
+    input's 50 % point the same way. Entry 9's trial of a 4 ns lead-in had
+    moved the steps by 1.07 mV. Here the steps are compared after alignment
+    on the input's 50 % point. The following table gives `ctf_step.sp` at
+    the blocks bench's codes (schematic ring, the filter's folded
+    extraction), first with the step at 2 ns against 6 ns on commit 4e48837,
+    then at 1 ns against 2 ns on commit 9a05c67. The seven-case runs are at
+    gain select 0 with each tap alone, and the four-case run is at gain
+    select 1, as the lane's and the front-end bench's runs are.
+
+    | step at       | deck     | corner | CPU s before | CPU s after | time points a case | largest change of a printed figure | largest change of a step | run |
+    |---------------|----------|--------|--------------|-------------|--------------------|------------------------------------|--------------------------|-----|
+    | 2 ns for 6 ns | 7 cases  | tt     | 131.9        | 92.7        | 2,214 to 1,414     | 0.001 mV                           | 0.0001 mV                | C10 |
+    | 2 ns for 6 ns | 7 cases  | slow   | 116.2        | 84.5        | 2,214 to 1,414     | none                               | 0.0004 mV                | C11 |
+    | 2 ns for 6 ns | 7 cases  | fast   | 124.0        | 82.6        | 2,214 to 1,414     | none                               | 0.0000 mV                | C12 |
+    | 2 ns for 6 ns | 4 cases  | tt     | 70.1         | 39.2        | 2,214 to 1,414     | none                               | 0.0002 mV                | C10 |
+    | 1 ns for 2 ns | 7 cases  | tt     | 93.2         | 79.5        | 1,414 to 1,214     | 0.001 mV                           | 0.0033 mV                | C23 |
+    | 1 ns for 2 ns | 7 cases  | slow   | 92.0         | 82.4        | 1,414 to 1,214     | none                               | 0.0032 mV                | C26 |
+    | 1 ns for 2 ns | 7 cases  | fast   | 104.6        | 102.2       | 1,414 to 1,214     | none                               | 0.0032 mV                | C26 |
+
+    The input's 50 % point moved by exactly the step's shift in every case.
+    The largest changes at 1 ns lie within 40 ps before the step, where the
+    output takes a glitch of about 3 uV near 1 ns into every transient. The fast
+    pair of C26 ran while the machine's load average rose to 17, and gives
+    the smallest share.
+18. **The calibration deck ran its comparator at 20 ps steps.** term_cal's
+    transient covers eight codes of 128 ns, at least 51,200 time points,
+    though the deck reads the comparator's answer only as a logic level.
+    Fix: a largest step of 100 ps, with the clock's and the code's edges
+    kept as breakpoints. Every one of the deck's 101 figures stayed the same
+    at each corner, among them the answer at the code nearest balance (code
+    14 at tt with a DC difference of 0.009 mV, code 27 at slow with
+    0.23 mV, code 3 at fast with 1.99 mV). The following table gives the CPU
+    time before and after on commit 4e48837 (schematic).
+
+    | corner | CPU s before | CPU s after | run |
+    |--------|--------------|-------------|-----|
+    | tt     | 57.6         | 20.0        | C13 |
+    | slow   | 50.2         | 19.6        | C14 |
+    | fast   | 60.5         | 22.4        | C15 |
+
+19. **The ring table gains from KLU.** Entry 11 kept `ring_table.sp` on
+    Sparse, since its gain did not stand out from the load then. Run side by
+    side on commit 4e48837 (near = 2, with the fine step, schematic), KLU
+    took 136.8 against 160.8 CPU s at tt (C16), 143.7 against 164.4 at slow
+    (C17) and 168.5 against 192.1 at fast (C18), and all 43 figures stayed
+    the same to the printed digits at each corner. The deck now runs on KLU.
+    At tt the second pass (14 codes read after 12 ns) took 73.1 CPU s on
+    Sparse and 64.8 on KLU, and the fine step 20.4 and 21.6. Two other cuts
+    were tried and not kept.
+    - A largest step of 40 ps in place of 20 ps (four codes read after
+      12 ns over two periods, tt, C22) took 18.7 against 31.0 CPU s but
+      moved the frequencies by -410 to -1,476 ppm (band 4 fine 285: 500.049
+      against 499.432 MHz).
+    - One period in place of two at 12 ns (C22, one 30 ns run a code at tt
+      and slow) moved codes 4000, 4285 and 7511 by 9 ppm at most and band 0
+      fine 0 at slow by 27 ppm. It saves about one period of the 17 ns a
+      code in the second pass, 5 % of the deck, and was not made. A reading
+      at 10 ns over two periods moved band 0 fine 0 at slow by -59 ppm.
+20. **The front-end step deck waited 10 ns for the transmitter's step.** The
+    ring's start moves the filter's output by less than 0.05 mV, so the
+    lead-in only adds time points. Fix: the transmitter's step at 4 ns in
+    place of 10 ns and the run 24 ns after it as before (`fe_step.sp`, and
+    `FE_T50` in `benches/lane.py`, which the front-end bench shares). The
+    following table gives the runs at the blocks bench's codes on commit
+    4e48837, schematic ring and the filter's folded extraction. Both final
+    levels at the inbuf input stayed the same, and the input's steps within
+    0.0001 mV.
+
+    | corner | CPU s before | CPU s after | slicer-input steps | pulse's peak time, long / short | pulse's peak, long / short | run |
+    |--------|--------------|-------------|--------------------|---------------------------------|----------------------------|-----|
+    | tt     | 43.3         | 35.8        | within 0.025 mV    | -0.001 / -0.019 ps              | -0.0001 / -0.0090 mV       | C19 |
+    | slow   | 44.4         | 37.4        | within 0.041 mV    | -0.005 / -0.016 ps              | -0.0014 / -0.0067 mV       | C20 |
+    | fast   | 46.8         | 40.4        | within 0.041 mV    | +0.001 / +0.081 ps              | +0.0014 / +0.0148 mV       | C21 |
+
+    The pulse is the transistor pulse at the slicer inputs that the model's
+    pulse rows compare with (its peak from a parabola through the samples).
+    All runs of entries 17 to 21 ran on an AMD EPYC (lscpu) of 8 cores, with
+    a load average of 2.3 to 7.1 from up to three of these runs and other
+    work on the machine, and up to 17 during C26's fast pair. The pairs of
+    C10 (seven cases), C11, C12, C16 to C19, C23 and C26 ran side by side,
+    those of C10 (four cases), C13 to C15, C20, C21 and C27 to C29 one after
+    the other.
+21. **The spacing deck ran the ring 12 ns before its steps.** `ctf_spacing.sp`
+    waited for the running ring to settle, and entry 12's step at 8 ns had
+    moved the spacings by up to 0.26 ps. The filters take only vbn and vbp
+    from the ring, as in the step decks (entry 9). Fix: the ring held still
+    by 1 ohm across stage 0's outputs, its clock buffers left out with a
+    diode on their bias, and the steps at 2 ns with every window moved by
+    the same 10 ns, the run ending 6 ns after the steps as before. The deck
+    no longer prints the running ring's frequency (`spacing_ring_freq_hz`),
+    which no row, model or document reads. The following table gives the
+    runs on commit 4e48837 (schematic ring, the filter's folded
+    extraction), one after the other. The worst spacing is the tap_spacing
+    row's figure.
+
+    | corner | CPU s before | CPU s after | worst spacing before / after | largest change of the four spacings | run |
+    |--------|--------------|-------------|------------------------------|-------------------------------------|-----|
+    | tt     | 74.0         | 28.0        | 475.370 / 475.373 ps         | +0.003 ps                           | C27 |
+    | slow   | 75.8         | 30.2        | 538.970 / 539.009 ps         | +0.113 ps                           | C28 |
+    | fast   | 86.9         | 26.7        | 521.880 / 521.810 ps         | -0.070 ps                           | C29 |
+
+    C27 also ran the deck as committed (9a05c67) at tt, with the same four
+    spacings in 25.9 CPU s.
+22. **What the cuts of entries 17 to 21 save.** The blocks bench at tt
+    (`signoff sim`, run C24, commit bc50757, before entry 21 and the 1 ns
+    step, on the filter's folded extraction built in the same clone)
+    printed 83 of its 87 figures as the clean-clone CI run of commit
+    353e34a did. The other four come from the front-end pulse of entry 20.
+    The model's long-channel eye and the chosen tap-1 code's eye rose by
+    0.001 mV (156.081 to 156.082), the pulse's peak time error by
+    0.0005 ps (2.1923 to 2.1928) and its peak error by 0.00001 % (-0.29195
+    to -0.29194). The lane bench at tt (C25, same commit) printed 28 of its
+    30 figures as that CI run did. The model's eye rose by 0.001 mV and the
+    eye gap by 0.0007 % (10.9420 to 10.9427), and the transistor lane's
+    errors, eye, lock and energy stayed the same. The two benches took
+    568.1 and 709.8 CPU s of ngspice and the model, against 820.0 and 928.2
+    in that CI run, where every bench of every corner ran side by side.
+
+    An estimate of the whole check's saving takes each changed deck's CPU
+    time in that CI run and removes the share that the deck lost in the
+    runs above. For the step decks the share is that of both moves of the
+    step together (6 to 2 ns, then 2 to 1 ns). The four-case
+    step decks take the four-case share at tt and the seven-case share at
+    slow and fast. The following table gives the estimate on the AMD EPYC.
+
+    | deck                                                    | CPU-minutes in CI 353e34a | saved, estimate |
+    |---------------------------------------------------------|---------------------------|-----------------|
+    | ctf_step (blocks, lane, front-end bench, its fault run) | 19.9                      | 8.1             |
+    | term_cal (blocks, lane)                                 | 6.4                       | 4.1             |
+    | ctf_spacing (blocks)                                    | 4.5                       | 2.9             |
+    | ring_table (blocks, lane)                               | 21.3                      | 2.8             |
+    | fe_step (blocks, lane, front-end bench, its fault run)  | 6.8                       | 1.1             |
+    | total                                                   | 58.9                      | 19.0            |
+
+    The check's 139.7 CPU-minutes would then be about 121 here, above the
+    106 that the Xeon's budget asks for. What is left is mostly the lane's
+    own transients (about 500 CPU s a corner) and the ring table's 30 code
+    runs, each of which starts the ring afresh and reads it after 6 or
+    12 ns. No whole check has run on these commits.
 
 ## Link model
 
