@@ -23,7 +23,9 @@ at the lock codes the ring's note gives (tt band 4 fine 88, slow band 7 fine
 20 fF of route a side. The ring read 492 MHz (tt), 503 MHz (slow) and
 495 MHz (fast) in the spacing runs below; the spacing scales with its period.
 The spacing runs are of the filter before the last tap change (tap 1's and
-tap 2's degeneration, tap 2's tail: they do not touch the sections).
+tap 2's degeneration, tap 2's tail: they do not touch the sections). The
+spacing deck has since held the ring still, which moves the spacings by
+0.11 ps at most (the design notes, section The check's time, entry 21).
 
 ### Tap spacing (ctf_spacing.sp; 50 % step delay through two sections)
 
