@@ -1149,13 +1149,13 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     | 2 ns for 6 ns | 7 cases  | fast   | 124.0        | 82.6        | 2,214 to 1,414     | none                               | 0.0000 mV                | C12 |
     | 2 ns for 6 ns | 4 cases  | tt     | 70.1         | 39.2        | 2,214 to 1,414     | none                               | 0.0002 mV                | C10 |
     | 1 ns for 2 ns | 7 cases  | tt     | 93.2         | 79.5        | 1,414 to 1,214     | 0.001 mV                           | 0.0033 mV                | C23 |
-    | 1 ns for 2 ns | 7 cases  | slow   | 92.0         | 82.4        | 1,414 to 1,214     | none                               | 0.0032 mV                | C26 |
-    | 1 ns for 2 ns | 7 cases  | fast   | 104.6        | 102.2       | 1,414 to 1,214     | none                               | 0.0032 mV                | C26 |
+    | 1 ns for 2 ns | 7 cases  | slow   | 92.0         | 82.4        | 1,414 to 1,214     | none                               | 0.0032 mV                | C23 |
+    | 1 ns for 2 ns | 7 cases  | fast   | 104.6        | 102.2       | 1,414 to 1,214     | none                               | 0.0032 mV                | C23 |
 
     The input's 50 % point moved by exactly the step's shift in every case.
     The largest changes at 1 ns lie within 40 ps before the step, where the
     output takes a glitch of about 3 uV near 1 ns into every transient. The fast
-    pair of C26 ran while the machine's load average rose to 17, and gives
+    pair of C23 ran while the machine's load average rose to 17, and gives
     the smallest share.
 18. **The calibration deck ran its comparator at 20 ps steps.** term_cal's
     transient covers eight codes of 128 ns, at least 51,200 time points,
@@ -1211,8 +1211,8 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     pulse rows compare with (its peak from a parabola through the samples).
     All runs of entries 17 to 21 ran on an AMD EPYC (lscpu) of 8 cores, with
     a load average of 2.3 to 7.1 from up to three of these runs and other
-    work on the machine, and up to 17 during C26's fast pair. The pairs of
-    C10 (seven cases), C11, C12, C16 to C19, C23 and C26 ran side by side,
+    work on the machine, and up to 17 during C23's fast pair. The pairs of
+    C10 (seven cases), C11, C12, C16 to C19 and C23 ran side by side,
     those of C10 (four cases), C13 to C15, C20, C21 and C27 to C29 one after
     the other.
 21. **The spacing deck ran the ring 12 ns before its steps.** `ctf_spacing.sp`
