@@ -1249,7 +1249,16 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     eye gap by 0.0007 % (10.9420 to 10.9427), and the transistor lane's
     errors, eye, lock and energy stayed the same. The two benches took
     568.1 and 709.8 CPU s of ngspice and the model, against 820.0 and 928.2
-    in that CI run, where every bench of every corner ran side by side.
+    in that CI run, where every bench of every corner ran side by side. The
+    blocks bench at tt on commit 98397a8, with every cut of entries 17 to
+    21 (C26), printed 80 of its 87 figures as that CI run did. Beside the
+    pulse's two errors above, the tap spacing rose by 0.003 ps (475.370 to
+    475.373), the model's short-channel eyes fell by 0.001 mV (random data
+    268.164 to 268.163, PRBS7 282.161 to 282.160) and its short-channel
+    margins rose by 0.0001 UI (0.3102 to 0.3103 and 0.3100 to 0.3101). It
+    took 554.7 CPU s while the machine's load average fell from 17.6 to 5.4,
+    so that its decks' times, like term_cal's 27.9 against 19.5 CPU s in
+    C24, carry the load more than the cuts.
 
     An estimate of the whole check's saving takes each changed deck's CPU
     time in that CI run and removes the share that the deck lost in the
