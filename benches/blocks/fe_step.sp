@@ -94,7 +94,7 @@ Rext rext 0 400
 
 *------ transmitters ----------------------------------------------------------
 * Idle to one at 4 ns: the ring's start moves the filter's output by less
-* than 0.03 mV, so a longer lead-in only adds time points.
+* than 0.05 mV, so a longer lead-in only adds time points.
 .param tbit=4n
 Vtlp tls_p 0 pwl(0 0.45 {tbit-50p} 0.45 {tbit+50p} 0.85)
 Vtln tls_n 0 pwl(0 0.45 {tbit-50p} 0.45 {tbit+50p} 0.05)
