@@ -59,47 +59,16 @@ module cdr #(
     return {1'b0, octets[0]} + {1'b0, octets[1]};
   endfunction
 
-  // thermometer vote sums
-  function automatic logic sum_at_least(input logic [31:0] a, input logic [31:0] b,
-                                        input int n, input int k);
-    logic at;
-    logic a_at, b_at;
-    at = 1'b0;
-    for (int i = -n; i <= n; i++) begin
-      a_at = (i <= -n)     ? 1'b1 : (i > n)     ? 1'b0 : a[i + n - 1];
-      b_at = (k - i <= -n) ? 1'b1 : (k - i > n) ? 1'b0 : b[k - i + n - 1];
-      at   = at | (a_at & b_at);
-    end
-    return at;
-  endfunction
-
-  function automatic logic [31:0] at_least_sum(input logic [31:0] a, input logic [31:0] b,
-                                               input int n);
-    logic [31:0] sum;
-    sum = '0;
-    for (int k = 1 - 2*n; k <= 2*n; k++) sum[k + 2*n - 1] = sum_at_least(a, b, n, k);
-    return sum;
-  endfunction
-
   assign late_votes  = count16(late_bits);
   assign early_votes = count16(early_bits);
 
   // sign of late less early
-  logic [15:0][31:0] single_at;
-  logic [7:0][31:0]  pair_at;
-  logic [3:0][31:0]  quad_at;
-  logic [1:0][31:0]  octet_at;
-  logic              word_positive, word_negative;
+  logic word_positive, word_negative;
 
-  always_comb begin
-    for (int i = 0; i < 16; i++) single_at[i] = {30'd0, late_bits[i], !early_bits[i]};
-    for (int i = 0; i < 8; i++)  pair_at[i]  = at_least_sum(single_at[2*i], single_at[2*i + 1], 1);
-    for (int i = 0; i < 4; i++)  quad_at[i]  = at_least_sum(pair_at[2*i],   pair_at[2*i + 1],   2);
-    for (int i = 0; i < 2; i++)  octet_at[i] = at_least_sum(quad_at[2*i],   quad_at[2*i + 1],   4);
-  end
-
-  assign word_positive =  sum_at_least(octet_at[0], octet_at[1], 8, 1);
-  assign word_negative = !sum_at_least(octet_at[0], octet_at[1], 8, 0);
+  vote_sign votes (
+    .late_bits, .early_bits,
+    .positive(word_positive), .negative(word_negative)
+  );
 
   // Hold the loop until every data slicer is seen at 0 and at 1, since a
   // silent line votes by its slicers' offsets alone.
@@ -121,23 +90,17 @@ module cdr #(
   logic [21:0] integral_up;
   logic [22:0] integral_down;
   logic [20:0] integral_raised, integral_lowered, integral_written;
-  logic [22:0] proportional_up, proportional_down;
-  logic [22:0] part_up, part_down, part_hold;
+  logic [10:0] fraction_low;
+  logic        low_carry;
+  logic [5:0]  top_up [2], top_down [2], top_hold [2];   // 1024ths, signed
   logic [8:0]  whole_by_carry [10];
+  logic [8:0]  whole_up_by [2], whole_down_by [2], whole_hold_by [2];
   logic [8:0]  whole_up, whole_down, whole_hold;
+  logic [11:0] residue_up, residue_down, residue_hold;
   logic        loop_running;
   logic        unused_sums;
   loop_state   state_up, state_down, state_hold, state_other;
   loop_state   when_positive, when_negative, when_level, state_next;
-
-  // carry-save sum of three
-  function automatic logic [22:0] sum3(input logic [22:0] a, input logic [22:0] b,
-                                       input logic [22:0] c, input logic carry_in);
-    logic [22:0] partial, carries;
-    partial = a ^ b ^ c;
-    carries = {(a[21:0] & b[21:0]) | (a[21:0] & c[21:0]) | (b[21:0] & c[21:0]), carry_in};
-    return partial + carries;
-  endfunction
 
   // whole part, DAC range
   function automatic logic [8:0] clip(input logic [10:0] whole);
@@ -151,19 +114,23 @@ module cdr #(
   assign integral_lowered = integral_down[22] ? 21'h000000 : integral_down[20:0];
   assign integral_written = {host_write_whole    ? host_data[8:0]  : integral[20:12],
                              host_write_fraction ? host_data[11:0] : integral[11:0]};
-
-  // proportional steps
-  assign proportional_up   =  {9'd0, proportional_gain, 10'd0};
-  assign proportional_down = ~{9'd0, proportional_gain, 10'd0};
+  assign unused_sums      = ^{integral_down[21]};
 
   // Add the fraction's parts alone and choose the whole part by their carry
   // among the integral's whole part plus -4 to +5, so the fine code does
-  // not wait for a carry through the whole part.
-  assign part_up   = sum3({11'd0, integral[11:0]}, {11'd0, residue}, proportional_up,   1'b0);
-  assign part_down = sum3({11'd0, integral[11:0]}, {11'd0, residue}, proportional_down, 1'b1);
-  assign part_hold = {10'd0, {1'b0, integral[11:0]} + {1'b0, residue}};
-  assign unused_sums = ^{integral_up[21], integral_down[22:21],
-                          part_up[22:16], part_down[22:16], part_hold[22:16]};
+  // not wait for a carry through the whole part. The proportional step is a
+  // whole number of 1024ths, so the fraction's low ten bits add alone, and
+  // each outcome's top bits are added for both of their carries and chosen
+  // by it: carry select.
+  assign fraction_low = {1'b0, integral[9:0]} + {1'b0, residue[9:0]};
+
+  always_comb begin
+    for (int c = 0; c < 2; c++) begin
+      top_up[c]   = {4'd0, integral[11:10]} + {4'd0, residue[11:10]} + {2'd0, proportional_gain} + 6'(c);
+      top_down[c] = {4'd0, integral[11:10]} + {4'd0, residue[11:10]} - {2'd0, proportional_gain} + 6'(c);
+      top_hold[c] = {4'd0, integral[11:10]} + {4'd0, residue[11:10]}                            + 6'(c);
+    end
+  end
 
   always_comb begin
     for (int k = 0; k < 10; k++)
@@ -190,15 +157,26 @@ module cdr #(
   // function that reads the module's own array leaves Icarus's continuous
   // assignments blind to the array's changes.
   always_comb begin
-    whole_up   = whole_by_carry[carry_slot(part_up[15:12])];
-    whole_down = whole_by_carry[carry_slot(part_down[15:12])];
-    whole_hold = whole_by_carry[carry_slot(part_hold[15:12])];
+    for (int c = 0; c < 2; c++) begin
+      whole_up_by[c]   = whole_by_carry[carry_slot(top_up[c][5:2])];
+      whole_down_by[c] = whole_by_carry[carry_slot(top_down[c][5:2])];
+      whole_hold_by[c] = whole_by_carry[carry_slot(top_hold[c][5:2])];
+    end
   end
 
+  // the low bits' carry chooses
+  assign low_carry     = fraction_low[10];
+  assign whole_up      = whole_up_by[low_carry];
+  assign whole_down    = whole_down_by[low_carry];
+  assign whole_hold    = whole_hold_by[low_carry];
+  assign residue_up    = {top_up[low_carry][1:0],   fraction_low[9:0]};
+  assign residue_down  = {top_down[low_carry][1:0], fraction_low[9:0]};
+  assign residue_hold  = {top_hold[low_carry][1:0], fraction_low[9:0]};
+
   // outcomes
-  assign state_up    = {integral_raised,  part_up[11:0],   whole_up};
-  assign state_down  = {integral_lowered, part_down[11:0], whole_down};
-  assign state_hold  = {integral,         part_hold[11:0], whole_hold};
+  assign state_up    = {integral_raised,  residue_up,   whole_up};
+  assign state_down  = {integral_lowered, residue_down, whole_down};
+  assign state_hold  = {integral,         residue_hold, whole_hold};
 
   // seed, host write, hold
   assign loop_running = enable && !hold && !seed_load && !host_write_fraction && !host_write_whole;
