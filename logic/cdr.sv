@@ -119,9 +119,9 @@ module cdr #(
   // Add the fraction's parts alone and choose the whole part by their carry
   // among the integral's whole part plus -4 to +5, so the fine code does
   // not wait for a carry through the whole part. The proportional step is a
-  // whole number of 1024ths, so the fraction's low ten bits add alone, and
-  // each outcome's top bits are added for both of their carries and chosen
-  // by it: carry select.
+  // whole number of 1024ths, so the fraction's low ten bits add alone. Each
+  // outcome's top bits are added for both carries out of the low bits, and
+  // that carry chooses between them.
   assign fraction_low = {1'b0, integral[9:0]} + {1'b0, residue[9:0]};
 
   always_comb begin
