@@ -47,15 +47,19 @@ export CORE_UTILIZATION = 50
 export CORE_MARGIN      = 4
 export PLACE_DENSITY    = 0.65
 
+# ------------------------------------------------------------------------ pins
+# host port's address and read data side by side
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
+
 # ------------------------------------------------------------------ port buffers
 # A buf_4 on every port, since the resizer's own choice, a clock delay cell
 # of 0.5 ns at slow, sat on the deserialiser's 2 ns port paths.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
 # ---------------------------------------------------------------------- repair
-# Repair aims 0.4 ns past every failing endpoint, since the routed wires
+# Repair aims 0.5 ns past every failing endpoint, since the routed wires
 # take part of it back.
-export SETUP_SLACK_MARGIN      = 0.4
+export SETUP_SLACK_MARGIN      = 0.5
 export HOLD_SLACK_MARGIN       = 0.10
 export TNS_END_PERCENT         = 100
 # The repair after global routing runs on global routing's wires, since the

@@ -2192,6 +2192,76 @@ result for the logic, neither a match nor a mismatch.
     a nanosecond with any change of the netlist and nothing repairs after
     detailed routing.
 
+29. **The word's sign still passed about 2 ns of choice, and the fraction's
+    sum set a second path beside it** (the clean-clone CI run of commit
+    1e1bf13: `phase.transition[14]` to `phase.fine[1]`, +0.146 ns at slow,
+    the sign at 7.17 ns and fine's input at 9.15 ns). Causes: the sign was
+    ANDed with the run and line flags into four one-hot choices, and
+    synthesis merged them with the outcomes, so the sign passed four to
+    five gates after the vote sum. The integral's late step was still
+    summed into fine's outcomes in the word, and synthesis mapped the vote
+    sum together with all that followed it, so its depth moved with every
+    change of the loop (its path at the netlist before placement, with no
+    wires, from +0.49 to +1.31 ns of slack over five variants). Fixes, in
+    turn (logic of commits bfacf14, faafa09 and ded293b, equal in function):
+    - The integral register holds the integral that the word's fine code
+      uses. Its two outcomes, its sum with the integral gain either way
+      and saturated, are worked out from the registers, and the seed, host
+      write and hold are folded into one next state for each sign before the
+      sign arrives. The sign chooses among the three states through two
+      multiplexers in a module kept whole through synthesis
+      (`logic/sign_choice.sv`). The late bits are registered whole, in place
+      of the transitions, one gate less after the register.
+    - The proportional step is a whole number of 1024ths, so the fraction's
+      low ten bits add alone. Each outcome's top bits are added for both
+      carries out of them and chosen by that carry (carry select).
+    - The vote sum is a module of its own kept whole through synthesis
+      (`logic/vote_sign.sv`), so it maps alone. Its paths before placement
+      went from +0.49 to +0.63 ns of slack to +1.78 to +1.97 ns.
+
+    Fine and the fraction carry equal those of the loop of commit 4e48837
+    at every word (runs V9 and V12, `make cdr-compare`, 4 seeds of 200,000
+    words with 87 to 108 seed loads and 170 to 209 host writes a seed), and
+    so does the lock flag. The integral reads a word ahead of the old
+    register. It differs from the old register's next word only at the 278
+    to 310 words of seed loads and host writes a seed, which the old loop
+    took into its register a word before its late step. `make
+    logic-training` printed the same 71 lines on the first change and on the
+    merged loop as on commit 4e48837 (runs V11 and V14). The logic bench gave 0 failures in 291 cases
+    with the one listed miss, and the reset test 0 unknown outputs (runs V10
+    and V13), and the fault `logic_vote_swap`, made again on the sign's
+    choice, still gives 12 failures.
+
+    Flow runs, each a trial folder on two threads on the AMD EPYC, with two
+    runs at a time: the first change on the flow of commit 4e48837 (F51)
+    gave +0.471 ns at slow, its worst path now the deserialiser's port path
+    from `d8` to `taken_d`, 2 ns from ck2's fall with 0.8 ns of it outside,
+    through an input buffer that the resizer had chosen, a clock delay cell
+    of 0.53 ns. The host's read path, from `host_addr` to `host_rdata`
+    without a clock and with 2.0 ns outside at each end, gave +0.516 and the
+    loop's register paths +0.59. A buf_4 on every port (F52) took the port
+    path to +0.622, and the worst was then the host's read at +0.471, the
+    loop at +0.63. A repair margin of 0.6 ns as well (F53) gave +0.428, the
+    read mux split on the address's top bits (F54) +0.415 with the loop
+    worst, and the sign's four choices into a kept AND-OR in place of the
+    two multiplexers (F55) +0.399, both on the fraction's sum; not kept. The
+    carry select and the kept vote sum (F56) gave +0.486 on the host's read,
+    the loop's register paths +0.63. The host's read multiplexer in a kept
+    module of its own (F57) gave +0.255, a four-input decode gate left at
+    two-x under a routed load; not kept. On F56's logic, the host port's
+    address and read data pins side by side on the top edge (`flow/pins.tcl`,
+    F58) gave +0.553 with the host's read worst and the loop at +0.73, and a
+    repair margin of 0.5 ns in place of 0.4 (F59) +0.544, the loop at +0.77.
+    Both together (F60) gave +0.617 ns at slow on the host's read, the
+    worst register path +0.73 (the PRBS checker's error count), hold +0.321
+    / +0.095 ns at slow / fast, setup +1.128 ns at fast, no routing
+    violation, no antenna net, no unclocked register pin, 6,508 cells and
+    60,603 um^2, in 18.6 CPU-minutes. Kept: the logic of commit ded293b with
+    a buf_4 on every port, the host pins side by side and the margin of 0.5
+    ns. The routed slack still moves by about 0.1 ns from run to run with
+    the same settings (the host's read gave +0.47 to +0.53 ns over F51, F52,
+    F54 and F56).
+
 ## Characterisation
 
 The datasheet's runs are C1 (the blocks bench and the lane at tt, slow and
