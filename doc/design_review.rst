@@ -281,13 +281,13 @@ here as not built yet with the part that will carry each.
    * - R33
      - The setup miss at slow (-0.32 ns, from the registered vote bits through the word's sign and the choice's fan-out to 42 state bits) was called out of reach without its analysis.
      - serious
-     - The integral takes the word's step one word late from a register, its saturation is found a word ahead, and the fine code's whole part is chosen by the fraction's carry among the integral's whole part plus -4 to +5, so the word's sign chooses only fine and its residue among outcomes worked out from registers (design notes, logic flow 17 to 22). The flow repairs setup after global routing and holds slews to 0.5 ns, since the routed wires on one-x cells took back up to 1.2 ns (logic flow 28). The room of +0.5 ns at slow is not reached (pending, ``flow_setup_room``).
-     - The flow bench in the clean-clone CI run of commit 1e1bf13: setup +0.146 ns at slow and +0.951 at fast, hold +0.327 / +0.089 ns, 0 routing violations, 0 antenna nets, 0 unclocked register pins; F50 gave +0.146 ns on the same logic; the Verilator side by side of the old and new loop over 4 × 200,000 words (V6, V8): the integral equal to the old one a word earlier except at host writes and seed loads, fine within 1 LSB (2 at a few drift words), the lock flag equal at every word; the logic bench 0 failures in 291 cases; the model's dither moved by -0.011 to +0.003 UIpp a training, training times and errors unchanged at every corner on both channels (M4, M6); drift 12 of 12 held (H3); the transistor lane 0 errors in 144 bits at every corner with lock 147 / 147 / 146 bits (L5) and 147 / 147 / 146 bits in the CI run
+     - Every outcome of a word is worked out from the registers: the integral register holds the integral that the word's fine code uses, with its two saturated outcomes summed ahead, and the fraction's top bits are added for both carries out of its low ten bits and chosen by that carry. The seed, host write and hold fold into one next state for each sign, and the sign chooses among the three through two multiplexers in a module kept whole through synthesis; the vote sum maps alone in a kept module of its own (design notes, logic flow 17 to 22 and 29). The flow repairs setup after global routing, holds slews to 0.5 ns (logic flow 28), buffers every port with a buf_4, places the host port's address and read data pins side by side, and repairs towards 0.5 ns (logic flow 29).
+     - The flow bench in the clean-clone CI run of commit b471eed: setup +0.617 ns at slow (the host's read; the worst path between registers +0.73 ns in F60, the same logic and settings) and +1.128 at fast, hold +0.321 / +0.095 ns, 0 routing violations, 0 antenna nets, 0 of 741 register clock pins unclocked, so the +0.5 ns of room is met; the reworked loop's fine code, fraction carry and lock flag equal the loop of commit 4e48837 at every word of 4 × 200,000 (V9, V12), ``make logic-training`` prints its lines (V11, V14), the logic bench 0 failures in 291 cases (V13), and the transistor lane in that CI run 0 errors in 144 bits at every corner with lock 147 / 147 / 146 bits. Before it, the clean-clone CI run of commit 1e1bf13: setup +0.146 ns at slow and +0.951 at fast, hold +0.327 / +0.089 ns, 0 routing violations, 0 antenna nets, 0 unclocked register pins; F50 gave +0.146 ns on the same logic; the Verilator side by side of the old and new loop over 4 × 200,000 words (V6, V8): the integral equal to the old one a word earlier except at host writes and seed loads, fine within 1 LSB (2 at a few drift words), the lock flag equal at every word; the logic bench 0 failures in 291 cases; the model's dither moved by -0.011 to +0.003 UIpp a training, training times and errors unchanged at every corner on both channels (M4, M6); drift 12 of 12 held (H3); the transistor lane 0 errors in 144 bits at every corner with lock 147 / 147 / 146 bits (L5) and 147 / 147 / 146 bits in the CI run
    * - R34
      - The check's CPU time follows the machine (107.2 CPU-minutes on an AMD EPYC, 168.7 to 184.8 on a Xeon at 2.0 GHz), and the work past the specification adds to it.
      - serious
      - The budget stays 170 CPU-minutes on the slowest machine seen. ``.ci/run`` prints the processor (``lscpu``'s model name) and the core count beside its CPU time, and ``tools/bench_times.py`` names the processor above each bench's share. The pricing of the adaptive mode's new runs comes with that mode.
-     - The clean-clone CI run of commit 1e1bf13 printed ``CI machine: AMD EPYC, 8 cores`` and 187.9 CPU-minutes in 3,045 s (blocks 61.1, lane 66.4, flow 31.4, model_frontend 3.1, the rest 26.0) with the release run beside it on the same cores; the clean-clone CI run of commit 353e34a, alone on the same machine: 139.7 CPU-minutes in 1,407 s (blocks 42.3, lane 49.2, flow 24.3); not measured on the Xeon, and the budget stays pending (``ci_cpu``)
+     - The clean-clone CI run of commit 1e1bf13 printed ``CI machine: AMD EPYC, 8 cores`` and 187.9 CPU-minutes in 3,045 s (blocks 61.1, lane 66.4, flow 31.4, model_frontend 3.1, the rest 26.0) with the release run beside it on the same cores; the clean-clone CI run of commit 353e34a, alone on the same machine: 139.7 CPU-minutes in 1,407 s (blocks 42.3, lane 49.2, flow 24.3); after the block decks' cuts (runs C10 to C29, about 19 CPU-minutes by estimate) the clean-clone CI run of commit b471eed, alone: 125.9 CPU-minutes in 1,303 s (blocks 34.6, lane 48.0, flow 20.9); about 201 on the Xeon by the machines' ratio, not measured there, and the budget stays pending (``ci_cpu``)
    * - R35
      - ``make cross-corners`` ran the blocks alone, so nobody knew whether 622 ps of spacing at ss_cold costs the link or only the budget.
      - moderate
@@ -378,7 +378,14 @@ P14 are the path-offset runs of the fourth to sixth attempts, B10 to B12
 blocks and front-end runs and L10 to L14 lanes on them (design notes, input
 buffer and filter 22 to 28). K2 is ``make cross-corners`` on commit
 1f73d4b with the model trained at each crossed corner. L15 is ``make lane``
-at tt with the progress lines (design notes, the check's time 15).
+at tt with the progress lines (design notes, the check's time 15). F51 to
+F60 are trial folders of the flow on the reworked phase loop (the sign's
+choice kept, the carry select, the kept vote sum, port buffers, the host
+pins side by side, the repair margin); V9 and V12 ``make cdr-compare``
+against the loop of commit 4e48837, V11 and V14 ``make logic-training``,
+and V10 and V13 the logic bench on them (design notes, logic flow 29). C10
+to C29 are single decks and benches at one corner before and after the
+block decks' cuts (design notes, the check's time 17 to 22).
 
 CI 1e1bf13 is the clean-clone CI run of commit 1e1bf13, and the release
 run is ``make release`` in a second clean clone of the same commit, side by

@@ -31,7 +31,7 @@ The datasheet, `doc/datasheet.md`, characterises both channel modes with
 every figure's run, and gives the pins, registers, blocks and open items.
 The table below gives every row of the specification and the project's own
 rows at the typical, slow and fast corners, from the clean-clone CI run of
-commit 1e1bf13, but for the short channel's transistor lane, which is run
+commit b471eed, but for the short channel's transistor lane, which is run
 C2 (`make lane-short` on commit 6e05f1b, the filter and phase loop before
 this design's). Each row says where its figure comes from. **Extracted** means transistors,
 with the filter simulated from its drawn layout's extraction and every other
@@ -52,8 +52,8 @@ runs marked extracted here it takes the filter from its folded extraction.
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
 | PRBS7 errors over the long channel, transistor lane with the logic's loop | 0 in ≥ 127 bits | 0 in 144 (lock flag 147 bits after the data's start) | 0 in 144 (lock flag 147 bits after the data's start) | 0 in 144 (lock flag 146 bits after the data's start) | extracted |
-| eye at the slicer inputs, long channel | ≥ 100 mVppd and ≥ 0.45 UI at slow | 140.7 mVppd, 0.880 UI | 107.7 mVppd, 0.806 UI | 159.6 mVppd, 0.819 UI | extracted |
-| eye width (stretch) | ≥ 0.55 UI at slow | – | 0.806 | – | extracted |
+| eye at the slicer inputs, long channel | ≥ 100 mVppd and ≥ 0.45 UI at slow | 140.7 mVppd, 0.880 UI | 108.5 mVppd, 0.808 UI | 159.2 mVppd, 0.819 UI | extracted |
+| eye width (stretch) | ≥ 0.55 UI at slow | – | 0.808 | – | extracted |
 | PRBS7 errors over the short channel, transistor lane with the logic's loop (a make target, run C2, the earlier design) | – | 0 in 160 | 0 in 144 | 0 in 144 | extracted |
 | eye at the slicer inputs, short channel (the same) | – | 273.7 mVppd, 0.900 UI | 270.7 mVppd, 0.915 UI | 249.5 mVppd, 0.873 UI | extracted |
 | energy of the analog lane | ≤ 45 pJ/bit at tt | 13.3 | 10.8 | 16.2 | extracted |
@@ -61,7 +61,7 @@ runs marked extracted here it takes the filter from its folded extraction.
 | filter boost at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.12 | −4.93 | −4.15 | extracted |
 | filter boost at 1 GHz, highest-boost codes with DC gain ≥ 0.1 V/V | ≥ 9 dB | 20.2 (tap 2 = 5, 0.124 V/V) | 16.4 (tap 2 = 3, 0.153 V/V) | 21.4 (tap 2 = 7, 0.120 V/V) | extracted |
 | the same, the drawn filter alone (`signoff/ctf.toml`) | ≥ 9 dB | 19.4 | 14.8 | 20.7 | extracted |
-| tap spacing, worst of pairs 1–2 and 3–4 | 450–550 ps | 475.4 | 539.0 | 521.9 | extracted sections, schematic ring |
+| tap spacing, worst of pairs 1–2 and 3–4 | 450–550 ps | 475.4 | 539.0 | 521.8 | extracted sections, schematic ring |
 | untrimmed slicer offset, sigma of 40 samples | ≤ 15 mV at tt | 8.24 | – | – | schematic |
 | training time, both channels at ±300 ppm | ≤ 300 µs | 157.8 | 162.9 | 151.6 | model |
 | errors after training, four runs | 0 | 0 | 0 | 0 | model (10^6 bits a run, no noise) |
@@ -69,18 +69,18 @@ runs marked extracted here it takes the filter from its folded extraction.
 | margin at 1e-12 (stretch), random data, clock edges drawn | ≥ 0.2 UI | **0.183** | **0.097** | 0.213 | model estimate |
 | the same without the edges; on PRBS7 with them | – | 0.212; 0.236 | 0.122; 0.181 | 0.218; 0.250 | model estimate |
 | the same over the short channel, clock edges drawn | – | 0.310 | 0.296 | 0.313 | model estimate |
-| model against transistors, eye height | ≤ 20 % | 10.9 % | 10.5 % | 8.9 % | model and extracted |
+| model against transistors, eye height | ≤ 20 % | 10.9 % | 9.7 % | 9.2 % | model and extracted |
 | long / short channel loss at 1 GHz | 16–16.5 / 4–4.5 dB | 16.25 / 4.25 | same | same | channel models |
 | logic bench failures, cases; reset test | 0; ≥ 5; 0 unknown | 0 of 291 cases, 1 listed miss; 0 | – | – | model (synthetic folder), Icarus |
 | flow: violations and antenna nets after detailed routing | 0 | 0; 0 | – | – | flow |
-| flow: setup and hold slack, 5 % derate | ≥ 0 ns | – | +0.146, +0.327 | +0.951, +0.089 | flow (slow: ss 1.60 V 100 °C; fast: ff 1.95 V −40 °C) |
-| project: unclocked register pins | 0 | 0 of 752 | – | – | flow |
+| flow: setup and hold slack, 5 % derate | ≥ 0 ns | – | +0.617, +0.321 | +1.128, +0.095 | flow (slow: ss 1.60 V 100 °C; fast: ff 1.95 V −40 °C) |
+| project: unclocked register pins | 0 | 0 of 741 | – | – | flow |
 | project: inbuf and filter offset, 40 samples | ≤ 12 mV | 9.49 (11.53 on the schematic, run P12) | – | – | extracted |
 | project: tap search's eye against the best, long / short | ≥ 90 % | 98.1 / 95.5 | 95.2 / 99.5 | 100.0 / 98.4 | model |
 | project: model pulse against transistors, time and peak | ±10 ps, ±5 % | +2.2 ps, −0.29 % | +4.4 ps, −0.45 % | +0.9 ps, −0.38 % | model and extracted |
 | project: random data's eye at 1e-12, long preset, chosen tap 1 | ≥ 100 mVppd at tt | 118.5 | – | – | model fed by extracted steps |
 | project: the filter drawn: DRC, LVS; area | 0 errors, match | 0 errors (KLayout and Magic), 299 devices and 24 ports matched; 169.3 × 243.8 µm, 41,281 µm² | | | layout |
-| project: the logic routed: area | – | 6,862 cells, 64,810 µm² of cells, 72 % of the core | | | flow |
+| project: the logic routed: area | – | 6,508 cells, 60,603 µm² of cells, 68 % of the core | | | flow |
 
 Bold figures miss their limit and stand in `signoff/pending` with their
 reasons and attempts. The datasheet's section 10 says what was run and
@@ -96,7 +96,7 @@ before the filter's rework stay in `doc/blocks/`.
 ![Bathtubs on the link model, tt block folder of run C1 on the earlier design](doc/bathtub_tt.png)
 ![Training trace on the link model, long channel, +300 ppm, tt block folder of the clean-clone CI run of commit 1e1bf13](doc/training_tt.png)
 ![The filter's layout](doc/ctf_layout.png)
-![The logic's routed layout, the clean-clone CI run of commit 1e1bf13](doc/logic_routed.png)
+![The logic's routed layout, the clean-clone CI run of commit b471eed](doc/logic_routed.png)
 
 ## Set-up and use
 
@@ -164,30 +164,33 @@ CI (`.ci/run`) runs `make test` and prints the machine's processor, its
 wall time, its CPU time and each bench's share. The budget is 170
 CPU-minutes on the slowest machine seen, a Xeon at 2.0 GHz, which took 1.6
 times the CPU time of an AMD EPYC for the same benches. Every record of a
-check's time names its processor. The clean-clone run of commit 1e1bf13,
-with an empty HOME, ended `ci: 4 passed, 0 failed` in 3,045 s and
-187.9 CPU-minutes on an AMD EPYC of 8 cores, while `make release` ran on
-the same machine in another clean clone. A second clean-clone run, of
-commit 353e34a with only documents and plots changed, ran alone on the same machine
-and ended `ci: 4 passed, 0 failed` in 1,407 s and 139.7 CPU-minutes. The following table gives each
-part's share beside the earlier runs.
+check's time names its processor. The clean-clone run of commit b471eed,
+with an empty HOME and alone on an AMD EPYC of 8 cores, ended `ci: 4
+passed, 0 failed` in 1,303 s and 125.9 CPU-minutes. The following table
+gives each part's share beside the earlier runs.
 
-| part | 353e34a, AMD EPYC, alone | 1e1bf13, AMD EPYC, shared | 9166e5e, AMD EPYC | aed7fa6, Xeon 2.0 GHz |
+| part | b471eed, AMD EPYC, alone | 353e34a, AMD EPYC, alone | 1e1bf13, AMD EPYC, shared | aed7fa6, Xeon 2.0 GHz |
 |---|---|---|---|---|
-| blocks, three corners | 42.3 | 61.1 | 33.1 | 56.8 |
-| lane, three corners (144 bits compared a corner) | 49.2 | 66.4 | 40.3 | 60.6 |
-| flow (the logic's stock OpenROAD flow, slow and fast in one run, 2 threads) | 24.3 | 31.4 | 14.0 | 21.8 |
-| model_frontend (tt) | 2.5 | 3.1 | 1.9 | 3.1 |
-| the rest, not printed by a bench: build and unit tests, channel test with the Touchstone files, the filter's layout, extraction and sign-off, offset and path_offset (40 samples each), the logic bench, the four fault runs | 21.4 | 26.0 | about 18 | 26.4 |
-| total CPU-minutes | 139.7 | 187.9 | 107.2 | 168.7 |
-| wall time | 1,407 s | 3,045 s | 1,193 s | 1,761 s |
+| blocks, three corners | 34.6 | 42.3 | 61.1 | 56.8 |
+| lane, three corners (144 bits compared a corner) | 48.0 | 49.2 | 66.4 | 60.6 |
+| flow (the logic's stock OpenROAD flow, slow and fast in one run, 2 threads) | 20.9 | 24.3 | 31.4 | 21.8 |
+| model_frontend (tt) | 1.9 | 2.5 | 3.1 | 3.1 |
+| the rest, not printed by a bench: build and unit tests, channel test with the Touchstone files, the filter's layout, extraction and sign-off, offset and path_offset (40 samples each), the logic bench, the four fault runs | 20.5 | 21.4 | 26.0 | 26.4 |
+| total CPU-minutes | 125.9 | 139.7 | 187.9 | 168.7 |
+| wall time | 1,303 s | 1,407 s | 3,045 s | 1,761 s |
 
-The first run's parts took more CPU time than alone, since two whole checks ran 16 benches on 8 cores. Alone, the check took 139.7 CPU-minutes on the AMD EPYC against 107.2 for commit 9166e5e: the flow 10.3 more, the blocks and lane benches 18.1 more between them. On the Xeon the same benches took 1.6 times the AMD EPYC's CPU time, so this check may come to about 224 there, which no run has measured. The check's time stands in the pending list as
-`ci_cpu` and the flow's as `flow_cpu` (design notes, the check's time 16).
+The run of commit 1e1bf13 shared the machine with `make release`, so two
+whole checks ran 16 benches on 8 cores and every part took more CPU time
+than alone. From commit 353e34a to b471eed the block decks take shorter
+settling and coarser steps where their figures stay within a small part of
+their rows' margins, the ring table runs on KLU, and the spacing deck holds
+the ring still (design notes, the check's time 17 to 23). On the Xeon the
+same benches took 1.6 times the AMD EPYC's CPU time, so this check may come
+to about 201 there, over the 170, which no run has measured. The check's
+time stands in the pending list as `ci_cpu` and the flow's as `flow_cpu`.
 
-The run's last lines were `SIGNOFF PASS ctf: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS hemmer_tap: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (34 of 34 rows met), and the four planted faults
-were caught. The release check (`make release`, in a clean clone of the
-same commit) ended `SIGNOFF PASS ctf: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS hemmer_tap: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
+The run's last lines were `SIGNOFF PASS ctf: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS hemmer_tap: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (34 of 34 binding rows met), and the four planted faults
+were caught.
 
 ## Runs behind the figures
 

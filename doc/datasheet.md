@@ -421,14 +421,21 @@ The runs behind this section are these.
 
 | run | what it is | commit |
 |---|---|---|
-| CI 1e1bf13 | the clean-clone CI run of commit 1e1bf13: the blocks bench and the long lane at tt, slow and fast, the filter's own configuration, the mismatch rows, the logic bench and the flow | 1e1bf13 |
+| CI b471eed | the clean-clone CI run of commit b471eed: the blocks bench and the long lane at tt, slow and fast, the filter's own configuration, the mismatch rows, the logic bench and the flow | b471eed |
+| CI 1e1bf13 | the clean-clone CI run of commit 1e1bf13, the same benches before the phase loop's rework and the block decks' cuts | 1e1bf13 |
 | C1 | `signoff sim signoff/hemmer_tap.toml blocks` and `lane` at tt, slow and fast, one run a corner, each with its own folder | 52f89bb |
 | C2 | the lane over the short channel (`make lane-short`) at tt, slow and fast | 6e05f1b |
 | K2 | `make cross-corners`, the blocks and the model at six crossed corners | 1f73d4b |
 | H3 | `make drift`, with the model's folders of run L5's lanes at each corner | a620faf |
 
 Commit 1e1bf13 holds the filter with tap 1's longer pairs (section 6.5)
-and the phase loop with the integral a word late (section 6.12). Runs C1,
+and the phase loop with the integral a word late (section 6.12). Commit
+b471eed holds the same filter and a phase loop whose fine code equals that
+loop's at every word (section 6.12), with the block decks' shorter settling
+and coarser steps (the design notes, section The check's time, entries 17
+to 22). Its blocks bench printed the block figures of CI 1e1bf13 that this
+section gives, to their printed digits, but for the tap spacing at fast
+(521.8 ps in place of 521.9). Runs C1,
 C2 and K2 hold the filter before that change, and C1 and C2 the loop before
 it. The short channel's transistor lane (C2) was not run again on this
 design, and its figures in section 5.3 are the earlier design's.
@@ -437,27 +444,33 @@ design, and its figures in section 5.3 are the earlier design's.
 
 The following table gives the lane over the long channel at the long preset
 with the far end 300 ppm fast. The transistor figures are from the lanes of
-run CI 1e1bf13 (extracted) and the model figures from the blocks bench of
+run CI b471eed (extracted) and the model figures from the blocks bench of
 the same run, whose four trainings cover both far-end offsets.
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
 | errors in the bits compared | 0 in 144 | 0 in 144 | 0 in 144 | extracted |
 | bits from the data's first bit to the lock flag | 147 | 147 | 146 | extracted |
-| eye height at the slicer inputs (PRBS7) | 140.7 mVppd | 107.7 mVppd | 159.6 mVppd | extracted |
-| eye width at the slicer inputs (PRBS7) | 0.880 UI | 0.806 UI | 0.819 UI | extracted |
+| eye height at the slicer inputs (PRBS7) | 140.7 mVppd | 108.5 mVppd | 159.2 mVppd | extracted |
+| eye width at the slicer inputs (PRBS7) | 0.880 UI | 0.808 UI | 0.819 UI | extracted |
 | the model's eye height at the lane's codes (PRBS7) | 156.1 mVppd | 119.0 mVppd | 173.8 mVppd | model |
-| the model against the transistors, eye height | 10.9 % | 10.5 % | 8.9 % | model and extracted |
+| the model against the transistors, eye height | 10.9 % | 9.7 % | 9.2 % | model and extracted |
 | tap 1 chosen (trained on the model) | 21 | 23 | 20 | model |
 | termination code | 15 | 28 | 4 | model |
-| ring band and fine code | 4, 285 | 7, 209 | 1, 261 | model |
-| phase loop's dither over the compared words | 0.032 UIpp | 0.017 UIpp | 0.045 UIpp | extracted |
+| ring band and fine code | 4, 285 | 7, 208 | 1, 261 | model |
+| phase loop's dither over the compared words | 0.032 UIpp | 0.030 UIpp | 0.045 UIpp | extracted |
 | energy of the analog lane | 13.3 pJ/bit | 10.8 pJ/bit | 16.2 pJ/bit | extracted |
 | supply current of the analog lane | 14.8 mA | 12.7 mA | 17.2 mA | extracted |
 
 The eye height and width are those of the slicer inputs over the compared
-bits, measured at the best phase. The figure below is the eye of run CI
-1e1bf13 at tt.
+bits, measured at the best phase. The lane starts from the integral that
+the training on the model ends with, which the logic now reports a word
+ahead of its earlier register. At slow that integral was 856,032 in place
+of CI 1e1bf13's 856,064, one integral step lower, which puts the start's
+fine code at 208 in place of 209. With that start and the block decks'
+cuts, the slow lane's eye read 108.5 in place of 107.7 mVppd and its dither
+0.030 in place of 0.017 UIpp. No run separates the two causes. The figure below is the eye of run CI 1e1bf13 at tt, whose
+figures at tt this run repeated.
 
 ![Eye at the slicer inputs, long channel, tt, extracted filter, run CI 1e1bf13](eye_tt.png)
 
@@ -1545,43 +1558,47 @@ from the word register as word_e[15].
 
 **Phase detector.** The phase detector votes only where two neighbouring data
 bits differ. An edge bit equal to the earlier data bit means that the clock is
-early. The vote bits are worked out from the word register's inputs and
-registered beside the word, which takes their gates off the path to fine and
-keeps that path's one register. The counts and sums over the sixteen positions
-are balanced trees, since a running count is sixteen adders deep and misses
-the word clock at the slow corner. Sums of votes are held as thermometer
+early. The late and early bits are worked out from the word register's inputs
+and registered beside the word, which takes their gates off the path to fine
+and keeps that path's one register. The counts and sums over the sixteen
+positions are balanced trees, since a running count is sixteen adders deep and
+misses the word clock at the slow corner. Sums of votes are held as thermometer
 codes. Bit j of a sum is set when the sum, over a range of −n to n, is at
 least j − n + 1. Two sums combine by AND-OR terms, a few gates a level where
 adders would need several, since the loop needs only the sign of the whole
-word's sum. The loop moves on the sign of the late votes less the early votes
-over the sixteen positions. A silent line votes by its slicers' offsets alone,
-so the loop holds until every data slicer has been seen at 0 and at 1 in eight
-words.
+word's sum. The sum is a module of its own (`vote_sign`), kept whole through
+synthesis so that it maps alone and no later logic is merged into it. The
+loop moves on the sign of the late votes less the early votes over the
+sixteen positions. A silent line votes by its slicers' offsets alone, so the
+loop holds until every data slicer has been seen at 0 and at 1 in eight words.
 
-**Loop filter.** The three outcomes of a word (up, down and hold) are worked
-out from the registers alone, and the votes only choose among them, so that
-the path from the word to fine fits one word clock. The integral takes each
-word's step one word late, from a register that holds the last word's signed
-step, and whether that step saturates the integral is found a word ahead in
-two registers. The word's sign thus chooses only the fine code and its
-carried fraction, 21 bits. Each outcome adds the integral's fraction, the
-carried fraction, the late integral step and the proportional step in one
-carry-save sum, and the sum's carry of −4 to +5 chooses the fine code among
-the integral's whole part plus −4 to +5, each held to the DAC's range. The
-fraction reaches the DAC as a first-order sigma-delta carry, since a
-truncated integral holds the code a whole LSB off for many words at a time.
-The integral saturates at both ends. There is one register from the word to
-fine, since the loop's latency sets its dither. The late integral step moves
-the integral by 1/4096 of the proportional step a word. On the same
-parameter folders the model's dither moved by −0.011 to +0.003 UIpp a
-training, and its training times and errors at every corner on both
-channels stayed as they were (runs M4 and M6, the design notes, section
-Logic flow, entry 22). The gains are
-in section 3. With the carry, a proportional step of one LSB and 127 words of
-settling on the chosen tap code, the dither is 0.060 to 0.070 UIpp on the long
-channel and 0.060 to 0.065 UIpp on the short one (`link train`, synthetic
-folder, 10^6 bits, seeds 1 to 3, model, the design notes, section Logic, entry
-8).
+**Loop filter.** Every outcome of a word is worked out from the registers
+while the votes are summed, and the word's sign only chooses among three next
+states, so that the path from the word to fine fits one word clock. The
+integral register holds the integral that the word's fine code uses, and its
+outcomes are its sum with the integral gain either way, saturated at both
+ends. Each outcome of the fine code adds the integral's fraction, the carried
+fraction and the proportional step. The proportional step is a whole number
+of 1024ths of an LSB, so the fractions' low ten bits add alone, and the top
+bits are added for both carries out of them and chosen by that carry. The
+sum's carry of −4 to +5 chooses the fine code among the integral's whole part
+plus −4 to +5, each held to the DAC's range. The seed, the host's writes and
+the hold are folded into one next state for each sign (up, down and level)
+before the sign arrives, and the sign chooses among the three through two
+multiplexers in a module kept whole through synthesis (`sign_choice`). The
+fraction reaches the DAC as a first-order sigma-delta carry, since a truncated
+integral holds the code a whole LSB off for many words at a time. There is one
+register from the word to fine, since the loop's latency sets its dither. The
+fine code and its carried fraction equal, at every word, those of the loop
+that took the integral's step a word late from a register (`make
+cdr-compare`, 4 seeds of 200,000 words, runs V9 and V12), whose dither on the
+model moved by −0.011 to +0.003 UIpp a training from the loop before it (runs
+M4 and M6, the design notes, section Logic flow, entries 22 and 29). The gains
+are in section 3. With the carry, a proportional step of one LSB and 127
+words of settling on the chosen tap code, the dither is 0.060 to 0.070 UIpp on
+the long channel and 0.060 to 0.065 UIpp on the short one (`link train`,
+synthetic folder, 10^6 bits, seeds 1 to 3, model, the design notes, section
+Logic, entry 8).
 
 **Lock detector.** The lock rule is in section 3. Its need for each of the
 four data slicers seen at 0 and at 1 means that a silent line whose slicer
@@ -1901,23 +1918,24 @@ Source: `flow/`.
 
 The logic goes through the kit's stock OpenROAD flow by `flow/flow.py`
 (`make flow`, and the command bench `flow`). Its settings are in
-`flow/config.mk` and its constraints in `flow/hemmer_tap_logic.sdc`. Run
-F50, the command bench on commit 6d92f13, routed the logic with no
-violation, no net that breaks the antenna rules and no unclocked register
-pin. The block holds 64,810 um2 of cells, 6,862 cells without fill and tap
-cells, 72 % of the core. The run took 21.7 CPU-minutes on two threads, on a
-machine shared with other runs (the design notes, section Logic flow, entry
-28). The following table gives its figures, from the routed layout with its
-extracted parasitics, with a 5 % derate.
+`flow/config.mk` and its constraints in `flow/hemmer_tap_logic.sdc`. The
+flow bench of the clean-clone CI run of commit b471eed routed the logic with
+no violation, no net that breaks the antenna rules and no unclocked register
+pin. The block holds 60,603 um2 of cells, 6,508 cells without fill and tap
+cells, 68 % of the core. The run took 20.9 CPU-minutes on two threads, alone
+on an AMD EPYC, and run F60 gave the same figures on the same logic and
+settings (the design notes, section Logic flow, entry 29). The following
+table gives its figures, from the routed layout with its extracted
+parasitics, with a 5 % derate.
 
 | figure | slow (ss, 1.60 V, 100 °C) | fast (ff, 1.95 V, −40 °C) |
 |---|---|---|
-| worst setup slack | +0.146 ns | +0.951 ns |
-| worst hold slack | +0.327 ns | +0.090 ns |
-| the reference clock's domain, setup and hold | +3.38 ns, +0.33 ns | +5.07 ns, +0.09 ns |
+| worst setup slack | +0.617 ns | +1.128 ns |
+| worst hold slack | +0.321 ns | +0.095 ns |
+| the reference clock's domain, setup and hold | +3.84 ns, +0.35 ns | +5.25 ns, +0.10 ns |
 | violations after detailed routing | 0 | |
 | nets that break the antenna rules | 0 | |
-| register clock pins without a clock | 0 of 752 | |
+| register clock pins without a clock | 0 of 741 | |
 
 Yosys's own abc pass maps adders to slow ripple chains on sky130hd, so generic
 synthesis skips it and no adder cell map is used. The logic's counts are
@@ -1938,9 +1956,14 @@ The core margin is 4 um. Pins on met3 at a 1 um margin sat too close to the
 core's power and left metal spacing faults that the router did not clear (run
 F2, the design notes, section Logic flow, entry 7).
 
-The clock tree's repair takes every failing endpoint towards 0.4 ns over,
+The clock tree's repair takes every failing endpoint towards 0.5 ns over,
 which the routed wires take back in part, and the repair after global
-routing works on global routing's wires. The constraints hold every slew to
+routing works on global routing's wires. Every port has a buf_4, since the
+resizer's own choice, a clock delay cell of 0.53 ns at slow, sat on the
+deserialiser's 2 ns port paths. The host port's address and read data pins
+sit side by side on the top edge (`pins.tcl`), since the read data follow
+the address without a clock and the path has 4 ns between the two ports'
+budgets. The constraints hold every slew to
 0.5 ns in place of the kit's 1.5 ns, so that the repairs size up a small
 cell that drives a long wire. Without them a one-x cell on a routed wire of
 30 to 40 fF took 0.7 to 0.9 ns a stage at slow, and the same logic routed at
@@ -1964,16 +1987,15 @@ notes, section Logic flow, entries 23 to 27). The flow bench reads the
 antenna checker's count after the last detailed routing and checks it
 against the checker's report.
 
-The phase loop's integral takes each word's step one word late from a
-register, and its saturation is found a word ahead, so the word's sign
-chooses only the fine code and its residue among outcomes worked out from
-registers. The fine code's whole part is chosen by the carry of the
-fraction's sum among the integral's whole part plus −4 to +5. The worst path
-at slow runs from the integral's register through that sum and choice to
-the fine code. The slack of +0.146 ns meets the row but not the +0.5 ns of
-room that the design keeps for the adaptive logic, since the routed slack
-moves by tenths of a nanosecond with any change of the netlist (the design
-notes, section Logic flow, entries 17 to 22 and 28).
+The phase loop works out every outcome of a word from its registers, and
+the word's sign chooses among three next states in a kept module
+(section 6.12). The vote sum maps alone in a kept module of its own. The
+worst path at slow is now the host's read, from `host_addr` to
+`host_rdata`, at +0.617 ns, and the worst path between registers is the
+PRBS checker's error count at +0.73 ns (run F60), inside the +0.5 ns of room
+that the design keeps for the adaptive logic. The routed slack still moves
+by about 0.1 ns from run to run with the same settings (the design notes,
+section Logic flow, entries 17 to 22, 28 and 29).
 
 The following table gives the constraints.
 
@@ -2011,7 +2033,7 @@ while reading the schematic netlist, since the kit's netlist describes the
 tie cell `conb_1` with two resistors valued `short`, which it refuses (run
 F33). Neither a match nor a mismatch is known.
 
-![The logic's routed layout, the clean-clone CI run of commit 1e1bf13](logic_routed.png)
+![The logic's routed layout, the clean-clone CI run of commit b471eed](logic_routed.png)
 
 ## 8. Board channels
 
@@ -2210,10 +2232,9 @@ holds each of them with its reason and attempts, and CI prints it.
 
 | item | limit or target | best figure | run | status |
 |---|---|---|---|---|
-| the logic's setup slack at the slow corner, room for the adaptive logic | ≥ +0.5 ns (the design's budget, over the row's 0) | +0.146 ns | CI 1e1bf13, flow | attempts recorded (logic flow 17 to 22 and 28); the routed slack moves by tenths of a nanosecond with the netlist |
 | margin at 1e-12, random data, clock edges drawn (stretch) | ≥ 0.2 UI | 0.183 / 0.097 / 0.213 UI at tt / slow / fast, long channel | CI 1e1bf13, model | not fixed |
-| the logic's flow time | 26 CPU-minutes alone on an AMD EPYC, set from CI 353e34a (about 42 on the Xeon) | 24.3 alone; 31.4 beside the release run | CI 353e34a, CI 1e1bf13, flow | the budget is not measured on the Xeon |
-| the whole check's CPU time | ≤ 170 CPU-minutes on the slowest machine seen | 139.7 CPU-minutes alone on an AMD EPYC of 8 cores, 187.9 beside the release run | CI 353e34a, CI 1e1bf13 | not measured on the Xeon, where the same benches took 1.6 times the AMD EPYC's CPU time |
+| the logic's flow time | 26 CPU-minutes alone on an AMD EPYC, set from CI 353e34a (about 33 on the Xeon by the machines' ratio, against its earlier 20) | 20.9 alone | CI b471eed, flow | the budget is not measured on the Xeon |
+| the whole check's CPU time | ≤ 170 CPU-minutes on the slowest machine seen | 125.9 CPU-minutes alone on an AMD EPYC of 8 cores, about 201 on the Xeon by the machines' ratio | CI b471eed | not measured on the Xeon, where the same benches took 1.6 times the AMD EPYC's CPU time |
 | the path offset's 40 samples on the extracted filter | a figure that a new layout alone does not move | 9.49 mV extracted against 11.53 mV on the schematic, the same design and seeds | P11, P12 | Magic writes the devices in the drawing's order, so each layout draws the samples afresh |
 | the summer's output wiring | about 40 fF a side | 89.1 / 101.5 fF | P5, extracted | the rows it feeds are met |
 | the filter's gain at 1 GHz at the highest-boost codes | ≥ +5 dB (the design's target) | +2.07 / +0.06 / +3.05 dB | CI 1e1bf13, extracted | the summer's output range caps the taps' gain |
@@ -2226,8 +2247,10 @@ holds each of them with its reason and attempts, and CI prints it.
 | the ring's top code at ff_hot | ≤ 900 MHz (the divider's budget) | 947.6 MHz | K2, schematic | the divider still starts there |
 | the centre tap's settling at ff_hot | ≤ 32 µs | not settled by 50 µs | K2, schematic | not fixed |
 
-The stretch eye width of 0.55 UI is met (0.806 UI at
-slow). The short channel's tap search sets `tap_edge` at every corner
+The stretch eye width of 0.55 UI is met (0.808 UI at
+slow, CI b471eed). The logic's setup slack at slow, +0.617 ns in CI
+b471eed, has the +0.5 ns of room that the design keeps for the adaptive
+logic (section 7.2). The short channel's tap search sets `tap_edge` at every corner
 (section 5.3), which the datasheet counts as normal operation on that
 channel.
 
@@ -2243,7 +2266,7 @@ on both configurations in `signoff/`. It runs the blocks bench and the long
 lane at tt, slow and fast, the model's front-end row at tt, the two mismatch
 rows (40 samples each at tt), the logic's bench and reset test, the logic's
 flow, the filter's DRC, LVS, extraction and its own row at the three
-corners, and four planted faults. Its clean-clone run of commit 1e1bf13 passed in 3,045 s and 187.9 CPU-minutes on an AMD EPYC of 8 cores, with the release run beside it on the same cores, and ended SIGNOFF PASS on both configurations, 34 of 34 rows met. A second clean-clone run, of commit 353e34a with only documents and plots changed, passed alone on the same machine in 1,407 s and 139.7 CPU-minutes (section 9 and the README).
+corners, and four planted faults. Its clean-clone run of commit b471eed passed alone on an AMD EPYC of 8 cores in 1,303 s and 125.9 CPU-minutes, and ended SIGNOFF PASS on both configurations, 34 of 34 binding rows met and the four planted faults caught (section 9 and the README). The earlier runs of commits 1e1bf13 and 353e34a passed in 187.9 CPU-minutes beside the release run and 139.7 alone.
 
 The following were run for this datasheet and are recorded with their
 failures, but are outside the check. The short channel's transistor lane
@@ -2252,8 +2275,8 @@ lane-short`, which took 27 to 32 CPU-minutes a corner in run C2. The
 crossed corners (run K2) and the drift over temperature (run H3) are the
 make targets `make cross-corners` and `make drift`. The release check is
 `make release` (section 9.1). The old and new phase loops ran side by side
-in Verilator (`make cdr-compare`, runs V1 to V8, the design notes, section
-Logic flow, entry 22).
+in Verilator (`make cdr-compare`, runs V1 to V9 and V12, the design notes,
+section Logic flow, entries 22 and 29).
 
 The following were not run, and nothing in this datasheet claims them.
 
@@ -2273,7 +2296,9 @@ The following were not run, and nothing in this datasheet claims them.
   cell's `short` resistors in the kit's netlist as installed, run F33).
 - The short channel's transistor lane, the drift run and the bathtubs were
   not run again on this design's filter (tap 1's longer pairs). The drift
-  run H3 holds the new loop with the earlier filter.
+  run H3 holds the loop that took the integral's step a word late, with the
+  earlier filter. The reworked loop's fine code equals that loop's at every
+  word (runs V9 and V12), and `make drift` was not run on it.
 - The filter's DRC runs the kit's rules without the antenna and density
   rules, which the sign-off command leaves out for this block, and its
   extraction is of capacitance only.

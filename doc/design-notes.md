@@ -1281,6 +1281,20 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     own transients (about 500 CPU s a corner) and the ring table's 30 code
     runs, each of which starts the ring afresh and reads it after 6 or
     12 ns. No whole check has run on these commits.
+23. **The check after the cuts and the phase loop's rework.** The
+    clean-clone CI run of commit b471eed (empty HOME, alone on the AMD EPYC
+    of 8 cores) passed in 1,303 s and 125.9 CPU-minutes: blocks 34.6, lane
+    48.0, flow 20.9, model_frontend 1.9 and 20.5 for the rest, against
+    139.7 for commit 353e34a (blocks 42.3, lane 49.2, flow 24.3). The
+    blocks bench took 7.7 less, near entry 22's estimate for its decks, but
+    the lane only 1.2 less against about 5 that its decks' cuts would give.
+    Two runs of the same benches differed by 5 to 9 % (entry 14), as much as
+    that gap, so the lane's share is not resolved. The flow took 3.4 less with
+    the reworked phase loop and the port buffers (logic flow 29). By the
+    machines' ratio of 1.6 the check would take about 201 CPU-minutes on the
+    Xeon, over its 170, and no run there has measured it; `ci_cpu` stays
+    pending. The lane's transients, about 8 CPU-minutes a corner, are
+    the largest part left.
 
 ## Link model
 
@@ -2260,7 +2274,8 @@ result for the logic, neither a match nor a mismatch.
     a buf_4 on every port, the host pins side by side and the margin of 0.5
     ns. The routed slack still moves by about 0.1 ns from run to run with
     the same settings (the host's read gave +0.47 to +0.53 ns over F51, F52,
-    F54 and F56).
+    F54 and F56). The clean-clone CI run of commit b471eed gave F60's
+    figures, and `flow_setup_room` left the pending list.
 
 ## Characterisation
 
