@@ -387,6 +387,9 @@ and V10 and V13 the logic bench on them (design notes, logic flow 29). C10
 to C29 are single decks and benches at one corner before and after the
 block decks' cuts (design notes, the check's time 17 to 22).
 
+CI b471eed is the clean-clone CI run of commit b471eed, alone on an AMD EPYC
+of 8 cores. It ended ``SIGNOFF PASS ctf: 6 passed; not applicable: lef, rebuilt, goals`` and ``SIGNOFF PASS hemmer_tap: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals``, 34 of 34 binding rows met and the four faults caught, in 1,303 s and 125.9 CPU-minutes. The release run of that commit, ``make release`` in a second clean clone after it, ended with the same two lines in 1,215 s.
+
 CI 1e1bf13 is the clean-clone CI run of commit 1e1bf13, and the release
 run is ``make release`` in a second clean clone of the same commit, side by
 side on the same machine. CI 1e1bf13 ended ``SIGNOFF PASS ctf: 6 passed; not applicable: lef, rebuilt, goals`` and ``SIGNOFF PASS hemmer_tap: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals``, 34 of 34 rows met and the four faults caught, in 3,045 s and 187.9 CPU-minutes; the release run ended with the same two lines.

@@ -190,7 +190,8 @@ to about 201 there, over the 170, which no run has measured. The check's
 time stands in the pending list as `ci_cpu` and the flow's as `flow_cpu`.
 
 The run's last lines were `SIGNOFF PASS ctf: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS hemmer_tap: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (34 of 34 binding rows met), and the four planted faults
-were caught.
+were caught. The release check (`make release`, in a clean clone of the
+same commit, after the CI run) ended `SIGNOFF PASS ctf: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS hemmer_tap: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
 
 ## Runs behind the figures
 

@@ -2257,7 +2257,7 @@ channel.
 ### 9.1 Release
 
 `make release` runs the sign-off command's release check (`signoff run
---release`) on each configuration in `signoff/`. It ran once on a clean clone of commit 1e1bf13, beside the CI run of the same commit on the same machine, and ended `SIGNOFF PASS ctf: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS hemmer_tap: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with every one of the 34 rows met, no item open, and the four planted faults caught. No row holds an `out_of_reach` entry.
+--release`) on each configuration in `signoff/`. On a clean clone of commit b471eed, alone on an AMD EPYC of 8 cores after the CI run of the same commit, it took 1,215 s and ended `SIGNOFF PASS ctf: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS hemmer_tap: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 34 of 34 rows met, no item open and the four planted faults caught. It ran before on a clean clone of commit 1e1bf13, beside the CI run of the same commit on the same machine, and ended `SIGNOFF PASS ctf: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS hemmer_tap: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with every one of the 34 rows met, no item open, and the four planted faults caught. No row holds an `out_of_reach` entry.
 
 ## 10. What was run and what was not
 
