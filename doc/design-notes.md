@@ -1294,7 +1294,10 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     machines' ratio of 1.6 the check would take about 201 CPU-minutes on the
     Xeon, over its 170, and no run there has measured it; `ci_cpu` stays
     pending. The lane's transients, about 8 CPU-minutes a corner, are
-    the largest part left.
+    the largest part left. The clean-clone CI run of commit 674aa3f, with
+    only documents changed since b471eed, took 128.8 CPU-minutes in 1,390 s
+    on the same machine (blocks 34.0, lane 49.0, flow 22.8, model_frontend
+    1.9), with the same last lines and the flow's +0.617 ns.
 
 ## Link model
 
