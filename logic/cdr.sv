@@ -78,8 +78,8 @@ module cdr #(
   // Every outcome of the word is worked out from the registers while the
   // votes are summed, and the word's sign only chooses among three states.
   // The integral register holds the integral that this word's fine code
-  // uses; its own outcomes are its sum with the integral gain either way,
-  // saturated, so no adder follows the sign.
+  // uses, and its own outcomes are its sum with the integral gain either
+  // way, saturated, so no adder follows the sign.
   typedef struct packed {
     logic [20:0] integral;
     logic [11:0] residue;
