@@ -166,10 +166,11 @@ CPU-minutes on the slowest machine seen, a Xeon at 2.0 GHz, which took 1.6
 times the CPU time of an AMD EPYC for the same benches. Every record of a
 check's time names its processor. The clean-clone run of commit b471eed,
 with an empty HOME and alone on an AMD EPYC of 8 cores, ended `ci: 4
-passed, 0 failed` in 1,303 s and 125.9 CPU-minutes. The run of commit
-674aa3f, with only documents changed, took 128.8 CPU-minutes in 1,390 s on
-the same machine. The following table gives each part's share beside the
-earlier runs.
+passed, 0 failed` in 1,303 s and 125.9 CPU-minutes. The runs of commits
+674aa3f and 33a3b77, with the same benches (documents and one comment
+changed), took 128.8 CPU-minutes in 1,390 s and 142.3 in 1,464 s on the
+same machine, 13 % apart. The following table gives each part's share
+beside the earlier runs.
 
 | part | b471eed, AMD EPYC, alone | 353e34a, AMD EPYC, alone | 1e1bf13, AMD EPYC, shared | aed7fa6, Xeon 2.0 GHz |
 |---|---|---|---|---|

@@ -1297,7 +1297,11 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     the largest part left. The clean-clone CI run of commit 674aa3f, with
     only documents changed since b471eed, took 128.8 CPU-minutes in 1,390 s
     on the same machine (blocks 34.0, lane 49.0, flow 22.8, model_frontend
-    1.9), with the same last lines and the flow's +0.617 ns.
+    1.9), with the same last lines and the flow's +0.617 ns. That of
+    commit 33a3b77, the same but for one comment, took 142.3 CPU-minutes in
+    1,464 s (blocks 39.3, lane 53.1, flow 24.8, model_frontend 2.2), with
+    the same last lines: three runs of the same benches, alone on the same
+    kind of machine, 13 % apart.
 
 ## Link model
 
