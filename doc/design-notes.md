@@ -1300,8 +1300,8 @@ The blocks' own notes (construction, figures, budgets) are in `doc/blocks/`.
     1.9), with the same last lines and the flow's +0.617 ns. That of
     commit 33a3b77, the same but for one comment, took 142.3 CPU-minutes in
     1,464 s (blocks 39.3, lane 53.1, flow 24.8, model_frontend 2.2), with
-    the same last lines: three runs of the same benches, alone on the same
-    kind of machine, 13 % apart.
+    the same last lines. The three runs of the same benches, alone on the
+    same kind of machine, lie 13 % apart.
 
 ## Link model
 
