@@ -206,7 +206,7 @@ cdr-compare:
 	git show $(CDR_BASE):logic/cdr.sv | sed 's/^module cdr /module cdr_old /' > $(CDR_COMPARE)/cdr_old.sv
 	verilator --cc --exe --build -j 1 -O3 -Wno-fatal --top-module cdr_compare_top \
 	  -Mdir $(CDR_COMPARE)/obj -o cdr_compare \
-	  logic/tests/cdr_compare_top.sv logic/cdr.sv logic/sign_choice.sv logic/vote_sign.sv $(CDR_COMPARE)/cdr_old.sv logic/tests/cdr_compare.cpp >/dev/null
+	  -y logic logic/tests/cdr_compare_top.sv logic/cdr.sv $(CDR_COMPARE)/cdr_old.sv logic/tests/cdr_compare.cpp >/dev/null
 	@for s in $(CDR_SEEDS); do \
 	  echo "== seed $$s"; \
 	  $(CDR_COMPARE)/obj/cdr_compare --seed $$s --words $(CDR_WORDS) | tee $(CDR_COMPARE)/seed_$$s.txt || exit 1; \
