@@ -32,6 +32,8 @@ CORNERS = [
      "slow and cold: the least headroom, high resistors and the ring slowest"),
     ("ff_hot",   "ff", 1.71, 125, "low",
      "fast and hot at low supply: the most leakage, the ring fastest"),
+    ("ff_hot_high", "ff", 1.89, 125, "low",
+     "fast and hot at high supply: the rated crossing that ff_hot leaves out"),
     ("ss_high",  "ss", 1.89,  27, "low",
      "slow transistors against low passives at high supply"),
     ("ff_low",   "ff", 1.71,  27, "high",
