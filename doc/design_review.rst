@@ -9,8 +9,8 @@ This table holds each finding of the design reviews of hemmer-tap: the plan's
 review (R1 to R8), the second review's four cases, the review of the first
 transistor lane (R9 to R22), and the review of the self-training lane and of
 the plan for the layout and the flow (R23 to R32), and the review of the drawn
-filter, the routed logic and the plan past the specification (R33 to R42).
-Each row gives the failing
+filter, the routed logic and the plan past the specification (R33 to R42),
+and the review of the datasheet's words (R43). Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it with its figure. Figures name their run and say whether they come
 from the schematic (transistors with estimated wire loads), the extracted
@@ -329,6 +329,24 @@ here as not built yet with the part that will carry each.
      - Not built yet: comes with the adaptive mode's model, whose blocks bench prints the margin's least, median and share at or above 0.2 UI over 40 seeds.
      - Not built yet
 
+2.6 Review of the datasheet's words
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, figure
+   * - R43
+     - The words read as half the far end's swing, called the buffer-and-filter boost the filter's, and filed failing crossed-corner spacing under budgets.
+     - moderate
+     - Reworded in the datasheet and README.
+     - K3, extracted: 430.1 ps at ff, 1.89 V, 125 °C
+
 3. Runs
 =======
 
@@ -377,7 +395,9 @@ tt, slow and fast on commit a620faf (design notes, logic flow 22). P7 to
 P14 are the path-offset runs of the fourth to sixth attempts, B10 to B12
 blocks and front-end runs and L10 to L14 lanes on them (design notes, input
 buffer and filter 22 to 28). K2 is ``make cross-corners`` on commit
-1f73d4b with the model trained at each crossed corner. L15 is ``make lane``
+1f73d4b with the model trained at each crossed corner. K3 is ``python3
+tools/cross_corners.py ff_hot_high`` on commit eb1ad7d, the same steps at
+the seventh crossed corner alone (design notes, characterisation 4). L15 is ``make lane``
 at tt with the progress lines (design notes, the check's time 15). F51 to
 F60 are trial folders of the flow on the reworked phase loop (the sign's
 choice kept, the carry select, the kept vote sum, port buffers, the host

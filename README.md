@@ -17,7 +17,7 @@ d_cosim.
 ```
  bench TX ─ pad ─ channel ─ AC ─┬──────────── hemmer_tap_afe (analog top, analog/afe.spice) ───────────────┐
  800 mVppd  200 fF  long/  100 nF│ rx_pad ─ term ═ MIM ─ inbuf ─ ctf ────────────► 8 × slicer ─► deser ─► d8,e8 ┼─► hemmer_tap_logic
- 50 Ω/side          short       │ 200 fF   ct = vdd/4   1.2 V   ▲ 3 taps (+,−,+)   ▲ 8 clocks    ▲ ck2  250 MHz │   (logic/): 1:2, cal,
+ into 100 Ω         short       │ 200 fF   ct = vdd/4   1.2 V   ▲ 3 taps (+,−,+)   ▲ 8 clocks    ▲ ck2  250 MHz │   (logic/): 1:2, cal,
  80 ps edges                    │          └ replica + cal cmp  │ vbn vbp band      │             │              │   FLL, CDR, taps, PRBS,
                                 │                               └── ring (4 × cml_stage, 8 bands, fine[8:0])   │   registers, 125 MHz word
                                 │                                     └─ 8 × clkbuf ─┘ └─ div4 ─► ck2, ck4 ────┼─► word clock
@@ -58,10 +58,10 @@ runs marked extracted here it takes the filter from its folded extraction.
 | eye at the slicer inputs, short channel (the same) | – | 273.7 mVppd, 0.900 UI | 270.7 mVppd, 0.915 UI | 249.5 mVppd, 0.873 UI | extracted |
 | energy of the analog lane | ≤ 45 pJ/bit at tt | 13.3 | 10.8 | 16.2 | extracted |
 | return loss at the logic's calibrated code | ≥ 20 dB | 25.5 (code 15) | 25.4 (code 28) | 25.7 (code 4) | schematic |
-| filter boost at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.12 | −4.93 | −4.15 | extracted |
-| filter boost at 1 GHz, highest-boost codes with DC gain ≥ 0.1 V/V | ≥ 9 dB | 20.2 (tap 2 = 5, 0.124 V/V) | 16.4 (tap 2 = 3, 0.153 V/V) | 21.4 (tap 2 = 7, 0.120 V/V) | extracted |
+| boost of input buffer and filter at 1 GHz, lowest-boost codes | ≤ 1 dB | −4.12 | −4.93 | −4.15 | extracted |
+| boost of input buffer and filter at 1 GHz, highest-boost codes with DC gain ≥ 0.1 V/V | ≥ 9 dB | 20.2 (tap 2 = 5, 0.124 V/V) | 16.4 (tap 2 = 3, 0.153 V/V) | 21.4 (tap 2 = 7, 0.120 V/V) | extracted |
 | the same, the drawn filter alone (`signoff/ctf.toml`) | ≥ 9 dB | 19.4 | 14.8 | 20.7 | extracted |
-| tap spacing, worst of pairs 1–2 and 3–4 | 450–550 ps | 475.4 | 539.0 | 521.8 | extracted sections, schematic ring |
+| tap spacing, worst of pairs 1–2 and 3–4; fails at ss, 1.71 V, −40 °C and ff, 125 °C (datasheet section 5.8) | 450–550 ps | 475.4 | 539.0 | 521.8 | extracted sections, schematic ring |
 | untrimmed slicer offset, sigma of 40 samples | ≤ 15 mV at tt | 8.24 | – | – | schematic |
 | training time, both channels at ±300 ppm | ≤ 300 µs | 157.8 | 162.9 | 151.6 | model |
 | errors after training, four runs | 0 | 0 | 0 | 0 | model (10^6 bits a run, no noise) |
@@ -81,6 +81,10 @@ runs marked extracted here it takes the filter from its folded extraction.
 | project: random data's eye at 1e-12, long preset, chosen tap 1 | ≥ 100 mVppd at tt | 118.5 | – | – | model fed by extracted steps |
 | project: the filter drawn: DRC, LVS; area | 0 errors, match | 0 errors (KLayout and Magic), 299 devices and 24 ports matched; 169.3 × 243.8 µm, 41,281 µm² | | | layout |
 | project: the logic routed: area | – | 6,508 cells, 60,603 µm² of cells, 68 % of the core | | | flow |
+
+The boost is the gain of the input buffer and the filter together, from
+the buffer's input, at 1 GHz relative to DC, so it includes the buffer's
+roll-off.
 
 Bold figures miss their limit and stand in `signoff/pending` with their
 reasons and attempts. The datasheet's section 10 says what was run and
@@ -132,7 +136,7 @@ Recorded make targets outside the check, failures kept: `make lane-short`
 ngspice AC runs, written through scikit-rf to `build/channel/long.s4p` and
 `short.s4p`, for other link tools), `make drift` (train
 at one temperature end, hold to the other, through the model),
-`make cross-corners` (the blocks at six crossed corners, and the model
+`make cross-corners` (the blocks at seven crossed corners, and the model
 trained at each from that corner's block runs), `make cdr-compare` (the
 phase loop of an earlier commit and today's side by side in Verilator),
 `make review-runs` (the deserialiser's margins and

@@ -41,7 +41,7 @@ The figure below shows the lane from the bench transmitter to the logic.
 ```
  bench TX ─ pad ─ channel ─ AC ─┬──────────── hemmer_tap_afe (analog top, analog/afe.spice) ───────────────┐
  800 mVppd  200 fF  long/  100 nF│ rx_pad ─ term ═ MIM ─ inbuf ─ ctf ────────────► 8 × slicer ─► deser ─► d8,e8 ┼─► hemmer_tap_logic
- 50 Ω/side          short       │ 200 fF   ct = vdd/4   1.2 V   ▲ 3 taps (+,−,+)   ▲ 8 clocks    ▲ ck2  250 MHz │   (logic/): 1:2, cal,
+ into 100 Ω         short       │ 200 fF   ct = vdd/4   1.2 V   ▲ 3 taps (+,−,+)   ▲ 8 clocks    ▲ ck2  250 MHz │   (logic/): 1:2, cal,
  80 ps edges                    │          └ replica + cal cmp  │ vbn vbp band      │             │              │   FLL, CDR, taps, PRBS,
                                 │                               └── ring (4 × cml_stage, 8 bands, fine[8:0])   │   registers, 125 MHz word
                                 │                                     └─ 8 × clkbuf ─┘ └─ div4 ─► ck2, ck4 ────┼─► word clock
@@ -352,7 +352,7 @@ reset (SKIP_COMMON_MODE) and has no common-mode step.
 
 The slice is rated for the conditions in the following table. The
 characterisation in section 5 covers the three corners of the table after
-it, and section 5.8 adds six crossed corners.
+it, and section 5.8 adds seven crossed corners.
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
@@ -373,9 +373,10 @@ The corners of the characterisation are those that the check runs.
 | fast | ff | 1.89 | −40 | low |
 
 The far end is the project's bench transmitter: 800 mVppd differential
-behind 50 Ω a side with 80 ps edges (10 % to 90 %). The pad and its ESD are
-200 fF at each end of the channel. The two channels are the project's own
-models (section 8), and no compliance with a standard is claimed.
+into a matched 100 Ω load (±0.4 V a side open circuit behind 50 Ω), with
+80 ps edges (10 % to 90 %). The pad and its ESD are 200 fF at each end of
+the channel. The two channels are the project's own models (section 8),
+and no compliance with a standard is claimed.
 
 | channel | what it is | loss at 1 GHz |
 |---|---|---|
@@ -426,6 +427,7 @@ The runs behind this section are these.
 | C1 | `signoff sim signoff/hemmer_tap.toml blocks` and `lane` at tt, slow and fast, one run a corner, each with its own folder | 52f89bb |
 | C2 | the lane over the short channel (`make lane-short`) at tt, slow and fast | 6e05f1b |
 | K2 | `make cross-corners`, the blocks and the model at six crossed corners | 1f73d4b |
+| K3 | `python3 tools/cross_corners.py ff_hot_high`, the same at the seventh crossed corner alone | eb1ad7d |
 | H3 | `make drift`, with the model's folders of run L5's lanes at each corner | a620faf |
 
 Commit 1e1bf13 holds the filter with tap 1's longer pairs (section 6.5)
@@ -569,7 +571,9 @@ at the short preset.
 The following table gives the figures of the front end that do not depend on
 the channel. Return loss is the least differential return loss at the pad
 from 10 MHz to 1 GHz at the termination code the logic's calibration chose
-on the model. The boost is the filter's gain at 1 GHz relative to DC.
+on the model. The boost is the gain of the input buffer and the filter
+together, from the buffer's input, at 1 GHz relative to DC, so it includes
+the buffer's roll-off.
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
@@ -586,9 +590,9 @@ on the model. The boost is the filter's gain at 1 GHz relative to DC.
 | ring's fine LSB, largest | 645 ppm | 652 ppm | 646 ppm | schematic, CI 1e1bf13 |
 | ring's fine range spare below and above the lock code | 21.4 %, 13.2 % | 15.1 %, 16.5 % | 20.4 %, 15.4 % | schematic, CI 1e1bf13 |
 
-The boost range thus runs from below −4 dB to above 16 dB at every corner.
-The tap spacing is the 50 % delay of a step through two sections, with the
-ring locked at 500 MHz at the corner's code.
+The boost range thus runs from below −4 dB to above 16 dB at each of the
+three corners. The tap spacing is the 50 % delay of a step through two
+sections, with the ring locked at 500 MHz at the corner's code.
 
 ### 5.5 Offsets
 
@@ -655,13 +659,17 @@ extraction and every other block from its schematic, and then trains the
 link model at each corner from that corner's own block runs, as the blocks
 bench does at the three corners of section 5. `doc/cross_corners.md` gives
 each of its checks. K2 ran on the filter before the path offset's repair
-(tap 1's pairs at W 1 / L 0.25), the filter of runs K1 and C1. The
-following table gives the corners.
+(tap 1's pairs at W 1 / L 0.25), the filter of runs K1 and C1. Run K3
+(`python3 tools/cross_corners.py ff_hot_high` on commit eb1ad7d, the
+present filter) makes the same runs at a seventh corner, ff_hot_high, the
+crossing of fast transistors with 1.89 V and 125 °C that K2 does not run.
+The following table gives the corners.
 
 | corner | process | supply (V) | temperature (°C) | resistors and capacitors |
 |---|---|---|---|---|
 | ss_cold | ss | 1.71 | −40 | high |
 | ff_hot | ff | 1.71 | 125 | low |
+| ff_hot_high (K3) | ff | 1.89 | 125 | low |
 | ss_high | ss | 1.89 | 27 | low |
 | ff_low | ff | 1.71 | 27 | high |
 | sf | sf | 1.80 | 27 | nominal |
@@ -674,18 +682,18 @@ compared with no noise in the decisions, and each margin is an estimate
 from the statistical eye of random data with the clock edges drawn at run
 E1's sigma and 2 ps rms random jitter.
 
-| figure | ss_cold | ff_hot | ss_high | ff_low | sf | fs |
-|---|---|---|---|---|---|---|
-| return loss at the calibrated code (dB) | 25.37 | 25.55 | 24.82 | 26.23 | 25.91 | 25.07 |
-| lowest boost (dB) | −5.91 | −3.21 | −4.78 | −4.23 | −4.18 | −4.09 |
-| highest boost with DC gain ≥ 0.1 V/V (dB) | 22.89 | 15.03 | 17.31 | 19.43 | 18.36 | 18.91 |
-| tap spacing, worst of four (ps) | **622.0** | **421.2** | **446.1** | **564.4** | 474.1 | 456.3 |
-| slicer delay at 10 mV (ps) | 359.6 | 269.4 | 300.6 | 263.8 | 287.3 | 277.6 |
-| clock edges' largest error, no mismatch (ps) | 1.13 | 0.97 | 0.94 | 0.88 | 1.03 | 0.81 |
-| training, longest of four (µs) | 162.9 | 151.6 | 151.6 | 159.8 | 157.8 | 157.8 |
-| errors in 10^6 bits after each of four trainings | 0 | 0 | 0 | 0 | 0 | 0 |
-| margin at 1e-12, long channel, worse of ±300 ppm (UI) | 0.142 | 0.127 | 0.195 | 0.150 | 0.192 | 0.194 |
-| margin at 1e-12, short channel, worse of ±300 ppm (UI) | 0.243 | 0.310 | 0.290 | 0.292 | 0.303 | 0.302 |
+| figure | ss_cold | ff_hot | ff_hot_high (K3) | ss_high | ff_low | sf | fs |
+|---|---|---|---|---|---|---|---|
+| return loss at the calibrated code (dB) | 25.37 | 25.55 | 25.65 | 24.82 | 26.23 | 25.91 | 25.07 |
+| lowest boost (dB) | −5.91 | −3.21 | −3.42 | −4.78 | −4.23 | −4.18 | −4.09 |
+| highest boost with DC gain ≥ 0.1 V/V (dB) | 22.89 | 15.03 | 16.81 | 17.31 | 19.43 | 18.36 | 18.91 |
+| tap spacing, worst of four (ps) | **622.0** | **421.2** | **430.1** | **446.1** | **564.4** | 474.1 | 456.3 |
+| slicer delay at 10 mV (ps) | 359.6 | 269.4 | 238.1 | 300.6 | 263.8 | 287.3 | 277.6 |
+| clock edges' largest error, no mismatch (ps) | 1.13 | 0.97 | 0.89 | 0.94 | 0.88 | 1.03 | 0.81 |
+| training, longest of four (µs) | 162.9 | 151.6 | 151.6 | 151.6 | 159.8 | 157.8 | 157.8 |
+| errors in 10^6 bits after each of four trainings | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| margin at 1e-12, long channel, worse of ±300 ppm (UI) | 0.142 | 0.127 | 0.120 | 0.195 | 0.150 | 0.192 | 0.194 |
+| margin at 1e-12, short channel, worse of ±300 ppm (UI) | 0.243 | 0.310 | 0.306 | 0.290 | 0.292 | 0.303 | 0.302 |
 
 K2 recorded the same 12 failing checks as K1, in 228 ngspice runs. The tap
 spacing falls outside 450 to 550 ps at four of the six corners (bold), and
@@ -698,17 +706,21 @@ slow in section 5.4 already shows (31 ps on the schematic). The cause is
 not traced, and the item stands open in section 9. At ff_hot the ring's
 top code runs at 947.6 MHz, above the divider's 900 MHz budget, though the
 divider still starts there, and the centre tap had not settled by the
-deck's 50 µs against the training's 32 µs. Every other block check passed
-at every crossed corner.
+deck's 50 µs against the training's 32 µs. K3 recorded 4 failing checks
+at ff_hot_high, in 39 ngspice runs: the tap spacing at 430.1 ps against the
+row and the design's 500 ± 25 ps, the ring's top code at 982.1 MHz, where
+the divider still starts, and the centre tap not settled by 50 µs. Every
+other block check passed at every crossed corner.
 
 The model answers what the spacing costs. At every crossed corner the
 logic calibrates, locks and finds its tap within 163 µs and then receives
 10^6 bits with no error on both channels at both far-end offsets, so 622 ps
 of spacing at ss_cold costs margin and budget, not the link. It costs
 margin. Over the long channel the margin at 1e-12 is 0.142 UI at ss_cold,
-0.150 UI at ff_low and 0.127 UI at ff_hot, where the spacing is 16 % short,
-against 0.192 and 0.194 UI at sf and fs, the two corners that hold the
-spacing's row, and 0.195 UI at ss_high.
+0.150 UI at ff_low, 0.127 UI at ff_hot, where the spacing is 16 % short,
+and 0.120 UI at ff_hot_high, where it is 14 % short, against 0.192 and
+0.194 UI at sf and fs, the two corners that hold the spacing's row, and
+0.195 UI at ss_high.
 
 ### 5.9 Drift over temperature
 
@@ -2224,11 +2236,19 @@ failure.
 
 ## 9. Open items
 
-The slice meets every binding figure of section 5, and the release check
-passes on both configurations (section 9.1). The following table gives each
-figure that misses the design's own target, a stretch figure or a budget,
-with its best figure and the run that made it. The list `signoff/pending`
-holds each of them with its reason and attempts, and CI prints it.
+The slice meets every binding figure at the three corners of the
+characterisation. The tap spacing fails its 450 to 550 ps row at the
+crossings ss, 1.71 V, −40 °C and ff, 125 °C (at 1.71 V and at 1.89 V).
+The release check, which runs the three corners, passes on both
+configurations (section 9.1). The first table below gives the binding row
+that fails, and the second each figure that misses the design's own
+target, a stretch figure or a budget, each with its best figure and the run
+that made it. The list `signoff/pending` holds each of them with its reason
+and attempts, and CI prints it.
+
+| item | limit | figures | run | status |
+|---|---|---|---|---|
+| tap spacing at the crossed corners (section 5.8) | 450 to 550 ps at every corner | 622.0 ps at ss, 1.71 V, −40 °C (ss_cold); 421.2 ps at ff, 1.71 V, 125 °C (ff_hot); 430.1 ps at ff, 1.89 V, 125 °C (ff_hot_high); 446.1 (ss_high) and 564.4 ps (ff_low), corners that cross the passives against the transistors | K2, K3, extracted | binding row, fails, not fixed |
 
 | item | limit or target | best figure | run | status |
 |---|---|---|---|---|
@@ -2243,9 +2263,8 @@ holds each of them with its reason and attempts, and CI prints it.
 | the phase loop's dither on the model | ≤ 0.08 UIpp | 0.092 / 0.091 / 0.088 UIpp (long), 0.090 / 0.089 / 0.104 (short) | CI 1e1bf13, model | not fixed |
 | a far end 1 % fast (outside the ±300 ppm rating) | no false lock | holds a false lock | the logic bench's listed miss | a rule that sees the phase turn is not built |
 | the taps alone at the full step against twice the half step | ≤ 5 % | 5.76 / 5.93 / 6.49 % | R1r, extracted, the filter before tap 1's longer pairs | the model takes the half-amplitude step |
-| tap spacing at the crossed corners | 450 to 550 ps | 622.0 (ss_cold), 421.2 (ff_hot), 446.1 (ss_high), 564.4 ps (ff_low) | K2, extracted | the link trains and holds there on the model (section 5.8) |
-| the ring's top code at ff_hot | ≤ 900 MHz (the divider's budget) | 947.6 MHz | K2, schematic | the divider still starts there |
-| the centre tap's settling at ff_hot | ≤ 32 µs | not settled by 50 µs | K2, schematic | not fixed |
+| the ring's top code at ff_hot and ff_hot_high | ≤ 900 MHz (the divider's budget) | 947.6 / 982.1 MHz | K2, K3, schematic | the divider still starts there |
+| the centre tap's settling at ff_hot and ff_hot_high | ≤ 32 µs | not settled by 50 µs | K2, K3, schematic | not fixed |
 
 The stretch eye width of 0.55 UI is met (0.808 UI at
 slow, CI b471eed). The logic's setup slack at slow, +0.617 ns in CI
@@ -2272,8 +2291,8 @@ The following were run for this datasheet and are recorded with their
 failures, but are outside the check. The short channel's transistor lane
 (run C2, on the earlier filter and loop) is a make target, `make
 lane-short`, which took 27 to 32 CPU-minutes a corner in run C2. The
-crossed corners (run K2) and the drift over temperature (run H3) are the
-make targets `make cross-corners` and `make drift`. The release check is
+crossed corners (runs K2 and K3) and the drift over temperature (run H3)
+are the make targets `make cross-corners` and `make drift`. The release check is
 `make release` (section 9.1). The old and new phase loops ran side by side
 in Verilator (`make cdr-compare`, runs V1 to V9 and V12, the design notes,
 section Logic flow, entries 22 and 29).

@@ -2328,3 +2328,33 @@ lane-short`).
    link's training or its errors. The block checks repeated K1's 12
    failures. A first try of the model step at fs alone ran the same
    functions in 13 minutes and gave the same figures as K2's fs rows.
+4. **The datasheet and the README said more than their runs** (the
+   datasheet's sections 2, 4, 5.4, 5.8 and 9 and the README). The far end
+   read "800 mVppd differential behind 50 ohm a side", an 800 mVppd source
+   and so half the swing of the bench transmitter, which drives +-0.4 V a
+   side open circuit behind 50 ohm, 800 mVppd into a matched 100 ohm
+   (`benches/tx.py`). The boost was called the filter's, but `ctf_ac.sp`
+   drives the input buffer through 50 ohm and reads the summer, so its
+   figures are the buffer's and the filter's together. Section 9 said the
+   slice met every binding figure and put the tap spacing at the crossed
+   corners among the targets and budgets, though the specification holds
+   the spacing at every corner and it misses the row at ss, 1.71 V, -40 C
+   (622.0 ps) and ff, 1.71 V, 125 C (421.2 ps, K2). Cause: the words gave
+   the source by its resistor rather than by its load, named the boost
+   after the block under test rather than the deck's input, and took the
+   binding figures from the three corners of the check alone. Fix: the words say what the decks drive and read, and section 9 gives
+   the spacing as a binding row that fails. Run K3 (`python3
+   tools/cross_corners.py ff_hot_high` on commit eb1ad7d, the present
+   filter, 39 ngspice runs, four at once, in 8.3 minutes and 14.7
+   CPU-minutes alone on an AMD EPYC of 8 cores) runs the crossing that K2
+   leaves out, ff at 1.89 V and 125 C with low passives. The tap spacing
+   is 430.1 ps, outside 450 to 550; the ring's top code runs at 982.1 MHz,
+   over the divider's 900 MHz budget, and the divider starts there; the
+   centre tap had not settled by the deck's 50 us. Every other block check
+   passed (return loss 25.65 dB at code 6, boost -3.42 to 16.81 dB, slicer
+   238.1 ps at 10 mV). The model trained in 151.6 us with 0 errors in 10^6
+   bits after each of the four trainings, and its margin at 1e-12 was
+   0.120 UI over the long channel and 0.306 UI over the short one, the
+   worse of +-300 ppm (estimates, random data, clock edges drawn, 2 ps rms
+   jitter). Not fixed: the three misses stand in the pending list beside
+   ff_hot's.
