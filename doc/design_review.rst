@@ -397,8 +397,8 @@ blocks and front-end runs and L10 to L14 lanes on them (design notes, input
 buffer and filter 22 to 28). K2 is ``make cross-corners`` on commit
 1f73d4b with the model trained at each crossed corner. K3 is ``python3
 tools/cross_corners.py ff_hot_high`` on commit eb1ad7d, the same steps at
-the seventh crossed corner alone (design notes, characterisation 4). L15 is ``make lane``
-at tt with the progress lines (design notes, the check's time 15). F51 to
+the seventh crossed corner alone (design notes, characterisation 4). L15
+is ``make lane`` at tt with the progress lines (design notes, the check's time 15). F51 to
 F60 are trial folders of the flow on the reworked phase loop (the sign's
 choice kept, the carry select, the kept vote sum, port buffers, the host
 pins side by side, the repair margin); V9 and V12 ``make cdr-compare``

@@ -2342,8 +2342,9 @@ lane-short`).
    (622.0 ps) and ff, 1.71 V, 125 C (421.2 ps, K2). Cause: the words gave
    the source by its resistor rather than by its load, named the boost
    after the block under test rather than the deck's input, and took the
-   binding figures from the three corners of the check alone. Fix: the words say what the decks drive and read, and section 9 gives
-   the spacing as a binding row that fails. Run K3 (`python3
+   binding figures from the three corners of the check alone. Fix: the
+   words say what the decks drive and read, and section 9 gives the
+   spacing as a binding row that fails. Run K3 (`python3
    tools/cross_corners.py ff_hot_high` on commit eb1ad7d, the present
    filter, 39 ngspice runs, four at once, in 8.3 minutes and 14.7
    CPU-minutes alone on an AMD EPYC of 8 cores) runs the crossing that K2
